@@ -1,0 +1,34 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIM := signoff sim signoff/opal.toml
+BLOCK_BENCHES := osc pump buffer standby
+
+.PHONY: loop benches model test signoff check pending
+
+loop:
+	$(SIM) loop --corner $(CORNER)
+
+benches:
+	for bench in $(BLOCK_BENCHES); do $(SIM) $$bench --corner $(CORNER); done
+
+model:
+	$(SIM) model --corner $(CORNER)
+
+test:
+	python3 -m pytest -q tests
+
+signoff:
+	for config in $(CONFIGS); do signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check:
+	mkdir -p build
+	$(MAKE) test
+	$(MAKE) signoff
+	$(MAKE) pending

@@ -1,0 +1,47 @@
+loop settling run, detector, pump, filter and bias on transistors
+.include @HEADER@
+.include @NETLIST@
+.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-17
+
+* supplies
+vdd vdd 0 {vdd}
+vcc vcc 0 {vcc}
+vss vss 0 0
+
+* logic outputs, settled in lock
+vcp_en cp_en_src 0 {vdd}
+rcp_en cp_en_src cp_en 1k
+vvwin_en vwin_en_src 0 {vdd}
+rvwin_en vwin_en_src vwin_en 1k
+vprech prech 0 0
+vsel0 vsel0 0 {vdd}
+vsel1 vsel1 0 0
+
+* reference, 30 ps edges through 100 ohm
+vref ref_src 0 pulse(0 {vdd} @TREF0@ 30p 30p @THIGH@ @TREF@)
+rref ref_src ref 100
+
+xbias 0 0 cp_en vwin_en icp 0 0 0 0 0 ivwin vpl vpm vph vvar vbank vbg vcc vdd vss bias
+xpfd ref fb cp_en up upb dn dnb near vdd vss pfd
+xpump up upb dn dnb cp_en prech vsel0 vsel1 icp vpl vpm vph cp drv vdd vss chargepump
+xfilter cp vctrl drv prech vdd vss loopfilter
+xwin vctrl vwin_en ivwin vpl vph vlo vhi vdd vss vwin
+xwire_vctrl vctrl vss cparasitic c=8f
+xwire_fb fb vss cparasitic c=10f
+
+* oscillator and dividers as one phase accumulator fitted to their benches
+* phase is held as the offset from an ideal clock at fref, so the integrated node stays small
+cvarload vctrl 0 @CVCTRL@
+bphase 0 phase i='@FOSC@/@N@ - @FREF@'
+cphase phase 0 1
+rphase phase 0 1e12
+bfb fb_src 0 v='{vdd}/2*(1+tanh(@SHARP@*sin(2*pi*(@FREF@*time + v(phase) - @FBDELAY@))))'
+rfb fb_src fb 100
+
+.ic v(phase)=@PHI0@ v(cp)=@VLOCK@ v(vctrl)=@VLOCK@ @IC_EXTRA@
+.tran 1p @TSTOP@ 0 @TMAX@
+.control
+run
+wrdata settle.txt v(ref) v(fb) v(vctrl) v(cp) v(phase) v(near)
+.endc
+.end

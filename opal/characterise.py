@@ -1,0 +1,283 @@
+import argparse
+import dataclasses
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import fit, measure, model, netlist
+from .spice import ROOT, Corner, SimulationError, compose, fill, run
+
+N = 32
+FREF = 312.5e6
+PHASE_STEP = 200e-12
+PRESET_ERROR = 20e-12
+SETTLE_TIME = 1.0e-6
+TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vsel0 vsel1 restart "
+             "vdd vcc vss").split()
+FILTER_NODE = "@FILTERNODE@"
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def say(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def bench_text(name):
+    return (ROOT / "benches" / name).read_text()
+
+
+def band_bits(band, vdd):
+    return {f"B{bit}": vdd if (band >> bit) & 1 else 0 for bit in range(3)}
+
+
+# block benches
+
+def oscillator_tuning(corner):
+    folder, cpu = run("osc", compose(bench_text("osc.sp"), corner), corner)
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "osc_post.py")], cwd=folder,
+                          capture_output=True, text=True)
+    (folder / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        raise SimulationError(f"osc_post.py failed: {post.stderr.strip().splitlines()[-1:]}")
+    say("osc_cpu_s", cpu)
+    return fit.load_tuning(folder / "osc_tuning.csv")
+
+
+def pump_currents(corner):
+    folder, cpu = run("pump", compose(bench_text("pump.sp"), corner), corner)
+    found = figures((folder / "ngspice.log").read_text())
+    try:
+        up, down = found["pump_up_ua"][-1], found["pump_dn_ua"][-1]
+    except KeyError as missing:
+        raise SimulationError(f"the pump bench printed no {missing}") from None
+    say("pump_cpu_s", cpu)
+    return up * 1e-6, down * 1e-6
+
+
+def vctrl_load(corner, band, vlock):
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "VLOCK": vlock,
+              **band_bits(band, corner.vdd)}
+    folder, _ = run("vctrl_load", fill(bench_text("vctrl_load.sp"), values), corner)
+    match = re.search(r"cload\s*=\s*([-+0-9.eE]+)", (folder / "ngspice.log").read_text())
+    if not match:
+        raise SimulationError("the vctrl load bench printed no capacitance")
+    capacitance = float(match.group(1))
+    if not 0 <= capacitance < 10e-12:
+        raise SimulationError(f"implausible vctrl load {capacitance}")
+    return capacitance
+
+
+def fitted_loop(corner, tuning, target):
+    band, vlock = fit.choose_band(tuning, target)
+    gain = fit.gain(tuning, band, vlock)
+    up, down = pump_currents(corner)
+    cload = vctrl_load(corner, band, vlock)
+    loop = model.Loop(icp=(up + down) / 2, kvco_hz_per_v=gain, c_vctrl=cload, fref=target / N, n=N)
+    return loop, band, vlock, (up, down)
+
+
+# settling run
+
+def settling_run(corner, tuning, band, vlock, loop):
+    coefficients = fit.polynomial(tuning, band)
+    frequency = " + ".join(f"({c:.12e})*pwr(v(vctrl),{power})" if power else f"({c:.12e})"
+                           for power, c in enumerate(coefficients))
+    tref = 1 / FREF
+    first_edge = 1e-9
+    crossing = first_edge + 15e-12
+    phase0 = -(crossing + PHASE_STEP) * FREF
+    values = {
+        "HEADER": corner.header, "NETLIST": corner.netlist, "FOSC": f"({frequency})", "N": N, "FREF": FREF,
+        "TREF0": first_edge, "TREF": tref, "THIGH": tref / 2 - 30e-12, "PHI0": phase0, "VLOCK": vlock,
+        "CVCTRL": max(loop.c_vctrl, 1e-18), "SHARP": 34, "FBDELAY": 0, "TSTOP": SETTLE_TIME + first_edge,
+        "TMAX": 20e-12, "IC_EXTRA": f"v(xfilter.{FILTER_NODE})={vlock}",
+    }
+    folder, cpu = run("settle", fill(bench_text("loop_settle.sp"), values), corner)
+    data = measure.load_wrdata(folder / "settle.txt")
+    time, ref, fb, vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    ref_edges = measure.crossings(time, ref, corner.vdd / 2, "rise")
+    fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
+    count = min(ref_edges.size, fb_edges.size)
+    if count < 20:
+        raise SimulationError(f"settling run gave only {count} edge pairs")
+    errors = measure.phase_error(ref_edges, fb_edges[:count])
+    say("settle_cpu_s", cpu)
+    say("settle_steps", time.size)
+    return ref_edges[:count], errors, float(np.interp(time[-1], time, vctrl))
+
+
+def model_agreement(loop, tuning, band, vlock, errors):
+    curve = fit.curve(tuning, band)
+    response = model.phase_step_response(loop, curve, vlock, errors[0], errors.size)
+    gap = np.max(np.abs(response[: errors.size] - errors))
+    return 100 * gap / np.max(np.abs(errors))
+
+
+# ten cycles on transistors
+
+def transistor_values(corner, band, vlock, cp_enable, reference, stop, extra=""):
+    swing = 0.15
+    values = {
+        "HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "TOPNODES": " ".join(TOP_NODES)
+        + " opal_top", "CP_EN": cp_enable, "TRESTART": 1e-9, "REFSOURCE": reference, "VLOCK": vlock,
+        "LA": corner.vcc + swing, "LB": corner.vcc - swing, "IC_EXTRA": f"v(xtop.xfilter.{FILTER_NODE})={vlock}",
+        "TSTOP": stop, "TMAX": 2e-12, "SAVES": "", "WRITES": "", **band_bits(band, corner.vdd),
+    }
+    values.update(extra or {})
+    return values
+
+
+def free_run(corner, band, vlock, attempt):
+    values = transistor_values(corner, band, vlock, 0, "0", 12e-9)
+    folder, cpu = run(f"free_run{attempt}", fill(bench_text("loop_transistor.sp"), values), corner)
+    data = measure.load_wrdata(folder / "loop_main.txt")
+    time, fb, vop, von = data[:, 0], data[:, 2], data[:, 3], data[:, 4]
+    fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
+    if fb_edges.size == 0:
+        raise SimulationError("the divider gave no fb edge after the restart")
+    fosc = measure.frequency(time, vop - von, 0.0, start=time[-1] - 4e-9)
+    return fb_edges[0], fosc, cpu
+
+
+def lv_probe(corner):
+    text = corner.netlist.read_text() + "\n" + (ROOT / "spice" / "opal_top.sp").read_text()
+    found = netlist.lv_devices(text, "opal_top", "xtop", TOP_NODES)
+    nodes = sorted({node for _, _, terminals in found for node in terminals if node != "0"})
+    return found, nodes
+
+
+def stress(found, columns, time, hold=20e-12):
+    worst, where = 0.0, ""
+    for name, _, terminals in found:
+        wave = [columns.get(node, np.zeros_like(time)) if node != "0" else np.zeros_like(time) for node in terminals]
+        for i in range(len(wave)):
+            for j in range(i + 1, len(wave)):
+                peak = measure.held_peak(time, wave[i] - wave[j], hold)
+                if peak > worst:
+                    worst, where = peak, f"{name} {terminals[i]}-{terminals[j]}"
+    return worst, where
+
+
+def ten_cycles(corner, tuning, band, vlock):
+    gain = fit.gain(tuning, band, vlock)
+    target = N * FREF
+    for attempt in range(3):
+        first_fb, fosc, cpu = free_run(corner, band, vlock, attempt)
+        say("free_run_fosc_ghz", fosc / 1e9, 6)
+        if abs(fosc - target) < 0.002 * target:
+            break
+        vlock += (target - fosc) / gain
+    else:
+        raise SimulationError(f"the transistor oscillator stays {fosc / 1e9:.4f} GHz at the preset vctrl")
+
+    found, nodes = lv_probe(corner)
+    chunks = [nodes[start:start + 40] for start in range(0, len(nodes), 40)]
+    saves = "\n".join(".save " + " ".join(f"v({node})" for node in chunk) for chunk in chunks)
+    writes = "\n".join(f"wrdata lv{index}.txt " + " ".join(f"v({node})" for node in chunk)
+                       for index, chunk in enumerate(chunks))
+    tref = 1 / FREF
+    first_ref = first_fb - PRESET_ERROR - 15e-12
+    reference = f"pulse(0 {corner.vdd} {first_ref:.6e} 30p 30p {tref / 2 - 30e-12:.6e} {tref:.6e})"
+    stop = first_ref + 10 * tref + 0.4e-9
+    values = transistor_values(corner, band, vlock, corner.vdd, reference, stop,
+                               {"SAVES": saves, "WRITES": writes})
+    folder, cpu = run("ten_cycles", fill(bench_text("loop_transistor.sp"), values), corner)
+
+    data = measure.load_wrdata(folder / "loop_main.txt")
+    time, ref, fb, vop, von, vctrl, idd, icc = (data[:, k] for k in range(8))
+    ref_edges = measure.crossings(time, ref, corner.vdd / 2, "rise")
+    fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
+    if ref_edges.size < 11 or fb_edges.size < 11:
+        raise SimulationError(f"ten-cycle run gave {ref_edges.size} reference and {fb_edges.size} fb edges")
+    osc_edges = measure.crossings(time, vop - von, 0.0, "rise")
+    periods = int(np.count_nonzero((osc_edges >= fb_edges[0]) & (osc_edges < fb_edges[10])))
+    errors = measure.phase_error(ref_edges[:11], fb_edges[:11])
+    vctrl_start = float(np.interp(ref_edges[0], time, vctrl))
+    vctrl_end = float(np.interp(time[-1], time, vctrl))
+    right_sign = np.sign(vctrl_end - vctrl_start) == np.sign(errors[0]) * np.sign(gain)
+    power = measure.mean_power(time, {"vdd": idd, "vcc": icc}, {"vdd": corner.vdd, "vcc": corner.vcc},
+                               start=ref_edges[0], stop=ref_edges[10])
+
+    columns = {}
+    for index, chunk in enumerate(chunks):
+        block = measure.load_wrdata(folder / f"lv{index}.txt")
+        if block.shape[0] != time.size:
+            raise SimulationError(f"lv{index}.txt and loop_main.txt differ in length")
+        columns.update({node: block[:, k + 1] for k, node in enumerate(chunk)})
+    missing = [node for node in nodes if node not in columns]
+    if missing:
+        raise SimulationError(f"no waveform for {missing[:5]}")
+    worst, where = stress(found, columns, time)
+
+    say("ten_cycle_cpu_s", cpu)
+    say("ten_cycle_steps", time.size)
+    say("preset_error_ps", errors[0] * 1e12)
+    say("final_error_ps", errors[10] * 1e12)
+    say("osc_periods", periods)
+    say("vctrl_move_mv", (vctrl_end - vctrl_start) * 1e3)
+    print(f"lv stress {worst:.4f} V at {where}")
+    return periods == 10 * N and bool(right_sign), power, worst
+
+
+# benches
+
+def loop_bench(corner):
+    target = N * FREF
+    tuning = oscillator_tuning(corner)
+    loop, band, vlock, _ = fitted_loop(corner, tuning, target)
+    say("band", band)
+    say("vlock_v", vlock)
+    ref_edges, errors, vfinal = settling_run(corner, tuning, band, vlock, loop)
+    tail = errors[-10:]
+    settled = bool(np.all(np.abs(tail) <= 20e-12) and np.ptp(tail) < 1e-12)
+    say("settled_error_ps", tail[-1] * 1e12)
+    say("settled_move_ps", np.ptp(tail) * 1e12)
+    agreement = model_agreement(loop, tuning, band, vlock, errors)
+    transistors_ok, power, worst = ten_cycles(corner, tuning, band, vfinal)
+    say("locked", int(settled and transistors_ok))
+    say("model_error_pct", agreement)
+    say("active_power_mw", power * 1e3)
+    say("lv_stress_v", worst)
+
+
+def model_bench(corner):
+    tuning = oscillator_tuning(corner)
+    target = N * FREF
+    loop, band, vlock, _ = fitted_loop(corner, tuning, target)
+    say("bandwidth_nominal_mhz", loop.unity_gain_hz() / 1e6)
+    for used_band, gain in fit.used_gains(tuning, 9.75e9, 10.25e9):
+        varied = dataclasses.replace(loop, kvco_hz_per_v=gain)
+        say("bandwidth_mhz", varied.unity_gain_hz() / 1e6)
+        say("phase_margin_deg", varied.phase_margin_deg())
+    for edge in (9.75e9, 10.0e9, 10.25e9):
+        edge_band, edge_vlock = fit.choose_band(tuning, edge)
+        curve = fit.curve(tuning, edge_band)
+        edge_loop = dataclasses.replace(loop, kvco_hz_per_v=fit.gain(tuning, edge_band, edge_vlock), fref=edge / N)
+        say("relock_us", model.relock_time(edge_loop, curve, edge_vlock) * 1e6)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m opal.characterise")
+    parser.add_argument("bench", choices=("model", "loop"))
+    arguments = parser.parse_args(argv)
+    try:
+        corner = Corner()
+        (loop_bench if arguments.bench == "loop" else model_bench)(corner)
+    except (SimulationError, measure.MeasureError, netlist.NetlistError, ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

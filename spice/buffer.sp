@@ -1,0 +1,38 @@
+.subckt buffer inp inn outp outn en ibuf vcc vss
+
+* reference diode
+xqd ibuf ibuf bd vss npn13G2 Nx=1  $ one emitter takes the 25 ua reference
+xmd bd en vss vss sg13_lv_nmos w=0.5u l=1.2u  $ unit degeneration, about 0.18 v at 25 ua
+xwb ibuf vss cparasitic c=5f
+
+* input stage, 0.3 ma
+* the shared resistor drops about 0.33 v so that no pair device reaches 1.6 v vce at ff.
+xrc1 vcc top1 vss rppd w=2u l=8u  $ 1.2 kohm common drop
+xr1p top1 o1n vss rppd w=1u l=2.55u  $ 780 ohm, 0.23 v swing
+xr1n top1 o1p vss rppd w=1u l=2.55u  $ 780 ohm, 0.23 v swing
+xq1p o1n inp a1p vss npn13G2 Nx=1  $ smallest device, least load on the oscillator
+xq1n o1p inn a1n vss npn13G2 Nx=1  $ smallest device, least load on the oscillator
+xre1p a1p e1 vss rppd w=1u l=1.1u  $ 360 ohm cuts the gain at the crossing to about 1.4
+xre1n a1n e1 vss rppd w=1u l=1.1u  $ 360 ohm cuts the gain at the crossing to about 1.4
+xqt1 e1 ibuf t1 vss npn13G2 Nx=4  $ 75 ua an emitter
+xmt1 t1 en vss vss sg13_lv_nmos w=8u l=1.2u ng=16  $ 16 units, sized at tt for 0.3 ma
+xw1p o1p vss cparasitic c=5f
+xw1n o1n vss cparasitic c=5f
+xwe1 e1 vss cparasitic c=3f
+
+* output stage, 1.88 ma
+* the slope at the crossing is about this tail current over the output load, so this tail sets the jitter.
+xr2p vcc outn vss rppd w=2u l=1.6u  $ 250 ohm, widest swing that still settles at 10 ghz
+xr2n vcc outp vss rppd w=2u l=1.6u  $ 250 ohm, widest swing that still settles at 10 ghz
+xq2p outn o1p a2p vss npn13G2 Nx=1  $ one emitter, least collector load
+xq2n outp o1n a2n vss npn13G2 Nx=1  $ one emitter, least collector load
+xre2p a2p e2 vss rppd w=7u l=0.5u  $ 26 ohm trims the noise gain, keeps full switching
+xre2n a2n e2 vss rppd w=7u l=0.5u  $ 26 ohm trims the noise gain, keeps full switching
+xqt2a e2 ibuf t2 vss npn13G2 Nx=8  $ half the tail, 117 ua an emitter
+xqt2b e2 ibuf t2 vss npn13G2 Nx=8  $ half the tail, 117 ua an emitter
+xmt2 t2 en vss vss sg13_lv_nmos w=55u l=1.2u ng=110  $ 110 units, sized at tt for 1.88 ma
+xwop outp vss cparasitic c=5f
+xwon outn vss cparasitic c=5f
+xwe2 e2 vss cparasitic c=3f
+
+.ends buffer

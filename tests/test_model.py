@@ -1,0 +1,257 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+from scipy.linalg import expm
+
+from opal import model
+from opal.model import Loop, ModelError
+
+PLAN = Loop()
+TREF = 1 / PLAN.fref
+TOTAL_C = PLAN.c1 + PLAN.c2 + PLAN.c3
+
+
+def constant(freq):
+    return lambda vctrl: np.full(np.shape(vctrl), freq)
+
+
+# filter
+
+def test_filter_is_the_total_capacitance_at_low_frequency():
+    s = 2j * np.pi * 100
+    assert PLAN.z_cp(s) == pytest.approx(1 / (s * TOTAL_C), rel=1e-3)
+    assert PLAN.z_vctrl(s) == pytest.approx(1 / (s * TOTAL_C), rel=1e-3)
+
+
+def test_filter_is_c2_at_high_frequency():
+    s = 2j * np.pi * 100e9
+    assert PLAN.z_cp(s) == pytest.approx(1 / (s * PLAN.c2), rel=0.01)
+
+
+def test_r3_c3_pole_counts_the_varactors():
+    loaded = replace(PLAN, c_vctrl=0.3e-12)
+    pole = 1 / (2 * np.pi * PLAN.r3 * (PLAN.c3 + 0.3e-12))
+    assert abs(loaded.vctrl_per_cp(2j * np.pi * pole)) == pytest.approx(1 / math.sqrt(2))
+
+
+# open loop
+
+def test_second_order_loop_against_hand_calculation():
+    # with c2, c3 and the delay taken out: G = icp kvco (1 + s r1 c1) / (n c1 s^2)
+    simple = replace(PLAN, c2=1e-22, r3=1e-6, c3=1e-22, pfd_delay=0.0)
+    k = PLAN.icp * PLAN.kvco_hz_per_v / (PLAN.n * PLAN.c1)
+    tau = PLAN.r1 * PLAN.c1
+    w2 = (k**2 * tau**2 + math.sqrt(k**4 * tau**4 + 4 * k**2)) / 2
+    w = math.sqrt(w2)
+    assert simple.unity_gain_hz() == pytest.approx(w / (2 * np.pi), rel=1e-5)
+    assert simple.phase_margin_deg() == pytest.approx(math.degrees(math.atan(w * tau)), abs=1e-3)
+
+
+def test_delay_takes_its_phase_at_the_unity_gain_frequency():
+    undelayed = replace(PLAN, pfd_delay=0.0)
+    f = PLAN.unity_gain_hz()
+    assert undelayed.unity_gain_hz() == pytest.approx(f, rel=1e-9)
+    lag = 360 * f * 0.5 / PLAN.fref
+    assert undelayed.phase_margin_deg() - PLAN.phase_margin_deg() == pytest.approx(lag, abs=1e-6)
+
+
+def test_plan_loop_figures():
+    assert PLAN.unity_gain_hz() == pytest.approx(5.0e6, rel=0.05)
+    assert PLAN.phase_margin_deg() == pytest.approx(62.6, rel=0.05)
+    assert replace(PLAN, kvco_hz_per_v=800e6).phase_margin_deg() == pytest.approx(57.0, rel=0.05)
+
+
+def test_varactor_load_costs_margin():
+    loaded = replace(PLAN, c_vctrl=0.3e-12)
+    assert loaded.phase_margin_deg() < PLAN.phase_margin_deg() - 5
+
+
+def test_r1_entered_a_decade_low_breaks_the_margin():
+    assert replace(PLAN, r1=1.05e3).phase_margin_deg() < 45
+
+
+def test_closed_loop_limits():
+    low = 2j * np.pi * 1e3
+    high = 2j * np.pi * 150e6
+    assert abs(PLAN.closed_loop(low)) == pytest.approx(PLAN.n, rel=1e-4)
+    assert abs(PLAN.error_transfer(low)) < 1e-4
+    assert abs(PLAN.closed_loop(high)) < 0.05 * PLAN.n
+    assert abs(PLAN.error_transfer(high)) == pytest.approx(1, abs=0.01)
+
+
+def test_no_crossing_raises():
+    with pytest.raises(ModelError):
+        PLAN.unity_gain_hz(low=10e3, high=100e3)
+
+
+@pytest.mark.parametrize("field, value", [("icp", 0.0), ("c1", -1e-12), ("c_vctrl", -1e-15), ("n", 0)])
+def test_bad_loop_raises(field, value):
+    with pytest.raises(ModelError):
+        replace(PLAN, **{field: value})
+
+
+# gain sweeps
+
+@pytest.mark.parametrize("gains", [[350e6, 800e6, 500e6], [800e6, 500e6, 350e6]])
+def test_sweep_picks_the_worst_in_any_order(gains):
+    points = model.sweep_gain(PLAN, gains)
+    assert model.lowest_margin(points).kvco_hz_per_v == 800e6
+    low, high = model.bandwidth_range(points)
+    assert low == pytest.approx(replace(PLAN, kvco_hz_per_v=350e6).unity_gain_hz())
+    assert high == pytest.approx(replace(PLAN, kvco_hz_per_v=800e6).unity_gain_hz())
+
+
+def test_empty_sweep_raises():
+    with pytest.raises(ModelError):
+        model.sweep_gain(PLAN, [])
+    with pytest.raises(ModelError):
+        model.lowest_margin([])
+
+
+# time domain, open loop
+
+def test_pump_charge_per_cycle():
+    # a fixed oscillator keeps the error at 100 ps, so each cycle adds icp * 100 ps to the filter
+    trace = model.simulate(PLAN, constant(PLAN.n * PLAN.fref), n_cycles=80, vctrl=0.5, phase_error=100e-12)
+    assert trace.phase_error == pytest.approx(np.full(80, 100e-12), abs=1e-16)
+    per_cycle = (trace.vctrl[-1] - trace.vctrl[-11]) / 10
+    assert per_cycle == pytest.approx(PLAN.icp * 100e-12 / TOTAL_C, rel=1e-6)
+
+    leading = model.simulate(PLAN, constant(PLAN.n * PLAN.fref), n_cycles=80, vctrl=0.5, phase_error=-100e-12)
+    assert (leading.vctrl[-1] - leading.vctrl[-11]) / 10 == pytest.approx(-per_cycle, rel=1e-6)
+
+
+@pytest.mark.parametrize("mismatch", [0.06, -0.06])
+def test_pump_mismatch_during_reset(mismatch):
+    trace = model.simulate(PLAN, constant(PLAN.n * PLAN.fref), n_cycles=80, vctrl=0.5, mismatch=mismatch)
+    per_cycle = (trace.vctrl[-1] - trace.vctrl[-11]) / 10
+    expected = mismatch * PLAN.icp * PLAN.reset_delay / TOTAL_C
+    assert per_cycle == pytest.approx(expected, rel=1e-6)
+
+
+def test_fast_oscillator_walks_feedback_ahead():
+    ratio = 1e-3
+    trace = model.simulate(PLAN, constant(PLAN.n * PLAN.fref * (1 + ratio)), n_cycles=20, vctrl=0.5,
+                           phase_error=150e-12)
+    expected = 150e-12 + np.arange(20) * (TREF / (1 + ratio) - TREF)
+    assert trace.phase_error == pytest.approx(expected, abs=1e-16)
+
+
+def test_given_reference_edges():
+    edges = 2e-9 + np.arange(12) * TREF
+    trace = model.simulate(PLAN, constant(PLAN.n * PLAN.fref), ref_edges=edges, vctrl=0.5, phase_error=-50e-12)
+    assert trace.time == pytest.approx(edges)
+    assert trace.feedback == pytest.approx(edges - 50e-12, abs=1e-16)
+
+
+def test_first_cycle_against_the_filter_impulse_response():
+    # one up pulse of e0, then the oscillator gains kvco * integral of vctrl over the next period
+    trace = model.simulate(PLAN, model.linear_curve(PLAN), n_cycles=3, vctrl=0.57, phase_error=200e-12)
+    e0 = trace.phase_error[0]
+    capacitance = np.diag([PLAN.c2, PLAN.c1, PLAN.c3])
+    g1, g3 = 1 / PLAN.r1, 1 / PLAN.r3
+    conductance = np.array([[g1 + g3, -g1, -g3], [-g1, g1, 0], [-g3, 0, g3]])
+    a = -np.linalg.solve(capacitance, conductance)
+    augmented = np.zeros((4, 4))
+    augmented[:3, :3] = a
+    augmented[0, 3] = PLAN.icp / PLAN.c2
+    after_pulse = (expm(augmented * e0) @ [0, 0, 0, 1])[:3]
+    area = quad(lambda t: (expm(a * t) @ after_pulse)[2], 0, TREF, epsabs=1e-22)[0]
+    expected = e0 - PLAN.kvco_hz_per_v * area / (PLAN.n * PLAN.fref)
+    assert trace.phase_error[1] == pytest.approx(expected, abs=0.05e-12)
+    assert trace.phase_error[1] < e0 - 5e-12
+
+
+def test_simulate_bad_input_raises():
+    curve = model.linear_curve(PLAN)
+    with pytest.raises(ModelError):
+        model.simulate(PLAN, curve)
+    with pytest.raises(ModelError):
+        model.simulate(PLAN, curve, ref_edges=[1e-9], n_cycles=3)
+    with pytest.raises(ModelError):
+        model.simulate(PLAN, curve, ref_edges=[])
+    with pytest.raises(ModelError):
+        model.simulate(PLAN, curve, ref_edges=[2e-9, 1e-9])
+    with pytest.raises(ModelError):
+        model.simulate(PLAN, constant(-1.0), n_cycles=3)
+
+
+# time domain, closed loop
+
+def test_step_response_sign_and_settling():
+    lag = model.phase_step_response(PLAN, step=200e-12, n_cycles=250)
+    lead = model.phase_step_response(PLAN, step=-200e-12, n_cycles=250)
+    assert lag[0] == pytest.approx(200e-12, abs=0.1e-12)
+    assert np.all(np.diff(lag[:15]) < 0)
+    # a lagging edge's pulse starts before the fb edge, a leading one's after it: not quite mirrored
+    assert lead == pytest.approx(-lag, abs=1e-12)
+    assert lag.min() < -10e-12
+    assert np.all(np.abs(lag[160:]) < 5e-12)
+
+    trace = model.simulate(PLAN, model.linear_curve(PLAN), n_cycles=5, vctrl=0.57, phase_error=200e-12)
+    assert np.all(trace.vctrl[1:] > 0.57)
+
+
+def test_step_response_follows_the_linear_model():
+    # the detector delivers each cycle's charge at the start of the cycle, a period ahead of
+    # the averaged current behind its half-period delay, so compare one period later
+    errors = model.phase_step_response(PLAN, step=200e-12, n_cycles=200)
+    times = np.arange(1, errors.size + 1) * TREF
+    linear = model.linear_step_response(PLAN, times, step=200e-12)
+    assert np.max(np.abs(errors - linear)) < 0.04 * 200e-12
+
+
+def test_nonlinear_curve_settles_where_it_meets_n_fref():
+    def curve(vctrl):
+        return 9.9e9 + 600e6 * (vctrl - 0.30) - 200e6 * (vctrl - 0.30) ** 2
+
+    vlock = model.locked_vctrl(PLAN, curve)
+    assert curve(vlock) == pytest.approx(PLAN.n * PLAN.fref, rel=1e-12)
+    trace = model.simulate(PLAN, curve, n_cycles=400, vctrl=0.57, phase_error=100e-12)
+    assert trace.vctrl[-1] == pytest.approx(vlock, abs=1e-4)
+    assert np.all(np.abs(trace.phase_error[-50:]) < 0.5e-12)
+
+
+def test_locked_vctrl_out_of_reach_raises():
+    with pytest.raises(ModelError):
+        model.locked_vctrl(PLAN, model.linear_curve(PLAN, offset_hz=400e6))
+
+
+# wake
+
+@pytest.mark.parametrize("offset_hz", [115e6, -115e6])
+def test_wake_removes_phase_and_frequency_error(offset_hz):
+    curve = model.linear_curve(PLAN, 0.57, offset_hz)
+    trace = model.wake(PLAN, curve, 400e-12, standby_vctrl=0.0)
+    assert trace.time[0] >= 0.35e-6
+    assert trace.vctrl[0] == pytest.approx(0.57, abs=1e-6)
+    assert trace.phase_error[0] == pytest.approx(400e-12, abs=1e-12)
+    assert trace.vctrl[-1] == pytest.approx(0.57 - offset_hz / PLAN.kvco_hz_per_v, abs=1e-4)
+    relock = model.settling_time(trace)
+    assert 0.6e-6 < relock < 1.5e-6
+
+
+def test_relock_takes_the_worse_offset():
+    curve = model.linear_curve(PLAN, 0.57, 115e6)
+    each = [model.relock_time(PLAN, curve, phase_offsets=[offset], duration=1.6e-6)
+            for offset in (-400e-12, 400e-12)]
+    assert each[0] != each[1]
+    for offsets in ([-400e-12, 400e-12], [400e-12, -400e-12]):
+        assert model.relock_time(PLAN, curve, phase_offsets=offsets, duration=1.6e-6) == max(each)
+
+
+def test_relock_without_error_is_the_wake_sequence():
+    relock = model.relock_time(PLAN, model.linear_curve(PLAN), phase_offsets=[0.0], duration=0.5e-6)
+    assert 0.35e-6 <= relock < 0.35e-6 + 2 * TREF
+
+
+def test_settling_time_refuses_a_moving_trace():
+    trace = model.simulate(PLAN, model.linear_curve(PLAN), n_cycles=70, vctrl=0.57, phase_error=200e-12)
+    with pytest.raises(ModelError):
+        model.settling_time(trace)
+    broken = model.Trace(trace.time, np.where(np.arange(70) == 3, np.nan, 0.0), trace.vctrl, trace.feedback)
+    with pytest.raises(ModelError):
+        model.settling_time(broken)
