@@ -1,7 +1,7 @@
 loop settling run, detector, pump, filter and bias on transistors
 .include @HEADER@
 .include @NETLIST@
-.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-17
+.options method=trap reltol=3e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-17
 
 * supplies
 vdd vdd 0 {vdd}
@@ -11,8 +11,6 @@ vss vss 0 0
 * logic outputs, settled in lock
 vcp_en cp_en_src 0 {vdd}
 rcp_en cp_en_src cp_en 1k
-vvwin_en vwin_en_src 0 {vdd}
-rvwin_en vwin_en_src vwin_en 1k
 vprech prech 0 0
 vsel0 vsel0 0 {vdd}
 vsel1 vsel1 0 0
@@ -21,11 +19,10 @@ vsel1 vsel1 0 0
 vref ref_src 0 pulse(0 {vdd} @TREF0@ 30p 30p @THIGH@ @TREF@)
 rref ref_src ref 100
 
-xbias 0 0 cp_en vwin_en icp 0 0 0 0 0 ivwin vpl vpm vph vvar vbank vbg vcc vdd vss bias
+xbias 0 0 cp_en 0 icp 0 0 0 0 0 0 vpl vpm vph vvar vbank vbg vcc vdd vss bias
 xpfd ref fb cp_en up upb dn dnb near vdd vss pfd
 xpump up upb dn dnb cp_en prech vsel0 vsel1 icp vpl vpm vph cp drv vdd vss chargepump
 xfilter cp vctrl drv prech vdd vss loopfilter
-xwin vctrl vwin_en ivwin vpl vph vlo vhi vdd vss vwin
 xwire_vctrl vctrl vss cparasitic c=8f
 xwire_fb fb vss cparasitic c=10f
 

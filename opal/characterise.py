@@ -16,7 +16,7 @@ PRESET_ERROR = 20e-12
 SETTLE_TIME = 1.0e-6
 TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vsel0 vsel1 restart "
              "vdd vcc vss").split()
-FILTER_NODE = "@FILTERNODE@"
+FILTER_NODE = "zero"
 
 
 def figures(text):
@@ -95,11 +95,12 @@ def settling_run(corner, tuning, band, vlock, loop):
     tref = 1 / FREF
     first_edge = 1e-9
     crossing = first_edge + 15e-12
-    phase0 = -(crossing + PHASE_STEP) * FREF
+    # the constant part of the preset phase goes into the fb delay, so the integrated phase stays near zero
+    phase0 = -PHASE_STEP * FREF
     values = {
         "HEADER": corner.header, "NETLIST": corner.netlist, "FOSC": f"({frequency})", "N": N, "FREF": FREF,
         "TREF0": first_edge, "TREF": tref, "THIGH": tref / 2 - 30e-12, "PHI0": phase0, "VLOCK": vlock,
-        "CVCTRL": max(loop.c_vctrl, 1e-18), "SHARP": 34, "FBDELAY": 0, "TSTOP": SETTLE_TIME + first_edge,
+        "CVCTRL": max(loop.c_vctrl, 1e-18), "SHARP": 34, "FBDELAY": crossing * FREF, "TSTOP": SETTLE_TIME + first_edge,
         "TMAX": 20e-12, "IC_EXTRA": f"v(xfilter.{FILTER_NODE})={vlock}",
     }
     folder, cpu = run("settle", fill(bench_text("loop_settle.sp"), values), corner)

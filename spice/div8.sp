@@ -1,0 +1,101 @@
+.subckt div8 clk rstn out vdd vss
+* reset
+xmrp rst rstn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small, rst is slow
+xmrn rst rstn vss vss sg13_lv_nmos w=0.3u l=0.13u $ small, rst is slow
+
+* The enable is latched while clk is low, so that ck starts with a whole high phase on the
+* first clk rising edge after rstn rises and never gets a runt pulse.
+xmlc1 clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the latch pass gates
+xmlc2 clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives the latch pass gates
+xml1 rstn clkb gate_en vss sg13_lv_nmos w=0.6u l=0.13u $ wide pass gate, rstn to gate_en is timing critical
+xml2 rstn clk gate_en vdd sg13_lv_pmos w=0.6u l=0.13u $ wide pass gate, rstn to gate_en is timing critical
+xml3 gate_enb gate_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
+xml4 gate_enb gate_en vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
+xml5 gate_enf gate_enb vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
+xml6 gate_enf gate_enb vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
+xml7 gate_enf clk gate_en vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
+xml8 gate_enf clkb gate_en vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
+xmgp1 gb clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ clock gate nand
+xmgp2 gb gate_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ clock gate nand
+xmgn1 gb clk gm vss sg13_lv_nmos w=1u l=0.13u $ stacked pair, 2x
+xmgn2 gm gate_en vss vss sg13_lv_nmos w=1u l=0.13u $ stacked pair, 2x
+xmcp ck gb vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the six tspc clock gates
+xmcn ck gb vss vss sg13_lv_nmos w=1u l=0.13u $ drives the six tspc clock gates
+
+* tspc divide by 2
+xmt1 n1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ stacked pmos, 2x
+xmt2 x ck n1 vdd sg13_lv_pmos w=1u l=0.13u $ stacked pmos, 2x
+xmt3 x t1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ single nmos
+xmt4 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge within the low phase at ss
+xmt5 y x n2 vss sg13_lv_nmos w=1u l=0.13u $ stacked nmos, 2x
+xmt6 n2 ck vss vss sg13_lv_nmos w=1u l=0.13u $ stacked nmos, 2x
+xmt7 t1 y vdd vdd sg13_lv_pmos w=2u l=0.13u  $ sharp t1 edge keeps the q1 and n1 bumps short
+xmt8 t1 ck n3 vss sg13_lv_nmos w=1.5u l=0.13u  $ stacked nmos, sharp t1 edge
+xmt9 n3 y vss vss sg13_lv_nmos w=1.5u l=0.13u  $ stacked nmos, sharp t1 edge
+xmtr t1 rstn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds t1 high while ck is gated low
+
+* Keepers hold every dynamic node and the two stack nodes are tied to their rails, so
+* clock feedthrough and leakage can neither hold a node past the rail for long nor flip
+* it. Keepers that fight a stage are long and narrow. The t1 keeper is clocked, so it
+* can be strong enough to clip the bump that the y precharge couples into t1.
+xmkn n1 gb vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ ties n1 to vdd while ck is high
+xmkn2 n2 xb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ ties n2 to vss while x is low
+xmkx1 xb x vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum sense inverter
+xmkx2 xb x vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum sense inverter
+xmkx3 x xb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
+xmkx4 x xb vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak keeper
+xmky1 y t1 vdd vdd sg13_lv_pmos w=0.15u l=0.4u $ weak keeper for y high
+xmky2 y t1 n4 vss sg13_lv_nmos w=0.15u l=0.4u $ weak keeper for y low
+xmky3 n4 ck vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeps the low keeper off during precharge
+xmq1 q1 t1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ sharp clock for the next stage
+xmq2 q1 t1 vss vss sg13_lv_nmos w=0.75u l=0.13u  $ sharp clock for the next stage
+xmkt1 t1 ck nk vdd sg13_lv_pmos w=1.5u l=0.13u  $ clocked keeper, on only while stage 3 is off
+xmkt3 nk q1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ clocked keeper, strong
+xmkt2 t1 q1 vss vss sg13_lv_nmos w=0.15u l=0.13u  $ weak keeper for t1 low
+
+* two static divide by 2
+xs2 q1 rstn rst q2 vdd vss div8_toggle
+xs3 q2 rstn rst q3 vdd vss div8_toggle
+
+* output buffer
+xmo1 ob q3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ taper stage
+xmo2 ob q3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ taper stage
+xmo3 out ob vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ 15 fF of fb load
+xmo4 out ob vss vss sg13_lv_nmos w=0.8u l=0.13u $ 15 fF of fb load
+
+* wire loads
+xw1 ck vss cparasitic c=2f
+xw2 q1 vss cparasitic c=2f
+xw3 q2 vss cparasitic c=2f
+xw4 rst vss cparasitic c=2f
+.ends div8
+
+.subckt div8_toggle c rstn rst q vdd vss
+* local clock
+xmc1 cb c vdd vdd sg13_lv_pmos w=1u l=0.13u  $ sharp cb into four pass gates
+xmc2 cb c vss vss sg13_lv_nmos w=0.5u l=0.13u  $ sharp cb into four pass gates
+
+* master, transparent while c is low, reset to m low
+xma1 s cb m vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
+xma2 s c m vdd sg13_lv_pmos w=0.3u l=0.13u $ pass gate
+xma3 mb m vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ reset nand
+xma4 mb rstn vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ reset nand
+xma5 mb m na vss sg13_lv_nmos w=0.4u l=0.13u $ stacked nmos, 2x
+xma6 na rstn vss vss sg13_lv_nmos w=0.4u l=0.13u $ stacked nmos, 2x
+xma7 mf mb vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
+xma8 mf mb vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
+xma9 mf c m vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
+xma10 mf cb m vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
+
+* slave, transparent while c is high, reset to q low
+xsl1 mb c s vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
+xsl2 mb cb s vdd sg13_lv_pmos w=0.3u l=0.13u $ pass gate
+xsl3 q s nb vdd sg13_lv_pmos w=1.2u l=0.13u  $ stacked pmos of the reset nor, sharp q
+xsl4 nb rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ stacked pmos of the reset nor, sharp q
+xsl5 q s vss vss sg13_lv_nmos w=0.5u l=0.13u  $ reset nor, sharp q
+xsl6 q rst vss vss sg13_lv_nmos w=0.5u l=0.13u  $ reset nor
+xsl7 sf q vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
+xsl8 sf q vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
+xsl9 sf cb s vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
+xsl10 sf c s vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
+.ends div8_toggle

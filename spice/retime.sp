@@ -1,0 +1,35 @@
+.subckt retime d clk q vdd vss
+* local clocks
+xmc1 cb clk vdd vdd sg13_lv_pmos w=1u l=0.13u  $ drives four pass gates
+xmc2 cb clk vss vss sg13_lv_nmos w=0.5u l=0.13u  $ drives four pass gates
+
+* master, transparent while clk is low
+xma1 d cb m vss sg13_lv_nmos w=0.6u l=0.13u  $ wide pass gate, m carries the nand load
+xma2 d clk m vdd sg13_lv_pmos w=0.6u l=0.13u  $ wide pass gate, m carries the nand load
+xma3 mb m vdd vdd sg13_lv_pmos w=1u l=0.13u  $ nand with d, drives the wide slave pass gate
+xma4 mb d vdd vdd sg13_lv_pmos w=1u l=0.13u  $ a low d forces mb high with the clock stopped high
+xma5n mb m na vss sg13_lv_nmos w=1u l=0.13u  $ stacked nmos, 2x
+xma6n na d vss vss sg13_lv_nmos w=1u l=0.13u  $ stacked nmos, 2x
+xma5 mf mb vdd vdd sg13_lv_pmos w=0.4u l=0.13u  $ feedback inverter
+xma6 mf mb vss vss sg13_lv_nmos w=0.2u l=0.13u  $ feedback inverter
+xma7 mf clk m vss sg13_lv_nmos w=0.3u l=0.13u  $ hold gate
+xma8 mf cb m vdd sg13_lv_pmos w=0.3u l=0.13u  $ hold gate
+
+* slave, transparent while clk is high
+xsl1 mb clk s vss sg13_lv_nmos w=0.6u l=0.13u  $ wide pass gate for clk to q
+xsl2 mb cb s vdd sg13_lv_pmos w=0.6u l=0.13u  $ wide pass gate for clk to q
+xsl3 sb s vdd vdd sg13_lv_pmos w=0.4u l=0.13u  $ forward inverter
+xsl4 sb s vss vss sg13_lv_nmos w=0.2u l=0.13u  $ forward inverter
+xsl5 sf sb vdd vdd sg13_lv_pmos w=0.4u l=0.13u  $ feedback inverter
+xsl6 sf sb vss vss sg13_lv_nmos w=0.2u l=0.13u  $ feedback inverter
+xsl7 sf cb s vss sg13_lv_nmos w=0.3u l=0.13u  $ hold gate
+xsl8 sf clk s vdd sg13_lv_pmos w=0.3u l=0.13u  $ hold gate
+
+* output
+* A low d clears q without a clock edge (nand in the master, pull-up on s), so a stopped
+* clock can never leave div8 running after restart falls.
+xmo1 q s vdd vdd sg13_lv_pmos w=2u l=0.13u  $ drives rstn across div8
+xmo2 q s vss vss sg13_lv_nmos w=1u l=0.13u  $ drives rstn across div8
+xmclr s d vdd vdd sg13_lv_pmos w=1u l=0.13u  $ overrides the hold gate with the clock stopped low
+xw1 q vss cparasitic c=3f
+.ends retime
