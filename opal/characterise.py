@@ -159,8 +159,11 @@ def lv_probe(corner):
 
 def stress(found, columns, time, hold=20e-12):
     worst, where = 0.0, ""
+    missing = sorted({node for _, _, terminals in found for node in terminals if node != "0" and node not in columns})
+    if missing:
+        raise SimulationError(f"no waveform for {missing[:5]}")
     for name, _, terminals in found:
-        wave = [columns.get(node, np.zeros_like(time)) if node != "0" else np.zeros_like(time) for node in terminals]
+        wave = [np.zeros_like(time) if node == "0" else columns[node] for node in terminals]
         for i in range(len(wave)):
             for j in range(i + 1, len(wave)):
                 peak = measure.held_peak(time, wave[i] - wave[j], hold)
@@ -215,9 +218,6 @@ def ten_cycles(corner, tuning, band, vlock):
         if block.shape[0] != time.size:
             raise SimulationError(f"lv{index}.txt and loop_main.txt differ in length")
         columns.update({node: block[:, k + 1] for k, node in enumerate(chunk)})
-    missing = [node for node in nodes if node not in columns]
-    if missing:
-        raise SimulationError(f"no waveform for {missing[:5]}")
     worst, where = stress(found, columns, time)
 
     say("ten_cycle_cpu_s", cpu)

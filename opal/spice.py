@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -58,8 +59,11 @@ def run(name, text, corner):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     log_text = (folder / "ngspice.log").read_text(errors="replace")
     fatal = [line for line in log_text.splitlines()
              if re.search(r"\berror\b|could not find|singular matrix|timestep too small|aborted", line, re.I)
@@ -67,9 +71,4 @@ def run(name, text, corner):
     if result.returncode != 0 or fatal:
         reason = fatal[0] if fatal else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: {reason} (see {folder}/ngspice.log)")
-    return folder, cpu_seconds(log_text)
-
-
-def cpu_seconds(log_text):
-    match = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text)
-    return float(match[-1]) if match else float("nan")
+    return folder, cpu

@@ -28,13 +28,13 @@ xw_vbank vbank vss cparasitic c=10f
 xw_vpm vpm vss cparasitic c=10f
 xw_vpl vpl vss cparasitic c=10f
 
-* varactor ladder, eleven 16 kohm units of 0.1 v; vvar sits six units up and moves by one tap
-xu1 vbg var10 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
-xu2 var10 var9 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
+* varactor ladder, eleven 16 kohm units of 0.1 v; vvar sits ten units up at 1.0 v and moves by one tap
+xu1 vbg vvar vss rppd w=0.5u l=30.87u  $ 16 kohm unit
+xu2 vvar var9 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu3 var9 var8 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu4 var8 var7 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
-xu5 var7 vvar vss rppd w=0.5u l=30.87u  $ 16 kohm unit
-xu6 vvar var5 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
+xu5 var7 var6 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
+xu6 var6 var5 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu7 var5 var4 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu8 var4 var3 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu9 var3 var2 vss rppd w=0.5u l=30.87u  $ 16 kohm unit

@@ -1,0 +1,144 @@
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from opal.measure import MeasureError, frequency, load_wrdata  # noqa: E402
+
+BANDS = range(8)
+WINDOW_V = 0.02
+VCTRL_LOW = 0.30
+VCTRL_HIGH = 0.84
+HOLD_S = 3e-9
+# the .ic kick is no state the circuit meets, so stress is read once it has died away
+STRESS_SETTLE_S = 2e-9
+RANGE_LOW_HZ = 9.75e9
+RANGE_HIGH_HZ = 10.25e9
+
+# column order of the stress files, after the time column
+STRESS_NODES = (
+    "vctrl fta ftb fma fmb fla flb x0a x0b g0 x1a x1b g1 x2a x2b g2 n0 n1 n2 b0 b1 b2 vbg "
+    "en vdd ts s4 s9 s10 s11 m11 s12 m12 s7 s8 la"
+).split()
+
+# terminals of every sg13_lv device in the oscillator; 0 is vss
+LV_DEVICES = (
+    [("vctrl", gate, "0") for gate in ("fta", "ftb", "fma", "fmb", "fla", "flb")]
+    + [(f"x{k}a", f"g{k}", f"x{k}b", "0") for k in range(3)]
+    + [(f"n{k}", f"b{k}", "0", "vbg") for k in range(3)]
+    + [(f"g{k}", f"n{k}", "0", "vbg") for k in range(3)]
+    + [("ts", "en", "0"), ("s9", "en", "0"), ("s7", "en", "0"), ("s8", "en", "0")]
+    + [("s4", "vdd", "0"), ("s10", "vdd", "0")]
+    + [("s11", "en", "m11"), ("m11", "b1", "0"), ("s12", "en", "m12"), ("m12", "b2", "0")]
+)
+
+STRESS_CASES = [f"stress_v{v}_c{c}.txt" for v in (0, 1) for c in (0, 7)]
+
+
+def window_edges(time, vctrl):
+    # the 1 kohm drive leaves rf ripple on vctrl, so smooth it over 200 ps first
+    step = np.median(np.diff(time))
+    points = max(1, int(round(200e-12 / step)))
+    smooth = np.convolve(vctrl, np.ones(points) / points, mode="same")
+    levels = np.arange(VCTRL_LOW, VCTRL_HIGH + WINDOW_V / 2, WINDOW_V)
+    late = time > HOLD_S
+    edges = []
+    for level in levels:
+        reached = np.nonzero(late & (smooth >= level))[0]
+        if reached.size == 0:
+            raise MeasureError(f"vctrl never reaches {level:.2f} V")
+        edges.append(time[reached[0]])
+    return levels, np.array(edges)
+
+
+def tuning_curve(path):
+    data = load_wrdata(path)
+    if data.shape[1] < 5:
+        raise MeasureError(f"{path}: expected vdiff, vctrl, la and vout")
+    time, vdiff, vctrl = data[:, 0], data[:, 1], data[:, 2]
+    levels, edges = window_edges(time, vctrl)
+    centres = levels[:-1] + WINDOW_V / 2
+    freqs = np.array([frequency(time, vdiff, 0.0, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    late = time > edges[0]
+    tank = (data[late, 3].max() - data[late, 3].min()) / 2
+    output = (data[late, 4].max() - data[late, 4].min()) / 4
+    return centres, freqs, tank, output
+
+
+def overlap_pct(curves):
+    worst = np.inf
+    for a, b in zip(curves[:-1], curves[1:]):
+        low = max(a.min(), b.min())
+        high = min(a.max(), b.max())
+        step = abs((a.min() + a.max()) / 2 - (b.min() + b.max()) / 2)
+        if step <= 0:
+            raise MeasureError("two bands share a centre frequency")
+        worst = min(worst, 100 * (high - low) / step)
+    return worst
+
+
+def gains_mhz_per_v(centres, freqs):
+    local = np.diff(freqs) / np.diff(centres) / 1e6
+    mean = (freqs[-1] - freqs[0]) / (centres[-1] - centres[0]) / 1e6
+    return local, mean
+
+
+def lv_stress(path):
+    data = load_wrdata(path)
+    if data.shape[1] != len(STRESS_NODES) + 1:
+        raise MeasureError(f"{path}: expected {len(STRESS_NODES)} nodes, found {data.shape[1] - 1}")
+    data = data[data[:, 0] >= STRESS_SETTLE_S]
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: ends before {STRESS_SETTLE_S * 1e9:.0f} ns")
+    nodes = {name: data[:, i + 1] for i, name in enumerate(STRESS_NODES)}
+    nodes["0"] = np.zeros(data.shape[0])
+    worst = 0.0
+    for terminals in LV_DEVICES:
+        for i, first in enumerate(terminals):
+            for second in terminals[i + 1:]:
+                worst = max(worst, float(np.max(np.abs(nodes[first] - nodes[second]))))
+    return worst
+
+
+def main():
+    rows, curves, gains, means, tanks, outputs = [], [], [], [], [], []
+    for band in BANDS:
+        centres, freqs, tank, output = tuning_curve(f"band{band}.txt")
+        rows += [(band, f"{v:.3f}", f"{f:.6e}") for v, f in zip(centres, freqs)]
+        curves.append(freqs)
+        local, mean = gains_mhz_per_v(centres, freqs)
+        gains.append(local.max())
+        means.append(mean)
+        tanks.append(tank)
+        outputs.append(output)
+
+    stress = max(lv_stress(name) for name in STRESS_CASES)
+    f_min = min(c.min() for c in curves)
+    f_max = max(c.max() for c in curves)
+
+    with open("osc_tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "freq_hz"])
+        writer.writerows(rows)
+
+    print(f"f_min_ghz = {f_min / 1e9:.4f}")
+    print(f"f_max_ghz = {f_max / 1e9:.4f}")
+    print(f"overlap_pct = {overlap_pct(curves):.1f}")
+    print(f"lv_stress_v = {stress:.4f}")
+    print(f"margin_low_pct = {100 * (RANGE_LOW_HZ - f_min) / RANGE_LOW_HZ:.2f}")
+    print(f"margin_high_pct = {100 * (f_max - RANGE_HIGH_HZ) / RANGE_HIGH_HZ:.2f}")
+    print(f"kvco_max_mhz_per_v = {max(gains):.0f}")
+    print(f"kvco_mean_mhz_per_v = {np.mean(means):.0f}")
+    print(f"tank_swing_min_v = {min(tanks):.3f}")
+    print(f"tank_swing_max_v = {max(tanks):.3f}")
+    print(f"output_swing_min_v = {min(outputs):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"osc_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,141 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "osc_post.py"
+
+spec = importlib.util.spec_from_file_location("osc_post", SCRIPT)
+osc_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(osc_post)
+
+STEP_S = 2e-12
+GAIN_HZ_PER_V = 500e6
+
+
+def band_centre_hz(band):
+    return 10.9e9 - 0.25e9 * band
+
+
+def write_band(folder, band, gain=GAIN_HZ_PER_V):
+    time = np.arange(0, 32e-9, STEP_S)
+    vctrl = np.interp(time, [0, 3e-9, 32e-9], [0.28, 0.28, 0.86])
+    freq = band_centre_hz(band) + gain * (vctrl - 0.57)
+    phase = 2 * np.pi * np.cumsum(freq) * STEP_S
+    vdiff = 0.8 * np.sin(phase)
+    la = 2.5 + vdiff / 2
+    vout = 0.7 * np.sin(phase)
+    columns = [time, vdiff, time, vctrl, time, la, time, vout]
+    np.savetxt(folder / f"band{band}.txt", np.column_stack(columns))
+
+
+def write_stress(folder, peak=1.0):
+    time = np.arange(0, 5e-9, STEP_S)
+    count = len(osc_post.STRESS_NODES)
+    values = np.full((time.size, count), 0.5)
+    values[:, osc_post.STRESS_NODES.index("fta")] = peak
+    values[:, osc_post.STRESS_NODES.index("vctrl")] = 0.0
+    columns = []
+    for i in range(count):
+        columns += [time, values[:, i]]
+    for name in osc_post.STRESS_CASES:
+        np.savetxt(folder / name, np.column_stack(columns))
+
+
+def run_post(folder):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT)], cwd=folder, capture_output=True, text=True
+    )
+
+
+def figures(output):
+    result = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        result[name] = float(value)
+    return result
+
+
+def test_known_tuning(tmp_path):
+    for band in range(8):
+        write_band(tmp_path, band)
+    write_stress(tmp_path, peak=1.1)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    # windows are 0.30 to 0.84 V, read at their centres 0.31 to 0.83 V
+    assert result["f_max_ghz"] == pytest.approx((band_centre_hz(0) + GAIN_HZ_PER_V * 0.26) / 1e9, abs=2e-3)
+    assert result["f_min_ghz"] == pytest.approx((band_centre_hz(7) - GAIN_HZ_PER_V * 0.26) / 1e9, abs=2e-3)
+    assert result["kvco_mean_mhz_per_v"] == pytest.approx(500, rel=0.02)
+    assert result["kvco_max_mhz_per_v"] == pytest.approx(500, rel=0.05)
+    # each band spans 260 MHz against a 250 MHz step
+    assert result["overlap_pct"] == pytest.approx(100 * 10 / 250, abs=2)
+    assert result["lv_stress_v"] == pytest.approx(1.1, abs=1e-6)
+    csv_rows = (tmp_path / "osc_tuning.csv").read_text().splitlines()
+    assert csv_rows[0] == "band,vctrl_v,freq_hz"
+    assert len(csv_rows) == 1 + 8 * 27
+
+
+def test_overlap_takes_the_worst_pair_in_either_order():
+    wide = np.array([10.0e9, 10.3e9])
+    narrow = np.array([9.8e9, 10.05e9])
+    lower = np.array([9.6e9, 9.9e9])
+    forward = osc_post.overlap_pct([wide, narrow, lower])
+    backward = osc_post.overlap_pct([lower, narrow, wide])
+    assert forward == pytest.approx(backward)
+    # wide against narrow: 50 MHz shared over a 225 MHz step, worse than 100 over 175 below
+    assert forward == pytest.approx(100 * 0.05 / 0.225)
+
+
+def test_gap_between_bands_is_negative():
+    assert osc_post.overlap_pct([np.array([10.2e9, 10.4e9]), np.array([9.9e9, 10.1e9])]) < 0
+
+
+def test_gain_sign_follows_the_curve():
+    centres = np.array([0.31, 0.33, 0.35])
+    local, mean = osc_post.gains_mhz_per_v(centres, np.array([10.00e9, 10.01e9, 10.03e9]))
+    assert local.tolist() == pytest.approx([500, 1000])
+    assert mean == pytest.approx(750)
+    local, mean = osc_post.gains_mhz_per_v(centres, np.array([10.03e9, 10.01e9, 10.00e9]))
+    assert mean == pytest.approx(-750)
+
+
+def test_missing_band_fails(tmp_path):
+    for band in range(7):
+        write_band(tmp_path, band)
+    write_stress(tmp_path)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "band7" in done.stderr
+
+
+def test_garbled_band_fails(tmp_path):
+    for band in range(8):
+        write_band(tmp_path, band)
+    write_stress(tmp_path)
+    (tmp_path / "band3.txt").write_text("0 1 2\nnot a number\n")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_dead_oscillator_fails(tmp_path):
+    for band in range(8):
+        write_band(tmp_path, band)
+    write_stress(tmp_path)
+    data = np.loadtxt(tmp_path / "band5.txt")
+    data[:, 1] = 0.3
+    np.savetxt(tmp_path / "band5.txt", data)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "edges" in done.stderr
+
+
+def test_short_stress_file_fails(tmp_path):
+    for band in range(8):
+        write_band(tmp_path, band)
+    write_stress(tmp_path)
+    np.savetxt(tmp_path / osc_post.STRESS_CASES[0], np.zeros((5, 4)))
+    assert run_post(tmp_path).returncode != 0
