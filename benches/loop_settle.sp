@@ -35,7 +35,10 @@ rphase phase 0 1e12
 bfb fb_src 0 v='{vdd}/2*(1+tanh(@SHARP@*sin(2*pi*(@FREF@*time + v(phase) - @FBDELAY@))))'
 rfb fb_src fb 100
 
+* detector outputs preset low: left free, the operating point can settle on both flops set, an
+* unstable state that a noiseless transient never leaves
 .ic v(phase)=@PHI0@ v(cp)=@VLOCK@ v(vctrl)=@VLOCK@ @IC_EXTRA@
++ v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
 .tran 1p @TSTOP@ 0 @TMAX@
 .control
 run

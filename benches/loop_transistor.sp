@@ -16,7 +16,7 @@ vb1 b1 0 @B1@
 vb2 b2 0 @B2@
 vvco_en vco_en 0 {vdd}
 vdiv_en div_en 0 {vdd}
-vcp_en cp_en_src 0 @CP_EN@
+vcp_en cp_en_src 0 {vdd}
 rcp_en cp_en_src cp_en 1k
 vvwin_en vwin_en 0 {vdd}
 vprech prech 0 0
@@ -35,7 +35,9 @@ xtop @TOPNODES@
 xload_p outp vss cap_cmim w=7.3u l=7.3u
 xload_n outn vss cap_cmim w=7.3u l=7.3u
 
+* detector outputs preset low, as in the settling run
 .ic v(xtop.la)=@LA@ v(xtop.lb)=@LB@ v(xtop.cp)=@VLOCK@ v(xtop.vctrl)=@VLOCK@ @IC_EXTRA@
++ v(xtop.up)=0 v(xtop.dn)=0 v(xtop.upb)={vdd} v(xtop.dnb)={vdd}
 .save v(ref) v(fb) v(xtop.vop) v(xtop.von) v(xtop.vctrl) v(xtop.cp) v(outp) v(outn) i(vdd) i(vcc)
 @SAVES@
 .tran 1p @TSTOP@ 0 @TMAX@

@@ -19,19 +19,22 @@ RANGE_HIGH_HZ = 10.25e9
 
 # column order of the stress files, after the time column
 STRESS_NODES = (
-    "vctrl fta ftb fma fmb fla flb x0a x0b g0 x1a x1b g1 x2a x2b g2 n0 n1 n2 b0 b1 b2 vbg "
-    "en vdd ts s4 s9 s10 s11 m11 s12 m12 s7 s8 la"
+    "vctrl vf nd u0a u0b u1a u1b u2a u2b u3a u3b"
+    " d0a d0b d1a d1b d2a d2b x0a x0b g0 x1a x1b g1 x2a x2b g2 n0 n1 n2 bi0 bi1 bi2 vbg "
+    "eg vdd ts s4 s9 s10 s11 m11 s12 m12 s7 s8 la"
 ).split()
 
 # terminals of every sg13_lv device in the oscillator; 0 is vss
 LV_DEVICES = (
-    [("vctrl", gate, "0") for gate in ("fta", "ftb", "fma", "fmb", "fla", "flb")]
+    [("vf", f"u{k}{side}", "0") for k in range(4) for side in "ab"]
+    + [("vctrl", f"d{k}{side}", "0") for k in range(3) for side in "ab"]
+    + [("vdd", "vctrl", "vf", "0"), ("vf", "nd", "0"), ("nd", "0")]
     + [(f"x{k}a", f"g{k}", f"x{k}b", "0") for k in range(3)]
-    + [(f"n{k}", f"b{k}", "0", "vbg") for k in range(3)]
+    + [(f"n{k}", f"bi{k}", "0", "vbg") for k in range(3)]
     + [(f"g{k}", f"n{k}", "0", "vbg") for k in range(3)]
-    + [("ts", "en", "0"), ("s9", "en", "0"), ("s7", "en", "0"), ("s8", "en", "0")]
+    + [("ts", "eg", "0"), ("s9", "eg", "0"), ("s7", "eg", "0"), ("s8", "eg", "0")]
     + [("s4", "vdd", "0"), ("s10", "vdd", "0")]
-    + [("s11", "en", "m11"), ("m11", "b1", "0"), ("s12", "en", "m12"), ("m12", "b2", "0")]
+    + [("s11", "eg", "m11"), ("m11", "bi1", "0"), ("s12", "eg", "m12"), ("m12", "bi2", "0")]
 )
 
 STRESS_CASES = [f"stress_v{v}_c{c}.txt" for v in (0, 1) for c in (0, 7)]

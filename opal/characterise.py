@@ -14,6 +14,8 @@ FREF = 312.5e6
 PHASE_STEP = 200e-12
 PRESET_ERROR = 20e-12
 SETTLE_TIME = 1.0e-6
+RESTART = 1e-9
+FREE_RUN_STOP = 6e-9
 TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vsel0 vsel1 restart "
              "vdd vcc vss").split()
 FILTER_NODE = "zero"
@@ -93,7 +95,7 @@ def settling_run(corner, tuning, band, vlock, loop):
     frequency = " + ".join(f"({c:.12e})*pwr(v(vctrl),{power})" if power else f"({c:.12e})"
                            for power, c in enumerate(coefficients))
     tref = 1 / FREF
-    first_edge = 1e-9
+    first_edge = 2e-9
     crossing = first_edge + 15e-12
     # the constant part of the preset phase goes into the fb delay, so the integrated phase stays near zero
     phase0 = -PHASE_STEP * FREF
@@ -126,11 +128,11 @@ def model_agreement(loop, tuning, band, vlock, errors):
 
 # ten cycles on transistors
 
-def transistor_values(corner, band, vlock, cp_enable, reference, stop, extra=""):
+def transistor_values(corner, band, vlock, reference, stop, extra=None):
     swing = 0.15
     values = {
         "HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "TOPNODES": " ".join(TOP_NODES)
-        + " opal_top", "CP_EN": cp_enable, "TRESTART": 1e-9, "REFSOURCE": reference, "VLOCK": vlock,
+        + " opal_top", "TRESTART": RESTART, "REFSOURCE": reference, "VLOCK": vlock,
         "LA": corner.vcc + swing, "LB": corner.vcc - swing, "IC_EXTRA": f"v(xtop.xfilter.{FILTER_NODE})={vlock}",
         "TSTOP": stop, "TMAX": 2e-12, "SAVES": "", "WRITES": "", **band_bits(band, corner.vdd),
     }
@@ -139,14 +141,16 @@ def transistor_values(corner, band, vlock, cp_enable, reference, stop, extra="")
 
 
 def free_run(corner, band, vlock, attempt):
-    values = transistor_values(corner, band, vlock, 0, "0", 12e-9)
+    # the same circuit as the ten-cycle run without reference edges, so both start from one operating
+    # point: the CML dividers are bistable, and any change to the circuit can flip their starting state
+    values = transistor_values(corner, band, vlock, "0", FREE_RUN_STOP)
     folder, cpu = run(f"free_run{attempt}", fill(bench_text("loop_transistor.sp"), values), corner)
     data = measure.load_wrdata(folder / "loop_main.txt")
     time, fb, vop, von = data[:, 0], data[:, 2], data[:, 3], data[:, 4]
     fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
     if fb_edges.size == 0:
         raise SimulationError("the divider gave no fb edge after the restart")
-    fosc = measure.frequency(time, vop - von, 0.0, start=time[-1] - 4e-9)
+    fosc = measure.frequency(time, vop - von, 0.0, start=RESTART, stop=fb_edges[0])
     return fb_edges[0], fosc, cpu
 
 
@@ -193,8 +197,7 @@ def ten_cycles(corner, tuning, band, vlock):
     first_ref = first_fb - PRESET_ERROR - 15e-12
     reference = f"pulse(0 {corner.vdd} {first_ref:.6e} 30p 30p {tref / 2 - 30e-12:.6e} {tref:.6e})"
     stop = first_ref + 10 * tref + 0.4e-9
-    values = transistor_values(corner, band, vlock, corner.vdd, reference, stop,
-                               {"SAVES": saves, "WRITES": writes})
+    values = transistor_values(corner, band, vlock, reference, stop, {"SAVES": saves, "WRITES": writes})
     folder, cpu = run("ten_cycles", fill(bench_text("loop_transistor.sp"), values), corner)
 
     data = measure.load_wrdata(folder / "loop_main.txt")
@@ -218,7 +221,9 @@ def ten_cycles(corner, tuning, band, vlock):
         if block.shape[0] != time.size:
             raise SimulationError(f"lv{index}.txt and loop_main.txt differ in length")
         columns.update({node: block[:, k + 1] for k, node in enumerate(chunk)})
-    worst, where = stress(found, columns, time)
+    # the preset state is no operating point, so stress counts from the first reference edge
+    window = time >= ref_edges[0]
+    worst, where = stress(found, {node: wave[window] for node, wave in columns.items()}, time[window])
 
     say("ten_cycle_cpu_s", cpu)
     say("ten_cycle_steps", time.size)

@@ -13,6 +13,7 @@ HEADER = ["band", "vctrl_v", "freq_hz"]
 DEGREE = 5
 
 # points kept beyond each end of the window for the fit
+COVER_TOLERANCE = 0.011
 MARGIN = 0.06
 
 
@@ -99,7 +100,8 @@ def fit_band(band, vctrl, freq, window=WINDOW, degree=DEGREE):
     if np.unique(vctrl).size != vctrl.size:
         raise FitError(f"band {band}: repeated vctrl values")
     low, high = float(vctrl.min()), float(vctrl.max())
-    if low > window[0] + 1e-3 or high < window[1] - 1e-3:
+    # readings are window centres 20 mV apart, so the outermost sit 10 mV inside the window
+    if low > window[0] + COVER_TOLERANCE or high < window[1] - COVER_TOLERANCE:
         raise FitError(f"band {band}: data cover {low:.3f} to {high:.3f} V, short of the window")
 
     polynomial = Polynomial.fit(vctrl, freq, degree).convert()

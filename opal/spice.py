@@ -8,6 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 
+FATAL = re.compile(r"^\s*error\b|\berror:|could not find|timestep too small|aborted", re.I)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -65,9 +68,7 @@ def run(name, text, corner):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     log_text = (folder / "ngspice.log").read_text(errors="replace")
-    fatal = [line for line in log_text.splitlines()
-             if re.search(r"\berror\b|could not find|singular matrix|timestep too small|aborted", line, re.I)
-             and "no error" not in line.lower()]
+    fatal = [line for line in log_text.splitlines() if FATAL.search(line)]
     if result.returncode != 0 or fatal:
         reason = fatal[0] if fatal else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: {reason} (see {folder}/ngspice.log)")

@@ -37,7 +37,7 @@ def write_stress(folder, peak=1.0):
     time = np.arange(0, 5e-9, STEP_S)
     count = len(osc_post.STRESS_NODES)
     values = np.full((time.size, count), 0.5)
-    values[:, osc_post.STRESS_NODES.index("fta")] = peak
+    values[:, osc_post.STRESS_NODES.index("u0a")] = peak
     values[:, osc_post.STRESS_NODES.index("vctrl")] = 0.0
     columns = []
     for i in range(count):
