@@ -1,7 +1,7 @@
 loop settling run, detector, pump, filter and bias on transistors
 .include @HEADER@
 .include @NETLIST@
-.options method=trap reltol=3e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-17
+.options method=trap reltol=3e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-17 itl1=500 itl6=500
 
 * supplies
 vdd vdd 0 {vdd}

@@ -5,7 +5,7 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iivco 0 ivco 25u
 vvvar vvar_s 0 1.0
-rvvar vvar_s vvar 10k
+rvvar vvar_s vvar 15k
 vvbank vbank_s 0 0.6
 rvbank vbank_s vbank 10k
 vvbg vbg_s 0 1.1
@@ -37,11 +37,12 @@ xdiv_load_n d1n 0 cparasitic c=20f
 xbuf_load_p bufp 0 cap_cmim w=7.3u l=7.3u
 xbuf_load_n bufn 0 cap_cmim w=7.3u l=7.3u
 
-.ic v(la)={vcc+0.2} v(lb)={vcc-0.2}
+* a 0.2 v kick left the slow-corner operating point without a solution
+.ic v(la)={vcc+0.1} v(lb)={vcc-0.1}
 .options method=trap
 
 .control
-save vcc#branch lb outp outn vctrl xvco.fta xvco.ftb xvco.fma xvco.fmb xvco.fla xvco.flb xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 b0 b1 b2 vbg en vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la
+save vcc#branch lb outp outn vctrl xvco.vf xvco.nd xvco.u0a xvco.u0b xvco.u1a xvco.u1b xvco.u2a xvco.u2b xvco.u3a xvco.u3b xvco.d0a xvco.d0b xvco.d1a xvco.d1b xvco.d2a xvco.d2b xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 xvco.bi0 xvco.bi1 xvco.bi2 vbg xvco.eg vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la
 op
 let vl = v(vdd)
 set vlogic = $&vl
@@ -49,7 +50,9 @@ destroy all
 set steps = 0
 
 * tuning sweep, one run a band
+* reset before each run: carried-over state once stopped an ff band on a too-small time step
 foreach code 0 1 2 3 4 5 6 7
+  reset
   let b2 = floor($code/4)
   let b1 = floor(($code - 4*b2)/2)
   let b0 = $code - 4*b2 - 2*b1
@@ -74,6 +77,7 @@ end
 * lv stress at the vctrl extremes with every bank switch on and off
 foreach vc 0 1
   foreach code 0 7
+    reset
     let v0 = $vlogic*$code/7
     alter vbit0 dc = $&v0
     alter vbit1 dc = $&v0
@@ -81,7 +85,7 @@ foreach vc 0 1
     let vcv = $vc*$vlogic
     alter @vctl[pwl] = [ 0 $&vcv 1n $&vcv ]
     tran 2p 4n 0 2p
-    wrdata stress_v{$vc}_c{$code}.txt vctrl xvco.fta xvco.ftb xvco.fma xvco.fmb xvco.fla xvco.flb xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 b0 b1 b2 vbg en vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la
+    wrdata stress_v{$vc}_c{$code}.txt vctrl xvco.vf xvco.nd xvco.u0a xvco.u0b xvco.u1a xvco.u1b xvco.u2a xvco.u2b xvco.u3a xvco.u3b xvco.d0a xvco.d0b xvco.d1a xvco.d1b xvco.d2a xvco.d2b xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 xvco.bi0 xvco.bi1 xvco.bi2 vbg xvco.eg vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la
     let n = $steps + length(time)
     set steps = $&n
     destroy all

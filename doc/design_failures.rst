@@ -131,6 +131,27 @@ Bench start-up and windows
    12 mV through its 1 kohm drive, so the ramp now runs to 0.86 V. The stress reading saw 2.0 V from
    the start-up kick, so stress is read after 2 ns.
 
+Gain collapse at the top of the window
+   The first tuning curves were S-shaped, with about 350 MHz/V at vctrl 0.30 V, up to 900 MHz/V in
+   the middle and 50 to 100 MHz/V at 0.84 V, so the loop bandwidth fell to 0.8 MHz where a band was
+   used near the top of the window. A varactor group centred there would need its gate near 1.3 V,
+   past the thin-oxide limit once the swing is added. The upper four of seven groups now take their
+   channel from an lv NMOS follower one threshold below vctrl, and the group widths taper so the gain
+   stays flat along a band. The gain now stays within 380 to 773 MHz/V at tt, ss and ff.
+
+Capacitance on vctrl
+   Twelve large varactor cells behind small coupling capacitors put 0.83 pF on vctrl, which cost the
+   loop about 15 degrees of phase margin. Smaller cells behind larger coupling capacitors, with only
+   three groups on vctrl itself, brought it to 0.27 pF at 0.57 V.
+
+Band range below the bank step
+   The first run of the new varactors overlapped adjacent bands by 1.8 %, because each band's range
+   was smaller than the bank step. Wider cells and a smaller fixed capacitor restored the overlap.
+
+Control ripple on logic-level gates
+   en and the band bits sat at vdd plus 3 mV of ripple. They now pass through a 0.98 divider with
+   150 fF before any gate.
+
 Divider chain
 -------------
 
@@ -173,3 +194,29 @@ TSPC dynamic nodes
 Divider bench start
    The operating point failed with en low and ideal 25 uA sources into gated diodes, so the divider
    bench holds en high.
+
+Thin-oxide stress in the logic blocks
+-------------------------------------
+
+Floating stack nodes past the rails
+   The first closed loop at tt held 1.485 V across the detector's reset nand (its inner node rn1 fell
+   to -0.29 V), 1.42 V across the series PMOS pairs of the detector flops (una and dna rose to 1.43 V),
+   and 1.43 V across div8's TSPC keeper (nk rose to 1.44 V), each for more than 20 ps. These inner
+   nodes floated while a switching gate coupled into them. una and dna are now tied low during reset,
+   rn1 is tied high while dq is low, nk is tied low while q1 is high, and the clocked device of the
+   TSPC stack sits next to its output so n4 is always tied. The worst held voltage fell to 1.32 V
+   in the detector and 1.28 V in div8 at tt, which still fails. The rest comes from internal edges
+   of 40 to 70 ps that bump 50 to 100 mV past a rail, and is listed as open.
+
+Keeper against the reset
+   A PMOS keeper on the detector's sense node ux fought the reset, which grew to 254 ps and turned
+   near low at +20 ps. It was replaced by a clocked keeper that holds ux low after reset.
+
+Slower reset from the stack tie
+   Tying rn1 high slowed the reset nand and flipped near. xra1 and xra2 went to 1.5 um and xrb3 to
+   3 um, and the reset is now 217 ps at tt against 227 ps before. Widening the reset NMOS instead
+   loaded the reset net and made it slower (268 ps), so that change was undone.
+
+Keeper on the divide-by-2 sense node
+   A strong keeper on x made the undershoot on xb, its sense inverter's output, much worse. The weak
+   keeper was kept.

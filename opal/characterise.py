@@ -55,15 +55,15 @@ def oscillator_tuning(corner):
     return fit.load_tuning(folder / "osc_tuning.csv")
 
 
-def pump_currents(corner):
+def pump_bench(corner):
     folder, cpu = run("pump", compose(bench_text("pump.sp"), corner), corner)
     found = figures((folder / "ngspice.log").read_text())
     try:
-        up, down = found["pump_up_ua"][-1], found["pump_dn_ua"][-1]
+        up, down, reset = found["pump_up_ua"][-1], found["pump_dn_ua"][-1], found["reset_pulse_ps"][-1]
     except KeyError as missing:
         raise SimulationError(f"the pump bench printed no {missing}") from None
     say("pump_cpu_s", cpu)
-    return up * 1e-6, down * 1e-6
+    return up * 1e-6, down * 1e-6, reset * 1e-12
 
 
 def vctrl_load(corner, band, vlock):
@@ -82,10 +82,11 @@ def vctrl_load(corner, band, vlock):
 def fitted_loop(corner, tuning, target):
     band, vlock = fit.choose_band(tuning, target)
     gain = fit.gain(tuning, band, vlock)
-    up, down = pump_currents(corner)
+    up, down, reset = pump_bench(corner)
     cload = vctrl_load(corner, band, vlock)
-    loop = model.Loop(icp=(up + down) / 2, kvco_hz_per_v=gain, c_vctrl=cload, fref=target / N, n=N)
-    return loop, band, vlock, (up, down)
+    loop = model.Loop(icp=(up + down) / 2, kvco_hz_per_v=gain, c_vctrl=cload, fref=target / N, n=N,
+                      reset_delay=reset)
+    return loop, band, vlock, (up - down) / loop.icp
 
 
 # settling run
@@ -119,9 +120,9 @@ def settling_run(corner, tuning, band, vlock, loop):
     return ref_edges[:count], errors, float(np.interp(time[-1], time, vctrl))
 
 
-def model_agreement(loop, tuning, band, vlock, errors):
+def model_agreement(loop, tuning, band, vlock, errors, mismatch):
     curve = fit.curve(tuning, band)
-    response = model.phase_step_response(loop, curve, vlock, errors[0], errors.size)
+    response = model.phase_step_response(loop, curve, vlock, errors[0], errors.size, mismatch)
     gap = np.max(np.abs(response[: errors.size] - errors))
     return 100 * gap / np.max(np.abs(errors))
 
@@ -240,7 +241,7 @@ def ten_cycles(corner, tuning, band, vlock):
 def loop_bench(corner):
     target = N * FREF
     tuning = oscillator_tuning(corner)
-    loop, band, vlock, _ = fitted_loop(corner, tuning, target)
+    loop, band, vlock, mismatch = fitted_loop(corner, tuning, target)
     say("band", band)
     say("vlock_v", vlock)
     ref_edges, errors, vfinal = settling_run(corner, tuning, band, vlock, loop)
@@ -248,7 +249,7 @@ def loop_bench(corner):
     settled = bool(np.all(np.abs(tail) <= 20e-12) and np.ptp(tail) < 1e-12)
     say("settled_error_ps", tail[-1] * 1e12)
     say("settled_move_ps", np.ptp(tail) * 1e12)
-    agreement = model_agreement(loop, tuning, band, vlock, errors)
+    agreement = model_agreement(loop, tuning, band, vlock, errors, mismatch)
     transistors_ok, power, worst = ten_cycles(corner, tuning, band, vfinal)
     say("locked", int(settled and transistors_ok))
     say("model_error_pct", agreement)
@@ -259,9 +260,9 @@ def loop_bench(corner):
 def model_bench(corner):
     tuning = oscillator_tuning(corner)
     target = N * FREF
-    loop, band, vlock, _ = fitted_loop(corner, tuning, target)
+    loop = fitted_loop(corner, tuning, target)[0]
     say("bandwidth_nominal_mhz", loop.unity_gain_hz() / 1e6)
-    for used_band, gain in fit.used_gains(tuning, 9.75e9, 10.25e9):
+    for _, gain in fit.used_gains(tuning, 9.75e9, 10.25e9):
         varied = dataclasses.replace(loop, kvco_hz_per_v=gain)
         say("bandwidth_mhz", varied.unity_gain_hz() / 1e6)
         say("phase_margin_deg", varied.phase_margin_deg())

@@ -7,13 +7,17 @@ xmrn rst rstn vss vss sg13_lv_nmos w=0.3u l=0.13u $ small, rst is slow
 * first clk rising edge after rstn rises and never gets a runt pulse.
 xmlc1 clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the latch pass gates
 xmlc2 clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives the latch pass gates
+* clk reaches the latch through a pass gate of the clkb inverter's delay, so both
+* clocks cross together and their feedthrough into gate_en cancels
+xmlc3 clk vdd clkd vss sg13_lv_nmos w=0.15u l=0.13u $ delay of the clkb inverter
+xmlc4 clk vss clkd vdd sg13_lv_pmos w=0.3u l=0.13u $ delay of the clkb inverter
 xml1 rstn clkb gate_en vss sg13_lv_nmos w=0.6u l=0.13u $ wide pass gate, rstn to gate_en is timing critical
-xml2 rstn clk gate_en vdd sg13_lv_pmos w=0.6u l=0.13u $ wide pass gate, rstn to gate_en is timing critical
+xml2 rstn clkd gate_en vdd sg13_lv_pmos w=0.6u l=0.13u $ wide pass gate, rstn to gate_en is timing critical
 xml3 gate_enb gate_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 xml4 gate_enb gate_en vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
 xml5 gate_enf gate_enb vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
 xml6 gate_enf gate_enb vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
-xml7 gate_enf clk gate_en vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
+xml7 gate_enf clkd gate_en vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
 xml8 gate_enf clkb gate_en vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
 xmgp1 gb clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ clock gate nand
 xmgp2 gb gate_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ clock gate nand
@@ -26,6 +30,7 @@ xmcn ck gb vss vss sg13_lv_nmos w=1u l=0.13u $ drives the six tspc clock gates
 xmt1 n1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ stacked pmos, 2x
 xmt2 x ck n1 vdd sg13_lv_pmos w=1u l=0.13u $ stacked pmos, 2x
 xmt3 x t1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ single nmos
+xmt10 n1 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ with xmt1 an inverter, so n1 never floats; as xmt3
 xmt4 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge within the low phase at ss
 xmt5 y x n2 vss sg13_lv_nmos w=1u l=0.13u $ stacked nmos, 2x
 xmt6 n2 ck vss vss sg13_lv_nmos w=1u l=0.13u $ stacked nmos, 2x
@@ -34,23 +39,24 @@ xmt8 t1 ck n3 vss sg13_lv_nmos w=1.5u l=0.13u  $ stacked nmos, sharp t1 edge
 xmt9 n3 y vss vss sg13_lv_nmos w=1.5u l=0.13u  $ stacked nmos, sharp t1 edge
 xmtr t1 rstn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds t1 high while ck is gated low
 
-* Keepers hold every dynamic node and the two stack nodes are tied to their rails, so
+* Keepers hold every dynamic node and the stack nodes are tied, so
 * clock feedthrough and leakage can neither hold a node past the rail for long nor flip
 * it. Keepers that fight a stage are long and narrow. The t1 keeper is clocked, so it
 * can be strong enough to clip the bump that the y precharge couples into t1.
-xmkn n1 gb vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ ties n1 to vdd while ck is high
 xmkn2 n2 xb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ ties n2 to vss while x is low
 xmkx1 xb x vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum sense inverter
 xmkx2 xb x vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum sense inverter
 xmkx3 x xb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
 xmkx4 x xb vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak keeper
 xmky1 y t1 vdd vdd sg13_lv_pmos w=0.15u l=0.4u $ weak keeper for y high
-xmky2 y t1 n4 vss sg13_lv_nmos w=0.15u l=0.4u $ weak keeper for y low
-xmky3 n4 ck vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeps the low keeper off during precharge
+* the clocked device sits next to y, so n4 is tied to vss or to y whenever ck couples it
+xmky2 y ck n4 vss sg13_lv_nmos w=0.15u l=0.13u $ keeps the low keeper off during precharge
+xmky3 n4 t1 vss vss sg13_lv_nmos w=0.15u l=0.4u $ weak keeper for y low
 xmq1 q1 t1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ sharp clock for the next stage
 xmq2 q1 t1 vss vss sg13_lv_nmos w=0.75u l=0.13u  $ sharp clock for the next stage
 xmkt1 t1 ck nk vdd sg13_lv_pmos w=1.5u l=0.13u  $ clocked keeper, on only while stage 3 is off
 xmkt3 nk q1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ clocked keeper, strong
+xmkt4 nk q1 vss vss sg13_lv_nmos w=0.15u l=0.13u  $ ties nk low while q1 is high, else q1 lifts it past vdd
 xmkt2 t1 q1 vss vss sg13_lv_nmos w=0.15u l=0.13u  $ weak keeper for t1 low
 
 * two static divide by 2
@@ -74,21 +80,25 @@ xw4 rst vss cparasitic c=2f
 * local clock
 xmc1 cb c vdd vdd sg13_lv_pmos w=1u l=0.13u  $ sharp cb into four pass gates
 xmc2 cb c vss vss sg13_lv_nmos w=0.5u l=0.13u  $ sharp cb into four pass gates
+* The pass gates take c through a pass gate of one inverter's delay, so their two
+* clocks cross together and the edge feedthrough into m and s cancels.
+xmc3 c vdd cd vss sg13_lv_nmos w=0.3u l=0.13u  $ delay of the cb inverter
+xmc4 c vss cd vdd sg13_lv_pmos w=0.6u l=0.13u  $ delay of the cb inverter
 
 * master, transparent while c is low, reset to m low
 xma1 s cb m vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
-xma2 s c m vdd sg13_lv_pmos w=0.3u l=0.13u $ pass gate
+xma2 s cd m vdd sg13_lv_pmos w=0.3u l=0.13u $ pass gate
 xma3 mb m vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ reset nand
 xma4 mb rstn vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ reset nand
 xma5 mb m na vss sg13_lv_nmos w=0.4u l=0.13u $ stacked nmos, 2x
 xma6 na rstn vss vss sg13_lv_nmos w=0.4u l=0.13u $ stacked nmos, 2x
 xma7 mf mb vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
 xma8 mf mb vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
-xma9 mf c m vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
+xma9 mf cd m vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
 xma10 mf cb m vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
 
 * slave, transparent while c is high, reset to q low
-xsl1 mb c s vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
+xsl1 mb cd s vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
 xsl2 mb cb s vdd sg13_lv_pmos w=0.3u l=0.13u $ pass gate
 xsl3 q s nb vdd sg13_lv_pmos w=1.2u l=0.13u  $ stacked pmos of the reset nor, sharp q
 xsl4 nb rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ stacked pmos of the reset nor, sharp q
@@ -97,5 +107,5 @@ xsl6 q rst vss vss sg13_lv_nmos w=0.5u l=0.13u  $ reset nor
 xsl7 sf q vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
 xsl8 sf q vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
 xsl9 sf cb s vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
-xsl10 sf c s vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
+xsl10 sf cd s vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
 .ends div8_toggle

@@ -13,11 +13,14 @@ xfi4 fclk fbb vdd vdd sg13_lv_pmos w=2u l=0.13u
 * up flop
 xua1 una rst vdd vdd sg13_lv_pmos w=1u l=0.13u  $ precharge path of the sense node
 xua2 ux rclk una vdd sg13_lv_pmos w=1u l=0.13u
+xua7 una rst vss vss sg13_lv_nmos w=0.3u l=0.13u  $ ties una low in reset, else rst couples it past vdd
+xua9 ux rclk uk vss sg13_lv_nmos w=0.15u l=0.13u  $ holds ux low after reset; clocked, so precharge is free
+xua10 uk uy vss vss sg13_lv_nmos w=0.15u l=0.13u  $ small, a set ux loses little charge
 xua3 ux rst vss vss sg13_lv_nmos w=1u l=0.13u  $ fast reset of the sense node
 xua4 uy ux vdd vdd sg13_lv_pmos w=3u l=0.13u  $ pulls the output node high on reset
 xua5 uy rclk unb vss sg13_lv_nmos w=2u l=0.13u  $ series pair sets the clock-to-up delay
 xua6 unb ux vss vss sg13_lv_nmos w=2u l=0.13u
-xuk1 uy uq vdd vdd sg13_lv_pmos w=0.22u l=0.5u  $ weak keeper, holds a dead clock's state
+xuk1 uy uq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ keeper, holds a dead clock's state and clips the bump the ux precharge couples into uy
 xuk2 uy uq vss vss sg13_lv_nmos w=0.22u l=0.5u  $ weak keeper
 xuq1 uq uy vss vss sg13_lv_nmos w=2u l=0.13u
 xuq2 uq uy vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -25,11 +28,14 @@ xuq2 uq uy vdd vdd sg13_lv_pmos w=4u l=0.13u
 * dn flop, a copy of the up flop
 xda1 dna rst vdd vdd sg13_lv_pmos w=1u l=0.13u  $ as the up flop
 xda2 dx fclk dna vdd sg13_lv_pmos w=1u l=0.13u
+xda7 dna rst vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as the up flop
+xda9 dx fclk dk vss sg13_lv_nmos w=0.15u l=0.13u  $ holds dx low after reset; clocked, so precharge is free
+xda10 dk dy vss vss sg13_lv_nmos w=0.15u l=0.13u  $ small, a set dx loses little charge
 xda3 dx rst vss vss sg13_lv_nmos w=1u l=0.13u
 xda4 dy dx vdd vdd sg13_lv_pmos w=3u l=0.13u
 xda5 dy fclk dnb1 vss sg13_lv_nmos w=2u l=0.13u
 xda6 dnb1 dx vss vss sg13_lv_nmos w=2u l=0.13u
-xdk1 dy dq vdd vdd sg13_lv_pmos w=0.22u l=0.5u  $ weak keeper
+xdk1 dy dq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ as the up flop
 xdk2 dy dq vss vss sg13_lv_nmos w=0.22u l=0.5u  $ weak keeper
 xdq1 dq dy vss vss sg13_lv_nmos w=2u l=0.13u
 xdq2 dq dy vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -62,13 +68,14 @@ xdo11 dnb db2 vss vss sg13_lv_nmos w=3u l=0.13u  $ as dn
 xdo12 dnb db2 vdd vdd sg13_lv_pmos w=6u l=0.13u
 
 * reset: both up, or en low; the two gates and the flop's reset give the reset delay
-xra1 both uq rn1 vss sg13_lv_nmos w=1u l=0.13u  $ nand of the two flops
-xra2 rn1 dq vss vss sg13_lv_nmos w=1u l=0.13u
+xra1 both uq rn1 vss sg13_lv_nmos w=1.5u l=0.13u  $ nand of the two flops, wide to discharge rn1 too
+xra2 rn1 dq vss vss sg13_lv_nmos w=1.5u l=0.13u  $ as xra1
 xra3 both uq vdd vdd sg13_lv_pmos w=1u l=0.13u
 xra4 both dq vdd vdd sg13_lv_pmos w=1u l=0.13u
+xra5 rn1 dq vdd vdd sg13_lv_pmos w=1u l=0.13u  $ holds rn1 high while dq is low; as wide as xra1 to clip the uq bump
 xrb1 rst both rn2 vss sg13_lv_nmos w=2u l=0.13u  $ nand with en, drives both flops
 xrb2 rn2 en vss vss sg13_lv_nmos w=2u l=0.13u
-xrb3 rst both vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrb3 rst both vdd vdd sg13_lv_pmos w=3u l=0.13u  $ wide, wins back the delay of the rn1 tie
 xrb4 rst en vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * near flag clock: either flop up, delayed by the reset path and about 50 ps more
@@ -76,6 +83,7 @@ xna1 eith uq nn1 vdd sg13_lv_pmos w=2u l=0.13u  $ nor of the two flops
 xna2 nn1 dq vdd vdd sg13_lv_pmos w=2u l=0.13u
 xna3 eith uq vss vss sg13_lv_nmos w=1u l=0.13u
 xna4 eith dq vss vss sg13_lv_nmos w=1u l=0.13u
+xna5 nn1 dq vss vss sg13_lv_nmos w=1u l=0.13u  $ holds nn1 low while dq is high; as wide as xna4 to clip the uq bump
 xne1 ne1 eith vss vss sg13_lv_nmos w=0.5u l=0.13u  $ five loaded stages stand in for the reset path, and 50 ps
 xne2 ne1 eith vdd vdd sg13_lv_pmos w=1u l=0.13u
 xne3 ne2 ne1 vss vss sg13_lv_nmos w=0.5u l=0.13u

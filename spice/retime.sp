@@ -2,17 +2,22 @@
 * local clocks
 xmc1 cb clk vdd vdd sg13_lv_pmos w=1u l=0.13u  $ drives four pass gates
 xmc2 cb clk vss vss sg13_lv_nmos w=0.5u l=0.13u  $ drives four pass gates
+* The master takes clk through a pass gate of the cb inverter's delay, so its two
+* clocks cross together and their feedthrough into m cancels. The slave keeps clk
+* itself for a short clk to q.
+xmc3 clk vdd ckd vss sg13_lv_nmos w=0.15u l=0.13u  $ delay of the cb inverter, two gates to drive
+xmc4 clk vss ckd vdd sg13_lv_pmos w=0.3u l=0.13u  $ delay of the cb inverter, two gates to drive
 
 * master, transparent while clk is low
 xma1 d cb m vss sg13_lv_nmos w=0.6u l=0.13u  $ wide pass gate, m carries the nand load
-xma2 d clk m vdd sg13_lv_pmos w=0.6u l=0.13u  $ wide pass gate, m carries the nand load
+xma2 d ckd m vdd sg13_lv_pmos w=0.6u l=0.13u  $ wide pass gate, m carries the nand load
 xma3 mb m vdd vdd sg13_lv_pmos w=1u l=0.13u  $ nand with d, drives the wide slave pass gate
 xma4 mb d vdd vdd sg13_lv_pmos w=1u l=0.13u  $ a low d forces mb high with the clock stopped high
 xma5n mb m na vss sg13_lv_nmos w=1u l=0.13u  $ stacked nmos, 2x
 xma6n na d vss vss sg13_lv_nmos w=1u l=0.13u  $ stacked nmos, 2x
 xma5 mf mb vdd vdd sg13_lv_pmos w=0.4u l=0.13u  $ feedback inverter
 xma6 mf mb vss vss sg13_lv_nmos w=0.2u l=0.13u  $ feedback inverter
-xma7 mf clk m vss sg13_lv_nmos w=0.3u l=0.13u  $ hold gate
+xma7 mf ckd m vss sg13_lv_nmos w=0.3u l=0.13u  $ hold gate
 xma8 mf cb m vdd sg13_lv_pmos w=0.3u l=0.13u  $ hold gate
 
 * slave, transparent while clk is high

@@ -19,7 +19,7 @@ xre4 e4 s4 vss rppd w=0.5u l=15.3u  $ 8 kohm, 0.2 v
 xm4 s4 vdd vss vss sg13_lv_nmos w=1u l=0.13u  $ always-on copy of xm9 at 1/8
 xq9 pm ivco e9 vss npn13G2 Nx=8  $ 200 ua, 8 times ivco at the same density
 xre9 e9 s9 vss rppd w=0.5u l=1.6u  $ 1 kohm, 0.2 v
-xm9 s9 en vss vss sg13_lv_nmos w=8u l=0.13u ng=2  $ gate switch
+xm9 s9 eg vss vss sg13_lv_nmos w=8u l=0.13u ng=2  $ gate switch
 xpm1 pm pm vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4  $ thick oxide, since it spans vcc
 xpm2 dm pm vcc vcc sg13_hv_pmos w=24u l=0.5u ng=4  $ 1.2 times xpm1, 240 ua
 xq10 dm dm e10 vss npn13G2 Nx=1  $ second diode at 240 ua
@@ -29,18 +29,18 @@ xrfil dm tb vss rppd w=0.5u l=3.6u  $ 2 kohm tail noise filter
 xcfil tb vss cap_cmim w=25u l=25u  $ 0.94 pf filter cap
 xq3 e tb te vss npn13G2 Nx=8  $ 3.5 ma, 8 emitters keep its density near xq10's
 xrte te ts vss rppd w=10u l=2.1u  $ 57 ohm degeneration, 0.2 v
-xmte ts en vss vss sg13_lv_nmos w=120u l=0.13u ng=24  $ gate switch, about 6 ohm on
+xmte ts eg vss vss sg13_lv_nmos w=120u l=0.13u ng=24  $ gate switch, about 6 ohm on
 xwe e vss cparasitic c=5f
 
 * tail boost for the lower bands, where the tank resistance falls
 xq11 e tb e11 vss npn13G2 Nx=1  $ 1/8 of xq3 with b1
 xre11 e11 s11 vss rppd w=0.5u l=0.85u  $ 8 times xrte
-xm11 s11 en m11 vss sg13_lv_nmos w=15u l=0.13u ng=3  $ 1/8 of xmte
-xm11b m11 b1 vss vss sg13_lv_nmos w=15u l=0.13u ng=3  $ band bit in series
+xm11 s11 eg m11 vss sg13_lv_nmos w=15u l=0.13u ng=3  $ 1/8 of xmte
+xm11b m11 bi1 vss vss sg13_lv_nmos w=15u l=0.13u ng=3  $ band bit in series
 xq12 e tb e12 vss npn13G2 Nx=2  $ 1/4 of xq3 with b2
 xre12 e12 s12 vss rppd w=1u l=0.85u  $ 4 times xrte
-xm12 s12 en m12 vss sg13_lv_nmos w=30u l=0.13u ng=6  $ 1/4 of xmte
-xm12b m12 b2 vss vss sg13_lv_nmos w=30u l=0.13u ng=6  $ band bit in series
+xm12 s12 eg m12 vss sg13_lv_nmos w=30u l=0.13u ng=6  $ 1/4 of xmte
+xm12b m12 bi2 vss vss sg13_lv_nmos w=30u l=0.13u ng=6  $ band bit in series
 xwtb tb vss cparasitic c=5f
 
 * emitter followers
@@ -48,48 +48,94 @@ xq5 vcc la outp vss npn13G2 Nx=2  $ follower sized for 25 ff loads at 10 ghz
 xq6 vcc lb outn vss npn13G2 Nx=2  $ matched to xq5
 xq7 outp tb e7 vss npn13G2 Nx=2  $ 1.3 ma sink, enough to pull 50 ff through the falling half
 xre7 e7 s7 vss rppd w=2u l=0.96u  $ 160 ohm
-xm7 s7 en vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ gate switch, 0.37 of xmte
+xm7 s7 eg vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ gate switch, 0.37 of xmte
 xq8 outn tb e8 vss npn13G2 Nx=2  $ matched to xq7
 xre8 e8 s8 vss rppd w=2u l=0.96u  $ matched to xre7
-xm8 s8 en vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ matched to xm7
+xm8 s8 eg vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ matched to xm7
 xwop outp vss cparasitic c=5f
 xwon outn vss cparasitic c=5f
 
-* fine tuning varactors in three groups whose gate biases step about 0.15 v, so their c-v steps spread the gain over the window
-xcta la fta cap_cmim w=6.8u l=6.8u  $ 70 ff coupling, smallest on the top group whose gate sits highest
-xctb lb ftb cap_cmim w=6.8u l=6.8u  $ matched to xcta
-xrta fta vvar vss rppd w=0.5u l=4.6u  $ 2.5 kohm keeps the gate bias pole near 70 mhz, well above the loop
-xrtb ftb vvar vss rppd w=0.5u l=4.6u  $ matched to xrta
-xcma la fma cap_cmim w=7.3u l=7.3u  $ 81 ff coupling
-xcmb lb fmb cap_cmim w=7.3u l=7.3u  $ matched to xcma
-xrma fma vmid vss rppd w=0.5u l=4.6u  $ matched to xrta
-xrmb fmb vmid vss rppd w=0.5u l=4.6u  $ matched to xrta
-xcla la fla cap_cmim w=7.3u l=7.3u  $ 81 ff coupling
-xclb lb flb cap_cmim w=7.3u l=7.3u  $ matched to xcla
-xrla fla vlow vss rppd w=0.5u l=4.6u  $ matched to xrta
-xrlb flb vlow vss rppd w=0.5u l=4.6u  $ matched to xrta
+* varactor source and drain for the upper groups, one threshold below vctrl, so their gates stay low
+* the follower and the varactors share the threshold, so the upper groups keep their place on vctrl over process and temperature
+xpm3 nd pm vcc vcc sg13_hv_pmos w=2u l=0.5u  $ 20 ua, a tenth of xpm1
+xmnd nd nd vss vss sg13_lv_nmos w=10u l=0.5u  $ sink diode, long for matching
+xmns vf nd vss vss sg13_lv_nmos w=10u l=0.5u  $ 20 ua sink; below vctrl 0.45 v it drops out and the upper groups rest fully on
+xmfo vdd vctrl vf vss sg13_lv_nmos w=20u l=0.3u ng=2  $ same length as the varactors, so the thresholds track
+xcvf vf vss cap_cmim w=16u l=16u  $ absorbs the varactors' second-harmonic charge
+xwvf vf vss cparasitic c=5f
 
-* gate bias ladder, about 1 ua from vvar
-xrmid vvar vmid vss rhigh w=0.5u l=50.7u  $ 150 kohm
-xrlow vmid vlow vss rhigh w=0.5u l=50.7u  $ same step again
-xrgnd vlow vss vss rhigh w=0.5u l=236.8u  $ 700 kohm
-xcvvar vvar vss cap_cmim w=44.7u l=44.7u  $ 3 pf holds the bias while vctrl moves the channel charge
-xcvmid vmid vss cap_cmim w=44.7u l=44.7u  $ same for the middle tap
-xcvlow vlow vss cap_cmim w=44.7u l=44.7u  $ same for the low tap
+* varactor gate taps, about 1 ua from vvar
+xrl0 vvar t0 vss rhigh w=0.5u l=15.2u  $ 45 kohm, down to 0.955 of vvar
+xrl1 t0 t1 vss rhigh w=0.5u l=42.2u  $ 125 kohm, down to 0.830 of vvar
+xrl2 t1 t2 vss rhigh w=0.5u l=10.1u  $ 30 kohm, down to 0.800 of vvar
+xrl3 t2 t3 vss rhigh w=0.5u l=30.4u  $ 90 kohm, down to 0.710 of vvar
+xrl4 t3 t4 vss rhigh w=0.5u l=27.0u  $ 80 kohm, down to 0.630 of vvar
+xrl5 t4 t5 vss rhigh w=0.5u l=13.5u  $ 40 kohm, down to 0.590 of vvar
+xrl6 t5 t6 vss rhigh w=0.5u l=40.5u  $ 120 kohm, down to 0.470 of vvar
+xrl7 t6 vss vss rhigh w=0.5u l=158.8u  $ 470 kohm, foot of the ladder
+xct0 t0 vss cap_cmim w=26u l=26u  $ 1 pf holds the tap while vctrl moves the channel charge
+xct1 t1 vss cap_cmim w=26u l=26u  $ same for the next tap
+xct2 t2 vss cap_cmim w=26u l=26u  $ same for the next tap
+xct3 t3 vss cap_cmim w=26u l=26u  $ same for the next tap
+xct4 t4 vss cap_cmim w=26u l=26u  $ same for the next tap
+xct5 t5 vss cap_cmim w=26u l=26u  $ same for the next tap
+xct6 t6 vss cap_cmim w=26u l=26u  $ same for the next tap
 
-* small cells, because each cell's fixed gate resistance spoils the q of one large device
-xvta0 vctrl fta vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ 40 um cell
-xvta1 vctrl fta vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
-xvtb0 vctrl ftb vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
-xvtb1 vctrl ftb vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
-xvma0 vctrl fma vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
-xvma1 vctrl fma vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
-xvmb0 vctrl fmb vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
-xvmb1 vctrl fmb vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
-xvla0 vctrl fla vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
-xvla1 vctrl fla vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
-xvlb0 vctrl flb vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
-xvlb1 vctrl flb vctrl vss sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1  $ same cell
+* group u0, gate at 0.95 of vvar, channel on vf
+xcu0a la u0a cap_cmim w=4.84u l=4.84u  $ 35 ff, about the cell's depleted capacitance, so the gate stays under 1.26 v with vctrl at vdd
+xcu0b lb u0b cap_cmim w=4.84u l=4.84u  $ matched to xcu0a
+xru0a u0a t0 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
+xru0b u0b t0 vss rppd w=0.5u l=27.6u  $ matched to xru0a
+xvu0a vf u0a vf vss sg13_lv_nmos w=28u l=0.3u ng=2 rfmode=1  $ 28 um, the groups taper so the gain stays flat as f rises along vctrl
+xvu0b vf u0b vf vss sg13_lv_nmos w=28u l=0.3u ng=2 rfmode=1  $ matched to xvu0a
+
+* group u1, gate at 0.83 of vvar, channel on vf
+xcu1a la u1a cap_cmim w=5.49u l=5.49u  $ 45 ff, 1.5 times the cell's depleted capacitance
+xcu1b lb u1b cap_cmim w=5.49u l=5.49u  $ matched to xcu1a
+xru1a u1a t1 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
+xru1b u1b t1 vss rppd w=0.5u l=27.6u  $ matched to xru1a
+xvu1a vf u1a vf vss sg13_lv_nmos w=26u l=0.3u ng=2 rfmode=1  $ 26 um, the groups taper so the gain stays flat as f rises along vctrl
+xvu1b vf u1b vf vss sg13_lv_nmos w=26u l=0.3u ng=2 rfmode=1  $ matched to xvu1a
+
+* group u2, gate at 0.71 of vvar, channel on vf
+xcu2a la u2a cap_cmim w=5.59u l=5.59u  $ 47 ff, 1.5 times the cell's depleted capacitance
+xcu2b lb u2b cap_cmim w=5.59u l=5.59u  $ matched to xcu2a
+xru2a u2a t3 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
+xru2b u2b t3 vss rppd w=0.5u l=27.6u  $ matched to xru2a
+xvu2a vf u2a vf vss sg13_lv_nmos w=27u l=0.3u ng=2 rfmode=1  $ 27 um, the groups taper so the gain stays flat as f rises along vctrl
+xvu2b vf u2b vf vss sg13_lv_nmos w=27u l=0.3u ng=2 rfmode=1  $ matched to xvu2a
+
+* group u3, gate at 0.59 of vvar, channel on vf
+xcu3a la u3a cap_cmim w=5.69u l=5.69u  $ 49 ff, 1.5 times the cell's depleted capacitance
+xcu3b lb u3b cap_cmim w=5.69u l=5.69u  $ matched to xcu3a
+xru3a u3a t5 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
+xru3b u3b t5 vss rppd w=0.5u l=27.6u  $ matched to xru3a
+xvu3a vf u3a vf vss sg13_lv_nmos w=28u l=0.3u ng=2 rfmode=1  $ 28 um, the groups taper so the gain stays flat as f rises along vctrl
+xvu3b vf u3b vf vss sg13_lv_nmos w=28u l=0.3u ng=2 rfmode=1  $ matched to xvu3a
+
+* group d0, gate at 0.80 of vvar, channel on vctrl
+xcd0a la d0a cap_cmim w=5.89u l=5.89u  $ 52 ff, 1.5 times the cell's depleted capacitance
+xcd0b lb d0b cap_cmim w=5.89u l=5.89u  $ matched to xcd0a
+xrd0a d0a t2 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
+xrd0b d0b t2 vss rppd w=0.5u l=27.6u  $ matched to xrd0a
+xvd0a vctrl d0a vctrl vss sg13_lv_nmos w=30u l=0.3u ng=2 rfmode=1  $ 30 um, the groups taper so the gain stays flat as f rises along vctrl
+xvd0b vctrl d0b vctrl vss sg13_lv_nmos w=30u l=0.3u ng=2 rfmode=1  $ matched to xvd0a
+
+* group d1, gate at 0.63 of vvar, channel on vctrl
+xcd1a la d1a cap_cmim w=5.99u l=5.99u  $ 54 ff, 1.5 times the cell's depleted capacitance
+xcd1b lb d1b cap_cmim w=5.99u l=5.99u  $ matched to xcd1a
+xrd1a d1a t4 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
+xrd1b d1b t4 vss rppd w=0.5u l=27.6u  $ matched to xrd1a
+xvd1a vctrl d1a vctrl vss sg13_lv_nmos w=31u l=0.3u ng=2 rfmode=1  $ 31 um, the groups taper so the gain stays flat as f rises along vctrl
+xvd1b vctrl d1b vctrl vss sg13_lv_nmos w=31u l=0.3u ng=2 rfmode=1  $ matched to xvd1a
+
+* group d2, gate at 0.47 of vvar, channel on vctrl
+xcd2a la d2a cap_cmim w=6.18u l=6.18u  $ 57 ff, 1.5 times the cell's depleted capacitance
+xcd2b lb d2b cap_cmim w=6.18u l=6.18u  $ matched to xcd2a
+xrd2a d2a t6 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
+xrd2b d2b t6 vss rppd w=0.5u l=27.6u  $ matched to xrd2a
+xvd2a vctrl d2a vctrl vss sg13_lv_nmos w=33u l=0.3u ng=2 rfmode=1  $ 33 um, the groups taper so the gain stays flat as f rises along vctrl
+xvd2b vctrl d2b vctrl vss sg13_lv_nmos w=33u l=0.3u ng=2 rfmode=1  $ matched to xvd2a
 
 * coarse bank, bit 0
 xc0a la x0a cap_cmim w=6.95u l=6.95u  $ 74 ff, 1 unit
@@ -119,22 +165,36 @@ xr2a x2a vbank vss rhigh w=0.5u l=169u  $ 500 kohm off bias draws little from vb
 xr2b x2b vbank vss rhigh w=0.5u l=169u  $ matched to xr2a
 
 * bank gate drivers from vbg
-xn0i n0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
-xp0i n0 b0 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
+xn0i n0 bi0 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
+xp0i n0 bi0 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
 xn0o g0 n0 vss vss sg13_lv_nmos w=2u l=0.13u  $ slow edges are fine on a static gate
 xp0o g0 n0 vbg vbg sg13_lv_pmos w=4u l=0.13u  $ twice the nmos
-xn1i n1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
-xp1i n1 b1 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
+xn1i n1 bi1 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
+xp1i n1 bi1 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
 xn1o g1 n1 vss vss sg13_lv_nmos w=2u l=0.13u  $ slow edges are fine on a static gate
 xp1o g1 n1 vbg vbg sg13_lv_pmos w=4u l=0.13u  $ twice the nmos
-xn2i n2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
-xp2i n2 b2 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
+xn2i n2 bi2 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
+xp2i n2 bi2 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
 xn2o g2 n2 vss vss sg13_lv_nmos w=2u l=0.13u  $ slow edges are fine on a static gate
 xp2o g2 n2 vbg vbg sg13_lv_pmos w=4u l=0.13u  $ twice the nmos
 
 * fixed tank capacitance
-xcfa la vss cap_cmim w=14.1u l=14.1u  $ 300 ff sets the top band
-xcfb lb vss cap_cmim w=14.1u l=14.1u  $ matched to xcfa
+xcfa la vss cap_cmim w=13u l=13u  $ 254 ff sets the top band
+xcfb lb vss cap_cmim w=13u l=13u  $ matched to xcfa
+
+* enable and band bits
+xren en eg vss rhigh w=0.5u l=3.4u  $ 10 kohm
+xreg eg vss vss rhigh w=0.5u l=166u  $ 490 kohm, so the gates sit at 0.98 of the logic level and rf ripple cannot lift them past 1.26 v
+xcen eg vss cap_cmim w=10u l=10u  $ 150 ff keeps the tail's rf off the enable gates
+xrb0 b0 bi0 vss rhigh w=0.5u l=3.4u  $ same divider for band bit 0
+xrbi0 bi0 vss vss rhigh w=0.5u l=166u  $ matched to xreg
+xcb0 bi0 vss cap_cmim w=10u l=10u  $ matched to xcen
+xrb1 b1 bi1 vss rhigh w=0.5u l=3.4u  $ same divider for band bit 1
+xrbi1 bi1 vss vss rhigh w=0.5u l=166u  $ matched to xreg
+xcb1 bi1 vss cap_cmim w=10u l=10u  $ matched to xcen
+xrb2 b2 bi2 vss rhigh w=0.5u l=3.4u  $ same divider for band bit 2
+xrbi2 bi2 vss vss rhigh w=0.5u l=166u  $ matched to xreg
+xcb2 bi2 vss cap_cmim w=10u l=10u  $ matched to xcen
 
 * tank wiring
 xwla la vss cparasitic c=10f
