@@ -35,10 +35,10 @@ rphase phase 0 1e12
 bfb fb_src 0 v='{vdd}/2*(1+tanh(@SHARP@*sin(2*pi*(@FREF@*time + v(phase) - @FBDELAY@))))'
 rfb fb_src fb 100
 
-* detector outputs preset low: left free, the operating point can settle on both flops set, an
-* unstable state that a noiseless transient never leaves
+* detector flops preset to their reset state: left free, the operating point can leave a flop set,
+* which dumps charge into the filter before the first edge
 .ic v(phase)=@PHI0@ v(cp)=@VLOCK@ v(vctrl)=@VLOCK@ @IC_EXTRA@
-+ v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
++ v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uy)={vdd} v(xpfd.dy)={vdd}
 .tran 1p @TSTOP@ 0 @TMAX@
 .control
 run

@@ -35,9 +35,9 @@ xtop @TOPNODES@
 xload_p outp vss cap_cmim w=7.3u l=7.3u
 xload_n outn vss cap_cmim w=7.3u l=7.3u
 
-* detector outputs preset low, as in the settling run
+* detector flops preset to their reset state, as in the settling run
 .ic v(xtop.la)=@LA@ v(xtop.lb)=@LB@ v(xtop.cp)=@VLOCK@ v(xtop.vctrl)=@VLOCK@ @IC_EXTRA@
-+ v(xtop.up)=0 v(xtop.dn)=0 v(xtop.upb)={vdd} v(xtop.dnb)={vdd}
++ v(xtop.xpfd.uq)=0 v(xtop.xpfd.dq)=0 v(xtop.xpfd.uy)={vdd} v(xtop.xpfd.dy)={vdd}
 .save v(ref) v(fb) v(xtop.vop) v(xtop.von) v(xtop.vctrl) v(xtop.cp) v(outp) v(outn) i(vdd) i(vcc)
 @SAVES@
 .tran 1p @TSTOP@ 0 @TMAX@

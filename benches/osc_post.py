@@ -1,4 +1,5 @@
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -106,6 +107,8 @@ def lv_stress(path):
 
 
 def main():
+    # the run folder: an argument, else the sign-off tool's folder, else here
+    os.chdir(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     rows, curves, gains, means, tanks, outputs = [], [], [], [], [], []
     for band in BANDS:
         centres, freqs, tank, output = tuning_curve(f"band{band}.txt")

@@ -46,7 +46,7 @@ def band_bits(band, vdd):
 
 def oscillator_tuning(corner):
     folder, cpu = run("osc", compose(bench_text("osc.sp"), corner), corner)
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "osc_post.py")], cwd=folder,
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "osc_post.py"), str(folder)], cwd=folder,
                           capture_output=True, text=True)
     (folder / "post.log").write_text(post.stdout + post.stderr)
     if post.returncode != 0:
