@@ -220,3 +220,36 @@ Slower reset from the stack tie
 Keeper on the divide-by-2 sense node
    A strong keeper on x made the undershoot on xb, its sense inverter's output, much worse. The weak
    keeper was kept.
+
+Loop benches
+------------
+
+Two transistor runs from different operating points
+   The first ten-cycle run placed the reference 20 ps ahead of the fb edge found by a free run, yet
+   measured -184 ps at the first edge. The free run had the pump disabled, and that small change moved
+   the operating point enough to start the first CML divider in its other state, one 5 GHz period
+   away. The free run now holds the same circuit as the ten-cycle run, with the pump enabled and no
+   reference edges, so both runs start from one operating point.
+
+Detector state at the operating point
+   The operating point could leave a detector flop set, or both, an unstable state that a noiseless
+   transient does not leave. The settling run then dumped several hundred millivolts onto cp before
+   the first reference edge, and its phase step response missed the model by 65 to 76 %. Presetting
+   the detector's output pins was not enough, and at ff it stopped the operating point from
+   converging. Both loop decks now preset the flops' own nodes (uq, dq low, uy, dy high) to the reset
+   state, and the same run then follows the model edge by edge over its first cycles.
+
+Stress from the preset state
+   The ten-cycle run counted a 1.49 V reading from the first nanosecond, while the circuit left its
+   preset state. Stress now counts from the first reference edge.
+
+Numerical noise in the settling run
+   With reltol at 1e-3 the settling run's phase error carried 1 to 2 ps of step-to-step noise, from
+   the charge of each pump pulse, which the 1 ps settling test cannot tolerate. The run uses 3e-4, at
+   about twice the CPU time, and keeps the accumulated phase near zero by moving its constant part into
+   the fb delay. A 40 ps step limit made the noise worse and was not kept.
+
+Tuning post-processing in the wrong folder
+   The oscillator bench's post script read its waveform files from the folder it was started in, which
+   for the sign-off tool is the project root. It now reads the run folder given as an argument or in
+   SIGNOFF_DIR.
