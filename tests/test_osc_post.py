@@ -46,9 +46,15 @@ def write_stress(folder, peak=1.0):
         np.savetxt(folder / name, np.column_stack(columns))
 
 
+def write_bench(folder, peak=1.0):
+    for band in range(8):
+        write_band(folder, band)
+    write_stress(folder, peak)
+
+
 def run_post(folder):
     return subprocess.run(
-        [sys.executable, str(SCRIPT)], cwd=folder, capture_output=True, text=True
+        [sys.executable, str(SCRIPT), str(folder)], cwd=folder, capture_output=True, text=True
     )
 
 
@@ -61,9 +67,7 @@ def figures(output):
 
 
 def test_known_tuning(tmp_path):
-    for band in range(8):
-        write_band(tmp_path, band)
-    write_stress(tmp_path, peak=1.1)
+    write_bench(tmp_path, peak=1.1)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     result = figures(done.stdout)
@@ -114,17 +118,13 @@ def test_missing_band_fails(tmp_path):
 
 
 def test_garbled_band_fails(tmp_path):
-    for band in range(8):
-        write_band(tmp_path, band)
-    write_stress(tmp_path)
+    write_bench(tmp_path)
     (tmp_path / "band3.txt").write_text("0 1 2\nnot a number\n")
     assert run_post(tmp_path).returncode != 0
 
 
 def test_dead_oscillator_fails(tmp_path):
-    for band in range(8):
-        write_band(tmp_path, band)
-    write_stress(tmp_path)
+    write_bench(tmp_path)
     data = np.loadtxt(tmp_path / "band5.txt")
     data[:, 1] = 0.3
     np.savetxt(tmp_path / "band5.txt", data)
@@ -134,8 +134,6 @@ def test_dead_oscillator_fails(tmp_path):
 
 
 def test_short_stress_file_fails(tmp_path):
-    for band in range(8):
-        write_band(tmp_path, band)
-    write_stress(tmp_path)
+    write_bench(tmp_path)
     np.savetxt(tmp_path / osc_post.STRESS_CASES[0], np.zeros((5, 4)))
     assert run_post(tmp_path).returncode != 0
