@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM := signoff sim signoff/opal.toml
 BLOCK_BENCHES := osc pump buffer standby
 
-.PHONY: loop benches model test signoff check pending
+.PHONY: loop benches model test signoff check pending crossings
 
 loop:
 	$(SIM) loop --corner $(CORNER)
@@ -16,6 +16,9 @@ benches:
 
 model:
 	$(SIM) model --corner $(CORNER)
+
+crossings:
+	python3 -m opal.crossings
 
 test:
 	python3 -m pytest -q tests

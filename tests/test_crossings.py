@@ -1,0 +1,47 @@
+import pytest
+
+from opal import crossings
+
+PRINTED = """buffer slow_cold: swing_mvppd=566.45, duty_error_pct=0.006, jitter_ps=0.098533
+row buffer_jitter, met on the schematic: 0.0985326 ps (at most 0.2) at slow_cold
+row band_overlap, missed on the schematic: 7.4 % (at least 25) at slow_cold
+row static_phase_error, not measured
+Not a sign-off. Schematic of buffer; runs in build/crossings/slow_cold-buffer/spec
+"""
+
+
+def test_figures_and_rows_are_read_as_printed():
+    figures, rows = crossings.parse(PRINTED)
+    assert figures == {"swing_mvppd": "566.45", "duty_error_pct": "0.006", "jitter_ps": "0.098533"}
+    assert [(name, verdict) for name, verdict, _ in rows] == [
+        ("buffer_jitter", "met"), ("band_overlap", "missed"), ("static_phase_error", "not measured")]
+    assert rows[1][2].startswith("7.4 %")
+
+
+def test_a_miss_is_reported_whichever_row_comes_first():
+    lines = PRINTED.splitlines()
+    swapped = "\n".join([lines[0], lines[2], lines[1]])
+    results = [("slow_cold", "buffer", *crossings.parse(swapped), "")]
+    text = crossings.report(results)
+    assert "missed: 7.4 %" in text and "met: 0.0985326 ps" in text
+
+
+@pytest.mark.parametrize("text", ["", "ngspice: segmentation fault\n", "buffer slow_cold swing=1\n"])
+def test_output_without_figures_or_rows_fails(text):
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse(text)
+
+
+def test_a_bench_that_did_not_run_is_written_down():
+    text = crossings.report([("fast_hot_low", "osc", {}, [], "the bench printed no figure and no row (exit 1)")])
+    assert "did not run" in text and "osc" in text
+
+
+def test_the_loop_and_cornerless_benches_are_left_out(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[bench]]\nname = "osc"\ndeck = "a.sp"\n[[bench]]\nname = "loop"\ncommand = "x"\n'
+                      '[[bench]]\nname = "logic"\ncommand = "y"\nno_corners = "rtl"\n')
+    assert crossings.block_benches(config) == ["osc"]
+    config.write_text('[[bench]]\nname = "loop"\ncommand = "x"\n')
+    with pytest.raises(crossings.CrossingError):
+        crossings.block_benches(config)
