@@ -9,38 +9,55 @@ xp_load load load vcc vcc sg13_hv_pmos w=14u l=2u  $ unit mirror cell, 6.25 ua; 
 xp_mirror mirror load vcc vcc sg13_hv_pmos w=14u l=2u  $ unit mirror cell
 
 * output device and miller compensation
-xp_out vbg mirror vcc vcc sg13_hv_pmos w=42u l=2u ng=3  $ three units for both strings, same density as the load
-xc_miller mirror vbg cap_cmim w=36u l=36u  $ 2 pf, splits the poles of mirror and vbg
-xc_vbg vbg vss cap_cmim w=36u l=36u  $ 2 pf reservoir for the bank inverters
+xp_out vref mirror vcc vcc sg13_hv_pmos w=28u l=2u ng=2  $ two units for the main ladder, same density as the load
+xc_miller mirror vref cap_cmim w=36u l=36u  $ 2 pf, splits the poles of mirror and vref
+xc_vref vref vss cap_cmim w=36u l=36u  $ 2 pf
 xc_hold vcc mirror cap_cmim w=26u l=26u  $ 1 pf, the gate follows vcc in a supply ramp
 xw_mirror mirror vss cparasitic c=20f  $ gate bus to seven mirrors
-xw_vbg vbg vss cparasitic c=20f
+xw_vref vref vss cparasitic c=10f
 
-* main ladder, 12.5 ua from vbg
-xs_top vbg core vss rppd w=1u l=17.6u  $ 4.6 kohm, lifts vbg above the bandgap
+* main ladder, 12.5 ua from vref
+* it is also the reference leg of every output current, so its taps drive gates only
+xs_top vref core vss rppd w=1u l=17.6u  $ 4.6 kohm, lifts vref above the bandgap
 xs_high core vph vss rppd w=1u l=62.33u  $ 16.2 kohm
-xs_bank vph vbank vss rppd w=1u l=74.02u  $ 19.2 kohm
-xs_mid vbank vpm vss rppd w=1u l=9.02u  $ 2.4 kohm
+xs_bank vph bank_tap vss rppd w=1u l=74.02u  $ 19.2 kohm
+xs_mid bank_tap vpm vss rppd w=1u l=9.02u  $ 2.4 kohm
 xs_low vpm vpl vss rppd w=1u l=83.3u  $ 21.6 kohm
 xs_bottom vpl vss vss rppd w=1u l=92.59u  $ 24 kohm
 xw_vph vph vss cparasitic c=10f
-xw_vbank vbank vss cparasitic c=10f
 xw_vpm vpm vss cparasitic c=10f
 xw_vpl vpl vss cparasitic c=10f
 
-* varactor ladder, eleven 16 kohm units of 0.1 v; vvar sits ten units up at 1.0 v and moves by one tap
+* bank gate rail
+* an amplifier copies vref onto vbg through a follower, which sources the bank gates' charge,
+* so a band step leaves vref and the output legs alone
+xa_tail rail_tail monitor vss vss sg13_hv_nmos w=1u l=2u  $ copy of the start-up sense diode, 1.6 ua
+xa_ref rail_mirror vref rail_tail vss sg13_hv_nmos w=4u l=1u  $ input pair at 1.1 v leaves the tail saturated
+xa_sense rail_out vbg rail_tail vss sg13_hv_nmos w=4u l=1u  $ matched to xa_ref
+xa_load rail_mirror rail_mirror vcc vcc sg13_hv_pmos w=2u l=2u  $ mirror load
+xa_copy rail_out rail_mirror vcc vcc sg13_hv_pmos w=2u l=2u  $ matched to xa_load
+xa_comp rail_out vss cap_cmim w=18.2u l=18.2u  $ 0.5 pf, dominant pole; holds the follower off in a supply ramp
+xf_rail vcc rail_out vbg vss sg13_hv_nmos w=40u l=0.5u ng=4  $ wide, so 50 ua of gate charge costs little gate voltage
+xc_vbg vbg vss cap_cmim w=36u l=36u  $ 2 pf reservoir for the first edge of a band step
+xw_vbg vbg vss cparasitic c=20f
+
+* varactor ladder on the bank rail, eleven 16 kohm units of 0.1 v
+* vvar sits ten units up at 1.0 v and vbank six units up at 0.6 v
+* the bank draws on vbank only while a bit turns off
 xu1 vbg vvar vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu2 vvar var9 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu3 var9 var8 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu4 var8 var7 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
-xu5 var7 var6 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
-xu6 var6 var5 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
+xu5 var7 vbank vss rppd w=0.5u l=30.87u  $ 16 kohm unit
+xu6 vbank var5 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu7 var5 var4 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu8 var4 var3 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu9 var3 var2 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu10 var2 var1 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu11 var1 vss vss rppd w=0.5u l=30.87u  $ 16 kohm unit
+xc_vbank vbank vss cap_cmim w=36u l=36u  $ 2 pf feeds the off bias as a band step turns bits off
 xw_vvar vvar vss cparasitic c=10f
+xw_vbank vbank vss cparasitic c=10f
 
 * start-up
 * a quarter copy of the core current holds kick low; with no core current
