@@ -1,0 +1,17 @@
+`timescale 1ns / 1ps
+
+module clock_divider (
+    input  logic clk_ref,
+    input  logic rst_n,
+    output logic clk_logic
+);
+    logic [1:0] count;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n)
+            count <= 2'd0;
+        else
+            count <= count + 2'd1;
+
+    assign clk_logic = count[1];
+endmodule

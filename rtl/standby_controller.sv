@@ -1,0 +1,125 @@
+`timescale 1ns / 1ps
+
+module standby_controller (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       standby_pin,
+    input  logic       standby_bit,
+    input  logic       lock,
+    input  logic       sequencer_active,
+    input  logic [7:0] precharge_cycles,
+    output logic       ready,
+    output logic       clock_enable,
+    output logic       asleep,
+    output logic       vco_en,
+    output logic       div_en,
+    output logic       cp_en,
+    output logic       vwin_en,
+    output logic       prech,
+    output logic       restart
+);
+    typedef enum logic [2:0] {OFF, ASLEEP, RAMP, DIVIDE, RESTART, READY, ENTER} state_t;
+
+    state_t current;
+    logic [7:0] timer;
+    logic standby_sync;
+    logic request;
+    logic going_to_sleep;
+
+    synchronizer sync_standby (
+        .clk(clk),
+        .rst_n(rst_n),
+        .d(standby_pin),
+        .q(standby_sync)
+    );
+
+    assign request = standby_sync | standby_bit;
+    assign asleep = current == ASLEEP;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            current <= OFF;
+            timer <= 8'd0;
+            going_to_sleep <= 1'b0;
+            ready <= 1'b0;
+            clock_enable <= 1'b0;
+            vco_en <= 1'b0;
+            div_en <= 1'b0;
+            cp_en <= 1'b0;
+            vwin_en <= 1'b0;
+            prech <= 1'b0;
+            restart <= 1'b0;
+        end else
+            case (current)
+                OFF, ASLEEP:
+                    if (enable && (current == OFF || !request)) begin
+                        // wake step 1: precharge to the middle tap with the pump's amplifier biased
+                        current <= RAMP;
+                        timer <= precharge_cycles;
+                        clock_enable <= 1'b1;
+                        vco_en <= 1'b1;
+                        cp_en <= 1'b1;
+                        vwin_en <= 1'b1;
+                        prech <= 1'b1;
+                    end else if (!enable)
+                        current <= OFF;
+
+                RAMP:
+                    if (!enable)
+                        current <= ENTER;
+                    else if (timer == 8'd0) begin
+                        current <= DIVIDE;
+                        div_en <= 1'b1;
+                    end else
+                        timer <= timer - 8'd1;
+
+                DIVIDE:
+                    if (!enable)
+                        current <= ENTER;
+                    else begin
+                        // the logic clock's edge is a reference edge, so div8 leaves reset one
+                        // logic cycle after one
+                        current <= RESTART;
+                        restart <= 1'b1;
+                    end
+
+                RESTART:
+                    if (!enable)
+                        current <= ENTER;
+                    else begin
+                        current <= READY;
+                        ready <= 1'b1;
+                    end
+
+                // prech passes to the sequencer without a gap: it falls here only once the
+                // sequencer has left its wait state and drives prech itself
+                READY:
+                    if (!enable || (request && lock)) begin
+                        current <= ENTER;
+                        going_to_sleep <= enable;
+                        ready <= 1'b0;
+                    end else if (sequencer_active)
+                        prech <= 1'b0;
+
+                ENTER: begin
+                    // the sequencer has seen ready fall and cleared lock; now the enables and clock go
+                    if (going_to_sleep)
+                        current <= ASLEEP;
+                    else
+                        current <= OFF;
+                    going_to_sleep <= 1'b0;
+                    ready <= 1'b0;
+                    clock_enable <= 1'b0;
+                    vco_en <= 1'b0;
+                    div_en <= 1'b0;
+                    cp_en <= 1'b0;
+                    vwin_en <= 1'b0;
+                    prech <= 1'b0;
+                    restart <= 1'b0;
+                end
+
+                default:
+                    current <= OFF;
+            endcase
+endmodule

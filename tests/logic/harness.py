@@ -1,0 +1,143 @@
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+from figures import record, unknown_bits
+from opal.plant import Controls, Plant, read_case
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+TARGET_COUNT = 512
+# registers
+CONTROL, BAND, STATUS, COUNT_LOW, COUNT_HIGH, PRECHARGE, SETTLE = range(7)
+STATE_NAMES = ("wait", "precharge", "search", "pick", "edge", "track", "failed")
+OUTPUTS = ("rdata", "bank", "vco_en", "div_en", "cp_en", "vwin_en", "prech", "vsel", "restart", "lock", "cal_fail")
+ENABLES = ("vco_en", "div_en", "cp_en", "vwin_en")
+
+
+def curves(corner):
+    return read_case(CASES / f"tuning_{corner}.csv")
+
+
+def figure(name, value):
+    record(os.environ["LOGIC_FIGURES"], name, value)
+
+
+def now():
+    return get_sim_time("ps") * 1e-12
+
+
+def unknowns(dut):
+    return unknown_bits([str(getattr(dut, name).value) for name in OUTPUTS])
+
+
+class Loop:
+    # the logic closed around the plant: one task drives clk_ref, fb, near, vlo and vhi
+
+    def __init__(self, dut, band_curves, reference_hz):
+        self.dut = dut
+        self.plant = Plant(band_curves, reference_hz)
+        self.plant.time = now()
+        self.dead_fb = False
+        self.trace = []
+        self.task = None
+
+    def controls(self):
+        dut = self.dut
+        return Controls(bank=int(dut.bank.value), vco_en=bool(dut.vco_en.value), div_en=bool(dut.div_en.value),
+                        cp_en=bool(dut.cp_en.value), vwin_en=bool(dut.vwin_en.value),
+                        prech=bool(dut.prech.value), vsel=int(dut.vsel.value),
+                        restart=bool(dut.restart.value))
+
+    async def _drive(self):
+        dut = self.dut
+        picoseconds = round(self.plant.time * 1e12)
+        while True:
+            dut.clk_ref.value = 1
+            # the logic's outputs move on this edge; read them once they have
+            await Timer(1, "ps")
+            picoseconds += 1
+            controls = self.controls()
+            events = self.plant.period(controls)
+            self.trace.append((events[0][0], controls.bank, self.plant.vctrl, self.plant.phase_error()))
+            for time, name, value in events[1:]:
+                if name == "fb" and self.dead_fb:
+                    continue
+                at = round(time * 1e12)
+                if at > picoseconds:
+                    await Timer(at - picoseconds, "ps")
+                    picoseconds = at
+                getattr(dut, name).value = value
+            end = round(self.plant.time * 1e12)
+            if end > picoseconds:
+                await Timer(end - picoseconds, "ps")
+                picoseconds = end
+
+    def start(self):
+        self.task = cocotb.start_soon(self._drive())
+
+    def stop(self):
+        if self.task is not None:
+            self.task.cancel()
+            self.task = None
+
+
+async def reset(dut, hold_ns=20):
+    # idle inputs, then an asynchronous reset; returns the time of release
+    dut.rst_n.value = 0
+    for name in ("clk_ref", "fb", "near", "vlo", "vhi", "standby", "we"):
+        getattr(dut, name).value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    await Timer(hold_ns, "ns")
+    dut.rst_n.value = 1
+    return now()
+
+
+async def start_loop(dut, corner="tt", reference_hz=312.5e6):
+    # reset with the plant's reference running, so the logic clock runs through the release
+    dut.rst_n.value = 0
+    for name in ("fb", "near", "vlo", "vhi", "standby", "we"):
+        getattr(dut, name).value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    loop = Loop(dut, curves(corner), reference_hz)
+    loop.start()
+    await Timer(20, "ns")
+    dut.rst_n.value = 1
+    return loop, now()
+
+
+async def write(dut, address, value):
+    # the register port samples on the logic clock, 12.8 ns at 312.5 MHz
+    dut.addr.value = address
+    dut.wdata.value = value
+    dut.we.value = 1
+    await Timer(30, "ns")
+    dut.we.value = 0
+    dut.addr.value = 0
+
+
+async def read(dut, address):
+    dut.addr.value = address
+    await Timer(1, "ns")
+    value = int(dut.rdata.value)
+    dut.addr.value = 0
+    return value
+
+
+def state(dut):
+    return STATE_NAMES[(int(dut.search.state.value))]
+
+
+async def wait_for(dut, condition, limit_us, step_ns=12.8):
+    # polls condition every step; returns the time it first held, or None at the limit
+    steps = int(limit_us * 1e3 / step_ns) + 1
+    for _ in range(steps):
+        if condition():
+            return now()
+        await Timer(round(step_ns * 1e3), "ps")
+    return None

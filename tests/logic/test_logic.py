@@ -1,0 +1,301 @@
+import cocotb
+from cocotb.triggers import Timer
+
+from figures import lock_time_us
+from harness import (BAND, CONTROL, COUNT_HIGH, COUNT_LOW, ENABLES, PRECHARGE, SETTLE, STATUS, TARGET_COUNT,
+                     curves, figure, now, read, reset, start_loop, state, unknowns, wait_for, write)
+from opal import fit
+
+N = 32
+REFERENCES = (304.7e6, 312.5e6, 320.3e6)
+# a window lasts 128 logic cycles after its settle, 1.76 us at 304.7 MHz
+WINDOW_US = 1.8
+COLD_LOCK_LIMIT_US = 20
+# the count distance that the nearer-band choice may leave against the fitted curves
+COUNT_TOLERANCE = 2
+
+
+def count_at(band_curve, vctrl, reference_hz):
+    return float(band_curve(vctrl)) / N / reference_hz * TARGET_COUNT
+
+
+def acceptable_bands(band_curves, reference_hz):
+    # the band nearest the target at the middle tap, and any band within the count tolerance of it
+    distances = {band: abs(count_at(c, 0.57, reference_hz) - TARGET_COUNT) for band, c in band_curves.items()}
+    best = min(distances.values())
+    return {band for band, distance in distances.items() if distance <= best + COUNT_TOLERANCE}
+
+
+def outputs(dut):
+    return {name: int(getattr(dut, name).value) for name in ENABLES + ("prech", "restart", "lock", "cal_fail", "bank")}
+
+
+async def locked_loop(dut, corner="tt", reference_hz=312.5e6):
+    loop, release = await start_loop(dut, corner, reference_hz)
+    locked = await wait_for(dut, lambda: int(dut.lock.value) == 1, COLD_LOCK_LIMIT_US)
+    assert locked is not None, f"no lock within {COLD_LOCK_LIMIT_US} us at {corner}, {reference_hz / 1e6} MHz"
+    return loop, release, locked
+
+
+async def hold_lock(dut, loop, duration_us):
+    # lock stays up, the last count is exact and vctrl stays inside the window
+    end = now() + duration_us * 1e-6
+    while now() < end:
+        assert int(dut.lock.value) == 1, f"lock fell at {now() * 1e6:.3f} us"
+        assert fit.WINDOW[0] < loop.plant.vctrl < fit.WINDOW[1], f"vctrl {loop.plant.vctrl:.3f} V at lock"
+        await Timer(100, "ns")
+
+
+@cocotb.test()
+async def reset_leaves_no_unknown_output(dut):
+    dut.rst_n.value = 0
+    for name in ("clk_ref", "fb", "near", "vlo", "vhi", "standby", "we"):
+        getattr(dut, name).value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    await Timer(1, "ns")
+    total = unknowns(dut)
+
+    # clocked through reset and the first logic cycles after release
+    for cycle in range(16):
+        dut.clk_ref.value = cycle % 2
+        await Timer(1600, "ps")
+        total += unknowns(dut)
+    dut.rst_n.value = 1
+    for cycle in range(200):
+        dut.clk_ref.value = cycle % 2
+        await Timer(1600, "ps")
+        total += unknowns(dut)
+    figure("reset_unknowns", total)
+    assert total == 0, f"{total} unknown output bits after reset"
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"], reference_hz=list(REFERENCES))
+async def cold_lock(dut, corner, reference_hz):
+    band_curves = curves(corner)
+    loop, release, locked = await locked_loop(dut, corner, reference_hz)
+    lock_us = lock_time_us(release, locked)
+    figure(f"cold_lock_us_{corner}_{reference_hz / 1e6:.1f}".replace(".", "p"), lock_us)
+
+    bank = int(dut.bank.value)
+    assert bank in acceptable_bands(band_curves, reference_hz), f"band {bank} chosen"
+    assert int(dut.cal_fail.value) == 0
+    await hold_lock(dut, loop, 1.0)
+    count = await read(dut, COUNT_LOW) + 256 * await read(dut, COUNT_HIGH)
+    assert count == TARGET_COUNT, f"last count {count}"
+    error = loop.plant.phase_error()
+    assert error is not None and abs(error) < 50e-12, f"phase error {error}"
+    loop.stop()
+    dut._log.info("cold lock %s %.1f MHz: band %d, %.3f us", corner, reference_hz / 1e6, bank, lock_us)
+
+
+def unreachable_reference(band_curves, above):
+    # 3 % past the end band's reach at the window edge
+    if above:
+        return float(band_curves[0](fit.WINDOW[1])) * 1.03 / N
+    return float(band_curves[7](fit.WINDOW[0])) * 0.97 / N
+
+
+@cocotb.test()
+@cocotb.parametrize(above=[True, False])
+async def unreachable_target_fails_calibration(dut, above):
+    band_curves = curves("tt")
+    loop, _ = await start_loop(dut, "tt", unreachable_reference(band_curves, above))
+    failed = await wait_for(dut, lambda: int(dut.cal_fail.value) == 1, 6 * WINDOW_US + 1)
+    assert failed is not None, "cal_fail never rose"
+    expected = 0 if above else 7
+    assert int(dut.bank.value) == expected, f"held band {int(dut.bank.value)}, expected {expected}"
+    assert state(dut) == "failed"
+
+    # codes held, no lock, no further search
+    for _ in range(30):
+        await Timer(100, "ns")
+        assert int(dut.bank.value) == expected
+        assert int(dut.lock.value) == 0
+        assert int(dut.cal_fail.value) == 1
+    status = await read(dut, STATUS)
+    assert status & 0b111 == 0b010, f"status {status:#04x}"
+    loop.stop()
+
+
+@cocotb.test()
+async def reference_step_to_another_band_searches_again(dut):
+    band_curves = curves("tt")
+    loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
+    first = int(dut.bank.value)
+
+    # a target that the locked band cannot reach inside the window
+    reference = float(band_curves[first](fit.WINDOW[1])) * 1.02 / N
+    loop.plant.reference_hz = reference
+    fell = await wait_for(dut, lambda: int(dut.lock.value) == 0, 2 * WINDOW_US)
+    assert fell is not None, "lock held after the reference step"
+    searched = await wait_for(dut, lambda: state(dut) in ("precharge", "search"), 2 * WINDOW_US)
+    assert searched is not None, "no new search after the reference step"
+    relocked = await wait_for(dut, lambda: int(dut.lock.value) == 1, COLD_LOCK_LIMIT_US)
+    assert relocked is not None, "no lock after the new search"
+    assert int(dut.bank.value) in acceptable_bands(band_curves, reference)
+    assert int(dut.bank.value) != first
+    await hold_lock(dut, loop, 0.5)
+    loop.stop()
+
+
+@cocotb.test()
+async def small_reference_step_is_a_phase_loss(dut):
+    loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
+    bank = int(dut.bank.value)
+
+    # 0.5 % inside the band: near falls while the loop pulls in, the band stays
+    loop.plant.reference_hz = 312.5e6 * 1.005
+    fell = await wait_for(dut, lambda: int(dut.lock.value) == 0, 1.0, step_ns=3.2)
+    assert fell is not None, "lock held through the phase loss"
+    seen = set()
+    relocked = await wait_for(dut, lambda: seen.add(state(dut)) or int(dut.lock.value) == 1, 3 * WINDOW_US)
+    assert relocked is not None, "no lock after the phase loss"
+    assert seen == {"track"}, f"states {sorted(seen)} after a phase loss"
+    assert int(dut.bank.value) == bank
+    loop.stop()
+
+
+@cocotb.test()
+async def standby_and_wake_from_lock(dut):
+    loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
+    bank = int(dut.bank.value)
+
+    dut.standby.value = 1
+    asleep = await wait_for(dut, lambda: all(int(getattr(dut, name).value) == 0 for name in ENABLES), 0.2)
+    assert asleep is not None, f"enables in standby {outputs(dut)}"
+    for _ in range(10):
+        await Timer(100, "ns")
+        values = outputs(dut)
+        assert all(values[name] == 0 for name in ENABLES), f"enables in standby {values}"
+        assert values["lock"] == 0 and values["restart"] == 0 and values["prech"] == 0
+        assert values["bank"] == bank
+    assert (await read(dut, STATUS)) & 0b1000, "status does not show standby"
+
+    # the logic clock is gated: the sequencer's state and the window stand still
+    frozen = int(dut.window.timer.value), int(dut.window.phase.value)
+    await Timer(300, "ns")
+    assert (int(dut.window.timer.value), int(dut.window.phase.value)) == frozen
+
+    # wake order, one logic cycle apart or more
+    dut.standby.value = 0
+    woke = now()
+    order = {}
+    names = ("prech", "cp_en", "vwin_en", "vco_en", "div_en", "restart")
+
+    def watch():
+        for name in names:
+            if name not in order and int(getattr(dut, name).value):
+                order[name] = now()
+        if "restart" in order and "prech_fall" not in order and not int(dut.prech.value):
+            order["prech_fall"] = now()
+        return "prech_fall" in order
+
+    done = await wait_for(dut, watch, 1.0, step_ns=1.6)
+    assert done is not None, f"wake incomplete: {sorted(order)}"
+    first = {order[name] for name in ("prech", "cp_en", "vwin_en", "vco_en")}
+    assert len(first) == 1, f"step one not together: {order}"
+    assert order["prech"] < order["div_en"] < order["restart"] < order["prech_fall"], f"wake order {order}"
+
+    relocked = await wait_for(dut, lambda: int(dut.lock.value) == 1, 3.0)
+    assert relocked is not None, "no relock after wake"
+    assert int(dut.bank.value) == bank
+    figure("wake_lock_us", (relocked - woke) * 1e6)
+    await hold_lock(dut, loop, 0.5)
+    loop.stop()
+
+
+@cocotb.test()
+async def standby_during_search_is_refused(dut):
+    loop, _ = await start_loop(dut, "tt", 312.5e6)
+    searching = await wait_for(dut, lambda: state(dut) == "search", 2.0)
+    assert searching is not None
+    dut.standby.value = 1
+
+    # the search goes on to lock, and standby is taken only then
+    def running():
+        values = outputs(dut)
+        assert all(values[name] for name in ENABLES) or values["lock"] or state(dut) == "wait", \
+            f"enables fell during the search: {values}, {state(dut)}"
+        return values["lock"] == 1
+
+    locked = await wait_for(dut, running, COLD_LOCK_LIMIT_US)
+    assert locked is not None, "no lock with standby held"
+    asleep = await wait_for(dut, lambda: not any(int(getattr(dut, name).value) for name in ENABLES), 0.2)
+    assert asleep is not None, "standby not taken after lock"
+    dut.standby.value = 0
+    relocked = await wait_for(dut, lambda: int(dut.lock.value) == 1, 3.0)
+    assert relocked is not None, "no relock after wake"
+    loop.stop()
+
+
+@cocotb.test()
+async def reset_in_mid_search(dut):
+    loop, _ = await start_loop(dut, "tt", 312.5e6)
+    searching = await wait_for(dut, lambda: state(dut) == "search" and int(dut.bank.value) != 4, 6.0)
+    assert searching is not None
+
+    dut.rst_n.value = 0
+    await Timer(1, "ns")
+    values = outputs(dut)
+    assert values == {"vco_en": 0, "div_en": 0, "cp_en": 0, "vwin_en": 0, "prech": 0, "restart": 0, "lock": 0,
+                      "cal_fail": 0, "bank": 4}, f"outputs in reset {values}"
+    assert unknowns(dut) == 0
+    await Timer(50, "ns")
+    dut.rst_n.value = 1
+    release = now()
+    locked = await wait_for(dut, lambda: int(dut.lock.value) == 1, COLD_LOCK_LIMIT_US)
+    assert locked is not None, "no lock after a reset in mid-search"
+    lock_time_us(release, locked)
+    loop.stop()
+
+
+@cocotb.test()
+async def dead_fb_fails_calibration(dut):
+    loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
+    loop.dead_fb = True
+    dut.fb.value = 0
+    fell = await wait_for(dut, lambda: int(dut.lock.value) == 0, 0.2)
+    assert fell is not None, "lock held with fb dead"
+    failed = await wait_for(dut, lambda: int(dut.cal_fail.value) == 1, 7 * WINDOW_US + 1)
+    assert failed is not None, "cal_fail never rose with fb dead"
+    assert int(dut.lock.value) == 0
+    count = await read(dut, COUNT_LOW) + 256 * await read(dut, COUNT_HIGH)
+    assert count == 0, f"a dead fb counted {count}"
+    loop.stop()
+
+
+@cocotb.test()
+async def dead_fb_across_wake(dut):
+    loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
+    dut.standby.value = 1
+    asleep = await wait_for(dut, lambda: not int(dut.vco_en.value), 0.2)
+    assert asleep is not None
+    loop.dead_fb = True
+    dut.fb.value = 0
+    await Timer(200, "ns")
+    dut.standby.value = 0
+
+    # the window verdict kept from before standby must not carry a lock without fb
+    failed = await wait_for(dut, lambda: int(dut.lock.value) == 1 or int(dut.cal_fail.value) == 1,
+                            8 * WINDOW_US + 1)
+    assert failed is not None, "neither lock nor cal_fail with fb dead after wake"
+    assert int(dut.lock.value) == 0, "lock with fb dead after wake"
+    loop.stop()
+
+
+@cocotb.test()
+async def registers_read_back(dut):
+    loop, _ = await start_loop(dut, "tt", 312.5e6)
+    await Timer(100, "ns")
+    assert await read(dut, PRECHARGE) == 24
+    assert await read(dut, SETTLE) == 8
+    assert await read(dut, CONTROL) == 0b0001
+    await write(dut, PRECHARGE, 31)
+    await write(dut, SETTLE, 9)
+    await write(dut, BAND, 5)
+    assert await read(dut, PRECHARGE) == 31
+    assert await read(dut, SETTLE) == 9
+    assert await read(dut, BAND) >> 4 == 5
+    loop.stop()
