@@ -165,19 +165,19 @@ xr2a x2a off2 vss rhigh w=0.5u l=169u  $ 500 kohm off bias, fed only while the b
 xr2b x2b off2 vss rhigh w=0.5u l=169u  $ matched to xr2a
 
 * bank gate drivers from vbg
-* the output stages are long, so a bit's gate charge leaves vbg over about 20 ns
+* the output stages are long, so a bit's gate charge leaves vbg over about 50 ns
 xn0i n0 bi0 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
 xp0i n0 bi0 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
-xn0o g0 n0 vss vss sg13_lv_nmos w=0.3u l=2u  $ a quarter of bit 2's drive for a quarter of its gate
-xp0o g0 n0 vbg vbg sg13_lv_pmos w=0.5u l=1u  $ a quarter of bit 2's drive
+xn0o g0 n0 vss vss sg13_lv_nmos w=0.3u l=4u  $ a quarter of bit 2's drive for a quarter of its gate
+xp0o g0 n0 vbg vbg sg13_lv_pmos w=0.5u l=2u  $ a quarter of bit 2's drive
 xn1i n1 bi1 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
 xp1i n1 bi1 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
-xn1o g1 n1 vss vss sg13_lv_nmos w=0.3u l=1u  $ half of bit 2's drive for half its gate
-xp1o g1 n1 vbg vbg sg13_lv_pmos w=1u l=1u  $ half of bit 2's drive
+xn1o g1 n1 vss vss sg13_lv_nmos w=0.3u l=2u  $ half of bit 2's drive for half its gate
+xp1o g1 n1 vbg vbg sg13_lv_pmos w=1u l=2u  $ half of bit 2's drive
 xn2i n2 bi2 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
 xp2i n2 bi2 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
-xn2o g2 n2 vss vss sg13_lv_nmos w=0.6u l=1u  $ about 40 ua into 1 pf of switch gate
-xp2o g2 n2 vbg vbg sg13_lv_pmos w=2u l=1u  $ about 40 ua from vbg
+xn2o g2 n2 vss vss sg13_lv_nmos w=0.6u l=2u  $ about 20 ua from 1 pf of switch gate
+xp2o g2 n2 vbg vbg sg13_lv_pmos w=2u l=2u  $ about 20 ua from vbg
 
 * off bias of each bit
 * the resistors see vbank only while their bit is off, so the bank draws no dc current from vbank
