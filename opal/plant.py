@@ -16,6 +16,8 @@ NEAR_SAMPLE = 50e-12
 
 # the varactors' load on vctrl, from the design review of the first loop
 VARACTOR_LOAD = 0.27e-12
+# longest stretch with the pump on before its compliance is looked at again
+COMPLIANCE_STEP = 200e-12
 
 
 class PlantError(ValueError):
@@ -65,6 +67,7 @@ class Plant:
         self.step = step
         self.reference_period = 1 / reference_hz
         self.controls = Controls()
+        self.divider_dead = False
         self.time = 0.0
         self.state = np.zeros(3)
         self.fb = False
@@ -98,13 +101,18 @@ class Plant:
 
     def oscillating(self):
         c = self.controls
-        return c.vco_en and c.div_en and c.restart
+        return c.vco_en and c.div_en and c.restart and not self.divider_dead
 
     def pump_current(self):
         c = self.controls
         if not c.cp_en or c.prech:
             return 0.0
-        return self.loop.icp * (self.up - self.down)
+        current = self.loop.icp * (self.up - self.down)
+
+        # the pump's sources stop at the rails, so a railed cp takes no more charge that way
+        if current > 0 and self.state[0] >= self.vdd or current < 0 and self.state[0] <= 0:
+            return 0.0
+        return current
 
     def phase_error(self):
         # fb's last rising edge against the reference edge it answers, in seconds
@@ -216,11 +224,12 @@ class Plant:
         events += self._detector_edge(start, True)
 
         t = start
-        for _ in range(64):
+        for _ in range(256):
             if t >= end:
                 break
-            until = min(end, self.reset_at, self.near_at)
-            crossing = self._run(until - t, self.pump_current())
+            current = self.pump_current()
+            until = min(end, self.reset_at, self.near_at, t + COMPLIANCE_STEP if current else end)
+            crossing = self._run(until - t, current)
             if crossing is not None:
                 t += crossing
                 self.fb = not self.fb
@@ -238,7 +247,7 @@ class Plant:
                 self.up = self.down = False
                 self.reset_at = math.inf
         else:
-            raise PlantError(f"more than 64 events in the reference period at {start:.4e} s")
+            raise PlantError(f"more than 256 events in the reference period at {start:.4e} s")
 
         self.time = end
         events.sort(key=lambda event: event[0])

@@ -31,7 +31,7 @@ module opal_logic (
 
     logic enable, standby_bit, recalibrate, override;
     logic [2:0] override_code;
-    logic [7:0] precharge_cycles, settle_cycles;
+    logic [7:0] precharge_cycles, settle_cycles, acquire_cycles;
 
     logic ready, asleep;
     logic power_prech, search_prech;
@@ -39,7 +39,7 @@ module opal_logic (
     logic window_start, window_done;
     logic [WIDTH-1:0] window_count;
     logic near_sync, vlo_sync, vhi_sync;
-    logic tracking, active, calibration_start, search_request;
+    logic tracking, active, calibration_start, realign, search_request;
     logic calibrated;
     logic [2:0] state;
 
@@ -85,7 +85,8 @@ module opal_logic (
         .override(override),
         .override_code(override_code),
         .precharge_cycles(precharge_cycles),
-        .settle_cycles(settle_cycles)
+        .settle_cycles(settle_cycles),
+        .acquire_cycles(acquire_cycles)
     );
 
     standby_controller power (
@@ -96,6 +97,7 @@ module opal_logic (
         .standby_bit(standby_bit),
         .lock(lock),
         .sequencer_active(active),
+        .realign(realign),
         .precharge_cycles(precharge_cycles),
         .ready(ready),
         .clock_enable(clock_enable),
@@ -155,11 +157,13 @@ module opal_logic (
         .override_code(override_code),
         .recalibrate(recalibrate),
         .precharge_cycles(precharge_cycles),
+        .acquire_cycles(acquire_cycles),
         .window_done(window_done),
         .window_count(window_count),
         .search_request(search_request),
         .window_start(window_start),
         .calibration_start(calibration_start),
+        .realign(realign),
         .bank(bank),
         .prech(search_prech),
         .vsel(vsel),

@@ -3,7 +3,8 @@
 module registers #(
     parameter int WIDTH = 10,
     parameter logic [7:0] PRECHARGE_RESET = 8'd24,
-    parameter logic [7:0] SETTLE_RESET = 8'd8
+    parameter logic [7:0] SETTLE_RESET = 8'd8,
+    parameter logic [7:0] ACQUIRE_RESET = 8'd80
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -26,7 +27,8 @@ module registers #(
     output logic             override,
     output logic [2:0]       override_code,
     output logic [7:0]       precharge_cycles,
-    output logic [7:0]       settle_cycles
+    output logic [7:0]       settle_cycles,
+    output logic [7:0]       acquire_cycles
 );
     localparam logic [3:0] CONTROL = 4'd0;
     localparam logic [3:0] BAND = 4'd1;
@@ -35,6 +37,7 @@ module registers #(
     localparam logic [3:0] COUNT_HIGH = 4'd4;
     localparam logic [3:0] PRECHARGE = 4'd5;
     localparam logic [3:0] SETTLE = 4'd6;
+    localparam logic [3:0] ACQUIRE = 4'd7;
 
     logic [WIDTH-1:0] last_count;
     logic [7:0] count_low, count_high;
@@ -51,6 +54,7 @@ module registers #(
             override_code <= 3'd0;
             precharge_cycles <= PRECHARGE_RESET;
             settle_cycles <= SETTLE_RESET;
+            acquire_cycles <= ACQUIRE_RESET;
             last_count <= '0;
         end else begin
             if (window_done)
@@ -72,6 +76,7 @@ module registers #(
                     BAND: override_code <= wdata[2:0];
                     PRECHARGE: precharge_cycles <= wdata;
                     SETTLE: settle_cycles <= wdata;
+                    ACQUIRE: acquire_cycles <= wdata;
                     default: ;
                 endcase
         end
@@ -85,6 +90,7 @@ module registers #(
             COUNT_HIGH: rdata = count_high;
             PRECHARGE: rdata = precharge_cycles;
             SETTLE: rdata = settle_cycles;
+            ACQUIRE: rdata = acquire_cycles;
             default: rdata = 8'd0;
         endcase
 endmodule

@@ -12,11 +12,13 @@ module sequencer #(
     input  logic [2:0]       override_code,
     input  logic             recalibrate,
     input  logic [7:0]       precharge_cycles,
+    input  logic [7:0]       acquire_cycles,
     input  logic             window_done,
     input  logic [WIDTH-1:0] window_count,
     input  logic             search_request,
     output logic             window_start,
     output logic             calibration_start,
+    output logic             realign,
     output logic [2:0]       bank,
     output logic             prech,
     output logic [1:0]       vsel,
@@ -30,7 +32,7 @@ module sequencer #(
     localparam logic [1:0] VSEL_MID = 2'b01;
     localparam logic [1:0] VSEL_HIGH = 2'b10;
 
-    typedef enum logic [2:0] {WAIT, PRECHARGE, SEARCH, PICK, EDGE, TRACK, FAILED} state_t;
+    typedef enum logic [2:0] {WAIT, PRECHARGE, SEARCH, PICK, EDGE, RELEASE, TRACK, FAILED} state_t;
 
     state_t current;
     logic [2:0] trial;
@@ -38,6 +40,7 @@ module sequencer #(
     logic [7:0] timer;
     logic edge_up;
     logic edge_waiting;
+    logic acquiring;
 
     logic fast_now;
     logic [2:0] code_after;
@@ -94,6 +97,8 @@ module sequencer #(
             timer <= 8'd0;
             edge_up <= 1'b0;
             edge_waiting <= 1'b0;
+            acquiring <= 1'b0;
+            realign <= 1'b0;
             prech <= 1'b0;
             vsel <= VSEL_MID;
             cal_fail <= 1'b0;
@@ -103,6 +108,7 @@ module sequencer #(
         end else begin
             window_start <= 1'b0;
             calibration_start <= 1'b0;
+            realign <= 1'b0;
 
             if (!ready) begin
                 current <= WAIT;
@@ -115,10 +121,12 @@ module sequencer #(
                             current <= TRACK;
                             bank <= override_code;
                             calibration_start <= 1'b1;
-                            window_start <= 1'b1;
+                            acquiring <= 1'b1;
+                            timer <= acquire_cycles;
                         end else if (calibrated && !recalibrate) begin
                             current <= TRACK;
-                            window_start <= 1'b1;
+                            acquiring <= 1'b1;
+                            timer <= acquire_cycles;
                         end else begin
                             // the wake has just precharged to the middle tap
                             current <= SEARCH;
@@ -165,10 +173,9 @@ module sequencer #(
                                     timer <= precharge_cycles;
                                     vsel <= choice_count < TARGET ? VSEL_HIGH : VSEL_LOW;
                                 end else begin
-                                    current <= TRACK;
-                                    prech <= 1'b0;
-                                    calibrated <= 1'b1;
-                                    window_start <= 1'b1;
+                                    current <= RELEASE;
+                                    realign <= 1'b1;
+                                    timer <= 8'd2;
                                 end
                             end
                         end
@@ -183,22 +190,35 @@ module sequencer #(
                         end else if (window_done) begin
                             vsel <= VSEL_MID;
                             if (edge_reached) begin
-                                current <= TRACK;
-                                prech <= 1'b0;
-                                calibrated <= 1'b1;
-                                window_start <= 1'b1;
+                                current <= RELEASE;
+                                realign <= 1'b1;
+                                timer <= 8'd2;
                             end else begin
                                 current <= FAILED;
                                 cal_fail <= 1'b1;
                             end
                         end
 
+                    // div8 restarts on the reference so that acquisition begins within a fraction
+                    // of a period, as at a wake; prech falls one logic cycle after restart
+                    RELEASE:
+                        if (timer == 8'd0) begin
+                            current <= TRACK;
+                            prech <= 1'b0;
+                            calibrated <= 1'b1;
+                            acquiring <= 1'b1;
+                            timer <= acquire_cycles;
+                        end else
+                            timer <= timer - 8'd1;
+
                     TRACK:
                         if (recalibrate || (search_request && !override)) begin
+                            acquiring <= 1'b0;
                             if (override) begin
                                 bank <= override_code;
                                 calibration_start <= 1'b1;
-                                window_start <= 1'b1;
+                                acquiring <= 1'b1;
+                                timer <= acquire_cycles;
                             end else begin
                                 current <= PRECHARGE;
                                 prech <= 1'b1;
@@ -208,6 +228,14 @@ module sequencer #(
                                 cal_fail <= 1'b0;
                                 calibration_start <= 1'b1;
                             end
+                        end else if (acquiring) begin
+                            // the first window opens once the loop has pulled in, so that it
+                            // counts the settled loop and not the acquisition
+                            if (timer == 8'd0) begin
+                                acquiring <= 1'b0;
+                                window_start <= 1'b1;
+                            end else
+                                timer <= timer - 8'd1;
                         end else if (window_done)
                             window_start <= 1'b1;
 

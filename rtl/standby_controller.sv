@@ -8,6 +8,7 @@ module standby_controller (
     input  logic       standby_bit,
     input  logic       lock,
     input  logic       sequencer_active,
+    input  logic       realign,
     input  logic [7:0] precharge_cycles,
     output logic       ready,
     output logic       clock_enable,
@@ -99,8 +100,15 @@ module standby_controller (
                         current <= ENTER;
                         going_to_sleep <= enable;
                         ready <= 1'b0;
-                    end else if (sequencer_active)
-                        prech <= 1'b0;
+                    end else begin
+                        if (sequencer_active)
+                            prech <= 1'b0;
+                        // one logic cycle of div8 reset on request, to restart fb on the reference
+                        if (realign)
+                            restart <= 1'b0;
+                        else
+                            restart <= 1'b1;
+                    end
 
                 ENTER: begin
                     // the sequencer has seen ready fall and cleared lock; now the enables and clock go

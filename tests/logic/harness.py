@@ -6,16 +6,18 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from figures import record, unknown_bits
-from opal.plant import Controls, Plant, read_case
+from opal.plant import NEAR_WINDOW, Controls, Plant, read_case
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 TARGET_COUNT = 512
 # registers
-CONTROL, BAND, STATUS, COUNT_LOW, COUNT_HIGH, PRECHARGE, SETTLE = range(7)
-STATE_NAMES = ("wait", "precharge", "search", "pick", "edge", "track", "failed")
+CONTROL, BAND, STATUS, COUNT_LOW, COUNT_HIGH, PRECHARGE, SETTLE, ACQUIRE = range(8)
+STATE_NAMES = ("wait", "precharge", "search", "pick", "edge", "release", "track", "failed")
 OUTPUTS = ("rdata", "bank", "vco_en", "div_en", "cp_en", "vwin_en", "prech", "vsel", "restart", "lock", "cal_fail")
 ENABLES = ("vco_en", "div_en", "cp_en", "vwin_en")
+# four logic cycles of near low, two of synchroniser and one of register, and the flag's own period
+PHASE_LOSS_PERIODS = 4 * 7 + 1
 
 
 def curves(corner):
@@ -41,8 +43,9 @@ class Loop:
         self.dut = dut
         self.plant = Plant(band_curves, reference_hz)
         self.plant.time = now()
-        self.dead_fb = False
         self.trace = []
+        self.outside_run = 0
+        self.longest_outside_run = 0
         self.task = None
 
     def controls(self):
@@ -62,10 +65,12 @@ class Loop:
             picoseconds += 1
             controls = self.controls()
             events = self.plant.period(controls)
-            self.trace.append((events[0][0], controls.bank, self.plant.vctrl, self.plant.phase_error()))
+            error = self.plant.phase_error()
+            self.trace.append((events[0][0], controls.bank, self.plant.vctrl, error))
+            outside = error is None or abs(error) >= NEAR_WINDOW
+            self.outside_run = self.outside_run + 1 if outside and int(dut.lock.value) else 0
+            self.longest_outside_run = max(self.longest_outside_run, self.outside_run)
             for time, name, value in events[1:]:
-                if name == "fb" and self.dead_fb:
-                    continue
                 at = round(time * 1e12)
                 if at > picoseconds:
                     await Timer(at - picoseconds, "ps")
@@ -80,9 +85,12 @@ class Loop:
         self.task = cocotb.start_soon(self._drive())
 
     def stop(self):
+        # lock stands outside the near window no longer than the phase-loss rule takes to see it
         if self.task is not None:
             self.task.cancel()
             self.task = None
+        assert self.longest_outside_run <= PHASE_LOSS_PERIODS, \
+            f"lock high for {self.longest_outside_run} reference periods with the phase error outside the near window"
 
 
 async def reset(dut, hold_ns=20):

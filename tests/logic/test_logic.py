@@ -119,6 +119,70 @@ async def unreachable_target_fails_calibration(dut, above):
     loop.stop()
 
 
+def end_band_reference(band_curves, above, miss):
+    # a target miss counts beyond the end band's count at the middle tap
+    if above:
+        return float(band_curves[0](0.57)) / N * (TARGET_COUNT + miss) / TARGET_COUNT
+    return float(band_curves[7](0.57)) / N * (TARGET_COUNT - miss) / TARGET_COUNT
+
+
+@cocotb.test()
+@cocotb.parametrize(above=[True, False])
+async def end_band_takes_the_edge_window(dut, above):
+    band_curves = curves("tt")
+    reference = end_band_reference(band_curves, above, 7.5 if above else 5.5)
+    expected = 0 if above else 7
+    band_curves[expected].vctrl_for(N * reference)
+    loop, _ = await start_loop(dut, "tt", reference)
+    edge = await wait_for(dut, lambda: state(dut) == "edge", 10.0)
+    assert edge is not None, "no edge window"
+    assert int(dut.vsel.value) == (0b10 if above else 0b00)
+    locked = await wait_for(dut, lambda: int(dut.lock.value) == 1, COLD_LOCK_LIMIT_US)
+    assert locked is not None, "no lock after the edge window"
+    assert int(dut.bank.value) == expected
+    assert int(dut.cal_fail.value) == 0
+    await hold_lock(dut, loop, 0.5)
+    loop.stop()
+
+
+@cocotb.test()
+async def interior_target_off_the_middle_locks(dut):
+    # 5.9 counts from band 3's middle takes no edge window and no cal_fail
+    band_curves = curves("tt")
+    reference = float(band_curves[3](0.57)) / N * (TARGET_COUNT + 5.9) / TARGET_COUNT
+    loop, _ = await start_loop(dut, "tt", reference)
+    seen = set()
+    locked = await wait_for(dut, lambda: seen.add(state(dut)) or int(dut.lock.value) == 1, COLD_LOCK_LIMIT_US)
+    assert locked is not None
+    assert "edge" not in seen and int(dut.cal_fail.value) == 0
+    assert int(dut.bank.value) in acceptable_bands(band_curves, reference)
+    await hold_lock(dut, loop, 0.5)
+    loop.stop()
+
+
+@cocotb.test()
+async def band_short_of_the_target_never_locks(dut):
+    # band 3 held by the override tops out 20 MHz short, so vctrl rails and lock must not come
+    band_curves = curves("tt")
+    reference = (float(band_curves[3](fit.WINDOW[1])) + 20e6) / N
+    loop, _, _ = await locked_loop(dut, "tt", reference)
+    searched = int(dut.bank.value)
+    await write(dut, BAND, 3)
+    await write(dut, CONTROL, 0b1101)
+    for _ in range(int(3 * WINDOW_US * 10)):
+        await Timer(100, "ns")
+        assert int(dut.bank.value) == 3
+        assert int(dut.lock.value) == 0, f"lock with band 3 short of the target, vctrl {loop.plant.vctrl:.3f} V"
+    assert int(dut.vhi.value) == 1
+
+    # back to the search, which finds the band that reaches
+    await write(dut, CONTROL, 0b0101)
+    locked = await wait_for(dut, lambda: int(dut.lock.value) == 1, COLD_LOCK_LIMIT_US)
+    assert locked is not None
+    assert int(dut.bank.value) == searched
+    loop.stop()
+
+
 @cocotb.test()
 async def reference_step_to_another_band_searches_again(dut):
     band_curves = curves("tt")
@@ -207,26 +271,52 @@ async def standby_and_wake_from_lock(dut):
 
 
 @cocotb.test()
-async def standby_during_search_is_refused(dut):
-    loop, _ = await start_loop(dut, "tt", 312.5e6)
-    searching = await wait_for(dut, lambda: state(dut) == "search", 2.0)
-    assert searching is not None
+@cocotb.parametrize(request_state=["wait", "search", "pick", "edge", "release", "track"])
+async def standby_before_lock_waits_for_lock(dut, request_state):
+    # pick and edge windows come only with an end band, so those requests meet one
+    band_curves = curves("tt")
+    reference = {"pick": end_band_reference(band_curves, True, 2.5),
+                 "edge": end_band_reference(band_curves, True, 7.5)}.get(request_state, 312.5e6)
+    loop, _ = await start_loop(dut, "tt", reference)
+    reached = await wait_for(dut, lambda: state(dut) == request_state and not int(dut.lock.value), 12.0,
+                             step_ns=3.2)
+    assert reached is not None, f"the sequencer never reached {request_state}"
     dut.standby.value = 1
 
-    # the search goes on to lock, and standby is taken only then
+    # the sequence runs on to lock, and standby is taken only then
     def running():
         values = outputs(dut)
         assert all(values[name] for name in ENABLES) or values["lock"] or state(dut) == "wait", \
-            f"enables fell during the search: {values}, {state(dut)}"
+            f"enables fell before lock: {values}, {state(dut)}"
         return values["lock"] == 1
 
     locked = await wait_for(dut, running, COLD_LOCK_LIMIT_US)
-    assert locked is not None, "no lock with standby held"
+    assert locked is not None, f"no lock with standby held from {request_state}"
     asleep = await wait_for(dut, lambda: not any(int(getattr(dut, name).value) for name in ENABLES), 0.2)
     assert asleep is not None, "standby not taken after lock"
     dut.standby.value = 0
     relocked = await wait_for(dut, lambda: int(dut.lock.value) == 1, 3.0)
     assert relocked is not None, "no relock after wake"
+    loop.stop()
+
+
+@cocotb.test()
+async def interrupted_search_searches_again_on_enable(dut):
+    loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
+    await write(dut, CONTROL, 0b0101)
+    searching = await wait_for(dut, lambda: state(dut) == "search", 1.0)
+    assert searching is not None, "recalibration did not search"
+    await Timer(1, "us")
+    await write(dut, CONTROL, 0b0000)
+    off = await wait_for(dut, lambda: not any(int(getattr(dut, name).value) for name in ENABLES), 0.2)
+    assert off is not None, "enables stay on with enable low"
+    assert (await read(dut, STATUS)) & 0b100 == 0, "calibrated survives an interrupted search"
+
+    await write(dut, CONTROL, 0b0001)
+    searched = await wait_for(dut, lambda: state(dut) == "search", 1.0)
+    assert searched is not None, "no full search after an interrupted one"
+    locked = await wait_for(dut, lambda: int(dut.lock.value) == 1, COLD_LOCK_LIMIT_US)
+    assert locked is not None
     loop.stop()
 
 
@@ -252,36 +342,27 @@ async def reset_in_mid_search(dut):
 
 
 @cocotb.test()
-async def dead_fb_fails_calibration(dut):
+@cocotb.parametrize(when=["lock", "wake", "recalibration"])
+async def dead_fb_ends_in_cal_fail(dut, when):
     loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
-    loop.dead_fb = True
-    dut.fb.value = 0
-    fell = await wait_for(dut, lambda: int(dut.lock.value) == 0, 0.2)
-    assert fell is not None, "lock held with fb dead"
-    failed = await wait_for(dut, lambda: int(dut.cal_fail.value) == 1, 7 * WINDOW_US + 1)
-    assert failed is not None, "cal_fail never rose with fb dead"
-    assert int(dut.lock.value) == 0
-    count = await read(dut, COUNT_LOW) + 256 * await read(dut, COUNT_HIGH)
-    assert count == 0, f"a dead fb counted {count}"
-    loop.stop()
-
-
-@cocotb.test()
-async def dead_fb_across_wake(dut):
-    loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
-    dut.standby.value = 1
-    asleep = await wait_for(dut, lambda: not int(dut.vco_en.value), 0.2)
-    assert asleep is not None
-    loop.dead_fb = True
-    dut.fb.value = 0
+    if when == "wake":
+        dut.standby.value = 1
+        asleep = await wait_for(dut, lambda: not int(dut.vco_en.value), 0.2)
+        assert asleep is not None
+    loop.plant.divider_dead = True
     await Timer(200, "ns")
-    dut.standby.value = 0
+    if when == "wake":
+        dut.standby.value = 0
+    if when == "recalibration":
+        await write(dut, CONTROL, 0b0101)
 
     # the window verdict kept from before standby must not carry a lock without fb
     failed = await wait_for(dut, lambda: int(dut.lock.value) == 1 or int(dut.cal_fail.value) == 1,
                             8 * WINDOW_US + 1)
-    assert failed is not None, "neither lock nor cal_fail with fb dead after wake"
-    assert int(dut.lock.value) == 0, "lock with fb dead after wake"
+    assert failed is not None, f"neither lock nor cal_fail with fb dead from {when}"
+    assert int(dut.lock.value) == 0, f"lock with fb dead from {when}"
+    count = await read(dut, COUNT_LOW) + 256 * await read(dut, COUNT_HIGH)
+    assert count == 0, f"a dead fb counted {count}"
     loop.stop()
 
 
