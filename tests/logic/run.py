@@ -24,7 +24,7 @@ def main(folder, test_filter=None):
     runner = get_runner("icarus")
     runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="opal_logic", build_dir=build,
                  build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
-    runner.test(hdl_toplevel="opal_logic", test_module="test_logic", build_dir=build, test_dir=build,
+    runner.test(hdl_toplevel="opal_logic", test_module="loop_cases", build_dir=build, test_dir=build,
                 results_xml=str(results), seed=1, test_filter=test_filter,
                 extra_env={"LOGIC_FIGURES": str(figures_path)})
 
