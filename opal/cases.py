@@ -1,5 +1,4 @@
 import argparse
-import shutil
 import subprocess
 import sys
 from pathlib import Path

@@ -25,9 +25,10 @@ module opal_logic (
 );
     localparam int WIDTH = 10;
 
-    logic clk_logic, clk_core;
+    logic clk_logic, clk_core, clk_power, clk_registers;
     logic rst_logic_n;
-    logic clock_enable;
+    logic clock_enable, hold;
+    logic standby_sync;
 
     logic enable, standby_bit, recalibrate, override;
     logic [2:0] override_code;
@@ -56,15 +57,35 @@ module opal_logic (
         .rst_sync_n(rst_logic_n)
     );
 
-    clock_gate gate (
+    // in standby only the divider and the two synchronisers below see every logic clock edge
+    clock_gate gate_core (
         .clk(clk_logic),
         .enable(clock_enable),
         .clk_gated(clk_core)
     );
 
-    // always clocked
-    registers control (
+    clock_gate gate_power (
         .clk(clk_logic),
+        .enable(!hold),
+        .clk_gated(clk_power)
+    );
+
+    clock_gate gate_registers (
+        .clk(clk_logic),
+        .enable(clock_enable | we),
+        .clk_gated(clk_registers)
+    );
+
+    synchronizer sync_standby (
+        .clk(clk_logic),
+        .rst_n(rst_logic_n),
+        .d(standby),
+        .q(standby_sync)
+    );
+
+    // clocked in standby for a write or a wake
+    registers control (
+        .clk(clk_registers),
         .rst_n(rst_logic_n),
         .addr(addr),
         .wdata(wdata),
@@ -90,16 +111,17 @@ module opal_logic (
     );
 
     standby_controller power (
-        .clk(clk_logic),
+        .clk(clk_power),
         .rst_n(rst_logic_n),
         .enable(enable),
-        .standby_pin(standby),
+        .standby_sync(standby_sync),
         .standby_bit(standby_bit),
         .lock(lock),
         .sequencer_active(active),
         .realign(realign),
         .precharge_cycles(precharge_cycles),
         .ready(ready),
+        .hold(hold),
         .clock_enable(clock_enable),
         .asleep(asleep),
         .vco_en(vco_en),

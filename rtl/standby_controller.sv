@@ -4,13 +4,14 @@ module standby_controller (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
-    input  logic       standby_pin,
+    input  logic       standby_sync,
     input  logic       standby_bit,
     input  logic       lock,
     input  logic       sequencer_active,
     input  logic       realign,
     input  logic [7:0] precharge_cycles,
     output logic       ready,
+    output logic       hold,
     output logic       clock_enable,
     output logic       asleep,
     output logic       vco_en,
@@ -24,19 +25,14 @@ module standby_controller (
 
     state_t current;
     logic [7:0] timer;
-    logic standby_sync;
     logic request;
     logic going_to_sleep;
 
-    synchronizer sync_standby (
-        .clk(clk),
-        .rst_n(rst_n),
-        .d(standby_pin),
-        .q(standby_sync)
-    );
-
     assign request = standby_sync | standby_bit;
     assign asleep = current == ASLEEP;
+
+    // no flop of this block would change, so its clock may stop
+    assign hold = current == OFF && !enable || current == ASLEEP && enable && request;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

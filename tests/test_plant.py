@@ -95,9 +95,8 @@ def test_pump_raises_vctrl_when_fb_lags_and_lowers_it_when_fb_leads():
 def test_loop_settles_on_the_target_with_near_high():
     plant = Plant(synthetic_curves(), 312.5e6)
     plant.state[:] = 0.57
-    events = []
     for _ in range(1500):
-        events = plant.period(running(bank=4))
+        plant.period(running(bank=4))
     target = (32 * 312.5e6 - band_frequency(4, 0.57)) / GAIN + 0.57
     assert plant.vctrl == pytest.approx(target, abs=2e-3)
     assert abs(plant.phase_error()) < 1e-12

@@ -43,7 +43,6 @@ class Loop:
         self.dut = dut
         self.plant = Plant(band_curves, reference_hz)
         self.plant.time = now()
-        self.trace = []
         self.outside_run = 0
         self.longest_outside_run = 0
         self.task = None
@@ -66,7 +65,6 @@ class Loop:
             controls = self.controls()
             events = self.plant.period(controls)
             error = self.plant.phase_error()
-            self.trace.append((events[0][0], controls.bank, self.plant.vctrl, error))
             outside = error is None or abs(error) >= NEAR_WINDOW
             self.outside_run = self.outside_run + 1 if outside and int(dut.lock.value) else 0
             self.longest_outside_run = max(self.longest_outside_run, self.outside_run)
@@ -91,18 +89,6 @@ class Loop:
             self.task = None
         assert self.longest_outside_run <= PHASE_LOSS_PERIODS, \
             f"lock high for {self.longest_outside_run} reference periods with the phase error outside the near window"
-
-
-async def reset(dut, hold_ns=20):
-    # idle inputs, then an asynchronous reset; returns the time of release
-    dut.rst_n.value = 0
-    for name in ("clk_ref", "fb", "near", "vlo", "vhi", "standby", "we"):
-        getattr(dut, name).value = 0
-    dut.addr.value = 0
-    dut.wdata.value = 0
-    await Timer(hold_ns, "ns")
-    dut.rst_n.value = 1
-    return now()
 
 
 async def start_loop(dut, corner="tt", reference_hz=312.5e6):

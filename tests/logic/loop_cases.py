@@ -2,8 +2,8 @@ import cocotb
 from cocotb.triggers import Timer
 
 from figures import lock_time_us
-from harness import (BAND, CONTROL, COUNT_HIGH, COUNT_LOW, ENABLES, PRECHARGE, SETTLE, STATUS, TARGET_COUNT,
-                     curves, figure, now, read, reset, start_loop, state, unknowns, wait_for, write)
+from harness import (ACQUIRE, BAND, CONTROL, COUNT_HIGH, COUNT_LOW, ENABLES, PRECHARGE, SETTLE, STATUS,
+                     TARGET_COUNT, curves, figure, now, read, start_loop, state, unknowns, wait_for, write)
 from opal import fit
 
 N = 32
@@ -372,6 +372,7 @@ async def registers_read_back(dut):
     await Timer(100, "ns")
     assert await read(dut, PRECHARGE) == 24
     assert await read(dut, SETTLE) == 8
+    assert await read(dut, ACQUIRE) == 80
     assert await read(dut, CONTROL) == 0b0001
     await write(dut, PRECHARGE, 31)
     await write(dut, SETTLE, 9)
