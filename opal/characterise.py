@@ -1,7 +1,6 @@
 import argparse
 import dataclasses
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -19,6 +18,13 @@ FREE_RUN_STOP = 6e-9
 TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vsel0 vsel1 restart "
              "vdd vcc vss").split()
 FILTER_NODE = "zero"
+BANDS = range(8)
+SEARCH_START = 1.4e-9
+SEARCH_STOP = 2.0e-9
+SEARCH_MARGIN = 0.005
+RAMP_VCTRL = (0.29, 0.85)
+RAMP_START = 1.5e-9
+RAMP_RATE = 20e-3 / 1e-9
 
 
 def figures(text):
@@ -44,15 +50,56 @@ def band_bits(band, vdd):
 
 # block benches
 
-def oscillator_tuning(corner):
-    folder, cpu = run("osc", compose(bench_text("osc.sp"), corner), corner)
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "osc_post.py"), str(folder)], cwd=folder,
-                          capture_output=True, text=True)
-    (folder / "post.log").write_text(post.stdout + post.stderr)
-    if post.returncode != 0:
-        raise SimulationError(f"osc_post.py failed: {post.stderr.strip().splitlines()[-1:]}")
-    say("osc_cpu_s", cpu)
+def tuning_run(corner, name, codes, source, stop):
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "CODES": " ".join(map(str, codes)),
+              "VCTRL": source, "TSTOP": f"{stop:.6e}", "PREFIX": "band"}
+    folder, cpu = run(name, fill(bench_text("tuning.sp"), values), corner)
+    steps = figures((folder / "ngspice.log").read_text()).get("tran_steps")
+    if not steps:
+        raise SimulationError(f"{name}: the tuning deck printed no tran_steps")
+    say(f"{name}_cpu_s", cpu)
+    say(f"{name}_steps", steps[-1])
+    return folder
+
+
+def band_search(corner, vctrl):
+    # every band at one held vctrl, each from its own operating point, so the varactor taps start settled
+    folder = tuning_run(corner, f"search_{round(vctrl * 1000)}mv", BANDS, f"dc {vctrl}", SEARCH_STOP)
+    found = {}
+    for code in BANDS:
+        data = measure.load_wrdata(folder / f"band{code}.txt")
+        found[code] = measure.frequency(data[:, 0], data[:, 1], 0.0, start=SEARCH_START)
+    return found
+
+
+def ramped_tuning(corner, codes):
+    # the osc bench's 20 mv a nanosecond: a faster ramp reads the gain low, since the varactor taps lag
+    start, stop = RAMP_VCTRL
+    end = RAMP_START + (stop - start) / RAMP_RATE
+    source = f"pwl(0 {start} {RAMP_START:.6e} {start} {end:.6e} {stop})"
+    folder = tuning_run(corner, "ramp", codes, source, end)
+    rows = ["band,vctrl_v,freq_hz"]
+    for code in codes:
+        data = measure.load_wrdata(folder / f"band{code}.txt")
+        vctrl, freq = measure.cycle_frequencies(data[:, 0], data[:, 1], data[:, 2], start=RAMP_START)
+        rows += [f"{code},{v:.6f},{f:.6e}" for v, f in zip(vctrl, freq)]
+    (folder / "osc_tuning.csv").write_text("\n".join(rows) + "\n")
     return fit.load_tuning(folder / "osc_tuning.csv")
+
+
+def oscillator_tuning(corner, low, high):
+    # bands whose held ends bracket low to high; a single frequency asks for the band nearest it at mid-window
+    if low == high:
+        middle = band_search(corner, sum(fit.WINDOW) / 2)
+        codes = [min(middle, key=lambda code: (abs(middle[code] - low), code))]
+    else:
+        bottom, top = (band_search(corner, level) for level in fit.WINDOW)
+        codes = [code for code in BANDS
+                 if bottom[code] <= high * (1 + SEARCH_MARGIN) and top[code] >= low * (1 - SEARCH_MARGIN)]
+        if not codes:
+            raise SimulationError(f"no band reaches {low / 1e9:g} to {high / 1e9:g} GHz in the band search")
+    say("bands_ramped", len(codes))
+    return ramped_tuning(corner, codes)
 
 
 def pump_bench(corner):
@@ -240,7 +287,7 @@ def ten_cycles(corner, tuning, band, vlock):
 
 def loop_bench(corner):
     target = N * FREF
-    tuning = oscillator_tuning(corner)
+    tuning = oscillator_tuning(corner, target, target)
     loop, band, vlock, mismatch = fitted_loop(corner, tuning, target)
     say("band", band)
     say("vlock_v", vlock)
@@ -258,7 +305,7 @@ def loop_bench(corner):
 
 
 def model_bench(corner):
-    tuning = oscillator_tuning(corner)
+    tuning = oscillator_tuning(corner, *fit.OUTPUT_RANGE)
     target = N * FREF
     loop = fitted_loop(corner, tuning, target)[0]
     say("bandwidth_nominal_mhz", loop.unity_gain_hz() / 1e6)
