@@ -1,11 +1,12 @@
 import argparse
 import dataclasses
+import os
 import re
 import sys
 
 import numpy as np
 
-from . import fit, measure, model, netlist
+from . import fit, measure, model, netlist, noise
 from .spice import ROOT, Corner, SimulationError, compose, fill, run
 
 N = 32
@@ -304,20 +305,158 @@ def loop_bench(corner):
     say("lv_stress_v", worst)
 
 
+# noise, spur and lock time
+
+OFFSETS = np.geomspace(noise.BAND[0], noise.BAND[1], 161)
+KICKS = 20
+KICK_SPACING = 8.05
+KICK_START = 3e-9
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 2e-12
+NOISE_POINTS = 10
+DIVIDER_BUDGET = 0.06e-12
+PRECHARGE_LEVEL = 0.57
+PRECHARGE_TIME = 0.3e-6
+
+
+def filter_values(corner):
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist}
+    folder, _ = run("filter_values", fill(bench_text("filter_values.sp"), values), corner)
+    found = figures((folder / "ngspice.log").read_text())
+    names = {"r1": "r1_ohm", "r3": "r3_ohm", "c1": "c1_f", "c2": "c2_f", "c3": "c3_f"}
+    try:
+        return {field: found[printed][-1] for field, printed in names.items()}
+    except KeyError as missing:
+        raise SimulationError(f"the filter deck printed no {missing}") from None
+
+
+def oscillator_noise(corner, tuning, band, vlock):
+    period = 1 / float(fit.curve(tuning, band)(vlock))
+    kicks = KICK_START + np.arange(KICKS) * KICK_SPACING * period
+    stop = kicks[-1] + KICK_SPACING * period
+    # triangles, so the peak is twice the charge over the width, in mA on kickwave
+    peak = 2 * KICK_CHARGE / KICK_WIDTH / 1e-3
+    corners = ["0 0"] + [f"{t - KICK_WIDTH / 2:.6e} 0 {t:.6e} {peak:.6g} {t + KICK_WIDTH / 2:.6e} 0" for t in kicks]
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "VLOCK": vlock,
+              "KICKS": " ".join(corners), "TSTOP": f"{stop:.6e}", **band_bits(band, corner.vdd)}
+    folder, cpu_kicks = run("osc_isf", fill(bench_text("osc_isf.sp"), values), corner)
+    kicked = measure.load_wrdata(folder / "isf_kicked.txt")
+    free = measure.load_wrdata(folder / "isf_free.txt")
+    sensitivity = noise.sensitivity_from_kicks(kicked[:, 0], kicked[:, 1] - kicked[:, 2], free[:, 0],
+                                               free[:, 1] - free[:, 2], kicks, KICK_CHARGE)
+
+    # bias points along the last whole cycle of the unkicked run
+    edges = measure.crossings(free[:, 0], free[:, 1] - free[:, 2], 0.0, "rise")
+    phases = 2 * np.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
+    instants = edges[-2] + phases / (2 * np.pi) * sensitivity.period
+    held = [np.interp(instants, free[:, 0], free[:, k]) for k in range(1, 5)]
+    lines = []
+    for j in range(NOISE_POINTS):
+        la, lb, ba, bb = (float(column[j]) for column in held)
+        lines += [f"alterparam vla = {la:.6f}", f"alterparam vlb = {lb:.6f}", f"alterparam vba = {ba:.6f}",
+                  f"alterparam vbb = {bb:.6f}", "reset",
+                  f"noise v(sa,sb) vdd lin 1 {1 / sensitivity.period:.6e} {1 / sensitivity.period:.6e}",
+                  "let d = onoise_spectrum", f"echo \"differential_{j} = $&d\"",
+                  f"noise v(sc) vdd lin 1 {1 / sensitivity.period:.6e} {1 / sensitivity.period:.6e}",
+                  "let c = onoise_spectrum", f"echo \"common_{j} = $&c\""]
+    values.update({"POINTS": "\n".join(lines)})
+    folder, cpu_points = run("osc_noise", fill(bench_text("osc_noise.sp"), values), corner)
+    found = figures((folder / "ngspice.log").read_text())
+    try:
+        differential = np.array([found[f"differential_{j}"][-1] for j in range(NOISE_POINTS)]) ** 2
+        common = np.array([found[f"common_{j}"][-1] for j in range(NOISE_POINTS)]) ** 2
+    except KeyError as missing:
+        raise SimulationError(f"the oscillator noise deck printed no {missing}") from None
+    say("osc_isf_cpu_s", cpu_kicks)
+    say("osc_noise_cpu_s", cpu_points)
+    say("isf_peak_per_fc", np.max(np.abs(sensitivity.per_charge)) * 1e-15)
+    return noise.oscillator_phase_noise(sensitivity, phases, differential, common, OFFSETS)
+
+
+def pump_noise(corner, vlock, duty, fref):
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "VLOCK": vlock}
+    folder, cpu = run("pump_noise", fill(bench_text("pump_noise.sp"), values), corner)
+    data = measure.load_wrdata(folder / "pump_noise.txt")
+    say("pump_noise_cpu_s", cpu)
+    return noise.gated_density(data[:, 0], data[:, 1] ** 2, duty, fref, OFFSETS)
+
+
+def buffer_jitter(corner):
+    folder, cpu = run("buffer", compose(bench_text("buffer.sp"), corner), corner)
+    found = figures((folder / "ngspice.log").read_text())
+    if "jitter_ps" not in found:
+        raise SimulationError("the buffer bench printed no jitter_ps")
+    say("buffer_cpu_s", cpu)
+    return found["jitter_ps"][-1] * 1e-12
+
+
+def pump_figures(corner):
+    found = figures((corner.folder / "pump" / "ngspice.log").read_text())
+    if "static_phase_error_ps" not in found:
+        raise SimulationError("the pump bench printed no static_phase_error_ps")
+    return found
+
+
+def jitter(corner, loop, tuning, band, vlock, reset):
+    oscillator = oscillator_noise(corner, tuning, band, vlock)
+    pump = pump_noise(corner, vlock, reset * loop.fref, loop.fref)
+    spectra = noise.loop_spectra(loop, OFFSETS, oscillator, pump, float(os.environ["SIGNOFF_TEMP"]))
+    carrier = loop.n * loop.fref
+    parts = {name: noise.integrated_jitter(OFFSETS, density, carrier) for name, density in spectra.items()}
+    parts["divider"] = DIVIDER_BUDGET
+    parts["buffer"] = buffer_jitter(corner)
+    say("osc_pn_1mhz_dbc", 10 * np.log10(np.interp(1e6, OFFSETS, oscillator) / 2))
+    for name in ("osc", "pump", "filter", "divider", "buffer", "ref"):
+        say(f"jitter_{name}_ps", parts[name] * 1e12)
+    print("jitter_divider_ps is the budget's figure for the dividers, not a simulation")
+    print("the buffer's figure is its whole added jitter, counted in full")
+    total = np.sqrt(sum(value**2 for value in parts.values()))
+    print("jitter_ps is an estimate from the impulse sensitivity, .noise and the model's transfer functions")
+    say("jitter_ps", total * 1e12)
+
+    columns = ["offset_hz"] + [f"{name}_dbc_hz" for name in spectra] + ["sum_dbc_hz"]
+    table = np.column_stack([OFFSETS] + [10 * np.log10(spectra[name] / 2) for name in spectra]
+                            + [10 * np.log10(sum(spectra.values()) / 2)])
+    np.savetxt(corner.folder / "phase_noise.csv", table, delimiter=",", header=",".join(columns), comments="",
+               fmt="%.6e")
+
+
+def cold_lock(loop, tuning, target):
+    # the search holds vctrl at the middle tap, so the band it keeps is the nearest there
+    band = fit.choose_band(tuning, target)[0]
+    curve = fit.curve(tuning, band)
+    miss = abs(float(curve(PRECHARGE_LEVEL)) / target - 1) * model.WINDOW_COUNT
+    extra = band in (0, 7) and miss > model.END_BAND_MISS
+    return model.cold_lock_time(loop, curve, PRECHARGE_LEVEL, PRECHARGE_TIME, extra_window=extra)
+
+
 def model_bench(corner):
     tuning = oscillator_tuning(corner, *fit.OUTPUT_RANGE)
     target = N * FREF
-    loop = fitted_loop(corner, tuning, target)[0]
+    # the filter at the corner's resistor and capacitor models, gates and wiring included
+    loop = dataclasses.replace(fitted_loop(corner, tuning, target)[0], **filter_values(corner))
+    for name in ("r1", "c1", "c2", "r3", "c3", "c_vctrl", "icp", "kvco_hz_per_v"):
+        say(name, getattr(loop, name))
+    band, vlock = fit.choose_band(tuning, target)
     say("bandwidth_nominal_mhz", loop.unity_gain_hz() / 1e6)
     for _, gain in fit.used_gains(tuning, 9.75e9, 10.25e9):
         varied = dataclasses.replace(loop, kvco_hz_per_v=gain)
         say("bandwidth_mhz", varied.unity_gain_hz() / 1e6)
         say("phase_margin_deg", varied.phase_margin_deg())
+
+    pump = pump_figures(corner)
+    charge = loop.icp * pump["static_phase_error_ps"][-1] * 1e-12
+    say("residual_charge_fc", charge * 1e15)
+    say("spur_dbc", noise.reference_spur_dbc(loop, charge))
+
     for edge in (9.75e9, 10.0e9, 10.25e9):
         edge_band, edge_vlock = fit.choose_band(tuning, edge)
         curve = fit.curve(tuning, edge_band)
         edge_loop = dataclasses.replace(loop, kvco_hz_per_v=fit.gain(tuning, edge_band, edge_vlock), fref=edge / N)
         say("relock_us", model.relock_time(edge_loop, curve, edge_vlock) * 1e6)
+        say("cold_lock_us", cold_lock(edge_loop, tuning, edge) * 1e6)
+
+    jitter(corner, loop, tuning, band, vlock, loop.reset_delay)
 
 
 def main(argv=None):

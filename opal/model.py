@@ -11,14 +11,15 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class Loop:
+    # the drawn filter at tt, wiring and precharge gates included
     icp: float = 200e-6
-    r1: float = 10.5e3
-    c1: float = 16e-12
-    c2: float = 0.5e-12
-    r3: float = 8e3
-    c3: float = 0.15e-12
-    c_vctrl: float = 0.0
-    kvco_hz_per_v: float = 500e6
+    r1: float = 8.85e3
+    c1: float = 16.0e-12
+    c2: float = 0.215e-12
+    r3: float = 0.99e3
+    c3: float = 0.12e-12
+    c_vctrl: float = 0.27e-12
+    kvco_hz_per_v: float = 584e6
     n: int = 32
     fref: float = 312.5e6
     pfd_delay: float | None = None
@@ -378,3 +379,25 @@ def relock_time(loop, f_of_vctrl, standby_vctrl=None, phase_offsets=(-400e-12, 4
     if not times:
         raise ModelError("no phase offset to wake with")
     return max(times)
+
+
+# band search at the middle tap, then settling
+
+WINDOW_COUNT = 512
+SEARCH_SETTLE = 0.1e-6
+SEARCH_WINDOWS = 4
+END_BAND_MISS = 4
+
+
+def search_time(fref, windows=SEARCH_WINDOWS):
+    # three binary steps and one bracket window, each a settle and 128 logic cycles of four reference periods
+    return windows * (SEARCH_SETTLE + WINDOW_COUNT / fref)
+
+
+def cold_lock_time(loop, f_of_vctrl, precharge_level=0.57, precharge_time=0.3e-6, restart_time=0.05e-6,
+                   extra_window=False, phase_offsets=(-400e-12, 400e-12)):
+    # precharge and search with vctrl held, then the wake's restart and settling from the same level
+    windows = SEARCH_WINDOWS + int(bool(extra_window))
+    settle = relock_time(loop, f_of_vctrl, standby_vctrl=precharge_level, phase_offsets=phase_offsets,
+                         precharge_level=precharge_level, precharge_time=0.0, restart_time=restart_time)
+    return precharge_time + search_time(loop.fref, windows) + settle

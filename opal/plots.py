@@ -43,9 +43,38 @@ def settle_plot(settle_txt, output, title, vdd):
     figure.savefig(output)
 
 
+def read_phase_noise(path):
+    try:
+        with open(path) as handle:
+            names = handle.readline().strip().split(",")
+        data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    if names[0] != "offset_hz" or data.shape[1] != len(names) or data.shape[0] < 2:
+        raise measure.MeasureError(f"{path}: expected offset_hz and one column a source")
+    if not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path}: values that are not finite")
+    return data[:, 0], {name.removesuffix("_dbc_hz"): data[:, k] for k, name in enumerate(names) if k}
+
+
+def phase_noise_plot(phase_noise_csv, output, title):
+    offsets, sources = read_phase_noise(phase_noise_csv)
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for name, level in sources.items():
+        style = {"color": "black", "linewidth": 1.6} if name == "sum" else {"linewidth": 1.0}
+        axis.semilogx(offsets, level, label=name, **style)
+    axis.set_xlabel("offset from the carrier (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="major", color="0.85", linewidth=0.6)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m opal.plots")
-    parser.add_argument("kind", choices=("tuning", "settle"))
+    parser.add_argument("kind", choices=("tuning", "settle", "phase_noise"))
     parser.add_argument("source", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--title", default="")
@@ -54,6 +83,8 @@ def main(argv=None):
     try:
         if arguments.kind == "tuning":
             tuning_plot(arguments.source, arguments.output, arguments.title)
+        elif arguments.kind == "phase_noise":
+            phase_noise_plot(arguments.source, arguments.output, arguments.title)
         else:
             settle_plot(arguments.source, arguments.output, arguments.title, arguments.vdd)
     except (fit.FitError, measure.MeasureError) as error:

@@ -1,14 +1,14 @@
 .subckt loopfilter cp vctrl drv prech vdd vss
 
 * filter
-xc2 cp vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF
-xr1 cp zero vss rppd w=1u l=40.6u  $ 10.5 kohm
+xc2 cp vss cap_cmim w=11.49u l=11.49u  $ 0.2 pf, small because the varactors' load sits beside it at the crossover
+xr1 cp zero vss rppd w=1u l=34.17u  $ 8.85 kohm, sets 5.0 mhz at the measured 584 mhz/v
 xc1a zero vss cap_cmim w=51.6u l=51.6u  $ quarter of 16 pF
 xc1b zero vss cap_cmim w=51.6u l=51.6u  $ quarter of 16 pF
 xc1c zero vss cap_cmim w=51.6u l=51.6u  $ quarter of 16 pF
 xc1d zero vss cap_cmim w=51.6u l=51.6u  $ quarter of 16 pF
-xr3 cp vctrl vss rppd w=1u l=30.86u  $ 8 kohm
-xc3 vctrl vss cap_cmim w=9.95u l=9.95u  $ 0.15 pF
+xr3 cp vctrl vss rppd w=1u l=3.59u  $ 1 kohm, keeps the pole with the varactors' 0.27 pf near 400 mhz
+xc3 vctrl vss cap_cmim w=8.11u l=8.11u  $ 0.1 pf at the oscillator's pin
 
 * precharge gates
 xi1 prechb prech vss vss sg13_lv_nmos w=0.5u l=0.13u

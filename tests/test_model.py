@@ -9,9 +9,11 @@ from scipy.linalg import expm
 from opal import model
 from opal.model import Loop, ModelError
 
-PLAN = Loop()
+# the plan's filter and gain serve the behaviour tests, and Loop() is the drawn filter
+PLAN = Loop(r1=10.5e3, c1=16e-12, c2=0.5e-12, r3=8e3, c3=0.15e-12, c_vctrl=0.0, kvco_hz_per_v=500e6)
+DRAWN = Loop()
 TREF = 1 / PLAN.fref
-TOTAL_C = PLAN.c1 + PLAN.c2 + PLAN.c3
+TOTAL_C = PLAN.c1 + PLAN.c2 + PLAN.c_out
 
 
 def constant(freq):
@@ -41,7 +43,7 @@ def test_r3_c3_pole_counts_the_varactors():
 
 def test_second_order_loop_against_hand_calculation():
     # with c2, c3 and the delay taken out: G = icp kvco (1 + s r1 c1) / (n c1 s^2)
-    simple = replace(PLAN, c2=1e-22, r3=1e-6, c3=1e-22, pfd_delay=0.0)
+    simple = replace(PLAN, c2=1e-22, r3=1e-6, c3=1e-22, c_vctrl=0.0, pfd_delay=0.0)
     k = PLAN.icp * PLAN.kvco_hz_per_v / (PLAN.n * PLAN.c1)
     tau = PLAN.r1 * PLAN.c1
     w2 = (k**2 * tau**2 + math.sqrt(k**4 * tau**4 + 4 * k**2)) / 2
@@ -62,6 +64,14 @@ def test_plan_loop_figures():
     assert PLAN.unity_gain_hz() == pytest.approx(5.0e6, rel=0.05)
     assert PLAN.phase_margin_deg() == pytest.approx(62.6, rel=0.05)
     assert replace(PLAN, kvco_hz_per_v=800e6).phase_margin_deg() == pytest.approx(57.0, rel=0.05)
+
+
+def test_drawn_loop_figures():
+    # the filter as drawn, with the varactors' 0.27 pF and the gain measured at tt
+    assert DRAWN.unity_gain_hz() == pytest.approx(5.0e6, rel=0.01)
+    assert DRAWN.phase_margin_deg() == pytest.approx(64.6, abs=0.2)
+    assert replace(DRAWN, kvco_hz_per_v=800e6).phase_margin_deg() == pytest.approx(63.5, abs=0.2)
+    assert replace(DRAWN, r1=1.05e3).phase_margin_deg() < 45
 
 
 def test_varactor_load_costs_margin():
@@ -151,7 +161,7 @@ def test_first_cycle_against_the_filter_impulse_response():
     # one up pulse of e0, then the oscillator gains kvco * integral of vctrl over the next period
     trace = model.simulate(PLAN, model.linear_curve(PLAN), n_cycles=3, vctrl=0.57, phase_error=200e-12)
     e0 = trace.phase_error[0]
-    capacitance = np.diag([PLAN.c2, PLAN.c1, PLAN.c3])
+    capacitance = np.diag([PLAN.c2, PLAN.c1, PLAN.c_out])
     g1, g3 = 1 / PLAN.r1, 1 / PLAN.r3
     conductance = np.array([[g1 + g3, -g1, -g3], [-g1, g1, 0], [-g3, 0, g3]])
     a = -np.linalg.solve(capacitance, conductance)

@@ -1,0 +1,229 @@
+import math
+import numpy as np
+import pytest
+
+from opal import model, noise
+from opal.model import Loop
+from opal.noise import NoiseError, Sensitivity
+
+PLAN = Loop(c_vctrl=0.27e-12)
+KT4 = 4 * noise.BOLTZMANN * 300.15
+
+
+# impulse sensitivity
+
+def kicked_tank(charge, capacitance=1e-12, amplitude=0.4, frequency=10e9, kicks=20, spacing=8.05):
+    # an ideal tank: a charge q at phase wt + psi moves psi by -q sin(wt + psi) / (C A)
+    period = 1 / frequency
+    w = 2 * np.pi * frequency
+    kick_times = 3e-9 + np.arange(kicks) * spacing * period
+    time = np.arange(0, kick_times[-1] + spacing * period, period / 200)
+    psi = np.zeros_like(time)
+    shift = 0.0
+    truth = []
+    for kick in kick_times:
+        step = -charge * math.sin(w * kick + shift) / (capacitance * amplitude)
+        # phase from the rising crossing of cos, which sits at wt = 3 pi / 2
+        truth.append(((w * kick + shift - 1.5 * np.pi) % (2 * np.pi), step / charge))
+        shift += step
+        psi[time >= kick] = shift
+    free = amplitude * np.cos(w * time)
+    kicked = amplitude * np.cos(w * time + psi)
+    return time, kicked, free, kick_times, np.array(sorted(truth))
+
+
+def test_kicks_on_a_sinusoid_give_cos_over_qmax():
+    charge = 8e-15
+    time, kicked, free, kick_times, truth = kicked_tank(charge)
+    found = noise.sensitivity_from_kicks(time, kicked, time, free, kick_times, charge)
+    qmax = 1e-12 * 0.4
+    assert found.period == pytest.approx(100e-12, rel=1e-6)
+    assert found.phase == pytest.approx(truth[:, 0], abs=0.01)
+    assert found.per_charge == pytest.approx(truth[:, 1], abs=0.01 / qmax)
+    assert found(0.0) == pytest.approx(1 / qmax, rel=0.03)
+    assert found(np.pi) == pytest.approx(-1 / qmax, rel=0.03)
+    assert abs(found(np.pi / 2)) < 0.05 / qmax
+
+
+def test_kicks_outside_the_record_or_without_charge_fail():
+    time, kicked, free, kick_times, _ = kicked_tank(8e-15)
+    with pytest.raises(NoiseError):
+        noise.sensitivity_from_kicks(time, kicked, time, free, kick_times, 0.0)
+    with pytest.raises(NoiseError):
+        noise.sensitivity_from_kicks(time, kicked, time, free, np.append(kick_times, time[-1] + 1e-9), 8e-15)
+    with pytest.raises(NoiseError):
+        noise.sensitivity_from_kicks(time[:3], kicked[:3], time, free, kick_times, 8e-15)
+    garbled = kicked.copy()
+    garbled[500] = np.nan
+    with pytest.raises(NoiseError):
+        noise.sensitivity_from_kicks(time, garbled, time, free, kick_times, 8e-15)
+
+
+def test_tank_noise_through_the_sensitivity():
+    # both sides loaded by R to ground: S_phi = 4kT / (R C^2 A^2 (2 pi f)^2)
+    capacitance, amplitude, resistance = 1e-12, 0.4, 400.0
+    phase = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    sensitivity = Sensitivity(phase, np.cos(phase) / (capacitance * amplitude), 100e-12)
+    points = np.linspace(0, 2 * np.pi, 10, endpoint=False)
+    density = np.full(points.size, 2 * KT4 / resistance)
+    offsets = np.array([1e5, 1e6])
+    found = noise.oscillator_phase_noise(sensitivity, points, density, density, offsets)
+    expected = KT4 / (resistance * (capacitance * amplitude) ** 2 * (2 * np.pi * offsets) ** 2)
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_common_current_meets_only_the_even_part():
+    phase = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    sensitivity = Sensitivity(phase, np.full(phase.size, 3e12), 100e-12)
+    points = np.linspace(0, 2 * np.pi, 8, endpoint=False)
+    offsets = np.array([1e6])
+    only_common = noise.oscillator_phase_noise(sensitivity, points, np.zeros(8), np.full(8, 1e-22), offsets)
+    only_differential = noise.oscillator_phase_noise(sensitivity, points, np.full(8, 1e-22), np.zeros(8), offsets)
+    assert only_common == pytest.approx(9e24 * 1e-22 / (2 * np.pi * 1e6) ** 2, rel=1e-9)
+    assert only_differential == pytest.approx(0.0, abs=1e-30)
+    with pytest.raises(NoiseError):
+        noise.oscillator_phase_noise(sensitivity, points, np.zeros(7), np.zeros(8), offsets)
+
+
+# integration
+
+def test_white_phase_noise_integral():
+    offsets = np.geomspace(10e3, 100e6, 50)
+    density = np.full(offsets.size, 2e-12)
+    expected = math.sqrt(2e-12 * (100e6 - 10e3)) / (2 * np.pi * 10e9)
+    assert noise.integrated_jitter(offsets, density, 10e9) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(225e-15, rel=0.01)
+
+
+def test_falling_phase_noise_integral():
+    offsets = np.geomspace(1e3, 1e9, 7)
+    density = 1e-2 / offsets**2
+    expected = math.sqrt(1e-2 * (1 / 10e3 - 1 / 100e6)) / (2 * np.pi * 10e9)
+    assert noise.integrated_jitter(offsets, density, 10e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integration_refuses_short_or_garbled_spectra():
+    offsets = np.geomspace(100e3, 100e6, 20)
+    with pytest.raises(NoiseError):
+        noise.integrated_jitter(offsets, np.full(20, 1e-12), 10e9)
+    offsets = np.geomspace(10e3, 100e6, 20)
+    bad = np.full(20, 1e-12)
+    bad[4] = np.nan
+    with pytest.raises(NoiseError):
+        noise.integrated_jitter(offsets, bad, 10e9)
+    with pytest.raises(NoiseError):
+        noise.integrated_jitter(offsets[::-1], np.full(20, 1e-12), 10e9)
+
+
+def test_sampled_white_jitter():
+    # 1 ps a sample at 312.5 MHz, integrated over the whole Nyquist band, is 1 ps again
+    density = noise.white_jitter_density(1e-12, 312.5e6, 312.5e6)
+    assert math.sqrt(density * 312.5e6 / 2) / (2 * np.pi * 312.5e6) == pytest.approx(1e-12, rel=1e-12)
+
+
+def test_reference_profile():
+    levels = 10 * np.log10(noise.reference_density(np.array([1e3, 10e3, 100e3, 1e6, 50e6])) / 2)
+    assert levels == pytest.approx([-130, -130, -140, -150, -150], abs=1e-9)
+
+
+# loop shaping
+
+def test_filter_noise_is_a_capacitive_divider_at_low_frequency():
+    found = noise.filter_noise_at_vctrl(PLAN, np.array([1.0]), 27.0)
+    total = PLAN.c1 + PLAN.c2 + PLAN.c_out
+    assert found["r1"][0] == pytest.approx(KT4 * PLAN.r1 * (PLAN.c1 / total) ** 2, rel=1e-3)
+    assert found["r3"][0] == pytest.approx(KT4 * PLAN.r3 * ((PLAN.c1 + PLAN.c2) / total) ** 2, rel=1e-3)
+
+
+def test_reference_is_multiplied_by_n_inside_the_band():
+    offsets = np.geomspace(10e3, 100e6, 41)
+    spectra = noise.loop_spectra(PLAN, offsets, np.full(offsets.size, 1e-14), np.full(offsets.size, 1e-24), 27.0)
+    assert spectra["ref"][0] == pytest.approx(PLAN.n**2 * noise.reference_density(offsets[:1])[0], rel=0.01)
+    assert spectra["osc"][-1] == pytest.approx(1e-14, rel=0.02)
+    assert spectra["osc"][0] < 1e-3 * 1e-14
+    assert spectra["pump"][0] == pytest.approx(1e-24 * (2 * np.pi * PLAN.n / PLAN.icp) ** 2, rel=0.01)
+
+
+# reference spur
+
+def test_sideband_against_a_modulated_carrier():
+    fm, deviation = 312.5e6, 40e3
+    samples, rate = 2**16, 64 * fm
+    t = np.arange(samples) / rate
+    carrier = 20 * fm
+    wave = np.cos(2 * np.pi * carrier * t + deviation / fm * np.sin(2 * np.pi * fm * t))
+    spectrum = np.abs(np.fft.rfft(wave))
+    bins = np.fft.rfftfreq(samples, 1 / rate)
+    main = spectrum[np.argmin(np.abs(bins - carrier))]
+    side = spectrum[np.argmin(np.abs(bins - carrier - fm))]
+    measured = 20 * np.log10(side / main)
+    assert noise.sideband_dbc(500e6, deviation / 500e6, fm) == pytest.approx(measured, abs=0.05)
+
+
+def test_charge_pulses_once_a_period_have_a_fundamental_of_2_q_fref():
+    charge, fref = 2e-15, PLAN.fref
+    samples = 4096
+    current = np.zeros(samples)
+    current[::256] = charge * fref * 256
+    fundamental = 2 * np.abs(np.fft.rfft(current))[16] / samples
+    assert fundamental == pytest.approx(2 * charge * fref, rel=1e-9)
+    ripple = noise.ripple_at_reference(PLAN, charge)
+    assert ripple == pytest.approx(fundamental * abs(PLAN.z_vctrl(2j * np.pi * fref)), rel=1e-9)
+
+
+def test_spur_grows_6_db_with_twice_the_charge():
+    one = noise.reference_spur_dbc(PLAN, 2e-15)
+    two = noise.reference_spur_dbc(PLAN, -4e-15)
+    assert two - one == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert -90 < one < -60
+    with pytest.raises(NoiseError):
+        noise.reference_spur_dbc(PLAN, 0.0)
+
+
+# cold lock
+
+def test_search_time():
+    assert model.search_time(312.5e6) == pytest.approx(4 * (0.1e-6 + 512 / 312.5e6))
+    assert model.search_time(312.5e6, 5) - model.search_time(312.5e6) == pytest.approx(0.1e-6 + 1.6384e-6)
+
+
+def test_cold_lock_is_search_then_relock():
+    curve = model.linear_curve(PLAN, 0.57, 60e6)
+    settle = model.relock_time(PLAN, curve, standby_vctrl=0.57, precharge_level=0.57, precharge_time=0.0)
+    cold = model.cold_lock_time(PLAN, curve)
+    assert cold == pytest.approx(0.3e-6 + model.search_time(PLAN.fref) + settle, rel=1e-12)
+    extra = model.cold_lock_time(PLAN, curve, extra_window=True)
+    assert extra - cold == pytest.approx(0.1e-6 + 512 / PLAN.fref, rel=1e-9)
+
+
+# phase noise table and plot
+
+def test_phase_noise_table_round_trip_and_garbled(tmp_path):
+    from opal import plots
+    path = tmp_path / "phase_noise.csv"
+    path.write_text("offset_hz,osc_dbc_hz,sum_dbc_hz\n1e4,-80,-79\n1e6,-110,-108\n")
+    offsets, sources = plots.read_phase_noise(path)
+    assert offsets == pytest.approx([1e4, 1e6])
+    assert sources["osc"] == pytest.approx([-80, -110])
+    plots.phase_noise_plot(path, tmp_path / "pn.png", "test")
+    assert (tmp_path / "pn.png").stat().st_size > 1000
+    path.write_text("offset_hz,osc_dbc_hz\n1e4,-80\n1e6,nan\n")
+    with pytest.raises(ValueError):
+        plots.read_phase_noise(path)
+    with pytest.raises(ValueError):
+        plots.read_phase_noise(tmp_path / "missing.csv")
+
+
+def test_gated_noise_keeps_duty_squared_of_slow_noise_and_duty_of_white():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    white = np.full(61, 1e-22)
+    offsets = np.array([1e4, 1e6])
+    assert noise.gated_density(frequency, white, 0.1, 312.5e6, offsets) == pytest.approx(0.1 * 1e-22, rel=1e-9)
+    slow = 1e-22 * (1 + 1e6 / frequency)
+    found = noise.gated_density(frequency, slow, 0.1, 312.5e6, offsets)
+    expected = 0.01 * slow[[10, 30]] + 0.09 * 1e-22 * (1 + 1e6 / 312.5e6)
+    assert found == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(NoiseError):
+        noise.gated_density(frequency[:30], white[:30], 0.1, 312.5e6, offsets)
+    with pytest.raises(NoiseError):
+        noise.gated_density(frequency, white, 1.5, 312.5e6, offsets)
