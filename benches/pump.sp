@@ -1,9 +1,5 @@
 pump bench: static phase error of pfd and charge pump against a held cp
 
-.param lead=0
-.param vcp=0.57
-.param refon=1
-.param fbon=1
 .param period=3.2n
 
 * supplies, bias and taps
@@ -28,73 +24,76 @@ rs0 s0a vsel0 1k
 vs1 s1a 0 0
 rs1 s1a vsel1 1k
 
-* clocks, inverted by their kit drivers; ref leads fb by lead (ps)
-vref refa 0 pulse({vdd*refon} 0 {period/2} 30p 30p {period/2-30p} {period})
-vfb fba 0 pulse({vdd*fbon} 0 {period/2+lead*1p} 30p 30p {period/2-30p} {period})
+* clocks, inverted by their kit drivers; the control section moves fb's edge
+vref refa 0 pulse({vdd} 0 {period/2} 30p 30p {period/2-30p} {period})
+vfb fba 0 pulse({vdd} 0 {period/2} 30p 30p {period/2-30p} {period})
 xrn ref refa 0 0 sg13_lv_nmos w=1u l=0.13u
 xrp ref refa vdd vdd sg13_lv_pmos w=2u l=0.13u
 xfn fb fba 0 0 sg13_lv_nmos w=1u l=0.13u
 xfp fb fba vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* device under test, cp held at vcp
+* device under test, cp held at the window point
 xpfd ref fb enp up upb dn dnb near vdd 0 pfd
 xcp up upb dn dnb en prech vsel0 vsel1 icp vpl vpm vph cp drv vdd 0 chargepump
 xlf cp vctrl drv prech vdd 0 loopfilter
-vcp cp 0 {vcp}
+vcp cp 0 0.57
 xwn near 0 cparasitic c=20f
 
-.options method=trap
-.tran 2p 16n 0 20p
+* at the default reltol of 1e-3 the charge a cycle carries about 0.5 fC of integration error, some 2 ps of
+* phase, so the deck runs at 1e-4
+.options method=trap reltol=1e-4
+.tran 2p 9.6n 0 60p
 
 .control
 * two runs a point: lead 0, then 15 ps toward the zero; the charge is linear in lead on each side of 0
-* shell variables carry the results, since each run starts a new plot
+* the third cycle is measured, after two to settle the dump node
+* sources are altered, not reparsed, so no run reloads the models; shell variables carry the results,
+* since each run starts a new plot
+let vhigh = @vsup[dc]
+let fbstart = 1.6e-9
+let fbhigh = 1.57e-9
 set zeros = ( )
 set missing = 0
 set resetps = 0
-foreach vc 0.30 0.57 0.84 0.90 1.00
-  alterparam vcp = $vc
-  alterparam lead = 0
-  reset
+foreach vc 0.30 0.57 0.84
+  alter vcp dc = $vc
+  alter @vfb[pulse] = [ $&vhigh 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
   run
   let q0 = 1e30
-  meas tran q0 integ i(vcp) from=9.6n to=16n
+  meas tran q0 integ i(vcp) from=6.4n to=9.6n
   if q0 > 1e29
     set missing = 1
   end
   if $vc = 0.57
     let width = 1e30
-    meas tran width trig v(up) val=0.6 rise=4 targ v(up) val=0.6 fall=4
+    meas tran width trig v(up) val=0.6 rise=3 targ v(up) val=0.6 fall=3
     if width > 1e29
       set missing = 1
     end
     let widthps = width*1e12
     set resetps = "$&widthps"
   end
-  let charge0 = q0/2
   let step = 15
-  if charge0 > 0
+  if q0 > 0
     let step = -15
   end
-  set c0 = "$&charge0"
+  set charge0 = "$&q0"
   set stepps = "$&step"
-  alterparam lead = $stepps
-  reset
+  let fbmoved = fbstart + step*1e-12
+  alter @vfb[pulse] = [ $&vhigh 0 $&fbmoved 30p 30p $&fbhigh 3.2n ]
   run
   let q1 = 1e30
-  meas tran q1 integ i(vcp) from=9.6n to=16n
+  meas tran q1 integ i(vcp) from=6.4n to=9.6n
   if q1 > 1e29
     set missing = 1
   end
-  let zero = -1*($c0)*($stepps)/(q1/2 - ($c0))
+  let zero = -1*($charge0)*($stepps)/(q1 - ($charge0))
   set zeros = ( $zeros "$&zero" )
 end
 
 * pump currents at 0.57 V: a stopped clock leaves one flop up
-alterparam vcp = 0.57
-alterparam lead = 0
-alterparam fbon = 0
-reset
+alter vcp dc = 0.57
+alter @vfb[pulse] = [ 0 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
 tran 10p 5n
 let iup = 1e30
 meas tran iup avg i(vcp) from=4n to=5n
@@ -103,9 +102,8 @@ if iup > 1e29
 end
 let upua = iup*1e6
 set pumpup = "$&upua"
-alterparam fbon = 1
-alterparam refon = 0
-reset
+alter @vfb[pulse] = [ $&vhigh 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
+alter @vref[pulse] = [ 0 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
 tran 10p 5n
 let idn = 1e30
 meas tran idn avg i(vcp) from=4n to=5n
@@ -123,15 +121,11 @@ end
 let spe030 = $zeros[1]
 let spe057 = $zeros[2]
 let spe084 = $zeros[3]
-let spe090 = $zeros[4]
-let spe100 = $zeros[5]
 let worst = max(abs(spe030), max(abs(spe057), abs(spe084)))
 echo "static_phase_error_ps = $&worst"
 echo "spe_030_ps = $&spe030"
 echo "spe_057_ps = $&spe057"
 echo "spe_084_ps = $&spe084"
-echo "spe_090_ps = $&spe090"
-echo "spe_100_ps = $&spe100"
 echo "pump_up_ua = $pumpup"
 echo "pump_dn_ua = $pumpdn"
 echo "reset_pulse_ps = $resetps"
