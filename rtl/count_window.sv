@@ -7,6 +7,7 @@ module count_window #(
     input  logic             clk,
     input  logic             rst_n,
     input  logic [WIDTH-1:0] gray,
+    input  logic             enable,
     input  logic             start,
     input  logic [7:0]       settle_cycles,
     output logic             done,
@@ -43,7 +44,9 @@ module count_window #(
             count <= '0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (!enable)
+                phase <= IDLE;
+            else if (start) begin
                 phase <= SETTLE;
                 timer <= settle_cycles;
             end else

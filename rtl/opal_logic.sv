@@ -37,7 +37,7 @@ module opal_logic (
     logic ready, asleep;
     logic power_prech, search_prech;
     logic [WIDTH-1:0] gray;
-    logic window_start, window_done;
+    logic window_enable, window_start, window_done;
     logic [WIDTH-1:0] window_count;
     logic near_sync, vlo_sync, vhi_sync;
     logic tracking, active, calibration_start, realign, search_request;
@@ -144,6 +144,7 @@ module opal_logic (
         .clk(clk_core),
         .rst_n(rst_logic_n),
         .gray(gray),
+        .enable(window_enable),
         .start(window_start),
         .settle_cycles(settle_cycles),
         .done(window_done),
@@ -183,6 +184,7 @@ module opal_logic (
         .window_done(window_done),
         .window_count(window_count),
         .search_request(search_request),
+        .window_enable(window_enable),
         .window_start(window_start),
         .calibration_start(calibration_start),
         .realign(realign),

@@ -16,6 +16,7 @@ module sequencer #(
     input  logic             window_done,
     input  logic [WIDTH-1:0] window_count,
     input  logic             search_request,
+    output logic             window_enable,
     output logic             window_start,
     output logic             calibration_start,
     output logic             realign,
@@ -85,6 +86,10 @@ module sequencer #(
 
     assign tracking = current == TRACK && ready;
     assign active = current != WAIT;
+
+    // a window left running from before standby or a mode change must not end in the next state
+    assign window_enable = current == SEARCH || current == PICK || current == EDGE && !edge_waiting
+                           || current == TRACK && !acquiring;
     assign state = current;
 
     always_ff @(posedge clk or negedge rst_n)

@@ -222,9 +222,13 @@ async def small_reference_step_is_a_phase_loss(dut):
 
 
 @cocotb.test()
-async def standby_and_wake_from_lock(dut):
+@cocotb.parametrize(delay_us=[0.0, 0.7, 1.4])
+async def standby_and_wake_from_lock(dut, delay_us):
+    # the delays place the request at different points of a tracking window
     loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
     bank = int(dut.bank.value)
+    if delay_us:
+        await Timer(round(delay_us * 1e3), "ns")
 
     dut.standby.value = 1
     asleep = await wait_for(dut, lambda: all(int(getattr(dut, name).value) == 0 for name in ENABLES), 0.2)
@@ -262,11 +266,15 @@ async def standby_and_wake_from_lock(dut):
     assert len(first) == 1, f"step one not together: {order}"
     assert order["prech"] < order["div_en"] < order["restart"] < order["prech_fall"], f"wake order {order}"
 
-    relocked = await wait_for(dut, lambda: int(dut.lock.value) == 1, 3.0)
+    seen = set()
+    relocked = await wait_for(dut, lambda: seen.add(state(dut)) or int(dut.lock.value) == 1, 3.0)
     assert relocked is not None, "no relock after wake"
+    assert seen <= {"wait", "track"}, f"states {sorted(seen)} after a wake"
     assert int(dut.bank.value) == bank
-    figure("wake_lock_us", (relocked - woke) * 1e6)
-    await hold_lock(dut, loop, 0.5)
+    figure(f"wake_lock_us_{delay_us:.1f}".replace(".", "p"), (relocked - woke) * 1e6)
+
+    # lock holds through the windows after the wake
+    await hold_lock(dut, loop, 2 * WINDOW_US)
     loop.stop()
 
 

@@ -1,0 +1,117 @@
+# Control logic
+
+The logic runs on the reference divided by 4, a 12.8 ns cycle at 312.5 MHz. It brings the loop up from
+reset, picks the oscillator band by counting fb, declares and drops lock, and takes the analog blocks into
+and out of standby. The top module is `opal_logic` in opal_logic.sv, and every other file holds one module.
+
+| Module | Clock | Function |
+|---|---|---|
+| clock_divider | clk_ref | divide-by-4 to the logic clock |
+| reset_sync | logic | asynchronous assertion, synchronous release of rst_n |
+| clock_gate | | latch and AND gate, placed three times |
+| synchronizer | logic or core | two flops on each asynchronous input |
+| gray_counter | fb, falling edge | free-running 10-bit Gray count of fb |
+| count_window | core | settle, then 128 cycles between two samples of the Gray count |
+| lock_detector | core | lock, phase loss and the request for a new search |
+| sequencer | core | band search, end-band window, release and tracking |
+| standby_controller | power | order of the enables at wake and at standby entry |
+| registers | registers | register port |
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_ref | in | reference clock |
+| fb, near, vlo, vhi | in | divider output, phase flag and window flags, all asynchronous |
+| rst_n | in | asynchronous reset, active low |
+| standby | in | standby request, asynchronous |
+| addr[3:0], wdata[7:0], we | in | register port, sampled on the logic clock |
+| rdata[7:0] | out | register read data, combinational from addr |
+| bank[2:0] | out | band code; a high bit adds bank capacitance, so code 0 is the top band |
+| vco_en, div_en, cp_en, vwin_en | out | block enables |
+| prech, vsel[1:0] | out | precharge and its tap: 00 for 0.30 V, 01 for 0.57 V, 10 for 0.84 V |
+| restart | out | releases div8 through the retime flop |
+| lock, cal_fail | out | status |
+
+Reset leaves every output defined: the enables, prech, restart, lock and cal_fail low, bank at 4 and vsel
+at the 0.57 V tap.
+
+## Band search
+
+The search runs with prech and cp_en high and vsel at 0.57 V, so vctrl stays at the middle tap. Each window
+counts fb over 128 logic cycles, which is 512 reference cycles, so the target count is 512 for any
+reference. A window opens settle + 1 cycles after its start, with settle from its register.
+
+Three windows settle the code bit by bit from the top. A count above 512 means the band is too fast, so the
+bit under test stays set. After the third window the two codes that bracket the target have both been
+counted, except code 0, which a fourth window counts when the bracket is codes 0 and 1. The nearer of the
+two bracket counts chooses the code.
+
+If the chosen code is 0 or 7 and its count misses 512 by more than 4, vsel moves to the window edge toward
+the target (0.84 V for a slow count, 0.30 V for a fast one), and one more window follows the precharge
+time. cal_fail is set when that count still falls short of 512. The sequencer then stops in its failed
+state with the codes held, until a recalibration is requested.
+
+At the release, restart falls for one logic cycle so that div8 starts again on a reference edge, as it does
+at a wake, and prech falls one cycle after restart rises. The first tracking window opens only after the
+acquisition time, so it counts the settled loop and not the pull-in.
+
+| State | Code | prech | Meaning |
+|---|---|---|---|
+| wait | 0 | low | the power sequence has not finished |
+| precharge | 1 | high | precharge before a search that starts from tracking |
+| search | 2 | high | one of the three bit windows |
+| pick | 3 | high | the window on code 0 |
+| edge | 4 | high | the end-band window at the window edge |
+| release | 5 | high | div8 restart before the pump runs |
+| track | 6 | low | the loop runs and windows repeat |
+| failed | 7 | high | cal_fail, codes held |
+
+## Lock
+
+Lock rises after 32 consecutive logic cycles with near high and vlo and vhi low, provided the last window
+counted exactly 512. It falls after 4 consecutive cycles with near low, which is a phase loss that leaves
+the loop running. A window other than 512, or vlo or vhi high through two windows, also drops lock and
+starts a new search. The last window's verdict is kept through standby, so after a wake lock needs only the
+32 cycles of near.
+
+## Standby
+
+Standby is taken only while lock is high. A request at any other time waits, and the sequence goes on to
+lock first. Entry drops ready for one cycle, which returns the sequencer to its wait state and clears lock,
+then takes vco_en, div_en, cp_en, vwin_en, prech and restart low and stops the core clock. The bank code
+stays where it was.
+
+A wake follows the plan's order. prech, cp_en, vwin_en and vco_en rise together with vsel at 0.57 V. After
+the precharge time div_en rises, one cycle later restart, and prech falls once the sequencer has taken
+over. The sequencer then tracks directly if the last search finished, and searches again otherwise. Every
+search clears the calibrated flag when it starts, so a search that a reset or a disable interrupts forces a
+full search at the next start.
+
+In standby only the divide-by-4, the reset synchroniser and the standby synchroniser see every clock edge.
+The standby controller's clock stops whenever none of its flops would change, and the register block's
+clock runs only for a write.
+
+## Registers
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | control | 0 enable, 1 standby, 2 recalibrate, 3 override | 0x01 | recalibrate stays set until the sequencer takes it |
+| 1 | band | 2:0 code in use, 6:4 override code | | a write sets the override code |
+| 2 | status | 0 lock, 1 cal_fail, 2 calibrated, 3 standby, 6:4 sequencer state | | read only |
+| 3 | count low | 7:0 | 0 | last window count |
+| 4 | count high | 1:0 | 0 | last window count |
+| 5 | precharge | 7:0 | 24 | precharge time in logic cycles, 307 ns |
+| 6 | settle | 7:0 | 8 | settle before a window, 115 ns with the sample cycle |
+| 7 | acquire | 7:0 | 80 | wait before the first tracking window, 1.02 us |
+
+With override set, a wake or a recalibration loads the override code and tracks without a search, and a
+count loss starts no search.
+
+## Verification
+
+`python3 tests/logic/run.py` builds the RTL with Icarus in the run folder and runs the cocotb cases in
+tests/logic/loop_cases.py around opal/plant.py. The plant takes each corner's tuning curves from
+tests/cases, written by `python3 -m opal.cases`, and advances the filter, oscillator, divider and detector
+of opal/model.py one reference period at a time. It prints `failures` and `reset_unknowns`, the worst cold
+lock at each corner's curves and the figures of single cases. signoff runs it as the bench `logic`.
