@@ -43,6 +43,7 @@ class Loop:
         self.dut = dut
         self.plant = Plant(band_curves, reference_hz)
         self.plant.time = now()
+        self.forced = {}
         self.outside_run = 0
         self.longest_outside_run = 0
         self.task = None
@@ -73,7 +74,7 @@ class Loop:
                 if at > picoseconds:
                     await Timer(at - picoseconds, "ps")
                     picoseconds = at
-                getattr(dut, name).value = value
+                getattr(dut, name).value = self.forced.get(name, value)
             end = round(self.plant.time * 1e12)
             if end > picoseconds:
                 await Timer(end - picoseconds, "ps")

@@ -279,6 +279,38 @@ async def standby_and_wake_from_lock(dut, delay_us):
 
 
 @cocotb.test()
+async def standby_by_register(dut):
+    loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
+    await write(dut, CONTROL, 0b0011)
+    asleep = await wait_for(dut, lambda: not any(int(getattr(dut, name).value) for name in ENABLES), 0.2)
+    assert asleep is not None, "the standby bit did not take the enables low"
+    assert int(dut.lock.value) == 0
+    await Timer(500, "ns")
+    await write(dut, CONTROL, 0b0001)
+    relocked = await wait_for(dut, lambda: int(dut.lock.value) == 1, 3.0)
+    assert relocked is not None, "no relock after the standby bit cleared"
+    loop.stop()
+
+
+@cocotb.test()
+async def window_flag_high_for_two_windows_searches_again(dut):
+    loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
+    loop.forced["vhi"] = 1
+    dut.vhi.value = 1
+    await Timer(WINDOW_US, "us")
+    assert int(dut.lock.value) == 1, "one window with vhi high dropped lock"
+    searched = await wait_for(dut, lambda: state(dut) == "precharge", 2 * WINDOW_US)
+    assert searched is not None, "vhi high through two windows started no search"
+    assert int(dut.lock.value) == 0
+
+    # with the flag stuck, no lock can follow the search
+    locked = await wait_for(dut, lambda: int(dut.lock.value) == 1, 10.0)
+    assert locked is None, "lock with vhi high"
+    del loop.forced["vhi"]
+    loop.stop()
+
+
+@cocotb.test()
 @cocotb.parametrize(request_state=["wait", "search", "pick", "edge", "release", "track"])
 async def standby_before_lock_waits_for_lock(dut, request_state):
     # pick and edge windows come only with an end band, so those requests meet one
