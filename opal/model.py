@@ -190,7 +190,23 @@ class _Oscillator:
         self.f_of_vctrl = f_of_vctrl
         self.step = step
 
-    def run(self, state, current, duration, cycles_left):
+    def run(self, state, current, duration, cycles_left, chunk=1e-9):
+        # a long interval goes in chunks and stops at the crossing, so that vctrl is never driven past the
+        # crossing into the fitted curve's extrapolation, where the frequency can turn negative
+        start, counted = 0.0, 0.0
+        for _ in range(max(1, math.ceil(duration / chunk))):
+            span = min(chunk, duration - start)
+            here = state if start == 0 else self.network.states(state, current, [start])[0]
+            crossing, cycles = self._span(here, current, span, cycles_left - counted)
+            if crossing is not None:
+                return start + crossing, cycles_left
+            counted += cycles
+            start += span
+            if start >= duration:
+                break
+        return None, counted
+
+    def _span(self, state, current, duration, cycles_left):
         # cycles over duration by Simpson sub-steps; returns (time of crossing or None, cycles run)
         m = max(1, math.ceil(duration / self.step))
         h = duration / m
