@@ -13,9 +13,6 @@ WINDOW = fit.WINDOW
 NEAR_WINDOW = 50e-12
 # near samples up-or-dn this long after the first edge of a detector cycle
 NEAR_SAMPLE = 50e-12
-
-# the varactors' load on vctrl, from the design review of the first loop
-VARACTOR_LOAD = 0.27e-12
 # longest stretch with the pump on before its compliance is looked at again
 COMPLIANCE_STEP = 200e-12
 
@@ -61,7 +58,7 @@ class Plant:
         if not curves:
             raise PlantError("no tuning curves")
         self.curves = curves
-        self.loop = loop or model.Loop(c_vctrl=VARACTOR_LOAD, fref=reference_hz)
+        self.loop = loop or model.Loop(fref=reference_hz)
         self.network = model._Filter(self.loop)
         self.vdd = vdd
         self.step = step

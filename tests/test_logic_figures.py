@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
-from figures import FigureError, count_failures, lock_time_us, read_figures, record, unknown_bits  # noqa: E402
+from figures import (FigureError, count_failures, lock_time_us, pull_in_time, read_figures, record,  # noqa: E402
+                     unknown_bits)
 
 
 def test_unknown_bits_counts_x_and_z():
@@ -64,3 +65,24 @@ def test_figures_round_trip_and_reject_bad_values(tmp_path):
         read_figures(path)
     with pytest.raises(FigureError):
         read_figures(tmp_path / "absent.json")
+
+
+def history(errors, fall=10, step=0.1):
+    # prech high before index fall, then the given errors one step apart
+    rows = [(i * step, True, None) for i in range(fall)]
+    return rows + [((fall + i) * step, False, error) for i, error in enumerate(errors)]
+
+
+def test_pull_in_runs_from_the_prech_fall_to_the_last_entry_into_the_window():
+    assert pull_in_time(history([200e-12, 120e-12, 60e-12, 30e-12, 10e-12, 5e-12]), 50e-12) == pytest.approx(0.3)
+    assert pull_in_time(history([-200e-12, -120e-12, -60e-12, -30e-12, -10e-12]), 50e-12) == pytest.approx(0.3)
+    assert pull_in_time(history([10e-12, 80e-12, 40e-12, 20e-12]), 50e-12) == pytest.approx(0.2)
+    assert pull_in_time(history([None, 10e-12, 5e-12]), 50e-12) == pytest.approx(0.1)
+    assert pull_in_time(history([1e-12, 2e-12]), 50e-12) == pytest.approx(0.0)
+
+
+def test_pull_in_rejects_no_fall_or_an_unsettled_end():
+    with pytest.raises(FigureError):
+        pull_in_time([(0.0, True, None), (0.1, True, 1e-12)], 50e-12)
+    with pytest.raises(FigureError):
+        pull_in_time(history([10e-12, 80e-12]), 50e-12)

@@ -29,6 +29,25 @@ def lock_time_us(release_s, lock_s):
     return (lock_s - release_s) * 1e6
 
 
+def pull_in_time(history, window):
+    # history holds (time, prech, phase error or None) at each reference edge; the time runs from
+    # the last fall of prech to the start of the final stretch of errors inside window
+    falls = [i for i in range(1, len(history)) if history[i - 1][1] and not history[i][1]]
+    if not falls:
+        raise FigureError("prech never fell")
+    start = falls[-1]
+    settled = None
+    for i in range(start, len(history)):
+        error = history[i][2]
+        if error is None or abs(error) >= window:
+            settled = None
+        elif settled is None:
+            settled = i
+    if settled is None:
+        raise FigureError("the error ends outside the window")
+    return history[settled][0] - history[start][0]
+
+
 def count_failures(path):
     # every test case in cocotb's results.xml, and how many failed or errored
     try:

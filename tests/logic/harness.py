@@ -44,6 +44,7 @@ class Loop:
         self.plant = Plant(band_curves, reference_hz)
         self.plant.time = now()
         self.forced = {}
+        self.history = []
         self.outside_run = 0
         self.longest_outside_run = 0
         self.task = None
@@ -66,6 +67,7 @@ class Loop:
             controls = self.controls()
             events = self.plant.period(controls)
             error = self.plant.phase_error()
+            self.history.append((events[0][0], controls.prech, error))
             outside = error is None or abs(error) >= NEAR_WINDOW
             self.outside_run = self.outside_run + 1 if outside and int(dut.lock.value) else 0
             self.longest_outside_run = max(self.longest_outside_run, self.outside_run)

@@ -1,9 +1,10 @@
 import cocotb
 from cocotb.triggers import Timer
 
-from figures import lock_time_us
-from harness import (ACQUIRE, BAND, CONTROL, COUNT_HIGH, COUNT_LOW, ENABLES, PRECHARGE, SETTLE, STATUS,
-                     TARGET_COUNT, curves, figure, now, read, start_loop, state, unknowns, wait_for, write)
+from figures import lock_time_us, pull_in_time
+from harness import (ACQUIRE, BAND, CONTROL, COUNT_HIGH, COUNT_LOW, ENABLES, NEAR_WINDOW, PRECHARGE, SETTLE,
+                     STATUS, TARGET_COUNT, curves, figure, now, read, start_loop, state, unknowns,
+                     wait_for, write)
 from opal import fit
 
 N = 32
@@ -13,6 +14,7 @@ WINDOW_US = 1.8
 COLD_LOCK_LIMIT_US = 20
 # the count distance that the nearer-band choice may leave against the fitted curves
 COUNT_TOLERANCE = 2
+ACQUIRE_CYCLES = 80
 
 
 def count_at(band_curve, vctrl, reference_hz):
@@ -76,7 +78,13 @@ async def cold_lock(dut, corner, reference_hz):
     band_curves = curves(corner)
     loop, release, locked = await locked_loop(dut, corner, reference_hz)
     lock_us = lock_time_us(release, locked)
-    figure(f"cold_lock_us_{corner}_{reference_hz / 1e6:.1f}".replace(".", "p"), lock_us)
+    case = f"{corner}_{reference_hz / 1e6:.1f}".replace(".", "p")
+    figure(f"cold_lock_us_{case}", lock_us)
+
+    # the first tracking window must open on a loop that has pulled in
+    pull_in = pull_in_time(loop.history, NEAR_WINDOW)
+    figure(f"pull_in_us_{case}", pull_in * 1e6)
+    assert pull_in < ACQUIRE_CYCLES * 4 / reference_hz, f"pull-in {pull_in * 1e6:.3f} us outlasts the wait"
 
     bank = int(dut.bank.value)
     assert bank in acceptable_bands(band_curves, reference_hz), f"band {bank} chosen"
@@ -85,7 +93,7 @@ async def cold_lock(dut, corner, reference_hz):
     count = await read(dut, COUNT_LOW) + 256 * await read(dut, COUNT_HIGH)
     assert count == TARGET_COUNT, f"last count {count}"
     error = loop.plant.phase_error()
-    assert error is not None and abs(error) < 50e-12, f"phase error {error}"
+    assert error is not None and abs(error) < NEAR_WINDOW, f"phase error {error}"
     loop.stop()
     dut._log.info("cold lock %s %.1f MHz: band %d, %.3f us", corner, reference_hz / 1e6, bank, lock_us)
 
@@ -119,20 +127,25 @@ async def unreachable_target_fails_calibration(dut, above):
     loop.stop()
 
 
-def end_band_reference(band_curves, above, miss):
-    # a target miss counts beyond the end band's count at the middle tap
-    if above:
-        return float(band_curves[0](0.57)) / N * (TARGET_COUNT + miss) / TARGET_COUNT
-    return float(band_curves[7](0.57)) / N * (TARGET_COUNT - miss) / TARGET_COUNT
+def end_band_reference(band_curves, above, miss=None):
+    # a target miss counts past the end band's count at the middle tap; without miss, halfway
+    # between a miss of 4 counts and the band's reach at the window edge
+    band, edge = (0, fit.WINDOW[1]) if above else (7, fit.WINDOW[0])
+    middle = float(band_curves[band](0.57))
+    if miss is None:
+        least = middle * TARGET_COUNT / (TARGET_COUNT + (-4 if above else 4))
+        target = (least + float(band_curves[band](edge))) / 2
+        assert (target > least) == above, f"band {band} cannot reach past a 4-count miss"
+        return target / N
+    return middle / N * TARGET_COUNT / (TARGET_COUNT + (-miss if above else miss))
 
 
 @cocotb.test()
 @cocotb.parametrize(above=[True, False])
 async def end_band_takes_the_edge_window(dut, above):
     band_curves = curves("tt")
-    reference = end_band_reference(band_curves, above, 7.5 if above else 5.5)
+    reference = end_band_reference(band_curves, above)
     expected = 0 if above else 7
-    band_curves[expected].vctrl_for(N * reference)
     loop, _ = await start_loop(dut, "tt", reference)
     edge = await wait_for(dut, lambda: state(dut) == "edge", 10.0)
     assert edge is not None, "no edge window"
@@ -316,7 +329,7 @@ async def standby_before_lock_waits_for_lock(dut, request_state):
     # pick and edge windows come only with an end band, so those requests meet one
     band_curves = curves("tt")
     reference = {"pick": end_band_reference(band_curves, True, 2.5),
-                 "edge": end_band_reference(band_curves, True, 7.5)}.get(request_state, 312.5e6)
+                 "edge": end_band_reference(band_curves, True)}.get(request_state, 312.5e6)
     loop, _ = await start_loop(dut, "tt", reference)
     reached = await wait_for(dut, lambda: state(dut) == request_state and not int(dut.lock.value), 12.0,
                              step_ns=3.2)
@@ -412,7 +425,7 @@ async def registers_read_back(dut):
     await Timer(100, "ns")
     assert await read(dut, PRECHARGE) == 24
     assert await read(dut, SETTLE) == 8
-    assert await read(dut, ACQUIRE) == 80
+    assert await read(dut, ACQUIRE) == ACQUIRE_CYCLES
     assert await read(dut, CONTROL) == 0b0001
     await write(dut, PRECHARGE, 31)
     await write(dut, SETTLE, 9)
