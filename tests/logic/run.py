@@ -7,8 +7,9 @@ from cocotb_tools.runner import get_runner
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-# the runner hands its own path to the simulator's python
+# the runner hands its own path to the simulator's python; nothing is cached in the project
 sys.path[:0] = [str(HERE), str(ROOT)]
+sys.dont_write_bytecode = True
 from figures import FigureError, count_failures, read_figures  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -26,7 +27,7 @@ def main(folder, test_filter=None):
                  build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
     runner.test(hdl_toplevel="opal_logic", test_module="loop_cases", build_dir=build, test_dir=build,
                 results_xml=str(results), seed=1, test_filter=test_filter,
-                extra_env={"LOGIC_FIGURES": str(figures_path)})
+                extra_env={"LOGIC_FIGURES": str(figures_path), "PYTHONDONTWRITEBYTECODE": "1"})
 
     cases, failed = count_failures(results)
     figures = read_figures(figures_path) if figures_path.exists() else {}
