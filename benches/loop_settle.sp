@@ -1,7 +1,7 @@
 loop settling run, detector, pump, filter and bias on transistors
 .include @HEADER@
 .include @NETLIST@
-.options method=trap reltol=3e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-17 itl1=500 itl6=500
+.options method=trap reltol=3e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16 itl1=500 itl6=500
 
 * supplies
 vdd vdd 0 {vdd}
@@ -42,6 +42,6 @@ rfb fb_src fb 100
 .tran 1p @TSTOP@ 0 @TMAX@
 .control
 run
-wrdata settle.txt v(ref) v(fb) v(vctrl) v(cp) v(phase) v(near)
+wrdata settle.txt v(ref) v(fb) v(vctrl) v(cp) v(phase) v(near) v(xfilter.zero)
 .endc
 .end

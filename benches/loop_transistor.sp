@@ -25,9 +25,9 @@ vsel1 vsel1 0 0
 vrestart restart_src 0 pwl(0 0 @TRESTART@ 0 '@TRESTART@+50p' {vdd})
 rrestart restart_src restart 1k
 
-* reference, 30 ps edges through 100 ohm
+* reference, 30 ps edges through 100 ohm; the free run feeds fb back in its place
 vref ref_src 0 @REFSOURCE@
-rref ref_src ref 100
+rref @REFNODE@ ref 100
 
 xtop @TOPNODES@
 
@@ -35,8 +35,8 @@ xtop @TOPNODES@
 xload_p outp vss cap_cmim w=7.3u l=7.3u
 xload_n outn vss cap_cmim w=7.3u l=7.3u
 
-* detector flops preset to their reset state, as in the settling run
-.ic v(xtop.la)=@LA@ v(xtop.lb)=@LB@ v(xtop.cp)=@VLOCK@ v(xtop.vctrl)=@VLOCK@ @IC_EXTRA@
+* detector flops preset to their reset state, as in the settling run, and the filter to that run's locked state
+.ic v(xtop.la)=@LA@ v(xtop.lb)=@LB@ v(xtop.cp)=@CP@ v(xtop.vctrl)=@VCTRL@ v(xtop.xfilter.@FILTER_NODE@)=@ZERO@
 + v(xtop.xpfd.uq)=0 v(xtop.xpfd.dq)=0 v(xtop.xpfd.uy)={vdd} v(xtop.xpfd.dy)={vdd}
 .save v(ref) v(fb) v(xtop.vop) v(xtop.von) v(xtop.vctrl) v(xtop.cp) v(outp) v(outn) i(vdd) i(vcc)
 @SAVES@

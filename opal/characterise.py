@@ -15,7 +15,10 @@ PHASE_STEP = 200e-12
 PRESET_ERROR = 20e-12
 SETTLE_TIME = 1.0e-6
 RESTART = 1e-9
-FREE_RUN_STOP = 6e-9
+FREE_RUN_STOP = 9.5e-9
+SETTLE_TMAX = 100e-12
+HOLD_ATTEMPTS = 4
+HOLD_TOLERANCE = 2e-4
 TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vsel0 vsel1 restart "
              "vdd vcc vss").split()
 FILTER_NODE = "zero"
@@ -127,6 +130,20 @@ def vctrl_load(corner, band, vlock):
     return capacitance
 
 
+def loop_pump(corner, vlock):
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "VLOCK": vlock}
+    folder, cpu = run("loop_pump", fill(bench_text("loop_pump.sp"), values), corner)
+    found = figures((folder / "ngspice.log").read_text())
+    try:
+        up, down = found["loop_pump_up_ua"][-1] * 1e-6, found["loop_pump_dn_ua"][-1] * 1e-6
+    except KeyError as missing:
+        raise SimulationError(f"the loop pump deck printed no {missing}") from None
+    if not (0 < up < 1e-3 and 0 < down < 1e-3):
+        raise SimulationError(f"implausible pump currents {up * 1e6:.1f} and {down * 1e6:.1f} uA")
+    say("loop_pump_cpu_s", cpu)
+    return up, down
+
+
 def fitted_loop(corner, tuning, target):
     band, vlock = fit.choose_band(tuning, target)
     gain = fit.gain(tuning, band, vlock)
@@ -152,11 +169,13 @@ def settling_run(corner, tuning, band, vlock, loop):
         "HEADER": corner.header, "NETLIST": corner.netlist, "FOSC": f"({frequency})", "N": N, "FREF": FREF,
         "TREF0": first_edge, "TREF": tref, "THIGH": tref / 2 - 30e-12, "PHI0": phase0, "VLOCK": vlock,
         "CVCTRL": max(loop.c_vctrl, 1e-18), "SHARP": 34, "FBDELAY": crossing * FREF, "TSTOP": SETTLE_TIME + first_edge,
-        "TMAX": 20e-12, "IC_EXTRA": f"v(xfilter.{FILTER_NODE})={vlock}",
+        "TMAX": SETTLE_TMAX, "IC_EXTRA": f"v(xfilter.{FILTER_NODE})={vlock}",
     }
     folder, cpu = run("settle", fill(bench_text("loop_settle.sp"), values), corner)
     data = measure.load_wrdata(folder / "settle.txt")
-    time, ref, fb, vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    if data.shape[1] < 8:
+        raise SimulationError("settle.txt holds fewer waveforms than the settling deck writes")
+    time, ref, fb, vctrl, cp, zero = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], data[:, 7]
     ref_edges = measure.crossings(time, ref, corner.vdd / 2, "rise")
     fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
     count = min(ref_edges.size, fb_edges.size)
@@ -165,7 +184,12 @@ def settling_run(corner, tuning, band, vlock, loop):
     errors = measure.phase_error(ref_edges, fb_edges[:count])
     say("settle_cpu_s", cpu)
     say("settle_steps", time.size)
-    return ref_edges[:count], errors, float(np.interp(time[-1], time, vctrl))
+
+    # filter state just before the last reference edge, where the pump has been idle for a cycle
+    before = ref_edges[count - 1] - 0.1e-9
+    state = {name: float(np.interp(before, time, wave)) for name, wave in (("cp", cp), ("zero", zero),
+                                                                            ("vctrl", vctrl))}
+    return ref_edges[:count], errors, state
 
 
 def model_agreement(loop, tuning, band, vlock, errors, mismatch):
@@ -177,30 +201,48 @@ def model_agreement(loop, tuning, band, vlock, errors, mismatch):
 
 # ten cycles on transistors
 
-def transistor_values(corner, band, vlock, reference, stop, extra=None):
+def transistor_values(corner, band, state, reference, stop, extra=None):
     swing = 0.15
     values = {
         "HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "TOPNODES": " ".join(TOP_NODES)
-        + " opal_top", "TRESTART": RESTART, "REFSOURCE": reference, "VLOCK": vlock,
-        "LA": corner.vcc + swing, "LB": corner.vcc - swing, "IC_EXTRA": f"v(xtop.xfilter.{FILTER_NODE})={vlock}",
-        "TSTOP": stop, "TMAX": 2e-12, "SAVES": "", "WRITES": "", **band_bits(band, corner.vdd),
+        + " opal_top", "TRESTART": RESTART, "REFSOURCE": reference, "REFNODE": "ref_src",
+        "LA": corner.vcc + swing, "LB": corner.vcc - swing, "CP": state["cp"], "VCTRL": state["vctrl"],
+        "FILTER_NODE": FILTER_NODE, "ZERO": state["zero"], "TSTOP": stop, "TMAX": 2e-12, "SAVES": "", "WRITES": "",
+        **band_bits(band, corner.vdd),
     }
     values.update(extra or {})
     return values
 
 
-def free_run(corner, band, vlock, attempt):
-    # the same circuit as the ten-cycle run without reference edges, so both start from one operating
-    # point: the CML dividers are bistable, and any change to the circuit can flip their starting state
-    values = transistor_values(corner, band, vlock, "0", FREE_RUN_STOP)
-    folder, cpu = run(f"free_run{attempt}", fill(bench_text("loop_transistor.sp"), values), corner)
+def free_run(corner, band, state):
+    # the same circuit as the ten-cycle run, so both start from one operating point: the CML dividers are
+    # bistable, and any change to the circuit can flip their starting state. The reference input is tied
+    # to fb, so the detector sees no phase error and the pump stays at its locked operating point.
+    values = transistor_values(corner, band, state, "0", FREE_RUN_STOP, {"REFNODE": "fb"})
+    folder, cpu = run("free_run", fill(bench_text("loop_transistor.sp"), values), corner)
     data = measure.load_wrdata(folder / "loop_main.txt")
     time, fb, vop, von = data[:, 0], data[:, 2], data[:, 3], data[:, 4]
     fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
-    if fb_edges.size == 0:
-        raise SimulationError("the divider gave no fb edge after the restart")
-    fosc = measure.frequency(time, vop - von, 0.0, start=RESTART, stop=fb_edges[0])
-    return fb_edges[0], fosc, cpu
+    if fb_edges.size < 2:
+        raise SimulationError(f"the free run gave {fb_edges.size} fb edges after the restart, two needed")
+    fosc = measure.frequency(time, vop - von, 0.0, start=fb_edges[0], stop=fb_edges[1])
+    say("free_run_cpu_s", cpu)
+    say("free_run_steps", time.size)
+    return fb_edges[:2], fosc
+
+
+def reference_source(edges, vdd, edge=30e-12):
+    high = 0.5 / FREF - edge
+    points = [(0.0, 0.0)]
+    for start in edges:
+        points += [(start, 0.0), (start + edge, vdd), (start + edge + high, vdd), (start + 2 * edge + high, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def model_correction(loop, curve, vctrl, preset, cycles, mismatch=0.0):
+    trace = model.simulate(loop, curve, n_cycles=cycles, vctrl=vctrl, phase_error=preset, mismatch=mismatch)
+    drift = loop.n / float(curve(vctrl)) - 1 / loop.fref
+    return measure.correction_per_cycle(trace.phase_error, preset + drift * np.arange(cycles))
 
 
 def lv_probe(corner):
@@ -225,42 +267,61 @@ def stress(found, columns, time, hold=20e-12):
     return worst, where
 
 
-def ten_cycles(corner, tuning, band, vlock):
-    gain = fit.gain(tuning, band, vlock)
-    target = N * FREF
-    for attempt in range(3):
-        first_fb, fosc, cpu = free_run(corner, band, vlock, attempt)
-        say("free_run_fosc_ghz", fosc / 1e9, 6)
-        if abs(fosc - target) < 0.002 * target:
+def held_preset(corner, tuning, band, state, target):
+    # the ramped curve reads low against a held vctrl, since the varactor taps lag the ramp, so the
+    # settled vctrl is moved until the oscillator held there runs at the target
+    shift = 0.0
+    for attempt in range(HOLD_ATTEMPTS):
+        folder = tuning_run(corner, f"hold{attempt}", [band], f"dc {state['vctrl'] + shift:.6f}", SEARCH_STOP)
+        data = measure.load_wrdata(folder / f"band{band}.txt")
+        held = measure.frequency(data[:, 0], data[:, 1], 0.0, start=SEARCH_START)
+        if abs(held - target) < HOLD_TOLERANCE * target:
             break
-        vlock += (target - fosc) / gain
+        shift += (target - held) / fit.gain(tuning, band, state["vctrl"] + shift)
     else:
-        raise SimulationError(f"the transistor oscillator stays {fosc / 1e9:.4f} GHz at the preset vctrl")
+        raise SimulationError(f"the oscillator held at {state['vctrl'] + shift:.4f} V runs {held / 1e9:.5f} GHz")
+    say("preset_shift_mv", shift * 1e3)
+    return {name: value + shift for name, value in state.items()}
+
+
+def ten_cycles(corner, loop, tuning, band, state, mismatch):
+    state = held_preset(corner, tuning, band, state, N * FREF)
+    (first_fb, second_fb), fosc = free_run(corner, band, state)
+    steady = N / fosc
+    drift = steady - 1 / FREF
+    say("free_run_fosc_ghz", fosc / 1e9, 6)
+    say("first_edge_latency_ps", (steady - (second_fb - first_fb)) * 1e12)
+    say("drift_ps_per_cycle", drift * 1e12)
 
     found, nodes = lv_probe(corner)
     chunks = [nodes[start:start + 40] for start in range(0, len(nodes), 40)]
     saves = "\n".join(".save " + " ".join(f"v({node})" for node in chunk) for chunk in chunks)
     writes = "\n".join(f"wrdata lv{index}.txt " + " ".join(f"v({node})" for node in chunk)
                        for index, chunk in enumerate(chunks))
-    tref = 1 / FREF
-    first_ref = first_fb - PRESET_ERROR - 15e-12
-    reference = f"pulse(0 {corner.vdd} {first_ref:.6e} 30p 30p {tref / 2 - 30e-12:.6e} {tref:.6e})"
-    stop = first_ref + 10 * tref + 0.4e-9
-    values = transistor_values(corner, band, vlock, reference, stop, {"SAVES": saves, "WRITES": writes})
+    cycles = 11
+    placed = measure.leading_edges(first_fb, second_fb, cycles, PRESET_ERROR, 1 / FREF)
+    stop = placed[-1] + 0.4e-9
+    values = transistor_values(corner, band, state, reference_source(placed, corner.vdd), stop,
+                               {"SAVES": saves, "WRITES": writes})
     folder, cpu = run("ten_cycles", fill(bench_text("loop_transistor.sp"), values), corner)
 
     data = measure.load_wrdata(folder / "loop_main.txt")
     time, ref, fb, vop, von, vctrl, idd, icc = (data[:, k] for k in range(8))
     ref_edges = measure.crossings(time, ref, corner.vdd / 2, "rise")
     fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
-    if ref_edges.size < 11 or fb_edges.size < 11:
+    if ref_edges.size < cycles or fb_edges.size < cycles:
         raise SimulationError(f"ten-cycle run gave {ref_edges.size} reference and {fb_edges.size} fb edges")
+    if abs(fb_edges[0] - first_fb) > 1e-12:
+        raise SimulationError(f"the first fb edge moved {(fb_edges[0] - first_fb) * 1e12:.2f} ps from the free "
+                              "run's: the two runs did not start from one operating point")
     osc_edges = measure.crossings(time, vop - von, 0.0, "rise")
     periods = int(np.count_nonzero((osc_edges >= fb_edges[0]) & (osc_edges < fb_edges[10])))
-    errors = measure.phase_error(ref_edges[:11], fb_edges[:11])
+    errors = measure.phase_error(ref_edges[:cycles], fb_edges[:cycles])
+    free_errors = errors[0] + drift * np.maximum(np.arange(cycles) - 1, 0)
+    correction = measure.correction_per_cycle(errors, free_errors)
+    predicted = model_correction(loop, fit.curve(tuning, band), state["vctrl"], errors[0], cycles, mismatch)
     vctrl_start = float(np.interp(ref_edges[0], time, vctrl))
     vctrl_end = float(np.interp(time[-1], time, vctrl))
-    right_sign = np.sign(vctrl_end - vctrl_start) == np.sign(errors[0]) * np.sign(gain)
     power = measure.mean_power(time, {"vdd": idd, "vcc": icc}, {"vdd": corner.vdd, "vcc": corner.vcc},
                                start=ref_edges[0], stop=ref_edges[10])
 
@@ -277,10 +338,14 @@ def ten_cycles(corner, tuning, band, vlock):
     say("ten_cycle_cpu_s", cpu)
     say("ten_cycle_steps", time.size)
     say("preset_error_ps", errors[0] * 1e12)
-    say("final_error_ps", errors[10] * 1e12)
+    say("final_error_ps", errors[-1] * 1e12)
+    say("free_final_error_ps", free_errors[-1] * 1e12)
+    say("correction_ps_per_cycle", correction * 1e12)
+    say("model_correction_ps_per_cycle", predicted * 1e12)
     say("osc_periods", periods)
     say("vctrl_move_mv", (vctrl_end - vctrl_start) * 1e3)
     print(f"lv stress {worst:.4f} V at {where}")
+    right_sign = correction * errors[0] < 0
     return periods == 10 * N and bool(right_sign), power, worst
 
 
@@ -289,16 +354,23 @@ def ten_cycles(corner, tuning, band, vlock):
 def loop_bench(corner):
     target = N * FREF
     tuning = oscillator_tuning(corner, target, target)
-    loop, band, vlock, mismatch = fitted_loop(corner, tuning, target)
+    loop, band, vlock, _ = fitted_loop(corner, tuning, target)
     say("band", band)
     say("vlock_v", vlock)
-    ref_edges, errors, vfinal = settling_run(corner, tuning, band, vlock, loop)
+
+    # the settling run's own bias cell, pump current at the locked vctrl and filter at the corner
+    up, down = loop_pump(corner, vlock)
+    loop = dataclasses.replace(loop, icp=(up + down) / 2, **filter_values(corner))
+    mismatch = (up - down) / loop.icp
+    say("loop_icp_ua", loop.icp * 1e6)
+    say("loop_mismatch_pct", mismatch * 100)
+    ref_edges, errors, state = settling_run(corner, tuning, band, vlock, loop)
     tail = errors[-10:]
     settled = bool(np.all(np.abs(tail) <= 20e-12) and np.ptp(tail) < 1e-12)
     say("settled_error_ps", tail[-1] * 1e12)
     say("settled_move_ps", np.ptp(tail) * 1e12)
     agreement = model_agreement(loop, tuning, band, vlock, errors, mismatch)
-    transistors_ok, power, worst = ten_cycles(corner, tuning, band, vfinal)
+    transistors_ok, power, worst = ten_cycles(corner, loop, tuning, band, state, mismatch)
     say("locked", int(settled and transistors_ok))
     say("model_error_pct", agreement)
     say("active_power_mw", power * 1e3)

@@ -121,6 +121,26 @@ def phase_error(reference, feedback):
     return feedback - nearest
 
 
+def leading_edges(first, second, count, lead, period):
+    # the first edge leads the first fb edge, and the rest lead the steady fb timing from the second on,
+    # since the first fb edge after a restart comes late against the oscillator
+    if count < 2 or not (0 < second - first < 2 * period) or period <= 0:
+        raise MeasureError("need two fb edges in order, about a period apart, and two or more edges")
+    return np.concatenate([[first - lead], second - lead + period * np.arange(count - 1)])
+
+
+def correction_per_cycle(errors, free_errors):
+    # the loop's own action: the error against the free run's, from the first edge to the last
+    errors = np.asarray(errors, dtype=float)
+    free_errors = np.asarray(free_errors, dtype=float)
+    if errors.ndim != 1 or errors.shape != free_errors.shape or errors.size < 2:
+        raise MeasureError("error trains of unequal length or shorter than two edges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(free_errors))):
+        raise MeasureError("errors that are not finite")
+    gap = errors - free_errors
+    return float(gap[-1] - gap[0]) / (errors.size - 1)
+
+
 def mean_power(t, currents, volts, start=None, stop=None):
     # currents as ngspice reports a source's branch current, negative when the supply delivers
     if not currents:

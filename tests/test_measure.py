@@ -257,3 +257,31 @@ def test_cycle_frequencies_need_two_edges():
     t = np.linspace(0, 1e-10, 101)
     with pytest.raises(MeasureError):
         measure.cycle_frequencies(t, np.sin(2 * np.pi * 5e9 * t), t)
+
+
+# reference placement and the loop's correction
+
+def test_leading_edges_follow_the_steady_fb_timing():
+    edges = measure.leading_edges(10.0e-9, 13.151e-9, 4, 20e-12, 3.2e-9)
+    assert edges == pytest.approx([9.98e-9, 13.131e-9, 16.331e-9, 19.531e-9], abs=1e-16)
+
+
+@pytest.mark.parametrize("first, second, count", [(13e-9, 10e-9, 4), (10e-9, 20e-9, 4), (10e-9, 13e-9, 1)])
+def test_leading_edges_bad_input_raises(first, second, count):
+    with pytest.raises(MeasureError):
+        measure.leading_edges(first, second, count, 20e-12, 3.2e-9)
+
+
+def test_correction_against_the_free_drift():
+    free = 20e-12 + 1.5e-12 * np.arange(11)
+    closed = free - 2e-12 * np.arange(11)
+    assert measure.correction_per_cycle(closed, free) == pytest.approx(-2e-12)
+    assert measure.correction_per_cycle(free, closed) == pytest.approx(2e-12)
+    assert measure.correction_per_cycle(free, free) == pytest.approx(0.0, abs=1e-20)
+
+
+@pytest.mark.parametrize("errors, free", [([1e-12], [1e-12]), ([1e-12, 2e-12], [1e-12]),
+                                          ([1e-12, np.nan], [0.0, 0.0])])
+def test_correction_bad_input_raises(errors, free):
+    with pytest.raises(MeasureError):
+        measure.correction_per_cycle(errors, free)
