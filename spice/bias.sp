@@ -11,13 +11,12 @@ xp_mirror mirror load vcc vcc sg13_hv_pmos w=14u l=2u  $ unit mirror cell
 * output device and miller compensation
 xp_out vref mirror vcc vcc sg13_hv_pmos w=28u l=2u ng=2  $ two units for the main ladder, same density as the load
 xc_miller mirror vref cap_cmim w=36u l=36u  $ 2 pf, splits the poles of mirror and vref
-xc_vref vref vss cap_cmim w=36u l=36u  $ 2 pf
 xc_hold vcc mirror cap_cmim w=26u l=26u  $ 1 pf, the gate follows vcc in a supply ramp
-xw_mirror mirror vss cparasitic c=20f  $ gate bus to seven mirrors
+xw_mirror mirror vss cparasitic c=5f
 xw_vref vref vss cparasitic c=10f
 
 * main ladder, 12.5 ua from vref
-* it is also the reference leg of every output current, so its taps drive gates only
+* its current sets every output current, so its taps drive gates only
 xs_top vref core vss rppd w=1u l=17.6u  $ 4.6 kohm, lifts vref above the bandgap
 xs_high core vph vss rppd w=1u l=62.33u  $ 16.2 kohm
 xs_bank vph bank_tap vss rppd w=1u l=74.02u  $ 19.2 kohm
@@ -59,6 +58,15 @@ xc_vbank vbank vss cap_cmim w=36u l=36u  $ 2 pf feeds the off bias as a band ste
 xw_vvar vvar vss cparasitic c=10f
 xw_vbank vbank vss cparasitic c=10f
 
+* reference leg of the output legs
+* a copy of the ladder current feeds a diode of its own, so the charge that an enable's switch
+* moves on the legs' gates stays off the core and the ladder taps
+xp_copy copy mirror vcc vcc sg13_hv_pmos w=3.5u l=2u  $ a quarter of xp_out's unit, 1.56 ua
+xn_copy copy copy vss vss sg13_hv_nmos w=1u l=2u  $ diode for the copy
+xn_legs legs copy vss vss sg13_hv_nmos w=1u l=2u  $ matched to xn_copy
+xp_legs legs legs vcc vcc sg13_hv_pmos w=1.75u l=1u  $ a sixteenth of a leg, same length
+xw_legs legs vss cparasitic c=20f  $ gate bus to seven legs
+
 * start-up
 * a quarter copy of the core current holds kick low; with no core current
 * the weak pull-up raises kick, which pulls the mirror gate down
@@ -98,37 +106,37 @@ xl_vwin_c vwin_off_hv vwin_on_hv vcc vcc sg13_hv_pmos w=0.3u l=2u  $ weak latch
 xl_vwin_d vwin_on_hv vwin_off_hv vcc vcc sg13_hv_pmos w=0.3u l=2u  $ weak latch
 
 * output legs: mirror, series switch, pin clamp
-xm_icp icp_leg mirror vcc vcc sg13_hv_pmos w=56u l=2u ng=4  $ four units, 25 ua
+xm_icp icp_leg legs vcc vcc sg13_hv_pmos w=28u l=1u ng=4  $ sixteen times xp_legs, 25 ua, short so that it moves little gate charge when switched
 xs_icp icp cp_off_hv icp_leg vcc sg13_hv_pmos w=4u l=0.45u  $ switch, small drop
 xc_icp icp cp_off vss vss sg13_hv_nmos w=0.3u l=0.45u  $ holds the pin at 0 when off
 xw_icp icp vss cparasitic c=30f
 
-xm_ivwin ivwin_leg mirror vcc vcc sg13_hv_pmos w=56u l=2u ng=4  $ four units, 25 ua
+xm_ivwin ivwin_leg legs vcc vcc sg13_hv_pmos w=28u l=1u ng=4  $ matched to xm_icp
 xs_ivwin ivwin vwin_off_hv ivwin_leg vcc sg13_hv_pmos w=4u l=0.45u  $ switch, small drop
 xc_ivwin ivwin vwin_off vss vss sg13_hv_nmos w=0.3u l=0.45u  $ holds the pin at 0 when off
 xw_ivwin ivwin vss cparasitic c=30f
 
-xm_ivco ivco_leg mirror vcc vcc sg13_hv_pmos w=56u l=2u ng=4  $ four units, 25 ua
+xm_ivco ivco_leg legs vcc vcc sg13_hv_pmos w=28u l=1u ng=4  $ matched to xm_icp
 xs_ivco ivco vco_off_hv ivco_leg vcc sg13_hv_pmos w=4u l=0.45u  $ switch, small drop
 xc_ivco ivco vco_off vss vss sg13_hv_nmos w=0.3u l=0.45u  $ holds the pin at 0 when off
 xw_ivco ivco vss cparasitic c=30f
 
-xm_ibuf ibuf_leg mirror vcc vcc sg13_hv_pmos w=56u l=2u ng=4  $ four units, 25 ua
+xm_ibuf ibuf_leg legs vcc vcc sg13_hv_pmos w=28u l=1u ng=4  $ matched to xm_icp
 xs_ibuf ibuf vco_off_hv ibuf_leg vcc sg13_hv_pmos w=4u l=0.45u  $ switch, small drop
 xc_ibuf ibuf vco_off vss vss sg13_hv_nmos w=0.3u l=0.45u  $ holds the pin at 0 when off
 xw_ibuf ibuf vss cparasitic c=30f
 
-xm_idiv1 idiv1_leg mirror vcc vcc sg13_hv_pmos w=56u l=2u ng=4  $ four units, 25 ua
+xm_idiv1 idiv1_leg legs vcc vcc sg13_hv_pmos w=28u l=1u ng=4  $ matched to xm_icp
 xs_idiv1 idiv1 div_off_hv idiv1_leg vcc sg13_hv_pmos w=4u l=0.45u  $ switch, small drop
 xc_idiv1 idiv1 div_off vss vss sg13_hv_nmos w=0.3u l=0.45u  $ holds the pin at 0 when off
 xw_idiv1 idiv1 vss cparasitic c=30f
 
-xm_idiv2 idiv2_leg mirror vcc vcc sg13_hv_pmos w=56u l=2u ng=4  $ four units, 25 ua
+xm_idiv2 idiv2_leg legs vcc vcc sg13_hv_pmos w=28u l=1u ng=4  $ matched to xm_icp
 xs_idiv2 idiv2 div_off_hv idiv2_leg vcc sg13_hv_pmos w=4u l=0.45u  $ switch, small drop
 xc_idiv2 idiv2 div_off vss vss sg13_hv_nmos w=0.3u l=0.45u  $ holds the pin at 0 when off
 xw_idiv2 idiv2 vss cparasitic c=30f
 
-xm_iconv iconv_leg mirror vcc vcc sg13_hv_pmos w=56u l=2u ng=4  $ four units, 25 ua
+xm_iconv iconv_leg legs vcc vcc sg13_hv_pmos w=28u l=1u ng=4  $ matched to xm_icp
 xs_iconv iconv div_off_hv iconv_leg vcc sg13_hv_pmos w=4u l=0.45u  $ switch, small drop
 xc_iconv iconv div_off vss vss sg13_hv_nmos w=0.3u l=0.45u  $ holds the pin at 0 when off
 xw_iconv iconv vss cparasitic c=30f
