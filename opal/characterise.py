@@ -19,6 +19,7 @@ FREE_RUN_STOP = 9.5e-9
 SETTLE_TMAX = 100e-12
 HOLD_ATTEMPTS = 4
 HOLD_TOLERANCE = 2e-4
+FB_SHIFT_LIMIT = 10e-12
 TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vsel0 vsel1 restart "
              "vdd vcc vss").split()
 FILTER_NODE = "zero"
@@ -239,9 +240,15 @@ def reference_source(edges, vdd, edge=30e-12):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def model_correction(loop, curve, vctrl, preset, cycles, mismatch=0.0):
-    trace = model.simulate(loop, curve, n_cycles=cycles, vctrl=vctrl, phase_error=preset, mismatch=mismatch)
-    drift = loop.n / float(curve(vctrl)) - 1 / loop.fref
+def model_correction(loop, curve, vctrl, preset, cycles, fosc, mismatch=0.0):
+    # the fitted curve moved to run at the free run's frequency, so the model drifts as the transistors do
+    offset = fosc - float(curve(vctrl))
+
+    def moved(v):
+        return curve(v) + offset
+
+    trace = model.simulate(loop, moved, n_cycles=cycles, vctrl=vctrl, phase_error=preset, mismatch=mismatch)
+    drift = loop.n / fosc - 1 / loop.fref
     return measure.correction_per_cycle(trace.phase_error, preset + drift * np.arange(cycles))
 
 
@@ -299,7 +306,8 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch):
     writes = "\n".join(f"wrdata lv{index}.txt " + " ".join(f"v({node})" for node in chunk)
                        for index, chunk in enumerate(chunks))
     cycles = 11
-    placed = measure.leading_edges(first_fb, second_fb, cycles, PRESET_ERROR, 1 / FREF)
+    # the reference crosses mid-rail 15 ps into its 30 ps edge
+    placed = measure.leading_edges(first_fb, second_fb, cycles, PRESET_ERROR + 15e-12, 1 / FREF)
     stop = placed[-1] + 0.4e-9
     values = transistor_values(corner, band, state, reference_source(placed, corner.vdd), stop,
                                {"SAVES": saves, "WRITES": writes})
@@ -311,15 +319,18 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch):
     fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
     if ref_edges.size < cycles or fb_edges.size < cycles:
         raise SimulationError(f"ten-cycle run gave {ref_edges.size} reference and {fb_edges.size} fb edges")
-    if abs(fb_edges[0] - first_fb) > 1e-12:
-        raise SimulationError(f"the first fb edge moved {(fb_edges[0] - first_fb) * 1e12:.2f} ps from the free "
-                              "run's: the two runs did not start from one operating point")
+    # the free run's fb also drives the reference input, which delays its edges by a few ps
+    shift = fb_edges[0] - first_fb
+    say("first_fb_shift_ps", shift * 1e12)
+    if abs(shift) > FB_SHIFT_LIMIT:
+        raise SimulationError(f"the first fb edge moved {shift * 1e12:.2f} ps from the free run's: the two runs "
+                              "did not start from one operating point")
     osc_edges = measure.crossings(time, vop - von, 0.0, "rise")
     periods = int(np.count_nonzero((osc_edges >= fb_edges[0]) & (osc_edges < fb_edges[10])))
     errors = measure.phase_error(ref_edges[:cycles], fb_edges[:cycles])
     free_errors = errors[0] + drift * np.maximum(np.arange(cycles) - 1, 0)
     correction = measure.correction_per_cycle(errors, free_errors)
-    predicted = model_correction(loop, fit.curve(tuning, band), state["vctrl"], errors[0], cycles, mismatch)
+    predicted = model_correction(loop, fit.curve(tuning, band), state["vctrl"], errors[0], cycles, fosc, mismatch)
     vctrl_start = float(np.interp(ref_edges[0], time, vctrl))
     vctrl_end = float(np.interp(time[-1], time, vctrl))
     power = measure.mean_power(time, {"vdd": idd, "vcc": icc}, {"vdd": corner.vdd, "vcc": corner.vcc},
