@@ -65,6 +65,7 @@ set times = ( )
 foreach begin 0 0.84
   alterparam start = $begin
   reset
+  unlet drift_low drift_high run_high bias_current tap
   tran 0.2n $finish 0 1n
 
   * time from the wake edge to the last moment any filter node is more than 5 mv from its final level
@@ -87,7 +88,7 @@ foreach begin 0 0.84
   let icp_ua = bias_current*1e6
 
   echo "start_v = $begin"
-  echo "start_precharge_ns = $&precharge"
+  echo "start_settle_ns = $&precharge"
   echo "start_level_v = $&level"
   echo "start_offset_mv = $&offset_mv"
   echo "start_drift_mv = $&drift_mv"
