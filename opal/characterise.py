@@ -398,8 +398,6 @@ KICK_CHARGE = 10e-15
 KICK_WIDTH = 2e-12
 NOISE_POINTS = 10
 DIVIDER_BUDGET = 0.06e-12
-PRECHARGE_LEVEL = 0.57
-PRECHARGE_TIME = 0.3e-6
 
 
 def filter_values(corner):
@@ -504,13 +502,26 @@ def jitter(corner, loop, tuning, band, vlock, reset):
                fmt="%.6e")
 
 
-def cold_lock(loop, tuning, target):
-    # the search holds vctrl at the middle tap, so the band it keeps is the nearest there
+def wake_precharge(corner):
+    folder, cpu = run("wake", compose(bench_text("wake.sp"), corner), corner)
+    found = figures((folder / "ngspice.log").read_text())
+    try:
+        seconds, level = found["precharge_ns"][-1] * 1e-9, found["precharge_level_v"][-1]
+    except KeyError as missing:
+        raise SimulationError(f"the wake deck printed no {missing}") from None
+    say("wake_cpu_s", cpu)
+    say("precharge_ns", seconds * 1e9)
+    say("precharge_level_v", level)
+    return level, seconds
+
+
+def cold_lock(loop, tuning, target, level, precharge):
+    # the search holds vctrl at the precharge level, so the band it keeps is the nearest there
     band = fit.choose_band(tuning, target)[0]
     curve = fit.curve(tuning, band)
-    miss = abs(float(curve(PRECHARGE_LEVEL)) / target - 1) * model.WINDOW_COUNT
+    miss = abs(float(curve(level)) / target - 1) * model.WINDOW_COUNT
     extra = band in (0, 7) and miss > model.END_BAND_MISS
-    return model.cold_lock_time(loop, curve, PRECHARGE_LEVEL, PRECHARGE_TIME, extra_window=extra)
+    return model.cold_lock_time(loop, curve, level, precharge, extra_window=extra)
 
 
 def model_bench(corner):
@@ -532,12 +543,14 @@ def model_bench(corner):
     say("residual_charge_fc", charge * 1e15)
     say("spur_dbc", noise.reference_spur_dbc(loop, charge))
 
+    level, precharge = wake_precharge(corner)
     for edge in (9.75e9, 10.0e9, 10.25e9):
         edge_band, edge_vlock = fit.choose_band(tuning, edge)
         curve = fit.curve(tuning, edge_band)
         edge_loop = dataclasses.replace(loop, kvco_hz_per_v=fit.gain(tuning, edge_band, edge_vlock), fref=edge / N)
-        say("relock_us", model.relock_time(edge_loop, curve, edge_vlock) * 1e6)
-        say("cold_lock_us", cold_lock(edge_loop, tuning, edge) * 1e6)
+        relock = model.relock_time(edge_loop, curve, edge_vlock, precharge_level=level, precharge_time=precharge)
+        say("relock_us", relock * 1e6)
+        say("cold_lock_us", cold_lock(edge_loop, tuning, edge, level, precharge) * 1e6)
 
     jitter(corner, loop, tuning, band, vlock, loop.reset_delay)
 
