@@ -519,9 +519,17 @@ def cold_lock(loop, tuning, target, level, precharge):
     # the search holds vctrl at the precharge level, so the band it keeps is the nearest there
     band = fit.choose_band(tuning, target)[0]
     curve = fit.curve(tuning, band)
-    miss = abs(float(curve(level)) / target - 1) * model.WINDOW_COUNT
-    extra = band in (0, 7) and miss > model.END_BAND_MISS
-    return model.cold_lock_time(loop, curve, level, precharge, extra_window=extra)
+
+    # code 0 takes a window of its own when the bracket is codes 0 and 1
+    windows = model.SEARCH_WINDOWS
+    if band == 0 or (band == 1 and float(curve(level)) < target):
+        windows += 1
+
+    count = float(curve(level)) / target * model.WINDOW_COUNT
+    edge = None
+    if band in (0, 7) and abs(count - model.WINDOW_COUNT) > model.END_BAND_MISS:
+        edge = fit.WINDOW[1] if count < model.WINDOW_COUNT else fit.WINDOW[0]
+    return model.cold_lock_time(loop, curve, level, precharge, windows=windows, edge_level=edge)
 
 
 def model_bench(corner):

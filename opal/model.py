@@ -401,19 +401,28 @@ def relock_time(loop, f_of_vctrl, standby_vctrl=None, phase_offsets=(-400e-12, 4
 
 WINDOW_COUNT = 512
 SEARCH_SETTLE = 0.1e-6
-SEARCH_WINDOWS = 4
+SEARCH_WINDOWS = 3
 END_BAND_MISS = 4
+ACQUIRE_CYCLES = 80
+LOGIC_DIVIDE = 4
 
 
 def search_time(fref, windows=SEARCH_WINDOWS):
-    # three binary steps and one bracket window, each a settle and 128 logic cycles of four reference periods
+    # each window is a settle and 128 logic cycles of four reference periods
     return windows * (SEARCH_SETTLE + WINDOW_COUNT / fref)
 
 
 def cold_lock_time(loop, f_of_vctrl, precharge_level=0.57, precharge_time=0.3e-6, restart_time=0.05e-6,
-                   extra_window=False, phase_offsets=(-400e-12, 400e-12)):
-    # precharge and search with vctrl held, then the wake's restart and settling from the same level
-    windows = SEARCH_WINDOWS + int(bool(extra_window))
-    settle = relock_time(loop, f_of_vctrl, standby_vctrl=precharge_level, phase_offsets=phase_offsets,
-                         precharge_level=precharge_level, precharge_time=0.0, restart_time=restart_time)
-    return precharge_time + search_time(loop.fref, windows) + settle
+                   windows=SEARCH_WINDOWS, edge_level=None, phase_offsets=(-400e-12, 400e-12)):
+    # precharge and search with vctrl held; an end band adds a precharge to the window edge and a window there
+    search = precharge_time + search_time(loop.fref, windows)
+    start = precharge_level
+    if edge_level is not None:
+        search += precharge_time + search_time(loop.fref, 1)
+        start = edge_level
+    settle = relock_time(loop, f_of_vctrl, standby_vctrl=start, phase_offsets=phase_offsets,
+                         precharge_level=start, precharge_time=0.0, restart_time=restart_time)
+
+    # lock is declared once the first tracking window after the acquisition time has counted 512
+    declared = restart_time + ACQUIRE_CYCLES * LOGIC_DIVIDE / loop.fref + search_time(loop.fref, 1)
+    return search + max(settle, declared)
