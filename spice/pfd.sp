@@ -1,14 +1,14 @@
 .subckt pfd ref fb en up upb dn dnb near vdd vss
 
 * input buffers
-xri1 refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u  $ same buffer on both inputs, so the paths match
-xri2 refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u
-xri3 rclk refb vss vss sg13_lv_nmos w=1u l=0.13u  $ sharp clock edge into the flop
-xri4 rclk refb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xfi1 fbb fb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xfi2 fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xfi3 fclk fbb vss vss sg13_lv_nmos w=1u l=0.13u
-xfi4 fclk fbb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xri1 refb ref vss vss sg13_lv_nmos w=1u l=0.13u  $ same buffer on both inputs; twice the minimum area halves the delay mismatch
+xri2 refb ref vdd vdd sg13_lv_pmos w=2u l=0.13u
+xri3 rclk refb vss vss sg13_lv_nmos w=2u l=0.13u  $ sharp clock edge into the flop
+xri4 rclk refb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xfi1 fbb fb vss vss sg13_lv_nmos w=1u l=0.13u
+xfi2 fbb fb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xfi3 fclk fbb vss vss sg13_lv_nmos w=2u l=0.13u
+xfi4 fclk fbb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * up flop
 xua1 una rst vdd vdd sg13_lv_pmos w=1u l=0.13u  $ precharge path of the sense node
@@ -16,14 +16,14 @@ xua2 ux rclk una vdd sg13_lv_pmos w=1u l=0.13u
 xua7 una rst vss vss sg13_lv_nmos w=0.3u l=0.13u  $ ties una low in reset, else rst couples it past vdd
 xua9 ux rclk uk vss sg13_lv_nmos w=0.15u l=0.13u  $ holds ux low after reset; clocked, so precharge is free
 xua10 uk uy vss vss sg13_lv_nmos w=0.15u l=0.13u  $ small, a set ux loses little charge
-xua3 ux rst vss vss sg13_lv_nmos w=1u l=0.13u  $ fast reset of the sense node
+xua3 ux rst vss vss sg13_lv_nmos w=2u l=0.13u  $ fast reset of the sense node
 xua4 uy ux vdd vdd sg13_lv_pmos w=3u l=0.13u  $ pulls the output node high on reset
-xua5 uy rclk unb vss sg13_lv_nmos w=2u l=0.13u  $ series pair sets the clock-to-up delay
-xua6 unb ux vss vss sg13_lv_nmos w=2u l=0.13u
+xua5 uy rclk unb vss sg13_lv_nmos w=4u l=0.13u  $ series pair sets the clock-to-up delay; wide for a sharp uy into the reset gate
+xua6 unb ux vss vss sg13_lv_nmos w=4u l=0.13u
 xuk1 uy uq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ keeper, holds a dead clock's state and clips the bump the ux precharge couples into uy
 xuk2 uy uq vss vss sg13_lv_nmos w=0.22u l=0.5u  $ weak keeper
-xuq1 uq uy vss vss sg13_lv_nmos w=2u l=0.13u
-xuq2 uq uy vdd vdd sg13_lv_pmos w=4u l=0.13u
+xuq1 uq uy vss vss sg13_lv_nmos w=1.5u l=0.13u  $ drives the keeper and one buffer, wide for matching
+xuq2 uq uy vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 * dn flop, a copy of the up flop
 xda1 dna rst vdd vdd sg13_lv_pmos w=1u l=0.13u  $ as the up flop
@@ -31,101 +31,128 @@ xda2 dx fclk dna vdd sg13_lv_pmos w=1u l=0.13u
 xda7 dna rst vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as the up flop
 xda9 dx fclk dk vss sg13_lv_nmos w=0.15u l=0.13u  $ holds dx low after reset; clocked, so precharge is free
 xda10 dk dy vss vss sg13_lv_nmos w=0.15u l=0.13u  $ small, a set dx loses little charge
-xda3 dx rst vss vss sg13_lv_nmos w=1u l=0.13u
+xda3 dx rst vss vss sg13_lv_nmos w=2u l=0.13u
 xda4 dy dx vdd vdd sg13_lv_pmos w=3u l=0.13u
-xda5 dy fclk dnb1 vss sg13_lv_nmos w=2u l=0.13u
-xda6 dnb1 dx vss vss sg13_lv_nmos w=2u l=0.13u
+xda5 dy fclk dnb1 vss sg13_lv_nmos w=4u l=0.13u
+xda6 dnb1 dx vss vss sg13_lv_nmos w=4u l=0.13u
 xdk1 dy dq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ as the up flop
 xdk2 dy dq vss vss sg13_lv_nmos w=0.22u l=0.5u  $ weak keeper
-xdq1 dq dy vss vss sg13_lv_nmos w=2u l=0.13u
-xdq2 dq dy vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdq1 dq dy vss vss sg13_lv_nmos w=1.5u l=0.13u  $ as the up flop
+xdq2 dq dy vdd vdd sg13_lv_pmos w=3u l=0.13u
 
-* complementary switch drives
+* reset: both flops up, or en low; one gate from the flops' own nodes, so the pulse is three stages long
+xra1 rst en rn2 vss sg13_lv_nmos w=2u l=0.13u  $ oai21, clears the reset once either flop falls
+xra2 rn2 uy vss vss sg13_lv_nmos w=2u l=0.13u
+xra3 rn2 dy vss vss sg13_lv_nmos w=2u l=0.13u
+xra4 rn1 dy vdd vdd sg13_lv_pmos w=4u l=0.13u  $ two series pairs in opposite order, so either flop's edge sees the same gate
+xra5 rst uy rn1 vdd sg13_lv_pmos w=4u l=0.13u
+xra6 rn3 uy vdd vdd sg13_lv_pmos w=4u l=0.13u
+xra7 rst dy rn3 vdd sg13_lv_pmos w=4u l=0.13u
+xra8 rst en vdd vdd sg13_lv_pmos w=1u l=0.13u  $ holds both flops in reset while en is low
+xra9 rn1 dy vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while dy is high
+xra10 rn3 uy vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while uy is high
+
+* complementary switch drives, from a buffer that keeps them off the reset path
 * the pass gate stands in for one inverter delay, so up and upb cross together
-xuo1 uq vdd ua1 vss sg13_lv_nmos w=1u l=0.13u  $ pass gate sized to one inverter's delay
-xuo2 uq vss ua1 vdd sg13_lv_pmos w=2u l=0.13u
-xuo3 ua2 ua1 vss vss sg13_lv_nmos w=1u l=0.13u
-xuo4 ua2 ua1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xuo5 up ua2 vss vss sg13_lv_nmos w=3u l=0.13u  $ 20 ps edges into the 16 um pump switch
-xuo6 up ua2 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xuo7 ub1 uq vss vss sg13_lv_nmos w=1u l=0.13u
-xuo8 ub1 uq vdd vdd sg13_lv_pmos w=2u l=0.13u
-xuo9 ub2 ub1 vss vss sg13_lv_nmos w=1u l=0.13u
-xuo10 ub2 ub1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xuo11 upb ub2 vss vss sg13_lv_nmos w=3u l=0.13u  $ as up
-xuo12 upb ub2 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xdo1 dq vdd da1 vss sg13_lv_nmos w=1u l=0.13u  $ as the up side
-xdo2 dq vss da1 vdd sg13_lv_pmos w=2u l=0.13u
-xdo3 da2 da1 vss vss sg13_lv_nmos w=1u l=0.13u
-xdo4 da2 da1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdo5 dn da2 vss vss sg13_lv_nmos w=3u l=0.13u  $ 20 ps edges into the 8 um pump switch
-xdo6 dn da2 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xdo7 db1 dq vss vss sg13_lv_nmos w=1u l=0.13u
-xdo8 db1 dq vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdo9 db2 db1 vss vss sg13_lv_nmos w=1u l=0.13u
-xdo10 db2 db1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdo11 dnb db2 vss vss sg13_lv_nmos w=3u l=0.13u  $ as dn
-xdo12 dnb db2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xuc1 uqb uq vss vss sg13_lv_nmos w=2u l=0.13u  $ keeps the drives off uq; twice the minimum area for matching
+xuc2 uqb uq vdd vdd sg13_lv_pmos w=4u l=0.13u
+xuo1 uqb vdd ub1 vss sg13_lv_nmos w=2u l=0.13u  $ pass gate sized to one inverter's delay
+xuo2 uqb vss ub1 vdd sg13_lv_pmos w=4u l=0.13u
+xuo3 ub2 ub1 vss vss sg13_lv_nmos w=2u l=0.13u
+xuo4 ub2 ub1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xuo5 upb ub2 vss vss sg13_lv_nmos w=3u l=0.13u  $ 20 ps edges into the 16 um pump switch
+xuo6 upb ub2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xuo7 ua1 uqb vss vss sg13_lv_nmos w=2u l=0.13u
+xuo8 ua1 uqb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xuo9 ua2 ua1 vss vss sg13_lv_nmos w=2u l=0.13u
+xuo10 ua2 ua1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xuo11 up ua2 vss vss sg13_lv_nmos w=3u l=0.13u  $ as upb
+xuo12 up ua2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xdc1 dqb dq vss vss sg13_lv_nmos w=2u l=0.13u  $ as the up side
+xdc2 dqb dq vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdo1 dqb vdd db1 vss sg13_lv_nmos w=2u l=0.13u  $ as the up side
+xdo2 dqb vss db1 vdd sg13_lv_pmos w=4u l=0.13u
+xdo3 db2 db1 vss vss sg13_lv_nmos w=2u l=0.13u
+xdo4 db2 db1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdo5 dnb db2 vss vss sg13_lv_nmos w=3u l=0.13u  $ 20 ps edges into the 8 um pump switch
+xdo6 dnb db2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xdo7 da1 dqb vss vss sg13_lv_nmos w=2u l=0.13u
+xdo8 da1 dqb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdo9 da2 da1 vss vss sg13_lv_nmos w=2u l=0.13u
+xdo10 da2 da1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdo11 dn da2 vss vss sg13_lv_nmos w=3u l=0.13u  $ as dnb
+xdo12 dn da2 vdd vdd sg13_lv_pmos w=6u l=0.13u
 
-* reset: both up, or en low; the two gates and the flop's reset give the reset delay
-xra1 both uq rn1 vss sg13_lv_nmos w=1.5u l=0.13u  $ nand of the two flops, wide to discharge rn1 too
-xra2 rn1 dq vss vss sg13_lv_nmos w=1.5u l=0.13u  $ as xra1
-xra3 both uq vdd vdd sg13_lv_pmos w=1u l=0.13u
-xra4 both dq vdd vdd sg13_lv_pmos w=1u l=0.13u
-xra5 rn1 dq vdd vdd sg13_lv_pmos w=1u l=0.13u  $ holds rn1 high while dq is low; as wide as xra1 to clip the uq bump
-xrb1 rst both rn2 vss sg13_lv_nmos w=2u l=0.13u  $ nand with en, drives both flops
-xrb2 rn2 en vss vss sg13_lv_nmos w=2u l=0.13u
-xrb3 rst both vdd vdd sg13_lv_pmos w=3u l=0.13u  $ wide, wins back the delay of the rn1 tie
-xrb4 rst en vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* near flag clock: either flop up, delayed by the reset path and about 50 ps more
-xna1 eith uq nn1 vdd sg13_lv_pmos w=2u l=0.13u  $ nor of the two flops
-xna2 nn1 dq vdd vdd sg13_lv_pmos w=2u l=0.13u
-xna3 eith uq vss vss sg13_lv_nmos w=1u l=0.13u
-xna4 eith dq vss vss sg13_lv_nmos w=1u l=0.13u
-xna5 nn1 dq vss vss sg13_lv_nmos w=1u l=0.13u  $ holds nn1 low while dq is high; as wide as xna4 to clip the uq bump
-xne1 ne1 eith vss vss sg13_lv_nmos w=0.5u l=0.13u  $ five loaded stages stand in for the reset path, and 50 ps
-xne2 ne1 eith vdd vdd sg13_lv_pmos w=1u l=0.13u
+* near flag clock: either flop up, delayed by the reset pulse and about 50 ps more
+xna1 busy uqb vdd vdd sg13_lv_pmos w=2u l=0.13u  $ nand of the buffered complements, high while either flop is up
+xna2 busy dqb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xna3 nn1 uqb vss vss sg13_lv_nmos w=2u l=0.13u
+xna4 busy dqb nn1 vss sg13_lv_nmos w=2u l=0.13u
+xna5 nn1 uqb vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while uqb is low
+xne1 ne1 busy vss vss sg13_lv_nmos w=0.5u l=0.13u  $ inverter chain: plain stages with sharp edges
+xne2 ne1 busy vdd vdd sg13_lv_pmos w=1u l=0.13u
 xne3 ne2 ne1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xne4 ne2 ne1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xne5 ne3 ne2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xne6 ne3 ne2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xne7 ne4 ne3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xne8 ne4 ne3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne9 nck ne4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xne10 nck ne4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnec1 ne1 vss cparasitic c=10f  $ trims the near window; light enough to pass a 200 ps pulse
-xnec2 ne2 vss cparasitic c=10f  $ trims the near window
-xnec3 ne3 vss cparasitic c=10f  $ trims the near window
-xnec4 ne4 vss cparasitic c=10f  $ trims the near window
-xnk1 nckb nck vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnk2 nckb nck vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnv1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnv2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xne9 ne5 ne4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xne10 ne5 ne4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xne11 ne6 ne5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xne12 ne6 ne5 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xne13 ne7 ne6 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xne14 ne7 ne6 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xne15 ne8 ne7 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xne16 ne8 ne7 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xne17 ne9 ne8 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xne18 ne9 ne8 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xne19 nck ne9 vss vss sg13_lv_nmos w=1u l=0.13u  $ drives three flop gates
+xne20 nck ne9 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* near flop: samples "neither flop up"; en low clears it
-xm1 eith nckb nm vss sg13_lv_nmos w=1u l=0.13u  $ master input gate, open while the clock is low
-xm2 eith nck nm vdd sg13_lv_pmos w=2u l=0.13u
-xm3 nmb nm nm1 vdd sg13_lv_pmos w=2u l=0.13u  $ nor with enb
-xm4 nm1 enb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xm5 nmb nm vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm6 nmb enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm7 nmf nmb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ weak feedback inverter
-xm8 nmf nmb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xm9 nmf nck nm vss sg13_lv_nmos w=0.3u l=0.13u  $ feedback gate, closed while the clock is high
-xm10 nmf nckb nm vdd sg13_lv_pmos w=0.6u l=0.13u
-xs1 nmb nck ns vss sg13_lv_nmos w=0.5u l=0.13u  $ slave input gate
-xs2 nmb nckb ns vdd sg13_lv_pmos w=1u l=0.13u
-xs3 nq ns ns1 vdd sg13_lv_pmos w=2u l=0.13u  $ nor with enb
-xs4 ns1 enb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xs5 nq ns vss vss sg13_lv_nmos w=0.5u l=0.13u
-xs6 nq enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xs7 nqb nq vss vss sg13_lv_nmos w=0.5u l=0.13u
-xs8 nqb nq vdd vdd sg13_lv_pmos w=1u l=0.13u
-xs9 nqb nckb ns vss sg13_lv_nmos w=0.3u l=0.13u  $ slave feedback gate
-xs10 nqb nck ns vdd sg13_lv_pmos w=0.6u l=0.13u
-xso1 near nqb vss vss sg13_lv_nmos w=1u l=0.13u  $ drives the wire to the logic
-xso2 near nqb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* near flop: six-nand edge-triggered flop that samples busy on nck
+xf11 f1 f4 f1n vss sg13_lv_nmos w=1u l=0.13u  $ nand2 stages of the flop, minimum for speed
+xf12 f1n f2 vss vss sg13_lv_nmos w=1u l=0.13u
+xf13 f1 f4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf14 f1 f2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf15 f1n f2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while f2 is low
+xf21 f2 nck f2n vss sg13_lv_nmos w=1u l=0.13u  $ as f1
+xf22 f2n f1 vss vss sg13_lv_nmos w=1u l=0.13u
+xf23 f2 nck vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf24 f2 f1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf25 f2n f1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while f1 is low
+xf31 f3 nck f3n1 vss sg13_lv_nmos w=1.5u l=0.13u  $ nand3, three-high stack
+xf32 f3n1 f2 f3n2 vss sg13_lv_nmos w=1.5u l=0.13u
+xf33 f3n2 f4 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xf34 f3 nck vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf35 f3 f2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf36 f3 f4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf37 f3n1 f2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while f2 is low
+xf38 f3n2 f4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while f4 is low
+xf41 f4 f3 f4n vss sg13_lv_nmos w=1u l=0.13u  $ as f1
+xf42 f4n busy vss vss sg13_lv_nmos w=1u l=0.13u
+xf43 f4 f3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf44 f4 busy vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf45 f4n busy vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while busy is low
+xf51 fq f2 f5n vss sg13_lv_nmos w=1u l=0.13u  $ output latch
+xf52 f5n fqb vss vss sg13_lv_nmos w=1u l=0.13u
+xf53 fq f2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf54 fq fqb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf55 f5n fqb vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while fqb is low
+xf61 fqb f3 f6n vss sg13_lv_nmos w=1u l=0.13u  $ output latch
+xf62 f6n fq vss vss sg13_lv_nmos w=1u l=0.13u
+xf63 fqb f3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf64 fqb fq vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf65 f6n fq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while fq is low
+
+* near output: en low clears it
+xno1 nearb fqb non1 vss sg13_lv_nmos w=1u l=0.13u  $ nand with en
+xno2 non1 en vss vss sg13_lv_nmos w=1u l=0.13u
+xno3 nearb fqb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno4 nearb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno5 non1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while en is low
+xso1 near nearb vss vss sg13_lv_nmos w=1u l=0.13u  $ drives the wire to the logic
+xso2 near nearb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * wire loads
 xw1 rclk vss cparasitic c=2f

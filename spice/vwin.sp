@@ -21,10 +21,11 @@ xh8 hm ha vdd vdd sg13_lv_pmos w=1u l=1u  $ output stage, about 1 uA
 xh9 ho hb vdd vdd sg13_lv_pmos w=1u l=1u
 xh10 hm hm vss vss sg13_lv_nmos w=1u l=1u
 xh11 ho hm vss vss sg13_lv_nmos w=1u l=1u
-xh12 vhi ho hn1 vdd sg13_lv_pmos w=1u l=0.13u  $ nor with enb
-xh13 hn1 enb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xh14 vhi ho vss vss sg13_lv_nmos w=0.5u l=0.13u
-xh15 vhi enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xh12 vhi ho hn1 vss sg13_lv_nmos w=1u l=0.13u  $ nand with en: a disabled vwin reads above the window, the safe default
+xh13 hn1 en vss vss sg13_lv_nmos w=1u l=0.13u
+xh14 vhi ho vdd vdd sg13_lv_pmos w=1u l=0.13u
+xh15 vhi en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xh16 hn1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while en is low
 
 * vlo: pmos pair, vctrl against vpl
 xl1 la vctrl lt vdd sg13_lv_pmos w=4u l=1u  $ pmos pair works down to 0, below the 0.30 V tap
