@@ -431,15 +431,18 @@ def oscillator_noise(corner, tuning, band, vlock):
     phases = 2 * np.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
     instants = edges[-2] + phases / (2 * np.pi) * sensitivity.period
     held = [np.interp(instants, free[:, 0], free[:, k]) for k in range(1, 5)]
-    lines = []
+    # results are printed at the end, since the solver's notes on stderr can split a line printed between runs
+    lines = ["set differential = ( )", "set common = ( )"]
     for j in range(NOISE_POINTS):
         la, lb, ba, bb = (float(column[j]) for column in held)
         lines += [f"alterparam vla = {la:.6f}", f"alterparam vlb = {lb:.6f}", f"alterparam vba = {ba:.6f}",
                   f"alterparam vbb = {bb:.6f}", "reset",
                   f"noise v(sa,sb) vdd lin 1 {1 / sensitivity.period:.6e} {1 / sensitivity.period:.6e}",
-                  "let d = onoise_spectrum", f"echo \"differential_{j} = $&d\"",
+                  "let d = onoise_spectrum", "set differential = ( $differential \"$&d\" )",
                   f"noise v(sc) vdd lin 1 {1 / sensitivity.period:.6e} {1 / sensitivity.period:.6e}",
-                  "let c = onoise_spectrum", f"echo \"common_{j} = $&c\""]
+                  "let c = onoise_spectrum", "set common = ( $common \"$&c\" )"]
+    for j in range(NOISE_POINTS):
+        lines += [f"echo \"differential_{j} = $differential[{j + 1}]\"", f"echo \"common_{j} = $common[{j + 1}]\""]
     values.update({"POINTS": "\n".join(lines)})
     folder, cpu_points = run("osc_noise", fill(bench_text("osc_noise.sp"), values), corner)
     found = figures((folder / "ngspice.log").read_text())
