@@ -1,72 +1,154 @@
-opal divider chain bench
+divider chain across the tuning range
 
-* supplies and enable
+* supplies, with a source of its own for each divider block
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-vhalf half 0 {vdd/2}
-ven enraw 0 {vdd}
-ren enraw en 1k
+vcc_div1 vcc_div1 0 {vcc}
+vcc_div2 vcc_div2 0 {vcc}
+vcc_conv vcc_conv 0 {vcc}
+vdd_conv vdd_conv 0 {vdd}
+vdd_retime vdd_retime 0 {vdd}
+vdd_div8 vdd_div8 0 {vdd}
 
-* oscillator stand-in through 50 ohm, buffer input estimate on each side
-.param fin=10e9 amp=0.35 cm={vcc-0.9}
-vsp sp 0 sin({cm} {amp} {fin} 0 0 0)
-vsn sn 0 sin({cm} {-amp} {fin} 0 0 0)
-rsp sp inp 50
-rsn sn inn 50
-xbufp inp 0 cparasitic c=25f
-xbufn inn 0 cparasitic c=25f
+* logic outputs through 1 kohm
+vvco_en vco_en_s 0 {vdd}
+rvco_en vco_en_s vco_en 1k
+vdiv_en div_en_s 0 {vdd}
+rdiv_en div_en_s div_en 1k
+vbit0 b0_s 0 {vdd}
+rbit0 b0_s b0 1k
+vbit1 b1_s 0 {vdd}
+rbit1 b1_s b1 1k
+vbit2 b2_s 0 {vdd}
+rbit2 b2_s b2 1k
+vrestart restart_s 0 pwl(0 0 2n 0 2.05n {vdd})
+rrestart restart_s restart 1k
 
-* bias currents
-iidiv1 0 idiv1 25u
-iidiv2 0 idiv2 25u
-iiconv 0 iconv 25u
+* vctrl held at a rail through the filter's 1 kohm order of impedance
+vctl vctrl_s 0 0
+rctl vctrl_s vctrl 1k
 
-* restart from the logic
-vrestart rsraw 0 pwl(0 0 4.1n 0 4.15n {vdd})
-rrestart rsraw restart 1k
+* bias with the pump and window legs off
+xbias vco_en div_en 0 0 icp ivco idiv1 idiv2 iconv ibuf ivwin vpl vpm vph vvar vbank vbg vcc vdd 0 bias
 
-* divider chain
-xdiv1 inp inn d1p d1n en idiv1 vcc 0 div2_cml
-xdiv2 d1p d1n d2p d2n en idiv2 vcc 0 div2_cml
-xconv d2p d2n clk25 en iconv vcc vdd 0 cml2cmos
-xwclk clk25 0 cparasitic c=10f
-xretime restart clk25 run vdd 0 retime
-xdiv8 clk25 run fb vdd 0 div8
-xload fb 0 cparasitic c=15f
+* oscillator, coil, buffer and their wiring as in the top level
+xvco la lb vop von vctrl b0 b1 b2 vco_en ivco vvar vbank vbg vcc vdd 0 vco
+xcoil la lb vcc coil
+xbuffer vop von outp outn vco_en ibuf vcc 0 buffer
+xload_p outp 0 cap_cmim w=7.3u l=7.3u
+xload_n outn 0 cap_cmim w=7.3u l=7.3u
+xwire_vop vop 0 cparasitic c=12f
+xwire_von von 0 cparasitic c=12f
 
+* divider chain into the detector
+xdiv1 vop von d1p d1n div_en idiv1 vcc_div1 0 div2_cml
+xdiv2 d1p d1n d2p d2n div_en idiv2 vcc_div2 0 div2_cml
+xconv d2p d2n clk25 div_en iconv vcc_conv vdd_conv 0 cml2cmos
+xretime restart clk25 run vdd_retime 0 retime
+xdiv8 clk25 run fb vdd_div8 0 div8
+xwire_clk25 clk25 0 cparasitic c=6f
+xwire_fb fb 0 cparasitic c=10f
+xpfd 0 fb vdd up upb dn dnb near vdd 0 pfd
+
+* A second chain takes a sine swept from 10 to 14.5 GHz beside the lowest-band run, at the
+* oscillator's own level and swing read from the top-band run, so the margin is measured past
+* the top band. Its 25 uA bias currents come from sources that stay at 0 until the sweep, and an estimate
+* stands in for the detector.
+.param fsweep=10e9 rate=2.8e17
+vsweep_cm sweep_cm 0 0
+vsweep_amp sweep_amp 0 0
+bsweep_p sweep_ps 0 v = v(sweep_cm) + v(sweep_amp)*sin(6.283185307*({fsweep} + 0.5*{rate}*time)*time)
+bsweep_n sweep_ns 0 v = v(sweep_cm) - v(sweep_amp)*sin(6.283185307*({fsweep} + 0.5*{rate}*time)*time)
+rsweep_p sweep_ps mp 50
+rsweep_n sweep_ns mn 50
+xwire_mp mp 0 cparasitic c=12f
+xwire_mn mn 0 cparasitic c=12f
+xbuffer_mp mp 0 cparasitic c=25f  $ buffer input estimate
+xbuffer_mn mn 0 cparasitic c=25f
+vmdiv_en mdiv_en_s 0 0
+rmdiv_en mdiv_en_s mdiv_en 1k
+vmrestart mrestart_s 0 pwl(0 0 1.5n 0 1.55n {vdd})
+rmrestart mrestart_s mrestart 1k
+imdiv1 0 midiv1 0
+imdiv2 0 midiv2 0
+imconv 0 miconv 0
+xmdiv1 mp mn m1p m1n mdiv_en midiv1 vcc 0 div2_cml
+xmdiv2 m1p m1n m2p m2n mdiv_en midiv2 vcc 0 div2_cml
+xmconv m2p m2n mclk25 mdiv_en miconv vcc vdd 0 cml2cmos
+xmretime mrestart mclk25 mrun vdd 0 retime
+xmdiv8 mclk25 mrun mfb vdd 0 div8
+xwire_mclk25 mclk25 0 cparasitic c=6f
+xwire_mfb mfb 0 cparasitic c=10f
+xmpfd mfb 0 cparasitic c=3f  $ detector input, one 0.5 and 1 um inverter
+
+.ic v(la)={vcc+0.1} v(lb)={vcc-0.1}
 .options method=trap
-.tran 0.5p 24n 0 2p
 
 .control
-run
+save vop von fb vdd mp mn m1p m1n m2p m2n mclk25 xmdiv8.q1 xmdiv8.q2 mfb
++ vcc_div1#branch vcc_div2#branch vcc_conv#branch vdd_conv#branch vdd_retime#branch vdd_div8#branch
+op
+let vl = v(vdd)
+set vlogic = $&vl
+destroy all
+set steps = 0
 
-* fb frequency over four periods
-meas tran fb1 when v(fb)=v(half) rise=2
-meas tran fb5 when v(fb)=v(half) rise=6
-let fb_freq_mhz=4/(fb5-fb1)/1e6
-echo "fb_freq_mhz = $&fb_freq_mhz"
+* highest band, vctrl at vdd
+alter vbit0 dc = 0
+alter vbit1 dc = 0
+alter vbit2 dc = 0
+alter vctl dc = $vlogic
+tran 2p 14.2n 0 2p
+wrdata divider_high.txt v(vop) v(von) v(fb) v(vdd)
 
-* restart to first fb edge, counted in clk25 rising edges from the one that samples restart
-meas tran trs when v(restart)=v(half) rise=1
-meas tran trun when v(run)=v(half) rise=1
-meas tran tgate when v(xdiv8.ck)=v(half) rise=1
-meas tran tfb when v(fb)=v(half) rise=1
-meas tran tsample when v(clk25)=v(half) rise=last to=$&trun
-meas tran tlaunch when v(clk25)=v(half) rise=last to=$&tgate
-meas tran tnext when v(clk25)=v(half) rise=1 from=$&tsample
-let first_edge_clk_count=1+floor((tlaunch-tsample)/(tnext-tsample)+0.5)
-let restart_to_fb_ns=(tfb-trs)*1e9
-let clk_to_fb_ps=(tfb-tlaunch)*1e12
-echo "first_edge_clk_count = $&first_edge_clk_count"
-echo "restart_to_fb_ns = $&restart_to_fb_ns"
-echo "clk_to_fb_ps = $&clk_to_fb_ps"
+* block currents while dividing the top band
+meas tran i_div1 avg vcc_div1#branch from=5n to=14.2n
+meas tran i_div2 avg vcc_div2#branch from=5n to=14.2n
+meas tran i_conv_vcc avg vcc_conv#branch from=5n to=14.2n
+meas tran i_conv_vdd avg vdd_conv#branch from=5n to=14.2n
+meas tran i_retime avg vdd_retime#branch from=5n to=14.2n
+meas tran i_div8 avg vdd_div8#branch from=5n to=14.2n
+let div1_vcc_ua = -1e6*i_div1
+let div2_vcc_ua = -1e6*i_div2
+let conv_vcc_ua = -1e6*i_conv_vcc
+let conv_vdd_ua = -1e6*i_conv_vdd
+let retime_vdd_ua = -1e6*i_retime
+let div8_vdd_ua = -1e6*i_div8
+echo "div1_vcc_ua = $&div1_vcc_ua"
+echo "div2_vcc_ua = $&div2_vcc_ua"
+echo "conv_vcc_ua = $&conv_vcc_ua"
+echo "conv_vdd_ua = $&conv_vdd_ua"
+echo "retime_vdd_ua = $&retime_vdd_ua"
+echo "div8_vdd_ua = $&div8_vdd_ua"
 
-* supply currents while dividing
-meas tran icc avg i(vcc) from=14n to=24n
-meas tran idd avg i(vdd) from=14n to=24n
-let icc_ma=-icc*1e3
-let idd_ma=-idd*1e3
-echo "icc_ma = $&icc_ma"
-echo "idd_ma = $&idd_ma"
+* oscillator level and swing for the sweep
+meas tran vop_mean avg v(vop) from=9.7n to=14.2n
+meas tran vop_max max v(vop) from=9.7n to=14.2n
+meas tran vop_min min v(vop) from=9.7n to=14.2n
+let swing = (vop_max - vop_min)/2
+set sweep_cm = $&vop_mean
+set sweep_amp = $&swing
+let n = $steps + length(time)
+set steps = $&n
+destroy all
+
+* lowest band, vctrl at 0, with the sweep on the second chain
+reset
+alter vbit0 dc = $vlogic
+alter vbit1 dc = $vlogic
+alter vbit2 dc = $vlogic
+alter vctl dc = 0
+alter vmdiv_en dc = $vlogic
+alter imdiv1 dc = 25u
+alter imdiv2 dc = 25u
+alter imconv dc = 25u
+alter vsweep_cm dc = $sweep_cm
+alter vsweep_amp dc = $sweep_amp
+tran 2p 16n 0 2p
+wrdata divider_low.txt v(vop) v(von) v(fb) v(vdd)
+wrdata divider_sweep.txt v(mp) v(mn) v(m1p) v(m1n) v(m2p) v(m2n) v(mclk25) v(xmdiv8.q1) v(xmdiv8.q2) v(mfb) v(vdd)
+let n = $steps + length(time)
+set steps = $&n
+echo "tran_steps = $steps"
 .endc
 .end

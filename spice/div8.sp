@@ -19,24 +19,24 @@ xml5 gate_enf gate_enb vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
 xml6 gate_enf gate_enb vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
 xml7 gate_enf clkd gate_en vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
 xml8 gate_enf clkb gate_en vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
-xmgp1 gb clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ clock gate nand
-xmgp2 gb gate_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ clock gate nand
-xmgn1 gb clk gm vss sg13_lv_nmos w=1u l=0.13u $ stacked pair, 2x
-xmgn2 gm gate_en vss vss sg13_lv_nmos w=1u l=0.13u $ stacked pair, 2x
-xmcp ck gb vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the six tspc clock gates
-xmcn ck gb vss vss sg13_lv_nmos w=1u l=0.13u $ drives the six tspc clock gates
+xmgp1 gb clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ clock gate nand
+xmgp2 gb gate_en vdd vdd sg13_lv_pmos w=2u l=0.13u $ clock gate nand
+xmgn1 gb clk gm vss sg13_lv_nmos w=2u l=0.13u $ stacked pair, 2x
+xmgn2 gm gate_en vss vss sg13_lv_nmos w=2u l=0.13u $ stacked pair, 2x
+xmcp ck gb vdd vdd sg13_lv_pmos w=4u l=0.13u $ drives the six tspc clock gates
+xmcn ck gb vss vss sg13_lv_nmos w=2u l=0.13u $ drives the six tspc clock gates
 
 * tspc divide by 2
-xmt1 n1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ stacked pmos, 2x
-xmt2 x ck n1 vdd sg13_lv_pmos w=1u l=0.13u $ stacked pmos, 2x
-xmt3 x t1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ single nmos
+xmt1 n1 t1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ stacked pmos, 2x
+xmt2 x ck n1 vdd sg13_lv_pmos w=2u l=0.13u $ stacked pmos, 2x
+xmt3 x t1 vss vss sg13_lv_nmos w=1u l=0.13u $ single nmos
 xmt10 n1 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ with xmt1 an inverter, so n1 never floats; as xmt3
-xmt4 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge within the low phase at ss
-xmt5 y x n2 vss sg13_lv_nmos w=1u l=0.13u $ stacked nmos, 2x
-xmt6 n2 ck vss vss sg13_lv_nmos w=1u l=0.13u $ stacked nmos, 2x
-xmt7 t1 y vdd vdd sg13_lv_pmos w=2u l=0.13u  $ sharp t1 edge keeps the q1 and n1 bumps short
-xmt8 t1 ck n3 vss sg13_lv_nmos w=1.5u l=0.13u  $ stacked nmos, sharp t1 edge
-xmt9 n3 y vss vss sg13_lv_nmos w=1.5u l=0.13u  $ stacked nmos, sharp t1 edge
+xmt4 y ck vdd vdd sg13_lv_pmos w=2u l=0.13u $ precharge within the low phase at ss
+xmt5 y x n2 vss sg13_lv_nmos w=3u l=0.13u $ stacked nmos, 2x
+xmt6 n2 ck vss vss sg13_lv_nmos w=3u l=0.13u $ stacked nmos, 2x
+xmt7 t1 y vdd vdd sg13_lv_pmos w=4u l=0.13u  $ sharp t1 edge keeps the q1 and n1 bumps short
+xmt8 t1 ck n3 vss sg13_lv_nmos w=2.5u l=0.13u  $ stacked nmos, sharp t1 edge
+xmt9 n3 y vss vss sg13_lv_nmos w=2.5u l=0.13u  $ stacked nmos, sharp t1 edge
 xmtr t1 rstn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds t1 high while ck is gated low
 
 * Keepers hold every dynamic node and the stack nodes are tied, so
@@ -52,8 +52,8 @@ xmky1 y t1 vdd vdd sg13_lv_pmos w=0.15u l=0.4u $ weak keeper for y high
 * the clocked device sits next to y, so n4 is tied to vss or to y whenever ck couples it
 xmky2 y ck n4 vss sg13_lv_nmos w=0.15u l=0.13u $ keeps the low keeper off during precharge
 xmky3 n4 t1 vss vss sg13_lv_nmos w=0.15u l=0.4u $ weak keeper for y low
-xmq1 q1 t1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ sharp clock for the next stage
-xmq2 q1 t1 vss vss sg13_lv_nmos w=0.75u l=0.13u  $ sharp clock for the next stage
+xmq1 q1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ sharp clock for the next stage
+xmq2 q1 t1 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ sharp clock for the next stage
 xmkt1 t1 ck nk vdd sg13_lv_pmos w=1.5u l=0.13u  $ clocked keeper, on only while stage 3 is off
 xmkt3 nk q1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ clocked keeper, strong
 xmkt4 nk q1 vss vss sg13_lv_nmos w=0.15u l=0.13u  $ ties nk low while q1 is high, else q1 lifts it past vdd
@@ -78,28 +78,28 @@ xw4 rst vss cparasitic c=2f
 
 .subckt div8_toggle c rstn rst q vdd vss
 * local clock
-xmc1 cb c vdd vdd sg13_lv_pmos w=1u l=0.13u  $ sharp cb into four pass gates
-xmc2 cb c vss vss sg13_lv_nmos w=0.5u l=0.13u  $ sharp cb into four pass gates
+xmc1 cb c vdd vdd sg13_lv_pmos w=2u l=0.13u  $ sharp cb into four pass gates
+xmc2 cb c vss vss sg13_lv_nmos w=1u l=0.13u  $ sharp cb into four pass gates
 * The pass gates take c through a pass gate of one inverter's delay, so their two
 * clocks cross together and the edge feedthrough into m and s cancels.
-xmc3 c vdd cd vss sg13_lv_nmos w=0.3u l=0.13u  $ delay of the cb inverter
-xmc4 c vss cd vdd sg13_lv_pmos w=0.6u l=0.13u  $ delay of the cb inverter
+xmc3 c vdd cd vss sg13_lv_nmos w=0.6u l=0.13u  $ delay of the cb inverter
+xmc4 c vss cd vdd sg13_lv_pmos w=1.2u l=0.13u  $ delay of the cb inverter
 
 * master, transparent while c is low, reset to m low
-xma1 s cb m vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
-xma2 s cd m vdd sg13_lv_pmos w=0.3u l=0.13u $ pass gate
-xma3 mb m vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ reset nand
-xma4 mb rstn vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ reset nand
-xma5 mb m na vss sg13_lv_nmos w=0.4u l=0.13u $ stacked nmos, 2x
-xma6 na rstn vss vss sg13_lv_nmos w=0.4u l=0.13u $ stacked nmos, 2x
+xma1 s cb m vss sg13_lv_nmos w=0.6u l=0.13u $ pass gate
+xma2 s cd m vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
+xma3 mb m vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ reset nand
+xma4 mb rstn vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ reset nand
+xma5 mb m na vss sg13_lv_nmos w=0.8u l=0.13u $ stacked nmos, 2x
+xma6 na rstn vss vss sg13_lv_nmos w=0.8u l=0.13u $ stacked nmos, 2x
 xma7 mf mb vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
 xma8 mf mb vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
 xma9 mf cd m vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
 xma10 mf cb m vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
 
 * slave, transparent while c is high, reset to q low
-xsl1 mb cd s vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
-xsl2 mb cb s vdd sg13_lv_pmos w=0.3u l=0.13u $ pass gate
+xsl1 mb cd s vss sg13_lv_nmos w=0.6u l=0.13u $ pass gate
+xsl2 mb cb s vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
 xsl3 q s nb vdd sg13_lv_pmos w=1.2u l=0.13u  $ stacked pmos of the reset nor, sharp q
 xsl4 nb rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ stacked pmos of the reset nor, sharp q
 xsl5 q s vss vss sg13_lv_nmos w=0.5u l=0.13u  $ reset nor, sharp q
