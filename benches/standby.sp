@@ -41,12 +41,12 @@ xload_n outn vss cap_cmim w=7.3u l=7.3u
 * A transient holds no device noise, so a 20 fC kick across the tank starts the oscillator once its tail is on.
 ikick xtop.la xtop.lb pulse(0 1m 329.9n 10p 10p 10p 1)
 
-* trtol=1 keeps the steps near 2 ps while the oscillator runs, where the varactors' internal equations
+* trtol=3 keeps the steps near 2 ps while the oscillator runs, where the varactors' internal equations
 * diverge at the default, and leaves the quiet precharge its long steps.
-.options method=trap trtol=1
+.options method=trap trtol=3
 .save i(vdd) i(vcc) v(vcc) v(xtop.la) v(xtop.lb) v(outp) v(outn) v(xtop.vop) v(xtop.von) v(xtop.d1p) v(xtop.d1n)
 + v(xtop.d2p) v(xtop.d2n)
-.tran 10p 351n 0 200p
+.tran 10p 348n 0 200p
 .control
 run
 meas tran idd_avg avg i(vdd) from=3.2n to=16.0n

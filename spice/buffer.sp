@@ -5,6 +5,13 @@ xqd ibuf ibuf bd vss npn13G2 Nx=1  $ one emitter takes the 25 ua reference
 xmd bd en vss vss sg13_lv_nmos w=0.5u l=1.2u  $ unit degeneration, about 0.18 v at 25 ua
 xwb ibuf vss cparasitic c=5f
 
+* the bias cell cuts ibuf some nanoseconds after en falls; until it does, bd is clamped to ground,
+* so ibuf stays one vbe up and no tail emitter rides up behind its open switch.
+xnoff off en vss vss sg13_hv_nmos w=2u l=0.45u  $ holds off low while enabled, also at vdd 1.14 v
+xroff vcc off vss rhigh w=0.5u l=75u  $ 200 kohm, 12 ua only while enabled
+xnclamp bd off vss vss sg13_hv_nmos w=1u l=0.45u  $ sinks the 25 ua reference at a few mv
+xwoff off vss cparasitic c=1f
+
 * input stage, 0.3 ma
 * the shared resistor drops about 0.33 v so that no pair device reaches 1.6 v vce at ff.
 xrc1 vcc top1 vss rppd w=2u l=8u  $ 1.2 kohm common drop

@@ -4,6 +4,12 @@ xqd idiv idiv ed vss npn13G2 Nx=1  $ one emitter at 25 uA
 xrd ed sd vss rppd w=0.5u l=7u  $ about 3.7 kohm lifts the base line so the tails carry 0.3 mA
 xmd sd en vss vss sg13_lv_nmos w=0.3u l=0.13u  $ matches the tail switch drop at 25 uA
 
+* The bias cell cuts idiv some nanoseconds after en falls. Until it does, the diode's emitter is
+* clamped to ground, so idiv stays one vbe up and no tail emitter rides up behind its open switch.
+xnoff off en vss vss sg13_hv_nmos w=2u l=0.45u  $ holds off low while enabled, also at vdd 1.14 V
+xroff vcc off vss rhigh w=0.5u l=75u  $ 200 kohm, 12 uA only while enabled
+xnclamp ed off vss vss sg13_hv_nmos w=1u l=0.45u  $ sinks the 25 uA reference at a few mV
+
 * master latch, tracks while inp is high
 xrmp vcc mp vss rppd w=1u l=6.4u  $ 1.7 kohm, 0.5 V swing at 0.3 mA
 xrmn vcc mn vss rppd w=1u l=6.4u  $ 1.7 kohm, 0.5 V swing at 0.3 mA
@@ -54,4 +60,5 @@ xw5 tm vss cparasitic c=2f
 xw6 ts vss cparasitic c=2f
 xw7 outp vss cparasitic c=5f
 xw8 outn vss cparasitic c=5f
+xw9 off vss cparasitic c=1f
 .ends div2_cml
