@@ -62,18 +62,18 @@ xb6 pb en vdd vdd sg13_lv_pmos w=1u l=0.13u  $ clamps the pmos tails off when di
 * dn sink, 8 units
 xn1 nsrc icp nsd vss sg13_lv_nmos w=64u l=4u ng=8  $ 8 units, 200 uA
 xn2 nsd run vss vss sg13_lv_nmos w=16u l=0.13u ng=8  $ 8 copies of the diode's switch
-xn3 cp dn nsrc vss sg13_lv_nmos w=8u l=0.13u  $ under 60 mV at 200 uA keeps the sink saturated at 0.30 V
-xn4 drv dnb nsrc vss sg13_lv_nmos w=8u l=0.13u  $ twin of the cp switch
+xn3 cp dn nsrc vss sg13_lv_nmos w=8u l=0.13u ng=8  $ under 60 mV at 200 uA keeps the sink saturated at 0.30 V; fingers of the replica's switch
+xn4 drv dnb nsrc vss sg13_lv_nmos w=8u l=0.13u ng=8  $ twin of the cp switch
 
 * up source, 8 units of the replica
-xp1 psrc pctl psd vdd sg13_lv_pmos w=144u l=1.5u ng=8  $ 8 units, 200 uA
+xp1 psrc pctl psd vdd sg13_lv_pmos w=216u l=1u ng=24  $ 8 units, 200 uA
 xp2 psd runb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8  $ 8 copies of the replica's switch
-xp3 cp upb psrc vdd sg13_lv_pmos w=16u l=0.13u  $ about the nmos switch's drop
-xp4 drv up psrc vdd sg13_lv_pmos w=16u l=0.13u  $ twin of the cp switch
+xp3 cp upb psrc vdd sg13_lv_pmos w=16u l=0.13u ng=8  $ about the nmos switch's drop; fingers of the replica's switch
+xp4 drv up psrc vdd sg13_lv_pmos w=16u l=0.13u ng=8  $ twin of the cp switch
 
 * replica branch, one unit each way with on switches, held at cp by the replica loop
 xr1 rpsd vss vdd vdd sg13_lv_pmos w=4u l=0.13u  $ one finger of the up source switch
-xr2 rps pctl rpsd vdd sg13_lv_pmos w=18u l=1.5u  $ pmos unit, 25 uA: wide for headroom at 0.84 V, 27 um2 for matching
+xr2 rps pctl rpsd vdd sg13_lv_pmos w=27u l=1u ng=3  $ pmos unit, 25 uA: low overdrive keeps the replica loop in range at 0.84 V and ss; the model's fingers stay under 10 um
 xr3 rep vss rps vdd sg13_lv_pmos w=2u l=0.13u  $ an eighth of the up cp switch
 xr4 rep vdd rns vss sg13_lv_nmos w=1u l=0.13u  $ an eighth of the dn cp switch
 xr5 rns icp rnsd vss sg13_lv_nmos w=8u l=4u  $ nmos unit, 25 uA

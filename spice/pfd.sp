@@ -60,8 +60,8 @@ xuo1 uqb vdd ub1 vss sg13_lv_nmos w=2u l=0.13u  $ pass gate sized to one inverte
 xuo2 uqb vss ub1 vdd sg13_lv_pmos w=4u l=0.13u
 xuo3 ub2 ub1 vss vss sg13_lv_nmos w=2u l=0.13u
 xuo4 ub2 ub1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xuo5 upb ub2 vss vss sg13_lv_nmos w=3u l=0.13u  $ 20 ps edges into the 16 um pump switch
-xuo6 upb ub2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xuo5 upb ub2 vss vss sg13_lv_nmos w=4.5u l=0.13u  $ fast fall, slow rise: widens the up switch's pulse by the 4 ps the pmos switch loses
+xuo6 upb ub2 vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xuo7 ua1 uqb vss vss sg13_lv_nmos w=2u l=0.13u
 xuo8 ua1 uqb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xuo9 ua2 ua1 vss vss sg13_lv_nmos w=2u l=0.13u
