@@ -10,6 +10,9 @@ from opal import measure, netlist  # noqa: E402
 
 LV_KINDS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 DECK_CELL = "band_step_deck"
+BITS = 3
+SETTLE_BAND = 5e-3
+STEP_GAP = 1e-9
 
 
 def read_named(path):
@@ -58,6 +61,61 @@ def worst_stress(found, time, columns):
     return worst, where
 
 
+def code_steps(time, columns):
+    # the pins of one code step cross half of vdd within a ns of each other
+    missing = [name for name in ["vdd"] + [f"b{bit}" for bit in range(BITS)] if name not in columns]
+    if missing:
+        raise measure.MeasureError(f"no waveform for {missing}")
+    half = float(np.median(columns["vdd"])) / 2
+    edges = np.sort(np.concatenate([measure.crossings(time, columns[f"b{bit}"], half, "both") for bit in range(BITS)]))
+    if edges.size == 0:
+        raise measure.MeasureError("the band code never steps")
+    steps = [edges[0]]
+    for edge in edges[1:]:
+        if edge - steps[-1] > STEP_GAP:
+            steps.append(edge)
+    return np.array(steps), half
+
+
+def bank_settle(time, columns):
+    # time from each code step until every drain of an off bit stays within 5 mV of vbank's level before the first step
+    # a drain still outside at the next step counts the whole interval
+    steps, half = code_steps(time, columns)
+    drains = [f"xvco.x{bit}{side}" for bit in range(BITS) for side in "ab"]
+    missing = [name for name in ["vbank"] + drains if name not in columns]
+    if missing:
+        raise measure.MeasureError(f"no waveform for {missing}")
+    if steps[0] - STEP_GAP < time[0]:
+        raise measure.MeasureError("the record starts at the first code step")
+    level = float(np.interp(steps[0] - STEP_GAP, time, columns["vbank"]))
+
+    worst, where, counted = -1.0, "", 0
+    ends = list(steps[1:]) + [time[-1]]
+    for start, end in zip(steps, ends):
+        inside = (time > start) & (time < end)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"no samples after the step at {start * 1e9:.1f} ns")
+        span = time[inside]
+        for bit in range(BITS):
+            if columns[f"b{bit}"][inside][-1] > half:
+                continue
+            for side in "ab":
+                name = f"xvco.x{bit}{side}"
+                outside = np.nonzero(np.abs(columns[name][inside] - level) > SETTLE_BAND)[0]
+                counted += 1
+                if outside.size == 0:
+                    settle = 0.0
+                elif outside[-1] == span.size - 1:
+                    settle = end - start
+                else:
+                    settle = span[outside[-1] + 1] - start
+                if settle > worst:
+                    worst, where = settle, f"{name} after the step at {start * 1e9:.1f} ns"
+    if counted == 0:
+        raise measure.MeasureError("no bit is off after any code step")
+    return worst, where
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     found = deck_devices((folder / "run.sp").read_text(), (folder / "cells.spice").read_text())
@@ -65,6 +123,9 @@ def main():
     worst, where = worst_stress(found, time, columns)
     print(f"worst lv pair: {where}")
     print(f"lv_stress_v = {worst:.4f}")
+    settle, drain = bank_settle(time, columns)
+    print(f"slowest off drain: {drain}")
+    print(f"bank_settle_ns = {settle * 1e9:.2f}")
 
 
 if __name__ == "__main__":

@@ -197,12 +197,14 @@ let standby_vdd_ua = i(vm_bias_vdd)*1e6
 let standby_ileak_ua = (i(vm_icp) + i(vm_ivwin) + i(vm_ivco) + i(vm_ibuf) + i(vm_idiv1) + i(vm_idiv2) + i(vm_iconv))*1e6
 let standby_vbg_v = v(vbg)
 let standby_vpm_v = v(vpm)
+let standby_vbank_v = v(vbank)
 echo "standby_power_mw = $&standby_power_mw"
 echo "standby_vcc_ua = $&standby_vcc_ua"
 echo "standby_vdd_ua = $&standby_vdd_ua"
 echo "standby_ileak_ua = $&standby_ileak_ua"
 echo "standby_vbg_v = $&standby_vbg_v"
 echo "standby_vpm_v = $&standby_vpm_v"
+echo "standby_vbank_v = $&standby_vbank_v"
 
 * start-up: supplies and enables ramp from 0 in 1 us
 alter ven_vco dc = {vdd}

@@ -54,9 +54,22 @@ xu8 var4 var3 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu9 var3 var2 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu10 var2 var1 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu11 var1 vss vss rppd w=0.5u l=30.87u  $ 16 kohm unit
-xc_vbank vbank vss cap_cmim w=36u l=36u  $ 2 pf feeds the off bias as a band step turns bits off
+xc_vbank vbank vss cap_cmim w=18.2u l=18.2u  $ 0.5 pf for the first edge of a band step; more would slow the follower's last few mv
 xw_vvar vvar vss cparasitic c=10f
 xw_vbank vbank vss cparasitic c=10f
+
+* off-bias follower on vbank
+* while the oscillator is enabled, a follower sources the off drains' charge, so a bit turning off settles in a few ns
+* in standby the follower and its sink are off and the ladder holds vbank, while the replica stays on so the gate is ready at wake
+xp_replica replica_gate mirror vcc vcc sg13_hv_pmos w=3.5u l=2u  $ an eighth of xp_out, 1.56 ua
+xn_replica replica_gate replica_gate replica vss sg13_hv_nmos w=2u l=0.5u  $ a 64th of the follower, near its density
+xr_replica replica vss vss rppd w=1u l=1424u  $ 370 kohm, so the follower leaves vbank at the ladder's level
+xc_replica replica_gate vss cap_cmim w=36u l=36u  $ 2 pf holds the follower's gate through a band step
+xs_follow follow_drain vco_off_hv vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2  $ supply switch, small drop at the 0.5 ma peak
+xn_follow follow_drain replica_gate vbank vss sg13_hv_nmos w=128u l=0.5u ng=16  $ 64 times the replica at about 90 ua
+xr_sink vbank sink vss rppd w=1u l=23u  $ 6 kohm, about 90 ua below the switch
+xs_sink sink vco_on_hv vss vss sg13_hv_nmos w=2u l=0.45u  $ switch, about 0.1 v at the sink's current
+xw_follow follow_drain vss cparasitic c=10f
 
 * reference leg of the output legs
 * a copy of the ladder current feeds a diode of its own, so the charge that an enable's switch

@@ -143,8 +143,8 @@ xc0b lb x0b cap_cmim w=6.95u l=6.95u  $ matched to xc0a
 xs0 x0a g0 x0b vss sg13_lv_nmos w=105u l=0.13u ng=21  $ differential switch, its gate sits at the tank's virtual ground
 xp0a x0a g0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2  $ pull-down sets the on switch's source to ground
 xp0b x0b g0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2  $ matched to xp0a
-xr0a x0a off0 vss rhigh w=0.5u l=169u  $ 500 kohm off bias, fed only while the bit is off
-xr0b x0b off0 vss rhigh w=0.5u l=169u  $ matched to xr0a
+xr0a x0a off0 vss rppd w=0.5u l=30.7u  $ 16 kohm off bias, a few ns into the drain and about 1 % off the tank's resistance with all bits off
+xr0b x0b off0 vss rppd w=0.5u l=30.7u  $ matched to xr0a
 
 * coarse bank, bit 1
 xc1a la x1a cap_cmim w=6.95u l=13.76u  $ 145 ff, 2 units
@@ -152,8 +152,8 @@ xc1b lb x1b cap_cmim w=6.95u l=13.76u  $ matched to xc1a
 xs1 x1a g1 x1b vss sg13_lv_nmos w=210u l=0.13u ng=42  $ differential switch, its gate sits at the tank's virtual ground
 xp1a x1a g1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4  $ pull-down sets the on switch's source to ground
 xp1b x1b g1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4  $ matched to xp1a
-xr1a x1a off1 vss rhigh w=0.5u l=169u  $ 500 kohm off bias, fed only while the bit is off
-xr1b x1b off1 vss rhigh w=0.5u l=169u  $ matched to xr1a
+xr1a x1a off1 vss rppd w=0.5u l=15.3u  $ 8 kohm, half of bit 0's for twice its junctions
+xr1b x1b off1 vss rppd w=0.5u l=15.3u  $ matched to xr1a
 
 * coarse bank, bit 2
 xc2a la x2a cap_cmim w=13.9u l=13.62u  $ 286 ff, 4 units
@@ -161,32 +161,33 @@ xc2b lb x2b cap_cmim w=13.9u l=13.62u  $ matched to xc2a
 xs2 x2a g2 x2b vss sg13_lv_nmos w=420u l=0.13u ng=84  $ differential switch, its gate sits at the tank's virtual ground
 xp2a x2a g2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ pull-down sets the on switch's source to ground
 xp2b x2b g2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ matched to xp2a
-xr2a x2a off2 vss rhigh w=0.5u l=169u  $ 500 kohm off bias, fed only while the bit is off
-xr2b x2b off2 vss rhigh w=0.5u l=169u  $ matched to xr2a
+xr2a x2a off2 vss rppd w=0.5u l=7.6u  $ 4 kohm, a quarter of bit 0's for four times its junctions
+xr2b x2b off2 vss rppd w=0.5u l=7.6u  $ matched to xr2a
 
 * bank gate drivers from vbg
-* the output stages are long, so a bit's gate charge leaves vbg over about 50 ns
+* the pull-ups are long, so a bit's gate charge leaves vbg over about 50 ns
+* the pull-downs are short, since a bit turning off only dumps its gate to ground and its off bias waits on that edge
 xn0i n0 bi0 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
 xp0i n0 bi0 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
-xn0o g0 n0 vss vss sg13_lv_nmos w=0.3u l=4u  $ a quarter of bit 2's drive for a quarter of its gate
+xn0o g0 n0 vss vss sg13_lv_nmos w=0.3u l=0.26u  $ a quarter of bit 2's pull-down for a quarter of its gate
 xp0o g0 n0 vbg vbg sg13_lv_pmos w=0.5u l=2u  $ a quarter of bit 2's drive
 xn1i n1 bi1 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
 xp1i n1 bi1 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
-xn1o g1 n1 vss vss sg13_lv_nmos w=0.3u l=2u  $ half of bit 2's drive for half its gate
+xn1o g1 n1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ half of bit 2's pull-down for half its gate
 xp1o g1 n1 vbg vbg sg13_lv_pmos w=1u l=2u  $ half of bit 2's drive
 xn2i n2 bi2 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum inverter
 xp2i n2 bi2 vbg vbg sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
-xn2o g2 n2 vss vss sg13_lv_nmos w=0.6u l=2u  $ about 20 ua from 1 pf of switch gate
+xn2o g2 n2 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ empties 1 pf of switch gate in a few ns
 xp2o g2 n2 vbg vbg sg13_lv_pmos w=2u l=2u  $ about 20 ua from vbg
 
 * off bias of each bit
 * the resistors see vbank only while their bit is off, so the bank draws no dc current from vbank
-xn0b off0 bi0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum, grounds the off-bias resistors
-xp0b off0 bi0 vbank vbank sg13_lv_pmos w=0.3u l=0.13u  $ minimum, passes only junction leakage at rest
-xn1b off1 bi1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum, grounds the off-bias resistors
-xp1b off1 bi1 vbank vbank sg13_lv_pmos w=0.3u l=0.13u  $ minimum, passes only junction leakage at rest
-xn2b off2 bi2 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum, grounds the off-bias resistors
-xp2b off2 bi2 vbank vbank sg13_lv_pmos w=0.3u l=0.13u  $ minimum, passes only junction leakage at rest
+xoff0n off0 bi0 vss vss sg13_lv_nmos w=0.3u l=2u  $ long, so the drains fall over tens of ns and kick the rising gate little
+xoff0p off0 bi0 vbank vbank sg13_lv_pmos w=8u l=0.13u ng=2  $ only 0.6 v of gate drive from vbank, so wide against the 8 kohm pair
+xoff1n off1 bi1 vss vss sg13_lv_nmos w=0.3u l=1u  $ twice bit 0's
+xoff1p off1 bi1 vbank vbank sg13_lv_pmos w=16u l=0.13u ng=4  $ twice bit 0's
+xoff2n off2 bi2 vss vss sg13_lv_nmos w=0.6u l=1u  $ four times bit 0's
+xoff2p off2 bi2 vbank vbank sg13_lv_pmos w=32u l=0.13u ng=8  $ four times bit 0's
 
 * fixed tank capacitance
 xcfa la vss cap_cmim w=13u l=13u  $ 254 ff sets the top band
