@@ -19,7 +19,7 @@ FREE_RUN_STOP = 9.5e-9
 SETTLE_TMAX = 100e-12
 HOLD_ATTEMPTS = 4
 HOLD_TOLERANCE = 2e-4
-FB_SHIFT_LIMIT = 10e-12
+FB_SHIFT_LIMIT = 40e-12
 TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vsel0 vsel1 restart "
              "vdd vcc vss").split()
 FILTER_NODE = "zero"
@@ -319,7 +319,8 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch):
     fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
     if ref_edges.size < cycles or fb_edges.size < cycles:
         raise SimulationError(f"ten-cycle run gave {ref_edges.size} reference and {fb_edges.size} fb edges")
-    # the free run's fb also drives the reference input, which delays its edges by a few ps
+    # the free run's fb also drives the reference input, which delays its edges by up to about 12 ps,
+    # while a divider that starts in another state moves them by whole oscillator periods
     shift = fb_edges[0] - first_fb
     say("first_fb_shift_ps", shift * 1e12)
     if abs(shift) > FB_SHIFT_LIMIT:
@@ -380,10 +381,9 @@ def loop_bench(corner):
     settled = bool(np.all(np.abs(tail) <= 20e-12) and np.ptp(tail) < 1e-12)
     say("settled_error_ps", tail[-1] * 1e12)
     say("settled_move_ps", np.ptp(tail) * 1e12)
-    agreement = model_agreement(loop, tuning, band, vlock, errors, mismatch)
+    say("model_error_pct", model_agreement(loop, tuning, band, vlock, errors, mismatch))
     transistors_ok, power, worst = ten_cycles(corner, loop, tuning, band, state, mismatch)
     say("locked", int(settled and transistors_ok))
-    say("model_error_pct", agreement)
     say("active_power_mw", power * 1e3)
     say("lv_stress_v", worst)
 
