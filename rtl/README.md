@@ -111,7 +111,48 @@ count loss starts no search.
 ## Verification
 
 `python3 tests/logic/run.py` builds the RTL with Icarus in the run folder and runs the cocotb cases in
-tests/logic/loop_cases.py around opal/plant.py. The plant takes each corner's tuning curves from
-tests/cases, written by `python3 -m opal.cases`, and advances the filter, oscillator, divider and detector
-of opal/model.py one reference period at a time. It prints `failures` and `reset_unknowns`, the worst cold
-lock at each corner's curves and the figures of single cases. signoff runs it as the bench `logic`.
+tests/logic/loop_cases.py around opal/plant.py. The plant advances the filter, oscillator, divider and
+detector of opal/model.py one reference period at a time, with each corner's tuning curves from
+tests/cases. Those files are written by `python3 -m opal.cases`, which runs the osc bench at tt, ss and ff.
+The bench prints `failures` and `reset_unknowns`, the worst cold lock at each corner's curves and the
+figures of single cases. signoff runs it as the bench `logic`.
+
+The figures below come from `signoff sim signoff/opal.toml logic` on 2026-12-22, with the plant around
+the schematic oscillator's curves. The run took 81 CPU seconds.
+
+| Case | Checks | Result |
+|---|---|---|
+| reset | no unknown output bit in reset or in the 100 reference cycles after it | 0 unknown bits |
+| cold lock, 3 corners and 304.7, 312.5, 320.3 MHz | nearest band, lock, count 512, vctrl inside the window | 9 of 9 |
+| unreachable target, above band 0 and below band 7 | cal_fail, code held, no lock, no further search | 2 of 2 |
+| end band with a miss of more than 4 counts | edge window toward the target, then lock | 2 of 2 |
+| target 5.9 counts off a band's middle | lock without an edge window | pass |
+| band held 20 MHz short by the override | no lock while vctrl rails, then a search that locks | pass |
+| reference step past the band's reach | lock falls, new search, lock on another band | pass |
+| reference step of 0.5 % | phase loss without a search, lock again | pass |
+| standby from lock, at three points of a window | every enable, prech and restart low, code held, wake order, relock without a search | 3 of 3 |
+| standby by the register bit | enables low, relock | pass |
+| standby requested in wait, search, pick, edge, release and track | refused until lock, then taken | 6 of 6 |
+| disable in mid-search | full search on the next enable | pass |
+| reset in mid-search | reset values at once, then cold lock | pass |
+| dead fb after lock, across a wake and across a recalibration | no lock, count 0, cal_fail | 3 of 3 |
+| vhi held high | lock kept through one window, search after two, no lock | pass |
+| registers | reset values and read-back | pass |
+
+In every case lock never stays high with the phase error at or past 50 ps for longer than the phase-loss
+rule takes to see it, 29 reference periods.
+
+| Curves | 304.7 MHz | 312.5 MHz | 320.3 MHz |
+|---|---|---|---|
+| tt | 8.81 us | 8.59 us | 8.38 us |
+| ss | 8.81 us | 8.59 us | 12.16 us |
+| ff | 8.81 us | 8.59 us | 8.38 us |
+
+Cold lock is timed from reset release to lock. It is set by the windows, not by the loop: three search
+windows, the acquisition wait and one tracking window. At ss with 320.3 MHz the target sits 5.8 counts
+below band 0 at the middle tap, so the pick window and the edge window add 3.8 us, past the 10 us
+stretch figure. The plant pulls in to within 50 ps in at most 0.23 us after prech falls, well inside the
+1.02 us acquisition wait. After a wake lock comes in 0.90 to 0.91 us.
+
+The plant's detector has no mismatch and its precharge is ideal, so these are figures of the logic's
+timing around the fitted curves, not of the transistor loop.
