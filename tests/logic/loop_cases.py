@@ -395,7 +395,7 @@ async def reset_in_mid_search(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(when=["lock", "wake", "recalibration"])
+@cocotb.parametrize(when=["lock", "wake", "calibrate"])
 async def dead_fb_ends_in_cal_fail(dut, when):
     loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
     if when == "wake":
@@ -406,7 +406,7 @@ async def dead_fb_ends_in_cal_fail(dut, when):
     await Timer(200, "ns")
     if when == "wake":
         dut.standby.value = 0
-    if when == "recalibration":
+    if when == "calibrate":
         await write(dut, CONTROL, 0b0101)
 
     # the window verdict kept from before standby must not carry a lock without fb
