@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers had the requirements and the plan
-only, worked each case by hand or with small calculations, and reported faults that they could show
-with a failing case. Twelve faults stood. The plan was changed for each, and no requirement was eased.
-The last column names the run that now covers the case, or says plainly that none does yet.
+The plan was read three times before any circuit was drawn, with only the requirements and the plan at
+hand. Each reading worked concrete cases by hand or with small calculations and kept only the faults
+that a failing case could show. Twelve faults stood. The plan was changed for each, and no requirement
+was eased. The last column names the run that now covers the case, or says plainly that none does yet.
 
 .. list-table::
    :header-rows: 1
