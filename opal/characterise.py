@@ -549,6 +549,8 @@ def model_bench(corner):
         say("bandwidth_mhz", varied.unity_gain_hz() / 1e6)
         say("phase_margin_deg", varied.phase_margin_deg())
 
+    # the charge that the loop cancels once a period, taken from the worst static error of the pump bench
+    # and counted as one pulse, which overstates a mismatch that cancels within the reset pulse
     pump = pump_figures(corner)
     charge = loop.icp * pump["static_phase_error_ps"][-1] * 1e-12
     say("residual_charge_fc", charge * 1e15)
