@@ -65,6 +65,7 @@ class Plant:
         self.reference_period = 1 / reference_hz
         self.controls = Controls()
         self.divider_dead = False
+        self.mismatch = 0.0
         self.time = 0.0
         self.state = np.zeros(3)
         self.fb = False
@@ -104,7 +105,7 @@ class Plant:
         c = self.controls
         if not c.cp_en or c.prech:
             return 0.0
-        current = self.loop.icp * (self.up - self.down)
+        current = self.loop.icp * ((1 + self.mismatch / 2) * self.up - (1 - self.mismatch / 2) * self.down)
 
         # the pump's sources stop at the rails, so a railed cp takes no more charge that way
         if current > 0 and self.state[0] >= self.vdd or current < 0 and self.state[0] <= 0:

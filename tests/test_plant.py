@@ -145,3 +145,13 @@ def test_dead_divider_gives_no_fb_and_a_low_near():
     rises = fb_rises(plant, running(), 50)
     assert rises.size == 0
     assert not plant.near
+
+
+def test_pump_mismatch_leaves_its_static_phase_error():
+    # up at 1.1 and down at 0.9 of icp balance when the down pulse is 110 / 0.9 ps against 100 ps
+    plant = Plant(synthetic_curves(), 312.5e6)
+    plant.state[:] = 0.57
+    plant.mismatch = 0.2
+    for _ in range(1500):
+        plant.period(running(bank=4))
+    assert plant.phase_error() == pytest.approx(-(110 / 0.9 - 100) * 1e-12, abs=0.5e-12)

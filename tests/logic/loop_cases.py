@@ -1,4 +1,5 @@
 import cocotb
+import pytest
 from cocotb.triggers import Timer
 
 from figures import lock_time_us, pull_in_time
@@ -96,6 +97,22 @@ async def cold_lock(dut, corner, reference_hz):
     assert error is not None and abs(error) < NEAR_WINDOW, f"phase error {error}"
     loop.stop()
     dut._log.info("cold lock %s %.1f MHz: band %d, %.3f us", corner, reference_hz / 1e6, bank, lock_us)
+
+
+@cocotb.test()
+@cocotb.parametrize(error_ps=[20, -20])
+async def cold_lock_with_the_static_error_limit(dut, error_ps):
+    # pump mismatch that leaves the specification's 20 ps of static error either way; a mismatch m
+    # settles at |m| / (1 - |m| / 2) of the 100 ps reset pulse, with fb ahead for a strong up current
+    loop, release = await start_loop(dut, "tt", 312.5e6)
+    ratio = -error_ps / 100
+    loop.plant.mismatch = ratio / (1 + abs(ratio) / 2)
+    locked = await wait_for(dut, lambda: int(dut.lock.value) == 1, COLD_LOCK_LIMIT_US)
+    assert locked is not None, f"no lock with {error_ps} ps of static error"
+    await hold_lock(dut, loop, 2 * WINDOW_US)
+    error = loop.plant.phase_error()
+    assert error == pytest.approx(error_ps * 1e-12, abs=1e-12), f"static error {error}"
+    loop.stop()
 
 
 def unreachable_reference(band_curves, above):

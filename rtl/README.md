@@ -118,12 +118,13 @@ The bench prints `failures` and `reset_unknowns`, the worst cold lock at each co
 figures of single cases. signoff runs it as the bench `logic`.
 
 The figures below come from `signoff sim signoff/opal.toml logic` on 2026-12-22, with the plant around
-the schematic oscillator's curves. The run took 81 CPU seconds.
+the schematic oscillator's curves. The run took 89 CPU seconds.
 
 | Case | Checks | Result |
 |---|---|---|
 | reset | no unknown output bit in reset or in the 100 reference cycles after it | 0 unknown bits |
 | cold lock, 3 corners and 304.7, 312.5, 320.3 MHz | nearest band, lock, count 512, vctrl inside the window | 9 of 9 |
+| cold lock with pump mismatch for +20 and -20 ps of static error | lock and hold | 2 of 2 |
 | unreachable target, above band 0 and below band 7 | cal_fail, code held, no lock, no further search | 2 of 2 |
 | end band with a miss of more than 4 counts | edge window toward the target, then lock | 2 of 2 |
 | target 5.9 counts off a band's middle | lock without an edge window | pass |
