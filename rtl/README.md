@@ -155,5 +155,5 @@ below band 0 at the middle tap, so the pick window and the edge window add 3.8 u
 stretch figure. The plant pulls in to within 50 ps in at most 0.23 us after prech falls, well inside the
 1.02 us acquisition wait. After a wake lock comes in 0.90 to 0.91 us.
 
-The plant's detector has no mismatch and its precharge is ideal, so these are figures of the logic's
-timing around the fitted curves, not of the transistor loop.
+The plant's pump is matched outside the static-error cases and its precharge is ideal, so these are
+figures of the logic's timing around the fitted curves, not of the transistor loop.
