@@ -217,8 +217,9 @@ class Plant:
         events = [(start, "clk_ref", 1), (start + self.reference_period / 2, "clk_ref", 0)]
 
         c = self.controls
+        # a disabled vwin reads above the window
         events.append((start, "vlo", int(c.vwin_en and self.vctrl < WINDOW[0])))
-        events.append((start, "vhi", int(c.vwin_en and self.vctrl > WINDOW[1])))
+        events.append((start, "vhi", int(not c.vwin_en or self.vctrl > WINDOW[1])))
         events += self._detector_edge(start, True)
 
         t = start

@@ -116,18 +116,18 @@ def test_near_falls_with_a_phase_error_past_its_window():
     assert not plant.near
 
 
-def test_window_flags_follow_vctrl_and_read_inside_when_disabled():
+def test_window_flags_follow_vctrl_and_read_above_when_disabled():
     plant = Plant(synthetic_curves(), 312.5e6)
     for level, flags in ((0.2, (1, 0)), (0.9, (0, 1)), (0.57, (0, 0))):
         plant.state[:] = level
         events = plant.period(running(prech=False, cp_en=False))
         found = {name: value for _, name, value in events if name in ("vlo", "vhi")}
         assert (found["vlo"], found["vhi"]) == flags
-    plant.state[:] = 0.9
     disabled = running(cp_en=False)
     disabled.vwin_en = False
+    plant.state[:] = 0.57
     found = {name: value for _, name, value in plant.period(disabled) if name in ("vlo", "vhi")}
-    assert (found["vlo"], found["vhi"]) == (0, 0)
+    assert (found["vlo"], found["vhi"]) == (0, 1)
 
 
 def test_frequency_is_held_flat_beyond_the_fitted_data():
