@@ -1,4 +1,4 @@
-oscillator tuning for the loop and model benches, band search then ramps of the bands used
+oscillator tuning for the loop and model benches, each band held at fixed vctrl levels
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/coil.sp
@@ -22,7 +22,7 @@ rbit1 b1_s b1 1k
 vbit2 b2_s 0 0
 rbit2 b2_s b2 1k
 
-vctl vctrl_s 0 @VCTRL@
+vctl vctrl_s 0 0.57
 rctl vctrl_s vctrl 1k
 
 * oscillator, coil and its two real loads, the first divider and the output buffer
@@ -50,24 +50,27 @@ set vlogic = $&vl
 destroy all
 set steps = 0
 
-* one run a band, reset between them as in the osc bench
+* one run a band and vctrl, each from its own operating point
 foreach code @CODES@
-  reset
-  let b2 = floor($code/4)
-  let b1 = floor(($code - 4*b2)/2)
-  let b0 = $code - 4*b2 - 2*b1
-  let v0 = b0*$vlogic
-  let v1 = b1*$vlogic
-  let v2 = b2*$vlogic
-  alter vbit0 dc = $&v0
-  alter vbit1 dc = $&v1
-  alter vbit2 dc = $&v2
-  tran 2p @TSTOP@ 0 2p
-  let vdiff = v(la) - v(lb)
-  wrdata @PREFIX@{$code}.txt vdiff vctrl
-  let n = $steps + length(time)
-  set steps = $&n
-  destroy all
+  foreach level @LEVELS@
+    reset
+    let b2 = floor($code/4)
+    let b1 = floor(($code - 4*b2)/2)
+    let b0 = $code - 4*b2 - 2*b1
+    let v0 = b0*$vlogic
+    let v1 = b1*$vlogic
+    let v2 = b2*$vlogic
+    alter vbit0 dc = $&v0
+    alter vbit1 dc = $&v1
+    alter vbit2 dc = $&v2
+    alter vctl dc = $level
+    tran 2p @TSTOP@ 0 2p
+    let vdiff = v(la) - v(lb)
+    wrdata band{$code}_{$level}.txt vdiff vctrl
+    let n = $steps + length(time)
+    set steps = $&n
+    destroy all
+  end
 end
 
 echo "tran_steps = $steps"

@@ -24,12 +24,10 @@ TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en
              "vdd vcc vss").split()
 FILTER_NODE = "zero"
 BANDS = range(8)
-SEARCH_START = 1.4e-9
-SEARCH_STOP = 2.0e-9
+CURVE_LEVELS = [round(0.30 + 0.06 * k, 3) for k in range(10)]
+HOLD_START = 1.4e-9
+HOLD_STOP = 2.0e-9
 SEARCH_MARGIN = 0.005
-RAMP_VCTRL = (0.29, 0.85)
-RAMP_START = 1.5e-9
-RAMP_RATE = 20e-3 / 1e-9
 
 
 def figures(text):
@@ -55,56 +53,59 @@ def band_bits(band, vdd):
 
 # block benches
 
-def tuning_run(corner, name, codes, source, stop):
+def level_name(vctrl):
+    return f"{vctrl:.3f}"
+
+
+def tuning_run(corner, name, codes, levels):
     values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "CODES": " ".join(map(str, codes)),
-              "VCTRL": source, "TSTOP": f"{stop:.6e}", "PREFIX": "band"}
+              "LEVELS": " ".join(level_name(level) for level in levels), "TSTOP": f"{HOLD_STOP:.6e}"}
     folder, cpu = run(name, fill(bench_text("tuning.sp"), values), corner)
     steps = figures((folder / "ngspice.log").read_text()).get("tran_steps")
     if not steps:
         raise SimulationError(f"{name}: the tuning deck printed no tran_steps")
     say(f"{name}_cpu_s", cpu)
     say(f"{name}_steps", steps[-1])
-    return folder
-
-
-def band_search(corner, vctrl):
-    # every band at one held vctrl, each from its own operating point, so the varactor taps start settled
-    folder = tuning_run(corner, f"search_{round(vctrl * 1000)}mv", BANDS, f"dc {vctrl}", SEARCH_STOP)
     found = {}
-    for code in BANDS:
-        data = measure.load_wrdata(folder / f"band{code}.txt")
-        found[code] = measure.frequency(data[:, 0], data[:, 1], 0.0, start=SEARCH_START)
+    for code in codes:
+        for level in levels:
+            data = measure.load_wrdata(folder / f"band{code}_{level_name(level)}.txt")
+            found[code, float(level_name(level))] = measure.frequency(data[:, 0], data[:, 1], 0.0, start=HOLD_START)
     return found
 
 
-def ramped_tuning(corner, codes):
-    # the osc bench's 20 mv a nanosecond: a faster ramp reads the gain low, since the varactor taps lag
-    start, stop = RAMP_VCTRL
-    end = RAMP_START + (stop - start) / RAMP_RATE
-    source = f"pwl(0 {start} {RAMP_START:.6e} {start} {end:.6e} {stop})"
-    folder = tuning_run(corner, "ramp", codes, source, end)
-    rows = ["band,vctrl_v,freq_hz"]
-    for code in codes:
-        data = measure.load_wrdata(folder / f"band{code}.txt")
-        vctrl, freq = measure.cycle_frequencies(data[:, 0], data[:, 1], data[:, 2], start=RAMP_START)
-        rows += [f"{code},{v:.6f},{f:.6e}" for v, f in zip(vctrl, freq)]
-    (folder / "osc_tuning.csv").write_text("\n".join(rows) + "\n")
-    return fit.load_tuning(folder / "osc_tuning.csv")
+def held_tuning(corner, name, codes, known):
+    # a ramp reads the curve low against a held vctrl, by up to 90 mV at ss, since the varactor taps lag it,
+    # so every point starts from its own operating point
+    levels = [level for level in CURVE_LEVELS if (codes[0], level) not in known]
+    found = dict(known)
+    found.update(tuning_run(corner, name, codes, levels))
+    rows = ["band,vctrl_v,freq_hz"] + [f"{code},{level:.3f},{found[code, level]:.6e}"
+                                       for code in codes for level in CURVE_LEVELS]
+    path = corner.folder / f"{name}.csv"
+    path.write_text("\n".join(rows) + "\n")
+    return fit.load_tuning(path)
 
 
 def oscillator_tuning(corner, low, high):
-    # bands whose held ends bracket low to high; a single frequency asks for the band nearest it at mid-window
+    # a single frequency takes the band nearest it at mid-window; a range takes every band whose ends bracket it
     if low == high:
-        middle = band_search(corner, sum(fit.WINDOW) / 2)
-        codes = [min(middle, key=lambda code: (abs(middle[code] - low), code))]
+        middle = float(level_name(sum(fit.WINDOW) / 2))
+        search = tuning_run(corner, "search", BANDS, [middle])
+        codes = [min(BANDS, key=lambda code: (abs(search[code, middle] - low), code))]
     else:
-        bottom, top = (band_search(corner, level) for level in fit.WINDOW)
+        bottom, top = (float(level_name(level)) for level in fit.WINDOW)
+        search = tuning_run(corner, "search", BANDS, [bottom, top])
         codes = [code for code in BANDS
-                 if bottom[code] <= high * (1 + SEARCH_MARGIN) and top[code] >= low * (1 - SEARCH_MARGIN)]
+                 if search[code, bottom] <= high * (1 + SEARCH_MARGIN) and search[code, top] >= low * (1 - SEARCH_MARGIN)]
         if not codes:
             raise SimulationError(f"no band reaches {low / 1e9:g} to {high / 1e9:g} GHz in the band search")
-    say("bands_ramped", len(codes))
-    return ramped_tuning(corner, codes)
+    say("bands_measured", len(codes))
+    curves = {}
+    for code in codes:
+        known = {key: value for key, value in search.items() if key[0] == code}
+        curves.update(held_tuning(corner, f"tuning_band{code}", [code], known))
+    return curves
 
 
 def pump_bench(corner):
@@ -275,18 +276,18 @@ def stress(found, columns, time, hold=20e-12):
 
 
 def held_preset(corner, tuning, band, state, target):
-    # the ramped curve reads low against a held vctrl, since the varactor taps lag the ramp, so the
-    # settled vctrl is moved until the oscillator held there runs at the target
+    # the settling run's vctrl comes from the fitted curve, so it is moved until the oscillator held there
+    # runs at the target
     shift = 0.0
     for attempt in range(HOLD_ATTEMPTS):
-        folder = tuning_run(corner, f"hold{attempt}", [band], f"dc {state['vctrl'] + shift:.6f}", SEARCH_STOP)
-        data = measure.load_wrdata(folder / f"band{band}.txt")
-        held = measure.frequency(data[:, 0], data[:, 1], 0.0, start=SEARCH_START)
+        level = float(level_name(state["vctrl"] + shift))
+        held = tuning_run(corner, f"hold{attempt}", [band], [level])[band, level]
         if abs(held - target) < HOLD_TOLERANCE * target:
+            shift = level - state["vctrl"]
             break
-        shift += (target - held) / fit.gain(tuning, band, state["vctrl"] + shift)
+        shift = level - state["vctrl"] + (target - held) / fit.gain(tuning, band, level)
     else:
-        raise SimulationError(f"the oscillator held at {state['vctrl'] + shift:.4f} V runs {held / 1e9:.5f} GHz")
+        raise SimulationError(f"the oscillator held at {level:.3f} V runs {held / 1e9:.5f} GHz")
     say("preset_shift_mv", shift * 1e3)
     return {name: value + shift for name, value in state.items()}
 
@@ -409,6 +410,20 @@ def filter_values(corner):
         return {field: found[printed][-1] for field, printed in names.items()}
     except KeyError as missing:
         raise SimulationError(f"the filter deck printed no {missing}") from None
+
+
+def vctrl_impedance(corner, band, vlock):
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "VLOCK": vlock,
+              **band_bits(band, corner.vdd)}
+    folder, _ = run("vctrl_impedance", fill(bench_text("vctrl_impedance.sp"), values), corner)
+    found = figures((folder / "ngspice.log").read_text())
+    try:
+        resistance, capacitance = found["rload"][-1], found["cload"][-1]
+    except KeyError as missing:
+        raise SimulationError(f"the vctrl impedance deck printed no {missing}") from None
+    if not (0 <= resistance < 1e6 and 0 < capacitance < 10e-12):
+        raise SimulationError(f"implausible vctrl load of {resistance} ohm and {capacitance} F")
+    return resistance, capacitance
 
 
 def oscillator_noise(corner, tuning, band, vlock):
@@ -539,10 +554,13 @@ def model_bench(corner):
     tuning = oscillator_tuning(corner, *fit.OUTPUT_RANGE)
     target = N * FREF
     # the filter at the corner's resistor and capacitor models, gates and wiring included
+    # the oscillator's load on vctrl as a resistance in series with a capacitance, for its ripple filter
     loop = dataclasses.replace(fitted_loop(corner, tuning, target)[0], **filter_values(corner))
-    for name in ("r1", "c1", "c2", "r3", "c3", "c_vctrl", "icp", "kvco_hz_per_v"):
-        say(name, getattr(loop, name))
     band, vlock = fit.choose_band(tuning, target)
+    r_ripple, c_vctrl = vctrl_impedance(corner, band, vlock)
+    loop = dataclasses.replace(loop, r_ripple=r_ripple, c_vctrl=c_vctrl)
+    for name in ("r1", "c1", "c2", "r3", "c3", "c_vctrl", "r_ripple", "icp", "kvco_hz_per_v"):
+        say(name, getattr(loop, name))
     say("bandwidth_nominal_mhz", loop.unity_gain_hz() / 1e6)
     for _, gain in fit.used_gains(tuning, 9.75e9, 10.25e9):
         varied = dataclasses.replace(loop, kvco_hz_per_v=gain)

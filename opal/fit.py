@@ -100,7 +100,7 @@ def fit_band(band, vctrl, freq, window=WINDOW, degree=DEGREE):
     if np.unique(vctrl).size != vctrl.size:
         raise FitError(f"band {band}: repeated vctrl values")
     low, high = float(vctrl.min()), float(vctrl.max())
-    # readings are window centres 20 mV apart, so the outermost sit 10 mV inside the window
+    # the outermost readings may sit up to 11 mV inside the window
     if low > window[0] + COVER_TOLERANCE or high < window[1] - COVER_TOLERANCE:
         raise FitError(f"band {band}: data cover {low:.3f} to {high:.3f} V, short of the window")
 
