@@ -65,20 +65,6 @@ def frequency(t, v, level=0.0, start=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def cycle_frequencies(t, v, companion, level=0.0, start=None):
-    # frequency of each whole cycle of v, paired with the companion's mean over that cycle
-    t, v = _checked(t, v)
-    companion = np.asarray(companion, dtype=float)
-    if companion.shape != t.shape or not np.all(np.isfinite(companion)):
-        raise MeasureError("the companion waveform does not match the time points")
-    edges = _window(crossings(t, v, level, "rise"), start, None)
-    if edges.size < 2:
-        raise MeasureError("fewer than two rising edges in the window")
-    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (companion[1:] + companion[:-1]) / 2)])
-    held = np.interp(edges, t, area)
-    return np.diff(held) / np.diff(edges), 1 / np.diff(edges)
-
-
 def periods(edges):
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2:

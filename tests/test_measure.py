@@ -219,46 +219,6 @@ def test_load_wrdata_bad_files_raise(tmp_path):
         measure.load_wrdata(infinite)
 
 
-# cycle frequencies on a ramp
-
-def chirp(t, start_hz, slope_hz_per_s):
-    return np.sin(2 * np.pi * (start_hz * t + slope_hz_per_s * t**2 / 2))
-
-
-def test_cycle_frequencies_follow_a_chirp_and_its_control():
-    t = np.linspace(0, 3.98e-9, 39801)
-    start_hz, slope = 10e9, 0.5e9 / 4e-9
-    control = 0.3 + 0.1e9 * t
-    level, freq = measure.cycle_frequencies(t, chirp(t, start_hz, slope), control)
-    middle = (level - 0.3) / 0.1e9
-    assert freq == pytest.approx(start_hz + slope * middle, rel=2e-5)
-    # the sine rises through zero at t = 0, so the first whole cycle runs from about 0.1 to 0.2 ns
-    assert level[0] == pytest.approx(0.3 + 0.1e9 * 0.15e-9, rel=1e-3)
-    assert np.all(np.diff(level) > 0) and np.all(np.diff(freq) > 0)
-    assert level.size == 39
-
-
-def test_cycle_frequencies_start_drops_early_cycles():
-    t = np.linspace(0, 2e-9, 20001)
-    v = np.sin(2 * np.pi * 5e9 * t)
-    level, freq = measure.cycle_frequencies(t, v, np.ones_like(t), start=1e-9)
-    assert freq == pytest.approx(np.full(4, 5e9), rel=1e-6)
-    assert level == pytest.approx(np.ones(4))
-
-
-@pytest.mark.parametrize("companion", [np.ones(5), np.array([1.0, 2.0, np.nan, 1.0, 1.0, 1.0])])
-def test_cycle_frequencies_bad_companion_raises(companion):
-    t = np.linspace(0, 1e-9, 6)
-    with pytest.raises(MeasureError):
-        measure.cycle_frequencies(t, np.sin(2 * np.pi * 3e9 * t), companion)
-
-
-def test_cycle_frequencies_need_two_edges():
-    t = np.linspace(0, 1e-10, 101)
-    with pytest.raises(MeasureError):
-        measure.cycle_frequencies(t, np.sin(2 * np.pi * 5e9 * t), t)
-
-
 # reference placement and the loop's correction
 
 def test_leading_edges_follow_the_steady_fb_timing():
