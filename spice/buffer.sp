@@ -7,8 +7,8 @@ xwb ibuf vss cparasitic c=5f
 
 * the bias cell cuts ibuf some nanoseconds after en falls; until it does, bd is clamped to ground,
 * so ibuf stays one vbe up and no tail emitter rides up behind its open switch.
-xnoff off en vss vss sg13_hv_nmos w=2u l=0.45u  $ holds off low while enabled, also at vdd 1.14 v
-xroff vcc off vss rhigh w=0.5u l=75u  $ 200 kohm, 12 ua only while enabled
+xnoff off en vss vss sg13_hv_nmos w=4u l=0.45u  $ holds off low while enabled, also at vdd 1.14 v
+xroff vcc off vss rhigh w=0.5u l=37.5u  $ 100 kohm, 25 ua only while enabled, fast enough to clamp in 1 ns
 xnclamp bd off vss vss sg13_hv_nmos w=1u l=0.45u  $ sinks the 25 ua reference at a few mv
 xwoff off vss cparasitic c=1f
 

@@ -6,8 +6,8 @@ xmd sd en vss vss sg13_lv_nmos w=0.3u l=0.13u  $ matches the tail switch drop at
 
 * The bias cell cuts idiv some nanoseconds after en falls. Until it does, the diode's emitter is
 * clamped to ground, so idiv stays one vbe up and no tail emitter rides up behind its open switch.
-xnoff off en vss vss sg13_hv_nmos w=2u l=0.45u  $ holds off low while enabled, also at vdd 1.14 V
-xroff vcc off vss rhigh w=0.5u l=75u  $ 200 kohm, 12 uA only while enabled
+xnoff off en vss vss sg13_hv_nmos w=4u l=0.45u  $ holds off low while enabled, also at vdd 1.14 V
+xroff vcc off vss rhigh w=0.5u l=37.5u  $ 100 kohm, 25 uA only while enabled, fast enough to clamp in 1 ns
 xnclamp ed off vss vss sg13_hv_nmos w=1u l=0.45u  $ sinks the 25 uA reference at a few mV
 
 * master latch, tracks while inp is high
