@@ -15,17 +15,17 @@ vvco_en vco_en_s 0 {vdd}
 rvco_en vco_en_s vco_en 1k
 vdiv_en div_en_s 0 {vdd}
 rdiv_en div_en_s div_en 1k
-vbit0 b0_s 0 {vdd}
+vbit0 b0_s 0 0
 rbit0 b0_s b0 1k
-vbit1 b1_s 0 {vdd}
+vbit1 b1_s 0 0
 rbit1 b1_s b1 1k
-vbit2 b2_s 0 {vdd}
+vbit2 b2_s 0 0
 rbit2 b2_s b2 1k
-vrestart restart_s 0 pwl(0 0 2n 0 2.05n {vdd})
+vrestart restart_s 0 pwl(0 0 1.5n 0 1.55n {vdd})
 rrestart restart_s restart 1k
 
 * vctrl held at a rail through the filter's 1 kohm order of impedance
-vctl vctrl_s 0 0
+vctl vctrl_s 0 {vdd}
 rctl vctrl_s vctrl 1k
 
 * bias with the pump and window legs off
@@ -40,7 +40,7 @@ xload_n outn 0 cap_cmim w=7.3u l=7.3u
 xwire_vop vop 0 cparasitic c=12f
 xwire_von von 0 cparasitic c=12f
 
-* divider chain into the detector
+* divider chain, with the detector's input as a capacitor since its flops cost a fifth of the run time
 xdiv1 vop von d1p d1n div_en idiv1 vcc_div1 0 div2_cml
 xdiv2 d1p d1n d2p d2n div_en idiv2 vcc_div2 0 div2_cml
 xconv d2p d2n clk25 div_en iconv vcc_conv vdd_conv 0 cml2cmos
@@ -48,13 +48,13 @@ xretime restart clk25 run vdd_retime 0 retime
 xdiv8 clk25 run fb vdd_div8 0 div8
 xwire_clk25 clk25 0 cparasitic c=6f
 xwire_fb fb 0 cparasitic c=10f
-xpfd 0 fb vdd up upb dn dnb near vdd 0 pfd
+xpfd_input fb 0 cparasitic c=3f  $ detector input, one 0.5 and 1 um inverter
 
 * A second chain takes a sine swept from 10 to 14.5 GHz beside the lowest-band run, at the
 * oscillator's own level and swing read from the top-band run, so the margin is measured past
 * the top band. Its 25 uA bias currents come from sources that stay at 0 until the sweep, and an estimate
 * stands in for the detector.
-.param fsweep=10e9 rate=2.8e17
+.param fsweep=10e9 rate=3e17
 vsweep_cm sweep_cm 0 0
 vsweep_amp sweep_amp 0 0
 bsweep_p sweep_ps 0 v = v(sweep_cm) + v(sweep_amp)*sin(6.283185307*({fsweep} + 0.5*{rate}*time)*time)
@@ -81,33 +81,29 @@ xwire_mclk25 mclk25 0 cparasitic c=6f
 xwire_mfb mfb 0 cparasitic c=10f
 xmpfd mfb 0 cparasitic c=3f  $ detector input, one 0.5 and 1 um inverter
 
-.ic v(la)={vcc+0.1} v(lb)={vcc-0.1}
+* A current pulse across the tank starts the oscillator, since at ff an .ic kick left the
+* transient's operating point without a solution.
+ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 .options method=trap
 
 .control
 save vop von fb vdd mp mn m1p m1n m2p m2n mclk25 xmdiv8.q1 xmdiv8.q2 mfb
 + vcc_div1#branch vcc_div2#branch vcc_conv#branch vdd_conv#branch vdd_retime#branch vdd_div8#branch
-op
-let vl = v(vdd)
-set vlogic = $&vl
-destroy all
 set steps = 0
 
 * highest band, vctrl at vdd
-alter vbit0 dc = 0
-alter vbit1 dc = 0
-alter vbit2 dc = 0
-alter vctl dc = $vlogic
-tran 2p 14.2n 0 2p
+tran 2p 13.5n 0 2p
 wrdata divider_high.txt v(vop) v(von) v(fb) v(vdd)
+let vl = v(vdd)[0]
+set vlogic = $&vl
 
 * block currents while dividing the top band
-meas tran i_div1 avg vcc_div1#branch from=5n to=14.2n
-meas tran i_div2 avg vcc_div2#branch from=5n to=14.2n
-meas tran i_conv_vcc avg vcc_conv#branch from=5n to=14.2n
-meas tran i_conv_vdd avg vdd_conv#branch from=5n to=14.2n
-meas tran i_retime avg vdd_retime#branch from=5n to=14.2n
-meas tran i_div8 avg vdd_div8#branch from=5n to=14.2n
+meas tran i_div1 avg vcc_div1#branch from=4.5n to=13.5n
+meas tran i_div2 avg vcc_div2#branch from=4.5n to=13.5n
+meas tran i_conv_vcc avg vcc_conv#branch from=4.5n to=13.5n
+meas tran i_conv_vdd avg vdd_conv#branch from=4.5n to=13.5n
+meas tran i_retime avg vdd_retime#branch from=4.5n to=13.5n
+meas tran i_div8 avg vdd_div8#branch from=4.5n to=13.5n
 let div1_vcc_ua = -1e6*i_div1
 let div2_vcc_ua = -1e6*i_div2
 let conv_vcc_ua = -1e6*i_conv_vcc
@@ -122,9 +118,9 @@ echo "retime_vdd_ua = $&retime_vdd_ua"
 echo "div8_vdd_ua = $&div8_vdd_ua"
 
 * oscillator level and swing for the sweep
-meas tran vop_mean avg v(vop) from=9.7n to=14.2n
-meas tran vop_max max v(vop) from=9.7n to=14.2n
-meas tran vop_min min v(vop) from=9.7n to=14.2n
+meas tran vop_mean avg v(vop) from=9n to=13.5n
+meas tran vop_max max v(vop) from=9n to=13.5n
+meas tran vop_min min v(vop) from=9n to=13.5n
 let swing = (vop_max - vop_min)/2
 set sweep_cm = $&vop_mean
 set sweep_amp = $&swing
@@ -144,7 +140,7 @@ alter imdiv2 dc = 25u
 alter imconv dc = 25u
 alter vsweep_cm dc = $sweep_cm
 alter vsweep_amp dc = $sweep_amp
-tran 2p 16n 0 2p
+tran 2p 15n 0 2p
 wrdata divider_low.txt v(vop) v(von) v(fb) v(vdd)
 wrdata divider_sweep.txt v(mp) v(mn) v(m1p) v(m1n) v(m2p) v(m2n) v(mclk25) v(xmdiv8.q1) v(xmdiv8.q2) v(mfb) v(vdd)
 let n = $steps + length(time)

@@ -44,8 +44,8 @@ xmtr t1 rstn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds t1 high while ck is gat
 * it. Keepers that fight a stage are long and narrow. The t1 keeper is clocked, so it
 * can be strong enough to clip the bump that the y precharge couples into t1.
 xmkn2 n2 xb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ ties n2 to vss while x is low
-xmkx1 xb x vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum sense inverter
-xmkx2 xb x vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum sense inverter
+xmkx1 xb x vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ sense inverter, firm enough to hold xb at its rail
+xmkx2 xb x vss vss sg13_lv_nmos w=0.3u l=0.13u $ sense inverter, firm enough to hold xb at its rail
 xmkx3 x xb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
 xmkx4 x xb vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak keeper
 xmky1 y t1 vdd vdd sg13_lv_pmos w=0.15u l=0.4u $ weak keeper for y high
@@ -57,7 +57,7 @@ xmq2 q1 t1 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ sharp clock for the next stage
 xmkt1 t1 ck nk vdd sg13_lv_pmos w=1.5u l=0.13u  $ clocked keeper, on only while stage 3 is off
 xmkt3 nk q1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ clocked keeper, strong
 xmkt4 nk q1 vss vss sg13_lv_nmos w=0.15u l=0.13u  $ ties nk low while q1 is high, else q1 lifts it past vdd
-xmkt2 t1 q1 vss vss sg13_lv_nmos w=0.15u l=0.13u  $ weak keeper for t1 low
+xmkt2 t1 q1 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ holds t1 low against the ck fall it sees through xmt8
 
 * two static divide by 2
 xs2 q1 rstn rst q2 vdd vss div8_toggle

@@ -17,8 +17,8 @@ STEP_S = 2e-12
 VDD = 1.2
 LATENCY_S = 0.31e-9
 SWEEP_START_HZ = 10e9
-SWEEP_RATE = 2.8e17
-SWEEP_STOP_S = 16e-9
+SWEEP_RATE = 3e17
+SWEEP_STOP_S = 15e-9
 
 
 def square(time, rises, high=VDD, low=0.0):
