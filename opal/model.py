@@ -19,6 +19,7 @@ class Loop:
     r3: float = 0.99e3
     c3: float = 0.12e-12
     c_vctrl: float = 0.27e-12
+    r_ripple: float = 0.0
     kvco_hz_per_v: float = 584e6
     n: int = 32
     fref: float = 312.5e6
@@ -30,7 +31,7 @@ class Loop:
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 raise ModelError(f"{name} must be positive, got {value!r}")
-        for name in ("c_vctrl", "reset_delay", "pfd_delay"):
+        for name in ("c_vctrl", "r_ripple", "reset_delay", "pfd_delay"):
             value = getattr(self, name)
             if value is not None and not (np.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} must not be negative, got {value!r}")
@@ -46,19 +47,30 @@ class Loop:
 
     # filter
 
+    def load_admittance(self, s):
+        # c3 at the pin, and the varactors behind the oscillator's ripple filter
+        s = np.asarray(s, dtype=complex)
+        return s * self.c3 + s * self.c_vctrl / (1 + s * self.r_ripple * self.c_vctrl)
+
     def z_cp(self, s):
         s = np.asarray(s, dtype=complex)
         admittance = (s * self.c2
                       + 1 / (self.r1 + 1 / (s * self.c1))
-                      + 1 / (self.r3 + 1 / (s * self.c_out)))
+                      + 1 / (self.r3 + 1 / self.load_admittance(s)))
         return 1 / admittance
 
     def vctrl_per_cp(self, s):
+        return 1 / (1 + self.r3 * self.load_admittance(s))
+
+    def control_per_vctrl(self, s):
         s = np.asarray(s, dtype=complex)
-        return 1 / (1 + s * self.r3 * self.c_out)
+        return 1 / (1 + s * self.r_ripple * self.c_vctrl)
 
     def z_vctrl(self, s):
         return self.z_cp(s) * self.vctrl_per_cp(s)
+
+    def z_control(self, s):
+        return self.z_vctrl(s) * self.control_per_vctrl(s)
 
     # phase domain
 
@@ -66,7 +78,7 @@ class Loop:
         s = np.asarray(s, dtype=complex)
         detector = self.icp / (2 * np.pi)
         oscillator = 2 * np.pi * self.kvco_hz_per_v / s
-        return detector * self.z_vctrl(s) * oscillator / self.n * np.exp(-s * self.delay)
+        return detector * self.z_control(s) * oscillator / self.n * np.exp(-s * self.delay)
 
     def closed_loop(self, s):
         gain = self.open_loop(s)
@@ -152,14 +164,24 @@ def linear_step_response(loop, times, step=200e-12, span_hz=None, resolution_hz=
 # time domain
 
 class _Filter:
-    # states v_cp, v_c1, v_ctrl; the pump current enters cp
+    # states v_cp, v_c1, v_ctrl and, behind a ripple filter, the varactors' own node; the pump current enters cp
 
     def __init__(self, loop):
-        capacitance = np.array([loop.c2, loop.c1, loop.c_out])
         g1, g3 = 1 / loop.r1, 1 / loop.r3
-        conductance = np.array([[g1 + g3, -g1, -g3],
-                                [-g1, g1, 0.0],
-                                [-g3, 0.0, g3]])
+        if loop.r_ripple > 0:
+            g4 = 1 / loop.r_ripple
+            capacitance = np.array([loop.c2, loop.c1, loop.c3, loop.c_vctrl])
+            conductance = np.array([[g1 + g3, -g1, -g3, 0.0],
+                                    [-g1, g1, 0.0, 0.0],
+                                    [-g3, 0.0, g3 + g4, -g4],
+                                    [0.0, 0.0, -g4, g4]])
+        else:
+            capacitance = np.array([loop.c2, loop.c1, loop.c_out])
+            conductance = np.array([[g1 + g3, -g1, -g3],
+                                    [-g1, g1, 0.0],
+                                    [-g3, 0.0, g3]])
+        self.size = capacitance.size
+        self.control = self.size - 1
         root = np.sqrt(capacitance)
         rates, basis = np.linalg.eigh(-conductance / np.outer(root, root))
         self.rates = rates
@@ -211,7 +233,7 @@ class _Oscillator:
         m = max(1, math.ceil(duration / self.step))
         h = duration / m
         taus = np.linspace(0.0, duration, 2 * m + 1)
-        f = _frequencies(self.f_of_vctrl, self.network.states(state, current, taus)[:, 2])
+        f = _frequencies(self.f_of_vctrl, self.network.states(state, current, taus)[:, self.network.control])
         f0, fm, f1 = f[0:-1:2], f[1::2], f[2::2]
         increments = h / 6 * (f0 + 4 * fm + f1)
         cycles = np.cumsum(increments)
@@ -268,11 +290,14 @@ def simulate(loop, f_of_vctrl, ref_edges=None, n_cycles=None, vctrl=0.57, phase_
     # restart = seconds more with the filter still held; then the pump is enabled, and the
     # divider's first fb edge lands phase_error after the next reference edge
     network = _Filter(loop)
-    oscillator = _Oscillator(network, f_of_vctrl, step)
     period = 1 / loop.fref
 
+    # a fitted curve is held flat past its data, since a polynomial can turn back there and run the loop away
+    low, high = getattr(f_of_vctrl, "low", -np.inf), getattr(f_of_vctrl, "high", np.inf)
+    oscillator = _Oscillator(network, lambda v: f_of_vctrl(np.clip(v, low, high)), step)
+
     # standby and precharge
-    state = np.full(3, float(vctrl))
+    state = np.full(network.size, float(vctrl))
     enable = float(restart)
     if precharge is not None:
         level, hold = float(precharge[0]), float(precharge[1])
@@ -280,7 +305,7 @@ def simulate(loop, f_of_vctrl, ref_edges=None, n_cycles=None, vctrl=0.57, phase_
             raise ModelError("precharge time must not be negative")
         enable += hold
         follow = math.exp(-enable / (loop.r3 * loop.c_out))
-        state = np.array([level, level, level + (float(vctrl) - level) * follow])
+        state = np.array([level, level] + [level + (float(vctrl) - level) * follow] * (network.size - 2))
     if restart < 0:
         raise ModelError("restart time must not be negative")
 
@@ -302,7 +327,9 @@ def simulate(loop, f_of_vctrl, ref_edges=None, n_cycles=None, vctrl=0.57, phase_
     ref_vctrl = []
     feedback = []
     limit = references[-1] + 2 * period
-    while next_ref < references.size or len(feedback) < references.size:
+    for _ in range(8 * references.size + 100):
+        if next_ref >= references.size and len(feedback) >= references.size:
+            break
         ref_time = references[next_ref] if next_ref < references.size else math.inf
         until = min(ref_time, reset_at, limit)
         current = up_current * up - down_current * down
@@ -337,6 +364,8 @@ def simulate(loop, f_of_vctrl, ref_edges=None, n_cycles=None, vctrl=0.57, phase_
             reset_at = math.inf
         else:
             break
+    else:
+        raise ModelError("more detector events than the reference edges allow")
 
     feedback = np.array(feedback)
     paired = np.full(references.size, np.nan)

@@ -155,22 +155,28 @@ def gated_density(frequency, density, duty, rate_hz, offsets):
 # loop shaping
 
 def filter_noise_at_vctrl(loop, frequency, temperature_c):
-    # thermal noise of r1 and r3 at vctrl with the pump open, V^2/Hz each
+    # thermal noise of each resistor at the oscillator's control node with the pump open, V^2/Hz each
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     kt4 = 4 * BOLTZMANN * (temperature_c + 273.15)
-    g1, g3 = 1 / loop.r1, 1 / loop.r3
-    results = {}
-    for name, resistance, a, b in (("r1", loop.r1, 0, 1), ("r3", loop.r3, 0, 2)):
-        transfer = np.empty(s.shape, dtype=complex)
-        for k, sk in enumerate(s.ravel()):
-            admittance = np.array([[g1 + g3 + sk * loop.c2, -g1, -g3],
-                                   [-g1, g1 + sk * loop.c1, 0.0],
-                                   [-g3, 0.0, g3 + sk * loop.c_out]])
+    ripple = loop.r_ripple > 0
+    size = 4 if ripple else 3
+    branches = [("r1", loop.r1, 0, 1), ("r3", loop.r3, 0, 2)] + ([("ripple", loop.r_ripple, 2, 3)] if ripple else [])
+    results = {name: np.empty(s.shape) for name, *_ in branches}
+    for k, sk in enumerate(s.ravel()):
+        admittance = np.zeros((size, size), dtype=complex)
+        for _, resistance, a, b in branches:
+            g = 1 / resistance
+            admittance[a, a] += g
+            admittance[b, b] += g
+            admittance[a, b] -= g
+            admittance[b, a] -= g
+        capacitance = [loop.c2, loop.c1] + ([loop.c3, loop.c_vctrl] if ripple else [loop.c_out])
+        admittance += np.diag(sk * np.array(capacitance))
+        for name, resistance, a, b in branches:
             # a series voltage source of 1 V in the resistor is a current of 1/R out of one end and into the other
-            drive = np.zeros(3, dtype=complex)
+            drive = np.zeros(size, dtype=complex)
             drive[a], drive[b] = -1 / resistance, 1 / resistance
-            transfer.ravel()[k] = np.linalg.solve(admittance, drive)[2]
-        results[name] = kt4 * resistance * np.abs(transfer) ** 2
+            results[name].ravel()[k] = kt4 * resistance * abs(np.linalg.solve(admittance, drive)[-1]) ** 2
     return results
 
 
@@ -185,7 +191,7 @@ def loop_spectra(loop, offsets, oscillator, pump_density, temperature_c, divider
     spectra = {
         "osc": oscillator * error,
         "pump": pump_density * (2 * np.pi / loop.icp) ** 2 * through,
-        "filter": (filtered["r1"] + filtered["r3"]) * vco_gain * error,
+        "filter": sum(filtered.values()) * vco_gain * error,
         "ref": reference_density(offsets) * through,
     }
     if divider_jitter_s > 0:
@@ -198,7 +204,7 @@ def loop_spectra(loop, offsets, oscillator, pump_density, temperature_c, divider
 def ripple_at_reference(loop, charge):
     # a charge pulse once a reference period has a fundamental of 2 q fref into the filter
     current = 2 * abs(charge) * loop.fref
-    return current * float(np.abs(loop.z_vctrl(2j * np.pi * loop.fref)))
+    return current * float(np.abs(loop.z_control(2j * np.pi * loop.fref)))
 
 
 def sideband_dbc(kvco_hz_per_v, ripple_v, modulation_hz):

@@ -265,3 +265,26 @@ def test_settling_time_refuses_a_moving_trace():
     broken = model.Trace(trace.time, np.where(np.arange(70) == 3, np.nan, 0.0), trace.vctrl, trace.feedback)
     with pytest.raises(ModelError):
         model.settling_time(broken)
+
+
+# ripple filter between vctrl and the varactors
+
+RIPPLE = replace(DRAWN, c_vctrl=0.6e-12, r_ripple=6e3)
+
+
+def test_ripple_filter_adds_its_pole_to_the_margin():
+    f = RIPPLE.unity_gain_hz()
+    lumped = replace(RIPPLE, r_ripple=0.0)
+    lag = math.degrees(math.atan(2 * np.pi * f * RIPPLE.r_ripple * RIPPLE.c_vctrl))
+    assert lumped.phase_margin_deg() - RIPPLE.phase_margin_deg() == pytest.approx(lag, abs=1.0)
+    assert lag > 4
+
+
+def test_ripple_filter_in_the_time_domain():
+    tiny = replace(DRAWN, r_ripple=1.0)
+    assert model.phase_step_response(tiny, n_cycles=120) == pytest.approx(
+        model.phase_step_response(DRAWN, n_cycles=120), abs=0.01e-12)
+    errors = model.phase_step_response(RIPPLE, step=200e-12, n_cycles=200)
+    times = np.arange(1, errors.size + 1) * TREF
+    linear = model.linear_step_response(RIPPLE, times, step=200e-12)
+    assert np.max(np.abs(errors - linear)) < 0.04 * 200e-12

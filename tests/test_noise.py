@@ -236,3 +236,12 @@ def test_gated_noise_keeps_duty_squared_of_slow_noise_and_duty_of_white():
         noise.gated_density(frequency[:30], white[:30], 0.1, 312.5e6, offsets)
     with pytest.raises(NoiseError):
         noise.gated_density(frequency, white, 1.5, 312.5e6, offsets)
+
+
+def test_ripple_resistor_noise_reaches_the_varactors():
+    ripple = Loop(c_vctrl=0.6e-12, r_ripple=6e3)
+    found = noise.filter_noise_at_vctrl(ripple, np.array([1.0, 50e6]), 27.0)
+    total = ripple.c1 + ripple.c2 + ripple.c_out
+    assert found["r1"][0] == pytest.approx(KT4 * ripple.r1 * (ripple.c1 / total) ** 2, rel=1e-3)
+    assert found["ripple"][0] == pytest.approx(KT4 * 6e3 * ((total - 0.6e-12) / total) ** 2, rel=1e-3)
+    assert found["ripple"][1] < found["ripple"][0]
