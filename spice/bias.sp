@@ -65,7 +65,10 @@ xp_replica replica_gate mirror vcc vcc sg13_hv_pmos w=3.5u l=2u  $ an eighth of 
 xn_replica replica_gate replica_gate replica vss sg13_hv_nmos w=2u l=0.5u  $ a 64th of the follower, near its density
 xr_replica replica vss vss rppd w=1u l=1424u  $ 370 kohm, so the follower leaves vbank at the ladder's level
 xc_replica replica_gate vss cap_cmim w=36u l=36u  $ 2 pf holds the follower's gate through a band step
-xs_follow follow_drain vco_off_hv vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2  $ supply switch, small drop at the 0.5 ma peak
+* the supply switch takes the sink's gate through an inverter, because the latch's slow side would turn the follower on before its sink at wake
+xi_follow_p follow_off vco_on_hv vcc vcc sg13_hv_pmos w=1u l=0.45u  $ small inverter
+xi_follow_n follow_off vco_on_hv vss vss sg13_hv_nmos w=0.5u l=0.45u  $ small inverter
+xs_follow follow_drain follow_off vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2  $ supply switch, small drop at the 0.5 ma peak
 xn_follow follow_drain replica_gate vbank vss sg13_hv_nmos w=128u l=0.5u ng=16  $ 64 times the replica at about 90 ua
 xr_sink vbank sink vss rppd w=1u l=23u  $ 6 kohm, about 90 ua below the switch
 xs_sink sink vco_on_hv vss vss sg13_hv_nmos w=2u l=0.45u  $ switch, about 0.1 v at the sink's current
