@@ -24,7 +24,7 @@ rbit2 b2_s b2 1k
 vrestart restart_s 0 pwl(0 0 1.5n 0 1.55n {vdd})
 rrestart restart_s restart 1k
 
-* vctrl held at a rail through the filter's 1 kohm order of impedance
+* vctrl at vdd for the top band and at 0 for the lowest, through 1 kohm
 vctl vctrl_s 0 {vdd}
 rctl vctrl_s vctrl 1k
 
@@ -40,7 +40,9 @@ xload_n outn 0 cap_cmim w=7.3u l=7.3u
 xwire_vop vop 0 cparasitic c=12f
 xwire_von von 0 cparasitic c=12f
 
-* divider chain, with the detector's input as a capacitor since its flops cost a fifth of the run time
+* divider chain
+* The detector's input stands in as its gate capacitance, since its flops cost a fifth of the
+* run time.
 xdiv1 vop von d1p d1n div_en idiv1 vcc_div1 0 div2_cml
 xdiv2 d1p d1n d2p d2n div_en idiv2 vcc_div2 0 div2_cml
 xconv d2p d2n clk25 div_en iconv vcc_conv vdd_conv 0 cml2cmos
@@ -50,10 +52,9 @@ xwire_clk25 clk25 0 cparasitic c=6f
 xwire_fb fb 0 cparasitic c=10f
 xpfd_input fb 0 cparasitic c=3f  $ detector input, one 0.5 and 1 um inverter
 
-* A second chain takes a sine swept from 10 to 14.5 GHz beside the lowest-band run, at the
-* oscillator's own level and swing read from the top-band run, so the margin is measured past
-* the top band. Its 25 uA bias currents come from sources that stay at 0 until the sweep, and an estimate
-* stands in for the detector.
+* A copy of the chain takes a sine swept from 10 to 14.5 GHz beside the lowest-band run, at the
+* oscillator's level and swing from the top-band run, so the margin is read past the top band.
+* Its 25 uA bias currents come from sources that stay at 0 until the sweep.
 .param fsweep=10e9 rate=3e17
 vsweep_cm sweep_cm 0 0
 vsweep_amp sweep_amp 0 0

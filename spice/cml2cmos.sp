@@ -2,12 +2,12 @@
 * bias mirror and enable
 xmdio iconv iconv sdio vss sg13_lv_nmos w=1u l=0.5u  $ long diode for mirror accuracy
 xmdon sdio vdd vss vss sg13_lv_nmos w=6u l=0.13u  $ matches the enable switch
-xmtail tail iconv stail vss sg13_lv_nmos w=24u l=0.5u  $ 24x mirror caps the current at ff, in triode at ss
+xmtail tail iconv stail vss sg13_lv_nmos w=24u l=0.5u  $ 24x mirror, a 0.6 mA ceiling over the four inverters
 xmten stail en vss vss sg13_lv_nmos w=6u l=0.13u  $ enable switch
 
-* The first two stages share the switched rails, so the second stage trips exactly at the
-* level the first one biases itself to. With the tail or head in the first stage alone the
-* second stage sat off centre, and at ss its output lost a whole half cycle near 2.9 GHz.
+* The first two stages share the switched rails, so the second stage trips at the level the
+* first one biases itself to. With the tail and head in the first stage alone, the second stage
+* sat off centre and stopped toggling at ss.
 xmei1 enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ minimum inverter
 xmei2 enb en vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum inverter
 xmhead vsw enb vdd vdd sg13_lv_pmos w=16u l=0.13u  $ small drop at the four inverters' current

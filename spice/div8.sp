@@ -27,14 +27,14 @@ xmcp ck gb vdd vdd sg13_lv_pmos w=4u l=0.13u $ drives the six tspc clock gates
 xmcn ck gb vss vss sg13_lv_nmos w=2u l=0.13u $ drives the six tspc clock gates
 
 * tspc divide by 2
-xmt1 n1 t1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ stacked pmos, 2x
-xmt2 x ck n1 vdd sg13_lv_pmos w=2u l=0.13u $ stacked pmos, 2x
+xmt1 n1 t1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ stacked pmos, x rises within a 150 ps low phase at ss
+xmt2 x ck n1 vdd sg13_lv_pmos w=2u l=0.13u $ stacked pmos, x rises within a 150 ps low phase at ss
 xmt3 x t1 vss vss sg13_lv_nmos w=1u l=0.13u $ single nmos
 xmt10 n1 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ with xmt1 an inverter, so n1 never floats; as xmt3
 xmt4 y ck vdd vdd sg13_lv_pmos w=2u l=0.13u $ precharge within the low phase at ss
-xmt5 y x n2 vss sg13_lv_nmos w=3u l=0.13u $ stacked nmos, 2x
-xmt6 n2 ck vss vss sg13_lv_nmos w=3u l=0.13u $ stacked nmos, 2x
-xmt7 t1 y vdd vdd sg13_lv_pmos w=4u l=0.13u  $ sharp t1 edge keeps the q1 and n1 bumps short
+xmt5 y x n2 vss sg13_lv_nmos w=3u l=0.13u $ stacked nmos, y falls early in the high phase
+xmt6 n2 ck vss vss sg13_lv_nmos w=3u l=0.13u $ stacked nmos, y falls early in the high phase
+xmt7 t1 y vdd vdd sg13_lv_pmos w=4u l=0.13u  $ fast t1 rise, which comes a stage later than its fall
 xmt8 t1 ck n3 vss sg13_lv_nmos w=2.5u l=0.13u  $ stacked nmos, sharp t1 edge
 xmt9 n3 y vss vss sg13_lv_nmos w=2.5u l=0.13u  $ stacked nmos, sharp t1 edge
 xmtr t1 rstn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds t1 high while ck is gated low
@@ -44,20 +44,22 @@ xmtr t1 rstn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds t1 high while ck is gat
 * it. Keepers that fight a stage are long and narrow. The t1 keeper is clocked, so it
 * can be strong enough to clip the bump that the y precharge couples into t1.
 xmkn2 n2 xb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ ties n2 to vss while x is low
-xmkx1 xb x vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ sense inverter, firm enough to hold xb at its rail
-xmkx2 xb x vss vss sg13_lv_nmos w=0.3u l=0.13u $ sense inverter, firm enough to hold xb at its rail
+xmkx1 xb x vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ sense inverter at twice minimum shortens the xb bump
+xmkx2 xb x vss vss sg13_lv_nmos w=0.3u l=0.13u $ sense inverter at twice minimum shortens the xb bump
 xmkx3 x xb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
 xmkx4 x xb vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak keeper
 xmky1 y t1 vdd vdd sg13_lv_pmos w=0.15u l=0.4u $ weak keeper for y high
 * the clocked device sits next to y, so n4 is tied to vss or to y whenever ck couples it
 xmky2 y ck n4 vss sg13_lv_nmos w=0.15u l=0.13u $ keeps the low keeper off during precharge
 xmky3 n4 t1 vss vss sg13_lv_nmos w=0.15u l=0.4u $ weak keeper for y low
-xmq1 q1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ sharp clock for the next stage
-xmq2 q1 t1 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ sharp clock for the next stage
+* t1 rises a stage later than it falls, so the q1 inverter is skewed to even out q1's phases.
+* With a 200 ps phase the first static stage failed near 1.5 GHz at ss.
+xmq1 q1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ weak pull-up delays the q1 rise
+xmq2 q1 t1 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ strong pull-down advances the q1 fall
 xmkt1 t1 ck nk vdd sg13_lv_pmos w=1.5u l=0.13u  $ clocked keeper, on only while stage 3 is off
 xmkt3 nk q1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ clocked keeper, strong
 xmkt4 nk q1 vss vss sg13_lv_nmos w=0.15u l=0.13u  $ ties nk low while q1 is high, else q1 lifts it past vdd
-xmkt2 t1 q1 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ holds t1 low against the ck fall it sees through xmt8
+xmkt2 t1 q1 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ shortens the t1 dip that the ck fall couples through xmt8
 
 * two static divide by 2
 xs2 q1 rstn rst q2 vdd vss div8_toggle
