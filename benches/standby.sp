@@ -39,7 +39,8 @@ xtop ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vs
 xload_p outp vss cap_cmim w=7.3u l=7.3u
 xload_n outn vss cap_cmim w=7.3u l=7.3u
 
-* A transient holds no device noise, so a 20 fC kick across the tank starts the oscillator once its tail is on.
+* A transient holds no device noise, so a 20 fC kick across the tank starts the oscillator once its
+* tail is on.
 ikick xtop.la xtop.lb pulse(0 1m 333.3n 10p 10p 10p 1)
 
 * trtol=3 keeps the steps near 2 ps while the oscillator runs, where the varactors' internal equations
