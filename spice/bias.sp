@@ -60,19 +60,17 @@ xw_vbank vbank vss cparasitic c=10f
 
 * off-bias follower on vbank
 * while the oscillator is enabled, a follower sources the off drains' charge, so a bit turning off settles in a few ns
-* in standby the follower and its sink are off and the ladder holds vbank, while the replica stays on so the gate is ready at wake
+* in standby the switch and the sink open and the ladder holds vbank, while the replica stays on so the gate is ready at wake
 xp_replica replica_gate mirror vcc vcc sg13_hv_pmos w=3.5u l=2u  $ an eighth of xp_out, 1.56 ua
 xn_replica replica_gate replica_gate replica vss sg13_hv_nmos w=2u l=0.5u  $ a 64th of the follower, near its density
 xr_replica replica vss vss rppd w=1u l=1424u  $ 370 kohm, so the follower leaves vbank at the ladder's level
 xc_replica replica_gate vss cap_cmim w=36u l=36u  $ 2 pf holds the follower's gate through a band step
-* the supply switch takes the sink's gate through an inverter, because the latch's slow side would turn the follower on before its sink at wake
-xi_follow_p follow_off vco_on_hv vcc vcc sg13_hv_pmos w=1u l=0.45u  $ small inverter
-xi_follow_n follow_off vco_on_hv vss vss sg13_hv_nmos w=0.5u l=0.45u  $ small inverter
-xs_follow follow_drain follow_off vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2  $ supply switch, small drop at the 0.5 ma peak
-xn_follow follow_drain replica_gate vbank vss sg13_hv_nmos w=128u l=0.5u ng=16  $ 64 times the replica at about 90 ua
-xr_sink vbank sink vss rppd w=1u l=23u  $ 6 kohm, about 90 ua below the switch
+xn_follow vcc replica_gate follow vss sg13_hv_nmos w=128u l=0.5u ng=16  $ 64 times the replica at about 90 ua
+xs_follow follow vco_on_hv vbank vss sg13_hv_nmos w=40u l=0.45u ng=4  $ 1.9 v of gate drive, well under the follower's 1/gm; the drain stays on vcc, so wake moves little gate charge
+xr_sink follow sink vss rppd w=1u l=23u  $ 6 kohm, about 90 ua below the switch
 xs_sink sink vco_on_hv vss vss sg13_hv_nmos w=2u l=0.45u  $ switch, about 0.1 v at the sink's current
-xw_follow follow_drain vss cparasitic c=10f
+xn_keep follow copy vss vss sg13_hv_nmos w=0.3u l=6u  $ about 0.15 ua in standby holds the follower near conduction, so wake moves its gate less
+xw_follow follow vss cparasitic c=10f
 
 * reference leg of the output legs
 * a copy of the ladder current feeds a diode of its own, so the charge that an enable's switch
