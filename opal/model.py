@@ -11,16 +11,17 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class Loop:
-    # the drawn filter at tt, wiring and precharge gates included
+    # the drawn filter at tt, wiring and precharge gates included, and the oscillator's load and gain at tt;
+    # r_ripple is the oscillator's ripple filter in series with c_vctrl, 5.96 kohm at tt when it is drawn
     icp: float = 200e-6
-    r1: float = 8.85e3
-    c1: float = 16.0e-12
-    c2: float = 0.215e-12
-    r3: float = 0.99e3
-    c3: float = 0.12e-12
-    c_vctrl: float = 0.27e-12
+    r1: float = 7.64e3
+    c1: float = 20.0e-12
+    c2: float = 0.115e-12
+    r3: float = 0.49e3
+    c3: float = 0.07e-12
+    c_vctrl: float = 0.60e-12
     r_ripple: float = 0.0
-    kvco_hz_per_v: float = 584e6
+    kvco_hz_per_v: float = 698e6
     n: int = 32
     fref: float = 312.5e6
     pfd_delay: float | None = None
@@ -168,7 +169,7 @@ class _Filter:
 
     def __init__(self, loop):
         g1, g3 = 1 / loop.r1, 1 / loop.r3
-        if loop.r_ripple > 0:
+        if loop.r_ripple > 0 and loop.c_vctrl > 0:
             g4 = 1 / loop.r_ripple
             capacitance = np.array([loop.c2, loop.c1, loop.c3, loop.c_vctrl])
             conductance = np.array([[g1 + g3, -g1, -g3, 0.0],

@@ -158,7 +158,7 @@ def filter_noise_at_vctrl(loop, frequency, temperature_c):
     # thermal noise of each resistor at the oscillator's control node with the pump open, V^2/Hz each
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     kt4 = 4 * BOLTZMANN * (temperature_c + 273.15)
-    ripple = loop.r_ripple > 0
+    ripple = loop.r_ripple > 0 and loop.c_vctrl > 0
     size = 4 if ripple else 3
     branches = [("r1", loop.r1, 0, 1), ("r3", loop.r3, 0, 2)] + ([("ripple", loop.r_ripple, 2, 3)] if ripple else [])
     results = {name: np.empty(s.shape) for name, *_ in branches}

@@ -1,14 +1,15 @@
 .subckt loopfilter cp vctrl drv prech vdd vss
 
 * filter
-xc2 cp vss cap_cmim w=11.49u l=11.49u  $ 0.2 pf, small because the varactors' load sits beside it at the crossover
-xr1 cp zero vss rppd w=1u l=34.17u  $ 8.85 kohm, sets 5.0 mhz at the measured 584 mhz/v
-xc1a zero vss cap_cmim w=51.6u l=51.6u  $ quarter of 16 pF
-xc1b zero vss cap_cmim w=51.6u l=51.6u  $ quarter of 16 pF
-xc1c zero vss cap_cmim w=51.6u l=51.6u  $ quarter of 16 pF
-xc1d zero vss cap_cmim w=51.6u l=51.6u  $ quarter of 16 pF
-xr3 cp vctrl vss rppd w=1u l=3.59u  $ 1 kohm, keeps the pole with the varactors' 0.27 pf near 400 mhz
-xc3 vctrl vss cap_cmim w=8.11u l=8.11u  $ 0.1 pf at the oscillator's pin
+xc2 cp vss cap_cmim w=8.11u l=8.11u  $ 0.1 pf, small because the varactors' load sits beside it at the crossover
+xr1 cp zero vss rppd w=1u l=29.46u  $ 7.64 kohm, sets 5.0 mhz at the measured 698 mhz/v
+xc1a zero vss cap_cmim w=51.6u l=51.6u  $ fifth of 20 pf, which puts the zero low enough for the ripple filter's pole
+xc1b zero vss cap_cmim w=51.6u l=51.6u  $ fifth of 20 pf
+xc1c zero vss cap_cmim w=51.6u l=51.6u  $ fifth of 20 pf
+xc1d zero vss cap_cmim w=51.6u l=51.6u  $ fifth of 20 pf
+xc1e zero vss cap_cmim w=51.6u l=51.6u  $ fifth of 20 pf
+xr3 cp vctrl vss rppd w=1u l=1.64u  $ 0.5 kohm, the oscillator's own ripple filter does the spur filtering
+xc3 vctrl vss cap_cmim w=5.71u l=5.71u  $ 0.05 pf at the oscillator's pin
 
 * precharge gates
 xi1 prechb prech vss vss sg13_lv_nmos w=0.5u l=0.13u

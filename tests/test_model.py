@@ -9,9 +9,9 @@ from scipy.linalg import expm
 from opal import model
 from opal.model import Loop, ModelError
 
-# the plan's filter and gain serve the behaviour tests, and Loop() is the drawn filter
+# the plan's filter and gain serve the behaviour tests, and DRAWN is the drawn filter with the oscillator's ripple filter
 PLAN = Loop(r1=10.5e3, c1=16e-12, c2=0.5e-12, r3=8e3, c3=0.15e-12, c_vctrl=0.0, kvco_hz_per_v=500e6)
-DRAWN = Loop()
+DRAWN = Loop(r_ripple=5.96e3)
 TREF = 1 / PLAN.fref
 TOTAL_C = PLAN.c1 + PLAN.c2 + PLAN.c_out
 
@@ -67,10 +67,10 @@ def test_plan_loop_figures():
 
 
 def test_drawn_loop_figures():
-    # the filter as drawn, with the varactors' 0.27 pF and the gain measured at tt
+    # the filter as drawn, with the oscillator's ripple filter, load and gain measured at tt
     assert DRAWN.unity_gain_hz() == pytest.approx(5.0e6, rel=0.01)
-    assert DRAWN.phase_margin_deg() == pytest.approx(64.6, abs=0.2)
-    assert replace(DRAWN, kvco_hz_per_v=800e6).phase_margin_deg() == pytest.approx(63.5, abs=0.2)
+    assert DRAWN.phase_margin_deg() == pytest.approx(58.5, abs=0.2)
+    assert replace(DRAWN, kvco_hz_per_v=800e6).phase_margin_deg() == pytest.approx(57.4, abs=0.2)
     assert replace(DRAWN, r1=1.05e3).phase_margin_deg() < 45
 
 
@@ -269,7 +269,7 @@ def test_settling_time_refuses_a_moving_trace():
 
 # ripple filter between vctrl and the varactors
 
-RIPPLE = replace(DRAWN, c_vctrl=0.6e-12, r_ripple=6e3)
+RIPPLE = DRAWN
 
 
 def test_ripple_filter_adds_its_pole_to_the_margin():
@@ -283,7 +283,7 @@ def test_ripple_filter_adds_its_pole_to_the_margin():
 def test_ripple_filter_in_the_time_domain():
     tiny = replace(DRAWN, r_ripple=1.0)
     assert model.phase_step_response(tiny, n_cycles=120) == pytest.approx(
-        model.phase_step_response(DRAWN, n_cycles=120), abs=0.01e-12)
+        model.phase_step_response(replace(DRAWN, r_ripple=0.0), n_cycles=120), abs=0.01e-12)
     errors = model.phase_step_response(RIPPLE, step=200e-12, n_cycles=200)
     times = np.arange(1, errors.size + 1) * TREF
     linear = model.linear_step_response(RIPPLE, times, step=200e-12)

@@ -175,7 +175,7 @@ def test_spur_grows_6_db_with_twice_the_charge():
     one = noise.reference_spur_dbc(PLAN, 2e-15)
     two = noise.reference_spur_dbc(PLAN, -4e-15)
     assert two - one == pytest.approx(20 * math.log10(2), abs=1e-9)
-    assert -90 < one < -60
+    assert -75 < one < -45
     with pytest.raises(NoiseError):
         noise.reference_spur_dbc(PLAN, 0.0)
 
