@@ -328,7 +328,8 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch):
         raise SimulationError(f"the first fb edge moved {shift * 1e12:.2f} ps from the free run's: the two runs "
                               "did not start from one operating point")
     osc_edges = measure.crossings(time, vop - von, 0.0, "rise")
-    periods = int(np.count_nonzero((osc_edges >= fb_edges[0]) & (osc_edges < fb_edges[10])))
+    # counted from the second fb edge, since the first comes late after the restart and can leave a period out
+    periods = int(np.count_nonzero((osc_edges >= fb_edges[1]) & (osc_edges < fb_edges[10])))
     errors = measure.phase_error(ref_edges[:cycles], fb_edges[:cycles])
     free_errors = errors[0] + drift * np.maximum(np.arange(cycles) - 1, 0)
     correction = measure.correction_per_cycle(errors, free_errors)
@@ -359,7 +360,7 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch):
     say("vctrl_move_mv", (vctrl_end - vctrl_start) * 1e3)
     print(f"lv stress {worst:.4f} V at {where}")
     right_sign = correction * errors[0] < 0
-    return periods == 10 * N and bool(right_sign), power, worst
+    return periods == 9 * N and bool(right_sign), power, worst
 
 
 # benches
