@@ -83,34 +83,33 @@ xdo10 da2 da1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xdo11 dn da2 vss vss sg13_lv_nmos w=3u l=0.13u  $ as dnb
 xdo12 dn da2 vdd vdd sg13_lv_pmos w=6u l=0.13u
 
-* near flag clock: either flop up, delayed by the reset pulse and about 50 ps more
-xna1 busy uqb vdd vdd sg13_lv_pmos w=2u l=0.13u  $ nand of the buffered complements, high while either flop is up
+* near flag: the second flop up within a set delay of the first, read from the buffered copies
+* part of the delay is a resistor and a capacitor, which move less over the corners than gates do;
+* with gates alone the window doubled from ff to ss
+xna1 busy uqb vdd vdd sg13_lv_pmos w=2u l=0.13u  $ nand of the buffered copies, rises with the first flop
 xna2 busy dqb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xna3 nn1 uqb vss vss sg13_lv_nmos w=2u l=0.13u
-xna4 busy dqb nn1 vss sg13_lv_nmos w=2u l=0.13u
-xna5 nn1 uqb vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while uqb is low
-xne1 ne1 busy vss vss sg13_lv_nmos w=0.5u l=0.13u  $ inverter chain: plain stages with sharp edges
-xne2 ne1 busy vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne3 ne2 ne1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xne4 ne2 ne1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne5 ne3 ne2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xne6 ne3 ne2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne7 ne4 ne3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xne8 ne4 ne3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne9 ne5 ne4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xne10 ne5 ne4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne11 ne6 ne5 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xne12 ne6 ne5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne13 ne7 ne6 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xne14 ne7 ne6 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne15 ne8 ne7 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xne16 ne8 ne7 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne17 ne9 ne8 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xne18 ne9 ne8 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne19 nck ne9 vss vss sg13_lv_nmos w=1u l=0.13u  $ drives three flop gates
-xne20 nck ne9 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xna3 busy uqb nn1 vss sg13_lv_nmos w=1u l=0.13u  $ two pairs in opposite order, so either flop sees the same gate
+xna4 nn1 dqb vss vss sg13_lv_nmos w=1u l=0.13u
+xna5 busy dqb nn2 vss sg13_lv_nmos w=1u l=0.13u
+xna6 nn2 uqb vss vss sg13_lv_nmos w=1u l=0.13u
+xna7 nn1 dqb vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while dqb is low
+xna8 nn2 uqb vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while uqb is low
+xnb1 np1 uqb vdd vdd sg13_lv_pmos w=3u l=0.13u  $ nor of the buffered copies, rises with the second flop; two pairs in opposite order
+xnb2 both dqb np1 vdd sg13_lv_pmos w=3u l=0.13u
+xnb3 np2 dqb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xnb4 both uqb np2 vdd sg13_lv_pmos w=3u l=0.13u
+xnb5 both uqb vss vss sg13_lv_nmos w=1u l=0.13u
+xnb6 both dqb vss vss sg13_lv_nmos w=1u l=0.13u
+xnb7 np1 uqb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while uqb is high
+xnb8 np2 dqb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while dqb is high
+xne1 nr1 busy vss vss sg13_lv_nmos w=1u l=0.13u  $ drives the rc stage
+xne2 nr1 busy vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnr1 nr1 nr2 vss rppd w=1u l=8.9u  $ 2.3 kohm, trimmed for a window of 58 to 97 ps over the corners
+xnc1 nr2 vss cap_cmim w=2.4u l=2.4u  $ about 9 fF
+xne3 nck nr2 vss vss sg13_lv_nmos w=1u l=0.13u  $ drives three flop gates
+xne4 nck nr2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* near flop: six-nand edge-triggered flop that samples busy on nck
+* near flop: six-nand edge-triggered flop that samples both on nck
 xf11 f1 f4 f1n vss sg13_lv_nmos w=1u l=0.13u  $ nand2 stages of the flop, minimum for speed
 xf12 f1n f2 vss vss sg13_lv_nmos w=1u l=0.13u
 xf13 f1 f4 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -130,10 +129,10 @@ xf36 f3 f4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xf37 f3n1 f2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while f2 is low
 xf38 f3n2 f4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while f4 is low
 xf41 f4 f3 f4n vss sg13_lv_nmos w=1u l=0.13u  $ as f1
-xf42 f4n busy vss vss sg13_lv_nmos w=1u l=0.13u
+xf42 f4n both vss vss sg13_lv_nmos w=1u l=0.13u
 xf43 f4 f3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xf44 f4 busy vdd vdd sg13_lv_pmos w=1u l=0.13u
-xf45 f4n busy vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while busy is low
+xf44 f4 both vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf45 f4n both vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while both is low
 xf51 fq f2 f5n vss sg13_lv_nmos w=1u l=0.13u  $ output latch
 xf52 f5n fqb vss vss sg13_lv_nmos w=1u l=0.13u
 xf53 fq f2 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -146,9 +145,9 @@ xf64 fqb fq vdd vdd sg13_lv_pmos w=1u l=0.13u
 xf65 f6n fq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while fq is low
 
 * near output: en low clears it
-xno1 nearb fqb non1 vss sg13_lv_nmos w=1u l=0.13u  $ nand with en
+xno1 nearb fq non1 vss sg13_lv_nmos w=1u l=0.13u  $ nand with en
 xno2 non1 en vss vss sg13_lv_nmos w=1u l=0.13u
-xno3 nearb fqb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno3 nearb fq vdd vdd sg13_lv_pmos w=1u l=0.13u
 xno4 nearb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xno5 non1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while en is low
 xso1 near nearb vss vss sg13_lv_nmos w=1u l=0.13u  $ drives the wire to the logic
