@@ -1,4 +1,4 @@
-band step: bank rail droop and bias currents as the band code steps, oscillator tail off
+band step: bank rail droop, bias currents and the off bias's settling as the band code steps, oscillator tail off
 
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
