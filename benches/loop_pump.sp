@@ -28,7 +28,7 @@ xbias 0 0 cp_en 0 icp 0 0 0 0 0 0 vpl vpm vph vvar vbank vbg vcc vdd vss bias
 xpump up upb dn dnb cp_en prech vsel0 vsel1 icp vpl vpm vph cp drv vdd vss chargepump
 xfilter cp vctrl drv prech vdd vss loopfilter
 
-vcp cp 0 @VLOCK@
+vcp cp 0 dc @VLOCK@ ac 1
 
 .control
 op
@@ -44,5 +44,12 @@ alter vdnb dc = 0
 op
 let dnua = -1e6*i(vcp)
 echo "loop_pump_dn_ua = $&dnua"
+
+* capacitance at cp with both switches off, above the replica's 1.6 mhz input filter
+alter vdn dc = 0
+alter vdnb dc = $&vl
+ac lin 1 50meg 50meg
+let ccp = -imag(i(vcp))/(2*pi*50e6)
+echo "loop_pump_cp_f = $&ccp"
 .endc
 .end

@@ -28,7 +28,9 @@ xwire_fb fb vss cparasitic c=10f
 
 * oscillator and dividers as one phase accumulator fitted to their benches
 * phase is held as the offset from an ideal clock at fref, so the integrated node stays small
-cvarload vctrl 0 @CVCTRL@
+* the oscillator's load is its ripple resistance and varactor capacitance, and the frequency follows the far end
+rvarload vctrl vtune @RRIPPLE@
+cvarload vtune 0 @CVCTRL@
 bphase 0 phase i='@FOSC@/@N@ - @FREF@'
 cphase phase 0 1
 rphase phase 0 1e12
@@ -37,7 +39,7 @@ rfb fb_src fb 100
 
 * detector flops preset to their reset state: left free, the operating point can leave a flop set,
 * which dumps charge into the filter before the first edge
-.ic v(phase)=@PHI0@ v(cp)=@VLOCK@ v(vctrl)=@VLOCK@ @IC_EXTRA@
+.ic v(phase)=@PHI0@ v(cp)=@VLOCK@ v(vctrl)=@VLOCK@ v(vtune)=@VLOCK@ @IC_EXTRA@
 + v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uy)={vdd} v(xpfd.dy)={vdd}
 .tran 1p @TSTOP@ 0 @TMAX@
 .control

@@ -138,12 +138,15 @@ def loop_pump(corner, vlock):
     found = figures((folder / "ngspice.log").read_text())
     try:
         up, down = found["loop_pump_up_ua"][-1] * 1e-6, found["loop_pump_dn_ua"][-1] * 1e-6
+        capacitance = found["loop_pump_cp_f"][-1]
     except KeyError as missing:
         raise SimulationError(f"the loop pump deck printed no {missing}") from None
     if not (0 < up < 1e-3 and 0 < down < 1e-3):
         raise SimulationError(f"implausible pump currents {up * 1e6:.1f} and {down * 1e6:.1f} uA")
+    if not 0 <= capacitance < 2e-12:
+        raise SimulationError(f"implausible pump capacitance at cp {capacitance}")
     say("loop_pump_cpu_s", cpu)
-    return up, down
+    return up, down, capacitance
 
 
 def fitted_loop(corner, tuning, target):
@@ -160,7 +163,7 @@ def fitted_loop(corner, tuning, target):
 
 def settling_run(corner, tuning, band, vlock, loop):
     coefficients = fit.polynomial(tuning, band)
-    frequency = " + ".join(f"({c:.12e})*pwr(v(vctrl),{power})" if power else f"({c:.12e})"
+    frequency = " + ".join(f"({c:.12e})*pwr(v(vtune),{power})" if power else f"({c:.12e})"
                            for power, c in enumerate(coefficients))
     tref = 1 / FREF
     first_edge = 2e-9
@@ -170,7 +173,7 @@ def settling_run(corner, tuning, band, vlock, loop):
     values = {
         "HEADER": corner.header, "NETLIST": corner.netlist, "FOSC": f"({frequency})", "N": N, "FREF": FREF,
         "TREF0": first_edge, "TREF": tref, "THIGH": tref / 2 - 30e-12, "PHI0": phase0, "VLOCK": vlock,
-        "CVCTRL": max(loop.c_vctrl, 1e-18), "SHARP": 34, "FBDELAY": crossing * FREF, "TSTOP": SETTLE_TIME + first_edge,
+        "CVCTRL": max(loop.c_vctrl, 1e-18), "RRIPPLE": max(loop.r_ripple, 1.0), "SHARP": 34, "FBDELAY": crossing * FREF, "TSTOP": SETTLE_TIME + first_edge,
         "TMAX": SETTLE_TMAX, "IC_EXTRA": f"v(xfilter.{FILTER_NODE})={vlock}",
     }
     folder, cpu = run("settle", fill(bench_text("loop_settle.sp"), values), corner)
@@ -372,12 +375,19 @@ def loop_bench(corner):
     say("band", band)
     say("vlock_v", vlock)
 
-    # the settling run's own bias cell, pump current at the locked vctrl and filter at the corner
-    up, down = loop_pump(corner, vlock)
-    loop = dataclasses.replace(loop, icp=(up + down) / 2, **filter_values(corner))
+    # the settling run's own bias cell, pump current at the locked vctrl and filter at the corner;
+    # the pump's switches and replica input add their capacitance at cp to the filter's c2
+    up, down, pump_cp = loop_pump(corner, vlock)
+    elements = filter_values(corner)
+    elements["c2"] += pump_cp
+    r_ripple, c_vctrl = vctrl_impedance(corner, band, vlock)
+    loop = dataclasses.replace(loop, icp=(up + down) / 2, r_ripple=r_ripple, c_vctrl=c_vctrl, **elements)
     mismatch = (up - down) / loop.icp
     say("loop_icp_ua", loop.icp * 1e6)
     say("loop_mismatch_pct", mismatch * 100)
+    say("pump_cp_ff", pump_cp * 1e15)
+    say("r_ripple_ohm", r_ripple)
+    say("c_vctrl_ff", c_vctrl * 1e15)
     ref_edges, errors, state = settling_run(corner, tuning, band, vlock, loop)
     tail = errors[-10:]
     settled = bool(np.all(np.abs(tail) <= 20e-12) and np.ptp(tail) < 1e-12)
