@@ -54,7 +54,7 @@ xu8 var4 var3 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu9 var3 var2 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu10 var2 var1 vss rppd w=0.5u l=30.87u  $ 16 kohm unit
 xu11 var1 vss vss rppd w=0.5u l=30.87u  $ 16 kohm unit
-xc_vbank vbank vss cap_cmim w=18.2u l=18.2u  $ 0.5 pf for the first edge of a band step; more would slow the follower's last few mv
+xc_vbank vbank vss cap_cmim w=18.2u l=18.2u  $ 0.5 pf for the first edge of a band step, since more would slow the follower's last few mv
 xw_vvar vvar vss cparasitic c=10f
 xw_vbank vbank vss cparasitic c=10f
 
@@ -65,11 +65,12 @@ xp_replica replica_gate mirror vcc vcc sg13_hv_pmos w=3.5u l=2u  $ an eighth of 
 xn_replica replica_gate replica_gate replica vss sg13_hv_nmos w=2u l=0.5u  $ a 64th of the follower, near its density
 xr_replica replica vss vss rppd w=1u l=1424u  $ 370 kohm, so the follower leaves vbank at the ladder's level
 xc_replica replica_gate vss cap_cmim w=36u l=36u  $ 2 pf holds the follower's gate through a band step
+* the switch sits at the follower's source, so the drain stays on vcc and a wake moves little of the gate's charge
 xn_follow vcc replica_gate follow vss sg13_hv_nmos w=128u l=0.5u ng=16  $ 64 times the replica at about 90 ua
-xs_follow follow vco_on_hv vbank vss sg13_hv_nmos w=40u l=0.45u ng=4  $ 1.9 v of gate drive, well under the follower's 1/gm; the drain stays on vcc, so wake moves little gate charge
-xr_sink follow sink vss rppd w=1u l=23u  $ 6 kohm, about 90 ua below the switch
+xs_follow follow vco_on_hv vbank vss sg13_hv_nmos w=40u l=0.45u ng=4  $ 1.9 v of gate drive, well under the follower's 1/gm
+xr_sink follow sink vss rppd w=1u l=23u  $ 6 kohm, about 90 ua
 xs_sink sink vco_on_hv vss vss sg13_hv_nmos w=2u l=0.45u  $ switch, about 0.1 v at the sink's current
-xn_keep follow copy vss vss sg13_hv_nmos w=0.3u l=6u  $ about 0.15 ua in standby holds the follower near conduction, so wake moves its gate less
+xn_keep follow copy vss vss sg13_hv_nmos w=0.3u l=6u  $ about 0.15 ua holds the follower near conduction in standby
 xw_follow follow vss cparasitic c=10f
 
 * reference leg of the output legs
