@@ -37,7 +37,11 @@ xmt6 n2 ck vss vss sg13_lv_nmos w=3u l=0.13u $ stacked nmos, y falls early in th
 xmt7 t1 y vdd vdd sg13_lv_pmos w=4u l=0.13u  $ fast t1 rise, which comes a stage later than its fall
 xmt8 t1 ck n3 vss sg13_lv_nmos w=2.5u l=0.13u  $ stacked nmos, sharp t1 edge
 xmt9 n3 y vss vss sg13_lv_nmos w=2.5u l=0.13u  $ stacked nmos, sharp t1 edge
-xmtr t1 rstn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds t1 high while ck is gated low
+* Reset holds t1 low, so q1 falls on the first ck edge and every fb rise, the first one
+* included, comes from the second ck edge on. Started from t1 high, the first fb edge came
+* from the first ck pulse, which is late when restart lands near a clk edge, and the first fb
+* period then read 31 at ss and -40 C.
+xmtr t1 rst vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds t1 low while ck is gated low
 
 * Keepers hold every dynamic node and the stack nodes are tied, so
 * clock feedthrough and leakage can neither hold a node past the rail for long nor flip
