@@ -13,11 +13,13 @@ xmei2 enb en vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum inverter
 xmhead vsw enb vdd vdd sg13_lv_pmos w=16u l=0.13u  $ small drop at the four inverters' current
 xmdec vss vsw vss vss sg13_lv_nmos w=4u l=2u  $ about 70 fF of local decoupling
 
-* When disabled the switched stages float, so each output is held at a rail and out goes low.
-xmoffa a1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds a1 low when disabled
-xmoffb b1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds b1 high when disabled
-xmoffa2 a2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds a2 low when disabled
-xmoffb2 b2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds b2 low when disabled, so out is low
+* When disabled the switched stages float. a1 and b1, and through the feedback resistors ap and an,
+* rest one threshold below vdd, so the dividers' common-mode drop of about 0.85 V at wake leaves the
+* gates above ground. a2 and b2 are held high, so no stage conducts in standby and out rests high.
+xmoffa a1 enb vdd vss sg13_lv_nmos w=0.3u l=0.13u  $ follower, holds a1 near 1.1 V when disabled
+xmoffb b1 enb vdd vss sg13_lv_nmos w=0.3u l=0.13u  $ follower, holds b1 near 1.1 V when disabled
+xmoffa2 a2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds a2 high when disabled
+xmoffb2 b2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds b2 high when disabled
 
 * The input is ac coupled so that no sg13_lv gate sees the vcc-level common mode.
 xcp inp ap cap_cmim w=6u l=6u  $ 54 fF, ten times the first-stage gate
