@@ -74,15 +74,14 @@ def tuning_run(corner, name, codes, levels):
     return found
 
 
-def held_tuning(corner, name, codes, known):
+def held_tuning(corner, code, known):
     # a ramp reads the curve low against a held vctrl, by up to 90 mV at ss, since the varactor taps lag it,
     # so every point starts from its own operating point
-    levels = [level for level in CURVE_LEVELS if (codes[0], level) not in known]
     found = dict(known)
-    found.update(tuning_run(corner, name, codes, levels))
-    rows = ["band,vctrl_v,freq_hz"] + [f"{code},{level:.3f},{found[code, level]:.6e}"
-                                       for code in codes for level in CURVE_LEVELS]
-    path = corner.folder / f"{name}.csv"
+    found.update(tuning_run(corner, f"tuning_band{code}", [code],
+                            [level for level in CURVE_LEVELS if (code, level) not in known]))
+    rows = ["band,vctrl_v,freq_hz"] + [f"{code},{level:.3f},{found[code, level]:.6e}" for level in CURVE_LEVELS]
+    path = corner.folder / f"tuning_band{code}.csv"
     path.write_text("\n".join(rows) + "\n")
     return fit.load_tuning(path)
 
@@ -104,7 +103,7 @@ def oscillator_tuning(corner, low, high):
     curves = {}
     for code in codes:
         known = {key: value for key, value in search.items() if key[0] == code}
-        curves.update(held_tuning(corner, f"tuning_band{code}", [code], known))
+        curves.update(held_tuning(corner, code, known))
     return curves
 
 
