@@ -55,7 +55,7 @@ xpfd_input fb 0 cparasitic c=3f  $ detector input, one 0.5 and 1 um inverter
 * A copy of the chain takes a sine swept from 10 to 14.5 GHz beside the lowest-band run, at the
 * oscillator's level and swing from the top-band run, so the margin is read past the top band.
 * Its 25 uA bias currents come from sources that stay at 0 until the sweep.
-.param fsweep=10e9 rate=3e17
+.param fsweep=10e9 rate=2.78e17
 vsweep_cm sweep_cm 0 0
 vsweep_amp sweep_amp 0 0
 bsweep_p sweep_ps 0 v = v(sweep_cm) + v(sweep_amp)*sin(6.283185307*({fsweep} + 0.5*{rate}*time)*time)
@@ -93,18 +93,18 @@ save vop von fb vdd mp mn m1p m1n m2p m2n mclk25 xmdiv8.q1 xmdiv8.q2 mfb
 set steps = 0
 
 * highest band, vctrl at vdd
-tran 2p 13.5n 0 2p
+tran 2p 14n 0 2p
 wrdata divider_high.txt v(vop) v(von) v(fb) v(vdd)
 let vl = v(vdd)[0]
 set vlogic = $&vl
 
 * block currents while dividing the top band
-meas tran i_div1 avg vcc_div1#branch from=4.5n to=13.5n
-meas tran i_div2 avg vcc_div2#branch from=4.5n to=13.5n
-meas tran i_conv_vcc avg vcc_conv#branch from=4.5n to=13.5n
-meas tran i_conv_vdd avg vdd_conv#branch from=4.5n to=13.5n
-meas tran i_retime avg vdd_retime#branch from=4.5n to=13.5n
-meas tran i_div8 avg vdd_div8#branch from=4.5n to=13.5n
+meas tran i_div1 avg vcc_div1#branch from=4.5n to=14n
+meas tran i_div2 avg vcc_div2#branch from=4.5n to=14n
+meas tran i_conv_vcc avg vcc_conv#branch from=4.5n to=14n
+meas tran i_conv_vdd avg vdd_conv#branch from=4.5n to=14n
+meas tran i_retime avg vdd_retime#branch from=4.5n to=14n
+meas tran i_div8 avg vdd_div8#branch from=4.5n to=14n
 let div1_vcc_ua = -1e6*i_div1
 let div2_vcc_ua = -1e6*i_div2
 let conv_vcc_ua = -1e6*i_conv_vcc
@@ -119,9 +119,9 @@ echo "retime_vdd_ua = $&retime_vdd_ua"
 echo "div8_vdd_ua = $&div8_vdd_ua"
 
 * oscillator level and swing for the sweep
-meas tran vop_mean avg v(vop) from=9n to=13.5n
-meas tran vop_max max v(vop) from=9n to=13.5n
-meas tran vop_min min v(vop) from=9n to=13.5n
+meas tran vop_mean avg v(vop) from=9.5n to=14n
+meas tran vop_max max v(vop) from=9.5n to=14n
+meas tran vop_min min v(vop) from=9.5n to=14n
 let swing = (vop_max - vop_min)/2
 set sweep_cm = $&vop_mean
 set sweep_amp = $&swing
@@ -141,7 +141,7 @@ alter imdiv2 dc = 25u
 alter imconv dc = 25u
 alter vsweep_cm dc = $sweep_cm
 alter vsweep_amp dc = $sweep_amp
-tran 2p 15n 0 2p
+tran 2p 16.2n 0 2p
 wrdata divider_low.txt v(vop) v(von) v(fb) v(vdd)
 wrdata divider_sweep.txt v(mp) v(mn) v(m1p) v(m1n) v(m2p) v(m2n) v(mclk25) v(xmdiv8.q1) v(xmdiv8.q2) v(mfb) v(vdd)
 let n = $steps + length(time)
