@@ -20,7 +20,8 @@ vbit2 b2_s 0 0
 rbit2 b2_s b2 1k
 
 * vctrl holds 3 ns for start-up, then climbs 20 mv a nanosecond
-vctl vctrl_s 0 pwl(0 0.28 3n 0.28 32n 0.86)
+* the ramp runs on to 0.94 v because vt follows the pin about 70 mv behind through the ripple filter
+vctl vctrl_s 0 pwl(0 0.28 3n 0.28 36n 0.94)
 rctl vctrl_s vctrl 1k
 
 * oscillator, coil and its two real loads, the first divider and the output buffer
@@ -42,7 +43,7 @@ xbuf_load_n bufn 0 cap_cmim w=7.3u l=7.3u
 .options method=trap
 
 .control
-save vcc#branch lb outp outn vctrl xvco.vf xvco.nd xvco.u0a xvco.u0b xvco.u1a xvco.u1b xvco.u2a xvco.u2b xvco.u3a xvco.u3b xvco.d0a xvco.d0b xvco.d1a xvco.d1b xvco.d2a xvco.d2b xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 xvco.bi0 xvco.bi1 xvco.bi2 vbg xvco.eg vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la
+save vcc#branch vcc vctrl xvco.vt xvco.vf xvco.nd xvco.fd xvco.cg xvco.kd xvco.u0a xvco.u0b xvco.u1a xvco.u1b xvco.u2a xvco.u2b xvco.u3a xvco.u3b xvco.d0a xvco.d0b xvco.d1a xvco.d1b xvco.d2a xvco.d2b xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 xvco.bi0 xvco.bi1 xvco.bi2 xvco.off0 xvco.off1 xvco.off2 vbank vbg xvco.eg vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la lb xvco.e ivco xvco.e4 xvco.pm xvco.e9 xvco.dm xvco.e10 xvco.te xvco.e11 xvco.e12 outp outn xvco.c7 xvco.c8 xvco.e7 xvco.e8
 op
 let vl = v(vdd)
 set vlogic = $&vl
@@ -62,11 +63,14 @@ foreach code 0 1 2 3 4 5 6 7
   alter vbit0 dc = $&v0
   alter vbit1 dc = $&v1
   alter vbit2 dc = $&v2
-  tran 2p 32n 0 2p
+  tran 2p 36n 0 2p
   let vdiff = v(la) - v(lb)
   let vout = v(outp) - v(outn)
-  wrdata band{$code}.txt vdiff vctrl v(la) vout
-  meas tran icc avg vcc#branch from=20n to=32n
+
+  * windows are read on vt, which equals vctrl at rest, since the pin leads it during the ramp
+  wrdata band{$code}.txt vdiff xvco.vt v(la) vout
+  wrdata hbt_band{$code}.txt la lb xvco.e ivco xvco.e4 xvco.pm xvco.e9 xvco.dm xvco.e10 xvco.te xvco.e11 xvco.e12 vcc outp outn xvco.c7 xvco.c8 xvco.e7 xvco.e8
+  meas tran icc avg vcc#branch from=20n to=36n
   let icc_ma = -1000*icc
   echo "icc_band{$code}_ma = $&icc_ma"
   let n = $steps + length(time)
@@ -85,7 +89,8 @@ foreach vc 0 1
     let vcv = $vc*$vlogic
     alter @vctl[pwl] = [ 0 $&vcv 1n $&vcv ]
     tran 2p 4n 0 2p
-    wrdata stress_v{$vc}_c{$code}.txt vctrl xvco.vf xvco.nd xvco.u0a xvco.u0b xvco.u1a xvco.u1b xvco.u2a xvco.u2b xvco.u3a xvco.u3b xvco.d0a xvco.d0b xvco.d1a xvco.d1b xvco.d2a xvco.d2b xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 xvco.bi0 xvco.bi1 xvco.bi2 vbg xvco.eg vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la
+    wrdata stress_v{$vc}_c{$code}.txt vctrl xvco.vt xvco.vf xvco.nd xvco.fd xvco.cg xvco.kd xvco.u0a xvco.u0b xvco.u1a xvco.u1b xvco.u2a xvco.u2b xvco.u3a xvco.u3b xvco.d0a xvco.d0b xvco.d1a xvco.d1b xvco.d2a xvco.d2b xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 xvco.bi0 xvco.bi1 xvco.bi2 xvco.off0 xvco.off1 xvco.off2 vbank vbg xvco.eg vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la
+    wrdata hbt_v{$vc}_c{$code}.txt la lb xvco.e ivco xvco.e4 xvco.pm xvco.e9 xvco.dm xvco.e10 xvco.te xvco.e11 xvco.e12 vcc outp outn xvco.c7 xvco.c8 xvco.e7 xvco.e8
     let n = $steps + length(time)
     set steps = $&n
     destroy all

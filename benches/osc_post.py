@@ -20,25 +20,39 @@ RANGE_HIGH_HZ = 10.25e9
 
 # column order of the stress files, after the time column
 STRESS_NODES = (
-    "vctrl vf nd u0a u0b u1a u1b u2a u2b u3a u3b"
-    " d0a d0b d1a d1b d2a d2b x0a x0b g0 x1a x1b g1 x2a x2b g2 n0 n1 n2 bi0 bi1 bi2 vbg "
+    "vctrl vt vf nd fd cg kd u0a u0b u1a u1b u2a u2b u3a u3b"
+    " d0a d0b d1a d1b d2a d2b x0a x0b g0 x1a x1b g1 x2a x2b g2 n0 n1 n2 bi0 bi1 bi2 off0 off1 off2 vbank vbg "
     "eg vdd ts s4 s9 s10 s11 m11 s12 m12 s7 s8 la"
 ).split()
 
 # terminals of every sg13_lv device in the oscillator; 0 is vss
 LV_DEVICES = (
     [("vf", f"u{k}{side}", "0") for k in range(4) for side in "ab"]
-    + [("vctrl", f"d{k}{side}", "0") for k in range(3) for side in "ab"]
-    + [("vdd", "vctrl", "vf", "0"), ("vf", "nd", "0"), ("nd", "0")]
+    + [("vt", f"d{k}{side}", "0") for k in range(3) for side in "ab"]
+    + [("fd", "vt", "vf", "0"), ("vf", "nd", "0"), ("nd", "0")]
+    + [("0", "cg", "vt"), ("cg", "vdd"), ("kd", "0")]
     + [(f"x{k}a", f"g{k}", f"x{k}b", "0") for k in range(3)]
     + [(f"n{k}", f"bi{k}", "0", "vbg") for k in range(3)]
     + [(f"g{k}", f"n{k}", "0", "vbg") for k in range(3)]
+    + [(f"off{k}", f"bi{k}", "0") for k in range(3)]
+    + [(f"off{k}", f"bi{k}", "vbank") for k in range(3)]
     + [("ts", "eg", "0"), ("s9", "eg", "0"), ("s7", "eg", "0"), ("s8", "eg", "0")]
     + [("s4", "vdd", "0"), ("s10", "vdd", "0")]
     + [("s11", "eg", "m11"), ("m11", "bi1", "0"), ("s12", "eg", "m12"), ("m12", "bi2", "0")]
 )
 
 STRESS_CASES = [f"stress_v{v}_c{c}.txt" for v in (0, 1) for c in (0, 7)]
+
+# column order of the hbt files, and each oscillator hbt's collector and emitter
+HBT_NODES = "la lb e ivco e4 pm e9 dm e10 te e11 e12 vcc outp outn c7 c8 e7 e8".split()
+HBTS = {
+    "xq1": ("la", "e"), "xq2": ("lb", "e"), "xq3": ("e", "te"), "xq4": ("ivco", "e4"),
+    "xq5": ("vcc", "outp"), "xq6": ("vcc", "outn"), "xq7": ("c7", "e7"), "xq8": ("c8", "e8"),
+    "xq9": ("pm", "e9"), "xq10": ("dm", "e10"), "xq11": ("e", "e11"), "xq12": ("e", "e12"),
+}
+HBT_CASES = [(f"hbt_band{band}.txt", HOLD_S) for band in BANDS] + [
+    (f"hbt_v{v}_c{c}.txt", STRESS_SETTLE_S) for v in (0, 1) for c in (0, 7)
+]
 
 
 def window_edges(time, vctrl):
@@ -60,7 +74,7 @@ def window_edges(time, vctrl):
 def tuning_curve(path):
     data = load_wrdata(path)
     if data.shape[1] < 5:
-        raise MeasureError(f"{path}: expected vdiff, vctrl, la and vout")
+        raise MeasureError(f"{path}: expected vdiff, vt, la and vout")
     time, vdiff, vctrl = data[:, 0], data[:, 1], data[:, 2]
     levels, edges = window_edges(time, vctrl)
     centres = levels[:-1] + WINDOW_V / 2
@@ -106,6 +120,19 @@ def lv_stress(path):
     return worst
 
 
+def hbt_vce(path, settle):
+    data = load_wrdata(path)
+    if data.shape[1] != len(HBT_NODES) + 1:
+        raise MeasureError(f"{path}: expected {len(HBT_NODES)} nodes, found {data.shape[1] - 1}")
+    data = data[data[:, 0] >= settle]
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: ends before {settle * 1e9:.0f} ns")
+    nodes = {name: data[:, i + 1] for i, name in enumerate(HBT_NODES)}
+    peaks = {name: float(np.max(nodes[c] - nodes[e])) for name, (c, e) in HBTS.items()}
+    worst = max(peaks, key=peaks.get)
+    return peaks[worst], worst
+
+
 def main():
     # the run folder: an argument, else the sign-off tool's folder, else here
     os.chdir(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
@@ -121,6 +148,7 @@ def main():
         outputs.append(output)
 
     stress = max(lv_stress(name) for name in STRESS_CASES)
+    vce = max(hbt_vce(name, settle)[0] for name, settle in HBT_CASES)
     f_min = min(c.min() for c in curves)
     f_max = max(c.max() for c in curves)
 
@@ -133,6 +161,7 @@ def main():
     print(f"f_max_ghz = {f_max / 1e9:.4f}")
     print(f"overlap_pct = {overlap_pct(curves):.1f}")
     print(f"lv_stress_v = {stress:.4f}")
+    print(f"hbt_vce_v = {vce:.3f}")
     print(f"margin_low_pct = {100 * (RANGE_LOW_HZ - f_min) / RANGE_LOW_HZ:.2f}")
     print(f"margin_high_pct = {100 * (f_max - RANGE_HIGH_HZ) / RANGE_HIGH_HZ:.2f}")
     print(f"kvco_max_mhz_per_v = {max(gains):.0f}")

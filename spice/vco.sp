@@ -8,8 +8,9 @@ xcbb la bb cap_cmim w=10u l=10u  $ matched to xcba
 xrba ba vb vss rppd w=0.5u l=19.2u  $ 10 kohm, light load on the tank
 xrbb bb vb vss rppd w=0.5u l=19.2u  $ matched to xrba
 
-* base bias about 0.65 v below vcc
-xrvb1 vcc vb vss rppd w=0.5u l=26.4u  $ 13.7 kohm upper leg
+* base bias about 0.4 v below vcc
+* a base close to vcc lifts the common emitter, which holds the collector peak under the model's 1.6 v of vce
+xrvb1 vcc vb vss rppd w=0.5u l=12u  $ 6.9 kohm upper leg, vb at 0.84 of vcc
 xrvb2 vb vss vss rppd w=0.5u l=72u  $ 37 kohm lower leg, 50 ua divider
 xcvb vb vss cap_cmim w=20u l=20u  $ 0.6 pf holds vb quiet
 
@@ -46,10 +47,12 @@ xwtb tb vss cparasitic c=5f
 * emitter followers
 xq5 vcc la outp vss npn13G2 Nx=2  $ follower sized for 25 ff loads at 10 ghz
 xq6 vcc lb outn vss npn13G2 Nx=2  $ matched to xq5
-xq7 outp tb e7 vss npn13G2 Nx=2  $ 1.3 ma sink, enough to pull 50 ff through the falling half
+xq7 c7 tb e7 vss npn13G2 Nx=2  $ 1.3 ma sink, enough to pull 50 ff through the falling half
+xrc7 outp c7 vss rppd w=2u l=2.8u  $ 400 ohm drops 0.5 v, so the sink's vce stays under 1.6 v
 xre7 e7 s7 vss rppd w=2u l=0.96u  $ 160 ohm
 xm7 s7 eg vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ gate switch, 0.37 of xmte
-xq8 outn tb e8 vss npn13G2 Nx=2  $ matched to xq7
+xq8 c8 tb e8 vss npn13G2 Nx=2  $ matched to xq7
+xrc8 outn c8 vss rppd w=2u l=2.8u  $ matched to xrc7
 xre8 e8 s8 vss rppd w=2u l=0.96u  $ matched to xre7
 xm8 s8 eg vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ matched to xm7
 xwop outp vss cparasitic c=5f
@@ -60,26 +63,47 @@ xwon outn vss cparasitic c=5f
 xpm3 nd pm vcc vcc sg13_hv_pmos w=2u l=0.5u  $ 20 ua, a tenth of xpm1
 xmnd nd nd vss vss sg13_lv_nmos w=10u l=0.5u  $ sink diode, long for matching
 xmns vf nd vss vss sg13_lv_nmos w=10u l=0.5u  $ 20 ua sink; below vctrl 0.45 v it drops out and the upper groups rest fully on
-xmfo vdd vctrl vf vss sg13_lv_nmos w=20u l=0.3u ng=2  $ same length as the varactors, so the thresholds track
+xmfo fd vt vf vss sg13_lv_nmos w=20u l=0.3u ng=2  $ same length as the varactors, so the thresholds track
 xcvf vf vss cap_cmim w=16u l=16u  $ absorbs the varactors' second-harmonic charge
 xwvf vf vss cparasitic c=5f
 
-* varactor gate taps, about 1 ua from vvar
+* follower drain about 60 mv below vdd, so the follower's gate at vctrl = 0 sees less than vdd
+xrfd vdd fd vss rppd w=0.5u l=9u  $ 5 kohm, drops only 0.1 v with the follower's 20 ua, so the follower stays saturated at 0.84 v
+xrfg fd vss vss rhigh w=0.5u l=33.8u  $ 100 kohm holds fd at 0.95 of vdd while the follower is off
+xcfd fd vss cap_cmim w=18.4u l=18.4u  $ 0.5 pf holds fd against the follower's rf current
+
+* ripple filter between the vctrl pin and the varactor channels
+xrvt vctrl vt vss rppd w=0.5u l=10.8u  $ 6 kohm, about 3.6 ns with the 0.6 pf on vt
+xcvt vt vss cap_cmim w=13u l=13u  $ 0.25 pf, with the varactors' own channel capacitance it takes the tank's second harmonic off vt
+xwvt vt vss cparasitic c=5f
+
+* clamp on vt near vdd
+* with vctrl at vdd = 1.26 v the lower varactors' junctions would sit at the limit plus the ripple, so vt is held about 15 mv lower
+xmcr cg cg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2  $ reference diode in weak inversion, so the clamp's knee sits at vdd
+xrcg cg vss vss rhigh w=0.5u l=338u  $ 1 mohm, about 0.7 ua in the diode
+xmcl vss cg vt vt sg13_lv_pmos w=40u l=0.5u ng=8  $ 4 times the diode, a few ua at vdd and under 15 na at 0.84 v
+
+* upper group gate taps, about 1 ua from vvar
 xrl0 vvar t0 vss rhigh w=0.5u l=15.2u  $ 45 kohm, down to 0.955 of vvar
 xrl1 t0 t1 vss rhigh w=0.5u l=42.2u  $ 125 kohm, down to 0.830 of vvar
-xrl2 t1 t2 vss rhigh w=0.5u l=10.1u  $ 30 kohm, down to 0.800 of vvar
-xrl3 t2 t3 vss rhigh w=0.5u l=30.4u  $ 90 kohm, down to 0.710 of vvar
-xrl4 t3 t4 vss rhigh w=0.5u l=27.0u  $ 80 kohm, down to 0.630 of vvar
-xrl5 t4 t5 vss rhigh w=0.5u l=13.5u  $ 40 kohm, down to 0.590 of vvar
-xrl6 t5 t6 vss rhigh w=0.5u l=40.5u  $ 120 kohm, down to 0.470 of vvar
-xrl7 t6 vss vss rhigh w=0.5u l=158.8u  $ 470 kohm, foot of the ladder
+xrl3 t1 t3 vss rhigh w=0.5u l=40.5u  $ 120 kohm, down to 0.710 of vvar
+xrl5 t3 t5 vss rhigh w=0.5u l=40.5u  $ 120 kohm, down to 0.590 of vvar
+xrl7 t5 vss vss rhigh w=0.5u l=199.3u  $ 590 kohm, foot of the ladder
 xct0 t0 vss cap_cmim w=26u l=26u  $ 1 pf holds the tap while vctrl moves the channel charge
 xct1 t1 vss cap_cmim w=26u l=26u  $ same for the next tap
-xct2 t2 vss cap_cmim w=26u l=26u  $ same for the next tap
 xct3 t3 vss cap_cmim w=26u l=26u  $ same for the next tap
-xct4 t4 vss cap_cmim w=26u l=26u  $ same for the next tap
 xct5 t5 vss cap_cmim w=26u l=26u  $ same for the next tap
-xct6 t6 vss cap_cmim w=26u l=26u  $ same for the next tap
+
+* lower group gate taps, stacked on a threshold
+* the lower groups' channels sit on vt itself, so their taps ride on a diode of the varactors' length and follow its threshold over process and temperature
+xrkt vcc k0 vss rhigh w=0.5u l=574u  $ 1.7 mohm from vcc, about 1 ua nearly independent of the diode
+xrk0 k0 k1 vss rhigh w=0.5u l=55.7u  $ 165 kohm, k0 at the diode plus 0.46 v
+xrk1 k1 k2 vss rhigh w=0.5u l=54u  $ 160 kohm, k1 at the diode plus 0.30 v
+xrk2 k2 kd vss rhigh w=0.5u l=45.6u  $ 135 kohm, k2 at the diode plus 0.14 v
+xmkd kd kd vss vss sg13_lv_nmos w=1u l=0.3u  $ 0.32 v at 1 ua and tt, the varactors' length
+xck0 k0 vss cap_cmim w=26u l=26u  $ 1 pf holds the tap while vctrl moves the channel charge
+xck1 k1 vss cap_cmim w=26u l=26u  $ same for the next tap
+xck2 k2 vss cap_cmim w=26u l=26u  $ same for the next tap
 
 * group u0, gate at 0.95 of vvar, channel on vf
 xcu0a la u0a cap_cmim w=4.84u l=4.84u  $ 35 ff, about the cell's depleted capacitance, so the gate stays under 1.26 v with vctrl at vdd
@@ -90,56 +114,56 @@ xvu0a vf u0a vf vss sg13_lv_nmos w=28u l=0.3u ng=2 rfmode=1  $ 28 um, the groups
 xvu0b vf u0b vf vss sg13_lv_nmos w=28u l=0.3u ng=2 rfmode=1  $ matched to xvu0a
 
 * group u1, gate at 0.83 of vvar, channel on vf
-xcu1a la u1a cap_cmim w=5.49u l=5.49u  $ 45 ff, 1.5 times the cell's depleted capacitance
-xcu1b lb u1b cap_cmim w=5.49u l=5.49u  $ matched to xcu1a
+xcu1a la u1a cap_cmim w=5.27u l=5.27u  $ 42 ff, 1.4 times the cell's depleted capacitance
+xcu1b lb u1b cap_cmim w=5.27u l=5.27u  $ matched to xcu1a
 xru1a u1a t1 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
 xru1b u1b t1 vss rppd w=0.5u l=27.6u  $ matched to xru1a
 xvu1a vf u1a vf vss sg13_lv_nmos w=26u l=0.3u ng=2 rfmode=1  $ 26 um, the groups taper so the gain stays flat as f rises along vctrl
 xvu1b vf u1b vf vss sg13_lv_nmos w=26u l=0.3u ng=2 rfmode=1  $ matched to xvu1a
 
 * group u2, gate at 0.71 of vvar, channel on vf
-xcu2a la u2a cap_cmim w=5.59u l=5.59u  $ 47 ff, 1.5 times the cell's depleted capacitance
-xcu2b lb u2b cap_cmim w=5.59u l=5.59u  $ matched to xcu2a
+xcu2a la u2a cap_cmim w=5.37u l=5.37u  $ 43 ff, 1.4 times the cell's depleted capacitance
+xcu2b lb u2b cap_cmim w=5.37u l=5.37u  $ matched to xcu2a
 xru2a u2a t3 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
 xru2b u2b t3 vss rppd w=0.5u l=27.6u  $ matched to xru2a
-xvu2a vf u2a vf vss sg13_lv_nmos w=27u l=0.3u ng=2 rfmode=1  $ 27 um, the groups taper so the gain stays flat as f rises along vctrl
-xvu2b vf u2b vf vss sg13_lv_nmos w=27u l=0.3u ng=2 rfmode=1  $ matched to xvu2a
+xvu2a vf u2a vf vss sg13_lv_nmos w=28.6u l=0.3u ng=2 rfmode=1  $ 28.6 um, the groups taper so the gain stays flat as f rises along vctrl
+xvu2b vf u2b vf vss sg13_lv_nmos w=28.6u l=0.3u ng=2 rfmode=1  $ matched to xvu2a
 
 * group u3, gate at 0.59 of vvar, channel on vf
-xcu3a la u3a cap_cmim w=5.69u l=5.69u  $ 49 ff, 1.5 times the cell's depleted capacitance
-xcu3b lb u3b cap_cmim w=5.69u l=5.69u  $ matched to xcu3a
+xcu3a la u3a cap_cmim w=5.46u l=5.46u  $ 45 ff, 1.4 times the cell's depleted capacitance, which keeps the fast and cold gain under 800 mhz/v
+xcu3b lb u3b cap_cmim w=5.46u l=5.46u  $ matched to xcu3a
 xru3a u3a t5 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
 xru3b u3b t5 vss rppd w=0.5u l=27.6u  $ matched to xru3a
-xvu3a vf u3a vf vss sg13_lv_nmos w=28u l=0.3u ng=2 rfmode=1  $ 28 um, the groups taper so the gain stays flat as f rises along vctrl
-xvu3b vf u3b vf vss sg13_lv_nmos w=28u l=0.3u ng=2 rfmode=1  $ matched to xvu3a
+xvu3a vf u3a vf vss sg13_lv_nmos w=29.7u l=0.3u ng=2 rfmode=1  $ 29.7 um, the groups taper so the gain stays flat as f rises along vctrl
+xvu3b vf u3b vf vss sg13_lv_nmos w=29.7u l=0.3u ng=2 rfmode=1  $ matched to xvu3a
 
-* group d0, gate at 0.80 of vvar, channel on vctrl
-xcd0a la d0a cap_cmim w=5.89u l=5.89u  $ 52 ff, 1.5 times the cell's depleted capacitance
-xcd0b lb d0b cap_cmim w=5.89u l=5.89u  $ matched to xcd0a
-xrd0a d0a t2 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
-xrd0b d0b t2 vss rppd w=0.5u l=27.6u  $ matched to xrd0a
-xvd0a vctrl d0a vctrl vss sg13_lv_nmos w=30u l=0.3u ng=2 rfmode=1  $ 30 um, the groups taper so the gain stays flat as f rises along vctrl
-xvd0b vctrl d0b vctrl vss sg13_lv_nmos w=30u l=0.3u ng=2 rfmode=1  $ matched to xvd0a
+* group d0, gate on k0, channel on vt
+xcd0a la d0a cap_cmim w=6.18u l=6.18u  $ 57 ff, 1.65 times the cell's depleted capacitance, for range at the slow and cold crossing
+xcd0b lb d0b cap_cmim w=6.18u l=6.18u  $ matched to xcd0a
+xrd0a d0a k0 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
+xrd0b d0b k0 vss rppd w=0.5u l=27.6u  $ matched to xrd0a
+xvd0a vt d0a vt vss sg13_lv_nmos w=30u l=0.3u ng=2 rfmode=1  $ 30 um, the groups taper so the gain stays flat as f rises along vctrl
+xvd0b vt d0b vt vss sg13_lv_nmos w=30u l=0.3u ng=2 rfmode=1  $ matched to xvd0a
 
-* group d1, gate at 0.63 of vvar, channel on vctrl
-xcd1a la d1a cap_cmim w=5.99u l=5.99u  $ 54 ff, 1.5 times the cell's depleted capacitance
-xcd1b lb d1b cap_cmim w=5.99u l=5.99u  $ matched to xcd1a
-xrd1a d1a t4 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
-xrd1b d1b t4 vss rppd w=0.5u l=27.6u  $ matched to xrd1a
-xvd1a vctrl d1a vctrl vss sg13_lv_nmos w=31u l=0.3u ng=2 rfmode=1  $ 31 um, the groups taper so the gain stays flat as f rises along vctrl
-xvd1b vctrl d1b vctrl vss sg13_lv_nmos w=31u l=0.3u ng=2 rfmode=1  $ matched to xvd1a
+* group d1, gate on k1, channel on vt
+xcd1a la d1a cap_cmim w=6.28u l=6.28u  $ 59 ff, 1.65 times the cell's depleted capacitance
+xcd1b lb d1b cap_cmim w=6.28u l=6.28u  $ matched to xcd1a
+xrd1a d1a k1 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
+xrd1b d1b k1 vss rppd w=0.5u l=27.6u  $ matched to xrd1a
+xvd1a vt d1a vt vss sg13_lv_nmos w=31u l=0.3u ng=2 rfmode=1  $ 31 um, the groups taper so the gain stays flat as f rises along vctrl
+xvd1b vt d1b vt vss sg13_lv_nmos w=31u l=0.3u ng=2 rfmode=1  $ matched to xvd1a
 
-* group d2, gate at 0.47 of vvar, channel on vctrl
-xcd2a la d2a cap_cmim w=6.18u l=6.18u  $ 57 ff, 1.5 times the cell's depleted capacitance
-xcd2b lb d2b cap_cmim w=6.18u l=6.18u  $ matched to xcd2a
-xrd2a d2a t6 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
-xrd2b d2b t6 vss rppd w=0.5u l=27.6u  $ matched to xrd2a
-xvd2a vctrl d2a vctrl vss sg13_lv_nmos w=33u l=0.3u ng=2 rfmode=1  $ 33 um, the groups taper so the gain stays flat as f rises along vctrl
-xvd2b vctrl d2b vctrl vss sg13_lv_nmos w=33u l=0.3u ng=2 rfmode=1  $ matched to xvd2a
+* group d2, gate on k2, channel on vt
+xcd2a la d2a cap_cmim w=6.48u l=6.48u  $ 62 ff, 1.65 times the cell's depleted capacitance
+xcd2b lb d2b cap_cmim w=6.48u l=6.48u  $ matched to xcd2a
+xrd2a d2a k2 vss rppd w=0.5u l=27.6u  $ 15 kohm gate feed, light load on the tank
+xrd2b d2b k2 vss rppd w=0.5u l=27.6u  $ matched to xrd2a
+xvd2a vt d2a vt vss sg13_lv_nmos w=33u l=0.3u ng=2 rfmode=1  $ 33 um, the groups taper so the gain stays flat as f rises along vctrl
+xvd2b vt d2b vt vss sg13_lv_nmos w=33u l=0.3u ng=2 rfmode=1  $ matched to xvd2a
 
 * coarse bank, bit 0
-xc0a la x0a cap_cmim w=6.95u l=6.95u  $ 74 ff, 1 unit
-xc0b lb x0b cap_cmim w=6.95u l=6.95u  $ matched to xc0a
+xc0a la x0a cap_cmim w=6.95u l=6.32u  $ 67 ff, 1 unit, a step small enough for 25 % overlap at the slow and cold crossing
+xc0b lb x0b cap_cmim w=6.95u l=6.32u  $ matched to xc0a
 xs0 x0a g0 x0b vss sg13_lv_nmos w=105u l=0.13u ng=21  $ differential switch, its gate sits at the tank's virtual ground
 xp0a x0a g0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2  $ pull-down sets the on switch's source to ground
 xp0b x0b g0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2  $ matched to xp0a
@@ -147,8 +171,8 @@ xr0a x0a off0 vss rppd w=0.5u l=30.7u  $ 16 kohm off bias, a few ns into the dra
 xr0b x0b off0 vss rppd w=0.5u l=30.7u  $ matched to xr0a
 
 * coarse bank, bit 1
-xc1a la x1a cap_cmim w=6.95u l=13.76u  $ 145 ff, 2 units
-xc1b lb x1b cap_cmim w=6.95u l=13.76u  $ matched to xc1a
+xc1a la x1a cap_cmim w=6.95u l=12.52u  $ 132 ff, 2 units
+xc1b lb x1b cap_cmim w=6.95u l=12.52u  $ matched to xc1a
 xs1 x1a g1 x1b vss sg13_lv_nmos w=210u l=0.13u ng=42  $ differential switch, its gate sits at the tank's virtual ground
 xp1a x1a g1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4  $ pull-down sets the on switch's source to ground
 xp1b x1b g1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4  $ matched to xp1a
@@ -156,8 +180,8 @@ xr1a x1a off1 vss rppd w=0.5u l=15.3u  $ 8 kohm, half of bit 0's for twice its j
 xr1b x1b off1 vss rppd w=0.5u l=15.3u  $ matched to xr1a
 
 * coarse bank, bit 2
-xc2a la x2a cap_cmim w=13.9u l=13.62u  $ 286 ff, 4 units
-xc2b lb x2b cap_cmim w=13.9u l=13.62u  $ matched to xc2a
+xc2a la x2a cap_cmim w=13.9u l=12.39u  $ 260 ff, 4 units
+xc2b lb x2b cap_cmim w=13.9u l=12.39u  $ matched to xc2a
 xs2 x2a g2 x2b vss sg13_lv_nmos w=420u l=0.13u ng=84  $ differential switch, its gate sits at the tank's virtual ground
 xp2a x2a g2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ pull-down sets the on switch's source to ground
 xp2b x2b g2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ matched to xp2a
@@ -190,8 +214,8 @@ xoff2n off2 bi2 vss vss sg13_lv_nmos w=0.6u l=1u  $ four times bit 0's
 xoff2p off2 bi2 vbank vbank sg13_lv_pmos w=32u l=0.13u ng=8  $ four times bit 0's
 
 * fixed tank capacitance
-xcfa la vss cap_cmim w=13u l=13u  $ 254 ff sets the top band
-xcfb lb vss cap_cmim w=13u l=13u  $ matched to xcfa
+xcfa la vss cap_cmim w=13.28u l=13.28u  $ 265 ff sets the top band
+xcfb lb vss cap_cmim w=13.28u l=13.28u  $ matched to xcfa
 
 * enable and band bits
 xren en eg vss rhigh w=0.5u l=3.4u  $ 10 kohm

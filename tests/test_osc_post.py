@@ -46,10 +46,25 @@ def write_stress(folder, peak=1.0):
         np.savetxt(folder / name, np.column_stack(columns))
 
 
-def write_bench(folder, peak=1.0):
+def write_hbt(path, collector="c7", emitter="e7", peak=1.2, stop=5e-9):
+    # every hbt at 0.8 V but one, whose collector swings to the given peak above its emitter
+    time = np.arange(0, stop, STEP_S)
+    values = {name: np.full(time.size, 0.8) for name in osc_post.HBT_NODES}
+    values[emitter] = np.full(time.size, 0.3)
+    values[collector] = 0.3 + (peak - 0.2) + 0.2 * np.sin(2 * np.pi * 10e9 * time)
+    columns = []
+    for name in osc_post.HBT_NODES:
+        columns += [time, values[name]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def write_bench(folder, peak=1.0, vce=1.2):
     for band in range(8):
         write_band(folder, band)
+        write_hbt(folder / f"hbt_band{band}.txt", peak=vce, stop=32e-9)
     write_stress(folder, peak)
+    for name, _ in osc_post.HBT_CASES[8:]:
+        write_hbt(folder / name, peak=vce)
 
 
 def run_post(folder):
@@ -79,6 +94,7 @@ def test_known_tuning(tmp_path):
     # each band spans 260 MHz against a 250 MHz step
     assert result["overlap_pct"] == pytest.approx(100 * 10 / 250, abs=2)
     assert result["lv_stress_v"] == pytest.approx(1.1, abs=1e-6)
+    assert result["hbt_vce_v"] == pytest.approx(1.2, abs=2e-3)
     csv_rows = (tmp_path / "osc_tuning.csv").read_text().splitlines()
     assert csv_rows[0] == "band,vctrl_v,freq_hz"
     assert len(csv_rows) == 1 + 8 * 27
@@ -136,4 +152,45 @@ def test_dead_oscillator_fails(tmp_path):
 def test_short_stress_file_fails(tmp_path):
     write_bench(tmp_path)
     np.savetxt(tmp_path / osc_post.STRESS_CASES[0], np.zeros((5, 4)))
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_hbt_vce_picks_the_device_and_its_polarity(tmp_path):
+    write_hbt(tmp_path / "core.txt", "la", "e", peak=1.45)
+    write_hbt(tmp_path / "sink.txt", "c8", "e8", peak=1.3)
+    assert osc_post.hbt_vce(tmp_path / "core.txt", 2e-9) == (pytest.approx(1.45, abs=2e-3), "xq1")
+    assert osc_post.hbt_vce(tmp_path / "sink.txt", 2e-9) == (pytest.approx(1.3, abs=2e-3), "xq8")
+    # a follower reads vcc minus its output, so an output below vcc counts
+    write_hbt(tmp_path / "follower.txt", "vcc", "outn", peak=1.5)
+    assert osc_post.hbt_vce(tmp_path / "follower.txt", 2e-9)[1] == "xq6"
+
+
+def test_hbt_vce_takes_the_worst_file_in_either_order(tmp_path):
+    write_bench(tmp_path, vce=1.2)
+    write_hbt(tmp_path / "hbt_band2.txt", "la", "e", peak=1.55, stop=32e-9)
+    assert figures(run_post(tmp_path).stdout)["hbt_vce_v"] == pytest.approx(1.55, abs=2e-3)
+    write_bench(tmp_path, vce=1.2)
+    write_hbt(tmp_path / "hbt_v1_c7.txt", "c7", "e7", peak=1.58)
+    assert figures(run_post(tmp_path).stdout)["hbt_vce_v"] == pytest.approx(1.58, abs=2e-3)
+
+
+def test_hbt_vce_skips_the_start_up_kick(tmp_path):
+    write_hbt(tmp_path / "kick.txt", "la", "e", peak=1.2)
+    data = np.loadtxt(tmp_path / "kick.txt")
+    data[:10, 1] = 2.5
+    np.savetxt(tmp_path / "kick.txt", data)
+    assert osc_post.hbt_vce(tmp_path / "kick.txt", 2e-9)[0] == pytest.approx(1.2, abs=2e-3)
+
+
+def test_missing_hbt_file_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "hbt_v0_c7.txt").unlink()
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "hbt_v0_c7" in done.stderr
+
+
+def test_short_hbt_file_fails(tmp_path):
+    write_bench(tmp_path)
+    np.savetxt(tmp_path / "hbt_band4.txt", np.zeros((5, 6)))
     assert run_post(tmp_path).returncode != 0
