@@ -66,7 +66,7 @@ xuo7 ua1 uqb vss vss sg13_lv_nmos w=2u l=0.13u
 xuo8 ua1 uqb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xuo9 ua2 ua1 vss vss sg13_lv_nmos w=2u l=0.13u
 xuo10 ua2 ua1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xuo11 up ua2 vss vss sg13_lv_nmos w=3u l=0.13u  $ as upb
+xuo11 up ua2 vss vss sg13_lv_nmos w=3u l=0.13u  $ 20 ps edges into the dump-side twin
 xuo12 up ua2 vdd vdd sg13_lv_pmos w=6u l=0.13u
 xdc1 dqb dq vss vss sg13_lv_nmos w=2u l=0.13u  $ as the up side
 xdc2 dqb dq vdd vdd sg13_lv_pmos w=4u l=0.13u
