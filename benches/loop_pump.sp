@@ -37,9 +37,10 @@ echo "loop_pump_up_ua = $&upua"
 
 * down on
 let vl = v(vdd)
+set vlogic = $&vl
 alter vup dc = 0
-alter vupb dc = $&vl
-alter vdn dc = $&vl
+alter vupb dc = $vlogic
+alter vdn dc = $vlogic
 alter vdnb dc = 0
 op
 let dnua = -1e6*i(vcp)
@@ -47,7 +48,7 @@ echo "loop_pump_dn_ua = $&dnua"
 
 * capacitance at cp with both switches off, above the replica's 1.6 mhz input filter
 alter vdn dc = 0
-alter vdnb dc = $&vl
+alter vdnb dc = $vlogic
 ac lin 1 50meg 50meg
 let ccp = -imag(i(vcp))/(2*pi*50e6)
 echo "loop_pump_cp_f = $&ccp"
