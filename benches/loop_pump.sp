@@ -1,4 +1,4 @@
-pump currents at the locked vctrl, biased as in the settling run
+pump currents and capacitance at the locked vctrl, biased as in the settling run, filter left off
 .include @HEADER@
 .include @NETLIST@
 
@@ -26,7 +26,6 @@ rdnb dnb_src dnb 1k
 
 xbias 0 0 cp_en 0 icp 0 0 0 0 0 0 vpl vpm vph vvar vbank vbg vcc vdd vss bias
 xpump up upb dn dnb cp_en prech vsel0 vsel1 icp vpl vpm vph cp drv vdd vss chargepump
-xfilter cp vctrl drv prech vdd vss loopfilter
 
 vcp cp 0 dc @VLOCK@ ac 1
 
