@@ -15,7 +15,7 @@ class Loop:
     # r_ripple is the oscillator's ripple filter in series with c_vctrl, 5.96 kohm at tt when it is drawn
     icp: float = 200e-6
     r1: float = 8.10e3
-    c1: float = 32.0e-12
+    c1: float = 28.0e-12
     c2: float = 0.115e-12
     r3: float = 0.49e3
     c3: float = 0.07e-12

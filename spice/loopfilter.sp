@@ -3,14 +3,13 @@
 * filter
 xc2 cp vss cap_cmim w=8.11u l=8.11u  $ 0.1 pf, small because the varactors' load sits beside it at the crossover
 xr1 cp zero vss rppd w=1u l=31.24u  $ 8.10 kohm, 5.25 mhz at tt, so the lowest gain at ff still crosses at 3 mhz
-xc1a zero vss cap_cmim w=51.6u l=51.6u  $ eighth of 32 pf, which puts the zero low enough for the ripple filter's pole
-xc1b zero vss cap_cmim w=51.6u l=51.6u  $ eighth of 32 pf
-xc1c zero vss cap_cmim w=51.6u l=51.6u  $ eighth of 32 pf
-xc1d zero vss cap_cmim w=51.6u l=51.6u  $ eighth of 32 pf
-xc1e zero vss cap_cmim w=51.6u l=51.6u  $ eighth of 32 pf
-xc1f zero vss cap_cmim w=51.6u l=51.6u  $ eighth of 32 pf
-xc1g zero vss cap_cmim w=51.6u l=51.6u  $ eighth of 32 pf
-xc1h zero vss cap_cmim w=51.6u l=51.6u  $ eighth of 32 pf
+xc1a zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf, which puts the zero low enough for the ripple filter's pole
+xc1b zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
+xc1c zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
+xc1d zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
+xc1e zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
+xc1f zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
+xc1g zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
 xr3 cp vctrl vss rppd w=1u l=1.64u  $ 0.5 kohm, the oscillator's own ripple filter does the spur filtering
 xc3 vctrl vss cap_cmim w=5.71u l=5.71u  $ 0.05 pf at the oscillator's pin
 

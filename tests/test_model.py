@@ -69,8 +69,8 @@ def test_plan_loop_figures():
 def test_drawn_loop_figures():
     # the filter as drawn, with the oscillator's ripple filter, load and gain measured at tt
     assert DRAWN.unity_gain_hz() == pytest.approx(5.27e6, rel=0.01)
-    assert DRAWN.phase_margin_deg() == pytest.approx(61.8, abs=0.2)
-    assert replace(DRAWN, kvco_hz_per_v=800e6).phase_margin_deg() == pytest.approx(59.9, abs=0.2)
+    assert DRAWN.phase_margin_deg() == pytest.approx(60.9, abs=0.2)
+    assert replace(DRAWN, kvco_hz_per_v=800e6).phase_margin_deg() == pytest.approx(59.2, abs=0.2)
     assert replace(DRAWN, r1=1.05e3).phase_margin_deg() < 45
 
 
