@@ -52,16 +52,18 @@ xt8 vph selhb ain vdd sg13_lv_pmos w=2u l=0.13u
 
 * reference diode and bias legs
 * every mirror nmos is a 8u/4u unit at 25 uA (or a width share of it): long and wide for matching
-xb1 icp icp bd0 vss sg13_lv_nmos w=8u l=4u  $ unit, 25 uA
-xb2 bd0 vdd vss vss sg13_lv_nmos w=2u l=0.13u  $ matches the source switch of the sink
+xb1 bd0 icp vss vss sg13_lv_nmos w=8u l=4u  $ unit, 25 uA
+xb2 icp vdd bd0 vss sg13_lv_nmos w=2u l=0.13u  $ matches the switch above the sink
 xb3 icp enb vss vss sg13_lv_nmos w=1u l=0.13u  $ clamps the bias off when disabled
 xb4 pb icp vss vss sg13_lv_nmos w=3.2u l=4u  $ 10 uA for the pmos tails
 xb5 pb pb vdd vdd sg13_lv_pmos w=4.8u l=2u  $ 10 uA for the tails
 xb6 pb en vdd vdd sg13_lv_pmos w=1u l=0.13u  $ clamps the pmos tails off when disabled
 
 * dn sink, 8 units
-xn1 nsrc icp nsd vss sg13_lv_nmos w=64u l=4u ng=8  $ 8 units, 200 uA
-xn2 nsd run vss vss sg13_lv_nmos w=16u l=0.13u ng=8  $ 8 copies of the diode's switch
+* The switch sits above the mirror, so that the mirror's channel stays formed while prech holds it off.
+* With the switch below, the channel formed only at release and its drain share pumped nsrc to 2 V at ss.
+xn1 nsd icp vss vss sg13_lv_nmos w=64u l=4u ng=8  $ 8 units, 200 uA
+xn2 nsrc run nsd vss sg13_lv_nmos w=16u l=0.13u ng=8  $ 8 copies of the diode's switch
 xn3 cp dn nsrc vss sg13_lv_nmos w=8u l=0.13u ng=8  $ under 60 mV at 200 uA keeps the sink saturated at 0.30 V; fingers of the replica's switch
 xn4 drv dnb nsrc vss sg13_lv_nmos w=8u l=0.13u ng=8  $ twin of the cp switch
 
@@ -76,8 +78,8 @@ xr1 rpsd vss vdd vdd sg13_lv_pmos w=4u l=0.13u  $ one finger of the up source sw
 xr2 rps pctl rpsd vdd sg13_lv_pmos w=27u l=1u ng=3  $ pmos unit, 25 uA: low overdrive keeps the replica loop in range at 0.84 V and ss; the model's fingers stay under 10 um
 xr3 rep vss rps vdd sg13_lv_pmos w=2u l=0.13u  $ an eighth of the up cp switch
 xr4 rep vdd rns vss sg13_lv_nmos w=1u l=0.13u  $ an eighth of the dn cp switch
-xr5 rns icp rnsd vss sg13_lv_nmos w=8u l=4u  $ nmos unit, 25 uA
-xr6 rnsd vdd vss vss sg13_lv_nmos w=2u l=0.13u  $ one finger of the dn source switch
+xr5 rnsd icp vss vss sg13_lv_nmos w=8u l=4u  $ nmos unit, 25 uA
+xr6 rns vdd rnsd vss sg13_lv_nmos w=2u l=0.13u  $ one finger of the dn switch above the sink
 
 * replica loop amplifier: rep against cp, drives pctl, so up equals dn at the cp voltage
 * the loop sees cp through a 100 ns low-pass; fed the raw cp ripple, it rang with the pll at 15 MHz
@@ -113,10 +115,16 @@ xda11 da da vdd vdd sg13_lv_pmos w=6.6u l=0.5u  $ output stage's density at 10 u
 xda12 db da vdd vdd sg13_lv_pmos w=6.6u l=0.5u
 xda13 db en vdd vdd sg13_lv_pmos w=1u l=0.13u  $ output stage off when disabled
 xda14 drv db vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4  $ 60 uA at rest; sources 200 uA with its gate at the first stage's 0.5 V floor
-xda15 drv icp vss vss sg13_lv_nmos w=19.2u l=4u  $ 60 uA sink, slews the filter down during precharge
+xda15 drv icp vss vss sg13_lv_nmos w=19.2u l=2u  $ about 120 uA sink, slews the filter down during precharge; short to keep the load on icp small
 xdr1 db dz vss rppd w=1u l=6u  $ about 1.6 kohm zero resistor
 xdc1 dz drv cap_cmim w=25.8u l=25.8u  $ 1 pF miller capacitor
 xdc2 drv vss cap_cmim w=25.8u l=25.8u  $ 1 pF holds the dump node through the switching edges
+
+* standby tie of the dump node
+* drv follows cp while disabled, so that it does not step when the precharge gates open on wake and
+* couple db above vdd through the miller capacitor
+xs1 drv enb cp vss sg13_lv_nmos w=0.5u l=0.13u  $ equalizes over standby, so small
+xs2 drv en cp vdd sg13_lv_pmos w=0.5u l=0.13u  $ passes the upper taps
 
 * wire loads
 xw1 nsrc vss cparasitic c=5f

@@ -18,8 +18,8 @@ xi1 prechb prech vss vss sg13_lv_nmos w=0.5u l=0.13u
 xi2 prechb prech vdd vdd sg13_lv_pmos w=1u l=0.13u
 xg1 cp prech drv vss sg13_lv_nmos w=1u l=0.13u  $ small, adds little charge to cp when it opens
 xg2 cp prechb drv vdd sg13_lv_pmos w=2u l=0.13u
-xg3 zero prech drv vss sg13_lv_nmos w=2u l=0.13u  $ about 1.5 kohm, isolates 16 pF from the amplifier above 7 MHz
-xg4 zero prechb drv vdd sg13_lv_pmos w=4u l=0.13u
+xg3 zero prech drv vss sg13_lv_nmos w=4u l=0.13u  $ about 400 ohm at mid-rail and ss, so C1 settles inside the precharge
+xg4 zero prechb drv vdd sg13_lv_pmos w=8u l=0.13u
 
 * wire loads
 xw1 cp vss cparasitic c=10f
