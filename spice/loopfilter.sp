@@ -16,10 +16,10 @@ xc3 vctrl vss cap_cmim w=5.71u l=5.71u  $ 0.05 pf at the oscillator's pin
 * precharge gates
 xi1 prechb prech vss vss sg13_lv_nmos w=0.5u l=0.13u
 xi2 prechb prech vdd vdd sg13_lv_pmos w=1u l=0.13u
-xg1 cp prech drv vss sg13_lv_nmos w=1u l=0.13u  $ small, adds little charge to cp when it opens
-xg2 cp prechb drv vdd sg13_lv_pmos w=2u l=0.13u
-xg3 zero prech drv vss sg13_lv_nmos w=4u l=0.13u  $ about 400 ohm at mid-rail and ss, so C1 settles inside the precharge
-xg4 zero prechb drv vdd sg13_lv_pmos w=8u l=0.13u
+xg1 cp prech drv vss sg13_lv_nmos w=4u l=0.13u  $ holds cp within 5 mV of drv against the oscillator taps' slow pull; its charge on opening spreads onto C1
+xg2 cp prechb drv vdd sg13_lv_pmos w=8u l=0.13u
+xg3 zero prech drv vss sg13_lv_nmos w=6u l=0.13u  $ about 500 ohm, so C1 settles inside the precharge; four times the width let the amplifier ring into C1
+xg4 zero prechb drv vdd sg13_lv_pmos w=12u l=0.13u
 
 * wire loads
 xw1 cp vss cparasitic c=10f
