@@ -17,32 +17,33 @@ xc11 s1b vsel1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xc12 s1b vsel1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xc13 s0b vsel0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xc14 s0b vsel0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xl1 selpb prech lx1 vss sg13_lv_nmos w=1u l=0.13u  $ nand3 for the 0.30 V tap
+xl1 selpb runb lx1 vss sg13_lv_nmos w=1u l=0.13u  $ nand3 for the 0.30 V tap
 xl2 lx1 s1b lx2 vss sg13_lv_nmos w=1u l=0.13u
 xl3 lx2 s0b vss vss sg13_lv_nmos w=1u l=0.13u
-xl4 selpb prech vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xl4 selpb runb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xl5 selpb s1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xl6 selpb s0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xl7 selp selpb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xl8 selp selpb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm1 selmb prech mx1 vss sg13_lv_nmos w=1u l=0.13u  $ nand3 for the 0.57 V tap
+xm1 selmb runb mx1 vss sg13_lv_nmos w=1u l=0.13u  $ nand3 for the 0.57 V tap
 xm2 mx1 s1b mx2 vss sg13_lv_nmos w=1u l=0.13u
 xm3 mx2 vsel0 vss vss sg13_lv_nmos w=1u l=0.13u
-xm4 selmb prech vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm4 selmb runb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm5 selmb s1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm6 selmb vsel0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm7 selm selmb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm8 selm selmb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xh1 selhb prech hx1 vss sg13_lv_nmos w=1u l=0.13u  $ nand2 for the 0.84 V tap
+xh1 selhb runb hx1 vss sg13_lv_nmos w=1u l=0.13u  $ nand2 for the 0.84 V tap
 xh2 hx1 vsel1 vss vss sg13_lv_nmos w=1u l=0.13u
-xh3 selhb prech vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xh3 selhb runb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xh4 selhb vsel1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xh5 selh selhb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xh6 selh selhb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* amplifier input: cp, or the selected tap during precharge
-xt1 cp prechb ain vss sg13_lv_nmos w=1u l=0.13u  $ drives only gates, so small
-xt2 cp prech ain vdd sg13_lv_pmos w=2u l=0.13u
+* amplifier input: cp while running, else the selected tap
+* The tap also holds ain through standby, so ain does not step on wake and kick the first stage's fold nodes below vss.
+xt1 cp run ain vss sg13_lv_nmos w=1u l=0.13u  $ drives only gates, so small
+xt2 cp runb ain vdd sg13_lv_pmos w=2u l=0.13u
 xt3 vpl selp ain vss sg13_lv_nmos w=1u l=0.13u
 xt4 vpl selpb ain vdd sg13_lv_pmos w=2u l=0.13u
 xt5 vpm selm ain vss sg13_lv_nmos w=1u l=0.13u
