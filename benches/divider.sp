@@ -41,8 +41,6 @@ xwire_vop vop 0 cparasitic c=12f
 xwire_von von 0 cparasitic c=12f
 
 * divider chain
-* The detector's input stands in as its gate capacitance, since its flops cost a fifth of the
-* run time.
 xdiv1 vop von d1p d1n div_en idiv1 vcc_div1 0 div2_cml
 xdiv2 d1p d1n d2p d2n div_en idiv2 vcc_div2 0 div2_cml
 xconv d2p d2n clk25 div_en iconv vcc_conv vdd_conv 0 cml2cmos
@@ -50,7 +48,12 @@ xretime restart clk25 run vdd_retime 0 retime
 xdiv8 clk25 run fb vdd_div8 0 div8
 xwire_clk25 clk25 0 cparasitic c=6f
 xwire_fb fb 0 cparasitic c=10f
-xpfd_input fb 0 cparasitic c=3f  $ detector input, one 0.5 and 1 um inverter
+
+* detector input buffer as the load on fb, its flops left out
+xfb_load_n fbb fb 0 0 sg13_lv_nmos w=1u l=0.13u
+xfb_load_p fbb fb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xfb_clk_n fclk fbb 0 0 sg13_lv_nmos w=2u l=0.13u
+xfb_clk_p fclk fbb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * A copy of the chain takes a sine swept from 10 to 14.5 GHz beside the lowest-band run, at the
 * oscillator's level and swing from the top-band run, so the margin is read past the top band.
@@ -80,7 +83,10 @@ xmretime mrestart mclk25 mrun vdd 0 retime
 xmdiv8 mclk25 mrun mfb vdd 0 div8
 xwire_mclk25 mclk25 0 cparasitic c=6f
 xwire_mfb mfb 0 cparasitic c=10f
-xmpfd mfb 0 cparasitic c=3f  $ detector input, one 0.5 and 1 um inverter
+xmfb_load_n mfbb mfb 0 0 sg13_lv_nmos w=1u l=0.13u
+xmfb_load_p mfbb mfb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmfb_clk_n mfclk mfbb 0 0 sg13_lv_nmos w=2u l=0.13u
+xmfb_clk_p mfclk mfbb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * A current pulse across the tank starts the oscillator, since at ff an .ic kick left the
 * transient's operating point without a solution.
