@@ -15,7 +15,8 @@ def osc_command(corner, out):
 
 
 def copy_tuning(corner, out, command):
-    found = sorted(Path(ROOT / out).glob(f"spec/osc/{corner}*/osc_tuning.csv"))
+    # the crossing rows leave folders such as ss_temp_-40 beside the corner's own
+    found = sorted(Path(ROOT / out).glob(f"spec/osc/{corner}/osc_tuning.csv"))
     if len(found) != 1:
         raise RuntimeError(f"expected one osc_tuning.csv for {corner} under {out}, found {len(found)}")
 
