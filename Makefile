@@ -4,9 +4,9 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM := signoff sim signoff/opal.toml
-BLOCK_BENCHES := osc pump buffer standby
+BLOCK_BENCHES := osc pump pump_current near buffer standby wake divider bias band_step
 
-.PHONY: loop benches model test signoff check pending crossings
+.PHONY: loop benches model logic test signoff check pending crossings
 
 loop:
 	$(SIM) loop --corner $(CORNER)
@@ -16,6 +16,9 @@ benches:
 
 model:
 	$(SIM) model --corner $(CORNER)
+
+logic:
+	$(SIM) logic
 
 crossings:
 	python3 -m opal.crossings

@@ -27,6 +27,41 @@ Slow start-up with a gate hold capacitor
    A 4 pF hold capacitor on the mirror gate, added against output glitches, slowed start-up at ss to
    about 3 us. It was taken back to 1 pF.
 
+Taps and currents moved with the band code
+   The bank's 500 kohm off-bias resistors drew up to 8.4 uA from the ladder that also set every output
+   current, so at tt vpm fell from 0.570 to 0.466 V and icp rose 16 % from code 0 to code 7. The
+   ladder now drives gates only, vbank comes from a buffered rail, and the output legs mirror a
+   reference diode of their own. The spread is now under 0.005 % (bias deck, tt, ss and ff).
+
+Band step dragged vbg
+   The bank gates charged from the core's output node, so a step from code 3 to 7 pulled vbg down
+   317 mV and moved every current by up to 72 %. The bank gates now have their own follower rail and
+   drivers with 50 ns edges. The droop is 65 to 70 mV and the current step under 0.15 %.
+
+Enables kicked every current
+   An enable edge moved gate charge on the leg mirror, which was also the core's node. At wake vpm
+   jumped 20 mV and icp took 400 ns to settle. The legs' own reference diode removed the path, and icp
+   now settles in 34 ns.
+
+Slow off bias after a band step
+   The off drains took hundreds of ns to reach vbank through 500 kohm, so a band-search window 100 ns
+   after a step would count on a drifting frequency. A switched follower drives vbank while the
+   oscillator runs, and the off-bias resistors are 16, 8 and 4 kohm. The drains settle in 23 to 34 ns
+   at a cost of 1.1 % of tank resistance (1.5 kohm resistors settled faster but cost 4.5 %).
+
+Gate kick from a fast drain discharge
+   Strong off-node pull-downs dropped the drains in 3 ns and kicked the rising bank gate to -0.3 V,
+   1.364 V across its driver. Long pull-downs on the off nodes removed the kick.
+
+vbank follower kicked at wake
+   A follower switched at its drain moved its gate 31 mV at wake, and the 370 kohm replica took 0.7 us
+   to recover. The switch moved to the source with the drain held on vcc and a keeper near conduction,
+   so the gate now moves 5.5 mV.
+
+Current ringing in a series source
+   A current read through a 0 V source alternated by 10 % from step to step under trap. The wake deck
+   averages the current.
+
 Output buffer
 -------------
 
@@ -90,6 +125,36 @@ Replica loop ringing in the closed loop
    around the loop. The replica amplifier now reads cp through a 100 kohm and 1 pF low-pass, and the
    same run settles smoothly.
 
+Pump switch width past the model's scaling
+   The kit's lv model stops scaling with width above about 10 um a finger, so 16 and 8 um single-finger
+   switches did not track their replica and gave 1.3 % of up and dn mismatch at ss. Every switch is now
+   fingers of the replica's width.
+
+Replica amplifier at 0.84 V and ss
+   The replica's output bottomed out near 0.5 V, which left up at 190 uA against dn at 199 uA. A wider
+   up source in 9 um fingers keeps the replica within 3 mV of cp.
+
+Reset gate input order
+   A reset gate with its series pair in fixed order reset 12 to 35 ps sooner when ref came last, which
+   split the near window's edges. Two pairs in opposite order make both flops see the same gate.
+
+near window spread over the corners
+   A window made of gate delays alone doubled from ff to ss (62 to 125 ps). The near flop now samples
+   the second flop against the first, delayed partly through an rppd and cap_cmim stage, and the window
+   spans 58 to 97 ps over the corners.
+
+nsrc pumped to 2 V at the release of precharge
+   The dn switch sat below the sink mirror, so the mirror's channel collapsed during precharge and its
+   charge landed on nsrc when the switch closed (1.98 V at ss). The switch now sits above the mirror.
+
+db lifted on wake
+   drv decayed to 0 V in standby while C1 held its level, and the step at wake reached db through the
+   Miller capacitor (1.76 V at ff). drv is now tied to cp while the pump is disabled.
+
+Slow precharge at ss
+   Precharge took 427 ns at ss, because 10 uA amplifier tails slewed the Miller capacitor and 1.5 kohm
+   gates sat in series with C1. 20 uA tails, a 120 uA sink and wider gates bring it to 194 ns.
+
 Oscillator
 ----------
 
@@ -152,6 +217,32 @@ Control ripple on logic-level gates
    en and the band bits sat at vdd plus 3 mV of ripple. They now pass through a 0.98 divider with
    150 fF before any gate.
 
+Varactor junctions at vctrl = vdd
+   2.6 mV of ripple on vctrl put 1.2626 V across the lower varactors' junctions at ff. A 6 kohm and
+   0.25 pF filter feeds those varactors from a node vt, a clamp holds vt just under vdd, and the
+   follower's drain sits about 60 mV below vdd. The oscillator's stress is now vdd itself.
+
+HBT collector-emitter voltage
+   The follower sinks reached 2.02 V and the core 1.84 V at ss, past the model's 1.6 V. 400 ohm
+   collector resistors on the sinks and a base bias at 0.84 of vcc bring the largest value to 1.54 V.
+
+Starved follower
+   A 20 and 200 kohm divider for the follower's drain put it in triode at the top of the window and
+   cut the tt overlap to 14.9 %. A 5 and 100 kohm divider fixed it.
+
+Tuning read on the lagging node
+   With the ripple filter, vt lags vctrl by about 70 mV on a 20 mV/ns ramp, and the curve read against
+   the pin showed 150 MHz/V at 0.31 V. The osc deck reads its windows on vt.
+
+Lower taps on a fixed ladder
+   The lower groups' transitions moved with the threshold, emptying the bottom of the window at
+   slow-cold (7.4 % overlap) and piling gain up at fast-hot (904 MHz/V). Their taps now sit on an lv
+   diode of the varactors' length, fed from vcc, so they follow the threshold.
+
+Clamp leakage
+   A first clamp gated from a vvar tap leaked 227 nA into vctrl at fast-hot. A weak-inversion reference
+   from vdd brings it to about 12 nA.
+
 Divider chain
 -------------
 
@@ -195,6 +286,29 @@ Divider bench start
    The operating point failed with en low and ideal 25 uA sources into gated diodes, so the divider
    bench holds en high.
 
+Converter at 2.7 GHz
+   The converter's second stage tripped away from the first stage's bias, and a cross-coupled latch
+   held it there, so at ss the output lost its swing above about 2.7 GHz. Two identical self-biased
+   stages on switched rails with a restoring inverter replace it, with no latch.
+
+TSPC stage above 2.6 GHz
+   The sense node rose through two stacked 1 um pmos to only 0.8 V within the low phase at 2.65 GHz,
+   and the stage dropped edges (second review case 3). The stage, its clock gate and driver are about
+   twice as wide, and the chain now divides past 14 GHz at tt, ss and ff.
+
+First static stage at ss
+   t1 rose a stage later than it fell, which left a 200 ps phase on q1 and failed the first static
+   divide-by-2 near 1.5 GHz. A skewed q1 inverter and doubled pass gates fixed it.
+
+Late first fb edge after restart
+   The first fb edge came from the first ck pulse, which is late when restart lands near a clk25 edge,
+   so the first fb period counted 31 at ss and -40 C. t1 now resets low, and over eight restart phases
+   the first edge moves 1 ps (61 ps before).
+
+Divider deck start
+   A 0.1 V .ic kick on the tank left the ff operating point without a solution. A 100 ps current pulse
+   across the tank starts the oscillator instead.
+
 Thin-oxide stress in the logic blocks
 -------------------------------------
 
@@ -220,6 +334,22 @@ Slower reset from the stack tie
 Keeper on the divide-by-2 sense node
    A strong keeper on x made the undershoot on xb, its sense inverter's output, much worse. The weak
    keeper was kept.
+
+Detector stress at ff, first attempt
+   The first loop held 1.352 V at ff in the near flop and reset gates. A detector with a one-gate reset
+   from the flops' own nodes, buffered switch drives and a six-nand near flop with every stack node
+   held met static phase error and the near window but held 1.434 V at ff (pfd and pump deck, 20 ps
+   hold). The near flop's f2 floats while its inputs rise together near setup and is kicked 210 mV
+   above vdd; nearly every logic node bumps 30 to 120 mV past a rail for more than 20 ps, because vdd
+   at ff equals the limit.
+
+Detector stress at ff, second attempt
+   The detector's logic was put on a local rail from a flipped-voltage follower (set at 0.4 of vdd
+   through an rhigh divider, 10 pF of decoupling), with a raised floor for the up switch drivers. The
+   detector held 1.2603 V at ff, 0.3 mV over, and 1.229 V at tt, but the rail sat at 1.00 V at ss,
+   the reset pulses grew to 378 to 417 ps, and static phase error reached 21.07 ps in one of five ss
+   samples. The change was not kept. A rail near vdd at ss and low at ff, or a shorter reset path, is
+   still needed.
 
 Loop benches
 ------------
@@ -253,3 +383,65 @@ Tuning post-processing in the wrong folder
    The oscillator bench's post script read its waveform files from the folder it was started in, which
    for the sign-off tool is the project root. It now reads the run folder given as an argument or in
    SIGNOFF_DIR.
+
+Tuning ramp read the curve low
+   The varactor gate taps lag a ramp, so a ramped reading depended on the rate: band 0 at tt gave
+   725 MHz/V at 20 mV/ns and 580 MHz/V at 100 mV/ns, and one ss run preset vctrl 89 mV off the
+   oscillator's real point. The loop and model benches read held-vctrl points, and the preset now
+   lands within 0.4 mV.
+
+Ten cycles passed through the restart latency
+   At ss the first fb edge after restart came about 49 ps later than every later one, so the sign test
+   passed on the restart latency and the free-running drift. The reference now leads the steady fb
+   timing from the second edge on, the free run ties the reference to fb, and the correction is judged
+   against that run's drift beside the model's.
+
+Model agreement at ss
+   The model was 18.9 % off at ss because it took the pump current from the pump deck's ideal 25 uA
+   bias (195 uA) where the loop has 181 uA from the bias cell at the locked vctrl, nominal filter
+   values at every corner, and no pump capacitance at cp. The loop bench now measures all three, and
+   the agreement is 9.3 % at ss.
+
+Phase margin lost to the varactor load
+   The oscillator's 0.27 to 0.64 pF on vctrl sat beside C2 at the crossover, and R3 = 8 kohm added a
+   47 MHz pole, leaving 47.96 deg at ss (42.5 deg with the filter at ss resistor values). The filter is
+   now R1 8.1 kohm, C1 28 pF, C2 0.1 pF, R3 0.5 kohm and C3 0.05 pF, measured at each corner. A C1 of
+   32 pF reached 55 deg at ss but pushed relock to 1.517 us.
+
+Model runaway
+   The fitted quintic turned back past its data and drove the model's vctrl to -3.8 V, and the event
+   loop once hung without a bound. The curve is held flat past its data and the loop is bounded.
+
+Split lines in the noise log
+   Solver notes on stderr split the noise deck's printed values. The deck prints them after its last
+   run.
+
+Logic
+-----
+
+Stale window across standby
+   A count window running at standby entry resumed on wake and ended during tracking with a short count,
+   which started a needless search. Windows are now enabled only in the states that use them.
+
+Pull-in counted as a count loss
+   After a search fb runs at an arbitrary phase, so the first tracking window counted the slip (518) and
+   started a search again without end. div8 is restarted on a reference edge at release, and the first
+   window follows an acquisition wait of 80 logic cycles.
+
+Standby
+-------
+
+Divider and buffer tail drains on entry
+   The bias cell sourced 25 uA for about 5 ns after an enable fell, and the tail drains behind the open
+   switches rose to 1.26 to 1.30 V at tt. The mirror diode's emitter is now clamped to ground while
+   disabled, and the drains stay under 1.0 V.
+
+Converter input gates at wake
+   When the second divider's tails start, its output common mode falls about 0.85 V through the
+   converter's coupling capacitors, which took the input gates to -0.34 V (1.5 V gate to bulk). The
+   old disabled state also drew 44 to 67 uA from vdd. The disabled inputs now rest one threshold below
+   vdd with no standby path.
+
+Oscillator start in a noiseless transient
+   The oscillator and the CML latches do not start by themselves in the standby deck. A 20 fC kick
+   across the tank follows vco_en, and div_en follows 16 ns later.

@@ -21,21 +21,25 @@ was eased. The last column names the run that now covers the case, or says plain
        9.7503 GHz at ff, with no margin for wiring, the HBT corner or temperature.
      - Bands span about 9.1 to 10.9 GHz at tt, and the oscillator bench must show 2 % beyond each end
        of 9.75 to 10.25 GHz at ss and ff.
-     - ``osc`` bench at tt, ss and ff, printing ``margin_low_pct`` and ``margin_high_pct``. The
-       cold-slow and hot-fast crossings are not run yet.
+     - ``osc`` bench at tt, ss and ff, printing ``margin_low_pct`` and ``margin_high_pct``, and at
+       slow-cold (row ``band_overlap_cold``). At ff the lowest band is only 0.95 % beyond 9.75 GHz,
+       which is listed. The fast-hot crossing was run on bands 0 to 5 only.
    * - 2
      - high
      - A fixed 6-count cal_fail rule rejects reachable targets (band 7 at ff with a 304.7 MHz reference
        misses by 7.5 counts at vpre yet reaches 9.750 GHz at 0.30 V).
      - Decide from the bracket. An end code that misses by more than 4 counts gets one window at the
        window edge toward the target, and cal_fail follows only if that still falls short.
-     - Not covered yet. The logic and its bench are not built.
+     - ``logic`` bench: end-band edge windows both ways, a target 5.9 counts from a band's middle, a
+       target beyond band 0 and below band 7, and cold lock on the ss and ff curves at 304.7 and
+       320.3 MHz.
    * - 3
      - high
      - The first filter gave 51.9 degrees at tt once the detector's half-period delay was counted, and
        43 degrees at ss with a PTAT pump current.
-     - R1 10.5 kohm, C1 16 pF, C2 0.5 pF, R3 8 kohm, C3 0.15 pF, with the pump current set by a
-       bandgap voltage over rppd matched to R1. The margin includes the delay and the varactor load.
+     - A filter sized against the measured oscillator load and gain, with the pump current set by a
+       bandgap voltage over rppd matched to R1. The margin includes the delay and the varactor load,
+       and the model measures the filter at each corner (see R1 below).
      - ``model`` bench at every corner, rows ``phase_margin`` and ``loop_bandwidth`` over every
        band used.
    * - 4
@@ -57,7 +61,8 @@ was eased. The last column names the run that now covers the case, or says plain
      - high
      - The buffer had an enable that nothing drove, so its 10 mW stayed on in standby.
      - The buffer's en is vco_en.
-     - ``standby`` bench on the top netlist, whose buffer enable is wired to vco_en.
+     - ``standby`` bench on the top netlist, whose buffer enable is wired to vco_en, and the
+       ``logic`` bench, which checks every enable low in standby.
    * - 7
      - high
      - A running logic clock and the bias legs of gated blocks add up to 0.18 mW in standby, and the
@@ -78,23 +83,161 @@ was eased. The last column names the run that now covers the case, or says plain
      - With lock at 2 counts, a loop whose vctrl sits above 0.84 V, or that slips one cycle a window,
        stays locked.
      - Lock needs an exact count of 512, near high and vctrl inside the window from the vwin block.
-     - Partly: the ``pump`` bench prints the static phase error at vctrl 0.9 and 1.0 V. The logic
-       bench is not built.
+     - ``logic`` bench: a band held 20 MHz short never locks, and vhi held high drops lock. The pump
+       bench no longer runs vctrl 0.9 and 1.0 V.
    * - 10
      - medium
      - Four 1.64 us windows put lock 6.6 us after a wake, or a lock kept through standby stays high
        while the output is 115 MHz off.
      - Lock is cleared on standby and asserted from near held for 32 logic cycles with the last
        window exact.
-     - Not covered yet. The logic and the model's wake with the logic in the loop are not built.
+     - ``logic`` bench: lock is cleared in standby and regained 0.90 us after a wake, and no case holds
+       lock with 50 ps of phase error for longer than 29 reference periods.
    * - 11
      - medium
      - A counter cleared and started through synchronisers clocked by fb leaves a dead fb reading the
        old 512, or hangs.
      - A free-running Gray counter sampled in the logic domain at each window's start and end.
-     - Not covered yet. The logic is not built.
+     - ``logic`` bench: a dead fb after lock, across a wake and across a recalibration.
    * - 12
      - medium
      - Standby during a search holds a code the search never chose, and the wake skips the search.
      - Standby is accepted only while locked, and a calibrated flag forces a search on wake.
-     - Not covered yet. The logic is not built.
+     - ``logic`` bench: a standby request in every sequencer state before lock, and reset and disable
+       in mid-search.
+
+Second reading of the plan
+--------------------------
+
+Four more cases were found by a second reading of the plan and the specification, with nothing
+simulated. Each held against the first loop, except that case 2 was not seen in the static standby
+state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The pump's amplifiers take their bias through cp_en, but the first wake order raised prech alone
+       and enabled the pump last, and band search ran with the pump off, so the filter would sit
+       wherever leakage left it.
+     - prech, cp_en, vwin_en and vco_en rise together, and prech alone holds the current switches off.
+       Band search runs with prech and cp_en high.
+     - ``wake`` deck at every corner (precharge within 5 mV in 120 to 194 ns, rows
+       ``wake_precharge_time`` and ``wake_precharge_level``), read by the model's relock.
+       ``pump_current`` deck with prech high. ``logic`` bench.
+   * - 2
+     - With the currents cut at ff, CML loads and level shifters can pull nodes toward vcc onto thin-oxide
+       devices, and no bench measured stress outside the running loop.
+     - Every gated node between a vcc circuit and a thin-oxide device has a defined level in standby.
+     - ``standby`` deck through entry, standby and wake at every corner, row ``lv_stress_standby``.
+       The vcc interfaces now hold within the limit. The row is still missed in vwin, div8, retime and
+       the detector, and is listed.
+   * - 3
+     - The dividers were benched at 10 GHz only. At ss the TSPC stage dropped edges at 10.6 GHz while the
+       top band reaches 10.56 GHz at 0.84 V and more toward vdd.
+     - The chain counts exactly 32 from the lowest band at vctrl = 0 to the highest at vctrl = vdd, at
+       every corner, driven by the oscillator.
+     - ``divider`` deck, rows ``divider_periods_low``, ``divider_periods_high`` and ``divider_margin``
+       at every corner.
+   * - 4
+     - The buffer's jitter row must come from the extracted layout, but only a schematic configuration
+       exists, and no DRC or LVS runs on a landing.
+     - A configuration of kind analog for the drawn buffer, and the extracted buffer in every bench.
+     - Not covered yet. The buffer is not drawn, and this is listed.
+
+Reading of the first loop
+-------------------------
+
+The first loop was read as a designer reads it: every netlist, the benches and the figures of a
+clean-clone run. R11 and R12 were confirmed by an operating point of the bias cell and the oscillator
+together, R13 by a 200 ns transient of the same pair, and R16 by the ten-cycle waveforms at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Phase margin 47.96 deg at ss, from the varactors' load beside C3 behind R3 = 8 kohm.
+     - Filter re-sized for the measured load: R1 8.1 kohm, C1 28 pF, C2 0.1 pF, R3 0.5 kohm, C3 0.05 pF.
+     - ``model`` bench, row ``phase_margin``, every corner (54.5 deg at ss against a 55 deg aim,
+       listed).
+   * - R2
+     - Nominal unity-gain frequency 5.47 MHz at tt against 4.5 to 5.5 MHz.
+     - Re-centred as far as the oscillator's gain spread allows.
+     - ``model`` bench, row ``loop_bandwidth_nominal``. It is 4.6 MHz, not 5.0 MHz, because the
+       lowest gain at ff must still cross at 3 MHz, which is listed.
+   * - R3
+     - Static phase error 27.4 ps at ss, from a 220 ps reset pulse.
+     - Reset from the flops' own nodes, matched switch fingers and a wider up source.
+     - ``pump`` deck, 20 samples at every corner, row ``static_phase_error``. The pulse is 109 to
+       242 ps over the corners, longer than the planned 100 ps, which is listed.
+   * - R4
+     - Thin-oxide stress held 20 ps in the loop, 1.287 V at tt and 1.352 V at ff, in the detector.
+     - Two attempts are recorded in the design failures. Neither met the limit with the other rows held.
+     - ``loop`` bench, row ``lv_stress_loop``, listed.
+   * - R5
+     - Oscillator stress 1.2626 V at ff from ripple on vctrl.
+     - An RC filter to the varactors and a clamp just under vdd.
+     - ``osc`` bench, row ``lv_stress_oscillator``.
+   * - R6
+     - near read low at ff at zero phase error.
+     - The near flop samples the second flop against the first through a gate and rc delay.
+     - ``near`` deck, rows ``near_window_lead`` and ``near_window_lag``, every corner.
+   * - R7
+     - Oscillator HBTs at 1.76 to 1.99 V collector-emitter at ff.
+     - Sink collector resistors and a higher base bias.
+     - ``osc`` bench, row ``hbt_vce_oscillator``, every corner.
+   * - R8
+     - Model agreement 18.9 % at ss with the cause unnamed.
+     - The loop bench measures the pump current at the locked vctrl from the bias cell, the filter at
+       the corner and the pump's capacitance at cp.
+     - ``loop`` bench, row ``model_agreement``.
+   * - R9
+     - The crossings were run once, with 7.4 % overlap at slow-cold and 904 MHz/V at fast-hot.
+     - Lower varactor taps that follow the threshold. ``make crossings`` records every block bench at
+       four crossings.
+     - ``osc`` bench rows ``band_overlap_cold`` and ``kvco_max``. ``make crossings`` has not been run
+       on the final design, which is listed.
+   * - R10
+     - The first loop's check took 69 minutes and 3.8 CPU hours on 8 cores.
+     - Benches measure only the bands they use, the pump deck runs the window points only, and the
+       settling run is shorter.
+     - The README's run-time table. The check is still over 3 CPU hours, which is listed.
+   * - R11
+     - The bank's off-bias resistors loaded the ladder, so every tap moved with the band code.
+     - The ladders drive gates only. vbank and the bank gates take buffered rails.
+     - ``bias`` deck, row ``bias_tap_spread``, every corner.
+   * - R12
+     - Every output current followed the ladder's load, 26.3 to 30.5 uA at tt.
+     - The output legs mirror a reference diode of their own.
+     - ``bias`` deck, row ``bias_current_spread``. The loop bench measures the pump current from the
+       bias cell. The osc and pump decks still take an ideal 25 uA.
+   * - R13
+     - A band step dragged vbg by 181 mV and icp by 41 %.
+     - The bank gates have their own follower rail and drivers with 50 ns edges.
+     - ``band_step`` deck, rows ``band_step_vbg_droop``, ``band_step_current``,
+       ``band_step_lv_stress`` and ``band_step_bank_settle``, every corner.
+   * - R14
+     - Standby left vwin_en out, and a disabled vwin read inside the window.
+     - vwin_en falls at entry and rises at wake. A disabled vwin reads vhi high.
+     - ``logic`` bench (every enable in standby) and the ``standby`` deck's logic levels. No row holds
+       the disabled vwin's output, which was read from an operating point.
+   * - R15
+     - A whole-top wake with the oscillator running costs about 40 CPU minutes.
+     - The precharge runs with the tail off, and the mode edges follow in the same transient.
+     - ``standby`` deck, 200 to 530 CPU s a corner.
+   * - R16
+     - The ten cycles passed their sign test through the restart latency at ss.
+     - The reference leads the steady fb timing, and the correction is judged against the free run's
+       drift beside the model's.
+     - ``loop`` bench, ``correction_ps_per_cycle`` and ``model_correction_ps_per_cycle``. The
+       transistors correct faster than the model, which is listed.

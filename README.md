@@ -22,67 +22,121 @@ bias (delta-Vbe and bandgap, always on) ──► currents, vpl vpm vph, vvar, v
 
 ## Results
 
-Every figure below comes from one `make check` run of `signoff run signoff/opal.toml` on 2026-12-21, with
-every block as a schematic (no layout is extracted yet). The model rows come from the phase-domain model
-fitted to schematic block benches at the same corner. Random jitter figures are estimates from .noise and
-transient slopes, since ngspice devices are silent in a transient.
+Every figure below comes from one clean-clone `.ci/run` (`make check`, `signoff run signoff/opal.toml`) of
+commit 15c3fa8 on 2026-12-22, with every block as a schematic (no layout is extracted yet). The model rows
+come from the phase-domain model fitted to schematic block benches at the same corner. Random jitter and
+phase noise are estimates from the oscillator's impulse sensitivity, .noise and the model's transfer
+functions, since ngspice devices are silent in a transient. That run ended in SIGNOFF FAIL because its
+pending list still named six rows that had come to pass and two faults did not run (a stale patch and a
+model bench that stopped on an unsettled relock); both are mended in the commits that follow it.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| lowest band frequency, vctrl 0.30 to 0.84 V | at most 9.75 GHz | 9.507 GHz | ff | schematic, osc deck | met |
-| highest band frequency | at least 10.25 GHz | 10.559 GHz | ss | schematic, osc deck | met |
-| adjacent-band overlap | at least 25 % | 29.7 % | ss | schematic, osc deck | met |
-| thin-oxide stress in the oscillator | at most 1.26 V | 1.2626 V | ff | schematic, osc deck | missed |
-| integrated random jitter, 10 kHz to 100 MHz | at most 1.5 ps | not computed | tt | model | open |
-| reference spur | at most -42 dBc | not computed | ss | model | open |
-| relock from standby | at most 1.5 us | 0.977 us | ss | model | met |
-| unity-gain frequency, every band used | 3 to 8 MHz | 3.94 to 6.24 MHz | ff, ss | model | met |
-| unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 5.47 MHz | tt | model | met |
-| phase margin, every band used | at least 45 deg | 47.96 deg | ss | model | met |
-| static phase error, 20 mismatch samples | at most 20 ps | 27.4 ps | ss sample 19 | schematic, pump deck | missed, 3 of 60 samples |
+| lowest band frequency, vctrl 0.30 to 0.84 V | at most 9.75 GHz | 9.657 GHz | ff | schematic, osc deck | met |
+| highest band frequency | at least 10.25 GHz | 10.565 GHz | ss | schematic, osc deck | met |
+| adjacent-band overlap | at least 25 % | 30.6 % | ss | schematic, osc deck | met |
+| adjacent-band overlap at -40 C (own row) | at least 25 % | 30.9 % | ss, -40 C | schematic, osc deck | met |
+| largest local oscillator gain (own row) | at most 800 MHz/V | 770 MHz/V | ff | schematic, osc deck | met |
+| thin-oxide stress in the oscillator | at most 1.26 V | 1.26 V | ff | schematic, osc deck | met, vdd itself |
+| HBT collector-emitter voltage (own row) | at most 1.6 V | 1.54 V | ff | schematic, osc deck | met |
+| integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.217 ps | tt | model | met |
+| reference spur | at most -42 dBc | -76.7 dBc | ss | model | met |
+| relock from standby | at most 1.5 us | 1.196 us | ss | model | met |
+| cold lock (stretch) | at most 10 us | 9.74 us | ss | model | met |
+| unity-gain frequency, every band used | 3 to 8 MHz | 3.03 to 6.80 MHz | ff, ss | model | met |
+| unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 4.61 MHz | tt | model | met |
+| phase margin, every band used | at least 45 deg | 54.3 deg | ss | model | met |
+| static phase error, 20 mismatch samples | at most 20 ps | 16.1 ps | ss sample 19 | schematic, pump deck | met |
 | lock at tt | 1 | 1 | tt | schematic, loop bench | met |
 | lock at every corner | 1 | 1 | tt, ss, ff | schematic, loop bench | met |
-| model against transistors, phase step | at most 20 % | 18.9 % | ss | model and schematic, loop bench | met |
-| active power | at most 45 mW | 34.95 mW | tt | schematic, loop bench | met |
-| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.352 V | ff (1.287 V at tt) | schematic, loop bench | missed |
-| standby power | at most 0.3 mW | 0.2225 mW | tt | schematic, standby deck | met |
+| model against transistors, phase step | at most 20 % | 10.3 % | ss | model and schematic, loop bench | met |
+| active power | at most 45 mW | 31.67 mW | tt | schematic, loop bench | met |
+| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.432 V | ff (1.387 V at tt) | schematic, loop bench | missed |
+| standby power | at most 0.3 mW | 0.277 mW | tt | schematic, standby deck | met |
+| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.526 V | ff (1.352 V at ss) | schematic, standby deck | missed |
 | buffer-added random jitter (estimate) | at most 0.2 ps | 0.126 ps | ss | schematic, buffer deck | met |
 | buffer swing (stretch) | at least 400 mV | 412 mV | ss | schematic, buffer deck | met |
 | buffer duty-cycle error (stretch) | at most 2 % | 0.006 % | ss | schematic, buffer deck | met |
+| logic bench failures | 0 | 0 of 37 cases | RTL | logic bench around the model | met |
+| unknown outputs after reset | 0 | 0 | RTL | Icarus | met |
+| precharge time at wake (own row) | at most 300 ns | 194 ns | ss | schematic, wake deck | met |
+| precharge level (own row) | 0.56 to 0.58 V | 0.567 to 0.571 V | ff, ss | schematic, wake deck | met |
+| near window, either sign (own rows) | 50 to 100 ps | 57.6 to 96.7 ps | ff, ss | schematic, near deck | met |
+| pump currents with the detector held (own rows) | 180 to 220 uA | 195.6 to 204.0 uA | ss, ff | schematic, pump_current deck | met |
+| fb periods, lowest band at vctrl 0 and highest at vdd (own rows) | exactly 32 | 32 | every corner | schematic, divider deck | met |
+| divider frequency margin above the highest band (own row) | at least 10 % | 24.5 % | ff | schematic, divider deck | met |
+| bias tap and current spread over band codes (own rows) | at most 1 % | 0.004 % and 0 % | ss | schematic, bias deck | met |
+| band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.09 %, 70 mV, 1.26 V, 33.6 ns | ss, ff | schematic, band_step deck | met |
 
-The standby figure holds the analog blocks only; the logic's share is added once the logic has been
-through the flow. The rows of the logic, its flow and its bench are not built yet.
+The routing and slack rows of the logic wait for its flow, and stand in signoff/pending. The standby
+figure holds the analog blocks only; the logic's share is added once the logic has been through the flow.
+
+Per corner, the loop bench of the same run gives these figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, locked vctrl | 4, 0.691 V | 2, 0.635 V | 6, 0.587 V |
+| pump current at the locked vctrl, from the bias cell | 204 uA | 182 uA | 230 uA |
+| settled static error, movement over the last ten cycles | -10.1 ps, 0.23 ps | -9.4 ps, 0.21 ps | -6.8 ps, 0.17 ps |
+| model error on the 200 ps step | 7.1 % | 10.3 % | 5.1 % |
+| ten cycles: correction against the free run, model's | -2.39, -0.71 ps a cycle | -2.79, -0.40 ps a cycle | -1.17, -1.85 ps a cycle |
+| ten cycles: oscillator periods from the second to the eleventh fb edge | 288 | 288 | 288 |
+| active power | 31.67 mW | 22.70 mW | 40.88 mW |
+| held thin-oxide stress, worst pair | 1.387 V, detector f1n to f2 | 1.321 V, same | 1.432 V, same |
+
+The model bench of the same run gives these figures. The jitter shares are estimates, and the dividers'
+share is the plan's budget figure, not a simulation.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| unity-gain frequency at 10 GHz, range over the bands used | 4.61, 3.52 to 5.77 MHz | 5.22, 4.12 to 6.80 MHz | 4.34, 3.03 to 5.05 MHz |
+| phase margin over the bands used | 59.9 to 64.4 deg | 54.3 to 62.8 deg | 62.1 to 63.4 deg |
+| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.068, 0.120, 0.089, 0.060, 0.099, 0.083 | 0.086, 0.174, 0.108, 0.060, 0.126, 0.087 | 0.059, 0.086, 0.078, 0.060, 0.086, 0.082 |
+| integrated jitter, estimate | 0.217 ps | 0.277 ps | 0.186 ps |
+| reference spur | -92.0 dBc | -76.7 dBc | -83.8 dBc |
+| precharge time and level from the wake deck | 150 ns, 0.569 V | 194 ns, 0.571 V | 120 ns, 0.567 V |
+| relock | 0.89 to 1.05 us | 1.01 to 1.20 us | 0.72 to 0.85 us |
+| cold lock | 7.99 to 8.37 us | 8.22 to 9.74 us | 7.96 to 8.34 us |
+
+The logic bench of the same run measured cold lock from reset release at 8.38 to 8.81 us on every
+corner's curves, except 12.16 us at ss with a 320.3 MHz reference, where the search ends on band 0 and
+takes the end-band window. The model's cold lock at that point is 9.74 us, within one 1.74 us window.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves above are drawn by `python3 -m opal.plots tuning` from the osc deck's osc_tuning.csv
-in the loop bench of that run (tt, schematic). The 9.75 to 10.25 GHz range is shaded.
+The tuning curves above are drawn by `python3 -m opal.plots tuning` from the osc_tuning.csv of the osc
+deck run at tt that also wrote tests/cases/tuning_tt.csv (schematic, 2026-12-22, the oscillator of
+commit 1f91d05). The 9.75 to 10.25 GHz range is shaded.
 
 ![Settling run at tt](doc/settle_tt.png)
 
-The settling run above (tt, schematic detector, pump, filter and bias with the fitted phase accumulator)
-is drawn by `python3 -m opal.plots settle` from the loop bench's settle.txt of the run named above. It
-settles to -7.7 ps, which is the detector and pump's static error in this run, and moves 0.014 ps over
-its last ten cycles. In the ten transistor cycles of the same run the preset error of +19.8 ps fell to
-+9.7 ps at tt, with vctrl rising 29 mV and 320 oscillator periods between the first and eleventh fb
-edges.
+The settling run above is drawn by `python3 -m opal.plots settle` from the loop bench's settle.txt of the
+run named above (tt, schematic detector, pump, filter and bias with the fitted phase accumulator). It
+settles toward the detector and pump's static error and moves 0.23 ps over its last ten cycles.
+
+![Phase noise by source at tt](doc/phase_noise_tt.png)
+
+The phase noise above (an estimate, model on schematic block benches at tt, the final filter) is drawn by
+`python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
 
 ## Blocks
 
 | Block | File | Supply | Design |
 |---|---|---|---|
-| pfd | spice/pfd.sp | vdd | two resettable flip-flops with a reset-delay path, equal paths from ref and fb, and the near flag |
-| chargepump | spice/chargepump.sp | vdd | current-steering, 200 uA each way, dump node held at cp by a replica amplifier that also drives the precharge |
-| loopfilter | spice/loopfilter.sp | vdd | third-order passive filter of rppd and cap_cmim with precharge gates |
-| vwin | spice/vwin.sp | vdd | two comparators against the 0.30 and 0.84 V taps |
-| vco | spice/vco.sp | vcc | npn13G2 cross-coupled pair, sg13_lv_nmos varactors in staggered groups, binary cap_cmim bank, emitter followers |
+| pfd | spice/pfd.sp | vdd | two resettable flip-flops reset by one gate from their own nodes, buffered switch drives, equal paths from ref and fb, and a near flop that samples the second flop against the first through a gate and rc delay |
+| chargepump | spice/chargepump.sp | vdd | current-steering, 200 uA each way in fingers of the replica's width, dump node held at cp by a replica amplifier that also drives the precharge; the amplifier follows the selected tap whenever the pump is not running, and drv is tied to cp while it is disabled |
+| loopfilter | spice/loopfilter.sp | vdd | R1 8.1 kohm, C1 28 pF, C2 0.1 pF, R3 0.5 kohm, C3 0.05 pF of rppd and cap_cmim, with precharge gates |
+| vwin | spice/vwin.sp | vdd | two comparators against the 0.30 and 0.84 V taps; disabled, it reads vhi high |
+| vco | spice/vco.sp | vcc | npn13G2 cross-coupled pair, sg13_lv_nmos varactors in staggered groups behind a 6 kohm and 0.25 pF ripple filter with a clamp under vdd, binary cap_cmim bank with buffered off bias, emitter followers |
 | coil | spice/coil.sp | | differential pi model of 0.6 nH with a Q of 11 at 10 GHz, outside every block |
-| div2_cml | spice/div2_cml.sp | vcc | HBT master-slave divide-by-2, placed twice |
-| cml2cmos | spice/cml2cmos.sp | vcc, vdd | AC-coupled converter to a rail-to-rail 2.5 GHz clock |
-| div8 | spice/div8.sp | vdd | TSPC divide-by-2 with keepers, then two static divide-by-2 stages |
+| div2_cml | spice/div2_cml.sp | vcc | HBT master-slave divide-by-2, placed twice, mirror diode clamped while disabled |
+| cml2cmos | spice/cml2cmos.sp | vcc, vdd | AC-coupled converter of two self-biased stages to a rail-to-rail clock; disabled inputs rest one threshold below vdd |
+| div8 | spice/div8.sp | vdd | TSPC divide-by-2 with keepers, then two static divide-by-2 stages; reset holds t1 low so every fb edge follows a whole clock pulse |
 | retime | spice/retime.sp | vdd | flip-flop on the 2.5 GHz clock that releases div8 |
-| bias | spice/bias.sp | vcc, vdd | Brokaw delta-Vbe cell, bandgap-referenced 25 uA outputs, rppd ladders |
-| buffer | spice/buffer.sp | vcc | two CML stages sized for slope at the crossing into 80 fF per side |
+| bias | spice/bias.sp | vcc, vdd | Brokaw delta-Vbe cell, ladders that drive gates only, output legs from a reference diode of their own, a follower rail for the bank gates, vvar and vbank, and a switched vbank follower while the oscillator runs |
+| buffer | spice/buffer.sp | vcc | two CML stages sized for slope at the crossing into 80 fF per side, mirror diode clamped while disabled |
+
+The control logic is synthesisable SystemVerilog in rtl/, one module a file, described in doc/logic.md.
 
 The top level, spice/opal_top.sp, connects the blocks and the coil. Its ports are these.
 
@@ -97,14 +151,15 @@ The top level, spice/opal_top.sp, connects the blocks and the coil. Its ports ar
 | restart | in | releases div8 through the retime flop |
 | vdd, vcc, vss | | supplies |
 
-The pump's replica amplifier is biased from icp, so cp_en must be high during precharge.
+The pump's amplifiers are biased through cp_en, so cp_en is high whenever prech is, and prech alone holds
+the current switches off.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit (ihp-sg13g2 under `$PDK_ROOT`), GNU make, Python 3.11
-with NumPy, SciPy, matplotlib and pytest (requirements.txt), and `signoff`, the project's sign-off
-command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failing item stands in signoff/pending with its reason.
+The project needs ngspice 45, the IHP SG13G2 kit (ihp-sg13g2 under `$PDK_ROOT`), GNU make, patch, Icarus
+Verilog, Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb (requirements.txt), and `signoff`,
+the project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
 ## Use
 
@@ -112,55 +167,90 @@ means that every failing item stands in signoff/pending with its reason.
 |---|---|
 | `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make loop CORNER=tt` | the loop bench at one corner: fitting benches, settling run, ten reference cycles on transistors |
-| `make benches CORNER=ss` | the block benches (osc, pump, buffer, standby) at one corner |
-| `make model CORNER=tt` | the model bench: oscillator and pump benches, then the model's rows |
+| `make benches CORNER=ss` | the block benches at one corner |
+| `make model CORNER=tt` | the model bench: the block benches that feed the model, then its rows |
+| `make logic` | the logic bench around the model, on the RTL |
+| `make crossings` | every block bench at four crossings of the ranges, outside CI, written to doc/crossings.rst |
 | `make test` | pytest alone |
 
-`.ci/run` installs what the check uses and runs `make check`.
+`.ci/run` installs what the check uses and runs `make check`. `python3 -m opal.cases` reruns the osc bench
+at tt, ss and ff and writes the logic bench's tuning curves into tests/cases/.
 
 ## Loop bench
 
-The loop bench (`python3 -m opal.characterise loop`) runs at every corner. It measures the oscillator's
-tuning curves with benches/osc.sp, the pump currents with benches/pump.sp and the oscillator's load on
-vctrl with benches/vctrl_load.sp. It then picks the band and vctrl for 10 GHz from the fitted curves.
+The loop bench (`python3 -m opal.characterise loop`) runs at every corner. benches/tuning.sp holds the
+oscillator with the osc deck's loads at fixed vctrl, since a ramp reads the curve low while the varactor
+taps lag. It counts every band at 0.57 V, then measures the band nearest 10 GHz at ten levels. The pump
+current at the locked vctrl comes from the bias cell (benches/loop_pump.sp), the filter's elements at the
+corner from benches/filter_values.sp, and the oscillator's load on vctrl as a series R and C from
+benches/vctrl_impedance.sp.
 
 The settling run (benches/loop_settle.sp) holds the detector, pump, filter and bias as transistors. The
 oscillator and dividers are replaced by one phase accumulator that emits fb directly, with the fitted
 tuning curve of the chosen band and the measured vctrl load. It starts in lock with a 200 ps phase step
-and runs 1.0 us. Both loop decks preset the detector's flops to their reset state, because the
-operating point can otherwise leave a flop set. The model runs the same step from the same state, and `model_error_pct` is the largest
-difference between the two phase errors at the reference edges, as a share of the largest error.
+and runs 0.6 us. Both loop decks preset the detector's flops to their reset state, because the operating
+point can otherwise leave a flop set. The model runs the same step from the same state, and
+`model_error_pct` is the largest difference between the two phase errors at the reference edges, as a
+share of the largest error.
 
 The transistor run (benches/loop_transistor.sp) holds every analog block as transistors, with the logic's
-outputs as sources. A first, shorter run with the pump off finds the first fb edge after the restart and
-the oscillator frequency, and corrects the preset vctrl if the frequency is more than 0.2 % off. The
-second run places the reference 20 ps ahead of that fb edge and runs ten reference cycles. `locked` is 1
-when the settling run's phase error over its last ten cycles stays within 20 ps and moves less than
-1 ps, the ten transistor cycles count 320 oscillator periods between fb edges, and vctrl moves in the
-direction that shrinks the preset error. `active_power_mw` is the mean power from vdd and vcc over those
-ten cycles, with the buffer driving 80 fF per side. `lv_stress_v` is the largest voltage held for 20 ps
-or more across any two terminals of any sg13_lv device in that run, counted from the first reference
-edge, since the preset state before it is no operating point.
+outputs as sources, and starts from the settling run's locked filter state with vctrl moved until the
+held oscillator runs at 10 GHz. A free run with fb tied to the reference input gives the steady fb timing
+and the free-running drift. The ten-cycle run places the reference 20 ps ahead of the steady fb timing
+from the second fb edge on, since the first fb edge after restart comes late. `locked` is 1 when the
+settling run's phase error over its last ten cycles stays within 20 ps and moves less than 1 ps, the
+transistor run counts exactly 288 oscillator periods from the second to the eleventh fb edge, and the
+error corrects against the free run's drift in the direction that shrinks it. The correction in ps a
+cycle is printed beside the model's from the same state. `active_power_mw` is the mean power from vdd
+and vcc over those ten cycles, with the buffer driving 80 fF per side. `lv_stress_v` is the largest
+voltage held for 20 ps or more across any two terminals of any sg13_lv device in that run, counted from
+the first reference edge, since the preset state before it is no operating point.
+
+## Model bench
+
+The model bench (`python3 -m opal.characterise model`) measures every band whose ends bracket 9.75 to
+10.25 GHz, and judges the unity-gain frequency and phase margin at the smallest and largest local gain of
+each, with the filter measured at the corner, the oscillator's vctrl load and the detector's half-period
+delay. The jitter estimate adds the oscillator's phase noise from 20 charge kicks in one transient at the
+band used against an unkicked run (the impulse sensitivity) and .noise at ten points along the cycle, the
+pump and detector noise from .noise at lock weighted by the reset pulse's share of the period, the filter
+resistors, the buffer's threshold noise over its slope, the dividers' budget figure, and the reference at
+-130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor at 1 MHz. Each source is shaped by the loop's
+transfer functions and printed on its own. The spur takes the pump deck's worst static error as the
+charge cancelled once a period, which overstates a mismatch that cancels within the reset pulse. Relock
+takes its precharge time and level from benches/wake.sp, and cold lock adds the logic's search windows.
+A loop that has not settled by the end of the model's run is printed at the run's length, which fails its
+row.
 
 ## Run time
 
-Steps and CPU seconds of each deck at tt. The osc, pump and loop decks were measured inside the loop
-bench of the run named above, on an 8-core machine with the other benches running beside it; the buffer
-and standby decks were timed alone with the same netlists. ngspice runs one thread a deck.
+Steps and seconds of each deck at tt in the clean-clone check named under Results, on this 8-core machine
+with every other bench of the check running beside it. ngspice runs one thread a deck, so each figure is
+close to its CPU time, though the load slows every deck by about half against a quiet machine.
 
-| Deck | Time steps | CPU seconds |
+| Deck | Time steps | Seconds |
 |---|---|---|
-| benches/osc.sp, eight ramped bands and four stress runs | 136,358 | 322 |
-| benches/pump.sp, one mismatch sample | about 9,000 | 36 |
+| benches/osc.sp, eight ramped bands and four stress runs | 152,364 | 704 |
+| benches/pump.sp, one mismatch sample, three vctrl points | about 3,950 | 31 |
+| benches/pump_current.sp | about 1,600 | 9 |
+| benches/near.sp, 15 offsets | about 3,050 | 44 |
 | benches/buffer.sp | 6,008 | 2 |
-| benches/standby.sp | 894 | 13 |
-| benches/loop_settle.sp, 1.0 us | 129,600 | 622 |
-| benches/loop_transistor.sp, free run to the first fb edge | not recorded separately | not recorded separately |
-| benches/loop_transistor.sp, ten reference cycles | 17,510 | 224 |
+| benches/standby.sp, standby, wake and entry | 12,550 | 361 |
+| benches/wake.sp, two starting levels | not recorded | 20 |
+| benches/divider.sp, both end bands and the swept copy | 15,179 | 356 |
+| benches/bias.sp and benches/band_step.sp | not recorded | 6 and 14 |
+| benches/tuning.sp, band search in the loop bench | 8,188 | 31 |
+| benches/tuning.sp, one band at ten levels | 10,250 | 38 |
+| benches/loop_settle.sp, 0.6 us | 50,860 | 410 |
+| benches/loop_transistor.sp, free run | 4,784 | 96 |
+| benches/loop_transistor.sp, ten reference cycles | 17,840 | 393 |
+| benches/osc_isf.sp, 20 kicks and the unkicked run (8.05 periods apart in that run) | not recorded | 212 |
 
-A loop bench at one corner takes about 30 minutes of CPU (oscillator, pump, settling run, two or three
-transistor runs), and a model bench about 8. The whole check took about 40 minutes on 8 cores; on 2
-cores it would take about three times as long.
+A loop bench takes about 17 to 21 minutes at one corner and a model bench about 7 to 10, and the filter
+fault runs the model bench again at every corner. The whole check took 49 minutes of wall time and
+3.43 CPU hours (12,310 s user and 47 s system time of .ci/run), over the 35 minutes and 3 CPU hours that
+it must keep, and is listed in signoff/pending. On a 2-core machine it would take about 110 minutes.
+The kicks are now 6.05 periods apart, which shortens the kick run by about a quarter.
 
 ## Open items
 
