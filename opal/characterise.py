@@ -403,7 +403,7 @@ def loop_bench(corner):
 
 OFFSETS = np.geomspace(noise.BAND[0], noise.BAND[1], 161)
 KICKS = 20
-KICK_SPACING = 8.05
+KICK_SPACING = 6.05
 KICK_START = 3e-9
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 2e-12
@@ -543,6 +543,16 @@ def wake_precharge(corner):
     return level, seconds
 
 
+def bounded(name, settle):
+    # a loop that has not settled by the end of the model's run stands at the run's length, which fails
+    # its row, so that the other rows of a badly damped loop are still judged
+    try:
+        return settle()
+    except model.NotSettled as unsettled:
+        print(f"{name}: not settled within the model's run, its length of {unsettled.span * 1e6:.4g} us is printed")
+        return unsettled.span
+
+
 def cold_lock(loop, tuning, target, level, precharge):
     # the search holds vctrl at the precharge level, so the band it keeps is the nearest there
     band = fit.choose_band(tuning, target)[0]
@@ -589,9 +599,9 @@ def model_bench(corner):
         edge_band, edge_vlock = fit.choose_band(tuning, edge)
         curve = fit.curve(tuning, edge_band)
         edge_loop = dataclasses.replace(loop, kvco_hz_per_v=fit.gain(tuning, edge_band, edge_vlock), fref=edge / N)
-        relock = model.relock_time(edge_loop, curve, edge_vlock, precharge_level=level, precharge_time=precharge)
-        say("relock_us", relock * 1e6)
-        say("cold_lock_us", cold_lock(edge_loop, tuning, edge, level, precharge) * 1e6)
+        say("relock_us", bounded("relock", lambda: model.relock_time(
+            edge_loop, curve, edge_vlock, precharge_level=level, precharge_time=precharge)) * 1e6)
+        say("cold_lock_us", bounded("cold lock", lambda: cold_lock(edge_loop, tuning, edge, level, precharge)) * 1e6)
 
     jitter(corner, loop, tuning, band, vlock, loop.reset_delay)
 

@@ -9,6 +9,12 @@ class ModelError(ValueError):
     pass
 
 
+class NotSettled(ModelError):
+    def __init__(self, span):
+        super().__init__(f"phase error still moving at {span * 1e6:.3g} us, the end of the run")
+        self.span = span
+
+
 @dataclass(frozen=True)
 class Loop:
     # the drawn filter at tt, wiring and precharge gates included, and the oscillator's load and gain at tt;
@@ -399,12 +405,12 @@ def settling_time(trace, tolerance=5e-12, tail=32):
         raise ModelError("trace too short or missing feedback edges")
     settled = np.median(errors[-tail:])
     if np.ptp(errors[-tail:]) > tolerance:
-        raise ModelError("phase error still moving at the end of the run")
+        raise NotSettled(trace.time[-1])
     outside = np.nonzero(np.abs(errors - settled) > tolerance)[0]
     if outside.size == 0:
         return trace.time[0]
     if outside[-1] + 1 >= errors.size - tail:
-        raise ModelError("phase error still moving at the end of the run")
+        raise NotSettled(trace.time[-1])
     return trace.time[outside[-1] + 1]
 
 
@@ -450,8 +456,11 @@ def cold_lock_time(loop, f_of_vctrl, precharge_level=0.57, precharge_time=0.3e-6
     if edge_level is not None:
         search += precharge_time + search_time(loop.fref, 1)
         start = edge_level
-    settle = relock_time(loop, f_of_vctrl, standby_vctrl=start, phase_offsets=phase_offsets,
-                         precharge_level=start, precharge_time=0.0, restart_time=restart_time)
+    try:
+        settle = relock_time(loop, f_of_vctrl, standby_vctrl=start, phase_offsets=phase_offsets,
+                             precharge_level=start, precharge_time=0.0, restart_time=restart_time)
+    except NotSettled as unsettled:
+        raise NotSettled(search + unsettled.span) from None
 
     # lock is declared once the first tracking window after the acquisition time has counted 512
     declared = restart_time + ACQUIRE_CYCLES * LOGIC_DIVIDE / loop.fref + search_time(loop.fref, 1)

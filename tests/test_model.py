@@ -260,11 +260,22 @@ def test_relock_without_error_is_the_wake_sequence():
 
 def test_settling_time_refuses_a_moving_trace():
     trace = model.simulate(PLAN, model.linear_curve(PLAN), n_cycles=70, vctrl=0.57, phase_error=200e-12)
-    with pytest.raises(ModelError):
+    with pytest.raises(model.NotSettled) as unsettled:
         model.settling_time(trace)
+    assert unsettled.value.span == trace.time[-1]
     broken = model.Trace(trace.time, np.where(np.arange(70) == 3, np.nan, 0.0), trace.vctrl, trace.feedback)
     with pytest.raises(ModelError):
         model.settling_time(broken)
+
+
+def test_an_unsettled_relock_is_printed_at_the_run_length(capsys):
+    from opal import characterise
+
+    def moving():
+        raise model.NotSettled(3e-6)
+    assert characterise.bounded("relock", moving) == 3e-6
+    assert "3 us" in capsys.readouterr().out
+    assert characterise.bounded("relock", lambda: 0.9e-6) == 0.9e-6
 
 
 # ripple filter between vctrl and the varactors
