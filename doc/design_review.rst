@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was read three times before any circuit was drawn, with only the requirements and the plan at
-hand. Each reading worked concrete cases by hand or with small calculations and kept only the faults
+hand. Each reading worked concrete cases through small calculations and kept only the faults
 that a failing case could show. Twelve faults stood. The plan was changed for each, and no requirement
 was eased. The last column names the run that now covers the case, or says plainly that none does yet.
 

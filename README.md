@@ -23,12 +23,11 @@ bias (delta-Vbe and bandgap, always on) ──► currents, vpl vpm vph, vvar, v
 ## Results
 
 Every figure below comes from one clean-clone `.ci/run` (`make check`, `signoff run signoff/opal.toml`) of
-commit 15c3fa8 on 2026-12-22, with every block as a schematic (no layout is extracted yet). The model rows
+commit 55b4ad3 on 2026-12-22, with every block as a schematic (no layout is extracted yet). The model rows
 come from the phase-domain model fitted to schematic block benches at the same corner. Random jitter and
 phase noise are estimates from the oscillator's impulse sensitivity, .noise and the model's transfer
-functions, since ngspice devices are silent in a transient. That run ended in SIGNOFF FAIL because its
-pending list still named six rows that had come to pass and two faults did not run (a stale patch and a
-model bench that stopped on an unsettled relock); both are mended in the commits that follow it.
+functions, since ngspice devices are silent in a transient. That run ended in SIGNOFF OPEN, with every
+failing item in signoff/pending and the three planted faults caught.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -91,8 +90,8 @@ share is the plan's budget figure, not a simulation.
 |---|---|---|---|
 | unity-gain frequency at 10 GHz, range over the bands used | 4.61, 3.52 to 5.77 MHz | 5.22, 4.12 to 6.80 MHz | 4.34, 3.03 to 5.05 MHz |
 | phase margin over the bands used | 59.9 to 64.4 deg | 54.3 to 62.8 deg | 62.1 to 63.4 deg |
-| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.068, 0.120, 0.089, 0.060, 0.099, 0.083 | 0.086, 0.174, 0.108, 0.060, 0.126, 0.087 | 0.059, 0.086, 0.078, 0.060, 0.086, 0.082 |
-| integrated jitter, estimate | 0.217 ps | 0.277 ps | 0.186 ps |
+| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.067, 0.120, 0.089, 0.060, 0.099, 0.083 | 0.086, 0.174, 0.108, 0.060, 0.126, 0.087 | 0.059, 0.086, 0.078, 0.060, 0.086, 0.082 |
+| integrated jitter, estimate | 0.217 ps | 0.276 ps | 0.186 ps |
 | reference spur | -92.0 dBc | -76.7 dBc | -83.8 dBc |
 | precharge time and level from the wake deck | 150 ns, 0.569 V | 194 ns, 0.571 V | 120 ns, 0.567 V |
 | relock | 0.89 to 1.05 us | 1.01 to 1.20 us | 0.72 to 0.85 us |
@@ -225,32 +224,31 @@ row.
 ## Run time
 
 Steps and seconds of each deck at tt in the clean-clone check named under Results, on this 8-core machine
-with every other bench of the check running beside it. ngspice runs one thread a deck, so each figure is
-close to its CPU time, though the load slows every deck by about half against a quiet machine.
+with the other benches of the check running beside it. ngspice runs one thread a deck, so each figure is
+close to its CPU time.
 
 | Deck | Time steps | Seconds |
 |---|---|---|
-| benches/osc.sp, eight ramped bands and four stress runs | 152,364 | 704 |
-| benches/pump.sp, one mismatch sample, three vctrl points | about 3,950 | 31 |
-| benches/pump_current.sp | about 1,600 | 9 |
-| benches/near.sp, 15 offsets | about 3,050 | 44 |
-| benches/buffer.sp | 6,008 | 2 |
-| benches/standby.sp, standby, wake and entry | 12,550 | 361 |
-| benches/wake.sp, two starting levels | not recorded | 20 |
-| benches/divider.sp, both end bands and the swept copy | 15,179 | 356 |
-| benches/bias.sp and benches/band_step.sp | not recorded | 6 and 14 |
-| benches/tuning.sp, band search in the loop bench | 8,188 | 31 |
-| benches/tuning.sp, one band at ten levels | 10,250 | 38 |
-| benches/loop_settle.sp, 0.6 us | 50,860 | 410 |
-| benches/loop_transistor.sp, free run | 4,784 | 96 |
-| benches/loop_transistor.sp, ten reference cycles | 17,840 | 393 |
-| benches/osc_isf.sp, 20 kicks and the unkicked run (8.05 periods apart in that run) | not recorded | 212 |
+| benches/osc.sp, eight ramped bands and four stress runs | 152,364 | 448 |
+| benches/pump.sp, one mismatch sample, three vctrl points | about 3,950 | 24 |
+| benches/pump_current.sp | about 1,600 | 7 |
+| benches/near.sp, 15 offsets | about 3,050 | 30 |
+| benches/buffer.sp | 6,008 | 1 |
+| benches/standby.sp, standby, wake and entry | 12,550 | 263 |
+| benches/wake.sp, two starting levels | not recorded | 15 |
+| benches/divider.sp, both end bands and the swept copy | 15,179 | 238 |
+| benches/bias.sp and benches/band_step.sp | not recorded | 6 and 8 |
+| benches/tuning.sp, band search in the loop bench | 8,188 | 30 |
+| benches/tuning.sp, one band at ten levels | 10,250 | 37 |
+| benches/loop_settle.sp, 0.6 us | 50,860 | 406 |
+| benches/loop_transistor.sp, free run | 4,784 | 85 |
+| benches/loop_transistor.sp, ten reference cycles | 17,840 | 298 |
+| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 152 |
 
-A loop bench takes about 17 to 21 minutes at one corner and a model bench about 7 to 10, and the filter
-fault runs the model bench again at every corner. The whole check took 49 minutes of wall time and
-3.43 CPU hours (12,310 s user and 47 s system time of .ci/run), over the 35 minutes and 3 CPU hours that
-it must keep, and is listed in signoff/pending. On a 2-core machine it would take about 110 minutes.
-The kicks are now 6.05 periods apart, which shortens the kick run by about a quarter.
+A loop bench takes about 15 to 18 minutes at one corner and a model bench about 6 to 8, and the filter
+fault runs the model bench again at every corner. The whole check took 42.7 minutes of wall time and
+3.12 CPU hours (11,183 s user and 38 s system time of .ci/run), over the 35 minutes and 3 CPU hours that
+it must keep, and this is listed in signoff/pending. On a 2-core machine it would take about 100 minutes.
 
 ## Open items
 
