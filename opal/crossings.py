@@ -27,11 +27,22 @@ class CrossingError(RuntimeError):
     pass
 
 
-def block_benches(config_path):
+def configured_benches(config_path, depth=0):
+    # benches of the configuration and of every file it includes, whose paths are the project's
+    if depth > 4:
+        raise CrossingError(f"{config_path} includes too deeply")
     with open(config_path, "rb") as handle:
         config = tomllib.load(handle)
+    found = []
+    included = config.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        found += configured_benches(ROOT / path, depth + 1)
+    return found + config.get("bench", [])
+
+
+def block_benches(config_path):
     names = []
-    for bench in config.get("bench", []):
+    for bench in configured_benches(config_path):
         if bench["name"] in LEFT_OUT or "no_corners" in bench:
             continue
         names.append(bench["name"])

@@ -45,3 +45,8 @@ def test_the_loop_and_cornerless_benches_are_left_out(tmp_path):
     config.write_text('[[bench]]\nname = "loop"\ncommand = "x"\n')
     with pytest.raises(crossings.CrossingError):
         crossings.block_benches(config)
+
+
+def test_benches_come_from_the_included_configuration():
+    assert "osc" in crossings.block_benches(crossings.ROOT / crossings.CONFIG)
+    assert "loop" not in crossings.block_benches(crossings.ROOT / crossings.CONFIG)
