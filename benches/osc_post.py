@@ -12,9 +12,11 @@ BANDS = range(8)
 WINDOW_V = 0.02
 VCTRL_LOW = 0.30
 VCTRL_HIGH = 0.84
-HOLD_S = 3e-9
+HOLD_S = 1.5e-9
 # the .ic kick is no state the circuit meets, so stress is read once it has died away
 STRESS_SETTLE_S = 2e-9
+# the kick's decay still lifts vce for several ns, and the band runs' hbts are read from 3 ns on
+BAND_SETTLE_S = 3e-9
 RANGE_LOW_HZ = 9.75e9
 RANGE_HIGH_HZ = 10.25e9
 
@@ -50,7 +52,7 @@ HBTS = {
     "xq5": ("vcc", "outp"), "xq6": ("vcc", "outn"), "xq7": ("c7", "e7"), "xq8": ("c8", "e8"),
     "xq9": ("pm", "e9"), "xq10": ("dm", "e10"), "xq11": ("e", "e11"), "xq12": ("e", "e12"),
 }
-HBT_CASES = [(f"hbt_band{band}.txt", HOLD_S) for band in BANDS] + [
+HBT_CASES = [(f"hbt_band{band}.txt", BAND_SETTLE_S) for band in BANDS] + [
     (f"hbt_v{v}_c{c}.txt", STRESS_SETTLE_S) for v in (0, 1) for c in (0, 7)
 ]
 

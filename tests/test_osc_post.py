@@ -21,9 +21,10 @@ def band_centre_hz(band):
     return 10.9e9 - 0.25e9 * band
 
 
-def write_band(folder, band, gain=GAIN_HZ_PER_V):
+def write_band(folder, band, gain=GAIN_HZ_PER_V, kick=0.0):
     time = np.arange(0, 32e-9, STEP_S)
     vctrl = np.interp(time, [0, 3e-9, 32e-9], [0.28, 0.28, 0.86])
+    vctrl[time < 1e-9] += kick
     freq = band_centre_hz(band) + gain * (vctrl - 0.57)
     phase = 2 * np.pi * np.cumsum(freq) * STEP_S
     vdiff = 0.8 * np.sin(phase)
@@ -124,6 +125,17 @@ def test_gain_sign_follows_the_curve():
     assert mean == pytest.approx(-750)
 
 
+def test_windows_ignore_vt_during_start_up(tmp_path):
+    write_bench(tmp_path)
+    quiet = figures(run_post(tmp_path).stdout)
+    for band in range(8):
+        write_band(tmp_path, band, kick=0.4)
+    kicked = figures(run_post(tmp_path).stdout)
+    assert kicked["f_min_ghz"] == pytest.approx(quiet["f_min_ghz"], abs=1e-3)
+    assert kicked["f_max_ghz"] == pytest.approx(quiet["f_max_ghz"], abs=1e-3)
+    assert kicked["kvco_max_mhz_per_v"] == pytest.approx(quiet["kvco_max_mhz_per_v"], rel=0.02)
+
+
 def test_missing_band_fails(tmp_path):
     for band in range(7):
         write_band(tmp_path, band)
@@ -180,6 +192,22 @@ def test_hbt_vce_skips_the_start_up_kick(tmp_path):
     data[:10, 1] = 2.5
     np.savetxt(tmp_path / "kick.txt", data)
     assert osc_post.hbt_vce(tmp_path / "kick.txt", 2e-9)[0] == pytest.approx(1.2, abs=2e-3)
+
+
+def test_band_runs_read_vce_later_than_stress_runs(tmp_path):
+    # a 1.5 V spike at 2.5 ns counts in a stress run but falls in a band run's settling
+    write_bench(tmp_path, vce=1.2)
+    path = tmp_path / "hbt_band3.txt"
+    data = np.loadtxt(path)
+    data[np.abs(data[:, 0] - 2.5e-9) < STEP_S, 1] = 2.3
+    np.savetxt(path, data)
+    assert figures(run_post(tmp_path).stdout)["hbt_vce_v"] == pytest.approx(1.2, abs=2e-3)
+    write_bench(tmp_path, vce=1.2)
+    path = tmp_path / "hbt_v0_c0.txt"
+    data = np.loadtxt(path)
+    data[np.abs(data[:, 0] - 2.5e-9) < STEP_S, 1] = 2.3
+    np.savetxt(path, data)
+    assert figures(run_post(tmp_path).stdout)["hbt_vce_v"] == pytest.approx(1.5, abs=2e-3)
 
 
 def test_missing_hbt_file_fails(tmp_path):
