@@ -47,15 +47,16 @@ gkick 0 la kickwave 0 {kick*1m}
 .ic v(la)={vcc+0.1} v(lb)={vcc-0.1}
 .options method=trap
 
+* both runs take the same 1 ps steps and breakpoints, so the trapezoidal rule's phase error cancels
 .control
 save la lb xvco.ba xvco.bb
-tran 0.5p @TSTOP@ 0 0.5p
+tran 1p @TSTOP@ 0 1p
 wrdata isf_kicked.txt v(la) v(lb)
 let steps = length(time)
 echo "kicked_steps = $&steps"
 alterparam kick=0
 reset
-tran 0.5p @TSTOP@ 0 0.5p
+tran 1p @TSTOP@ 0 1p
 wrdata isf_free.txt v(la) v(lb) v(xvco.ba) v(xvco.bb)
 let steps = length(time)
 echo "free_steps = $&steps"

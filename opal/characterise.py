@@ -13,9 +13,9 @@ N = 32
 FREF = 312.5e6
 PHASE_STEP = 200e-12
 PRESET_ERROR = 20e-12
-SETTLE_TIME = 0.6e-6
+SETTLE_TIME = 0.45e-6
 RESTART = 1e-9
-FREE_RUN_STOP = 9.5e-9
+FREE_RUN_STOP = 7.0e-9
 SETTLE_TMAX = 100e-12
 HOLD_ATTEMPTS = 4
 HOLD_TOLERANCE = 2e-4
@@ -94,9 +94,22 @@ def oscillator_tuning(corner, low, high):
         codes = [min(BANDS, key=lambda code: (abs(search[code, middle] - low), code))]
     else:
         bottom, top = (float(level_name(level)) for level in fit.WINDOW)
-        search = tuning_run(corner, "search", BANDS, [bottom, top])
-        codes = [code for code in BANDS
-                 if search[code, bottom] <= high * (1 + SEARCH_MARGIN) and search[code, top] >= low * (1 - SEARCH_MARGIN)]
+
+        def inside(code, level):
+            found = search[code, level]
+            return found <= high * (1 + SEARCH_MARGIN) if level == bottom else found >= low * (1 - SEARCH_MARGIN)
+
+        # one end outside the range rules a band out, so the upper bands take their bottom level first and the
+        # lower bands their top, and only a band still in takes its other end
+        half = len(BANDS) // 2
+        search = {}
+        for name, group, first, second in (("search_upper", BANDS[:half], bottom, top),
+                                           ("search_lower", BANDS[half:], top, bottom)):
+            search.update(tuning_run(corner, name, group, [first]))
+            rest = [code for code in group if inside(code, first)]
+            if rest:
+                search.update(tuning_run(corner, f"{name}_rest", rest, [second]))
+        codes = [code for code in BANDS if all((code, level) in search and inside(code, level) for level in (bottom, top))]
         if not codes:
             raise SimulationError(f"no band reaches {low / 1e9:g} to {high / 1e9:g} GHz in the band search")
     say("bands_measured", len(codes))
@@ -404,7 +417,7 @@ def loop_bench(corner):
 OFFSETS = np.geomspace(noise.BAND[0], noise.BAND[1], 161)
 KICKS = 20
 KICK_SPACING = 6.05
-KICK_START = 3e-9
+KICK_START = 1.5e-9
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 2e-12
 NOISE_POINTS = 10
