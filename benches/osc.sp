@@ -21,7 +21,8 @@ rbit2 b2_s b2 1k
 
 * vctrl holds 1.5 ns for start-up, then climbs 20 mv a nanosecond
 * the pin first steps up 72 mv, the lag of vt behind it at this slope, so vt starts climbing at once
-* a steeper ramp reads the band tops low, since vf and the varactor gate taps trail vt: 26 mv a nanosecond costs 0.07 %
+* the slope stays at 20 mv a nanosecond because vf and the varactor gate taps trail vt, so a steeper ramp reads the band tops
+* lower, by 0.065 % at 26 mv a nanosecond in band 0 at tt
 vctl vctrl_s 0 pwl(0 0.28 1.5n 0.28 1.6n 0.352 31n 0.94)
 rctl vctrl_s vctrl 1k
 
@@ -89,7 +90,7 @@ foreach vc 0 1
     alter vbit2 dc = $&v0
     let vcv = $vc*$vlogic
     alter @vctl[pwl] = [ 0 $&vcv 1n $&vcv ]
-    tran 2p 3n 0 2p
+    tran 2p 4n 0 2p
     wrdata stress_v{$vc}_c{$code}.txt vctrl xvco.vt xvco.vf xvco.nd xvco.fd xvco.cg xvco.kd xvco.u0a xvco.u0b xvco.u1a xvco.u1b xvco.u2a xvco.u2b xvco.u3a xvco.u3b xvco.d0a xvco.d0b xvco.d1a xvco.d1b xvco.d2a xvco.d2b xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 xvco.bi0 xvco.bi1 xvco.bi2 xvco.off0 xvco.off1 xvco.off2 vbank vbg xvco.eg vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la
     wrdata hbt_v{$vc}_c{$code}.txt la lb xvco.e ivco xvco.e4 xvco.pm xvco.e9 xvco.dm xvco.e10 xvco.te xvco.e11 xvco.e12 vcc outp outn xvco.c7 xvco.c8 xvco.e7 xvco.e8
     let n = $steps + length(time)
