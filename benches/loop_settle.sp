@@ -1,7 +1,9 @@
 loop settling run, detector, pump, filter and bias on transistors
 .include @HEADER@
 .include @NETLIST@
-.options method=trap reltol=3e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16 itl1=500 itl6=500
+* a looser reltol lets the filter's charge drift, by 27 ps of phase in 30 cycles at 1e-3.
+* chgtol at 1e-15 keeps the phase within 0.7 ps of a run at 1e-16 with 30 % fewer steps
+.options method=trap reltol=3e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-15 itl1=500 itl6=500
 
 * supplies
 vdd vdd 0 {vdd}
@@ -18,6 +20,10 @@ vsel1 vsel1 0 0
 * reference, 30 ps edges through 100 ohm
 vref ref_src 0 pulse(0 {vdd} @TREF0@ 30p 30p @THIGH@ @TREF@)
 rref ref_src ref 100
+
+* breakpoints 120 and 60 ps before each reference edge keep the step short where a leading fb edge comes.
+* bfb sets no breakpoints, and a 40 ps step can cross its edge. this source drives nothing
+vguide guide 0 pulse(0 1 {@TREF0@-120e-12} 60p 60p {@TREF@/2-60e-12} @TREF@)
 
 xbias 0 0 cp_en 0 icp 0 0 0 0 0 0 vpl vpm vph vvar vbank vbg vcc vdd vss bias
 xpfd ref fb cp_en up upb dn dnb near vdd vss pfd

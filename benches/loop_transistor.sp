@@ -3,7 +3,7 @@ loop on transistors, every analog block, started in lock
 .include @NETLIST@
 .include @ROOT@/spice/coil.sp
 .include @ROOT@/spice/opal_top.sp
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 itl1=500 itl6=500
+.options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 itl1=500 itl6=500
 
 * supplies
 vdd vdd 0 {vdd}
