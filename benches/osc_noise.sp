@@ -50,6 +50,9 @@ hsa sa 0 vhla 1
 hsb sb 0 vhlb 1
 bsum sc 0 v=v(sa)+v(sb)
 
+* the held points seldom converge by direct iteration, so each goes straight to gmin stepping
+.options noopiter
+
 .control
 @POINTS@
 .endc

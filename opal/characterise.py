@@ -470,15 +470,16 @@ def oscillator_noise(corner, tuning, band, vlock):
     instants = edges[-2] + phases / (2 * np.pi) * sensitivity.period
     held = [np.interp(instants, free[:, 0], free[:, k]) for k in range(1, 5)]
     # results are printed at the end, since the solver's notes on stderr can split a line printed between runs
+    # each reading is destroyed once kept, so a failed analysis finds no spectrum instead of the one before it
     lines = ["set differential = ( )", "set common = ( )"]
     for j in range(NOISE_POINTS):
         la, lb, ba, bb = (float(column[j]) for column in held)
         lines += [f"alterparam vla = {la:.6f}", f"alterparam vlb = {lb:.6f}", f"alterparam vba = {ba:.6f}",
                   f"alterparam vbb = {bb:.6f}", "reset",
                   f"noise v(sa,sb) vdd lin 1 {1 / sensitivity.period:.6e} {1 / sensitivity.period:.6e}",
-                  "let d = onoise_spectrum", "set differential = ( $differential \"$&d\" )",
+                  "let d = onoise_spectrum", "set differential = ( $differential \"$&d\" )", "destroy all",
                   f"noise v(sc) vdd lin 1 {1 / sensitivity.period:.6e} {1 / sensitivity.period:.6e}",
-                  "let c = onoise_spectrum", "set common = ( $common \"$&c\" )"]
+                  "let c = onoise_spectrum", "set common = ( $common \"$&c\" )", "destroy all"]
     for j in range(NOISE_POINTS):
         lines += [f"echo \"differential_{j} = $differential[{j + 1}]\"", f"echo \"common_{j} = $common[{j + 1}]\""]
     values.update({"POINTS": "\n".join(lines)})
