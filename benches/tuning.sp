@@ -41,6 +41,8 @@ xbuf_load_n bufn 0 cap_cmim w=7.3u l=7.3u
 
 .ic v(la)={vcc+0.1} v(lb)={vcc-0.1}
 .options method=trap
+* direct iteration seldom finds this operating point, so it goes straight to gmin stepping
+.options noopiter
 
 .control
 save la lb vctrl vdd
