@@ -39,14 +39,15 @@ xlf cp vctrl drv prech vdd 0 loopfilter
 vcp cp 0 0.57
 xwn near 0 cparasitic c=20f
 
-* at the default reltol of 1e-3 the charge a cycle carries about 0.5 fC of integration error, some 2 ps of
-* phase, so the deck runs at 1e-4
+* At the default reltol of 1e-3 a cycle's charge reads 1.5 fC low, some 5 ps of phase. At 1e-4 and a
+* 200 ps maximum step it reads within about 0.05 fC of a run at trtol=1 at ss, where 60 ps left 0.4 fC.
 .options method=trap reltol=1e-4
-.tran 2p 9.6n 0 60p
+.tran 2p 12.8n 0 200p
 
 .control
-* two runs a point: lead 0, then 15 ps toward the zero; the charge is linear in lead on each side of 0
-* the third cycle is measured, after two to settle the dump node
+* One run a point. Two cycles settle the detector's pulse widths, the third is measured at lead 0,
+* and the run stops there so that fb's next edge moves 15 ps toward the zero before the fourth; the
+* charge is linear in lead on each side of 0.
 * sources are altered, not reparsed, so no run reloads the models; shell variables carry the results,
 * since each run starts a new plot
 let vhigh = @vsup[dc]
@@ -58,6 +59,7 @@ set resetps = 0
 foreach vc 0.30 0.57 0.84
   alter vcp dc = $vc
   alter @vfb[pulse] = [ $&vhigh 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
+  stop when time > 9.7n
   run
   let q0 = 1e30
   meas tran q0 integ i(vcp) from=6.4n to=9.6n
@@ -81,9 +83,19 @@ foreach vc 0.30 0.57 0.84
   set stepps = "$&step"
   let fbmoved = fbstart + step*1e-12
   alter @vfb[pulse] = [ $&vhigh 0 $&fbmoved 30p 30p $&fbhigh 3.2n ]
-  run
+  delete all
+  resume
+
+  * a run that did not stop, or an edge that did not move, fails the deck
+  let lead0 = 1e30
+  let lead1 = 1e30
+  meas tran lead0 trig v(ref) val=0.6 rise=3 targ v(fb) val=0.6 rise=3
+  meas tran lead1 trig v(ref) val=0.6 rise=4 targ v(fb) val=0.6 rise=4
+  if abs((lead1 - lead0)*1e12 - step) > 5
+    set missing = 1
+  end
   let q1 = 1e30
-  meas tran q1 integ i(vcp) from=6.4n to=9.6n
+  meas tran q1 integ i(vcp) from=9.6n to=12.8n
   if q1 > 1e29
     set missing = 1
   end
@@ -92,9 +104,11 @@ foreach vc 0.30 0.57 0.84
 end
 
 * pump currents at 0.57 V: a stopped clock leaves one flop up
+* Each current is the mean over a nanosecond of a held switch, which reltol 1e-3 reads to 0.1 uA.
+option reltol=1e-3
 alter vcp dc = 0.57
 alter @vfb[pulse] = [ 0 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
-tran 10p 5n
+tran 10p 5n 0 100p
 let iup = 1e30
 meas tran iup avg i(vcp) from=4n to=5n
 if iup > 1e29
@@ -104,7 +118,7 @@ let upua = iup*1e6
 set pumpup = "$&upua"
 alter @vfb[pulse] = [ $&vhigh 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
 alter @vref[pulse] = [ 0 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
-tran 10p 5n
+tran 10p 5n 0 100p
 let idn = 1e30
 meas tran idn avg i(vcp) from=4n to=5n
 if idn > 1e29
