@@ -98,11 +98,8 @@ save vop von fb vdd mp mn m1p m1n m2p m2n mclk25 xmdiv8.q1 xmdiv8.q2 mfb
 + vcc_div1#branch vcc_div2#branch vcc_conv#branch vdd_conv#branch vdd_retime#branch vdd_div8#branch
 set steps = 0
 
-* Steps of 4 ps, 22 a period at the top band, take a third off the run time of 2 ps. Trap
-* then reads the oscillator about 0.5 % slow, which raises the margin by about half a point.
-
 * highest band, vctrl at vdd
-tran 4p 14n 0 4p
+tran 2p 14n 0 2p
 wrdata divider_high.txt v(vop) v(von) v(fb) v(vdd)
 let vl = v(vdd)[0]
 set vlogic = $&vl
@@ -150,7 +147,7 @@ alter imdiv2 dc = 25u
 alter imconv dc = 25u
 alter vsweep_cm dc = $sweep_cm
 alter vsweep_amp dc = $sweep_amp
-tran 4p 16.2n 0 4p
+tran 2p 16.2n 0 2p
 wrdata divider_low.txt v(vop) v(von) v(fb) v(vdd)
 wrdata divider_sweep.txt v(mp) v(mn) v(m1p) v(m1n) v(m2p) v(m2n) v(mclk25) v(xmdiv8.q1) v(xmdiv8.q2) v(mfb) v(vdd)
 let n = $steps + length(time)
