@@ -15,13 +15,14 @@ TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en
              "vdd vcc vss").split()
 SAVES = ROOT / "benches" / "standby_saves.sp"
 
-# each phase starts at an edge of a logic output
+# each phase starts at the first edge of its logic outputs
+ENABLES = ("vco_en", "div_en", "cp_en", "vwin_en", "restart")
 PHASES = (
-    ("precharge", "prech", "rise"),
-    ("oscillator_start", "vco_en", "rise"),
-    ("restart", "restart", "rise"),
-    ("release", "prech", "fall"),
-    ("entry", "vco_en", "fall"),
+    ("precharge", ("prech",), "rise"),
+    ("oscillator_start", ("vco_en",), "rise"),
+    ("restart", ("restart",), "rise"),
+    ("release", ("prech",), "fall"),
+    ("entry", ENABLES, "fall"),
 )
 
 
@@ -94,12 +95,17 @@ def worst_stress(devices, columns, time, hold=HOLD_S):
 def phase_starts(columns, vdd):
     time = columns["time"]
     starts = [("standby", time[0])]
-    for phase, signal, edge in PHASES:
-        edges = crossings(time, columns[signal], vdd / 2, edge)
-        edges = edges[edges > starts[-1][1]]
-        if edges.size == 0:
-            raise MeasureError(f"no {edge} of {signal} after {starts[-1][1] * 1e9:.1f} ns for the {phase} phase")
-        starts.append((phase, edges[0]))
+    for phase, signals, edge in PHASES:
+        firsts = []
+        for signal in signals:
+            if signal not in columns:
+                raise MeasureError(f"no waveform for {signal}")
+            edges = crossings(time, columns[signal], vdd / 2, edge)
+            edges = edges[edges > starts[-1][1]]
+            if edges.size == 0:
+                raise MeasureError(f"no {edge} of {signal} after {starts[-1][1] * 1e9:.1f} ns for the {phase} phase")
+            firsts.append(edges[0])
+        starts.append((phase, min(firsts)))
     return starts
 
 

@@ -31,16 +31,16 @@
 + v(xtop.xpump.qtn) v(xtop.xpump.qtp) v(xtop.xpump.rc1) v(xtop.xpump.rep) v(xtop.xpump.rns) v(xtop.xpump.rnsd)
 + v(xtop.xpump.rps) v(xtop.xpump.rpsd) v(xtop.xpump.run) v(xtop.xpump.runb) v(xtop.xpump.s0b)
 + v(xtop.xpump.s1b) v(xtop.xpump.selh) v(xtop.xpump.selhb) v(xtop.xpump.selm) v(xtop.xpump.selmb)
-+ v(xtop.xpump.selp) v(xtop.xpump.selpb) v(xtop.xretime.cb) v(xtop.xretime.ckd) v(xtop.xretime.m)
-+ v(xtop.xretime.mb) v(xtop.xretime.mf) v(xtop.xretime.na) v(xtop.xretime.s) v(xtop.xretime.sb)
-+ v(xtop.xretime.sf) v(xtop.xvco.bi0) v(xtop.xvco.bi1) v(xtop.xvco.bi2) v(xtop.xvco.cg) v(xtop.xvco.d0a)
-+ v(xtop.xvco.d0b) v(xtop.xvco.d1a) v(xtop.xvco.d1b) v(xtop.xvco.d2a) v(xtop.xvco.d2b) v(xtop.xvco.eg)
-+ v(xtop.xvco.fd) v(xtop.xvco.g0) v(xtop.xvco.g1) v(xtop.xvco.g2) v(xtop.xvco.kd) v(xtop.xvco.m11)
-+ v(xtop.xvco.m12) v(xtop.xvco.n0) v(xtop.xvco.n1) v(xtop.xvco.n2) v(xtop.xvco.nd) v(xtop.xvco.off0)
-+ v(xtop.xvco.off1) v(xtop.xvco.off2) v(xtop.xvco.s10) v(xtop.xvco.s11) v(xtop.xvco.s12) v(xtop.xvco.s4)
-+ v(xtop.xvco.s7) v(xtop.xvco.s8) v(xtop.xvco.s9) v(xtop.xvco.ts) v(xtop.xvco.u0a) v(xtop.xvco.u0b)
-+ v(xtop.xvco.u1a) v(xtop.xvco.u1b) v(xtop.xvco.u2a) v(xtop.xvco.u2b) v(xtop.xvco.u3a) v(xtop.xvco.u3b)
-+ v(xtop.xvco.vf) v(xtop.xvco.vt) v(xtop.xvco.x0a) v(xtop.xvco.x0b) v(xtop.xvco.x1a) v(xtop.xvco.x1b)
-+ v(xtop.xvco.x2a) v(xtop.xvco.x2b) v(xtop.xwin.bp) v(xtop.xwin.enb) v(xtop.xwin.ha) v(xtop.xwin.hb)
-+ v(xtop.xwin.hm) v(xtop.xwin.hn1) v(xtop.xwin.ho) v(xtop.xwin.ht) v(xtop.xwin.la) v(xtop.xwin.lb)
-+ v(xtop.xwin.lm) v(xtop.xwin.ln1) v(xtop.xwin.lo) v(xtop.xwin.lob) v(xtop.xwin.lt)
++ v(xtop.xpump.selp) v(xtop.xpump.selpb) v(xtop.xretime.cb) v(xtop.xretime.ckd) v(xtop.xretime.db)
++ v(xtop.xretime.m) v(xtop.xretime.mb) v(xtop.xretime.mf) v(xtop.xretime.na) v(xtop.xretime.s)
++ v(xtop.xretime.sb) v(xtop.xretime.sf) v(xtop.xvco.bi0) v(xtop.xvco.bi1) v(xtop.xvco.bi2) v(xtop.xvco.cg)
++ v(xtop.xvco.d0a) v(xtop.xvco.d0b) v(xtop.xvco.d1a) v(xtop.xvco.d1b) v(xtop.xvco.d2a) v(xtop.xvco.d2b)
++ v(xtop.xvco.eg) v(xtop.xvco.fd) v(xtop.xvco.g0) v(xtop.xvco.g1) v(xtop.xvco.g2) v(xtop.xvco.kd)
++ v(xtop.xvco.m11) v(xtop.xvco.m12) v(xtop.xvco.n0) v(xtop.xvco.n1) v(xtop.xvco.n2) v(xtop.xvco.nd)
++ v(xtop.xvco.off0) v(xtop.xvco.off1) v(xtop.xvco.off2) v(xtop.xvco.s10) v(xtop.xvco.s11) v(xtop.xvco.s12)
++ v(xtop.xvco.s4) v(xtop.xvco.s7) v(xtop.xvco.s8) v(xtop.xvco.s9) v(xtop.xvco.ts) v(xtop.xvco.u0a)
++ v(xtop.xvco.u0b) v(xtop.xvco.u1a) v(xtop.xvco.u1b) v(xtop.xvco.u2a) v(xtop.xvco.u2b) v(xtop.xvco.u3a)
++ v(xtop.xvco.u3b) v(xtop.xvco.vf) v(xtop.xvco.vt) v(xtop.xvco.x0a) v(xtop.xvco.x0b) v(xtop.xvco.x1a)
++ v(xtop.xvco.x1b) v(xtop.xvco.x2a) v(xtop.xvco.x2b) v(xtop.xwin.bp) v(xtop.xwin.enb) v(xtop.xwin.ha)
++ v(xtop.xwin.hb) v(xtop.xwin.hm) v(xtop.xwin.hn1) v(xtop.xwin.ho) v(xtop.xwin.ht) v(xtop.xwin.la)
++ v(xtop.xwin.lb) v(xtop.xwin.lm) v(xtop.xwin.ln1) v(xtop.xwin.lo) v(xtop.xwin.lob) v(xtop.xwin.lt)

@@ -23,6 +23,7 @@ xmgp1 gb clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ clock gate nand
 xmgp2 gb gate_en vdd vdd sg13_lv_pmos w=2u l=0.13u $ clock gate nand
 xmgn1 gb clk gm vss sg13_lv_nmos w=2u l=0.13u $ stacked pair, 2x
 xmgn2 gm gate_en vss vss sg13_lv_nmos w=2u l=0.13u $ stacked pair, 2x
+xmgk gm clkb vss vss sg13_lv_nmos w=0.5u l=0.13u $ ties gm low while clk is low, where gate_en falls
 xmcp ck gb vdd vdd sg13_lv_pmos w=4u l=0.13u $ drives the six tspc clock gates
 xmcn ck gb vss vss sg13_lv_nmos w=2u l=0.13u $ drives the six tspc clock gates
 
@@ -96,8 +97,9 @@ xma1 s cb m vss sg13_lv_nmos w=0.6u l=0.13u $ pass gate
 xma2 s cd m vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
 xma3 mb m vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ reset nand
 xma4 mb rstn vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ reset nand
-xma5 mb m na vss sg13_lv_nmos w=0.8u l=0.13u $ stacked nmos, 2x
-xma6 na rstn vss vss sg13_lv_nmos w=0.8u l=0.13u $ stacked nmos, 2x
+xma6 mb rstn na vss sg13_lv_nmos w=0.8u l=0.13u $ stacked nmos, 2x
+xma5 na m vss vss sg13_lv_nmos w=0.8u l=0.13u $ stacked nmos, 2x
+xma11 na rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ ties na low in reset
 xma7 mf mb vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
 xma8 mf mb vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
 xma9 mf cd m vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
@@ -108,6 +110,7 @@ xsl1 mb cd s vss sg13_lv_nmos w=0.6u l=0.13u $ pass gate
 xsl2 mb cb s vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
 xsl3 q s nb vdd sg13_lv_pmos w=1.2u l=0.13u  $ stacked pmos of the reset nor, sharp q
 xsl4 nb rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ stacked pmos of the reset nor, sharp q
+xsl11 nb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ ties nb high while q is low
 xsl5 q s vss vss sg13_lv_nmos w=0.5u l=0.13u  $ reset nor, sharp q
 xsl6 q rst vss vss sg13_lv_nmos w=0.5u l=0.13u  $ reset nor
 xsl7 sf q vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter

@@ -13,12 +13,16 @@ xma1 d cb m vss sg13_lv_nmos w=0.6u l=0.13u  $ wide pass gate, m carries the nan
 xma2 d ckd m vdd sg13_lv_pmos w=0.6u l=0.13u  $ wide pass gate, m carries the nand load
 xma3 mb m vdd vdd sg13_lv_pmos w=1u l=0.13u  $ nand with d, drives the wide slave pass gate
 xma4 mb d vdd vdd sg13_lv_pmos w=1u l=0.13u  $ a low d forces mb high with the clock stopped high
-xma5n mb m na vss sg13_lv_nmos w=1u l=0.13u  $ stacked nmos, 2x
-xma6n na d vss vss sg13_lv_nmos w=1u l=0.13u  $ stacked nmos, 2x
+xma6n mb d na vss sg13_lv_nmos w=1u l=0.13u  $ stacked nmos, 2x
+xma5n na m vss vss sg13_lv_nmos w=1u l=0.13u  $ stacked nmos, 2x
+xmd1 db d vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ minimum inverter
+xmd2 db d vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum inverter
+xma10 na db vss vss sg13_lv_nmos w=0.3u l=0.13u  $ ties na low while d is low, where m falls on a clear
 xma5 mf mb vdd vdd sg13_lv_pmos w=0.4u l=0.13u  $ feedback inverter
 xma6 mf mb vss vss sg13_lv_nmos w=0.2u l=0.13u  $ feedback inverter
 xma7 mf ckd m vss sg13_lv_nmos w=0.3u l=0.13u  $ hold gate
 xma8 mf cb m vdd sg13_lv_pmos w=0.3u l=0.13u  $ hold gate
+xma9 d m d vss sg13_lv_nmos w=1u l=0.13u  $ gate cap, takes back the charge that mb's rise puts on m as d clears
 
 * slave, transparent while clk is high
 xsl1 mb clk s vss sg13_lv_nmos w=0.6u l=0.13u  $ wide pass gate for clk to q

@@ -7,7 +7,6 @@ xb1 ivwin ivwin vss vss sg13_lv_nmos w=8u l=2u  $ 25 uA reference diode
 xb2 ivwin enb vss vss sg13_lv_nmos w=1u l=0.13u  $ clamps the bias off when disabled
 xb3 bp ivwin vss vss sg13_lv_nmos w=0.8u l=2u  $ 2.5 uA for the pmos tail
 xb4 bp bp vdd vdd sg13_lv_pmos w=2u l=2u
-xb5 bp en vdd vdd sg13_lv_pmos w=1u l=0.13u  $ clamps the pmos tail off when disabled
 
 * vhi: nmos pair, vctrl against vph
 xh1 ha vctrl ht vss sg13_lv_nmos w=2u l=1u  $ nmos pair works up to 1 V, above the 0.84 V tap
@@ -21,11 +20,12 @@ xh8 hm ha vdd vdd sg13_lv_pmos w=1u l=1u  $ output stage, about 1 uA
 xh9 ho hb vdd vdd sg13_lv_pmos w=1u l=1u
 xh10 hm hm vss vss sg13_lv_nmos w=1u l=1u
 xh11 ho hm vss vss sg13_lv_nmos w=1u l=1u
-xh12 vhi ho hn1 vss sg13_lv_nmos w=1u l=0.13u  $ nand with en: a disabled vwin reads above the window, the safe default
-xh13 hn1 en vss vss sg13_lv_nmos w=1u l=0.13u
+xh12 vhi en hn1 vss sg13_lv_nmos w=1u l=0.13u  $ nand with en: a disabled vwin reads above the window, the safe default
+xh13 hn1 ho vss vss sg13_lv_nmos w=1u l=0.13u
 xh14 vhi ho vdd vdd sg13_lv_pmos w=1u l=0.13u
 xh15 vhi en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xh16 hn1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while en is low
+xh16 hn1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ ties the stack node low while en is low
+xh17 en ho en vss sg13_lv_nmos w=0.3u l=0.13u  $ gate cap, takes back the charge that vhi's rise puts on ho
 
 * vlo: pmos pair, vctrl against vpl
 xl1 la vctrl lt vdd sg13_lv_pmos w=4u l=1u  $ pmos pair works down to 0, below the 0.30 V tap
@@ -39,8 +39,8 @@ xl8 lm la vss vss sg13_lv_nmos w=0.5u l=1u  $ output stage, about 1 uA
 xl9 lo lb vss vss sg13_lv_nmos w=0.5u l=1u
 xl10 lm lm vdd vdd sg13_lv_pmos w=1u l=1u
 xl11 lo lm vdd vdd sg13_lv_pmos w=1u l=1u
-xl12 lob lo ln1 vss sg13_lv_nmos w=1u l=0.13u  $ nand with en
-xl13 ln1 en vss vss sg13_lv_nmos w=1u l=0.13u
+xl12 lob en ln1 vss sg13_lv_nmos w=1u l=0.13u  $ nand with en
+xl13 ln1 lo vss vss sg13_lv_nmos w=1u l=0.13u
 xl14 lob lo vdd vdd sg13_lv_pmos w=1u l=0.13u
 xl15 lob en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xl16 vlo lob vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -105,8 +105,11 @@ def logic_case():
     ramp = 50e-12
     def level(rise, fall):
         return 1.2 * np.clip((time - rise) / ramp, 0, 1) * np.clip((fall + ramp - time) / ramp, 0, 1)
-    return time, {"time": time, "prech": level(10e-9, 40e-9), "vco_en": level(20e-9, 50e-9),
-                  "restart": level(30e-9, 50e-9)}
+    columns = {"time": time, "prech": level(10e-9, 40e-9), "vco_en": level(20e-9, 50e-9),
+               "restart": level(30e-9, 50e-9)}
+    for name in ("div_en", "cp_en", "vwin_en"):
+        columns[name] = level(5e-9, 50e-9)
+    return time, columns
 
 
 def test_phases_follow_the_logic_edges():
@@ -116,6 +119,23 @@ def test_phases_follow_the_logic_edges():
     assert names == ["standby", "precharge", "oscillator_start", "restart", "release", "entry"]
     expected = [0, 10.025e-9, 20.025e-9, 30.025e-9, 40.025e-9, 50.025e-9]
     assert [start for _, start in starts] == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("first", ["vco_en", "restart"])
+def test_entry_starts_at_the_first_enable_to_fall(first):
+    time, columns = logic_case()
+    late = "restart" if first == "vco_en" else "vco_en"
+    columns[first] = columns[first] * (time < 47e-9)
+    columns[late] = columns[late] * (time < 49e-9)
+    starts = dict(standby_post.phase_starts(columns, 1.2))
+    assert starts["entry"] == pytest.approx(47e-9 - 2.5e-12, abs=3e-12)
+
+
+def test_missing_enable_fails():
+    time, columns = logic_case()
+    del columns["cp_en"]
+    with pytest.raises(MeasureError, match="cp_en"):
+        standby_post.phase_starts(columns, 1.2)
 
 
 def test_missing_edge_fails():
