@@ -16,19 +16,21 @@ vsel1 vsel1 0 0
 * logic outputs through 1 kohm, each edge 0.3 ns after a reference edge
 * The run starts in standby. The oscillator's tail stays off through the 307 ns precharge, which then
 * takes long steps. vco_en rises at its end. div_en follows the kick that starts the oscillator by half a
-* reference period, restart and the release of prech come one period apart after it, and the entry comes
-* on the next reference edge after the release, which holds the pump's first edges.
-vcp_en cp_en_src 0 pwl(0 0 16.5n 0 16.55n {vdd} 342.9n {vdd} 342.95n 0)
+* reference period. Restart comes two periods after div_en, since at ss the converter's coupling settles
+* and clk25 starts about 6 ns after div_en, so fb's first edge after restart falls before the entry. The
+* release of prech follows one period later, and the entry comes on the next reference edge, which holds
+* the pump's first edges.
+vcp_en cp_en_src 0 pwl(0 0 16.5n 0 16.55n {vdd} 346.1n {vdd} 346.15n 0)
 rcp_en cp_en_src cp_en 1k
-vvwin_en vwin_en_src 0 pwl(0 0 16.5n 0 16.55n {vdd} 342.9n {vdd} 342.95n 0)
+vvwin_en vwin_en_src 0 pwl(0 0 16.5n 0 16.55n {vdd} 346.1n {vdd} 346.15n 0)
 rvwin_en vwin_en_src vwin_en 1k
-vprech prech_src 0 pwl(0 0 16.5n 0 16.55n {vdd} 341.3n {vdd} 341.35n 0)
+vprech prech_src 0 pwl(0 0 16.5n 0 16.55n {vdd} 344.5n {vdd} 344.55n 0)
 rprech prech_src prech 1k
-vvco_en vco_en_src 0 pwl(0 0 323.7n 0 323.75n {vdd} 342.9n {vdd} 342.95n 0)
+vvco_en vco_en_src 0 pwl(0 0 323.7n 0 323.75n {vdd} 346.1n {vdd} 346.15n 0)
 rvco_en vco_en_src vco_en 1k
-vdiv_en div_en_src 0 pwl(0 0 334.9n 0 334.95n {vdd} 342.9n {vdd} 342.95n 0)
+vdiv_en div_en_src 0 pwl(0 0 334.9n 0 334.95n {vdd} 346.1n {vdd} 346.15n 0)
 rdiv_en div_en_src div_en 1k
-vrestart restart_src 0 pwl(0 0 338.1n 0 338.15n {vdd} 342.9n {vdd} 342.95n 0)
+vrestart restart_src 0 pwl(0 0 341.3n 0 341.35n {vdd} 346.1n {vdd} 346.15n 0)
 rrestart restart_src restart 1k
 
 * reference, 30 ps edges through 100 ohm, running through standby
@@ -53,7 +55,8 @@ xload_p outp vss cap_cmim w=7.3u l=7.3u
 xload_n outn vss cap_cmim w=7.3u l=7.3u
 
 * A transient holds no device noise, so a 20 fC kick across the tank starts the oscillator once its
-* tail is on.
+* tail is on, 9.6 ns after vco_en. At ss a kick 3.2 or 6.4 ns after vco_en dies away before the tail has
+* come up.
 ikick xtop.la xtop.lb pulse(0 1m 333.3n 10p 10p 10p 1)
 
 * trtol=3 keeps the steps near 2 ps while the oscillator runs, where the varactors' internal equations
@@ -61,7 +64,7 @@ ikick xtop.la xtop.lb pulse(0 1m 333.3n 10p 10p 10p 1)
 .options method=trap trtol=3
 .save i(vdd) i(vcc) v(vcc) v(xtop.la) v(xtop.lb) v(outp) v(outn) v(xtop.vop) v(xtop.von) v(xtop.d1p) v(xtop.d1n)
 + v(xtop.d2p) v(xtop.d2n)
-.tran 10p 344.9n 0 1n
+.tran 10p 348.1n 0 1n
 .control
 run
 meas tran idd_avg avg i(vdd) from=3.2n to=16.0n
