@@ -57,6 +57,7 @@ xmky1 y t1 vdd vdd sg13_lv_pmos w=0.15u l=0.4u $ weak keeper for y high
 * the clocked device sits next to y, so n4 is tied to vss or to y whenever ck couples it
 xmky2 y ck n4 vss sg13_lv_nmos w=0.15u l=0.13u $ keeps the low keeper off during precharge
 xmky3 n4 t1 vss vss sg13_lv_nmos w=0.15u l=0.4u $ weak keeper for y low
+xmky4 n4 t1 y vdd sg13_lv_pmos w=0.15u l=0.13u $ ties n4 to y while t1 is low, so t1's fall under reset, with ck gated low, cannot pull n4 under vss
 * t1 rises a stage later than it falls, so the q1 inverter is skewed to even out q1's phases.
 * With a 200 ps phase the first static stage failed near 1.5 GHz at ss.
 xmq1 q1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ weak pull-up delays the q1 rise
