@@ -351,6 +351,29 @@ Detector stress at ff, second attempt
    samples. The change was not kept. A rail near vdd at ss and low at ff, or a shorter reset path, is
    still needed.
 
+Detector stack node at standby entry
+   When the entry falls while fb is low, the reset pulls the dn flop's sense node dx low with fclk
+   low, and the fall couples the stack node dnb1 between xda5 and xda6 to -0.17 V, where it stays into
+   standby (1.377 V from dy to dnb1 at tt with commit c3b7616, 1.293 V at ss with 154bdad). Two ties
+   were tried and not kept. A small PMOS from dnb1 to dy while dx is low let the reference edges in
+   standby push unb, the up flop's copy, to 1.43 V through xua5's gate. A weak NMOS from each stack
+   node to vss while reset is high met the row at ss (1.258 V) and took tt to 1.319 V, but it fought
+   the flop during every reset, which raised the worst static phase error at ss from 15.24 to
+   19.35 ps (pump deck, 20 samples), and it drew 19 uW more in standby at tt through xua5 while the
+   reference runs. The node is listed under the standby row, which the detector's switching bumps
+   miss at tt and ff in any case.
+
+Detector stress at ff, third attempt
+   The detector's logic went on a local rail near 1.1 V from a follower with a fixed NMOS reference,
+   with a thick-oxide enable inverter, charge-return devices on up and upb, 8 fF on f2 and f3 and wider
+   holders. Scratch runs of the detector at ff held 1.280 V against 1.437 V before, and the loop bench
+   at ff held 1.348 V between f1n and f2. But the near window's edge reached 116.2 ps at ss against
+   100 ps, the second ss pump sample found no operating point, the reset pulse at ss grew from 226 to
+   255 ps and the detector drew 9 uA more. The change was not kept. After three attempts the row is
+   listed as out of reach with the kept detector's figure. The same runs showed div8's output pushing
+   fb to about 1.31 V, the pump's run node kicked 10 to 12 mV above vdd by its switch, and the
+   detector's charge at zero lead moving 0.47 fC from cycle to cycle at tt.
+
 Loop benches
 ------------
 
@@ -389,6 +412,33 @@ Tuning ramp read the curve low
    725 MHz/V at 20 mV/ns and 580 MHz/V at 100 mV/ns, and one ss run preset vctrl 89 mV off the
    oscillator's real point. The loop and model benches read held-vctrl points, and the preset now
    lands within 0.4 mV.
+
+Held tuning against the osc deck's ramp
+   The held-vctrl tuning deck gives 881 MHz/V at tt and 887 MHz/V at ff in band 0 at 0.39 to 0.41 V,
+   where the osc deck's 20 mV/ns ramp reads 749 MHz/V and 689 to 777 MHz/V: the ramp reads the gain
+   15 to 22 % low and the frequency up to 0.63 % low, since the varactor gate taps and the filtered
+   node trail the ramp. The own row on the largest local gain (800 MHz/V) is judged on the ramp and
+   passes only on that reading, so the held figure is listed.
+
+Fewer tuning levels
+   Five or seven held levels instead of ten, or holds shorter than 1.4 to 2.0 ns, moved the fitted
+   gain by 0.3 to 6.6 %. The loop and model benches keep ten levels and those holds.
+
+Settling run stepped over fb edges
+   The settling run's fb comes from a tanh of the accumulated phase, which sets no breakpoints, and a
+   40 ps step could cross a leading fb edge. A source that drives nothing now sets breakpoints 120 and
+   60 ps before each reference edge, with chgtol at 1e-15, and the run takes about 27,000 steps
+   against 50,860.
+
+Integration error of the pump deck
+   The pump deck's earlier form was itself up to 1.3 ps off a run at trtol 1. Each window point is now
+   one run with the lead step in it, at a 200 ps step limit and reltol 1e-3 on the current runs, and
+   is within 0.3 ps of the reference run except one sample at 0.59 ps.
+
+A failed noise run read as the next one
+   When .noise failed at one bias point of the oscillator noise deck, the deck printed the previous
+   point's spectrum again and the model took it as new. A failed analysis now prints no reading, and
+   the tuning and noise decks step gmin without the direct iteration that failed at ff.
 
 Ten cycles passed through the restart latency
    At ss the first fb edge after restart came about 49 ps later than every later one, so the sign test
@@ -445,3 +495,30 @@ Converter input gates at wake
 Oscillator start in a noiseless transient
    The oscillator and the CML latches do not start by themselves in the standby deck. A 20 fC kick
    across the tank follows vco_en, and div_en follows 16 ns later.
+
+Wake timing of the standby deck at ss
+   With the kick 3.2 or 6.4 ns after vco_en, the ss oscillator's tail had not come up, the kick died
+   away and the dividers started on their own from div_en. The converter's coupling then needs about
+   6 ns from div_en before clk25 runs, so with restart 3.2 ns after div_en the ss run either found no
+   fb edge after restart or found one only after the entry had begun. The kick now comes 9.6 ns after
+   vco_en and restart two reference periods after div_en, and at ss fb's first edge comes 2.1 ns after
+   restart, before the entry (standby deck at ss, tt and ff, commit 154bdad).
+
+Breakpoints that stopped the dividers
+   A pulse source that set a breakpoint every 6 ps, to keep the steps short while the oscillator grew,
+   stopped the ss standby run with a time step too small in an HBT of the CML dividers, each time on
+   one of its breakpoints, in eleven timings of the wake (with trap or gear, trtol 3 or the default,
+   and itl4 raised to 100). It was not kept. A kick after the tail is up grows under the default step
+   control.
+
+Entry stacks in vwin, div8 and retime
+   At entry the stack nodes of vwin's flag gates, div8's reset and clock-gate stacks and retime's
+   clear floated while their gates fell, and held 1.526, 1.469 and 1.457 V at ff. They are now tied or
+   reordered so that the falling enable leaves each node at a rail. Once the standby deck's dividers
+   ran before the entry, div8's keeper node n4 showed the same fault: with ck gated low, t1's fall under
+   reset pulled n4 to -0.17 V, where it stayed into standby (1.427 V from y to n4 at ff). A small PMOS
+   now ties n4 to y while t1 is low. In the standby deck of commit c3b7616, the worst
+   held pairs at ff are 1.365 V in the detector, 1.339 V in retime, 1.338 V in div8 and 1.290 V in
+   vwin, each from a switching edge that bumps a node past a rail while vdd at ff equals the limit,
+   and the row stays listed.
+

@@ -187,7 +187,8 @@ benches/vctrl_impedance.sp.
 The settling run (benches/loop_settle.sp) holds the detector, pump, filter and bias as transistors. The
 oscillator and dividers are replaced by one phase accumulator that emits fb directly, with the fitted
 tuning curve of the chosen band and the measured vctrl load. It starts in lock with a 200 ps phase step
-and runs 0.6 us. Both loop decks preset the detector's flops to their reset state, because the operating
+and runs 0.45 us, with breakpoints from a source that drives nothing 120 and 60 ps before each reference
+edge, so that no step crosses a leading fb edge. Both loop decks preset the detector's flops to their reset state, because the operating
 point can otherwise leave a flop set. The model runs the same step from the same state, and
 `model_error_pct` is the largest difference between the two phase errors at the reference edges, as a
 share of the largest error.
@@ -208,7 +209,8 @@ the first reference edge, since the preset state before it is no operating point
 ## Model bench
 
 The model bench (`python3 -m opal.characterise model`) measures every band whose ends bracket 9.75 to
-10.25 GHz, and judges the unity-gain frequency and phase margin at the smallest and largest local gain of
+10.25 GHz: the upper bands take the window's bottom level first and the lower bands its top, and a band
+takes its other end only while the first is in the range. It judges the unity-gain frequency and phase margin at the smallest and largest local gain of
 each, with the filter measured at the corner, the oscillator's vctrl load and the detector's half-period
 delay. The jitter estimate adds the oscillator's phase noise from 20 charge kicks in one transient at the
 band used against an unkicked run (the impulse sensitivity) and .noise at ten points along the cycle, the
