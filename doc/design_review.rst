@@ -135,8 +135,9 @@ state.
        devices, and no bench measured stress outside the running loop.
      - Every gated node between a vcc circuit and a thin-oxide device has a defined level in standby.
      - ``standby`` deck through entry, standby and wake at every corner, row ``lv_stress_standby``.
-       The vcc interfaces now hold within the limit. The row is still missed in vwin, div8, retime and
-       the detector, and is listed.
+       The vcc interfaces hold within the limit, and the entry stacks of vwin, div8 and retime and
+       div8's keeper node are mended. The row is still missed through the detector's stack node at
+       entry and the switching bumps of the detector, retime and div8, and is listed.
    * - 3
      - The dividers were benched at 10 GHz only. At ss the TSPC stage dropped edges at 10.6 GHz while the
        top band reaches 10.56 GHz at 0.84 V and more toward vdd.
@@ -182,8 +183,8 @@ together, R13 by a 200 ns transient of the same pair, and R16 by the ten-cycle w
        242 ps over the corners, longer than the planned 100 ps, which is listed.
    * - R4
      - Thin-oxide stress held 20 ps in the loop, 1.287 V at tt and 1.352 V at ff, in the detector.
-     - Two attempts are recorded in the design failures. Neither met the limit with the other rows held.
-     - ``loop`` bench, row ``lv_stress_loop``, listed.
+     - Three attempts are recorded in the design failures. None met the limit with the other rows held.
+     - ``loop`` bench, row ``lv_stress_loop``, listed as out of reach with the kept detector's figure.
    * - R5
      - Oscillator stress 1.2626 V at ff from ripple on vctrl.
      - An RC filter to the varactors and a clamp just under vdd.
@@ -205,8 +206,9 @@ together, R13 by a 200 ns transient of the same pair, and R16 by the ten-cycle w
      - The crossings were run once, with 7.4 % overlap at slow-cold and 904 MHz/V at fast-hot.
      - Lower varactor taps that follow the threshold. ``make crossings`` records every block bench at
        four crossings.
-     - ``osc`` bench rows ``band_overlap_cold`` and ``kvco_max``. ``make crossings`` has not been run
-       on the final design, which is listed.
+     - ``osc`` bench rows ``band_overlap_cold`` and ``kvco_max``. ``make crossings`` ran on commit
+       c3b7616 (doc/crossings.rst), and its misses are listed. The held-vctrl gain exceeds the
+       ``kvco_max`` row that the osc deck's ramp meets, which is listed.
    * - R10
      - The first loop's check took 69 minutes and 3.8 CPU hours on 8 cores.
      - Benches measure only the bands they use, the pump deck runs the window points only, and the

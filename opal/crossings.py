@@ -21,6 +21,7 @@ LEFT_OUT = {"loop"}
 
 FIGURES = re.compile(r"^(?P<bench>[a-z][a-z0-9_]*) (?P<corner>[a-z][a-z0-9_]*): (?P<figures>\S+=\S+(, \S+=\S+)*)$")
 ROW = re.compile(r"^row (?P<name>\w[\w.+-]*), (?P<verdict>not measured|measured|met|missed)(?: on the schematic)?:?(?P<rest>.*)$")
+MISMATCH = re.compile(r"^[a-z][a-z0-9_]* [a-z][a-z0-9_]* mismatch: ")
 
 
 class CrossingError(RuntimeError):
@@ -68,18 +69,35 @@ def parse(text):
     return figures, rows
 
 
+def other_lines(text):
+    # what a run printed besides its figures, rows and mismatch summaries: a failed sample says why here
+    kept = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("Not a sign-off") or FIGURES.match(line) or ROW.match(line) or MISMATCH.match(line):
+            continue
+        kept.append(line)
+    return kept
+
+
+def outcome(returncode, stdout, stderr):
+    try:
+        figures, rows = parse(stdout)
+    except CrossingError as error:
+        tail = (stdout + stderr).strip().splitlines()[-1:] or ["no output"]
+        return {}, [], f"{error} (exit {returncode}: {tail[0][:160]})"
+    if not returncode:
+        return figures, rows, ""
+    said = "; ".join(other_lines(stdout + "\n" + stderr))
+    return figures, rows, f"exit {returncode}: {said[:600]}" if said else f"exit {returncode}, with no other line printed"
+
+
 def simulate(corner, bench):
     folder = ROOT / "build" / "crossings" / f"{corner}-{bench}"
     command = ["signoff", "sim", str(ROOT / "signoff" / "crossings" / "opal.toml"), bench, "--corner", corner,
                "-j", "1", "--samples", "2", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    try:
-        figures, rows = parse(result.stdout)
-    except CrossingError as error:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
-        return corner, bench, {}, [], f"{error} (exit {result.returncode}: {tail[0][:160]})"
-    failure = f"exit {result.returncode}" if result.returncode else ""
-    return corner, bench, figures, rows, failure
+    return corner, bench, *outcome(result.returncode, result.stdout, result.stderr)
 
 
 def commit():

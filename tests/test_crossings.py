@@ -50,3 +50,20 @@ def test_the_loop_and_cornerless_benches_are_left_out(tmp_path):
 def test_benches_come_from_the_included_configuration():
     assert "osc" in crossings.block_benches(crossings.ROOT / crossings.CONFIG)
     assert "loop" not in crossings.block_benches(crossings.ROOT / crossings.CONFIG)
+
+
+def test_a_failed_sample_is_named_in_the_report():
+    printed = PRINTED.replace("row static_phase_error, not measured\n", "") + (
+        "buffer slow_cold mismatch: jitter_ps=0.09..0.11(sigma 0.01)\n"
+        "buffer slow_cold_sample_2: the post of bench buffer exited with 1: 1 fb edges, 4 needed\n")
+    figures, rows, failure = crossings.outcome(1, printed, "")
+    assert failure.startswith("exit 1: ") and "1 fb edges, 4 needed" in failure and "mismatch" not in failure
+    assert figures["jitter_ps"] == "0.098533"
+    text = crossings.report([("slow_cold", "buffer", figures, rows, failure)])
+    assert "ended with exit 1: buffer slow_cold_sample_2" in text
+
+
+def test_a_clean_run_has_no_failure_and_a_silent_failure_says_so():
+    assert crossings.outcome(0, PRINTED, "")[2] == ""
+    assert crossings.outcome(1, PRINTED, "")[2] == "exit 1, with no other line printed"
+    assert crossings.outcome(2, "", "Traceback") == ({}, [], "the bench printed no figure and no row (exit 2: Traceback)")
