@@ -169,7 +169,7 @@ together, R13 by a 200 ns transient of the same pair, and R16 by the ten-cycle w
    * - R1
      - Phase margin 47.96 deg at ss, from the varactors' load beside C3 behind R3 = 8 kohm.
      - Filter re-sized for the measured load: R1 8.1 kohm, C1 28 pF, C2 0.1 pF, R3 0.5 kohm, C3 0.05 pF.
-     - ``model`` bench, row ``phase_margin``, every corner (54.5 deg at ss against a 55 deg aim,
+     - ``model`` bench, row ``phase_margin``, every corner (54.3 deg at ss against a 55 deg aim,
        listed).
    * - R2
      - Nominal unity-gain frequency 5.47 MHz at tt against 4.5 to 5.5 MHz.
@@ -213,7 +213,8 @@ together, R13 by a 200 ns transient of the same pair, and R16 by the ten-cycle w
      - The first loop's check took 69 minutes and 3.8 CPU hours on 8 cores.
      - Benches measure only the bands they use, the pump deck runs the window points only, and the
        settling run is shorter.
-     - The README's run-time table. The check is still over 3 CPU hours, which is listed.
+     - The README's run-time table. The clean-clone check of efa3fa3 took 29.9 minutes and 2.17 CPU
+       hours on 8 cores.
    * - R11
      - The bank's off-bias resistors loaded the ladder, so every tap moved with the band code.
      - The ladders drive gates only. vbank and the bank gates take buffered rails.
@@ -236,10 +237,13 @@ together, R13 by a 200 ns transient of the same pair, and R16 by the ten-cycle w
    * - R15
      - A whole-top wake with the oscillator running costs about 40 CPU minutes.
      - The precharge runs with the tail off, and the mode edges follow in the same transient.
-     - ``standby`` deck, 200 to 530 CPU s a corner.
+     - ``standby`` deck, 84 to 235 s a corner in the clean-clone check of efa3fa3. The kick comes
+       9.6 ns after vco_en and restart two reference periods after div_en, so that the slow corner's
+       fb edge follows restart before the entry.
    * - R16
      - The ten cycles passed their sign test through the restart latency at ss.
      - The reference leads the steady fb timing, and the correction is judged against the free run's
        drift beside the model's.
      - ``loop`` bench, ``correction_ps_per_cycle`` and ``model_correction_ps_per_cycle``. The
-       transistors correct faster than the model, which is listed.
+       transistors correct 2.4 and 2.9 ps a cycle at tt and ss against the model's 0.7 and 0.4, and
+       1.2 against 1.8 at ff, which is listed.

@@ -23,7 +23,7 @@ bias (delta-Vbe and bandgap, always on) ──► currents, vpl vpm vph, vvar, v
 ## Results
 
 Every figure below comes from one clean-clone `.ci/run` (`make check`, `signoff run signoff/opal.toml`) of
-commit 55b4ad3 on 2026-12-22, with every block as a schematic (no layout is extracted yet). The model rows
+commit efa3fa3 on 2026-12-22, with every block as a schematic (no layout is extracted yet). The model rows
 come from the phase-domain model fitted to schematic block benches at the same corner. Random jitter and
 phase noise are estimates from the oscillator's impulse sensitivity, .noise and the model's transfer
 functions, since ngspice devices are silent in a transient. That run ended in SIGNOFF OPEN, with every
@@ -33,38 +33,38 @@ failing item in signoff/pending and the three planted faults caught.
 |---|---|---|---|---|---|
 | lowest band frequency, vctrl 0.30 to 0.84 V | at most 9.75 GHz | 9.657 GHz | ff | schematic, osc deck | met |
 | highest band frequency | at least 10.25 GHz | 10.565 GHz | ss | schematic, osc deck | met |
-| adjacent-band overlap | at least 25 % | 30.6 % | ss | schematic, osc deck | met |
-| adjacent-band overlap at -40 C (own row) | at least 25 % | 30.9 % | ss, -40 C | schematic, osc deck | met |
-| largest local oscillator gain (own row) | at most 800 MHz/V | 770 MHz/V | ff | schematic, osc deck | met |
+| adjacent-band overlap | at least 25 % | 30.7 % | ss | schematic, osc deck | met |
+| adjacent-band overlap at -40 C (own row) | at least 25 % | 30.8 % | ss, -40 C | schematic, osc deck | met |
+| largest local oscillator gain, osc deck's ramp (own row) | at most 800 MHz/V | 777 MHz/V | ff | schematic, osc deck | met; held vctrl reads 881 to 887 MHz/V, listed |
 | thin-oxide stress in the oscillator | at most 1.26 V | 1.26 V | ff | schematic, osc deck | met, vdd itself |
 | HBT collector-emitter voltage (own row) | at most 1.6 V | 1.54 V | ff | schematic, osc deck | met |
 | integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.217 ps | tt | model | met |
-| reference spur | at most -42 dBc | -76.7 dBc | ss | model | met |
+| reference spur | at most -42 dBc | -77.1 dBc | ss | model | met |
 | relock from standby | at most 1.5 us | 1.196 us | ss | model | met |
 | cold lock (stretch) | at most 10 us | 9.74 us | ss | model | met |
 | unity-gain frequency, every band used | 3 to 8 MHz | 3.03 to 6.80 MHz | ff, ss | model | met |
 | unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 4.61 MHz | tt | model | met |
 | phase margin, every band used | at least 45 deg | 54.3 deg | ss | model | met |
-| static phase error, 20 mismatch samples | at most 20 ps | 16.1 ps | ss sample 19 | schematic, pump deck | met |
+| static phase error, 20 mismatch samples | at most 20 ps | 15.2 ps | ss sample 17 | schematic, pump deck | met |
 | lock at tt | 1 | 1 | tt | schematic, loop bench | met |
 | lock at every corner | 1 | 1 | tt, ss, ff | schematic, loop bench | met |
-| model against transistors, phase step | at most 20 % | 10.3 % | ss | model and schematic, loop bench | met |
-| active power | at most 45 mW | 31.67 mW | tt | schematic, loop bench | met |
-| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.432 V | ff (1.387 V at tt) | schematic, loop bench | missed |
+| model against transistors, phase step | at most 20 % | 10.4 % | ss | model and schematic, loop bench | met |
+| active power | at most 45 mW | 31.68 mW | tt | schematic, loop bench | met |
+| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.430 V | ff (1.388 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
 | standby power | at most 0.3 mW | 0.277 mW | tt | schematic, standby deck | met |
-| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.526 V | ff (1.352 V at ss) | schematic, standby deck | missed |
+| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.377 V | tt (1.365 V at ff, 1.293 V at ss) | schematic, standby deck | missed |
 | buffer-added random jitter (estimate) | at most 0.2 ps | 0.126 ps | ss | schematic, buffer deck | met |
 | buffer swing (stretch) | at least 400 mV | 412 mV | ss | schematic, buffer deck | met |
 | buffer duty-cycle error (stretch) | at most 2 % | 0.006 % | ss | schematic, buffer deck | met |
 | logic bench failures | 0 | 0 of 37 cases | RTL | logic bench around the model | met |
 | unknown outputs after reset | 0 | 0 | RTL | Icarus | met |
-| precharge time at wake (own row) | at most 300 ns | 194 ns | ss | schematic, wake deck | met |
+| precharge time at wake (own row) | at most 300 ns | 194.5 ns | ss | schematic, wake deck | met |
 | precharge level (own row) | 0.56 to 0.58 V | 0.567 to 0.571 V | ff, ss | schematic, wake deck | met |
 | near window, either sign (own rows) | 50 to 100 ps | 57.6 to 96.7 ps | ff, ss | schematic, near deck | met |
 | pump currents with the detector held (own rows) | 180 to 220 uA | 195.6 to 204.0 uA | ss, ff | schematic, pump_current deck | met |
 | fb periods, lowest band at vctrl 0 and highest at vdd (own rows) | exactly 32 | 32 | every corner | schematic, divider deck | met |
 | divider frequency margin above the highest band (own row) | at least 10 % | 24.5 % | ff | schematic, divider deck | met |
-| bias tap and current spread over band codes (own rows) | at most 1 % | 0.004 % and 0 % | ss | schematic, bias deck | met |
+| bias tap and current spread over band codes (own rows) | at most 1 % | 0.004 % and 0 % | ss, tt | schematic, bias deck | met |
 | band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.09 %, 70 mV, 1.26 V, 33.6 ns | ss, ff | schematic, band_step deck | met |
 
 The routing and slack rows of the logic wait for its flow, and stand in signoff/pending. The standby
@@ -76,12 +76,12 @@ Per corner, the loop bench of the same run gives these figures.
 |---|---|---|---|
 | band, locked vctrl | 4, 0.691 V | 2, 0.635 V | 6, 0.587 V |
 | pump current at the locked vctrl, from the bias cell | 204 uA | 182 uA | 230 uA |
-| settled static error, movement over the last ten cycles | -10.1 ps, 0.23 ps | -9.4 ps, 0.21 ps | -6.8 ps, 0.17 ps |
-| model error on the 200 ps step | 7.1 % | 10.3 % | 5.1 % |
-| ten cycles: correction against the free run, model's | -2.39, -0.71 ps a cycle | -2.79, -0.40 ps a cycle | -1.17, -1.85 ps a cycle |
+| settled static error, movement over the last ten cycles | -12.1 ps, 0.48 ps | -11.4 ps, 0.47 ps | -8.3 ps, 0.42 ps |
+| model error on the 200 ps step | 7.2 % | 10.4 % | 5.1 % |
+| ten cycles: correction against the free run, model's | -2.40, -0.69 ps a cycle | -2.85, -0.39 ps a cycle | -1.18, -1.79 ps a cycle |
 | ten cycles: oscillator periods from the second to the eleventh fb edge | 288 | 288 | 288 |
-| active power | 31.67 mW | 22.70 mW | 40.88 mW |
-| held thin-oxide stress, worst pair | 1.387 V, detector f1n to f2 | 1.321 V, same | 1.432 V, same |
+| active power | 31.68 mW | 22.71 mW | 40.89 mW |
+| held thin-oxide stress, worst pair | 1.388 V, detector f1n to f2 | 1.321 V, detector rn1 to vdd | 1.430 V, detector f1n to f2 |
 
 The model bench of the same run gives these figures. The jitter shares are estimates, and the dividers'
 share is the plan's budget figure, not a simulation.
@@ -90,33 +90,37 @@ share is the plan's budget figure, not a simulation.
 |---|---|---|---|
 | unity-gain frequency at 10 GHz, range over the bands used | 4.61, 3.52 to 5.77 MHz | 5.22, 4.12 to 6.80 MHz | 4.34, 3.03 to 5.05 MHz |
 | phase margin over the bands used | 59.9 to 64.4 deg | 54.3 to 62.8 deg | 62.1 to 63.4 deg |
-| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.067, 0.120, 0.089, 0.060, 0.099, 0.083 | 0.086, 0.174, 0.108, 0.060, 0.126, 0.087 | 0.059, 0.086, 0.078, 0.060, 0.086, 0.082 |
-| integrated jitter, estimate | 0.217 ps | 0.276 ps | 0.186 ps |
-| reference spur | -92.0 dBc | -76.7 dBc | -83.8 dBc |
-| precharge time and level from the wake deck | 150 ns, 0.569 V | 194 ns, 0.571 V | 120 ns, 0.567 V |
+| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.067, 0.120, 0.089, 0.060, 0.099, 0.083 | 0.086, 0.175, 0.108, 0.060, 0.126, 0.087 | 0.058, 0.086, 0.078, 0.060, 0.086, 0.082 |
+| integrated jitter, estimate | 0.217 ps | 0.277 ps | 0.186 ps |
+| reference spur | -83.3 dBc | -77.1 dBc | -82.0 dBc |
+| precharge time and level from the wake deck | 150 ns, 0.569 V | 194.5 ns, 0.571 V | 119 ns, 0.567 V |
 | relock | 0.89 to 1.05 us | 1.01 to 1.20 us | 0.72 to 0.85 us |
 | cold lock | 7.99 to 8.37 us | 8.22 to 9.74 us | 7.96 to 8.34 us |
 
 The logic bench of the same run measured cold lock from reset release at 8.38 to 8.81 us on every
-corner's curves, except 12.16 us at ss with a 320.3 MHz reference, where the search ends on band 0 and
-takes the end-band window. The model's cold lock at that point is 9.74 us, within one 1.74 us window.
+corner's curves, except 10.11 us at ss with a 320.3 MHz reference, where the search ends on band 1. The
+model's cold lock at that point is 9.74 us, within one 1.74 us window.
+
+The standby deck of the same run holds 1.377 V at tt and 1.293 V at ss between dy and the stack node
+dnb1 of the detector's dn flop at the entry, and 1.365 V at ff from uy to vdd in the detector while the
+oscillator starts. Its fb edge follows restart by 1.6 to 2.1 ns at every corner, before the entry.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 The tuning curves above are drawn by `python3 -m opal.plots tuning` from the osc_tuning.csv of the osc
-deck run at tt that also wrote tests/cases/tuning_tt.csv (schematic, 2026-12-22, the oscillator of
-commit 1f91d05). The 9.75 to 10.25 GHz range is shaded.
+deck at tt in the run named above (schematic, the osc deck's 20 mV/ns ramp). The 9.75 to 10.25 GHz range
+is shaded. The logic bench's curves in tests/cases/ come from the same oscillator (commit 1f91d05).
 
 ![Settling run at tt](doc/settle_tt.png)
 
 The settling run above is drawn by `python3 -m opal.plots settle` from the loop bench's settle.txt of the
 run named above (tt, schematic detector, pump, filter and bias with the fitted phase accumulator). It
-settles toward the detector and pump's static error and moves 0.23 ps over its last ten cycles.
+settles toward the detector and pump's static error and moves 0.48 ps over its last ten cycles.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-The phase noise above (an estimate, model on schematic block benches at tt, the final filter) is drawn by
-`python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
+The phase noise above (an estimate, model on schematic block benches at tt, the run named above) is drawn
+by `python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
 
 ## Blocks
 
@@ -227,30 +231,32 @@ row.
 
 Steps and seconds of each deck at tt in the clean-clone check named under Results, on this 8-core machine
 with the other benches of the check running beside it. ngspice runs one thread a deck, so each figure is
-close to its CPU time.
+close to its CPU time. Seconds of a deck are the time between its command and its log; those of the
+loop and model benches' own decks are the CPU times that the benches print.
 
 | Deck | Time steps | Seconds |
 |---|---|---|
-| benches/osc.sp, eight ramped bands and four stress runs | 152,364 | 448 |
-| benches/pump.sp, one mismatch sample, three vctrl points | about 3,950 | 24 |
-| benches/pump_current.sp | about 1,600 | 7 |
-| benches/near.sp, 15 offsets | about 3,050 | 30 |
-| benches/buffer.sp | 6,008 | 1 |
-| benches/standby.sp, standby, wake and entry | 12,550 | 263 |
-| benches/wake.sp, two starting levels | not recorded | 15 |
-| benches/divider.sp, both end bands and the swept copy | 15,179 | 238 |
-| benches/bias.sp and benches/band_step.sp | not recorded | 6 and 8 |
+| benches/osc.sp, eight ramped bands and four stress runs | 132,388 | 372 (384 at ss, 552 at ff) |
+| benches/pump.sp, one mismatch sample, three vctrl points | not recorded | 12 to 18 |
+| benches/pump_current.sp | not recorded | 11 |
+| benches/near.sp, 15 offsets | not recorded | 26 |
+| benches/buffer.sp | not recorded | 1 |
+| benches/standby.sp, standby, wake and entry | 7,362 | 132 (84 at ss, 235 at ff) |
+| benches/wake.sp, two starting levels | not recorded | 9 |
+| benches/divider.sp, both end bands and the swept copy | 15,179 | 204 (305 at ff) |
+| benches/bias.sp and benches/band_step.sp | not recorded | 5 and 6 |
 | benches/tuning.sp, band search in the loop bench | 8,188 | 30 |
-| benches/tuning.sp, one band at ten levels | 10,250 | 37 |
-| benches/loop_settle.sp, 0.6 us | 50,860 | 406 |
-| benches/loop_transistor.sp, free run | 4,784 | 85 |
-| benches/loop_transistor.sp, ten reference cycles | 17,840 | 298 |
-| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 152 |
+| benches/tuning.sp, one band at ten levels | 10,250 | 30 |
+| benches/loop_settle.sp, 0.45 us | 27,130 | 188 |
+| benches/loop_transistor.sp, free run | 3,534 | 42 |
+| benches/loop_transistor.sp, ten reference cycles | 17,630 | 218 (297 at ff) |
+| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 62 (112 at ff) |
 
-A loop bench takes about 15 to 18 minutes at one corner and a model bench about 6 to 8, and the filter
-fault runs the model bench again at every corner. The whole check took 42.7 minutes of wall time and
-3.12 CPU hours (11,183 s user and 38 s system time of .ci/run), over the 35 minutes and 3 CPU hours that
-it must keep, and this is listed in signoff/pending. On a 2-core machine it would take about 100 minutes.
+A loop bench takes 515 to 667 s at one corner and a model bench 263 to 432 s, and the filter fault runs
+the model bench again at every corner. The whole check took 29.9 minutes of wall time and 2.17 CPU hours
+(7,769 s user and 53 s system time of .ci/run): pytest about 75 s, the specification's rows 1,017 s and
+the three faults 632 s. That is within the 35 minutes and 3 CPU hours that it must keep. On a 2-core
+machine the same CPU time would take about 65 to 75 minutes, within the 120 minutes for a landing.
 
 ## Open items
 

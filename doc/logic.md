@@ -146,14 +146,15 @@ rule takes to see it, 29 reference periods.
 | Curves | 304.7 MHz | 312.5 MHz | 320.3 MHz |
 |---|---|---|---|
 | tt | 8.81 us | 8.59 us | 8.38 us |
-| ss | 8.81 us | 8.59 us | 12.16 us |
+| ss | 8.81 us | 8.59 us | 10.11 us |
 | ff | 8.81 us | 8.59 us | 8.38 us |
 
 Cold lock is timed from reset release to lock. It is set by the windows, not by the loop: three search
-windows, the acquisition wait and one tracking window. At ss with 320.3 MHz the target sits 5.8 counts
-below band 0 at the middle tap, so the pick window and the edge window add 3.8 us, past the 10 us
-stretch figure. The plant pulls in to within 50 ps in at most 0.23 us after prech falls, well inside the
-1.02 us acquisition wait. After a wake lock comes in 0.90 to 0.91 us.
+windows, the acquisition wait and one tracking window. At ss with 320.3 MHz the search takes one window
+more, 1.73 us, before it settles on band 1, past the 10 us stretch figure. The figures are those of the
+logic bench in the clean-clone check of commit efa3fa3. The plant pulls in to within 50 ps in at most
+0.42 us after prech falls (ss, 320.3 MHz), inside the 1.02 us acquisition wait. After a wake lock comes
+in 1.17 to 1.18 us.
 
 The plant's pump is matched outside the static-error cases and its precharge is ideal, so these are
 figures of the logic's timing around the fitted curves, not of the transistor loop.
