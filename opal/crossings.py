@@ -19,7 +19,8 @@ CROSSINGS = {
 # the loop's transistor run is no block bench, and the logic and flow see no analog corner
 LEFT_OUT = {"loop"}
 
-FIGURES = re.compile(r"^(?P<bench>[a-z][a-z0-9_]*) (?P<corner>[a-z][a-z0-9_]*): (?P<figures>\S+=\S+(, \S+=\S+)*)$")
+# a long figure line ends with " and N more"
+FIGURES = re.compile(r"^(?P<bench>[a-z][a-z0-9_]*) (?P<corner>[a-z][a-z0-9_]*): (?P<figures>\S+=\S+(, \S+=\S+)*)(?: and \d+ more)?$")
 ROW = re.compile(r"^row (?P<name>\w[\w.+-]*), (?P<verdict>not measured|measured|met|missed)(?: on the schematic)?:?(?P<rest>.*)$")
 MISMATCH = re.compile(r"^[a-z][a-z0-9_]* [a-z][a-z0-9_]* mismatch: ")
 
@@ -80,7 +81,29 @@ def other_lines(text):
     return kept
 
 
-def outcome(returncode, stdout, stderr):
+SAMPLE_ERROR = re.compile(r"error|exited with|needed|failed", re.IGNORECASE)
+PRINTED_FIGURE = re.compile(r"^\w+\s*=\s*\S+$")
+
+
+def sample_failures(folder, bench, corner):
+    # signoff sim prints no line for a failed mismatch sample, so its logs are read for the first error;
+    # a printed figure such as static_phase_error_ps = 7.7 and a solver's warning are no error
+    found = []
+    for sample in sorted((folder / "spec" / bench).glob(f"{corner}_sample_*")):
+        for name in ("post.log", "command.log", "run.log"):
+            path = sample / name
+            if not path.is_file():
+                continue
+            lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
+            lines = [line for line in lines if SAMPLE_ERROR.search(line) and not line.startswith("Warning")
+                     and not PRINTED_FIGURE.match(line)]
+            if lines:
+                found.append(f"{sample.name}: {lines[0][:200]}")
+                break
+    return found
+
+
+def outcome(returncode, stdout, stderr, samples=()):
     try:
         figures, rows = parse(stdout)
     except CrossingError as error:
@@ -88,7 +111,7 @@ def outcome(returncode, stdout, stderr):
         return {}, [], f"{error} (exit {returncode}: {tail[0][:160]})"
     if not returncode:
         return figures, rows, ""
-    said = "; ".join(other_lines(stdout + "\n" + stderr))
+    said = "; ".join(other_lines(stdout + "\n" + stderr) + list(samples))
     return figures, rows, f"exit {returncode}: {said[:600]}" if said else f"exit {returncode}, with no other line printed"
 
 
@@ -97,7 +120,8 @@ def simulate(corner, bench):
     command = ["signoff", "sim", str(ROOT / "signoff" / "crossings" / "opal.toml"), bench, "--corner", corner,
                "-j", "1", "--samples", "2", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return corner, bench, *outcome(result.returncode, result.stdout, result.stderr)
+    samples = sample_failures(folder, bench, corner) if result.returncode else []
+    return corner, bench, *outcome(result.returncode, result.stdout, result.stderr, samples)
 
 
 def commit():

@@ -67,3 +67,24 @@ def test_a_clean_run_has_no_failure_and_a_silent_failure_says_so():
     assert crossings.outcome(0, PRINTED, "")[2] == ""
     assert crossings.outcome(1, PRINTED, "")[2] == "exit 1, with no other line printed"
     assert crossings.outcome(2, "", "Traceback") == ({}, [], "the bench printed no figure and no row (exit 2: Traceback)")
+
+
+def test_a_long_figure_line_is_read_as_figures():
+    figures, _ = crossings.parse("model slow_cold: jitter_ps=0.23, spur_dbc=-78.9 and 41 more\n")
+    assert figures == {"jitter_ps": "0.23", "spur_dbc": "-78.9"}
+
+
+def test_a_failed_sample_is_found_in_its_logs(tmp_path):
+    good = tmp_path / "spec" / "wake" / "slow_cold_sample_1"
+    bad = tmp_path / "spec" / "wake" / "slow_cold_sample_2"
+    other = tmp_path / "spec" / "wake" / "ss_sample_1"
+    for folder in (good, bad, other):
+        folder.mkdir(parents=True)
+    (good / "run.log").write_text("Warning: Dynamic gmin stepping failed\nstatic_phase_error_ps = 7.7\n")
+    (bad / "run.log").write_text("duty_error_pct = 2.8\nError: Transient op failed\nError: incomplete or empty netlist\n")
+    (other / "run.log").write_text("Error: not this corner\n")
+    found = crossings.sample_failures(tmp_path, "wake", "slow_cold")
+    assert found == ["slow_cold_sample_2: Error: Transient op failed"]
+    figures, rows, failure = crossings.outcome(1, PRINTED, "", found)
+    assert failure == "exit 1: slow_cold_sample_2: Error: Transient op failed"
+    assert crossings.sample_failures(tmp_path / "missing", "wake", "slow_cold") == []

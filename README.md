@@ -258,6 +258,9 @@ the model bench again at every corner. The whole check took 29.9 minutes of wall
 the three faults 632 s. That is within the 35 minutes and 3 CPU hours that it must keep. On a 2-core
 machine the same CPU time would take about 65 to 75 minutes, within the 120 minutes for a landing.
 
+`make crossings`, outside CI, took 42.5 minutes and 4.3 CPU hours on 8 cores for doc/crossings.rst
+(commit c87b2fd).
+
 ## Open items
 
 Every row not yet met, and every part of the specification not yet built, stands in signoff/pending with
