@@ -207,7 +207,7 @@ together, R13 by a 200 ns transient of the same pair, and R16 by the ten-cycle w
      - Lower varactor taps that follow the threshold. ``make crossings`` records every block bench at
        four crossings.
      - ``osc`` bench rows ``band_overlap_cold`` and ``kvco_max``. ``make crossings`` ran on commit
-       c87b2fd, whose design is that of c3b7616 (doc/crossings.rst), and its misses are listed.
+       cc6142c, whose design is that of c3b7616 (doc/crossings.rst), and its misses are listed.
        The held-vctrl gain exceeds the ``kvco_max`` row that the osc deck's ramp meets, which is
        listed.
    * - R10

@@ -257,9 +257,11 @@ the model bench again at every corner. The whole check took 29.9 minutes of wall
 (7,769 s user and 53 s system time of .ci/run): pytest about 75 s, the specification's rows 1,017 s and
 the three faults 632 s. That is within the 35 minutes and 3 CPU hours that it must keep. On a 2-core
 machine the same CPU time would take about 65 to 75 minutes, within the 120 minutes for a landing.
+A second clean-clone check, of commit cc6142c, where only documents, the pending list and `make crossings`
+had changed, gave the same figures in 30.8 minutes and 2.21 CPU hours.
 
-`make crossings`, outside CI, took 42.5 minutes and 4.3 CPU hours on 8 cores for doc/crossings.rst
-(commit c87b2fd).
+`make crossings`, outside CI, took 42.4 minutes and 4.4 CPU hours on 8 cores for doc/crossings.rst
+(commit cc6142c).
 
 ## Open items
 
