@@ -15,11 +15,11 @@ PHASE_STEP = 200e-12
 PRESET_ERROR = 20e-12
 SETTLE_TIME = 0.45e-6
 RESTART = 1e-9
-FREE_RUN_STOP = 7.0e-9
+SETTLE_LEARN = 15.5e-9
+LOW_PHASE = 0.8e-9
 SETTLE_TMAX = 100e-12
 HOLD_ATTEMPTS = 4
 HOLD_TOLERANCE = 2e-4
-FB_SHIFT_LIMIT = 40e-12
 TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vsel0 vsel1 restart "
              "vdd vcc vss").split()
 FILTER_NODE = "zero"
@@ -218,46 +218,26 @@ def model_agreement(loop, tuning, band, vlock, errors, mismatch):
 
 # ten cycles on transistors
 
-def transistor_values(corner, band, state, reference, stop, extra=None):
+def transistor_values(corner, band, state, extra=None):
     swing = 0.15
+    tref = 1 / FREF
+    lead = PRESET_ERROR + 15e-12
     values = {
         "HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "TOPNODES": " ".join(TOP_NODES)
-        + " opal_top", "TRESTART": RESTART, "REFSOURCE": reference, "REFNODE": "ref_src",
-        "LA": corner.vcc + swing, "LB": corner.vcc - swing, "CP": state["cp"], "VCTRL": state["vctrl"],
-        "FILTER_NODE": FILTER_NODE, "ZERO": state["zero"], "TSTOP": stop, "TMAX": 2e-12, "SAVES": "", "WRITES": "",
+        + " opal_top", "TRESTART": RESTART, "LA": corner.vcc + swing, "LB": corner.vcc - swing, "CP": state["cp"],
+        "VCTRL": state["vctrl"], "FILTER_NODE": FILTER_NODE, "ZERO": state["zero"], "TMAX": 2e-12,
+        "SAVES": "", "WRITES": "", "VDD": corner.vdd, "HALF": corner.vdd / 2, "TREF": f"{tref:.6e}",
+        "HIGH": f"{tref / 2 - 30e-12:.6e}", "TLEARN": f"{SETTLE_LEARN:.6e}",
+        "TWINDOW": f"{SETTLE_LEARN - 2.5 * tref:.6e}", "LOWPHASE": f"{LOW_PHASE:.6e}", "LEAD": f"{lead:.6e}",
+        "TAIL": f"{10 * tref + 0.2e-9:.6e}", "TSTOP": f"{SETTLE_LEARN + 13 * tref:.6e}",
         **band_bits(band, corner.vdd),
     }
     values.update(extra or {})
     return values
 
 
-def free_run(corner, band, state):
-    # the same circuit as the ten-cycle run, so both start from one operating point: the CML dividers are
-    # bistable, and any change to the circuit can flip their starting state. The reference input is tied
-    # to fb, so the detector sees no phase error and the pump stays at its locked operating point.
-    values = transistor_values(corner, band, state, "0", FREE_RUN_STOP, {"REFNODE": "fb"})
-    folder, cpu = run("free_run", fill(bench_text("loop_transistor.sp"), values), corner)
-    data = measure.load_wrdata(folder / "loop_main.txt")
-    time, fb, vop, von = data[:, 0], data[:, 2], data[:, 3], data[:, 4]
-    fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
-    if fb_edges.size < 2:
-        raise SimulationError(f"the free run gave {fb_edges.size} fb edges after the restart, two needed")
-    fosc = measure.frequency(time, vop - von, 0.0, start=fb_edges[0], stop=fb_edges[1])
-    say("free_run_cpu_s", cpu)
-    say("free_run_steps", time.size)
-    return fb_edges[:2], fosc
-
-
-def reference_source(edges, vdd, edge=30e-12):
-    high = 0.5 / FREF - edge
-    points = [(0.0, 0.0)]
-    for start in edges:
-        points += [(start, 0.0), (start + edge, vdd), (start + edge + high, vdd), (start + 2 * edge + high, 0.0)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-
-
 def model_correction(loop, curve, vctrl, preset, cycles, fosc, mismatch=0.0):
-    # the fitted curve moved to run at the free run's frequency, so the model drifts as the transistors do
+    # the fitted curve moved to run at the settled frequency, so the model drifts as the transistors do
     offset = fosc - float(curve(vctrl))
 
     def moved(v):
@@ -265,7 +245,7 @@ def model_correction(loop, curve, vctrl, preset, cycles, fosc, mismatch=0.0):
 
     trace = model.simulate(loop, moved, n_cycles=cycles, vctrl=vctrl, phase_error=preset, mismatch=mismatch)
     drift = loop.n / fosc - 1 / loop.fref
-    return measure.correction_per_cycle(trace.phase_error, preset + drift * np.arange(cycles))
+    return measure.correction_per_cycle(trace.phase_error, preset + drift * np.arange(cycles)), trace
 
 
 def lv_probe(corner):
@@ -309,51 +289,71 @@ def held_preset(corner, tuning, band, state, target):
 
 def ten_cycles(corner, loop, tuning, band, state, mismatch):
     state = held_preset(corner, tuning, band, state, N * FREF)
-    (first_fb, second_fb), fosc = free_run(corner, band, state)
-    steady = N / fosc
-    drift = steady - 1 / FREF
-    say("free_run_fosc_ghz", fosc / 1e9, 6)
-    say("first_edge_latency_ps", (steady - (second_fb - first_fb)) * 1e12)
-    say("drift_ps_per_cycle", drift * 1e12)
-
     found, nodes = lv_probe(corner)
     chunks = [nodes[start:start + 40] for start in range(0, len(nodes), 40)]
     saves = "\n".join(".save " + " ".join(f"v({node})" for node in chunk) for chunk in chunks)
     writes = "\n".join(f"wrdata lv{index}.txt " + " ".join(f"v({node})" for node in chunk)
                        for index, chunk in enumerate(chunks))
-    cycles = 11
-    # the reference crosses mid-rail 15 ps into its 30 ps edge
-    placed = measure.leading_edges(first_fb, second_fb, cycles, PRESET_ERROR + 15e-12, 1 / FREF)
-    stop = placed[-1] + 0.4e-9
-    values = transistor_values(corner, band, state, reference_source(placed, corner.vdd), stop,
-                               {"SAVES": saves, "WRITES": writes})
+    values = transistor_values(corner, band, state, {"SAVES": saves, "WRITES": writes})
     folder, cpu = run("ten_cycles", fill(bench_text("loop_transistor.sp"), values), corner)
 
     data = measure.load_wrdata(folder / "loop_main.txt")
-    time, ref, fb, vop, von, vctrl, idd, icc = (data[:, k] for k in range(8))
-    ref_edges = measure.crossings(time, ref, corner.vdd / 2, "rise")
-    fb_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
-    if ref_edges.size < cycles or fb_edges.size < cycles:
-        raise SimulationError(f"ten-cycle run gave {ref_edges.size} reference and {fb_edges.size} fb edges")
-    # the free run's fb also drives the reference input, which delays its edges by up to about 12 ps,
-    # while a divider that starts in another state moves them by whole oscillator periods
-    shift = fb_edges[0] - first_fb
-    say("first_fb_shift_ps", shift * 1e12)
-    if abs(shift) > FB_SHIFT_LIMIT:
-        raise SimulationError(f"the first fb edge moved {shift * 1e12:.2f} ps from the free run's: the two runs "
-                              "did not start from one operating point")
+    if data.shape[1] < 11:
+        raise SimulationError("loop_main.txt holds fewer waveforms than the ten-cycle deck writes")
+    time, ref, fb, vop, von, vctrl, idd, icc, clock, up, down = (data[:, k] for k in range(11))
+    cycles = 11
+    half = corner.vdd / 2
+    placed = measure.crossings(time, clock, half, "rise")
+    if placed.size != cycles:
+        raise SimulationError(f"the ten-cycle run placed {placed.size} reference edges, {cycles} expected")
+
+    held, ref_edges, fb_edges = measure.split_at_release(
+        placed, measure.crossings(time, ref, half, "rise"), measure.crossings(time, fb, half, "rise"), 1 / FREF)
+    if held.size < 4 or ref_edges.size < cycles or fb_edges.size < cycles:
+        raise SimulationError(f"ten-cycle run gave {held.size} held fb edges, {ref_edges.size} reference and "
+                              f"{fb_edges.size} fb edges after the release")
+
+    # the first fb edge after the restart comes late, so the held timing starts from the second
+    steady, spread = measure.settled_period(held[1:], 2)
+    fosc = N / steady
+    drift = steady - 1 / FREF
+    boundary = placed[0] - 0.5 / FREF
+
+    # vctrl just before each held fb edge, where the pump has been idle for a cycle
+    quiet = np.interp(held[-3:] - 0.1e-9, time, vctrl)
+    release_vctrl = float(quiet[-1])
+
+    # the detector's own view: dn's rise after up's at the pump switches, against the held cycles
+    rises = measure.crossings(time, down, half, "rise")
+    switches = measure.phase_error(measure.crossings(time, up, half, "rise"), rises)
+    seen = switches[rises > boundary]
+    held_seen = switches[rises < boundary][-2:]
+    if seen.size < 1 or held_seen.size < 2:
+        raise SimulationError(f"the pump switches rose {held_seen.size} times held and {seen.size} times after "
+                              "the release, 2 and 1 needed")
+    detector_preset = seen[0] - float(np.mean(held_seen))
+
     osc_edges = measure.crossings(time, vop - von, 0.0, "rise")
-    # counted from the second fb edge, since the first comes late after the restart and can leave a period out
     periods = int(np.count_nonzero((osc_edges >= fb_edges[1]) & (osc_edges < fb_edges[10])))
     errors = measure.phase_error(ref_edges[:cycles], fb_edges[:cycles])
-    free_errors = errors[0] + drift * np.maximum(np.arange(cycles) - 1, 0)
+    free_errors = errors[0] + drift * np.arange(cycles)
     correction = measure.correction_per_cycle(errors, free_errors)
-    predicted = model_correction(loop, fit.curve(tuning, band), state["vctrl"], errors[0], cycles, fosc, mismatch)
+    curve = fit.curve(tuning, band)
+    predicted, trace = model_correction(loop, curve, release_vctrl, detector_preset, cycles, fosc, mismatch)
+    at_pins, _ = model_correction(loop, curve, release_vctrl, errors[0], cycles, fosc, mismatch)
     vctrl_start = float(np.interp(ref_edges[0], time, vctrl))
-    vctrl_end = float(np.interp(time[-1], time, vctrl))
+    vctrl_end = float(np.interp(ref_edges[cycles - 1], time, vctrl))
     power = measure.mean_power(time, {"vdd": idd, "vcc": icc}, {"vdd": corner.vdd, "vcc": corner.vcc},
                                start=ref_edges[0], stop=ref_edges[10])
 
+    say("held_fb_edges", held.size)
+    say("held_period_ps", steady * 1e12, 7)
+    say("held_period_spread_ps", spread * 1e12)
+    say("held_fosc_ghz", fosc / 1e9, 7)
+    say("held_vctrl_v", release_vctrl, 5)
+    say("held_vctrl_move_mv", (quiet[-1] - quiet[0]) * 1e3)
+    say("drift_ps_per_cycle", drift * 1e12)
+    print("held fb periods, ps: " + " ".join(f"{value * 1e12:.2f}" for value in np.diff(held)))
     columns = {}
     for index, chunk in enumerate(chunks):
         block = measure.load_wrdata(folder / f"lv{index}.txt")
@@ -367,12 +367,19 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch):
     say("ten_cycle_cpu_s", cpu)
     say("ten_cycle_steps", time.size)
     say("preset_error_ps", errors[0] * 1e12)
+    say("detector_preset_ps", detector_preset * 1e12)
     say("final_error_ps", errors[-1] * 1e12)
     say("free_final_error_ps", free_errors[-1] * 1e12)
     say("correction_ps_per_cycle", correction * 1e12)
     say("model_correction_ps_per_cycle", predicted * 1e12)
+    say("model_pin_correction_ps_per_cycle", at_pins * 1e12)
+    say("model_gain_mhz_per_v", fit.gain(tuning, band, release_vctrl) / 1e6)
     say("osc_periods", periods)
     say("vctrl_move_mv", (vctrl_end - vctrl_start) * 1e3)
+    say("model_vctrl_move_mv", (trace.vctrl[-1] - trace.vctrl[0]) * 1e3)
+    print("ten cycles at the pins, ps: " + " ".join(f"{value * 1e12:.2f}" for value in errors))
+    print("ten cycles at the pump switches, ps: " + " ".join(f"{value * 1e12:.2f}" for value in seen))
+    print("model from the detector's preset, ps: " + " ".join(f"{value * 1e12:.2f}" for value in trace.phase_error))
     print(f"lv stress {worst:.4f} V at {where}")
     right_sign = correction * errors[0] < 0
     return periods == 9 * N and bool(right_sign), power, worst

@@ -107,12 +107,29 @@ def phase_error(reference, feedback):
     return feedback - nearest
 
 
-def leading_edges(first, second, count, lead, period):
-    # the first edge leads the first fb edge, and the rest lead the steady fb timing from the second on,
-    # since the first fb edge after a restart comes late against the oscillator
-    if count < 2 or not (0 < second - first < 2 * period) or period <= 0:
-        raise MeasureError("need two fb edges in order, about a period apart, and two or more edges")
-    return np.concatenate([[first - lead], second - lead + period * np.arange(count - 1)])
+def split_at_release(placed, reference, feedback, period):
+    # the reference input copies fb until the release, half a period before the first placed edge; returns
+    # the held fb edges, then the reference and fb edges from the release on
+    placed = np.asarray(placed, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if placed.size == 0 or period <= 0:
+        raise MeasureError("no placed reference edge or no period")
+    if not all(np.all(np.isfinite(edges)) for edges in (placed, reference, feedback)):
+        raise MeasureError("edge times that are not finite")
+    boundary = placed[0] - period / 2
+    return feedback[feedback < boundary], reference[reference > boundary], feedback[feedback > boundary]
+
+
+def settled_period(edges, count=3):
+    # mean and spread of the last count periods of an edge train
+    edges = np.asarray(edges, dtype=float)
+    if count < 1 or edges.size < count + 1:
+        raise MeasureError(f"fewer than {count + 1} edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be finite and rise")
+    last = np.diff(edges[-count - 1:])
+    return float(np.mean(last)), float(np.ptp(last))
 
 
 def correction_per_cycle(errors, free_errors):

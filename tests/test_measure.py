@@ -221,15 +221,35 @@ def test_load_wrdata_bad_files_raise(tmp_path):
 
 # reference placement and the loop's correction
 
-def test_leading_edges_follow_the_steady_fb_timing():
-    edges = measure.leading_edges(10.0e-9, 13.151e-9, 4, 20e-12, 3.2e-9)
-    assert edges == pytest.approx([9.98e-9, 13.131e-9, 16.331e-9, 19.531e-9], abs=1e-16)
+def test_split_at_release():
+    period = 3.2e-9
+    fb = 3.0e-9 + period * np.arange(8)
+    placed = fb[5:] - 20e-12
+    ref = np.concatenate([fb[:5] + 1e-12, placed])
+    held, reference, feedback = measure.split_at_release(placed, ref, fb, period)
+    assert held == pytest.approx(fb[:5])
+    assert reference == pytest.approx(placed)
+    assert feedback == pytest.approx(fb[5:])
 
 
-@pytest.mark.parametrize("first, second, count", [(13e-9, 10e-9, 4), (10e-9, 20e-9, 4), (10e-9, 13e-9, 1)])
-def test_leading_edges_bad_input_raises(first, second, count):
+@pytest.mark.parametrize("placed, period", [([], 3.2e-9), ([10e-9], 0.0), ([np.nan], 3.2e-9)])
+def test_split_at_release_bad_input_raises(placed, period):
     with pytest.raises(MeasureError):
-        measure.leading_edges(first, second, count, 20e-12, 3.2e-9)
+        measure.split_at_release(placed, [1e-9], [1e-9], period)
+
+
+def test_settled_period_takes_the_last_periods():
+    edges = np.cumsum([3.0e-9, 3.3e-9, 3.1e-9, 3.2e-9, 3.2e-9, 3.203e-9])
+    mean, spread = measure.settled_period(edges, 3)
+    assert mean == pytest.approx(3.201e-9)
+    assert spread == pytest.approx(3e-12)
+    assert measure.settled_period(edges, 1) == pytest.approx((3.203e-9, 0.0))
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9, 3e-9], [1e-9, 3e-9, 2e-9, 4e-9], [1e-9, 2e-9, np.nan, 4e-9]])
+def test_settled_period_bad_input_raises(edges):
+    with pytest.raises(MeasureError):
+        measure.settled_period(edges, 3)
 
 
 def test_correction_against_the_free_drift():
