@@ -27,9 +27,9 @@ vrestart restart_src 0 pwl(0 0 @TRESTART@ 0 '@TRESTART@+50p' {vdd})
 rrestart restart_src restart 1k
 
 * reference
-* Until the release the reference input copies fb, so the detector sees no error and the pump stays at its
-* locked operating point while the oscillator settles. The copy is ideal so that fb's load does not change
-* at the release, which falls in fb's low phase where both inputs of the copy sit at 0 V.
+* Until the release the reference input copies fb, so the detector sees no phase error while the oscillator
+* settles. The copy is ideal so that fb's load does not change at the release, which falls in fb's low phase
+* where both inputs of the copy sit at 0 V.
 vhold hold 0 1
 vclock clock 0 pulse(0 {vdd} 1 30p 30p @HIGH@ @TREF@)
 bref ref_src 0 v = v(hold) * v(fb) + (1 - v(hold)) * v(clock)
@@ -52,12 +52,12 @@ xload_n outn vss cap_cmim w=7.3u l=7.3u
 stop when time > @TLEARN@
 run
 
-* settled fb timing from the last whole period before the stop
-meas tran learn_first when v(fb)=@HALF@ rise=1 from=@TWINDOW@
-meas tran learn_last when v(fb)=@HALF@ rise=2 from=@TWINDOW@
+* fb timing from its second and third edges, since the first after the restart comes late
+meas tran learn_first when v(fb)=@HALF@ rise=2
+meas tran learn_last when v(fb)=@HALF@ rise=3
 let period = learn_last - learn_first
 let now = time[length(time) - 1]
-let next = learn_last + period
+let next = learn_last + @HELD@ * period
 while next - @LOWPHASE@ < now + 10p
   let next = next + period
 end

@@ -15,7 +15,8 @@ PHASE_STEP = 200e-12
 PRESET_ERROR = 20e-12
 SETTLE_TIME = 0.45e-6
 RESTART = 1e-9
-SETTLE_LEARN = 15.5e-9
+SETTLE_LEARN = 10.5e-9
+HELD_PERIODS = 2
 LOW_PHASE = 0.8e-9
 SETTLE_TMAX = 100e-12
 HOLD_ATTEMPTS = 4
@@ -228,7 +229,7 @@ def transistor_values(corner, band, state, extra=None):
         "VCTRL": state["vctrl"], "FILTER_NODE": FILTER_NODE, "ZERO": state["zero"], "TMAX": 2e-12,
         "SAVES": "", "WRITES": "", "VDD": corner.vdd, "HALF": corner.vdd / 2, "TREF": f"{tref:.6e}",
         "HIGH": f"{tref / 2 - 30e-12:.6e}", "TLEARN": f"{SETTLE_LEARN:.6e}",
-        "TWINDOW": f"{SETTLE_LEARN - 2.5 * tref:.6e}", "LOWPHASE": f"{LOW_PHASE:.6e}", "LEAD": f"{lead:.6e}",
+        "HELD": HELD_PERIODS, "LOWPHASE": f"{LOW_PHASE:.6e}", "LEAD": f"{lead:.6e}",
         "TAIL": f"{10 * tref + 0.2e-9:.6e}", "TSTOP": f"{SETTLE_LEARN + 13 * tref:.6e}",
         **band_bits(band, corner.vdd),
     }
@@ -309,12 +310,13 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch):
 
     held, ref_edges, fb_edges = measure.split_at_release(
         placed, measure.crossings(time, ref, half, "rise"), measure.crossings(time, fb, half, "rise"), 1 / FREF)
-    if held.size < 4 or ref_edges.size < cycles or fb_edges.size < cycles:
+    if held.size < HELD_PERIODS + 2 or ref_edges.size < cycles or fb_edges.size < cycles:
         raise SimulationError(f"ten-cycle run gave {held.size} held fb edges, {ref_edges.size} reference and "
                               f"{fb_edges.size} fb edges after the release")
 
-    # the first fb edge after the restart comes late, so the held timing starts from the second
-    steady, spread = measure.settled_period(held[1:], 2)
+    # the first fb edge after the restart comes late, so the held periods start from the second
+    held_periods = measure.periods(held[1:])
+    steady = float(held_periods[-1])
     fosc = N / steady
     drift = steady - 1 / FREF
     boundary = placed[0] - 0.5 / FREF
@@ -348,7 +350,7 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch):
 
     say("held_fb_edges", held.size)
     say("held_period_ps", steady * 1e12, 7)
-    say("held_period_spread_ps", spread * 1e12)
+    say("held_period_change_ps", (held_periods[-1] - held_periods[-2]) * 1e12)
     say("held_fosc_ghz", fosc / 1e9, 7)
     say("held_vctrl_v", release_vctrl, 5)
     say("held_vctrl_move_mv", (quiet[-1] - quiet[0]) * 1e3)

@@ -121,17 +121,6 @@ def split_at_release(placed, reference, feedback, period):
     return feedback[feedback < boundary], reference[reference > boundary], feedback[feedback > boundary]
 
 
-def settled_period(edges, count=3):
-    # mean and spread of the last count periods of an edge train
-    edges = np.asarray(edges, dtype=float)
-    if count < 1 or edges.size < count + 1:
-        raise MeasureError(f"fewer than {count + 1} edges")
-    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise MeasureError("edge times must be finite and rise")
-    last = np.diff(edges[-count - 1:])
-    return float(np.mean(last)), float(np.ptp(last))
-
-
 def correction_per_cycle(errors, free_errors):
     # the loop's own action: the error against the free run's, from the first edge to the last
     errors = np.asarray(errors, dtype=float)

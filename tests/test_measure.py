@@ -238,20 +238,6 @@ def test_split_at_release_bad_input_raises(placed, period):
         measure.split_at_release(placed, [1e-9], [1e-9], period)
 
 
-def test_settled_period_takes_the_last_periods():
-    edges = np.cumsum([3.0e-9, 3.3e-9, 3.1e-9, 3.2e-9, 3.2e-9, 3.203e-9])
-    mean, spread = measure.settled_period(edges, 3)
-    assert mean == pytest.approx(3.201e-9)
-    assert spread == pytest.approx(3e-12)
-    assert measure.settled_period(edges, 1) == pytest.approx((3.203e-9, 0.0))
-
-
-@pytest.mark.parametrize("edges", [[1e-9, 2e-9, 3e-9], [1e-9, 3e-9, 2e-9, 4e-9], [1e-9, 2e-9, np.nan, 4e-9]])
-def test_settled_period_bad_input_raises(edges):
-    with pytest.raises(MeasureError):
-        measure.settled_period(edges, 3)
-
-
 def test_correction_against_the_free_drift():
     free = 20e-12 + 1.5e-12 * np.arange(11)
     closed = free - 2e-12 * np.arange(11)
