@@ -557,6 +557,27 @@ def wake_precharge(corner):
     return level, seconds
 
 
+def first_edge_offsets(corner):
+    # the first fb edge after each restart against the reference edge that follows restart's own
+    if not (ROOT / "benches" / "first_edge.sp").is_file():
+        raise SimulationError("benches/first_edge.sp does not exist")
+    folder, cpu = run("first_edge", compose(bench_text("first_edge.sp"), corner), corner)
+    earliest, latest = edge_offsets((folder / "ngspice.log").read_text())
+    say("first_edge_cpu_s", cpu)
+    say("first_edge_earliest_ps", earliest * 1e12)
+    say("first_edge_latest_ps", latest * 1e12)
+    return earliest, latest
+
+
+def edge_offsets(text):
+    # signed, one line a restart; a line that names the figure and does not parse is no offset
+    lines = [line for line in text.splitlines() if re.match(r"^\s*first_edge_offset_ps\b", line)]
+    offsets = figures("\n".join(lines)).get("first_edge_offset_ps", [])
+    if not offsets or len(offsets) != len(lines):
+        raise SimulationError(f"the first-edge deck printed {len(lines)} offset lines, {len(offsets)} of them numbers")
+    return min(offsets) * 1e-12, max(offsets) * 1e-12
+
+
 def bounded(name, settle):
     # a loop that has not settled by the end of the model's run stands at the run's length, which fails
     # its row, so that the other rows of a badly damped loop are still judged
@@ -567,7 +588,17 @@ def bounded(name, settle):
         return unsettled.span
 
 
-def cold_lock(loop, tuning, target, level, precharge):
+# the wake deck's starting levels of the filter
+WAKE_STARTS = (0.0, 0.84)
+
+
+def relock(loop, curve, schedule, offsets, level, precharge):
+    # standby may leave the filter anywhere, so the wake deck's two starting levels are both taken
+    return max(model.relock_time(loop, curve, schedule, offsets, standby_vctrl=start, precharge_level=level,
+                                 precharge_time=precharge) for start in WAKE_STARTS)
+
+
+def cold_lock(loop, tuning, target, schedule, offsets, level):
     # the search holds vctrl at the precharge level, so the band it keeps is the nearest there
     band = fit.choose_band(tuning, target)[0]
     curve = fit.curve(tuning, band)
@@ -577,11 +608,11 @@ def cold_lock(loop, tuning, target, level, precharge):
     if band == 0 or (band == 1 and float(curve(level)) < target):
         windows += 1
 
-    count = float(curve(level)) / target * model.WINDOW_COUNT
+    count = float(curve(level)) / target * schedule.target
     edge = None
-    if band in (0, 7) and abs(count - model.WINDOW_COUNT) > model.END_BAND_MISS:
-        edge = fit.WINDOW[1] if count < model.WINDOW_COUNT else fit.WINDOW[0]
-    return model.cold_lock_time(loop, curve, level, precharge, windows=windows, edge_level=edge)
+    if band in (0, 7) and abs(count - schedule.target) > schedule.end_margin:
+        edge = fit.WINDOW[1] if count < schedule.target else fit.WINDOW[0]
+    return model.cold_lock_time(loop, curve, schedule, offsets, level, windows=windows, edge_level=edge)
 
 
 def model_bench(corner):
@@ -609,13 +640,19 @@ def model_bench(corner):
     say("spur_dbc", noise.reference_spur_dbc(loop, charge))
 
     level, precharge = wake_precharge(corner)
+    offsets = first_edge_offsets(corner)
+    schedule = model.Schedule.from_rtl()
+    edges = schedule.wake_edges()
+    say("precharge_register_cycles", schedule.precharge)
+    say("precharge_hold_ns", (edges["prech_fall"] - edges["prech"]) * model.LOGIC_DIVIDE / FREF * 1e9)
     for edge in (9.75e9, 10.0e9, 10.25e9):
         edge_band, edge_vlock = fit.choose_band(tuning, edge)
         curve = fit.curve(tuning, edge_band)
         edge_loop = dataclasses.replace(loop, kvco_hz_per_v=fit.gain(tuning, edge_band, edge_vlock), fref=edge / N)
-        say("relock_us", bounded("relock", lambda: model.relock_time(
-            edge_loop, curve, edge_vlock, precharge_level=level, precharge_time=precharge)) * 1e6)
-        say("cold_lock_us", bounded("cold lock", lambda: cold_lock(edge_loop, tuning, edge, level, precharge)) * 1e6)
+        say("relock_us", bounded("relock", lambda: relock(edge_loop, curve, schedule, offsets, level,
+                                                          precharge)) * 1e6)
+        say("cold_lock_us", bounded("cold lock", lambda: cold_lock(edge_loop, tuning, edge, schedule, offsets,
+                                                                   level)) * 1e6)
 
     jitter(corner, loop, tuning, band, vlock, loop.reset_delay)
 

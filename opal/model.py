@@ -1,5 +1,7 @@
 import math
+import re
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -291,55 +293,27 @@ def _reference_edges(loop, ref_edges, n_cycles, enable, first_offset):
     return edges
 
 
-def simulate(loop, f_of_vctrl, ref_edges=None, n_cycles=None, vctrl=0.57, phase_error=0.0,
-             precharge=None, restart=0.0, mismatch=0.0, step=50e-12):
-    # precharge = (volts, seconds): cp and the r1-c1 node held, vctrl follows through r3;
-    # restart = seconds more with the filter still held; then the pump is enabled, and the
-    # divider's first fb edge lands phase_error after the next reference edge
-    network = _Filter(loop)
-    period = 1 / loop.fref
-
-    # a fitted curve is held flat past its data, since a polynomial can turn back there and run the loop away
-    low, high = getattr(f_of_vctrl, "low", -np.inf), getattr(f_of_vctrl, "high", np.inf)
-    oscillator = _Oscillator(network, lambda v: f_of_vctrl(np.clip(v, low, high)), step)
-
-    # standby and precharge
-    state = np.full(network.size, float(vctrl))
-    enable = float(restart)
-    if precharge is not None:
-        level, hold = float(precharge[0]), float(precharge[1])
-        if hold < 0:
-            raise ModelError("precharge time must not be negative")
-        enable += hold
-        follow = math.exp(-enable / (loop.r3 * loop.c_out))
-        state = np.array([level, level] + [level + (float(vctrl) - level) * follow] * (network.size - 2))
-    if restart < 0:
-        raise ModelError("restart time must not be negative")
-
-    # first fb edge
-    references = _reference_edges(loop, ref_edges, n_cycles, enable, min(phase_error, 0.0))
-    first_fb = references[0] + phase_error
-    if first_fb > enable:
-        _, cycles_left = oscillator.run(state, 0.0, first_fb - enable, np.inf)
-    else:
-        cycles_left = 0.0
-
-    # detector events
+def _detector_events(loop, network, oscillator, state, t, references, cycles_left, mismatch, up=False,
+                     pump_on=-math.inf):
+    # returns the fb edges, vctrl at each reference edge, and the (reference, fb) edge pairs that set both
+    # flops; the pump's switches stay off before pump_on while the flops follow their inputs
     up_current = loop.icp * (1 + mismatch / 2)
     down_current = loop.icp * (1 - mismatch / 2)
-    up = down = False
+    down = False
+    up_time = down_time = t
     reset_at = math.inf
-    t = enable
     next_ref = 0
     ref_vctrl = []
     feedback = []
-    limit = references[-1] + 2 * period
+    pairs = []
+    limit = references[-1] + 2 / loop.fref
     for _ in range(8 * references.size + 100):
         if next_ref >= references.size and len(feedback) >= references.size:
             break
         ref_time = references[next_ref] if next_ref < references.size else math.inf
-        until = min(ref_time, reset_at, limit)
-        current = up_current * up - down_current * down
+        pumping = t >= pump_on - 1e-15
+        until = min(ref_time, reset_at, limit, math.inf if pumping else pump_on)
+        current = (up_current * up - down_current * down) if pumping else 0.0
         if until > t:
             crossing, cycles = oscillator.run(state, current, until - t, cycles_left)
         else:
@@ -351,9 +325,10 @@ def simulate(loop, f_of_vctrl, ref_edges=None, n_cycles=None, vctrl=0.57, phase_
             cycles_left = loop.n
             feedback.append(t)
             if not down:
-                down = True
+                down, down_time = True, t
                 if up:
                     reset_at = t + loop.reset_delay
+                    pairs.append((up_time, t))
             continue
 
         state = network.states(state, current, [until - t])[0] if until > t else state
@@ -363,17 +338,45 @@ def simulate(loop, f_of_vctrl, ref_edges=None, n_cycles=None, vctrl=0.57, phase_
             ref_vctrl.append(state[2])
             next_ref += 1
             if not up:
-                up = True
+                up, up_time = True, t
                 if down:
                     reset_at = t + loop.reset_delay
+                    pairs.append((t, down_time))
         elif until == reset_at:
             up = down = False
             reset_at = math.inf
-        else:
+        elif until == limit:
             break
     else:
         raise ModelError("more detector events than the reference edges allow")
+    return feedback, ref_vctrl, pairs
 
+
+def _held_oscillator(network, f_of_vctrl, step):
+    # a fitted curve is held flat past its data, since a polynomial can turn back there and run the loop away
+    low, high = getattr(f_of_vctrl, "low", -np.inf), getattr(f_of_vctrl, "high", np.inf)
+    return _Oscillator(network, lambda v: f_of_vctrl(np.clip(v, low, high)), step)
+
+
+def simulate(loop, f_of_vctrl, ref_edges=None, n_cycles=None, vctrl=0.57, phase_error=0.0, mismatch=0.0,
+             step=50e-12):
+    # the pump is enabled at t = 0 with the filter at vctrl, and the divider's first fb edge lands
+    # phase_error after the next reference edge
+    network = _Filter(loop)
+    oscillator = _held_oscillator(network, f_of_vctrl, step)
+    state = np.full(network.size, float(vctrl))
+    enable = 0.0
+
+    # first fb edge
+    references = _reference_edges(loop, ref_edges, n_cycles, enable, min(phase_error, 0.0))
+    first_fb = references[0] + phase_error
+    if first_fb > enable:
+        _, cycles_left = oscillator.run(state, 0.0, first_fb - enable, np.inf)
+    else:
+        cycles_left = 0.0
+
+    feedback, ref_vctrl, _ = _detector_events(loop, network, oscillator, state, enable, references, cycles_left,
+                                              mismatch)
     feedback = np.array(feedback)
     paired = np.full(references.size, np.nan)
     count = min(feedback.size, references.size)
@@ -414,54 +417,154 @@ def settling_time(trace, tolerance=5e-12, tail=32):
     return trace.time[outside[-1] + 1]
 
 
-def wake(loop, f_of_vctrl, phase_offset=400e-12, standby_vctrl=None, precharge_level=0.57,
-         precharge_time=0.3e-6, restart_time=0.05e-6, duration=3e-6, mismatch=0.0):
-    # from the standby pin's fall at t = 0
-    return simulate(loop, f_of_vctrl, n_cycles=math.ceil(duration * loop.fref),
-                    vctrl=precharge_level if standby_vctrl is None else standby_vctrl,
-                    phase_error=phase_offset, precharge=(precharge_level, precharge_time),
-                    restart=restart_time, mismatch=mismatch)
+# the logic's own schedule, read from its RTL
 
-
-def relock_time(loop, f_of_vctrl, standby_vctrl=None, phase_offsets=(-400e-12, 400e-12), tolerance=5e-12,
-                **wake_options):
-    # the frequency error is the curve's own distance from n * fref at the precharge level
-    times = [settling_time(wake(loop, f_of_vctrl, offset, standby_vctrl, **wake_options), tolerance)
-             for offset in phase_offsets]
-    if not times:
-        raise ModelError("no phase offset to wake with")
-    return max(times)
-
-
-# band search at the middle tap, then settling
-
-WINDOW_COUNT = 512
-SEARCH_SETTLE = 0.1e-6
-SEARCH_WINDOWS = 3
-END_BAND_MISS = 4
-ACQUIRE_CYCLES = 80
+RTL = Path(__file__).resolve().parent.parent / "rtl"
 LOGIC_DIVIDE = 4
+SEARCH_WINDOWS = 3
+# the standby pin passes two synchroniser flops, and the controller's gated clock returns one edge later
+WAKE_EDGE = 3
+# the wake deck's nearer start, 0.84 V against the 0.57 V tap, gives its settling time the slower time constant
+PRECHARGE_SPAN = 0.27
+PRECHARGE_TOLERANCE = 5e-3
+
+_PARAMETER = re.compile(r"^\s*parameter\s+(?:int|logic\s*(?:\[[^\]]*\])?)\s+(\w+)\s*=\s*([^,\s)]+)\s*,?\s*$", re.M)
+_DECIMAL = re.compile(r"(?:(\d+)'[dD])?(\d+)")
 
 
-def search_time(fref, windows=SEARCH_WINDOWS):
-    # each window is a settle and 128 logic cycles of four reference periods
-    return windows * (SEARCH_SETTLE + WINDOW_COUNT / fref)
-
-
-def cold_lock_time(loop, f_of_vctrl, precharge_level=0.57, precharge_time=0.3e-6, restart_time=0.05e-6,
-                   windows=SEARCH_WINDOWS, edge_level=None, phase_offsets=(-400e-12, 400e-12)):
-    # precharge and search with vctrl held; an end band adds a precharge to the window edge and a window there
-    search = precharge_time + search_time(loop.fref, windows)
-    start = precharge_level
-    if edge_level is not None:
-        search += precharge_time + search_time(loop.fref, 1)
-        start = edge_level
+def rtl_parameter(path, name):
+    # a parameter declared once, with a plain or sized decimal value that fits its size
     try:
-        settle = relock_time(loop, f_of_vctrl, standby_vctrl=start, phase_offsets=phase_offsets,
-                             precharge_level=start, precharge_time=0.0, restart_time=restart_time)
-    except NotSettled as unsettled:
-        raise NotSettled(search + unsettled.span) from None
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: {error}") from error
+    values = [value for key, value in _PARAMETER.findall(text) if key == name]
+    if len(values) != 1:
+        raise ModelError(f"{path}: {len(values)} declarations of parameter {name}")
+    match = _DECIMAL.fullmatch(values[0])
+    if not match:
+        raise ModelError(f"{path}: {name} = {values[0]} is not a decimal value")
+    value = int(match.group(2))
+    if match.group(1) and value >= 2 ** int(match.group(1)):
+        raise ModelError(f"{path}: {name} = {values[0]} does not fit its size")
+    return value
 
-    # lock is declared once the first tracking window after the acquisition time has counted 512
-    declared = restart_time + ACQUIRE_CYCLES * LOGIC_DIVIDE / loop.fref + search_time(loop.fref, 1)
-    return search + max(settle, declared)
+
+@dataclass(frozen=True)
+class Schedule:
+    precharge: int
+    settle: int
+    acquire: int
+    divide_lead: int
+    restart_lead: int
+    window: int
+    target: int
+    end_margin: int
+
+    @classmethod
+    def from_rtl(cls, folder=RTL):
+        folder = Path(folder)
+        registers = folder / "registers.sv"
+        controller = folder / "standby_controller.sv"
+        sequencer = folder / "sequencer.sv"
+        return cls(precharge=rtl_parameter(registers, "PRECHARGE_RESET"),
+                   settle=rtl_parameter(registers, "SETTLE_RESET"),
+                   acquire=rtl_parameter(registers, "ACQUIRE_RESET"),
+                   divide_lead=rtl_parameter(controller, "DIVIDE_LEAD"),
+                   restart_lead=rtl_parameter(controller, "RESTART_LEAD"),
+                   window=rtl_parameter(folder / "count_window.sv", "LENGTH"),
+                   target=rtl_parameter(sequencer, "TARGET"),
+                   end_margin=rtl_parameter(sequencer, "END_MARGIN"))
+
+    def wake_edges(self):
+        # logic edges at which each output moves, the first edge after the standby pin's fall counted as 1
+        def counted_down(value):
+            return WAKE_EDGE + 1 + self.precharge - min(self.precharge, value)
+
+        divide = counted_down(self.divide_lead)
+        restart = max(divide + 1, counted_down(self.restart_lead))
+        # ready rises with div_en, so the sequencer is active two edges later
+        fall = max(restart + 1, counted_down(0), divide + 2)
+        return {"prech": WAKE_EDGE, "div_en": divide, "ready": divide, "restart": restart, "prech_fall": fall}
+
+    def cold_edges(self, windows=SEARCH_WINDOWS, edge_window=False):
+        # logic edges after the release of reset; each window is its settle, its count and three edges of
+        # hand-over between the sequencer and the count window
+        if windows < 1:
+            raise ModelError("a search takes at least one window")
+        first = self.wake_edges()["ready"] + 2
+        decided = first + (windows - 1) * (self.settle + self.window + 3) + self.settle + self.window + 2
+        if edge_window:
+            decided += self.precharge + self.settle + self.window + 4
+        return {"restart": decided + 2, "prech_fall": decided + 3,
+                "lock": decided + self.acquire + self.settle + self.window + 7}
+
+
+def precharged(start, level, available, precharge_time):
+    # first-order approach to the tap, at the rate that settles the wake deck's span in its precharge time
+    if available < 0 or precharge_time < 0:
+        raise ModelError("precharge times must not be negative")
+    if precharge_time == 0:
+        return float(level)
+    rate = math.log(PRECHARGE_SPAN / PRECHARGE_TOLERANCE) / precharge_time
+    return level + (start - level) * math.exp(-available * rate)
+
+
+def restarted(loop, f_of_vctrl, vctrl, restart, pump_on, phase_offset, stop, mismatch=0.0, step=50e-12):
+    # the filter is held at vctrl until pump_on, a reference edge; div8 leaves reset on the reference edge at
+    # restart, and its first fb edge lands phase_offset after the next one. The up flop is held set until that
+    # edge, since the reference has run with fb stopped, so an early first edge leaves fb a period behind.
+    period = 1 / loop.fref
+    if not restart + period <= pump_on < stop:
+        raise ModelError("the pump must start after the first fb edge and before the end of the run")
+    if not abs(phase_offset) < period / 2:
+        raise ModelError(f"first fb edge {phase_offset * 1e12:.0f} ps from its reference edge")
+    network = _Filter(loop)
+    oscillator = _held_oscillator(network, f_of_vctrl, step)
+    state = np.full(network.size, float(vctrl))
+    references = restart + period * np.arange(math.ceil((stop - restart) / period))
+    _, cycles_left = oscillator.run(state, 0.0, period + phase_offset, np.inf)
+    feedback, ref_vctrl, pairs = _detector_events(loop, network, oscillator, state, restart, references,
+                                                  cycles_left, mismatch, up=True, pump_on=pump_on)
+    pairs = np.array([pair for pair in pairs if max(pair) >= pump_on - 1e-15]).reshape(-1, 2)
+    return Trace(pairs[:, 0], pairs[:, 1] - pairs[:, 0], np.array(ref_vctrl), np.array(feedback))
+
+
+def wake(loop, f_of_vctrl, schedule, phase_offset=0.0, standby_vctrl=0.57, precharge_level=0.57,
+         precharge_time=0.3e-6, duration=3e-6, mismatch=0.0):
+    # from the standby pin's fall at t = 0, just after a logic edge, so that logic edge k comes at k cycles
+    edges = schedule.wake_edges()
+    cycle = LOGIC_DIVIDE / loop.fref
+    held = precharged(standby_vctrl, precharge_level, (edges["prech_fall"] - edges["prech"]) * cycle,
+                      precharge_time)
+    return restarted(loop, f_of_vctrl, held, edges["restart"] * cycle, edges["prech_fall"] * cycle, phase_offset,
+                     duration, mismatch)
+
+
+def relock_time(loop, f_of_vctrl, schedule, phase_offsets, tolerance=5e-12, **wake_options):
+    if len(phase_offsets) == 0:
+        raise ModelError("no first-edge offset to wake with")
+    return max(settling_time(wake(loop, f_of_vctrl, schedule, offset, **wake_options), tolerance)
+               for offset in phase_offsets)
+
+
+def cold_lock_time(loop, f_of_vctrl, schedule, phase_offsets, level=0.57, windows=SEARCH_WINDOWS, edge_level=None,
+                   settle_span=3e-6, tolerance=5e-12):
+    # from the release of reset, just after a reference edge, so the first logic edge comes two periods later;
+    # the search holds vctrl at the tap, and an end band's edge window leaves it at the window edge
+    if len(phase_offsets) == 0:
+        raise ModelError("no first-edge offset to release the loop with")
+    edges = schedule.cold_edges(windows, edge_level is not None)
+    period = 1 / loop.fref
+
+    def at(edge):
+        return (LOGIC_DIVIDE * edge - LOGIC_DIVIDE // 2) * period
+
+    held = level if edge_level is None else edge_level
+    release = at(edges["prech_fall"])
+    settled = max(settling_time(restarted(loop, f_of_vctrl, held, at(edges["restart"]), release, offset,
+                                          release + settle_span), tolerance)
+                  for offset in phase_offsets)
+
+    # lock is declared at the end of the first tracking window after the acquisition time
+    return max(settled, at(edges["lock"]))

@@ -1,6 +1,9 @@
 `timescale 1ns / 1ps
 
-module standby_controller (
+module standby_controller #(
+    parameter logic [7:0] DIVIDE_LEAD = 8'd2,
+    parameter logic [7:0] RESTART_LEAD = 8'd1
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
@@ -21,7 +24,7 @@ module standby_controller (
     output logic       prech,
     output logic       restart
 );
-    typedef enum logic [2:0] {OFF, ASLEEP, RAMP, DIVIDE, RESTART, READY, ENTER} state_t;
+    typedef enum logic [2:0] {OFF, ASLEEP, RAMP, READY, ENTER} state_t;
 
     state_t current;
     logic [7:0] timer;
@@ -62,31 +65,25 @@ module standby_controller (
                     end else if (!enable)
                         current <= OFF;
 
+                // div_en, ready and restart come inside the precharge, so that prech can fall as the
+                // timer ends; restart always follows div_en and leads the fall of prech by a cycle
                 RAMP:
                     if (!enable)
                         current <= ENTER;
-                    else if (timer == 8'd0) begin
-                        current <= DIVIDE;
-                        div_en <= 1'b1;
-                    end else
-                        timer <= timer - 8'd1;
-
-                DIVIDE:
-                    if (!enable)
-                        current <= ENTER;
                     else begin
-                        // the logic clock's edge is a reference edge, so div8 leaves reset one
-                        // logic cycle after one
-                        current <= RESTART;
-                        restart <= 1'b1;
-                    end
-
-                RESTART:
-                    if (!enable)
-                        current <= ENTER;
-                    else begin
-                        current <= READY;
-                        ready <= 1'b1;
+                        if (timer <= DIVIDE_LEAD) begin
+                            div_en <= 1'b1;
+                            ready <= 1'b1;
+                        end
+                        if (div_en && timer <= RESTART_LEAD)
+                            restart <= 1'b1;
+                        if (timer != 8'd0)
+                            timer <= timer - 8'd1;
+                        else if (restart) begin
+                            current <= READY;
+                            if (sequencer_active)
+                                prech <= 1'b0;
+                        end
                     end
 
                 // prech passes to the sequencer without a gap: it falls here only once the

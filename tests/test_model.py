@@ -230,32 +230,187 @@ def test_locked_vctrl_out_of_reach_raises():
         model.locked_vctrl(PLAN, model.linear_curve(PLAN, offset_hz=400e6))
 
 
+# the logic's schedule
+
+SCHEDULE = model.Schedule(precharge=24, settle=8, acquire=80, divide_lead=2, restart_lead=1, window=128,
+                          target=512, end_margin=4)
+CYCLE = 4 * TREF
+
+
+def write_parameters(folder, registers):
+    folder.mkdir(exist_ok=True)
+    (folder / "registers.sv").write_text(registers)
+    (folder / "standby_controller.sv").write_text(
+        "module standby_controller #(\n    parameter logic [7:0] DIVIDE_LEAD = 8'd3,\n"
+        "    parameter logic [7:0] RESTART_LEAD = 1\n) ();\nendmodule\n")
+    (folder / "count_window.sv").write_text("module count_window #(\n    parameter int WIDTH = 10,\n"
+                                            "    parameter int LENGTH = 64\n) ();\nendmodule\n")
+    (folder / "sequencer.sv").write_text("module sequencer #(\n    parameter logic [WIDTH-1:0] TARGET = 256,\n"
+                                         "    parameter int END_MARGIN = 2\n) ();\nendmodule\n")
+    return folder
+
+
+REGISTERS = """module registers #(
+    parameter int WIDTH = 10,
+    parameter logic [7:0] PRECHARGE_RESET = 8'd31,
+    parameter logic [7:0] SETTLE_RESET = 8'd5,
+    parameter logic [7:0] ACQUIRE_RESET = 8'd70
+) ();
+endmodule
+"""
+
+
+def test_schedule_reads_every_parameter_from_the_rtl(tmp_path):
+    schedule = model.Schedule.from_rtl(write_parameters(tmp_path / "rtl", REGISTERS))
+    assert schedule == model.Schedule(precharge=31, settle=5, acquire=70, divide_lead=3, restart_lead=1, window=64,
+                                      target=256, end_margin=2)
+
+
+@pytest.mark.parametrize("registers", [
+    REGISTERS.replace("8'd31", "8'h1f"),
+    REGISTERS.replace("8'd31", "8'd300"),
+    REGISTERS.replace("8'd31", "PRECHARGE"),
+    REGISTERS.replace("    parameter logic [7:0] PRECHARGE_RESET = 8'd31,\n", ""),
+    REGISTERS.replace("    parameter int WIDTH = 10,", "    parameter logic [7:0] PRECHARGE_RESET = 8'd30,"),
+])
+def test_schedule_refuses_a_garbled_missing_or_repeated_parameter(tmp_path, registers):
+    with pytest.raises(ModelError):
+        model.Schedule.from_rtl(write_parameters(tmp_path / "rtl", registers))
+
+
+def test_schedule_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ModelError):
+        model.Schedule.from_rtl(tmp_path)
+
+
+def test_wake_edges_count_the_controller_from_the_standby_pin():
+    assert SCHEDULE.wake_edges() == {"prech": 3, "div_en": 26, "ready": 26, "restart": 27, "prech_fall": 28}
+    longer = replace(SCHEDULE, precharge=33)
+    assert longer.wake_edges()["prech_fall"] == 37
+
+    # a register written below the leads still keeps div_en, restart and the fall of prech in order
+    assert replace(SCHEDULE, precharge=0).wake_edges() == {"prech": 3, "div_en": 4, "ready": 4, "restart": 5,
+                                                           "prech_fall": 6}
+
+
+def test_cold_edges_add_windows_and_the_edge_window():
+    edges = SCHEDULE.cold_edges()
+    assert edges == {"restart": 446, "prech_fall": 447, "lock": 667}
+    assert SCHEDULE.cold_edges(4)["lock"] - edges["lock"] == 8 + 128 + 3
+    assert SCHEDULE.cold_edges(3, True)["lock"] - edges["lock"] == 24 + 8 + 128 + 4
+    with pytest.raises(ModelError):
+        SCHEDULE.cold_edges(0)
+
+
+def test_precharge_approaches_its_tap_at_the_wake_deck_rate():
+    # the deck's 0.27 V span settles to 5 mV in the precharge time
+    assert model.precharged(0.84, 0.57, 300e-9, 300e-9) == pytest.approx(0.575, abs=1e-9)
+    assert model.precharged(0.30, 0.57, 600e-9, 300e-9) == pytest.approx(0.57 - 0.005 ** 2 / 0.27, abs=1e-9)
+    assert model.precharged(0.0, 0.57, 1e-9, 0.0) == 0.57
+    with pytest.raises(ModelError):
+        model.precharged(0.0, 0.57, -1e-9, 300e-9)
+
+
+# restart and the first fb edge
+
+def restart_errors(offset, ratio=0.0):
+    curve = constant(PLAN.n * PLAN.fref * (1 + ratio))
+    trace = model.restarted(PLAN, curve, 0.57, 0.0, 4 * TREF, offset, 30 * TREF)
+    return trace
+
+
+def test_a_late_first_edge_is_a_lag():
+    trace = restart_errors(150e-12)
+    assert trace.time[0] == pytest.approx(4 * TREF)
+    assert trace.phase_error[0] == pytest.approx(150e-12, abs=1e-16)
+
+
+def test_an_early_first_edge_inside_the_reset_pulse_is_a_lead():
+    # the reference edge after the first fb edge falls inside the reset pulse and is lost
+    trace = restart_errors(-50e-12)
+    assert trace.phase_error[0] == pytest.approx(-50e-12, abs=1e-16)
+
+
+def test_an_early_first_edge_past_the_reset_pulse_is_a_period_late():
+    # the up flop held since the precharge is reset by the first fb edge, so the next reference edge
+    # pairs with the fb edge a period later
+    trace = restart_errors(-300e-12)
+    assert trace.phase_error[0] == pytest.approx(TREF - 300e-12, abs=1e-16)
+
+
+def test_fb_runs_free_from_restart_to_the_pump():
+    # the first fb edge comes a period and the offset after restart, then three fast periods before the pump
+    ratio = 2e-3
+    trace = restart_errors(100e-12, ratio)
+    drift = TREF / (1 + ratio) - TREF
+    assert trace.phase_error[0] == pytest.approx(100e-12 + 3 * drift, abs=1e-15)
+    assert trace.phase_error[0] < 100e-12 - 15e-12
+
+
+def test_restart_refuses_a_pump_before_the_first_edge_or_an_offset_past_half_a_period():
+    curve = constant(PLAN.n * PLAN.fref)
+    with pytest.raises(ModelError):
+        model.restarted(PLAN, curve, 0.57, 0.0, 0.0, 0.0, 30 * TREF)
+    with pytest.raises(ModelError):
+        model.restarted(PLAN, curve, 0.57, 0.0, 4 * TREF, 0.6 * TREF, 30 * TREF)
+
+
 # wake
+
+def test_wake_starts_the_pump_at_the_fall_of_prech():
+    trace = model.wake(PLAN, model.linear_curve(PLAN), SCHEDULE, 0.0, precharge_time=200e-9, duration=1e-6)
+    assert trace.time[0] == pytest.approx(28 * CYCLE)
+    assert model.settling_time(trace) == pytest.approx(28 * CYCLE)
+
 
 @pytest.mark.parametrize("offset_hz", [115e6, -115e6])
 def test_wake_removes_phase_and_frequency_error(offset_hz):
     curve = model.linear_curve(PLAN, 0.57, offset_hz)
-    trace = model.wake(PLAN, curve, 400e-12, standby_vctrl=0.0)
-    assert trace.time[0] >= 0.35e-6
-    assert trace.vctrl[0] == pytest.approx(0.57, abs=1e-6)
-    assert trace.phase_error[0] == pytest.approx(400e-12, abs=1e-12)
+    trace = model.wake(PLAN, curve, SCHEDULE, 300e-12, standby_vctrl=0.0, precharge_time=200e-9)
     assert trace.vctrl[-1] == pytest.approx(0.57 - offset_hz / PLAN.kvco_hz_per_v, abs=1e-4)
     relock = model.settling_time(trace)
-    assert 0.6e-6 < relock < 1.5e-6
+    assert 0.8e-6 < relock < 1.8e-6
 
 
-def test_relock_takes_the_worse_offset():
-    curve = model.linear_curve(PLAN, 0.57, 115e6)
-    each = [model.relock_time(PLAN, curve, phase_offsets=[offset], duration=1.6e-6)
-            for offset in (-400e-12, 400e-12)]
+def test_a_slow_precharge_leaves_its_residue_on_the_frequency():
+    # 600 ns of precharge against the 320 ns that prech is high leaves the start 0.27 * exp(-3.99 * 320 / 600)
+    curve = model.linear_curve(PLAN)
+    trace = model.wake(PLAN, curve, SCHEDULE, 0.0, standby_vctrl=0.84, precharge_time=600e-9, duration=0.5e-6)
+    residue = 0.27 * math.exp(-math.log(0.27 / 0.005) * 25 * CYCLE / 600e-9)
+    assert trace.vctrl[0] == pytest.approx(0.57 + residue, abs=1e-6)
+    assert trace.phase_error[1] < trace.phase_error[0]
+
+
+def test_relock_takes_the_worse_offset_in_either_order():
+    curve = model.linear_curve(PLAN, 0.57, 60e6)
+    each = [model.relock_time(PLAN, curve, SCHEDULE, [offset], precharge_time=200e-9)
+            for offset in (-30e-12, 300e-12)]
     assert each[0] != each[1]
-    for offsets in ([-400e-12, 400e-12], [400e-12, -400e-12]):
-        assert model.relock_time(PLAN, curve, phase_offsets=offsets, duration=1.6e-6) == max(each)
+    for offsets in ([-30e-12, 300e-12], [300e-12, -30e-12]):
+        assert model.relock_time(PLAN, curve, SCHEDULE, offsets, precharge_time=200e-9) == max(each)
+    with pytest.raises(ModelError):
+        model.relock_time(PLAN, curve, SCHEDULE, [])
 
 
-def test_relock_without_error_is_the_wake_sequence():
-    relock = model.relock_time(PLAN, model.linear_curve(PLAN), phase_offsets=[0.0], duration=0.5e-6)
-    assert 0.35e-6 <= relock < 0.35e-6 + 2 * TREF
+# cold lock
+
+def test_cold_lock_is_the_logic_schedule_when_the_loop_settles_first():
+    # the first logic edge comes two reference periods after the release
+    curve = model.linear_curve(PLAN)
+    cold = model.cold_lock_time(PLAN, curve, SCHEDULE, [0.0, 100e-12])
+    assert cold == pytest.approx((4 * 667 - 2) * TREF, rel=1e-12)
+    assert model.cold_lock_time(PLAN, curve, SCHEDULE, [0.0], windows=4) - cold == pytest.approx(139 * CYCLE)
+    edge = model.cold_lock_time(PLAN, model.linear_curve(PLAN, 0.84), SCHEDULE, [0.0], edge_level=0.84)
+    assert edge - cold == pytest.approx(164 * CYCLE)
+
+
+def test_cold_lock_waits_for_a_loop_that_settles_late():
+    slow = replace(PLAN, icp=20e-6)
+    curve = model.linear_curve(slow, 0.57, 100e6)
+    cold = model.cold_lock_time(slow, curve, SCHEDULE, [0.0], settle_span=10e-6)
+    assert cold > (4 * 667 - 2) * TREF + 0.5e-6
+    with pytest.raises(model.NotSettled):
+        model.cold_lock_time(slow, curve, SCHEDULE, [0.0], settle_span=1e-6)
 
 
 def test_settling_time_refuses_a_moving_trace():
@@ -299,3 +454,21 @@ def test_ripple_filter_in_the_time_domain():
     times = np.arange(1, errors.size + 1) * TREF
     linear = model.linear_step_response(RIPPLE, times, step=200e-12)
     assert np.max(np.abs(errors - linear)) < 0.04 * 200e-12
+
+
+# first-edge offsets from the deck's log
+
+def test_edge_offsets_take_both_extremes_in_either_order():
+    from opal import characterise
+    for text in ("first_edge_offset_ps = -12.5\nfirst_edge_offset_ps = 40\n",
+                 "note\nfirst_edge_offset_ps = 40\nfirst_edge_offset_ps = -12.5\n"):
+        earliest, latest = characterise.edge_offsets(text)
+        assert earliest == pytest.approx(-12.5e-12)
+        assert latest == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("text", ["", "first_edge_offset = 3\n", "first_edge_offset_ps = 3\nfirst_edge_offset_ps = x\n"])
+def test_edge_offsets_refuse_a_missing_or_garbled_line(text):
+    from opal import characterise
+    with pytest.raises(characterise.SimulationError):
+        characterise.edge_offsets(text)

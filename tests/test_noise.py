@@ -180,31 +180,6 @@ def test_spur_grows_6_db_with_twice_the_charge():
         noise.reference_spur_dbc(PLAN, 0.0)
 
 
-# cold lock
-
-def test_search_time():
-    assert model.search_time(312.5e6) == pytest.approx(3 * (0.1e-6 + 512 / 312.5e6))
-    assert model.search_time(312.5e6, 4) - model.search_time(312.5e6) == pytest.approx(0.1e-6 + 1.6384e-6)
-
-
-def test_cold_lock_waits_for_the_tracking_window():
-    # the loop settles well inside the acquisition time, so the logic's timing sets the lock
-    curve = model.linear_curve(PLAN, 0.57, 60e6)
-    settle = model.relock_time(PLAN, curve, standby_vctrl=0.57, precharge_level=0.57, precharge_time=0.0)
-    declared = 0.05e-6 + 80 * 4 / PLAN.fref + 0.1e-6 + 512 / PLAN.fref
-    assert settle < declared
-    cold = model.cold_lock_time(PLAN, curve)
-    assert cold == pytest.approx(0.3e-6 + model.search_time(PLAN.fref) + declared, rel=1e-12)
-    assert cold == pytest.approx(8.3276e-6, abs=1e-12)
-
-
-def test_end_band_adds_a_precharge_and_a_window_and_starts_at_the_edge():
-    curve = model.linear_curve(PLAN, 0.84, 0.0)
-    middle = model.cold_lock_time(PLAN, curve, windows=4)
-    edge = model.cold_lock_time(PLAN, curve, windows=4, edge_level=0.84)
-    assert edge - middle == pytest.approx(0.3e-6 + 0.1e-6 + 512 / PLAN.fref, rel=1e-9)
-
-
 # phase noise table and plot
 
 def test_phase_noise_table_round_trip_and_garbled(tmp_path):

@@ -6,7 +6,8 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from figures import record, unknown_bits
-from opal.plant import NEAR_WINDOW, Controls, Plant, read_case
+from opal.model import Schedule
+from opal.plant import Controls, Plant, read_case, read_first_edge, read_near
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -20,8 +21,19 @@ ENABLES = ("vco_en", "div_en", "cp_en", "vwin_en")
 PHASE_LOSS_PERIODS = 4 * 7 + 1
 
 
+SCHEDULE = Schedule.from_rtl(ROOT / "rtl")
+
+
 def curves(corner):
     return read_case(CASES / f"tuning_{corner}.csv")
+
+
+def plant(corner, reference_hz):
+    # an early first fb edge is the harder case, since the up flop held through the precharge can read
+    # it a period late, so the plant takes the earliest that the first-edge deck measured
+    near = read_near(CASES / f"near_{corner}.csv")
+    earliest, _ = read_first_edge(CASES / f"first_edge_{corner}.csv")
+    return Plant(curves(corner), reference_hz, near, earliest)
 
 
 def figure(name, value):
@@ -39,9 +51,9 @@ def unknowns(dut):
 class Loop:
     # the logic closed around the plant: one task drives clk_ref, fb, near, vlo and vhi
 
-    def __init__(self, dut, band_curves, reference_hz):
+    def __init__(self, dut, corner, reference_hz):
         self.dut = dut
-        self.plant = Plant(band_curves, reference_hz)
+        self.plant = plant(corner, reference_hz)
         self.plant.time = now()
         self.forced = {}
         self.history = []
@@ -68,7 +80,7 @@ class Loop:
             events = self.plant.period(controls)
             error = self.plant.phase_error()
             self.history.append((events[0][0], controls.prech, error))
-            outside = error is None or abs(error) >= NEAR_WINDOW
+            outside = error is None or not self.plant.inside_near(error)
             self.outside_run = self.outside_run + 1 if outside and int(dut.lock.value) else 0
             self.longest_outside_run = max(self.longest_outside_run, self.outside_run)
             for time, name, value in events[1:]:
@@ -101,7 +113,7 @@ async def start_loop(dut, corner="tt", reference_hz=312.5e6):
         getattr(dut, name).value = 0
     dut.addr.value = 0
     dut.wdata.value = 0
-    loop = Loop(dut, curves(corner), reference_hz)
+    loop = Loop(dut, corner, reference_hz)
     loop.start()
     await Timer(20, "ns")
     dut.rst_n.value = 1

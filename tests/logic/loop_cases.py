@@ -1,11 +1,10 @@
 import cocotb
 import pytest
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 from figures import lock_time_us, pull_in_time
-from harness import (ACQUIRE, BAND, CONTROL, COUNT_HIGH, COUNT_LOW, ENABLES, NEAR_WINDOW, PRECHARGE, SETTLE,
-                     STATUS, TARGET_COUNT, curves, figure, now, read, start_loop, state, unknowns,
-                     wait_for, write)
+from harness import (ACQUIRE, BAND, CONTROL, COUNT_HIGH, COUNT_LOW, ENABLES, PRECHARGE, SCHEDULE, SETTLE, STATUS,
+                     TARGET_COUNT, curves, figure, now, read, start_loop, state, unknowns, wait_for, write)
 from opal import fit
 
 N = 32
@@ -15,7 +14,6 @@ WINDOW_US = 1.8
 COLD_LOCK_LIMIT_US = 20
 # the count distance that the nearer-band choice may leave against the fitted curves
 COUNT_TOLERANCE = 2
-ACQUIRE_CYCLES = 80
 
 
 def count_at(band_curve, vctrl, reference_hz):
@@ -83,9 +81,9 @@ async def cold_lock(dut, corner, reference_hz):
     figure(f"cold_lock_us_{case}", lock_us)
 
     # the first tracking window must open on a loop that has pulled in
-    pull_in = pull_in_time(loop.history, NEAR_WINDOW)
+    pull_in = pull_in_time(loop.history, min(loop.plant.near_window))
     figure(f"pull_in_us_{case}", pull_in * 1e6)
-    assert pull_in < ACQUIRE_CYCLES * 4 / reference_hz, f"pull-in {pull_in * 1e6:.3f} us outlasts the wait"
+    assert pull_in < SCHEDULE.acquire * 4 / reference_hz, f"pull-in {pull_in * 1e6:.3f} us outlasts the wait"
 
     bank = int(dut.bank.value)
     assert bank in acceptable_bands(band_curves, reference_hz), f"band {bank} chosen"
@@ -94,7 +92,7 @@ async def cold_lock(dut, corner, reference_hz):
     count = await read(dut, COUNT_LOW) + 256 * await read(dut, COUNT_HIGH)
     assert count == TARGET_COUNT, f"last count {count}"
     error = loop.plant.phase_error()
-    assert error is not None and abs(error) < NEAR_WINDOW, f"phase error {error}"
+    assert error is not None and loop.plant.inside_near(error), f"phase error {error}"
     loop.stop()
     dut._log.info("cold lock %s %.1f MHz: band %d, %.3f us", corner, reference_hz / 1e6, bank, lock_us)
 
@@ -276,25 +274,24 @@ async def standby_and_wake_from_lock(dut, delay_us):
     await Timer(300, "ns")
     assert (int(dut.window.timer.value), int(dut.window.phase.value)) == frozen
 
-    # wake order, one logic cycle apart or more
+    # every wake edge on the logic edge that the model's schedule gives, counted from the pin's fall
     dut.standby.value = 0
     woke = now()
-    order = {}
-    names = ("prech", "cp_en", "vwin_en", "vco_en", "div_en", "restart")
-
-    def watch():
-        for name in names:
-            if name not in order and int(getattr(dut, name).value):
-                order[name] = now()
-        if "restart" in order and "prech_fall" not in order and not int(dut.prech.value):
-            order["prech_fall"] = now()
-        return "prech_fall" in order
-
-    done = await wait_for(dut, watch, 1.0, step_ns=1.6)
-    assert done is not None, f"wake incomplete: {sorted(order)}"
-    first = {order[name] for name in ("prech", "cp_en", "vwin_en", "vco_en")}
-    assert len(first) == 1, f"step one not together: {order}"
-    assert order["prech"] < order["div_en"] < order["restart"] < order["prech_fall"], f"wake order {order}"
+    edges = {}
+    watched = {name: getattr(dut, name) for name in ("prech", "cp_en", "vwin_en", "vco_en", "div_en", "ready",
+                                                      "restart")}
+    for count in range(1, 64):
+        await RisingEdge(dut.clk_logic)
+        await Timer(1, "ps")
+        for name, signal in watched.items():
+            if name not in edges and int(signal.value):
+                edges[name] = count
+        if "restart" in edges and not int(dut.prech.value):
+            edges["prech_fall"] = count
+            break
+    step_one = {edges.pop(name, None) for name in ("cp_en", "vwin_en", "vco_en")}
+    assert step_one == {edges["prech"]}, f"step one not together: {step_one}, prech on {edges['prech']}"
+    assert edges == SCHEDULE.wake_edges(), f"wake edges {edges}"
 
     seen = set()
     relocked = await wait_for(dut, lambda: seen.add(state(dut)) or int(dut.lock.value) == 1, 3.0)
@@ -440,9 +437,9 @@ async def dead_fb_ends_in_cal_fail(dut, when):
 async def registers_read_back(dut):
     loop, _ = await start_loop(dut, "tt", 312.5e6)
     await Timer(100, "ns")
-    assert await read(dut, PRECHARGE) == 24
-    assert await read(dut, SETTLE) == 8
-    assert await read(dut, ACQUIRE) == ACQUIRE_CYCLES
+    assert await read(dut, PRECHARGE) == SCHEDULE.precharge
+    assert await read(dut, SETTLE) == SCHEDULE.settle
+    assert await read(dut, ACQUIRE) == SCHEDULE.acquire
     assert await read(dut, CONTROL) == 0b0001
     await write(dut, PRECHARGE, 31)
     await write(dut, SETTLE, 9)
