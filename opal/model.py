@@ -365,17 +365,16 @@ def simulate(loop, f_of_vctrl, ref_edges=None, n_cycles=None, vctrl=0.57, phase_
     network = _Filter(loop)
     oscillator = _held_oscillator(network, f_of_vctrl, step)
     state = np.full(network.size, float(vctrl))
-    enable = 0.0
 
     # first fb edge
-    references = _reference_edges(loop, ref_edges, n_cycles, enable, min(phase_error, 0.0))
+    references = _reference_edges(loop, ref_edges, n_cycles, 0.0, min(phase_error, 0.0))
     first_fb = references[0] + phase_error
-    if first_fb > enable:
-        _, cycles_left = oscillator.run(state, 0.0, first_fb - enable, np.inf)
+    if first_fb > 0:
+        _, cycles_left = oscillator.run(state, 0.0, first_fb, np.inf)
     else:
         cycles_left = 0.0
 
-    feedback, ref_vctrl, _ = _detector_events(loop, network, oscillator, state, enable, references, cycles_left,
+    feedback, ref_vctrl, _ = _detector_events(loop, network, oscillator, state, 0.0, references, cycles_left,
                                               mismatch)
     feedback = np.array(feedback)
     paired = np.full(references.size, np.nan)

@@ -75,10 +75,29 @@ async def reset_leaves_no_unknown_output(dut):
 @cocotb.parametrize(corner=["tt", "ss", "ff"], reference_hz=list(REFERENCES))
 async def cold_lock(dut, corner, reference_hz):
     band_curves = curves(corner)
-    loop, release, locked = await locked_loop(dut, corner, reference_hz)
+    loop, release = await start_loop(dut, corner, reference_hz)
+    windows = [0]
+
+    async def count_windows():
+        while True:
+            await RisingEdge(dut.window_done)
+            windows[0] += 1
+
+    counter = cocotb.start_soon(count_windows())
+    seen = set()
+    locked = await wait_for(dut, lambda: seen.add(state(dut)) or int(dut.lock.value) == 1, COLD_LOCK_LIMIT_US)
+    counter.cancel()
+    assert locked is not None, f"no lock within {COLD_LOCK_LIMIT_US} us at {corner}, {reference_hz / 1e6} MHz"
     lock_us = lock_time_us(release, locked)
     case = f"{corner}_{reference_hz / 1e6:.1f}".replace(".", "p")
     figure(f"cold_lock_us_{case}", lock_us)
+
+    # the model's schedule for the same windows, with lock at the end of the first tracking window
+    edge = "edge" in seen
+    search = windows[0] - 1 - edge
+    scheduled = (4 * SCHEDULE.cold_edges(search, edge)["lock"] - 2) / reference_hz * 1e6
+    figure(f"cold_lock_schedule_us_{case}", scheduled)
+    assert abs(lock_us - scheduled) < 0.1, f"cold lock {lock_us:.3f} us against the schedule's {scheduled:.3f} us"
 
     # the first tracking window must open on a loop that has pulled in
     pull_in = pull_in_time(loop.history, min(loop.plant.near_window))
