@@ -233,3 +233,26 @@ def test_cases_copy_the_deck_figures_behind_a_generator_line(tmp_path, monkeypat
     with pytest.raises(PlantError):
         cases.copy_figures("first_edge", "ss", tmp_path / "out", ["signoff", "sim"])
     assert read_first_edge(target) == pytest.approx((-8e-12, 35.5e-12))
+
+
+def first_pump_period(offset):
+    # band 3 runs at exactly 32 reference periods, so only the first edge's offset sets the pulses
+    reference = band_frequency(3, 0.57) / 32
+    plant = make_plant(offset, reference_hz=reference)
+    plant.state[:] = 0.57
+    held = running(prech=True)
+    held.restart = False
+    for _ in range(5):
+        plant.period(held)
+    for _ in range(4):
+        plant.period(running(prech=True))
+    plant.period(running())
+    return plant.vctrl - 0.57
+
+
+def test_detector_reads_an_early_first_edge_a_period_late():
+    # the up flop is held through the precharge, so an edge early by more than the reset pulse pumps up
+    # for most of a period, and one inside the reset pulse loses the reference edge and pumps down
+    early, late, inside = (first_pump_period(offset) for offset in (-300e-12, 100e-12, -50e-12))
+    assert late > 0 and early > 10 * late
+    assert inside < 0
