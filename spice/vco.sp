@@ -10,9 +10,20 @@ xrbb bb vb vss rppd w=0.5u l=19.2u  $ matched to xrba
 
 * base bias about 0.4 v below vcc
 * a base close to vcc lifts the common emitter, which holds the collector peak under the model's 1.6 v of vce
-xrvb1 vcc vb vss rppd w=0.5u l=12u  $ 6.9 kohm upper leg, vb at 0.84 of vcc
-xrvb2 vb vss vss rppd w=0.5u l=72u  $ 37 kohm lower leg, 50 ua divider
+xsvb1 vbt vbon vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8  $ about 180 ohm at 2.5 v of gate drive
+xrvb1 vbt vb vss rppd w=0.5u l=11.6u  $ 6.7 kohm upper leg with the switch, vb at 0.84 of vcc
+xrvb2 vb vbf vss rppd w=0.5u l=72u  $ 37 kohm lower leg, 57 ua divider
+xsvb2 vbf eg vss vss sg13_hv_nmos w=20u l=0.45u ng=4  $ about 100 ohm from the 1.2 v enable
 xcvb vb vss cap_cmim w=20u l=20u  $ 0.6 pf holds vb quiet
+
+* divider gate and standby hold
+* with the divider cut, a weak divider holds vb at 0.74 of vcc and a pull-down draws about 1 ua through the pair,
+* so the common emitter stays 0.9 to 1.6 v up and neither the pair nor the tail sees more than 1.6 v of vce
+xnvb vbon eg vss vss sg13_hv_nmos w=1u l=0.45u  $ pulls the switch gate to ground while enabled
+xrvbon vcc vbon vss rhigh w=0.5u l=338u  $ 1 mohm, 2.5 ua only while enabled
+xrhk1 vcc vb vss rhigh w=0.5u l=176u  $ 520 kohm
+xrhk2 vb vss vss rhigh w=0.5u l=500u  $ 1.48 mohm, 1.2 ua in all
+xrek e vss vss rhigh w=0.5u l=338u  $ 1 mohm sets the pair's current in standby
 
 * tail and mirror, in two stages so the tail's base current is a small share of ivco
 xq4 ivco ivco e4 vss npn13G2 Nx=1  $ reference diode at 25 ua
@@ -21,6 +32,7 @@ xm4 s4 vdd vss vss sg13_lv_nmos w=1u l=0.13u  $ always-on copy of xm9 at 1/8
 xq9 pm ivco e9 vss npn13G2 Nx=8  $ 200 ua, 8 times ivco at the same density
 xre9 e9 s9 vss rppd w=0.5u l=1.6u  $ 1 kohm, 0.2 v
 xm9 s9 eg vss vss sg13_lv_nmos w=8u l=0.13u ng=2  $ gate switch
+xru9 vdd s9 vss rhigh w=0.5u l=338u  $ 1 mohm lifts the emitter in standby, so xq9 under its diode's open collector stays below 1.6 v of vce
 xpm1 pm pm vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4  $ thick oxide, since it spans vcc
 xpm2 dm pm vcc vcc sg13_hv_pmos w=24u l=0.5u ng=4  $ 1.2 times xpm1, 240 ua
 xq10 dm dm e10 vss npn13G2 Nx=1  $ second diode at 240 ua
@@ -51,10 +63,12 @@ xq7 c7 tb e7 vss npn13G2 Nx=2  $ 1.3 ma sink, enough to pull 50 ff through the f
 xrc7 outp c7 vss rppd w=2u l=2.8u  $ 400 ohm drops 0.5 v, so the sink's vce stays under 1.6 v
 xre7 e7 s7 vss rppd w=2u l=0.96u  $ 160 ohm
 xm7 s7 eg vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ gate switch, 0.37 of xmte
+xru7 vdd s7 vss rhigh w=0.5u l=338u  $ 1 mohm lifts the emitter in standby, where the collector rests a vbe under vcc
 xq8 c8 tb e8 vss npn13G2 Nx=2  $ matched to xq7
 xrc8 outn c8 vss rppd w=2u l=2.8u  $ matched to xrc7
 xre8 e8 s8 vss rppd w=2u l=0.96u  $ matched to xre7
 xm8 s8 eg vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ matched to xm7
+xru8 vdd s8 vss rhigh w=0.5u l=338u  $ matched to xru7
 xwop outp vss cparasitic c=5f
 xwon outn vss cparasitic c=5f
 
@@ -69,7 +83,8 @@ xwvf vf vss cparasitic c=5f
 
 * follower drain about 60 mv below vdd, so the follower's gate at vctrl = 0 sees less than vdd
 xrfd vdd fd vss rppd w=0.5u l=9u  $ 5 kohm, drops only 0.1 v with the follower's 20 ua, so the follower stays saturated at 0.84 v
-xrfg fd vss vss rhigh w=0.5u l=33.8u  $ 100 kohm holds fd at 0.95 of vdd while the follower is off
+xrfg fd fdg vss rhigh w=0.5u l=33.8u  $ 100 kohm holds fd at 0.95 of vdd while the follower is off
+xsfg fdg eg vss vss sg13_hv_nmos w=2u l=0.45u  $ cuts 11 ua in standby, where fd may rest at vdd
 xcfd fd vss cap_cmim w=18.4u l=18.4u  $ 0.5 pf holds fd against the follower's rf current
 
 * ripple filter between the vctrl pin and the varactor channels
