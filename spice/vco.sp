@@ -32,7 +32,8 @@ xm4 s4 vdd vss vss sg13_lv_nmos w=1u l=0.13u  $ always-on copy of xm9 at 1/8
 xq9 pm ivco e9 vss npn13G2 Nx=8  $ 200 ua, 8 times ivco at the same density
 xre9 e9 s9 vss rppd w=0.5u l=1.6u  $ 1 kohm, 0.2 v
 xm9 s9 eg vss vss sg13_lv_nmos w=8u l=0.13u ng=2  $ gate switch
-xru9 vdd s9 vss rhigh w=0.5u l=338u  $ 1 mohm lifts the emitter in standby, so xq9 under its diode's open collector stays below 1.6 v of vce
+xru9 vbg s9 vss rhigh w=0.5u l=169u  $ 500 kohm from vbg lifts the emitter in standby, so xq9 under its diode's open collector stays below 1.6 v of vce
+xcu9 s9 vss cap_cmim w=14u l=14u  $ 0.3 pf, so the base's step at wake does not couple the lifted emitter past 1.26 v
 xpm1 pm pm vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4  $ thick oxide, since it spans vcc
 xpm2 dm pm vcc vcc sg13_hv_pmos w=24u l=0.5u ng=4  $ 1.2 times xpm1, 240 ua
 xq10 dm dm e10 vss npn13G2 Nx=1  $ second diode at 240 ua
@@ -63,12 +64,14 @@ xq7 c7 tb e7 vss npn13G2 Nx=2  $ 1.3 ma sink, enough to pull 50 ff through the f
 xrc7 outp c7 vss rppd w=2u l=2.8u  $ 400 ohm drops 0.5 v, so the sink's vce stays under 1.6 v
 xre7 e7 s7 vss rppd w=2u l=0.96u  $ 160 ohm
 xm7 s7 eg vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ gate switch, 0.37 of xmte
-xru7 vdd s7 vss rhigh w=0.5u l=338u  $ 1 mohm lifts the emitter in standby, where the collector rests a vbe under vcc
+xru7 vbg s7 vss rhigh w=0.5u l=169u  $ 500 kohm from vbg lifts the emitter in standby, where the collector rests a vbe under vcc
+xcu7 s7 vss cap_cmim w=14u l=14u  $ 0.3 pf against the base's step at wake
 xq8 c8 tb e8 vss npn13G2 Nx=2  $ matched to xq7
 xrc8 outn c8 vss rppd w=2u l=2.8u  $ matched to xrc7
 xre8 e8 s8 vss rppd w=2u l=0.96u  $ matched to xre7
 xm8 s8 eg vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ matched to xm7
-xru8 vdd s8 vss rhigh w=0.5u l=338u  $ matched to xru7
+xru8 vbg s8 vss rhigh w=0.5u l=169u  $ matched to xru7
+xcu8 s8 vss cap_cmim w=14u l=14u  $ matched to xcu7
 xwop outp vss cparasitic c=5f
 xwon outn vss cparasitic c=5f
 
