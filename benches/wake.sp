@@ -42,9 +42,12 @@ xpump up upb dn dnb cp_en prech vsel0 vsel1 icp vpl vpm vph cp drv vdd 0 chargep
 xfilter cp vctrl drv prech vdd 0 loopfilter
 xwin vctrl vwin_en ivwin vpl vph vlo vhi vdd 0 vwin
 
-* oscillator as the static load on vctrl: its own enable stays low, so the tail is off
-xvco la lb vop von vctrl b0 b1 b2 0 ivco vvar vbank vbg vcc vdd 0 vco
+* oscillator enabled with the others, as at wake, so vb's recovery shows beside the precharge
+* The tank's sides are tied, so that it cannot start from rounding noise and hold the run at 10 ghz steps.
+* It then loads vctrl as a static load, and vb settles about 6 mv above its level with the tank running.
+xvco la lb vop von vctrl b0 b1 b2 vco_en ivco vvar vbank vbg vcc vdd 0 vco
 xcoil la lb vcc coil
+xtie la lb 0 rppd w=10u l=0.5u
 xw_vop vop 0 cparasitic c=20f
 xw_von von 0 cparasitic c=20f
 xw_vctrl vctrl 0 cparasitic c=8f
@@ -57,7 +60,8 @@ xd_ibuf ibuf ibuf 0 0 npn13G2 Nx=1
 * filter nodes at the level standby left: discharged, or an old level at the window's top
 .ic v(cp)={start} v(xfilter.zero)={start} v(vctrl)={start}
 
-.options method=trap
+* a 10 ps gmin lets the step control through the tail turning on at ss, where the default stalls; it shifts no level here by more than picoamps
+.options method=trap gmin=1e-11
 .control
 set finish = 820n
 set levels = ( )
@@ -65,7 +69,7 @@ set times = ( )
 foreach begin 0 0.84
   alterparam start = $begin
   reset
-  unlet drift_low drift_high run_high bias_current tap
+  unlet drift_low drift_high run_high bias_current tap vb_high vb_low
   tran 0.2n $finish 0 1n
 
   * time from the wake edge to the last moment any filter node is more than 5 mv from its final level
@@ -75,6 +79,14 @@ foreach begin 0 0.84
   let level = v(vctrl)[last]
   let outside = (abs(v(cp) - cp_final) gt 5m) | (abs(v(xfilter.zero) - zero_final) gt 5m) | (abs(v(vctrl) - level) gt 5m)
   let precharge = (vecmax(time*outside) - 20n)*1e9
+
+  * vb from the enable's rise until it stays within 5 mv of its final level
+  let vb_final = v(xvco.vb)[last]
+  let vb_outside = abs(v(xvco.vb) - vb_final) gt 5m
+  let vb_settle = (vecmax(time*vb_outside) - 20n)*1e9
+  meas tran vb_low min v(xvco.vb) from=620n to=$finish
+  meas tran vb_high max v(xvco.vb) from=620n to=$finish
+  let vb_drift_mv = (vb_high - vb_low)*1e3
 
   * the final level must be final, and the pump must stay biased with its switches off
   * the bias current is averaged, since trap rings on the series source from step to step
@@ -94,6 +106,11 @@ foreach begin 0 0.84
   echo "start_drift_mv = $&drift_mv"
   echo "switch_run_v = $&run_high"
   echo "amplifier_icp_ua = $&icp_ua"
+  echo "vb_settle_ns = $&vb_settle"
+  echo "vb_v = $&vb_final"
+  echo "vb_drift_mv = $&vb_drift_mv"
+  let steps = length(time)
+  echo "tran_steps = $&steps"
   set times = ( $times "$&precharge" )
   set levels = ( $levels "$&level" )
 end

@@ -104,16 +104,16 @@ xqc1 rep pctl cap_cmim w=18.2u l=18.2u  $ 0.5 pF miller capacitor across the rep
 * dump amplifier: drv follows cp (or the tap), two stages
 xda1 da drv dtn vss sg13_lv_nmos w=8u l=1u  $ 1 mV offset sigma, charge sharing under 1 ps
 xda2 db ain dtn vss sg13_lv_nmos w=8u l=1u
-xda3 dtn icp vss vss sg13_lv_nmos w=6.4u l=4u  $ 20 uA tail, slews db through the miller capacitor
+xda3 dtn icp vss vss sg13_lv_nmos w=12.8u l=4u  $ 40 uA tail, slews db through the miller capacitor, which sets the precharge's overshoot
 xda4 dc drv dtp vdd sg13_lv_pmos w=8u l=1u
 xda5 dd ain dtp vdd sg13_lv_pmos w=8u l=1u
-xda6 dtp pb vdd vdd sg13_lv_pmos w=9.6u l=2u  $ 20 uA tail
-xda7 dd dd vss vss sg13_lv_nmos w=2u l=2u  $ folds the pmos pair's currents
-xda8 dc dc vss vss sg13_lv_nmos w=2u l=2u
-xda9 da dd vss vss sg13_lv_nmos w=2u l=2u
-xda10 db dc vss vss sg13_lv_nmos w=2u l=2u
-xda11 da da vdd vdd sg13_lv_pmos w=6.6u l=0.5u  $ output stage's density at 20 uA, so db rests at da; short, so da sits high
-xda12 db da vdd vdd sg13_lv_pmos w=6.6u l=0.5u
+xda6 dtp pb vdd vdd sg13_lv_pmos w=19.2u l=2u  $ 40 uA tail
+xda7 dd dd vss vss sg13_lv_nmos w=4u l=2u  $ folds the pmos pair's currents
+xda8 dc dc vss vss sg13_lv_nmos w=4u l=2u
+xda9 da dd vss vss sg13_lv_nmos w=4u l=2u
+xda10 db dc vss vss sg13_lv_nmos w=4u l=2u
+xda11 da da vdd vdd sg13_lv_pmos w=13.2u l=0.5u  $ output stage's density at 40 uA, so db rests at da; short, so da sits high
+xda12 db da vdd vdd sg13_lv_pmos w=13.2u l=0.5u
 xda13 db en vdd vdd sg13_lv_pmos w=1u l=0.13u  $ output stage off when disabled
 xda14 drv db vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4  $ 120 uA at rest against the sink, and the pump's 200 uA more with its gate toward the first stage's 0.5 V floor
 xda15 drv icp vss vss sg13_lv_nmos w=19.2u l=2u  $ 120 uA sink, slews the filter down during precharge; short to keep the load on icp small

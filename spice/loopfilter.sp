@@ -14,12 +14,15 @@ xr3 cp vctrl vss rppd w=1u l=1.64u  $ 0.5 kohm, the oscillator's own ripple filt
 xc3 vctrl vss cap_cmim w=5.71u l=5.71u  $ 0.05 pf at the oscillator's pin
 
 * precharge gates
+* the pmos wells sit on drv, since at 0.57 v and the slow, cold corner both halves are near threshold and
+* the body effect left C1 settling through several kohm; the wells forward-bias only where cp or C1 leaves drv
+* by more than about 0.5 v, which the pump's pulses do not reach in lock
 xi1 prechb prech vss vss sg13_lv_nmos w=0.5u l=0.13u
 xi2 prechb prech vdd vdd sg13_lv_pmos w=1u l=0.13u
-xg1 cp prech drv vss sg13_lv_nmos w=4u l=0.13u  $ holds cp within 5 mV of drv against the oscillator taps' slow pull; its charge on opening spreads onto C1
-xg2 cp prechb drv vdd sg13_lv_pmos w=8u l=0.13u
-xg3 zero prech drv vss sg13_lv_nmos w=6u l=0.13u  $ about 500 ohm, so C1 settles inside the precharge; four times the width let the amplifier ring into C1
-xg4 zero prechb drv vdd sg13_lv_pmos w=12u l=0.13u
+xg1 cp prech drv vss sg13_lv_nmos w=8u l=0.13u  $ holds cp within 5 mV of drv against the oscillator taps' slow pull; its charge on opening spreads onto C1
+xg2 cp prechb drv drv sg13_lv_pmos w=16u l=0.13u
+xg3 zero prech drv vss sg13_lv_nmos w=12u l=0.13u  $ about 250 ohm at tt with the pmos; four times this width with the well on vdd let the amplifier ring into C1
+xg4 zero prechb drv drv sg13_lv_pmos w=24u l=0.13u
 
 * wire loads
 xw1 cp vss cparasitic c=10f
