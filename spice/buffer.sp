@@ -43,14 +43,14 @@ xwon outn vss cparasitic c=5f
 xwe2 e2 vss cparasitic c=3f
 
 * standby hold of the tail emitters
-* with the tails off, the tail collectors rest a vbe under vcc, so their emitters are lifted to about 0.44 of vcc
+* with the tails off, the tail collectors rest a vbe under vcc, so their emitters are lifted to about 0.42 of vcc
 * to keep vce under 1.6 v, and under 1.26 v at the switches' drains; the hold is stiff enough for the output
 * switch's leakage at 125 c
-xrh1 vcc th vss rhigh w=0.5u l=91u  $ 270 kohm
-xrh2 th vss vss rhigh w=0.5u l=73u  $ 216 kohm, 5 ua from vcc
+xrh1 vcc th vss rhigh w=0.5u l=97u  $ 286 kohm
+xrh2 th vss vss rhigh w=0.5u l=70u  $ 207 kohm, 5 ua from vcc
 xrt1 th t1 vss rhigh w=0.5u l=338u  $ 1 mohm, about 1 ua off the 0.3 ma tail
 xrt2 th t2 vss rhigh w=0.5u l=17u  $ 50 kohm, about 6 ua off the 1.88 ma tail
 xct1 t1 vss cap_cmim w=10u l=10u  $ 0.15 pf, so the enable's edge through the switch's overlap does not lift t1 past 1.26 v
-xct2 t2 vss cap_cmim w=26u l=26u  $ 1 pf, the same for the wide output switch
+xct2 t2 vss cap_cmim w=14u l=14u  $ 0.3 pf for the wide output switch; more costs swing at 10 ghz
 
 .ends buffer
