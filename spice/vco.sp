@@ -64,14 +64,10 @@ xq7 c7 tb e7 vss npn13G2 Nx=2  $ 1.3 ma sink, enough to pull 50 ff through the f
 xrc7 outp c7 vss rppd w=2u l=2.8u  $ 400 ohm drops 0.5 v, so the sink's vce stays under 1.6 v
 xre7 e7 s7 vss rppd w=2u l=0.96u  $ 160 ohm
 xm7 s7 eg vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ gate switch, 0.37 of xmte
-xru7 vbg s7 vss rhigh w=0.5u l=169u  $ 500 kohm from vbg lifts the emitter in standby, where the collector rests a vbe under vcc
-xcu7 s7 vss cap_cmim w=14u l=14u  $ 0.3 pf against the base's step at wake
 xq8 c8 tb e8 vss npn13G2 Nx=2  $ matched to xq7
 xrc8 outn c8 vss rppd w=2u l=2.8u  $ matched to xrc7
 xre8 e8 s8 vss rppd w=2u l=0.96u  $ matched to xre7
 xm8 s8 eg vss vss sg13_lv_nmos w=44u l=0.13u ng=8  $ matched to xm7
-xru8 vbg s8 vss rhigh w=0.5u l=169u  $ matched to xru7
-xcu8 s8 vss cap_cmim w=14u l=14u  $ matched to xcu7
 xwop outp vss cparasitic c=5f
 xwon outn vss cparasitic c=5f
 
