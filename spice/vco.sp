@@ -32,7 +32,7 @@ xm4 s4 vdd vss vss sg13_lv_nmos w=1u l=0.13u  $ always-on copy of xm9 at 1/8
 xq9 pm ivco e9 vss npn13G2 Nx=8  $ 200 ua, 8 times ivco at the same density
 xre9 e9 s9 vss rppd w=0.5u l=1.6u  $ 1 kohm, 0.2 v
 xm9 s9 eg vss vss sg13_lv_nmos w=8u l=0.13u ng=2  $ gate switch
-xru9 vbg s9 vss rhigh w=0.5u l=169u  $ 500 kohm from vbg lifts the emitter in standby, so xq9 under its diode's open collector stays below 1.6 v of vce
+xru9 vbg s9 vss rhigh w=0.5u l=338u  $ 1 mohm from vbg lifts the emitter in standby, so xq9 under its diode's open collector stays below 1.6 v of vce
 xcu9 s9 vss cap_cmim w=14u l=14u  $ 0.3 pf, so the base's step at wake does not couple the lifted emitter past 1.26 v
 xpm1 pm pm vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4  $ thick oxide, since it spans vcc
 xpm2 dm pm vcc vcc sg13_hv_pmos w=24u l=0.5u ng=4  $ 1.2 times xpm1, 240 ua
