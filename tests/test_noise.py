@@ -144,6 +144,157 @@ def test_reference_is_multiplied_by_n_inside_the_band():
     assert spectra["pump"][0] == pytest.approx(1e-24 * (2 * np.pi * PLAN.n / PLAN.icp) ** 2, rel=0.01)
 
 
+def test_divider_time_error_enters_as_the_reference_does():
+    offsets = np.geomspace(10e3, 100e6, 41)
+    common = (PLAN, offsets, np.full(offsets.size, 1e-14), np.full(offsets.size, 1e-24), 27.0)
+    # white 50 fs at every fb edge
+    white = np.full(offsets.size, 2 * (50e-15) ** 2 / PLAN.fref)
+    spectra = noise.loop_spectra(*common, divider_density=white)
+    assert spectra["divider"][0] == pytest.approx(PLAN.n**2 * noise.white_jitter_density(50e-15, PLAN.fref, PLAN.fref),
+                                                  rel=0.01)
+    assert spectra["divider"][-1] < 1e-3 * spectra["divider"][0]
+    ratio = spectra["divider"] / spectra["ref"]
+    assert ratio == pytest.approx(noise.white_jitter_density(50e-15, PLAN.fref, PLAN.fref)
+                                  / noise.reference_density(offsets), rel=1e-9)
+    doubled = noise.loop_spectra(*common, divider_density=4 * white)["divider"]
+    assert doubled == pytest.approx(4 * spectra["divider"], rel=1e-12)
+    assert "divider" not in noise.loop_spectra(*common)
+    for bad in (np.zeros(offsets.size), -white, white[:-1], np.where(offsets > 1e6, np.nan, white)):
+        with pytest.raises(NoiseError):
+            noise.loop_spectra(*common, divider_density=bad)
+
+
+# divider edges
+
+def ramp(time, start, slope, low=0.0, high=1.2):
+    # a clipped linear edge that starts from low, or from high when the slope is negative
+    if slope > 0:
+        return np.clip(low + slope * (time - start), low, high)
+    return np.clip(high + slope * (time - start), low, high)
+
+
+def test_edge_chain_follows_the_path_back_from_the_last_rising_edge():
+    time = np.arange(0, 2e-9, 1e-12)
+    # the first output toggles three times, and only its last crossing before the second's counts
+    first = ramp(time, 0.2e-9, 40e9) - ramp(time, 0.6e-9, 40e9) + ramp(time, 1.0e-9, 40e9)
+    second = ramp(time, 1.05e-9, -20e9)
+    third = ramp(time, 1.2e-9, 60e9)
+    times, slopes = noise.edge_chain(time, [first, second, third], [0.6, 0.5, 0.6])
+    assert times == pytest.approx([1.015e-9, 1.085e-9, 1.21e-9], abs=1e-15)
+    assert slopes == pytest.approx([40e9, -20e9, 60e9], rel=1e-9)
+    times, slopes = noise.edge_chain(time, [first, second], [0.6, 0.5], edge="fall")
+    assert times[-1] == pytest.approx(1.085e-9, abs=1e-15)
+    assert slopes[-1] < 0
+
+
+def test_edge_chain_refuses_a_missing_or_garbled_edge():
+    time = np.arange(0, 2e-9, 1e-12)
+    late = ramp(time, 1.5e-9, 40e9)
+    early = ramp(time, 0.5e-9, 40e9)
+    with pytest.raises(NoiseError):
+        noise.edge_chain(time, [late, early], [0.6, 0.6])
+    with pytest.raises(NoiseError):
+        noise.edge_chain(time, [early, late], [0.6])
+    with pytest.raises(NoiseError):
+        noise.edge_chain(time, [early, late], [0.6, 1.5])
+    garbled = late.copy()
+    garbled[100] = np.nan
+    with pytest.raises(NoiseError):
+        noise.edge_chain(time, [early, garbled], [0.6, 0.6])
+    with pytest.raises(NoiseError):
+        noise.edge_chain(time, [early, late], [0.6, 0.6], edge="both")
+
+
+def test_sampled_white_noise_keeps_its_power_in_the_band_below_half_the_rate():
+    rate = 312.5e6
+    frequency = np.geomspace(1e3, 5 * rate, 400)
+    offsets = np.geomspace(10e3, 100e6, 9)
+    slope = 20e-3 / 1e-12
+    found = noise.edge_time_density(frequency, np.full(frequency.size, 1e-16), slope, rate, offsets)
+    expected = (1e-16 + 2 * 1e-16 * (5 * rate - rate / 2) / rate) / slope**2
+    assert found == pytest.approx(np.full(offsets.size, expected), rel=1e-9)
+    assert expected * rate / 2 == pytest.approx(1e-16 * 5 * rate / slope**2, rel=1e-9)
+    halved = noise.edge_time_density(frequency, np.full(frequency.size, 1e-16), -2 * slope, rate, offsets)
+    assert halved == pytest.approx(found / 4, rel=1e-12)
+
+
+def test_slow_noise_stays_at_its_own_offset():
+    rate = 312.5e6
+    frequency = np.geomspace(1e3, 100e9, 161)
+    density = 1e-16 * (1 + 1e6 / frequency)
+    offsets = np.array([10e3, 1e6, 100e6])
+    found = noise.edge_time_density(frequency, density, 1.0, rate, offsets)
+    assert found[0] - found[2] == pytest.approx(1e-16 * (1e6 / 10e3 - 1e6 / 100e6), rel=1e-3)
+    assert found[0] > found[1] > found[2]
+
+
+def test_slow_band_can_come_from_the_input_side():
+    rate = 312.5e6
+    frequency = np.geomspace(1e3, 5 * rate, 400)
+    offsets = np.geomspace(10e3, 100e6, 9)
+    output, referred = np.full(frequency.size, 1e-14), np.full(frequency.size, 1e-16)
+    slope, input_slope = 20e-3 / 1e-12, 10e-3 / 1e-12
+    found = noise.edge_time_density(frequency, output, slope, rate, offsets, slow=(referred, input_slope))
+    expected = 1e-16 / input_slope**2 + 2 * 1e-14 * (5 * rate - rate / 2) / rate / slope**2
+    assert found == pytest.approx(np.full(offsets.size, expected), rel=1e-9)
+    swapped = noise.edge_time_density(frequency, output, slope, rate, offsets, slow=(referred, -2 * input_slope))
+    assert swapped - (expected - 1e-16 / input_slope**2) == pytest.approx(
+        np.full(offsets.size, 1e-16 / input_slope**2 / 4), rel=1e-6)
+    with pytest.raises(NoiseError):
+        noise.edge_time_density(frequency, output, slope, rate, offsets, slow=(referred[:-1], input_slope))
+    with pytest.raises(NoiseError):
+        noise.edge_time_density(frequency, output, slope, rate, offsets, slow=(referred, 0.0))
+
+
+def test_edge_density_refuses_a_short_or_garbled_spectrum():
+    rate = 312.5e6
+    frequency = np.geomspace(1e3, 100e9, 161)
+    density = np.full(frequency.size, 1e-16)
+    offsets = np.geomspace(10e3, 100e6, 9)
+    with pytest.raises(NoiseError):
+        noise.edge_time_density(frequency[frequency < 100e6], density[frequency < 100e6], 1.0, rate, offsets)
+    with pytest.raises(NoiseError):
+        noise.edge_time_density(frequency, np.where(frequency > 1e9, np.nan, density), 1.0, rate, offsets)
+    with pytest.raises(NoiseError):
+        noise.edge_time_density(frequency, density, 0.0, rate, offsets)
+    with pytest.raises(NoiseError):
+        noise.edge_time_density(frequency, density, 1.0, rate, np.array([10e3, 200e6]))
+
+
+def test_crossing_before_takes_the_last_one_of_either_sign():
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = ramp(time, 0.2e-9, 40e9) - ramp(time, 0.6e-9, 40e9)
+    assert noise.crossing_before(time, wave, 0.6, 1.0e-9) == pytest.approx((0.615e-9, -40e9), rel=1e-9)
+    assert noise.crossing_before(time, wave, 0.6, 0.5e-9) == pytest.approx((0.215e-9, 40e9), rel=1e-9)
+    with pytest.raises(NoiseError):
+        noise.crossing_before(time, wave, 0.6, 0.1e-9)
+    with pytest.raises(NoiseError):
+        noise.crossing_before(time, wave[:-1], 0.6, 1.0e-9)
+
+
+def test_gate_jitter_is_noise_over_slope_of_either_sign():
+    found = noise.gate_jitter([1e-3, 1e-3, 2e-3], [10e-3 / 1e-12, -10e-3 / 1e-12, 10e-3 / 1e-12])
+    assert found == pytest.approx([100e-15, 100e-15, 200e-15], rel=1e-12)
+    with pytest.raises(NoiseError):
+        noise.gate_jitter([0.0], [1e10])
+    with pytest.raises(NoiseError):
+        noise.gate_jitter([1e-3], [0.0])
+    with pytest.raises(NoiseError):
+        noise.gate_jitter([1e-3, math.nan], [1e10, 1e10])
+    with pytest.raises(NoiseError):
+        noise.gate_jitter([1e-3, 1e-3], [1e10])
+
+
+def test_stage_jitter_adds_gates_in_power():
+    found = noise.stage_jitter(["conv", "div8", "conv"], np.array([3e-15, 7e-15, 4e-15]))
+    assert found == pytest.approx({"conv": 5e-15, "div8": 7e-15}, rel=1e-12)
+    assert noise.stage_jitter(["conv", "conv"], np.array([4e-15, 3e-15]))["conv"] == pytest.approx(5e-15)
+    with pytest.raises(NoiseError):
+        noise.stage_jitter(["conv"], np.array([3e-15, 4e-15]))
+    with pytest.raises(NoiseError):
+        noise.stage_jitter(["conv"], np.array([math.nan]))
+
+
 # reference spur
 
 def test_sideband_against_a_modulated_carrier():
@@ -245,3 +396,18 @@ def test_ripple_resistor_noise_reaches_the_varactors():
     assert found["r1"][0] == pytest.approx(KT4 * ripple.r1 * (ripple.c1 / total) ** 2, rel=1e-3)
     assert found["ripple"][0] == pytest.approx(KT4 * 6e3 * ((total - 0.6e-12) / total) ** 2, rel=1e-3)
     assert found["ripple"][1] < found["ripple"][0]
+
+
+def test_spur_takes_the_worst_static_error_in_either_order():
+    from opal.characterise import worst_static_error
+    from opal.spice import SimulationError
+    found = {"static_phase_error_ps": [4.0], "spe_030_ps": [-4.0], "spe_057_ps": [-9.5], "spe_084_ps": [2.0]}
+    assert worst_static_error(found) == (-9.5, "spe_057_ps")
+    found = {"static_phase_error_ps": [9.5, 3.0], "spe_030_ps": [-1.0]}
+    assert worst_static_error(found) == (9.5, "static_phase_error_ps")
+    found = {"static_phase_error_ps": [3.0, 9.5], "spe_030_ps": [-1.0]}
+    assert worst_static_error(found) == (9.5, "static_phase_error_ps")
+    with pytest.raises(SimulationError):
+        worst_static_error({"spe_030_ps": [-4.0]})
+    with pytest.raises(SimulationError):
+        worst_static_error({"static_phase_error_ps": [4.0], "spe_030_ps": [math.nan]})
