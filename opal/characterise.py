@@ -601,7 +601,7 @@ def gate_control(corner, names, index, at, level):
 def divider_density(corner, band, vlock):
     path = [node for _, outputs, inputs, held in DIVIDER_GATES for node in outputs + inputs + held]
     nodes = list(dict.fromkeys(path))
-    names, holds = divider_holds(nodes)
+    _, holds = divider_holds(nodes)
     time, columns = divider_transient(corner, band, vlock, nodes, holds)
 
     # instants from mid-swing levels, for the held nodes
@@ -638,6 +638,8 @@ def divider_density(corner, band, vlock):
                               corner)
         found = figures((folder / "ngspice.log").read_text())
         spectra[index] = measure.load_wrdata(folder / "gate_noise.txt")
+        if spectra[index].shape[1] != 3:
+            raise SimulationError(f"divider gate {index}: gate_noise.txt holds no input-referred spectrum")
         try:
             residual, rms[index] = found["gate_residual_mv"][-1], found["gate_noise_uv"][-1] * 1e-6
             following = found["gate_input_v"][-1] if len(inputs) == 1 else level
@@ -657,6 +659,7 @@ def divider_density(corner, band, vlock):
     for stage, value in stages.items():
         say(f"divider_{stage}_fs", value * 1e15)
     say("divider_fb_fs", math.sqrt(sum(value**2 for value in stages.values())) * 1e15)
+    print("divider_*_fs are estimates, each gate's whole noise at its threshold over its slope, before the loop")
 
     # The gates' noise is independent, so their time errors at fb add in power. A logic gate's slow noise
     # is taken at its input, since its output slews far slower than its gain times its input's slope.

@@ -154,48 +154,16 @@ def gated_density(frequency, density, duty, rate_hz, offsets):
 
 # divider edges
 
-def edge_chain(time, outputs, levels, edge="rise"):
-    # crossing time and slope of each gate's output along one edge's path, first gate first: the last
-    # output's last crossing in the given direction, then each earlier output's last crossing of its own
-    # level before the crossing of the gate that it drives
-    time = _finite("time", time)
-    if len(outputs) == 0 or len(outputs) != len(levels):
-        raise NoiseError("one level is needed for each gate output")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise NoiseError("time must rise")
-    if edge not in ("rise", "fall"):
-        raise NoiseError(f"unknown edge {edge!r}")
-    found = [None] * len(outputs)
-    limit = math.inf
-    for index in range(len(outputs) - 1, -1, -1):
-        wave = _finite(f"output {index}", outputs[index])
-        level = float(levels[index])
-        if wave.shape != time.shape or not math.isfinite(level):
-            raise NoiseError(f"output {index}: length or level does not fit the record")
-        above = wave >= level
-        if index == len(outputs) - 1:
-            wanted = ~above[:-1] & above[1:] if edge == "rise" else above[:-1] & ~above[1:]
-        else:
-            wanted = above[:-1] != above[1:]
-        segments = np.nonzero(wanted)[0]
-        t0, t1, v0, v1 = time[segments], time[segments + 1], wave[segments], wave[segments + 1]
-        times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-        earlier = np.nonzero(times < limit)[0]
-        if earlier.size == 0:
-            raise NoiseError(f"output {index} does not cross {level:g} before the gate that it drives")
-        k = earlier[-1]
-        found[index] = (times[k], (v1[k] - v0[k]) / (t1[k] - t0[k]))
-        limit = times[k]
-    return np.array([item[0] for item in found]), np.array([item[1] for item in found])
-
-
-def crossing_before(time, wave, level, before):
-    # the last crossing of level in either direction before a given time, and the slope there
+def crossing_before(time, wave, level, before, edge="both"):
+    # the last crossing of level before a given time, and the slope there
     time, wave = _finite("time", time), _finite("wave", wave)
     if time.shape != wave.shape or time.size < 2 or np.any(np.diff(time) <= 0) or not math.isfinite(level):
         raise NoiseError("time must rise and match the wave, and the level be finite")
     above = wave >= level
-    segments = np.nonzero(above[:-1] != above[1:])[0]
+    wanted = {"rise": ~above[:-1] & above[1:], "fall": above[:-1] & ~above[1:], "both": above[:-1] != above[1:]}
+    if edge not in wanted:
+        raise NoiseError(f"unknown edge {edge!r}")
+    segments = np.nonzero(wanted[edge])[0]
     t0, t1, v0, v1 = time[segments], time[segments + 1], wave[segments], wave[segments + 1]
     times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
     earlier = np.nonzero(times < before)[0]
@@ -203,6 +171,22 @@ def crossing_before(time, wave, level, before):
         raise NoiseError(f"no crossing of {level:g} before {before:g} s")
     k = earlier[-1]
     return float(times[k]), float((v1[k] - v0[k]) / (t1[k] - t0[k]))
+
+
+def edge_chain(time, outputs, levels, edge="rise"):
+    # crossing time and slope of each gate's output along one edge's path, first gate first: the last
+    # output's last crossing in the given direction, then each earlier output's last crossing of its own
+    # level before the crossing of the gate that it drives
+    if len(outputs) == 0 or len(outputs) != len(levels) or edge == "both":
+        raise NoiseError("one level is needed for each gate output, and a direction for the last")
+    found = []
+    limit = math.inf
+    for index in range(len(outputs) - 1, -1, -1):
+        direction = edge if index == len(outputs) - 1 else "both"
+        limit, slope = crossing_before(time, outputs[index], float(levels[index]), limit, direction)
+        found.append((limit, slope))
+    found.reverse()
+    return np.array([item[0] for item in found]), np.array([item[1] for item in found])
 
 
 def edge_time_density(frequency, density, slope, rate_hz, offsets, slow=None):
