@@ -533,7 +533,7 @@ DIVIDER_GATES = (
     ("div8", ("xdiv8.ob",), ("xdiv8.q3",), ("run",)),
     ("div8", ("fb",), ("xdiv8.ob",), ("run",)),
 )
-DIVIDER_STOP = 6.6e-9
+DIVIDER_STOP = 7.6e-9
 DIVIDER_SETTLE = 3.5e-9
 THRESHOLD_SEARCH = 0.01
 THRESHOLD_TOLERANCE = 0.02
