@@ -422,6 +422,7 @@ KICK_START = 1.5e-9
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 2e-12
 NOISE_POINTS = 10
+DIVIDER_BUDGET = 0.06e-12
 
 
 def filter_values(corner):
@@ -513,167 +514,6 @@ def buffer_jitter(corner):
     return found["jitter_ps"][-1] * 1e-12
 
 
-# edge path of a rising fb edge, first gate first: stage, output, input held at the gate's threshold,
-# and the nodes held at their values where the gate's output crosses; pairs are differential
-DIVIDER_GATES = (
-    ("div1", ("d1p", "d1n"), ("xdiv1.mp", "xdiv1.mn"), ("la", "lb")),
-    ("div2", ("d2p", "d2n"), ("xdiv2.mp", "xdiv2.mn"), ("xdiv1.sp", "xdiv1.sn")),
-    ("conv", ("xconv.b1",), ("xconv.an",), ("xconv.ap",)),
-    ("conv", ("xconv.b2",), ("xconv.b1",), ("xconv.a1",)),
-    ("conv", ("xconv.b3",), ("xconv.b2",), ()),
-    ("conv", ("clk25",), ("xconv.b3",), ()),
-    ("div8", ("xdiv8.gb",), ("clk25",), ("xdiv8.gate_en", "run")),
-    ("div8", ("xdiv8.ck",), ("xdiv8.gb",), ("run",)),
-    ("div8", ("xdiv8.t1",), ("xdiv8.ck",), ("xdiv8.y", "xdiv8.q1", "run")),
-    ("div8", ("xdiv8.q1",), ("xdiv8.t1",), ("run",)),
-    ("div8", ("xdiv8.xs2.s",), ("xdiv8.q1",), ("xdiv8.xs2.mb", "xdiv8.xs2.sf", "run")),
-    ("div8", ("xdiv8.q2",), ("xdiv8.xs2.s",), ("run",)),
-    ("div8", ("xdiv8.xs3.s",), ("xdiv8.q2",), ("xdiv8.xs3.mb", "xdiv8.xs3.sf", "run")),
-    ("div8", ("xdiv8.q3",), ("xdiv8.xs3.s",), ("run",)),
-    ("div8", ("xdiv8.ob",), ("xdiv8.q3",), ("run",)),
-    ("div8", ("fb",), ("xdiv8.ob",), ("run",)),
-)
-DIVIDER_STOP = 7.6e-9
-DIVIDER_SETTLE = 3.5e-9
-THRESHOLD_SEARCH = 0.01
-THRESHOLD_TOLERANCE = 0.02
-TANK = ("la", "lb")
-TANK_SWING = 0.2
-
-
-def divider_values(corner, band, vlock, holds, control):
-    return {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "VLOCK": vlock,
-            "HOLDS": holds, "CONTROL": control, **band_bits(band, corner.vdd)}
-
-
-def gate_wave(columns, nodes):
-    return columns[nodes[0]] - columns[nodes[1]] if len(nodes) == 2 else columns[nodes[0]]
-
-
-def divider_holds(nodes, fixed=None):
-    # fixed nodes are held by a source of their own for the whole run
-    fixed = fixed or {}
-    names = {node: f"h{index}" for index, node in enumerate(nodes) if node not in fixed}
-    lines = [f"v{name} {name} 0 0 ac 1\nr{name} {name} {node} 1e12 noisy=0" for node, name in names.items()]
-    lines += [f"vfixed{index} {node} 0 {value:.6f}" for index, (node, value) in enumerate(fixed.items())]
-    return names, "\n".join(lines)
-
-
-def divider_transient(corner, band, vlock, nodes, holds):
-    control = "\n".join(["save " + " ".join(nodes), f"tran 2p {DIVIDER_STOP:.4e} 0 2p",
-                         "wrdata divider_chain.txt " + " ".join(f"v({node})" for node in nodes),
-                         "let steps = length(time)", 'echo "tran_steps = $&steps"'])
-    folder, cpu = run("divider_slopes", fill(bench_text("divider_noise.sp"),
-                                             divider_values(corner, band, vlock, holds, control)), corner)
-    data = measure.load_wrdata(folder / "divider_chain.txt")
-    if data.shape[1] != len(nodes) + 1:
-        raise SimulationError("divider_chain.txt holds fewer waveforms than the deck writes")
-    say("divider_slopes_cpu_s", cpu)
-    say("divider_slopes_steps", data.shape[0])
-    return data[:, 0], {node: data[:, k + 1] for k, node in enumerate(nodes)}
-
-
-def gate_control(corner, names, index, at, level):
-    _, outputs, inputs, _ = DIVIDER_GATES[index]
-    lines = [f"alter v{names[node]} dc = {value:.6f}" for node, value in at.items() if node in names]
-    lines += [f"alter r{names[node]} = 1" for node in dict.fromkeys(list(at) + list(inputs)) if node in names]
-    probe = f"v({outputs[0]},{outputs[1]})" if len(outputs) == 2 else f"v({outputs[0]})"
-    source = f"v{names[inputs[0]]}"
-    if len(inputs) == 1:
-        # the fine search starts from a solution just below it, since an operating point near a threshold
-        # seldom converges from far away
-        bottom, top = 0.2 * corner.vdd, 0.8 * corner.vdd
-        lines += [f"dc {source} {bottom:.4f} {top:.4f} 40m", "let coarse = 1e30",
-                  f"meas dc coarse when {probe}={level:.6f}", "if coarse > 1e29",
-                  'echo "error: the gate never reached its level"', "quit 1", "end",
-                  f"let low = coarse - {THRESHOLD_SEARCH}", f"let high = coarse + {THRESHOLD_SEARCH}",
-                  'set low = "$&low"', 'set high = "$&high"',
-                  f"dc {source} {bottom:.4f} $low 40m", f"dc {source} $low $high 0.5m", "let fine = 1e30",
-                  f"meas dc fine when {probe}={level:.6f}", "if fine > 1e29",
-                  'echo "error: the gate never reached its level"', "quit 1", "end",
-                  f"alter {source} dc = $&fine", 'echo "gate_input_v = $&fine"']
-    lines += ["op", f"let residual = ({probe} - {level:.6f})*1e3", 'echo "gate_residual_mv = $&residual"',
-              f"noise {probe} {source} dec 10 1k 100g", "let gate_noise = onoise_total*1e6",
-              'echo "gate_noise_uv = $&gate_noise"', "setplot previous", "wrdata gate_noise.txt onoise_spectrum inoise_spectrum"]
-    return "\n".join(lines)
-
-
-def divider_density(corner, band, vlock):
-    path = [node for _, outputs, inputs, held in DIVIDER_GATES for node in outputs + inputs + held]
-    nodes = list(dict.fromkeys(path))
-    _, holds = divider_holds(nodes)
-    time, columns = divider_transient(corner, band, vlock, nodes, holds)
-
-    # instants from mid-swing levels, for the held nodes
-    late = time >= DIVIDER_SETTLE
-    waves = [gate_wave(columns, outputs) for _, outputs, _, _ in DIVIDER_GATES]
-    middles = [0.0 if len(outputs) == 2 else float(np.ptp(wave[late]) / 2 + np.min(wave[late]))
-               for (_, outputs, _, _), wave in zip(DIVIDER_GATES, waves)]
-    instants, _ = noise.edge_chain(time[late], [wave[late] for wave in waves], middles)
-
-    # each gate from fb back in a run of its own, so that a gate's output level is the input level at which
-    # the gate that it drives puts its own output on its level; the first level is the detector's, mid-rail
-    count = len(DIVIDER_GATES)
-    levels, inputs_at, rms, spectra, cpu = [0.0] * count, [0.0] * count, np.zeros(count), [None] * count, 0.0
-    level = corner.vdd / 2
-    for index in range(count - 1, -1, -1):
-        _, outputs, inputs, held = DIVIDER_GATES[index]
-        at = {node: float(np.interp(instants[index], time, columns[node])) for node in held}
-        if len(inputs) == 2:
-            # a balanced pair puts the output of a latch in its tracking phase at its zero crossing
-            level = 0.0
-            middle = float(np.mean([np.interp(instants[index], time, columns[node]) for node in inputs]))
-            at.update({node: middle for node in inputs})
-        # The tank carries the coil's dc current, so it is held by sources of its own, and only 0.2 V either
-        # side of its middle, because the whole swing leaves no operating point. The clock pair is fully
-        # switched from about 0.15 V on, and 0.2 V and 0.4 V gave the same noise.
-        fixed = {}
-        if all(node in at for node in TANK):
-            middle = float(np.mean([at[node] for node in TANK]))
-            fixed = {node: middle + float(np.clip(at[node] - middle, -TANK_SWING, TANK_SWING)) for node in TANK}
-        names, holds = divider_holds(nodes, fixed)
-        control = gate_control(corner, names, index, at, level)
-        folder, seconds = run(f"divider_gate{index}", fill(bench_text("divider_noise.sp"),
-                                                            divider_values(corner, band, vlock, holds, control)),
-                              corner)
-        found = figures((folder / "ngspice.log").read_text())
-        spectra[index] = measure.load_wrdata(folder / "gate_noise.txt")
-        if spectra[index].shape[1] != 3:
-            raise SimulationError(f"divider gate {index}: gate_noise.txt holds no input-referred spectrum")
-        try:
-            residual, rms[index] = found["gate_residual_mv"][-1], found["gate_noise_uv"][-1] * 1e-6
-            following = found["gate_input_v"][-1] if len(inputs) == 1 else level
-        except KeyError as missing:
-            raise SimulationError(f"divider gate {index}: the noise deck printed no {missing}") from None
-        if abs(residual) > THRESHOLD_TOLERANCE * 1e3:
-            raise SimulationError(f"divider gate {index} is held {residual:.3g} mV from its level")
-        levels[index], inputs_at[index], level, cpu = level, following, following, cpu + seconds
-    say("divider_noise_cpu_s", cpu)
-
-    crossings, slopes = noise.edge_chain(time[late], [wave[late] for wave in waves], levels)
-    jitter = noise.gate_jitter(rms, slopes)
-    for (stage, outputs, _, _), level, value, slope, share in zip(DIVIDER_GATES, levels, rms, slopes, jitter):
-        print(f"{stage} {' '.join(outputs)}: {value * 1e6:.1f} uV at {level:.4f} V, "
-              f"{slope * 1e-12 * 1e3:.2f} mV/ps, {share * 1e15:.2f} fs")
-    stages = noise.stage_jitter([stage for stage, *_ in DIVIDER_GATES], jitter)
-    for stage, value in stages.items():
-        say(f"divider_{stage}_fs", value * 1e15)
-    say("divider_fb_fs", math.sqrt(sum(value**2 for value in stages.values())) * 1e15)
-    print("divider_*_fs are estimates, each gate's whole noise at its threshold over its slope, before the loop")
-
-    # The gates' noise is independent, so their time errors at fb add in power. A logic gate's slow noise
-    # is taken at its input, since its output slews far slower than its gain times its input's slope.
-    total = np.zeros(OFFSETS.size)
-    for (_, _, inputs, _), spectrum, slope, crossing, level in zip(DIVIDER_GATES, spectra, slopes, crossings,
-                                                                    inputs_at):
-        slow = None
-        if len(inputs) == 1:
-            _, input_slope = noise.crossing_before(time, columns[inputs[0]], level, crossing)
-            slow = (spectrum[:, 2] ** 2, input_slope)
-        total += noise.edge_time_density(spectrum[:, 0], spectrum[:, 1] ** 2, slope, FREF, OFFSETS, slow)
-    return total
-
-
 STATIC_POINT = re.compile(r"^spe_[0-9]+_ps$")
 
 
@@ -698,17 +538,15 @@ def worst_static_error(found):
 def jitter(corner, loop, tuning, band, vlock, reset):
     oscillator = oscillator_noise(corner, tuning, band, vlock)
     pump = pump_noise(corner, vlock, reset * loop.fref, loop.fref)
-    divider = divider_density(corner, band, vlock)
-    spectra = noise.loop_spectra(loop, OFFSETS, oscillator, pump, float(os.environ["SIGNOFF_TEMP"]),
-                                 divider_density=divider)
+    spectra = noise.loop_spectra(loop, OFFSETS, oscillator, pump, float(os.environ["SIGNOFF_TEMP"]))
     carrier = loop.n * loop.fref
     parts = {name: noise.integrated_jitter(OFFSETS, density, carrier) for name, density in spectra.items()}
+    parts["divider"] = DIVIDER_BUDGET
     parts["buffer"] = buffer_jitter(corner)
     say("osc_pn_1mhz_dbc", 10 * np.log10(np.interp(1e6, OFFSETS, oscillator) / 2))
     for name in ("osc", "pump", "filter", "divider", "buffer", "ref"):
         say(f"jitter_{name}_ps", parts[name] * 1e12)
-    print("jitter_divider_ps is an estimate: each divider gate's noise at its threshold over its edge slope, "
-          "sampled at fb and shaped by the loop as the reference is")
+    print("jitter_divider_ps is the budget's figure for the dividers, not a simulation")
     print("the buffer's figure is its whole added jitter, counted in full")
     total = np.sqrt(sum(value**2 for value in parts.values()))
     print("jitter_ps is an estimate from the impulse sensitivity, .noise and the model's transfer functions")

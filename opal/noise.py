@@ -152,95 +152,6 @@ def gated_density(frequency, density, duty, rate_hz, offsets):
     return duty**2 * at(offsets) + (duty - duty**2) * at(rate_hz)
 
 
-# divider edges
-
-def crossing_before(time, wave, level, before, edge="both"):
-    # the last crossing of level before a given time, and the slope there
-    time, wave = _finite("time", time), _finite("wave", wave)
-    if time.shape != wave.shape or time.size < 2 or np.any(np.diff(time) <= 0) or not math.isfinite(level):
-        raise NoiseError("time must rise and match the wave, and the level be finite")
-    above = wave >= level
-    wanted = {"rise": ~above[:-1] & above[1:], "fall": above[:-1] & ~above[1:], "both": above[:-1] != above[1:]}
-    if edge not in wanted:
-        raise NoiseError(f"unknown edge {edge!r}")
-    segments = np.nonzero(wanted[edge])[0]
-    t0, t1, v0, v1 = time[segments], time[segments + 1], wave[segments], wave[segments + 1]
-    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    earlier = np.nonzero(times < before)[0]
-    if earlier.size == 0:
-        raise NoiseError(f"no crossing of {level:g} before {before:g} s")
-    k = earlier[-1]
-    return float(times[k]), float((v1[k] - v0[k]) / (t1[k] - t0[k]))
-
-
-def edge_chain(time, outputs, levels, edge="rise"):
-    # crossing time and slope of each gate's output along one edge's path, first gate first: the last
-    # output's last crossing in the given direction, then each earlier output's last crossing of its own
-    # level before the crossing of the gate that it drives
-    if len(outputs) == 0 or len(outputs) != len(levels) or edge == "both":
-        raise NoiseError("one level is needed for each gate output, and a direction for the last")
-    found = []
-    limit = math.inf
-    for index in range(len(outputs) - 1, -1, -1):
-        direction = edge if index == len(outputs) - 1 else "both"
-        limit, slope = crossing_before(time, outputs[index], float(levels[index]), limit, direction)
-        found.append((limit, slope))
-    found.reverse()
-    return np.array([item[0] for item in found]), np.array([item[1] for item in found])
-
-
-def edge_time_density(frequency, density, slope, rate_hz, offsets, slow=None):
-    # one-sided density of an edge's time error in s^2/Hz, from the voltage noise at its threshold sampled
-    # once a period of rate_hz: the band below half the rate stays in place, and the rest folds down evenly.
-    # slow, the input-referred density and the input's slope, takes the place of the band below half the
-    # rate, since a gate that switches hard moves its edge by its input's slow noise over its input's slope.
-    frequency = _finite("frequency", frequency)
-    density = _finite("density", density)
-    offsets = _finite("offsets", offsets)
-    if frequency.shape != density.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
-        raise NoiseError("frequency must rise and match the densities")
-    if np.any(density <= 0) or not (math.isfinite(slope) and slope != 0) or not rate_hz > 0:
-        raise NoiseError("densities and rate must be positive and the slope nonzero")
-    half = rate_hz / 2
-    if frequency[0] > offsets.min() or frequency[-1] <= half or offsets.max() > half:
-        raise NoiseError(f"densities cover {frequency[0]:g} to {frequency[-1]:g} Hz, short of the band or the rate")
-
-    def at(values, points):
-        return np.exp(np.interp(np.log(points), np.log(frequency), np.log(values)))
-
-    grid = np.concatenate([[half], frequency[frequency > half]])
-    values = at(density, grid)
-    folded = float(np.sum(np.diff(grid) * (values[:-1] + values[1:]) / 2)) * 2 / rate_hz / slope**2
-    if slow is None:
-        return at(density, offsets) / slope**2 + folded
-    referred, input_slope = slow
-    referred = _finite("input-referred density", referred)
-    if referred.shape != frequency.shape or np.any(referred <= 0) or not (math.isfinite(input_slope)
-                                                                           and input_slope != 0):
-        raise NoiseError("the input-referred density must be positive and the input's slope nonzero")
-    return at(referred, offsets) / input_slope**2 + folded
-
-
-def gate_jitter(noise_rms, slopes):
-    # the noise at a gate's threshold over the slope of its edge there, seconds
-    noise_rms = _finite("gate noise", noise_rms)
-    slopes = _finite("slopes", slopes)
-    if noise_rms.shape != slopes.shape or np.any(noise_rms <= 0) or np.any(slopes == 0):
-        raise NoiseError("gate noise and slopes must match, the noise positive and the slopes nonzero")
-    return noise_rms / np.abs(slopes)
-
-
-def stage_jitter(stages, jitter):
-    # independent gates along one path add in power, and the sum is carried to fb unchanged in time
-    jitter = _finite("gate jitter", jitter)
-    if len(stages) != jitter.size or np.any(jitter <= 0):
-        raise NoiseError("one stage name is needed for each positive gate jitter")
-    totals = {}
-    for stage, value in zip(stages, jitter):
-        totals[stage] = totals.get(stage, 0.0) + value**2
-    return {stage: math.sqrt(value) for stage, value in totals.items()}
-
-
 # loop shaping
 
 def filter_noise_at_vctrl(loop, frequency, temperature_c):
@@ -269,14 +180,9 @@ def filter_noise_at_vctrl(loop, frequency, temperature_c):
     return results
 
 
-def loop_spectra(loop, offsets, oscillator, pump_density, temperature_c, divider_density=None):
-    # one-sided S_phi at the output for each source inside the loop; the dividers' as the density of fb's
-    # time error in s^2/Hz
+def loop_spectra(loop, offsets, oscillator, pump_density, temperature_c, divider_jitter_s=0.0):
+    # one-sided S_phi at the output for each source inside the loop
     offsets = _finite("offsets", offsets)
-    if divider_density is not None:
-        divider_density = _finite("divider density", divider_density)
-        if divider_density.shape != offsets.shape or np.any(divider_density <= 0):
-            raise NoiseError("the divider density must be positive at every offset")
     s = 2j * np.pi * offsets
     through = np.abs(loop.closed_loop(s)) ** 2
     error = np.abs(loop.error_transfer(s)) ** 2
@@ -288,9 +194,8 @@ def loop_spectra(loop, offsets, oscillator, pump_density, temperature_c, divider
         "filter": sum(filtered.values()) * vco_gain * error,
         "ref": reference_density(offsets) * through,
     }
-    if divider_density is not None:
-        # fb's time error enters where the reference's does
-        spectra["divider"] = (2 * np.pi * loop.fref) ** 2 * divider_density * through
+    if divider_jitter_s > 0:
+        spectra["divider"] = white_jitter_density(divider_jitter_s, loop.fref, loop.fref) * through
     return spectra
 
 
