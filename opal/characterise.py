@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import math
 import os
 import re
 import sys
@@ -522,11 +523,25 @@ def buffer_jitter(corner):
     return found["jitter_ps"][-1] * 1e-12
 
 
+STATIC_POINT = re.compile(r"^spe_[0-9]+_ps$")
+
+
 def pump_figures(corner):
     found = figures((corner.folder / "pump" / "ngspice.log").read_text())
     if "static_phase_error_ps" not in found:
         raise SimulationError("the pump bench printed no static_phase_error_ps")
     return found
+
+
+def worst_static_error(found):
+    # the largest magnitude among the deck's static errors, its summary and each vctrl point, with its name
+    if not found.get("static_phase_error_ps"):
+        raise SimulationError("the pump bench printed no static_phase_error_ps")
+    names = sorted(name for name in found if STATIC_POINT.match(name)) + ["static_phase_error_ps"]
+    printed = [(value, name) for name in names for value in found[name]]
+    if not all(math.isfinite(value) for value, _ in printed):
+        raise SimulationError("the pump bench printed a static error that is not finite")
+    return max(printed, key=lambda item: abs(item[0]))
 
 
 def jitter(corner, loop, tuning, band, vlock, reset):
@@ -643,8 +658,9 @@ def model_bench(corner):
 
     # the charge that the loop cancels once a period, taken from the worst static error of the pump bench
     # and counted as one pulse, which overstates a mismatch that cancels within the reset pulse
-    pump = pump_figures(corner)
-    charge = loop.icp * pump["static_phase_error_ps"][-1] * 1e-12
+    error, name = worst_static_error(pump_figures(corner))
+    print(f"the spur takes the worst static error that the pump deck printed in this run, {error:.4g} ps ({name})")
+    charge = loop.icp * error * 1e-12
     say("residual_charge_fc", charge * 1e15)
     say("spur_dbc", noise.reference_spur_dbc(loop, charge))
 

@@ -220,3 +220,18 @@ def test_ripple_resistor_noise_reaches_the_varactors():
     assert found["r1"][0] == pytest.approx(KT4 * ripple.r1 * (ripple.c1 / total) ** 2, rel=1e-3)
     assert found["ripple"][0] == pytest.approx(KT4 * 6e3 * ((total - 0.6e-12) / total) ** 2, rel=1e-3)
     assert found["ripple"][1] < found["ripple"][0]
+
+
+def test_spur_takes_the_worst_static_error_in_either_order():
+    from opal.characterise import worst_static_error
+    from opal.spice import SimulationError
+    found = {"static_phase_error_ps": [4.0], "spe_030_ps": [-4.0], "spe_057_ps": [-9.5], "spe_084_ps": [2.0]}
+    assert worst_static_error(found) == (-9.5, "spe_057_ps")
+    found = {"static_phase_error_ps": [9.5, 3.0], "spe_030_ps": [-1.0]}
+    assert worst_static_error(found) == (9.5, "static_phase_error_ps")
+    found = {"static_phase_error_ps": [3.0, 9.5], "spe_030_ps": [-1.0]}
+    assert worst_static_error(found) == (9.5, "static_phase_error_ps")
+    with pytest.raises(SimulationError):
+        worst_static_error({"spe_030_ps": [-4.0]})
+    with pytest.raises(SimulationError):
+        worst_static_error({"static_phase_error_ps": [4.0], "spe_030_ps": [math.nan]})
