@@ -2,15 +2,12 @@ pump bench: static phase error of pfd and charge pump against a held cp
 
 .param period=3.2n
 
-* supplies, bias and taps
+* supplies
 vsup vdd 0 {vdd}
-iicp 0 icp 25u
-vtl tl 0 0.30
-vtm tm 0 0.57
-vth th 0 0.84
-rtl tl vpl 20k
-rtm tm vpm 20k
-rth th vph 20k
+vcc vcc 0 {vcc}
+
+* bias cell with the pump leg on, which also gives the taps
+xbias 0 0 en 0 icp 0 0 0 0 0 0 vpl vpm vph vvar vbank vbg vcc vdd 0 bias
 
 * logic levels through 1 kohm; the pfd starts from reset
 ven ena 0 {vdd}

@@ -2,6 +2,8 @@ pump current bench: up and dn currents into cp with the detector held
 
 * supplies, bias and taps
 vsup vdd 0 {vdd}
+* The reference is ideal here because the rows judge the pump's own mirror ratio and switches. The bias
+* cell's current follows rppd over the corners, and the model and pump bench take theirs from the cell.
 iicp 0 icp 25u
 vtl tl 0 0.30
 vtm tm 0 0.57

@@ -1,18 +1,11 @@
-oscillator tuning for the loop and model benches, each band held at fixed vctrl levels
+oscillator tuning for the loop and model benches, each band settled and then stepped through its levels
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/coil.sp
 
-* supplies and bias stimulus, as in the osc bench
+* supplies and logic levels
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-iivco 0 ivco 25u
-vvvar vvar_s 0 1.0
-rvvar vvar_s vvar 15k
-vvbank vbank_s 0 0.6
-rvbank vbank_s vbank 10k
-vvbg vbg_s 0 1.1
-rvbg vbg_s vbg 10k
 ven en_s 0 {vdd}
 ren en_s en 1k
 vbit0 b0_s 0 0
@@ -22,7 +15,11 @@ rbit1 b1_s b1 1k
 vbit2 b2_s 0 0
 rbit2 b2_s b2 1k
 
-vctl vctrl_s 0 0.57
+* bias cell with the oscillator, first divider and buffer legs on, pump and window legs off
+xbias en en 0 0 0 ivco idiv 0 0 ibuf 0 vpl vpm vph vvar vbank vbg vcc vdd 0 bias
+
+* staircase on vctrl, the first level held until the oscillator has settled
+vctl vctrl_s 0 pwl(@STAIR@)
 rctl vctrl_s vctrl 1k
 
 * oscillator, coil and its two real loads, the first divider and the output buffer
@@ -30,8 +27,6 @@ xvco la lb outp outn vctrl b0 b1 b2 en ivco vvar vbank vbg vcc vdd 0 vco
 xcoil la lb vcc coil
 xwire_p outp 0 cparasitic c=12f
 xwire_n outn 0 cparasitic c=12f
-iidiv 0 idiv 25u
-iibuf 0 ibuf 25u
 xdiv outp outn d1p d1n en idiv vcc 0 div2_cml
 xbuffer outp outn bufp bufn en ibuf vcc 0 buffer
 xdiv_load_p d1p 0 cparasitic c=20f
@@ -52,27 +47,24 @@ set vlogic = $&vl
 destroy all
 set steps = 0
 
-* one run a band and vctrl, each from its own operating point
+* one run a band, from its own operating point
 foreach code @CODES@
-  foreach level @LEVELS@
-    reset
-    let b2 = floor($code/4)
-    let b1 = floor(($code - 4*b2)/2)
-    let b0 = $code - 4*b2 - 2*b1
-    let v0 = b0*$vlogic
-    let v1 = b1*$vlogic
-    let v2 = b2*$vlogic
-    alter vbit0 dc = $&v0
-    alter vbit1 dc = $&v1
-    alter vbit2 dc = $&v2
-    alter vctl dc = $level
-    tran 2p @TSTOP@ 0 2p
-    let vdiff = v(la) - v(lb)
-    wrdata band{$code}_{$level}.txt vdiff vctrl
-    let n = $steps + length(time)
-    set steps = $&n
-    destroy all
-  end
+  reset
+  let b2 = floor($code/4)
+  let b1 = floor(($code - 4*b2)/2)
+  let b0 = $code - 4*b2 - 2*b1
+  let v0 = b0*$vlogic
+  let v1 = b1*$vlogic
+  let v2 = b2*$vlogic
+  alter vbit0 dc = $&v0
+  alter vbit1 dc = $&v1
+  alter vbit2 dc = $&v2
+  tran 2p @TSTOP@ 0 2p
+  let vdiff = v(la) - v(lb)
+  wrdata band{$code}.txt vdiff vctrl
+  let n = $steps + length(time)
+  set steps = $&n
+  destroy all
 end
 
 echo "tran_steps = $steps"

@@ -175,3 +175,43 @@ def test_too_few_or_short_data_raise():
         fit.fit_tuning({})
     with pytest.raises(FitError):
         fit.curve(curves_for({0: quadratic(10e9, 500e6)}), 3)
+
+
+# tuning staircase and step gain
+
+def test_staircase_holds_each_level_until_its_reading():
+    from opal import characterise
+
+    text, windows = characterise.staircase([0.21, 0.30, 0.39], 14e-9, 8e-9)
+    values = [float(field) for field in text.split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) >= 0)
+    assert np.ravel(windows) == pytest.approx([12e-9, 14e-9, 20e-9, 22e-9, 28e-9, 30e-9])
+    for (start, stop), level in zip(windows, [0.21, 0.30, 0.39]):
+        assert np.interp(start, times, levels) == pytest.approx(level)
+        assert np.interp(stop, times, levels) == pytest.approx(level)
+
+
+def test_single_level_is_one_settled_hold():
+    from opal import characterise
+
+    text, windows = characterise.staircase([0.57], 2e-9, 8e-9)
+    assert text.split() == ["0.000000e+00", "0.5700", "2.000000e-09", "0.5700"]
+    assert np.ravel(windows) == pytest.approx([1.4e-9, 2e-9])
+
+
+def test_gain_error_is_a_share_of_the_step_in_either_order():
+    from opal import characterise
+
+    assert characterise.gain_error_pct(600e6, 580e6) == pytest.approx(100 * 20 / 580)
+    assert characterise.gain_error_pct(580e6, 600e6) == pytest.approx(100 * 20 / 600)
+    assert characterise.gain_error_pct(1160e6, 580e6) == pytest.approx(100)
+
+
+def test_step_that_lowers_the_frequency_fails():
+    from opal import characterise
+
+    with pytest.raises(characterise.SimulationError):
+        characterise.gain_error_pct(600e6, -580e6)
+    with pytest.raises(characterise.SimulationError):
+        characterise.gain_error_pct(600e6, float("nan"))
