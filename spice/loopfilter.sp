@@ -1,8 +1,8 @@
 .subckt loopfilter cp vctrl drv prech vdd vss
 
 * filter
-xc2 cp vss cap_cmim w=8.11u l=8.11u  $ 0.1 pf, small because the varactors' load sits beside it at the crossover
-xr1 cp zero vss rppd w=1u l=31.24u  $ 8.10 kohm, 5.25 mhz at tt, so the lowest gain at ff still crosses at 3 mhz
+xc2 cp vss cap_cmim w=5.71u l=5.71u  $ 0.05 pf, small because the pump's 0.12 pf and the varactors' load sit beside it at the crossover
+xr1 cp zero vss rppd w=1u l=36.31u  $ 9.4 kohm, 5.0 mhz at 10 ghz at tt on the settled oscillator gain and the bias cell's current
 xc1a zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf, which puts the zero low enough for the ripple filter's pole
 xc1b zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
 xc1c zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
