@@ -2,7 +2,7 @@
 
 * filter
 xc2 cp vss cap_cmim w=5.71u l=5.71u  $ 0.05 pf, small because the pump's 0.12 pf and the varactors' load sit beside it at the crossover
-xr1 cp zero vss rppd w=1u l=36.31u  $ 9.4 kohm, 5.0 mhz at 10 ghz at tt on the settled oscillator gain and the bias cell's current
+xr1 cp zero vss rppd w=1u l=34.75u  $ 9.0 kohm, 4.9 mhz at 10 ghz at tt on the settled oscillator gain and the bias cell's current, 55 deg at the steepest band used at ss
 xc1a zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf, which puts the zero low enough for the ripple filter's pole
 xc1b zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
 xc1c zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
@@ -10,7 +10,7 @@ xc1d zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
 xc1e zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
 xc1f zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
 xc1g zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
-xr3 cp vctrl vss rppd w=1u l=1.64u  $ 0.5 kohm, the oscillator's own ripple filter does the spur filtering
+xr3 cp vctrl vss rppd w=2u l=2.04u  $ 0.3 kohm, the oscillator's own ripple filter does the spur filtering
 xc3 vctrl vss cap_cmim w=5.71u l=5.71u  $ 0.05 pf at the oscillator's pin
 
 * precharge gates
