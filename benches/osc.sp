@@ -43,8 +43,6 @@ xbuf_load_n bufn 0 cap_cmim w=7.3u l=7.3u
 * transient's operating point without a solution
 ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 .options method=trap
-* direct iteration seldom finds this operating point, so it goes straight to gmin stepping
-.options noopiter
 
 .control
 save vcc#branch vcc vctrl xvco.vt xvco.vf xvco.nd xvco.fd xvco.cg xvco.kd xvco.u0a xvco.u0b xvco.u1a xvco.u1b xvco.u2a xvco.u2b xvco.u3a xvco.u3b xvco.d0a xvco.d0b xvco.d1a xvco.d1b xvco.d2a xvco.d2b xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 xvco.bi0 xvco.bi1 xvco.bi2 xvco.off0 xvco.off1 xvco.off2 vbank vbg xvco.eg vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la lb xvco.e ivco xvco.e4 xvco.pm xvco.e9 xvco.dm xvco.e10 xvco.te xvco.e11 xvco.e12 outp outn xvco.c7 xvco.c8 xvco.e7 xvco.e8
@@ -79,12 +77,12 @@ foreach code 0 1 2 3 4 5 6 7
     alter vbit2 dc = $&v2
     alter @vstair[pwl] = [ 0 0 1n 0 ]
     alter @vctl[pwl] = [ 0 $level 1n $level ]
-    tran 2p 8n 0 2p
+    tran 2p 10n 0 2p
     let vdiff = v(la) - v(lb)
     let vout = v(outp) - v(outn)
     wrdata end{$code}_{$level}.txt vdiff v(la) vout
     wrdata hbt_end{$code}_{$level}.txt la lb xvco.e ivco xvco.e4 xvco.pm xvco.e9 xvco.dm xvco.e10 xvco.te xvco.e11 xvco.e12 vcc outp outn xvco.c7 xvco.c8 xvco.e7 xvco.e8
-    meas tran icc avg vcc#branch from=5n to=8n
+    meas tran icc avg vcc#branch from=6n to=10n
     let icc_ma = -1000*icc
     echo "icc_band{$code}_{$level}_ma = $&icc_ma"
     let n = $steps + length(time)

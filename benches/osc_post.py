@@ -12,8 +12,8 @@ BANDS = range(8)
 VCTRL_LOW = 0.30
 VCTRL_HIGH = 0.84
 END_LEVELS = ("0.30", "0.84")
-# each band end is read over the last 2 ns of an 8 ns hold, once the start-up drift has died away
-END_READ_S = (6e-9, 8e-9)
+# each band end is read over the last 2 ns of a 10 ns hold, once the start-up drift has died away
+END_READ_S = (8e-9, 10e-9)
 # band 0's staircase: settled at its first level for 10 ns, then 20 mV steps held 4 ns, each read over its last 2 ns
 STAIR_LEVELS = np.round(0.22 + 0.02 * np.arange(32), 3)
 STAIR_SETTLE_S = 10e-9

@@ -27,8 +27,8 @@ def tone(time, freq):
 
 
 def write_end(folder, band, level, gain=GAIN_HZ_PER_V, drift=0.0):
-    # a start-up drift that has died away by the reading at 6 ns
-    time = np.arange(0, 8e-9 + STEP_S / 2, STEP_S)
+    # a start-up drift that has died away by the reading at 8 ns
+    time = np.arange(0, 10e-9 + STEP_S / 2, STEP_S)
     freq = band_centre_hz(band) + gain * (float(level) - 0.57) + drift * np.exp(-time / 1e-9)
     vdiff = tone(time, freq)
     columns = [time, vdiff, time, 2.5 + vdiff / 2, time, 0.875 * vdiff]
@@ -78,7 +78,7 @@ def write_bench(folder, peak=1.0, vce=1.2):
     for band in range(8):
         for level in osc_post.END_LEVELS:
             write_end(folder, band, level)
-            write_hbt(folder / f"hbt_end{band}_{level}.txt", peak=vce, stop=8e-9)
+            write_hbt(folder / f"hbt_end{band}_{level}.txt", peak=vce, stop=10e-9)
     write_stair(folder)
     write_hbt(folder / "hbt_stair.txt", peak=vce, stop=10e-9)
     write_stress(folder, peak)
@@ -198,7 +198,7 @@ def test_dead_oscillator_fails(tmp_path):
 def test_short_band_end_fails(tmp_path):
     write_bench(tmp_path)
     data = np.loadtxt(tmp_path / "end2_0.84.txt")
-    np.savetxt(tmp_path / "end2_0.84.txt", data[data[:, 0] < 5e-9])
+    np.savetxt(tmp_path / "end2_0.84.txt", data[data[:, 0] < 7e-9])
     assert run_post(tmp_path).returncode != 0
 
 
@@ -237,7 +237,7 @@ def test_hbt_vce_picks_the_device_and_its_polarity(tmp_path):
 
 def test_hbt_vce_takes_the_worst_file_in_either_order(tmp_path):
     write_bench(tmp_path, vce=1.2)
-    write_hbt(tmp_path / "hbt_end2_0.84.txt", "la", "e", peak=1.55, stop=8e-9)
+    write_hbt(tmp_path / "hbt_end2_0.84.txt", "la", "e", peak=1.55, stop=10e-9)
     assert figures(run_post(tmp_path).stdout)["hbt_vce_v"] == pytest.approx(1.55, abs=2e-3)
     write_bench(tmp_path, vce=1.2)
     write_hbt(tmp_path / "hbt_v1_c7.txt", "c7", "e7", peak=1.58)
