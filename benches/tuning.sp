@@ -34,8 +34,8 @@ xdiv_load_n d1n 0 cparasitic c=20f
 xbuf_load_p bufp 0 cap_cmim w=7.3u l=7.3u
 xbuf_load_n bufn 0 cap_cmim w=7.3u l=7.3u
 
-* a current pulse across the tank starts the oscillator, since with the bias cell an .ic kick left the
-* transient's operating point without a solution
+* a current pulse across the tank starts the oscillator, as in the osc bench, where an .ic kick left the
+* transient's operating point without a solution at -40 c
 ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 .options method=trap
 * direct iteration seldom finds this operating point, so it goes straight to gmin stepping
