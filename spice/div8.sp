@@ -38,11 +38,14 @@ xmt6 n2 ck vss vss sg13_lv_nmos w=3u l=0.13u $ stacked nmos, y falls early in th
 xmt7 t1 y vdd vdd sg13_lv_pmos w=4u l=0.13u  $ fast t1 rise, which comes a stage later than its fall
 xmt8 t1 ck n3 vss sg13_lv_nmos w=2.5u l=0.13u  $ stacked nmos, sharp t1 edge
 xmt9 n3 y vss vss sg13_lv_nmos w=2.5u l=0.13u  $ stacked nmos, sharp t1 edge
-* Reset holds t1 low, so q1 falls on the first ck edge and every fb rise, the first one
-* included, comes from the second ck edge on. Started from t1 high, the first fb edge came
-* from the first ck pulse, which is late when restart lands near a clk edge, and the first fb
-* period then read 31 at ss and -40 C.
-xmtr t1 rst vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds t1 low while ck is gated low
+* Reset holds t1 high and q2 high, so q1 rises on the first ck edge, q2 falls, and the first fb
+* edge comes from the third ck edge, about a reference period after the logic's restart edge. Every
+* fb edge then follows a whole clock pulse. Started from the first ck pulse, the first fb period
+* read 31 at ss and -40 C when restart landed near a clk edge.
+xmtr t1 rstn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ sets t1 while ck is gated low, the clocked keeper then holds it
+* A reset that comes with q1 high finds t1 held low by xmkt2, which the small pmos alone cannot
+* overcome, so q1 is pulled low as well and the keeper lets go.
+xmtq q1 rst vss vss sg13_lv_nmos w=0.6u l=0.13u $ beats the q1 pull-up, small to keep q1 fast
 
 * Keepers hold every dynamic node and the stack nodes are tied, so
 * clock feedthrough and leakage can neither hold a node past the rail for long nor flip
@@ -68,7 +71,7 @@ xmkt4 nk q1 vss vss sg13_lv_nmos w=0.15u l=0.13u  $ ties nk low while q1 is high
 xmkt2 t1 q1 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ shortens the t1 dip that the ck fall couples through xmt8
 
 * two static divide by 2
-xs2 q1 rstn rst q2 vdd vss div8_toggle
+xs2 q1 rstn rst q2 vdd vss div8_toggle_set
 xs3 q2 rstn rst q3 vdd vss div8_toggle
 
 * output buffer
@@ -119,3 +122,37 @@ xsl8 sf q vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
 xsl9 sf cb s vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
 xsl10 sf cd s vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
 .ends div8_toggle
+
+.subckt div8_toggle_set c rstn rst q vdd vss
+* local clock
+xmc1 cb c vdd vdd sg13_lv_pmos w=2u l=0.13u  $ sharp cb into four pass gates
+xmc2 cb c vss vss sg13_lv_nmos w=1u l=0.13u  $ sharp cb into four pass gates
+xmc3 c vdd cd vss sg13_lv_nmos w=0.6u l=0.13u  $ delay of the cb inverter
+xmc4 c vss cd vdd sg13_lv_pmos w=1.2u l=0.13u  $ delay of the cb inverter
+
+* master, transparent while c is low, reset to m low
+xma1 s cb m vss sg13_lv_nmos w=0.6u l=0.13u $ pass gate
+xma2 s cd m vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
+xma3 mb m vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ reset nand
+xma4 mb rstn vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ reset nand
+xma6 mb rstn na vss sg13_lv_nmos w=0.8u l=0.13u $ stacked nmos, 2x
+xma5 na m vss vss sg13_lv_nmos w=0.8u l=0.13u $ stacked nmos, 2x
+xma11 na rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ ties na low in reset
+xma7 mf mb vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
+xma8 mf mb vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
+xma9 mf cd m vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
+xma10 mf cb m vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
+
+* slave, transparent while c is high, reset to q high
+xsl1 mb cd s vss sg13_lv_nmos w=0.6u l=0.13u $ pass gate
+xsl2 mb cb s vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
+xsl3 q s vdd vdd sg13_lv_pmos w=1u l=0.13u  $ reset nand, sharp q
+xsl4 q rstn vdd vdd sg13_lv_pmos w=1u l=0.13u  $ reset nand
+xsl5 q s nb vss sg13_lv_nmos w=1u l=0.13u  $ stacked nmos of the reset nand, sharp q
+xsl6 nb rstn vss vss sg13_lv_nmos w=1u l=0.13u  $ stacked nmos of the reset nand, sharp q
+xsl11 nb q vss vss sg13_lv_nmos w=0.3u l=0.13u  $ ties nb low while q is high
+xsl7 sf q vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
+xsl8 sf q vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
+xsl9 sf cb s vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate
+xsl10 sf cd s vdd sg13_lv_pmos w=0.3u l=0.13u $ hold gate
+.ends div8_toggle_set
