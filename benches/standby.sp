@@ -25,10 +25,12 @@ vsel1 vsel1 0 0
 .param logic_cycle={4*ref_period}
 
 * sequence in logic cycles
-* Wake (standby_controller.sv): prech, cp_en and vwin_en at the wake edge, div_en once the
-* 24-cycle precharge register has counted down, restart one cycle later and ready one after that.
-* The sequencer leaves its wait state on ready, and prech falls on the cycle after. Entry: ready
-* falls one cycle after the request and every enable on the next.
+* The counts are those of rtl/standby_controller.sv and rtl/sequencer.sv. Wake: prech, cp_en and
+* vwin_en at the wake edge, div_en once the 24-cycle precharge register has counted down, restart
+* one cycle later and ready one after that. The sequencer leaves its wait state on ready, and prech
+* falls on the cycle after. Entry: ready falls one cycle after the request and every enable on the
+* next. The entry is placed as early as the controller allows after the release, with lock taken
+* as given, to keep the run short.
 .param wake_cycle=0 divide_cycle=25 restart_cycle=26 release_cycle=29 entry_cycle=31
 * The logic raises vco_en with prech. It is held back to one cycle before div_en, so that the
 * precharge keeps its long steps with the oscillator's tail off.
@@ -60,8 +62,8 @@ rrestart restart_src restart 1k
 * reference, 30 ps edges through 100 ohm
 * The reference pauses through most of the precharge, where its edges would take most of the
 * steps. The pump's switches are held off there and fb is still, so those edges would only repeat
-* the detector's response to the standby and later edges. It resumes in phase, 8 cycles before
-* vco_en.
+* the detector's response to the standby and later edges. It resumes in phase, 8 reference periods
+* before vco_en.
 vref_early ref_early 0 pulse(0 {vdd} {ref_start} {ref_edge} {ref_edge} {ref_period/2 - ref_edge} {ref_period} 9)
 vref_late ref_src ref_early pulse(0 {vdd} {ref_start + (5 + 4*oscillator_cycle - 8)*ref_period} {ref_edge} {ref_edge}
 + {ref_period/2 - ref_edge} {ref_period} 100)
