@@ -55,7 +55,7 @@ xfb_load_p fbb fb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xfb_clk_n fclk fbb 0 0 sg13_lv_nmos w=2u l=0.13u
 xfb_clk_p fclk fbb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* A copy of the chain takes a sine swept from 10 to 14.5 GHz beside the lowest-band run, at the
+* A copy of the chain takes a sine swept from 10 to 14.6 GHz beside the lowest-band run, at the
 * oscillator's level and swing from the top-band run, so the margin is read past the top band.
 * Its 25 uA bias currents come from sources that stay at 0 until the sweep.
 .param fsweep=10e9 rate=2.78e17
@@ -99,7 +99,7 @@ save vop von fb vdd mp mn m1p m1n m2p m2n mclk25 xmdiv8.q1 xmdiv8.q2 mfb
 set steps = 0
 
 * highest band, vctrl at vdd
-tran 2p 14n 0 2p
+tran 2p 14.4n 0 2p
 wrdata divider_high.txt v(vop) v(von) v(fb) v(vdd)
 let vl = v(vdd)[0]
 set vlogic = $&vl
@@ -147,7 +147,7 @@ alter imdiv2 dc = 25u
 alter imconv dc = 25u
 alter vsweep_cm dc = $sweep_cm
 alter vsweep_amp dc = $sweep_amp
-tran 2p 16.2n 0 2p
+tran 2p 16.6n 0 2p
 wrdata divider_low.txt v(vop) v(von) v(fb) v(vdd)
 wrdata divider_sweep.txt v(mp) v(mn) v(m1p) v(m1n) v(m2p) v(m2n) v(mclk25) v(xmdiv8.q1) v(xmdiv8.q2) v(mfb) v(vdd)
 let n = $steps + length(time)
