@@ -2,7 +2,7 @@
 
 module registers #(
     parameter int WIDTH = 10,
-    parameter logic [7:0] PRECHARGE_RESET = 8'd24,
+    parameter logic [7:0] PRECHARGE_RESET = 8'd20,
     parameter logic [7:0] SETTLE_RESET = 8'd8,
     parameter logic [7:0] ACQUIRE_RESET = 8'd72
 ) (
