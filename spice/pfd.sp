@@ -86,30 +86,44 @@ xdo12 dn da2 vdd vdd sg13_lv_pmos w=6u l=0.13u
 * near flag: the second flop up within a set delay of the first, read from the buffered copies
 * part of the delay is a resistor and a capacitor, which move less over the corners than gates do;
 * with gates alone the window doubled from ff to ss
-xna1 busy uqb vdd vdd sg13_lv_pmos w=2u l=0.13u  $ nand of the buffered copies, rises with the first flop
-xna2 busy dqb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xna1 busy uqb vdd vdd sg13_lv_pmos w=4u l=0.13u  $ nand of the buffered copies, rises with the first flop; wide, since gate delay here widens the window at ss
+xna2 busy dqb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xna3 busy uqb nn1 vss sg13_lv_nmos w=1u l=0.13u  $ two pairs in opposite order, so either flop sees the same gate
 xna4 nn1 dqb vss vss sg13_lv_nmos w=1u l=0.13u
 xna5 busy dqb nn2 vss sg13_lv_nmos w=1u l=0.13u
 xna6 nn2 uqb vss vss sg13_lv_nmos w=1u l=0.13u
 xna7 nn1 dqb vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while dqb is low
 xna8 nn2 uqb vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while uqb is low
+
+* The flop's data rises with the second flop and is then held while busy or nck is high. The
+* raw pulse ends with the reset, and at ff, 125 C and 1.14 V it fell before the flop had taken
+* it, so near read low at zero offset.
 xnb1 np1 uqb vdd vdd sg13_lv_pmos w=3u l=0.13u  $ nor of the buffered copies, rises with the second flop; two pairs in opposite order
-xnb2 both dqb np1 vdd sg13_lv_pmos w=3u l=0.13u
+xnb2 held dqb np1 vdd sg13_lv_pmos w=3u l=0.13u
 xnb3 np2 dqb vdd vdd sg13_lv_pmos w=3u l=0.13u
-xnb4 both uqb np2 vdd sg13_lv_pmos w=3u l=0.13u
-xnb5 both uqb vss vss sg13_lv_nmos w=1u l=0.13u
-xnb6 both dqb vss vss sg13_lv_nmos w=1u l=0.13u
+xnb4 held uqb np2 vdd sg13_lv_pmos w=3u l=0.13u
+xnb5 held uqb nb1 vss sg13_lv_nmos w=1u l=0.13u
+xnb6 held dqb nb1 vss sg13_lv_nmos w=1u l=0.13u
+xnb9 nb1 keep vss vss sg13_lv_nmos w=2u l=0.13u  $ opens the pull-down while keep is low
+xnb10 held keep vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ weak, holds held high after the flops reset without hastening its rise
 xnb7 np1 uqb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while uqb is high
 xnb8 np2 dqb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while dqb is high
-xne1 nr1 busy vss vss sg13_lv_nmos w=1u l=0.13u  $ drives the rc stage
-xne2 nr1 busy vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnr1 nr1 nr2 vss rppd w=1u l=8.9u  $ 2.3 kohm, trimmed for a window of 58 to 97 ps over the corners
-xnc1 nr2 vss cap_cmim w=2.4u l=2.4u  $ about 9 fF
-xne3 nck nr2 vss vss sg13_lv_nmos w=1u l=0.13u  $ drives three flop gates
-xne4 nck nr2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnk1 keep held nk1 vss sg13_lv_nmos w=0.5u l=0.13u  $ keep falls once held is up and busy or nck is high
+xnk2 nk1 busy vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnk3 nk1 nck vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnk4 keep held vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnk5 nk2 busy vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnk6 keep nck nk2 vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* near flop: six-nand edge-triggered flop that samples both on nck
+* delay to the sampling edge
+xne1 nr1 busy vss vss sg13_lv_nmos w=2u l=0.13u  $ drives the rc stage hard, for the same reason
+xne2 nr1 busy vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnr1 nr1 nr2 vss rppd w=1u l=10.7u  $ about 2.8 kohm, trimmed for a window of 61 to 95 ps over the corners and crossings
+xnc1 nr2 vss cap_cmim w=2.4u l=2.4u  $ about 9 fF
+xne3 nck nr2 vss vss sg13_lv_nmos w=2u l=0.13u  $ sharp edge from the slow rc node into three flop gates
+xne4 nck nr2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* near flop: six-nand edge-triggered flop that samples held on nck
 xf11 f1 f4 f1n vss sg13_lv_nmos w=1u l=0.13u  $ nand2 stages of the flop, minimum for speed
 xf12 f1n f2 vss vss sg13_lv_nmos w=1u l=0.13u
 xf13 f1 f4 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -129,10 +143,10 @@ xf36 f3 f4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xf37 f3n1 f2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while f2 is low
 xf38 f3n2 f4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while f4 is low
 xf41 f4 f3 f4n vss sg13_lv_nmos w=1u l=0.13u  $ as f1
-xf42 f4n both vss vss sg13_lv_nmos w=1u l=0.13u
+xf42 f4n held vss vss sg13_lv_nmos w=1u l=0.13u
 xf43 f4 f3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xf44 f4 both vdd vdd sg13_lv_pmos w=1u l=0.13u
-xf45 f4n both vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while both is low
+xf44 f4 held vdd vdd sg13_lv_pmos w=1u l=0.13u
+xf45 f4n held vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while held is low
 xf51 fq f2 f5n vss sg13_lv_nmos w=1u l=0.13u  $ output latch
 xf52 f5n fqb vss vss sg13_lv_nmos w=1u l=0.13u
 xf53 fq f2 vdd vdd sg13_lv_pmos w=1u l=0.13u
