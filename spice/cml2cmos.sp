@@ -15,10 +15,11 @@ xmdec vss vsw vss vss sg13_lv_nmos w=4u l=2u  $ about 70 fF of local decoupling
 
 * When disabled the switched stages float. a1 and b1, and through the feedback resistors ap and an,
 * rest one threshold below vdd, so the dividers' common-mode drop of about 0.85 V at wake leaves the
-* gates above ground. a2 and b2 are held high, so no stage conducts in standby and out rests high.
+* gates above ground. a2 is held low and b2 high, so a3 and b3 rest in the state the cross-coupled
+* pair holds, no stage conducts in standby and out rests high.
 xmoffa a1 enb vdd vss sg13_lv_nmos w=0.3u l=0.13u  $ follower, holds a1 near 1.1 V when disabled
 xmoffb b1 enb vdd vss sg13_lv_nmos w=0.3u l=0.13u  $ follower, holds b1 near 1.1 V when disabled
-xmoffa2 a2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds a2 high when disabled
+xmoffa2 a2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds a2 low when disabled
 xmoffb2 b2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds b2 high when disabled
 
 * The input is ac coupled so that no sg13_lv gate sees the vcc-level common mode.
@@ -39,15 +40,24 @@ xmn2a a2 a1 tail vss sg13_lv_nmos w=2u l=0.13u  $ copy of the first stage, same 
 xmp2b b2 b1 vsw vdd sg13_lv_pmos w=4u l=0.13u  $ copy of the first stage, same trip point
 xmn2b b2 b1 tail vss sg13_lv_nmos w=2u l=0.13u  $ copy of the first stage, same trip point
 
-* The output follows inn, as the first cut did; side a only loads inp as side b loads inn.
+* The output follows inn. Side a is restored to the rails as well, and a cross-coupled pair
+* between a3 and b3 sets each edge midway between the two sides. Side b alone lost a tenth of the
+* duty cycle to the trip points of the stages, and at ss, -40 C and the top band a mismatch sample
+* gave a 34 % clock that div8's first stage could not follow.
 xmp3 b3 b2 vdd vdd sg13_lv_pmos w=3u l=0.13u  $ restores the rails ahead of the driver
 xmn3 b3 b2 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ restores the rails ahead of the driver
-xmp3a a3 a2 vdd vdd sg13_lv_pmos w=3u l=0.13u  $ dummy, same load on a2 as on b2
-xmn3a a3 a2 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ dummy, same load on a2 as on b2
+xmp3a a3 a2 vdd vdd sg13_lv_pmos w=3u l=0.13u  $ as b3
+xmn3a a3 a2 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ as b3
+xmpxa b3 a3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ half the restoring inverter, pulls the edges together without holding them
+xmnxa b3 a3 vss vss sg13_lv_nmos w=0.75u l=0.13u  $ half the restoring inverter
+xmpxb a3 b3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ as xmpxa
+xmnxb a3 b3 vss vss sg13_lv_nmos w=0.75u l=0.13u  $ as xmnxa
 
 * output driver
 xmp4 out b3 vdd vdd sg13_lv_pmos w=6u l=0.13u  $ sharp edges into 25 fF of clock load at ss
 xmn4 out b3 vss vss sg13_lv_nmos w=3u l=0.13u  $ sharp edges into 25 fF of clock load at ss
+xmp4a a4 a3 vdd vdd sg13_lv_pmos w=6u l=0.13u  $ dummy driver, same load on a3 as on b3
+xmn4a a4 a3 vss vss sg13_lv_nmos w=3u l=0.13u  $ dummy driver, same load on a3 as on b3
 
 * wire loads
 xw1 ap vss cparasitic c=2f
