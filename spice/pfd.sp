@@ -118,10 +118,10 @@ xnk6 keep nck nk2 vdd sg13_lv_pmos w=0.5u l=0.13u
 * delay to the sampling edge
 xne1 nr1 busy vss vss sg13_lv_nmos w=2u l=0.13u  $ drives the rc stage hard, for the same reason
 xne2 nr1 busy vdd vdd sg13_lv_pmos w=4u l=0.13u
-xnr1 nr1 nr2 vss rppd w=1u l=10.7u  $ about 2.8 kohm, trimmed for a window of 61 to 95 ps over the corners and crossings
+xnr1 nr1 nr2 vss rppd w=1u l=11.5u  $ about 3 kohm, trimmed for a window of 56 to 97 ps over the corners and crossings
 xnc1 nr2 vss cap_cmim w=2.4u l=2.4u  $ about 9 fF
-xne3 nck nr2 vss vss sg13_lv_nmos w=2u l=0.13u  $ sharp edge from the slow rc node into three flop gates
-xne4 nck nr2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xne3 nck nr2 vss vss sg13_lv_nmos w=1u l=0.13u  $ drives three flop gates and the keep gate
+xne4 nck nr2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * near flop: six-nand edge-triggered flop that samples held on nck
 xf11 f1 f4 f1n vss sg13_lv_nmos w=1u l=0.13u  $ nand2 stages of the flop, minimum for speed
@@ -142,6 +142,7 @@ xf35 f3 f2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xf36 f3 f4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xf37 f3n1 f2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while f2 is low
 xf38 f3n2 f4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while f4 is low
+xf39 f3n1 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u  $ always on and weak; held outlasts the reset, and f3n1 was otherwise left floating above vdd
 xf41 f4 f3 f4n vss sg13_lv_nmos w=1u l=0.13u  $ as f1
 xf42 f4n held vss vss sg13_lv_nmos w=1u l=0.13u
 xf43 f4 f3 vdd vdd sg13_lv_pmos w=1u l=0.13u
