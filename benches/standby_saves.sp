@@ -3,30 +3,31 @@
 + v(xtop.icp) v(xtop.ivwin) v(xtop.run) v(xtop.up) v(xtop.upb) v(xtop.vbank) v(xtop.vbg) v(xtop.vctrl)
 + v(xtop.vph) v(xtop.vpl) v(xtop.vpm) v(xtop.xbias.cp_off) v(xtop.xbias.div_off) v(xtop.xbias.vco_off)
 + v(xtop.xbias.vwin_off) v(xtop.xbuffer.bd) v(xtop.xbuffer.t1) v(xtop.xbuffer.t2) v(xtop.xconv.a1)
-+ v(xtop.xconv.a2) v(xtop.xconv.a3) v(xtop.xconv.an) v(xtop.xconv.ap) v(xtop.xconv.b1) v(xtop.xconv.b2)
-+ v(xtop.xconv.b3) v(xtop.xconv.enb) v(xtop.xconv.sdio) v(xtop.xconv.stail) v(xtop.xconv.tail)
-+ v(xtop.xconv.vsw) v(xtop.xdiv1.sd) v(xtop.xdiv1.sk1) v(xtop.xdiv1.sk2) v(xtop.xdiv1.st1) v(xtop.xdiv1.st2)
-+ v(xtop.xdiv2.sd) v(xtop.xdiv2.sk1) v(xtop.xdiv2.sk2) v(xtop.xdiv2.st1) v(xtop.xdiv2.st2) v(xtop.xdiv8.ck)
-+ v(xtop.xdiv8.clkb) v(xtop.xdiv8.clkd) v(xtop.xdiv8.gate_en) v(xtop.xdiv8.gate_enb) v(xtop.xdiv8.gate_enf)
-+ v(xtop.xdiv8.gb) v(xtop.xdiv8.gm) v(xtop.xdiv8.n1) v(xtop.xdiv8.n2) v(xtop.xdiv8.n3) v(xtop.xdiv8.n4)
-+ v(xtop.xdiv8.nk) v(xtop.xdiv8.ob) v(xtop.xdiv8.q1) v(xtop.xdiv8.q2) v(xtop.xdiv8.q3) v(xtop.xdiv8.rst)
-+ v(xtop.xdiv8.t1) v(xtop.xdiv8.x) v(xtop.xdiv8.xb) v(xtop.xdiv8.xs2.cb) v(xtop.xdiv8.xs2.cd)
-+ v(xtop.xdiv8.xs2.m) v(xtop.xdiv8.xs2.mb) v(xtop.xdiv8.xs2.mf) v(xtop.xdiv8.xs2.na) v(xtop.xdiv8.xs2.nb)
-+ v(xtop.xdiv8.xs2.s) v(xtop.xdiv8.xs2.sf) v(xtop.xdiv8.xs3.cb) v(xtop.xdiv8.xs3.cd) v(xtop.xdiv8.xs3.m)
-+ v(xtop.xdiv8.xs3.mb) v(xtop.xdiv8.xs3.mf) v(xtop.xdiv8.xs3.na) v(xtop.xdiv8.xs3.nb) v(xtop.xdiv8.xs3.s)
-+ v(xtop.xdiv8.xs3.sf) v(xtop.xdiv8.y) v(xtop.xfilter.prechb) v(xtop.xfilter.zero) v(xtop.xpfd.both)
++ v(xtop.xconv.a2) v(xtop.xconv.a3) v(xtop.xconv.a4) v(xtop.xconv.an) v(xtop.xconv.ap) v(xtop.xconv.b1)
++ v(xtop.xconv.b2) v(xtop.xconv.b3) v(xtop.xconv.enb) v(xtop.xconv.sdio) v(xtop.xconv.stail)
++ v(xtop.xconv.tail) v(xtop.xconv.vsw) v(xtop.xdiv1.sd) v(xtop.xdiv1.sk1) v(xtop.xdiv1.sk2) v(xtop.xdiv1.st1)
++ v(xtop.xdiv1.st2) v(xtop.xdiv2.sd) v(xtop.xdiv2.sk1) v(xtop.xdiv2.sk2) v(xtop.xdiv2.st1) v(xtop.xdiv2.st2)
++ v(xtop.xdiv8.ck) v(xtop.xdiv8.clkb) v(xtop.xdiv8.clkd) v(xtop.xdiv8.gate_en) v(xtop.xdiv8.gate_enb)
++ v(xtop.xdiv8.gate_enf) v(xtop.xdiv8.gb) v(xtop.xdiv8.gm) v(xtop.xdiv8.n1) v(xtop.xdiv8.n2) v(xtop.xdiv8.n3)
++ v(xtop.xdiv8.n4) v(xtop.xdiv8.nk) v(xtop.xdiv8.ob) v(xtop.xdiv8.q1) v(xtop.xdiv8.q2) v(xtop.xdiv8.q3)
++ v(xtop.xdiv8.rst) v(xtop.xdiv8.t1) v(xtop.xdiv8.x) v(xtop.xdiv8.xb) v(xtop.xdiv8.xs2.cb)
++ v(xtop.xdiv8.xs2.cd) v(xtop.xdiv8.xs2.m) v(xtop.xdiv8.xs2.mb) v(xtop.xdiv8.xs2.mf) v(xtop.xdiv8.xs2.na)
++ v(xtop.xdiv8.xs2.nb) v(xtop.xdiv8.xs2.s) v(xtop.xdiv8.xs2.sf) v(xtop.xdiv8.xs3.cb) v(xtop.xdiv8.xs3.cd)
++ v(xtop.xdiv8.xs3.m) v(xtop.xdiv8.xs3.mb) v(xtop.xdiv8.xs3.mf) v(xtop.xdiv8.xs3.na) v(xtop.xdiv8.xs3.nb)
++ v(xtop.xdiv8.xs3.s) v(xtop.xdiv8.xs3.sf) v(xtop.xdiv8.y) v(xtop.xfilter.prechb) v(xtop.xfilter.zero)
 + v(xtop.xpfd.busy) v(xtop.xpfd.da1) v(xtop.xpfd.da2) v(xtop.xpfd.db1) v(xtop.xpfd.db2) v(xtop.xpfd.dk)
 + v(xtop.xpfd.dna) v(xtop.xpfd.dnb1) v(xtop.xpfd.dq) v(xtop.xpfd.dqb) v(xtop.xpfd.dx) v(xtop.xpfd.dy)
 + v(xtop.xpfd.f1) v(xtop.xpfd.f1n) v(xtop.xpfd.f2) v(xtop.xpfd.f2n) v(xtop.xpfd.f3) v(xtop.xpfd.f3n1)
 + v(xtop.xpfd.f3n2) v(xtop.xpfd.f4) v(xtop.xpfd.f4n) v(xtop.xpfd.f5n) v(xtop.xpfd.f6n) v(xtop.xpfd.fbb)
-+ v(xtop.xpfd.fclk) v(xtop.xpfd.fq) v(xtop.xpfd.fqb) v(xtop.xpfd.nck) v(xtop.xpfd.nearb) v(xtop.xpfd.nn1)
-+ v(xtop.xpfd.nn2) v(xtop.xpfd.non1) v(xtop.xpfd.np1) v(xtop.xpfd.np2) v(xtop.xpfd.nr1) v(xtop.xpfd.nr2)
-+ v(xtop.xpfd.rclk) v(xtop.xpfd.refb) v(xtop.xpfd.rn1) v(xtop.xpfd.rn2) v(xtop.xpfd.rn3) v(xtop.xpfd.rst)
-+ v(xtop.xpfd.ua1) v(xtop.xpfd.ua2) v(xtop.xpfd.ub1) v(xtop.xpfd.ub2) v(xtop.xpfd.uk) v(xtop.xpfd.una)
-+ v(xtop.xpfd.unb) v(xtop.xpfd.uq) v(xtop.xpfd.uqb) v(xtop.xpfd.ux) v(xtop.xpfd.uy) v(xtop.xpump.ain)
-+ v(xtop.xpump.bd0) v(xtop.xpump.cpf) v(xtop.xpump.da) v(xtop.xpump.db) v(xtop.xpump.dc) v(xtop.xpump.dd)
-+ v(xtop.xpump.dtn) v(xtop.xpump.dtp) v(xtop.xpump.enb) v(xtop.xpump.hx1) v(xtop.xpump.lx1) v(xtop.xpump.lx2)
-+ v(xtop.xpump.mx1) v(xtop.xpump.mx2) v(xtop.xpump.nsd) v(xtop.xpump.nsrc) v(xtop.xpump.pb) v(xtop.xpump.pctl)
++ v(xtop.xpfd.fclk) v(xtop.xpfd.fq) v(xtop.xpfd.fqb) v(xtop.xpfd.held) v(xtop.xpfd.keep) v(xtop.xpfd.nb1)
++ v(xtop.xpfd.nck) v(xtop.xpfd.nearb) v(xtop.xpfd.nk1) v(xtop.xpfd.nk2) v(xtop.xpfd.nn1) v(xtop.xpfd.nn2)
++ v(xtop.xpfd.non1) v(xtop.xpfd.np1) v(xtop.xpfd.np2) v(xtop.xpfd.nr1) v(xtop.xpfd.nr2) v(xtop.xpfd.rclk)
++ v(xtop.xpfd.refb) v(xtop.xpfd.rn1) v(xtop.xpfd.rn2) v(xtop.xpfd.rn3) v(xtop.xpfd.rst) v(xtop.xpfd.ua1)
++ v(xtop.xpfd.ua2) v(xtop.xpfd.ub1) v(xtop.xpfd.ub2) v(xtop.xpfd.uk) v(xtop.xpfd.una) v(xtop.xpfd.unb)
++ v(xtop.xpfd.uq) v(xtop.xpfd.uqb) v(xtop.xpfd.ux) v(xtop.xpfd.uy) v(xtop.xpump.ain) v(xtop.xpump.bd0)
++ v(xtop.xpump.cpf) v(xtop.xpump.da) v(xtop.xpump.db) v(xtop.xpump.dc) v(xtop.xpump.dd) v(xtop.xpump.dtn)
++ v(xtop.xpump.dtp) v(xtop.xpump.enb) v(xtop.xpump.hx1) v(xtop.xpump.lx1) v(xtop.xpump.lx2) v(xtop.xpump.mx1)
++ v(xtop.xpump.mx2) v(xtop.xpump.nsd) v(xtop.xpump.nsrc) v(xtop.xpump.pb) v(xtop.xpump.pctl)
 + v(xtop.xpump.prechb) v(xtop.xpump.psd) v(xtop.xpump.psrc) v(xtop.xpump.qa) v(xtop.xpump.qc) v(xtop.xpump.qd)
 + v(xtop.xpump.qtn) v(xtop.xpump.qtp) v(xtop.xpump.rc1) v(xtop.xpump.rep) v(xtop.xpump.rns) v(xtop.xpump.rnsd)
 + v(xtop.xpump.rps) v(xtop.xpump.rpsd) v(xtop.xpump.run) v(xtop.xpump.runb) v(xtop.xpump.s0b)
