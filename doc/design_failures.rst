@@ -87,6 +87,12 @@ ngspice measures
    ``let dvd = deriv(vd)`` and found at the crossing. A transient run after the noise analysis lost
    the noise result, so the noise analysis runs last.
 
+Standby holds that kicked at wake
+   Held by 1 Mohm, the buffer's tail emitter t2 was lifted to 1.41 V by the enable's edge, and at ff
+   and 125 C the output switch's leakage pulled it to 0.05 V, a collector-emitter voltage of 2.33 V.
+   The hold is now a stiffer divider at 0.42 of vcc with 50 kohm to t2 and 0.3 pF on each tail
+   emitter. A 1 pF capacitor cost 2.5 mV of swing at ss and was not kept.
+
 Detector and pump
 -----------------
 
@@ -154,6 +160,19 @@ db lifted on wake
 Slow precharge at ss
    Precharge took 427 ns at ss, because 10 uA amplifier tails slewed the Miller capacitor and 1.5 kohm
    gates sat in series with C1. 20 uA tails, a 120 uA sink and wider gates bring it to 194 ns.
+
+Precharge gates near threshold when slow and cold
+   At 0.57 V both halves of the precharge gates sat near threshold with body effect, so C1 settled
+   through several kohm and the wake took 411 ns at ss and -40 C. The gates are twice as wide, with
+   their pmos wells on drv, and the dump amplifier's first stage runs at 40 uA. The slowest wake is now
+   189 ns (wake deck, ss at -40 C, commit 389f516).
+
+Near read low when fast, hot and low
+   The near flop sampled the nor of the flops' copies on nck, but the reset ended that nor about 48 ps
+   after nck rose at ff, 125 C and 1.14 V, before the flop had taken it, so near read low at zero offset
+   and lock was never declared there. The flop now samples a held copy of the nor, kept high while busy
+   or nck is high, and the rc delay was retrimmed. Sampling nck on the nor's edge gave a 218 ps window,
+   and a copy built from the flops' outputs gave up to 169 ps at ss and -40 C, so neither was kept.
 
 Oscillator
 ----------
@@ -243,6 +262,32 @@ Clamp leakage
    A first clamp gated from a vvar tap leaked 227 nA into vctrl at fast-hot. A weak-inversion reference
    from vdd brings it to about 12 nA.
 
+Base divider drew current in standby
+   The 6.9 and 37 kohm divider that sets vb stayed across vcc in standby, 57 uA or 0.14 mW of the
+   0.277 mW standby figure at tt. It and the follower-drain divider are now switched by the enable, and
+   vb settles within 39 to 165 ns of the enable, inside the precharge (wake deck, commit 389f516).
+   The first top switch, 10 um wide, dropped 41 mV, so it is 40 um wide with the divider retrimmed.
+
+Emitters lifted in standby kicked at start
+   With the mirror emitter s9 held from vdd, the start of the oscillator coupled it to 1.50 V. It is now
+   lifted by 1 Mohm from vbg with 0.3 pF. Lifting the follower sinks s7 and s8 as well stopped the
+   standby deck at ss with a time step too small in three attempts, so they still sit at 2.08 to
+   2.42 V collector-emitter in standby, with no current.
+
+Start at -40 C on the bias cell
+   With its currents from the bias cell, the osc deck's .ic kick left the operating point at -40 C with
+   no solution. A 0.5 mA current pulse of 100 ps across the tank starts it, as in the divider deck.
+
+Staircase curves picked the wrong band
+   A staircase of held levels read 40 to 61 MHz below a settled hold, from the steps' lag and the
+   varactor taps that vctrl drags, and at tt the model chose band 3 for 10 GHz. Each band's staircase
+   is now moved onto a settled hold at 0.57 V.
+
+Staircase gain above the small step
+   Later steps of the staircase carry part of the taps' slow relaxation, so its gain lies between a
+   20 mV step's and that of settled levels. Reading the step at 40 ns rather than 24 ns brought tt to
+   4.57 %, and ff is still 6.33 % off (step_gain row, listed).
+
 Divider chain
 -------------
 
@@ -308,6 +353,26 @@ Late first fb edge after restart
 Divider deck start
    A 0.1 V .ic kick on the tank left the ff operating point without a solution. A 100 ps current pulse
    across the tank starts the oscillator instead.
+
+Reset with q1 high held t1 low
+   With t1 reset high for a later first edge, a reset that came while q1 was high left t1 at 0.15 V,
+   because the t1 keeper beat the reset device, and the next restart came one clk25 period early. q1
+   is now pulled low in reset too. Sixteen restarts from different counter states agreed at tt, ss
+   and ff.
+
+First fb edge off the reference edge
+   With the logic's own delays (0.62 to 1.49 ns of clock-to-output from the kit's Liberty) the first fb
+   edge after restart came 1.9 to 2.4 ns after the launching reference edge. div8 now resets with t1 and
+   q2 high, so the first edge comes one clk25 period later, which meets the 400 ps row at tt only
+   (-213 to +28 ps). ss gives +573 to +840 ps and ff -816 to -609 ps, since the logic's delay and
+   div8's latency spread 1.3 ns over the corners against an 0.8 ns window. Moving the retime's capture
+   two inverters later moved it by more than 130 ps and was not kept. These are two attempts.
+
+Converter duty in the top band when slow and cold
+   clk25 came from one side of the converter alone, with 40 % duty at ss and -40 C in the top band and
+   34 % in mismatch sample 2, whose 120 ps high phase stopped div8's TSPC stage after three toggles.
+   Both sides are now restored to the rails and tied by a half-size cross-coupled pair, which gives
+   47 % in that sample. The sample's first fb edge still comes at 6.4 ns, and the row stays listed.
 
 Thin-oxide stress in the logic blocks
 -------------------------------------
@@ -466,6 +531,24 @@ Split lines in the noise log
    Solver notes on stderr split the noise deck's printed values. The deck prints them after its last
    run.
 
+Late first period in the drift
+   The first version of the settled hold took the steady fb period over three held periods, one of
+   them the late first period after restart (3206.3 against 3200.3 ps at tt), and read the drift as
+   2.44 instead of 0.29 ps a cycle. The steady period is now the last held one.
+
+Model fed the preset at the pins
+   The detector acts on the error at the pump's switches, where a 30 ps reference edge against fb's
+   89 ps edge is seen about 32 ps earlier than the mid-rail crossings show. Fed the error at the pins,
+   the model predicted -1.24 against the transistors' -3.07 ps a cycle at tt. It now takes the error
+   from dn's rise after up's at the switches, and gives -3.17 against -3.05.
+
+Divider noise runs that found no operating point
+   The dividers' share from .noise was tried gate by gate along fb's rising edge. Gates sharing one
+   ngspice run stopped finding operating points after thirteen runs, so each had its own run. At ss
+   the gate that drives div8's ck, held at its threshold, found no operating point in five attempts
+   (gmin and source stepping, rshunt, a nodeset), so the model bench prints the budget's 0.06 ps and
+   the row of the dividers' share stays listed. At tt the gate-by-gate estimate was 0.150 ps.
+
 Logic
 -----
 
@@ -477,6 +560,11 @@ Pull-in counted as a count loss
    After a search fb runs at an arbitrary phase, so the first tracking window counted the slip (518) and
    started a search again without end. div8 is restarted on a reference edge at release, and the first
    window follows an acquisition wait of 80 logic cycles.
+
+Cold lock past 10 us with four windows
+   With an acquisition wait of 80 logic cycles, a search of four windows at 320.3 MHz locked in
+   10.06 us. The pull-in needs at most 0.87 us after the release, so the wait is now 72 cycles and
+   the model and the logic bench give 9.96 us there.
 
 Standby
 -------
@@ -522,3 +610,20 @@ Entry stacks in vwin, div8 and retime
    vwin, each from a switching edge that bumps a node past a rail while vdd at ff equals the limit,
    and the row stays listed.
 
+Model's wake on its own timeline
+   The model started the pump 0.17 to 0.25 us after the standby pin, while the logic released prech on
+   its 32nd edge, about 0.41 us. The model now reads the register values and the wake's leads from the
+   RTL, and the logic bench checks every wake edge against the same schedule. div_en and restart now
+   come inside the precharge, which shortens the wake by four logic cycles, and the precharge register
+   is 20 cycles.
+
+Early first fb edge read as a lag of a period
+   Through the precharge the reference runs with fb stopped, so the detector's up flop is set when fb
+   starts. A first fb edge earlier than its reference edge clears that flop, the next reference edge
+   pairs with the following fb edge, and the detector reads a lag of almost a period, which put relock
+   at 2.0 us at tt and 1.6 us at ff (model bench, first edges of the old divider).
+
+Wake deck with the oscillator enabled
+   Enabled with the other blocks, the oscillator started from rounding noise after 2.5 minutes of
+   simulation with vb drifting, so the tank sides are now tied by a small rppd in the deck, and the
+   deck runs with gmin at 1e-11, since a tighter reltol broke the slow and cold operating point.
