@@ -48,8 +48,8 @@ def generate(corner, out):
         print(f"osc bench at {corner} exited with {done.returncode}", file=sys.stderr)
     spice_corner = corner_from_run(corner, out)
     rows = ["band,vctrl_v,freq_hz"]
+    characterise.held_tuning(spice_corner, characterise.BANDS)
     for code in characterise.BANDS:
-        characterise.held_tuning(spice_corner, code)
         rows += (spice_corner.folder / f"tuning_band{code}.csv").read_text().splitlines()[1:]
     found = spice_corner.folder / "tuning.csv"
     found.write_text("\n".join(rows) + "\n")

@@ -30,6 +30,7 @@ CURVE_LEVELS = [round(0.30 + 0.09 * k, 3) for k in range(7)]
 LEAD_LEVEL = 0.21
 ANCHOR_LEVEL = 0.57
 SETTLE_S = 14e-9
+CURVE_SETTLE_S = 8e-9
 STEP_S = 8e-9
 EDGE_S = 0.1e-9
 READ_S = 2e-9
@@ -96,20 +97,27 @@ def tuning_run(corner, name, codes, levels, settle=SETTLE_S):
     return found
 
 
-def held_tuning(corner, code):
+def held_tuning(corner, codes):
     # the search's short reads only choose the band. The curve is a staircase from a settled start, whose
     # steps give the gain that the loop sees while the varactor taps hold their charge; the lead level below
     # the window is dropped, since the first step reads low before the lag is steady. The staircase reads
     # behind the held levels by its lag and the taps' slow drift, so it is moved onto a settled hold at 0.57 V,
     # the level of the search and the precharge.
-    found = tuning_run(corner, f"tuning_band{code}", [code], [LEAD_LEVEL] + CURVE_LEVELS)
-    anchor = tuning_run(corner, f"anchor_band{code}", [code], [ANCHOR_LEVEL])[code, ANCHOR_LEVEL]
-    shift = anchor - found[code, ANCHOR_LEVEL]
-    say(f"anchor_band{code}_shift_mhz", shift / 1e6)
-    rows = ["band,vctrl_v,freq_hz"] + [f"{code},{level:.3f},{found[code, level] + shift:.6e}" for level in CURVE_LEVELS]
-    path = corner.folder / f"tuning_band{code}.csv"
-    path.write_text("\n".join(rows) + "\n")
-    return fit.load_tuning(path)
+    # the staircase and the anchor start 8 ns after the kick, where the oscillator runs within about 1 MHz of
+    # its frequency at 14 ns, since the varactor lag, not the start, sets the curve's gain
+    codes = list(codes)
+    found = tuning_run(corner, "tuning_bands", codes, [LEAD_LEVEL] + CURVE_LEVELS, CURVE_SETTLE_S)
+    anchors = tuning_run(corner, "anchor_bands", codes, [ANCHOR_LEVEL], CURVE_SETTLE_S)
+    curves = {}
+    for code in codes:
+        shift = anchors[code, ANCHOR_LEVEL] - found[code, ANCHOR_LEVEL]
+        say(f"anchor_band{code}_shift_mhz", shift / 1e6)
+        rows = ["band,vctrl_v,freq_hz"] + [f"{code},{level:.3f},{found[code, level] + shift:.6e}"
+                                           for level in CURVE_LEVELS]
+        path = corner.folder / f"tuning_band{code}.csv"
+        path.write_text("\n".join(rows) + "\n")
+        curves.update(fit.load_tuning(path))
+    return curves
 
 
 def oscillator_tuning(corner, low, high):
@@ -139,10 +147,7 @@ def oscillator_tuning(corner, low, high):
         if not codes:
             raise SimulationError(f"no band reaches {low / 1e9:g} to {high / 1e9:g} GHz in the band search")
     say("bands_measured", len(codes))
-    curves = {}
-    for code in codes:
-        curves.update(held_tuning(corner, code))
-    return curves
+    return held_tuning(corner, codes)
 
 
 def pump_bench(corner):
