@@ -51,25 +51,28 @@ rvco_en en_src vco_en 1k
 * drift between the oscillator and the reference.
 .param edge=30p first=0.5n shift1=0 shift2=0
 .param launch0={first + 4*period}
-.param launch1={first + 10*period + shift1}
-.param launch2={first + 16*period + shift2}
-vref0 ref_a 0 pulse(0 {vdd} {first} {edge} {edge} {period/2 - edge} {period} 7)
-vref1 ref_b ref_a pulse(0 {vdd} {launch1 - 3*period} {edge} {edge} {period/2 - edge} {period} 6)
-vref2 ref_c ref_b pulse(0 {vdd} {launch2 - 3*period} {edge} {edge} {period/2 - edge} {period} 5)
+.param launch1={first + 6*period + shift1}
+.param launch2={first + 8*period + shift2}
+vref0 ref_a 0 pulse(0 {vdd} {first} {edge} {edge} {period/2 - edge} {period} 6)
+vref1 ref_b ref_a pulse(0 {vdd} {launch1} {edge} {edge} {period/2 - edge} {period} 2)
+vref2 ref_c ref_b pulse(0 {vdd} {launch2} {edge} {edge} {period/2 - edge} {period} 2)
 rref ref_c ref 100
 
 * div_en and restart from logic edges
 * div_en rises on the logic edge at the first reference edge and restart one logic cycle later.
-* Restart then falls two reference periods after each rise, earlier than the logic can, to keep the
-* run short, and stays low for one logic cycle as the realign gives it. Only its rise is measured.
+* Restart then falls a period and 0.8 ns after each rise, past the first fb edge that it launches, and
+* rises again on the reference edge two periods after its last launch, to keep the run short. Its low
+* time of 1.6 ns or more is shorter than the logic's cycle, which is enough because the retime clears
+* run, and with it div8, without a clock. Only the rise is measured.
 .param rise0={launch0 + edge/2 + logic_delay - logic_ramp/2}
 .param rise1={launch1 + edge/2 + logic_delay - logic_ramp/2}
 .param rise2={launch2 + edge/2 + logic_delay - logic_ramp/2}
+.param high={period + 0.8n}
 .param div_rise={first + edge/2 + logic_delay - logic_ramp/2}
 vdiv_en div_en 0 pwl(0 0 {div_rise} 0 {div_rise + logic_ramp} {vdd})
 vrestart restart 0 pwl(0 0 {rise0} 0 {rise0 + logic_ramp} {vdd}
-+ {rise0 + 2*period} {vdd} {rise0 + 2*period + logic_ramp} 0 {rise1} 0 {rise1 + logic_ramp} {vdd}
-+ {rise1 + 2*period} {vdd} {rise1 + 2*period + logic_ramp} 0 {rise2} 0 {rise2 + logic_ramp} {vdd})
++ {rise0 + high} {vdd} {rise0 + high + logic_ramp} 0 {rise1} 0 {rise1 + logic_ramp} {vdd}
++ {rise1 + high} {vdd} {rise1 + high + logic_ramp} 0 {rise2} 0 {rise2 + logic_ramp} {vdd})
 xwire_div_en div_en vss cparasitic c=20f
 xwire_restart restart vss cparasitic c=20f
 
@@ -90,25 +93,25 @@ ikick xtop.lb xtop.la pulse(0 0.5m 10p 10p 10p 100p 1)
 set steps = 0
 
 * oscillator and reference periods, dividers running
-tran 10p 8n 0 1n
+tran 10p 6n 0 1n
 let vl = v(vdd)[0]
 let half = vl/2
-meas tran osc_a when v(xtop.vop)=v(xtop.von) rise=30
-meas tran osc_b when v(xtop.vop)=v(xtop.von) rise=70
+meas tran osc_a when v(xtop.vop)=v(xtop.von) rise=20
+meas tran osc_b when v(xtop.vop)=v(xtop.von) rise=50
 meas tran ref_a when v(ref)=half rise=1
-meas tran ref_b when v(ref)=half rise=3
-let clk_period = 4*(osc_b - osc_a)/40
-let ref_period = (ref_b - ref_a)/2
+meas tran ref_b when v(ref)=half rise=2
+let clk_period = 4*(osc_b - osc_a)/30
+let ref_period = ref_b - ref_a
 let n = $steps + length(time)
 set steps = $&n
 
 * shifts for steps of a third of clk25, net of the drift between restarts
-let drift = 6*ref_period/clk_period
+let drift = 2*ref_period/clk_period
 let frac1 = 1/3 - drift
 let frac2 = 2/3 - 2*drift
 let shift1 = clk_period*(frac1 - floor(frac1))
 let shift2 = clk_period*(frac2 - floor(frac2))
-let stop_time = ref_a + 17*ref_period + shift2 + 1.5n
+let stop_time = ref_a + 9*ref_period + shift2 + 1.5n
 set value1 = $&shift1
 set value2 = $&shift2
 set half_level = $&half

@@ -25,16 +25,17 @@ vsel1 vsel1 0 0
 .param logic_cycle={4*ref_period}
 
 * sequence in logic cycles
-* The counts are those of rtl/standby_controller.sv and rtl/sequencer.sv. Wake: prech, cp_en and
-* vwin_en at the wake edge, div_en once the 24-cycle precharge register has counted down, restart
-* one cycle later and ready one after that. The sequencer leaves its wait state on ready, and prech
-* falls on the cycle after. Entry: ready falls one cycle after the request and every enable on the
-* next. The entry is placed as early as the controller allows after the release, with lock taken
-* as given, to keep the run short.
-.param wake_cycle=0 divide_cycle=25 restart_cycle=26 release_cycle=29 entry_cycle=31
+* Cycle 0 is the wake edge, the third logic edge after the standby pin, and the counts are those of
+* rtl/standby_controller.sv with the 20-cycle precharge register of rtl/registers.sv. Wake: prech,
+* cp_en and vwin_en at cycle 0, div_en and ready at 19, restart at 20, and prech falls at 21 as the
+* timer ends with the sequencer already active. Entry: ready falls one cycle after the request and
+* every enable on the next. The request is placed on the first cycle after release, with lock taken
+* as given, which is the earliest entry the controller allows.
+.param wake_cycle=0 divide_cycle=19 restart_cycle=20 release_cycle=21 entry_cycle=23
 * The logic raises vco_en with prech. It is held back to one cycle before div_en, so that the
-* precharge keeps its long steps with the oscillator's tail off.
-.param oscillator_cycle=24
+* precharge keeps its long steps with the oscillator's tail off. The oscillator then reaches its
+* full swing before div_en, so the stress of the divider chain is taken from a settled oscillator.
+.param oscillator_cycle=18
 .param wake_at={logic_zero + wake_cycle*logic_cycle}
 .param oscillator_at={logic_zero + oscillator_cycle*logic_cycle}
 .param divide_at={logic_zero + divide_cycle*logic_cycle}
