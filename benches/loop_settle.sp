@@ -26,7 +26,7 @@ rref ref_src ref 100
 vguide guide 0 pulse(0 1 {@TREF0@-120e-12} 60p 60p {@TREF@/2-60e-12} @TREF@)
 
 xbias 0 0 cp_en 0 icp 0 0 0 0 0 0 vpl vpm vph vvar vbank vbg vcc vdd vss bias
-xpfd ref fb cp_en up upb dn dnb near vdd vss pfd
+xpfd ref fb cp_en prech up upb dn dnb near vdd vss pfd
 xpump up upb dn dnb cp_en prech vsel0 vsel1 icp vpl vpm vph cp drv vdd vss chargepump
 xfilter cp vctrl drv prech vdd vss loopfilter
 xwire_vctrl vctrl vss cparasitic c=8f

@@ -33,7 +33,7 @@ xfn fb fba 0 0 sg13_lv_nmos w=1u l=0.13u
 xfp fb fba vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * detector loaded by the pump and filter, cp held at the middle tap
-xpfd ref fb enp up upb dn dnb near vdd 0 pfd
+xpfd ref fb enp prech up upb dn dnb near vdd 0 pfd
 xcp up upb dn dnb en prech vsel0 vsel1 icp vpl vpm vph cp drv vdd 0 chargepump
 xlf cp vctrl drv prech vdd 0 loopfilter
 vcp cp 0 0.57

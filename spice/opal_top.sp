@@ -6,7 +6,7 @@ xbias vco_en div_en cp_en vwin_en icp ivco idiv1 idiv2 iconv ibuf ivwin vpl vpm 
 + vcc vdd vss bias
 
 * detector, pump and filter
-xpfd ref fb cp_en up upb dn dnb near vdd vss pfd
+xpfd ref fb cp_en prech up upb dn dnb near vdd vss pfd
 xpump up upb dn dnb cp_en prech vsel0 vsel1 icp vpl vpm vph cp drv vdd vss chargepump
 xfilter cp vctrl drv prech vdd vss loopfilter
 xwin vctrl vwin_en ivwin vpl vph vlo vhi vdd vss vwin

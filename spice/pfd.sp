@@ -1,4 +1,4 @@
-.subckt pfd ref fb en up upb dn dnb near vdd vss
+.subckt pfd ref fb en prech up upb dn dnb near vdd vss
 
 * input buffers
 xri1 refb ref vss vss sg13_lv_nmos w=1u l=0.13u  $ same buffer on both inputs; twice the minimum area halves the delay mismatch
@@ -9,6 +9,15 @@ xfi1 fbb fb vss vss sg13_lv_nmos w=1u l=0.13u
 xfi2 fbb fb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xfi3 fclk fbb vss vss sg13_lv_nmos w=2u l=0.13u
 xfi4 fclk fbb vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* detector enable, en and not prech
+xpe1 enx en vss vss sg13_lv_nmos w=0.5u l=0.13u  $ static while the loop runs, so minimum drive
+xpe2 enx en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpe3 act enx vss vss sg13_lv_nmos w=1u l=0.13u  $ nor, holds the flops in reset while prech is high
+xpe4 act prech vss vss sg13_lv_nmos w=1u l=0.13u
+xpe5 ap1 enx vdd vdd sg13_lv_pmos w=2u l=0.13u  $ act rises within about 0.1 ns of prech's fall, well before the next edges
+xpe6 act prech ap1 vdd sg13_lv_pmos w=2u l=0.13u
+xpe7 ap1 enx vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while enx is high
 
 * up flop
 xua1 una rst vdd vdd sg13_lv_pmos w=1u l=0.13u  $ precharge path of the sense node
@@ -40,15 +49,15 @@ xdk2 dy dq vss vss sg13_lv_nmos w=0.22u l=0.5u  $ weak keeper
 xdq1 dq dy vss vss sg13_lv_nmos w=1.5u l=0.13u  $ as the up flop
 xdq2 dq dy vdd vdd sg13_lv_pmos w=3u l=0.13u
 
-* reset: both flops up, or en low; one gate from the flops' own nodes, so the pulse is three stages long
-xra1 rst en rn2 vss sg13_lv_nmos w=2u l=0.13u  $ oai21, clears the reset once either flop falls
+* reset: both flops up, or act low; one gate from the flops' own nodes, so the pulse is three stages long
+xra1 rst act rn2 vss sg13_lv_nmos w=2u l=0.13u  $ oai21, clears the reset once either flop falls
 xra2 rn2 uy vss vss sg13_lv_nmos w=2u l=0.13u
 xra3 rn2 dy vss vss sg13_lv_nmos w=2u l=0.13u
 xra4 rn1 dy vdd vdd sg13_lv_pmos w=4u l=0.13u  $ two series pairs in opposite order, so either flop's edge sees the same gate
 xra5 rst uy rn1 vdd sg13_lv_pmos w=4u l=0.13u
 xra6 rn3 uy vdd vdd sg13_lv_pmos w=4u l=0.13u
 xra7 rst dy rn3 vdd sg13_lv_pmos w=4u l=0.13u
-xra8 rst en vdd vdd sg13_lv_pmos w=1u l=0.13u  $ holds both flops in reset while en is low
+xra8 rst act vdd vdd sg13_lv_pmos w=1u l=0.13u  $ holds both flops in reset while act is low
 xra9 rn1 dy vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while dy is high
 xra10 rn3 uy vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while uy is high
 
@@ -159,12 +168,12 @@ xf63 fqb f3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xf64 fqb fq vdd vdd sg13_lv_pmos w=1u l=0.13u
 xf65 f6n fq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while fq is low
 
-* near output: en low clears it
-xno1 nearb fq non1 vss sg13_lv_nmos w=1u l=0.13u  $ nand with en
-xno2 non1 en vss vss sg13_lv_nmos w=1u l=0.13u
+* near output: act low clears it
+xno1 nearb fq non1 vss sg13_lv_nmos w=1u l=0.13u  $ nand with act
+xno2 non1 act vss vss sg13_lv_nmos w=1u l=0.13u
 xno3 nearb fq vdd vdd sg13_lv_pmos w=1u l=0.13u
-xno4 nearb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xno5 non1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while en is low
+xno4 nearb act vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno5 non1 act vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while act is low
 xso1 near nearb vss vss sg13_lv_nmos w=1u l=0.13u  $ drives the wire to the logic
 xso2 near nearb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
@@ -172,6 +181,7 @@ xso2 near nearb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xw1 rclk vss cparasitic c=2f
 xw2 fclk vss cparasitic c=2f
 xw3 rst vss cparasitic c=3f
+xw9 act vss cparasitic c=2f
 xw4 up vss cparasitic c=5f
 xw5 upb vss cparasitic c=5f
 xw6 dn vss cparasitic c=5f
