@@ -665,13 +665,13 @@ def bounded(name, settle):
 WAKE_STARTS = (0.0, 0.84)
 
 
-def relock(loop, curve, schedule, offsets, level, precharge):
+def relock(loop, curve, schedule, offsets, level, precharge, delay):
     # standby may leave the filter anywhere, so the wake deck's two starting levels are both taken
     return max(model.relock_time(loop, curve, schedule, offsets, standby_vctrl=start, precharge_level=level,
-                                 precharge_time=precharge) for start in WAKE_STARTS)
+                                 precharge_time=precharge, logic_delay=delay) for start in WAKE_STARTS)
 
 
-def cold_lock(loop, tuning, target, schedule, offsets, level):
+def cold_lock(loop, tuning, target, schedule, offsets, level, delay):
     # the search holds vctrl at the precharge level, so the band it keeps is the nearest there
     band = fit.choose_band(tuning, target)[0]
     curve = fit.curve(tuning, band)
@@ -685,7 +685,8 @@ def cold_lock(loop, tuning, target, schedule, offsets, level):
     edge = None
     if band in (0, 7) and abs(count - schedule.target) > schedule.end_margin:
         edge = fit.WINDOW[1] if count < schedule.target else fit.WINDOW[0]
-    return model.cold_lock_time(loop, curve, schedule, offsets, level, windows=windows, edge_level=edge)
+    return model.cold_lock_time(loop, curve, schedule, offsets, level, windows=windows, edge_level=edge,
+                                logic_delay=delay)
 
 
 def model_bench(corner):
@@ -724,6 +725,7 @@ def model_bench(corner):
     offsets = first_edge_offsets(corner)
     schedule = model.Schedule.from_rtl()
     edges = schedule.wake_edges()
+    delay = model.logic_delay(corner.vdd)
     say("precharge_register_cycles", schedule.precharge)
     say("precharge_hold_ns", (edges["prech_fall"] - edges["prech"]) * model.LOGIC_DIVIDE / FREF * 1e9)
     for edge in (9.75e9, 10.0e9, 10.25e9):
@@ -731,9 +733,9 @@ def model_bench(corner):
         curve = fit.curve(tuning, edge_band)
         edge_loop = dataclasses.replace(loop, kvco_hz_per_v=fit.gain(tuning, edge_band, edge_vlock), fref=edge / N)
         say("relock_us", bounded("relock", lambda: relock(edge_loop, curve, schedule, offsets, level,
-                                                          precharge)) * 1e6)
+                                                          precharge, delay)) * 1e6)
         say("cold_lock_us", bounded("cold lock", lambda: cold_lock(edge_loop, tuning, edge, schedule, offsets,
-                                                                   level)) * 1e6)
+                                                                   level, delay)) * 1e6)
 
     jitter(corner, loop, tuning, band, vlock, loop.reset_delay)
 

@@ -293,13 +293,12 @@ def _reference_edges(loop, ref_edges, n_cycles, enable, first_offset):
     return edges
 
 
-def _detector_events(loop, network, oscillator, state, t, references, cycles_left, mismatch, up=False,
-                     pump_on=-math.inf):
+def _detector_events(loop, network, oscillator, state, t, references, cycles_left, mismatch, pump_on=-math.inf):
     # returns the fb edges, vctrl at each reference edge, and the (reference, fb) edge pairs that set both
-    # flops; the pump's switches stay off before pump_on while the flops follow their inputs
+    # flops; prech holds the flops in reset and the pump's switches off until pump_on
     up_current = loop.icp * (1 + mismatch / 2)
     down_current = loop.icp * (1 - mismatch / 2)
-    down = False
+    up = down = False
     up_time = down_time = t
     reset_at = math.inf
     next_ref = 0
@@ -324,7 +323,7 @@ def _detector_events(loop, network, oscillator, state, t, references, cycles_lef
             t = min(t + crossing, until)
             cycles_left = loop.n
             feedback.append(t)
-            if not down:
+            if not down and t >= pump_on - 1e-15:
                 down, down_time = True, t
                 if up:
                     reset_at = t + loop.reset_delay
@@ -337,7 +336,7 @@ def _detector_events(loop, network, oscillator, state, t, references, cycles_lef
         if until == ref_time:
             ref_vctrl.append(state[2])
             next_ref += 1
-            if not up:
+            if not up and t >= pump_on - 1e-15:
                 up, up_time = True, t
                 if down:
                     reset_at = t + loop.reset_delay
@@ -499,6 +498,14 @@ class Schedule:
                 "lock": decided + self.acquire + self.settle + self.window + 7}
 
 
+def logic_delay(vdd):
+    # the logic's clock-to-output, its Liberty estimate picked by vdd as the first-edge and standby decks pick it
+    return 1.489e-9 if vdd < 1.17 else (0.615e-9 if vdd > 1.23 else 0.945e-9)
+
+
+LOGIC_DELAY = logic_delay(1.2)
+
+
 def precharged(start, level, available, precharge_time):
     # first-order approach to the tap, at the rate that settles the wake deck's span in its precharge time
     if available < 0 or precharge_time < 0:
@@ -509,13 +516,12 @@ def precharged(start, level, available, precharge_time):
     return level + (start - level) * math.exp(-available * rate)
 
 
-def restarted(loop, f_of_vctrl, vctrl, restart, pump_on, phase_offset, stop, mismatch=0.0, step=50e-12):
-    # the filter is held at vctrl until pump_on, a reference edge; div8 leaves reset on the reference edge at
-    # restart, and its first fb edge lands phase_offset after the next one. The up flop is held set until that
-    # edge, since the reference has run with fb stopped, so an early first edge leaves fb a period behind.
+def restarted(loop, f_of_vctrl, vctrl, restart, release, phase_offset, stop, mismatch=0.0, step=50e-12):
+    # the filter is held at vctrl and the detector in reset until prech falls at release; div8 leaves reset on
+    # the reference edge at restart, and its first fb edge lands phase_offset after the next one
     period = 1 / loop.fref
-    if not restart + period <= pump_on < stop:
-        raise ModelError("the pump must start after the first fb edge and before the end of the run")
+    if not restart + period <= release < stop:
+        raise ModelError("prech must fall after the first fb edge and before the end of the run")
     if not abs(phase_offset) < period / 2:
         raise ModelError(f"first fb edge {phase_offset * 1e12:.0f} ps from its reference edge")
     network = _Filter(loop)
@@ -524,20 +530,20 @@ def restarted(loop, f_of_vctrl, vctrl, restart, pump_on, phase_offset, stop, mis
     references = restart + period * np.arange(math.ceil((stop - restart) / period))
     _, cycles_left = oscillator.run(state, 0.0, period + phase_offset, np.inf)
     feedback, ref_vctrl, pairs = _detector_events(loop, network, oscillator, state, restart, references,
-                                                  cycles_left, mismatch, up=True, pump_on=pump_on)
-    pairs = np.array([pair for pair in pairs if max(pair) >= pump_on - 1e-15]).reshape(-1, 2)
+                                                  cycles_left, mismatch, pump_on=release)
+    pairs = np.array(pairs).reshape(-1, 2)
     return Trace(pairs[:, 0], pairs[:, 1] - pairs[:, 0], np.array(ref_vctrl), np.array(feedback))
 
 
 def wake(loop, f_of_vctrl, schedule, phase_offset=0.0, standby_vctrl=0.57, precharge_level=0.57,
-         precharge_time=0.3e-6, duration=3e-6, mismatch=0.0):
+         precharge_time=0.3e-6, duration=3e-6, mismatch=0.0, logic_delay=LOGIC_DELAY):
     # from the standby pin's fall at t = 0, just after a logic edge, so that logic edge k comes at k cycles
     edges = schedule.wake_edges()
     cycle = LOGIC_DIVIDE / loop.fref
     held = precharged(standby_vctrl, precharge_level, (edges["prech_fall"] - edges["prech"]) * cycle,
                       precharge_time)
-    return restarted(loop, f_of_vctrl, held, edges["restart"] * cycle, edges["prech_fall"] * cycle, phase_offset,
-                     duration, mismatch)
+    return restarted(loop, f_of_vctrl, held, edges["restart"] * cycle, edges["prech_fall"] * cycle + logic_delay,
+                     phase_offset, duration, mismatch)
 
 
 def relock_time(loop, f_of_vctrl, schedule, phase_offsets, tolerance=5e-12, **wake_options):
@@ -548,7 +554,7 @@ def relock_time(loop, f_of_vctrl, schedule, phase_offsets, tolerance=5e-12, **wa
 
 
 def cold_lock_time(loop, f_of_vctrl, schedule, phase_offsets, level=0.57, windows=SEARCH_WINDOWS, edge_level=None,
-                   settle_span=3e-6, tolerance=5e-12):
+                   settle_span=3e-6, tolerance=5e-12, logic_delay=LOGIC_DELAY):
     # from the release of reset, just after a reference edge, so the first logic edge comes two periods later;
     # the search holds vctrl at the tap, and an end band's edge window leaves it at the window edge
     if len(phase_offsets) == 0:
@@ -560,7 +566,7 @@ def cold_lock_time(loop, f_of_vctrl, schedule, phase_offsets, level=0.57, window
         return (LOGIC_DIVIDE * edge - LOGIC_DIVIDE // 2) * period
 
     held = level if edge_level is None else edge_level
-    release = at(edges["prech_fall"])
+    release = at(edges["prech_fall"]) + logic_delay
     settled = max(settling_time(restarted(loop, f_of_vctrl, held, at(edges["restart"]), release, offset,
                                           release + settle_span), tolerance)
                   for offset in phase_offsets)

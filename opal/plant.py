@@ -94,7 +94,8 @@ class Plant:
     # the analog side of the loop, advanced one reference period at a time: the reference's
     # rising edge starts each period, and the logic's outputs change only on those edges
 
-    def __init__(self, curves, reference_hz, near_window, first_edge, loop=None, vdd=1.2, step=100e-12):
+    def __init__(self, curves, reference_hz, near_window, first_edge, loop=None, vdd=1.2, step=100e-12,
+                 logic_delay=None):
         # near_window is (lead, lag) in seconds; first_edge is the first fb edge after restart, from the
         # reference edge that follows restart's own
         if not curves:
@@ -107,6 +108,8 @@ class Plant:
         self.near_window = tuple(near_window)
         self.first_edge = first_edge
         self.first_fb_at = None
+        self.logic_delay = model.logic_delay(vdd) if logic_delay is None else logic_delay
+        self.released_at = -math.inf
         self.loop = loop or model.Loop(fref=reference_hz)
         self.network = model._Filter(self.loop)
         self.vdd = vdd
@@ -175,6 +178,9 @@ class Plant:
 
     def apply(self, controls):
         was_running = self.oscillating()
+        if self.controls.prech and not controls.prech:
+            # prech falls the logic's clock-to-output after this reference edge, which the detector misses
+            self.released_at = self.time + self.logic_delay
         self.controls = controls
         if not self.oscillating():
             self.fb = False
@@ -185,7 +191,7 @@ class Plant:
             # and the measured offset
             self.cycles_left = math.inf
             self.first_fb_at = self.time + self.reference_period + self.first_edge
-        if not controls.cp_en:
+        if not controls.cp_en or controls.prech:
             self.up = self.down = False
             self.reset_at = math.inf
             self.near_at = math.inf
@@ -243,7 +249,7 @@ class Plant:
 
     def _detector_edge(self, time, reference):
         events = []
-        if not self.controls.cp_en:
+        if not self.controls.cp_en or self.controls.prech or time < self.released_at:
             return events
         if reference:
             self.last_ref = time

@@ -313,54 +313,68 @@ def test_precharge_approaches_its_tap_at_the_wake_deck_rate():
 
 # restart and the first fb edge
 
-def restart_errors(offset, ratio=0.0):
+def restart_errors(offset, ratio=0.0, release=4 * TREF + 1e-9):
     curve = constant(PLAN.n * PLAN.fref * (1 + ratio))
-    trace = model.restarted(PLAN, curve, 0.57, 0.0, 4 * TREF, offset, 30 * TREF)
-    return trace
+    return model.restarted(PLAN, curve, 0.57, 0.0, release, offset, 30 * TREF)
 
 
 def test_a_late_first_edge_is_a_lag():
     trace = restart_errors(150e-12)
-    assert trace.time[0] == pytest.approx(4 * TREF)
+    assert trace.time[0] == pytest.approx(5 * TREF)
     assert trace.phase_error[0] == pytest.approx(150e-12, abs=1e-16)
 
 
-def test_an_early_first_edge_inside_the_reset_pulse_is_a_lead():
-    # the reference edge after the first fb edge falls inside the reset pulse and is lost
-    trace = restart_errors(-50e-12)
-    assert trace.phase_error[0] == pytest.approx(-50e-12, abs=1e-16)
+@pytest.mark.parametrize("offset", [-50e-12, -300e-12, -800e-12])
+def test_an_early_first_edge_is_a_lead(offset):
+    # the flops leave reset between the edge pairs, so the next reference edge pairs with its own fb edge
+    trace = restart_errors(offset)
+    assert trace.time[0] == pytest.approx(5 * TREF)
+    assert trace.phase_error[0] == pytest.approx(offset, abs=1e-16)
 
 
-def test_an_early_first_edge_past_the_reset_pulse_is_a_period_late():
-    # the up flop held since the precharge is reset by the first fb edge, so the next reference edge
-    # pairs with the fb edge a period later
-    trace = restart_errors(-300e-12)
-    assert trace.phase_error[0] == pytest.approx(TREF - 300e-12, abs=1e-16)
+@pytest.mark.parametrize("offsets", [(-400e-12, 600e-12), (600e-12, -400e-12)])
+def test_the_release_anywhere_between_the_pairs_reads_the_same(offsets):
+    for offset in offsets:
+        errors = [restart_errors(offset, release=4 * TREF + delay).phase_error[0] for delay in (0.7e-9, 1.5e-9)]
+        assert errors == pytest.approx([offset, offset], abs=1e-16)
+
+
+def test_a_release_before_a_late_edge_reads_a_period_early():
+    # the late fb edge sets the dn flop alone, and the next reference edge pairs with it
+    trace = restart_errors(300e-12, release=4 * TREF + 100e-12)
+    assert trace.phase_error[0] == pytest.approx(300e-12 - TREF, abs=1e-16)
 
 
 def test_fb_runs_free_from_restart_to_the_pump():
-    # the first fb edge comes a period and the offset after restart, then three fast periods before the pump
+    # the first fb edge comes a period and the offset after restart, then four fast periods before the first pair
     ratio = 2e-3
     trace = restart_errors(100e-12, ratio)
     drift = TREF / (1 + ratio) - TREF
-    assert trace.phase_error[0] == pytest.approx(100e-12 + 3 * drift, abs=1e-15)
-    assert trace.phase_error[0] < 100e-12 - 15e-12
+    assert trace.phase_error[0] == pytest.approx(100e-12 + 4 * drift, abs=1e-15)
+    assert trace.phase_error[0] < 100e-12 - 20e-12
 
 
-def test_restart_refuses_a_pump_before_the_first_edge_or_an_offset_past_half_a_period():
+def test_restart_refuses_a_release_before_the_first_edge_or_an_offset_past_half_a_period():
     curve = constant(PLAN.n * PLAN.fref)
     with pytest.raises(ModelError):
-        model.restarted(PLAN, curve, 0.57, 0.0, 0.0, 0.0, 30 * TREF)
+        model.restarted(PLAN, curve, 0.57, 0.0, 0.5 * TREF, 0.0, 30 * TREF)
     with pytest.raises(ModelError):
-        model.restarted(PLAN, curve, 0.57, 0.0, 4 * TREF, 0.6 * TREF, 30 * TREF)
+        model.restarted(PLAN, curve, 0.57, 0.0, 4 * TREF + 1e-9, 0.6 * TREF, 30 * TREF)
 
 
 # wake
 
-def test_wake_starts_the_pump_at_the_fall_of_prech():
+def test_wake_pairs_from_the_reference_edge_after_the_fall_of_prech():
     trace = model.wake(PLAN, model.linear_curve(PLAN), SCHEDULE, 0.0, precharge_time=200e-9, duration=1e-6)
-    assert trace.time[0] == pytest.approx(28 * CYCLE)
-    assert model.settling_time(trace) == pytest.approx(28 * CYCLE)
+    assert trace.time[0] == pytest.approx(28 * CYCLE + TREF)
+    assert model.settling_time(trace) == pytest.approx(28 * CYCLE + TREF)
+
+
+@pytest.mark.parametrize("offsets", [(-500e-12, 400e-12), (400e-12, -500e-12)])
+def test_wake_reads_either_sign_of_the_first_edge(offsets):
+    for offset in offsets:
+        trace = model.wake(PLAN, model.linear_curve(PLAN), SCHEDULE, offset, precharge_time=200e-9, duration=1e-6)
+        assert trace.phase_error[0] == pytest.approx(offset, abs=1e-12)
 
 
 @pytest.mark.parametrize("offset_hz", [115e6, -115e6])
@@ -472,3 +486,8 @@ def test_edge_offsets_refuse_a_missing_or_garbled_line(text):
     from opal import characterise
     with pytest.raises(characterise.SimulationError):
         characterise.edge_offsets(text)
+
+
+def test_logic_delay_follows_the_supply():
+    assert [model.logic_delay(vdd) for vdd in (1.08, 1.2, 1.32)] == [1.489e-9, 0.945e-9, 0.615e-9]
+    assert model.LOGIC_DELAY == 0.945e-9

@@ -235,7 +235,7 @@ def test_cases_copy_the_deck_figures_behind_a_generator_line(tmp_path, monkeypat
     assert read_first_edge(target) == pytest.approx((-8e-12, 35.5e-12))
 
 
-def first_pump_period(offset):
+def first_pump_periods(offset, pumped=2):
     # band 3 runs at exactly 32 reference periods, so only the first edge's offset sets the pulses
     reference = band_frequency(3, 0.57) / 32
     plant = make_plant(offset, reference_hz=reference)
@@ -246,13 +246,18 @@ def first_pump_period(offset):
         plant.period(held)
     for _ in range(4):
         plant.period(running(prech=True))
-    plant.period(running())
+    for _ in range(pumped):
+        plant.period(running())
     return plant.vctrl - 0.57
 
 
-def test_detector_reads_an_early_first_edge_a_period_late():
-    # the up flop is held through the precharge, so an edge early by more than the reset pulse pumps up
-    # for most of a period, and one inside the reset pulse loses the reference edge and pumps down
-    early, late, inside = (first_pump_period(offset) for offset in (-300e-12, 100e-12, -50e-12))
-    assert late > 0 and early > 10 * late
-    assert inside < 0
+@pytest.mark.parametrize("offsets", [(-300e-12, 100e-12), (100e-12, -300e-12)])
+def test_detector_starts_clean_at_the_fall_of_prech(offsets):
+    # the reference edge on which prech falls and the fb edge beside it are missed; an early edge then sets
+    # the dn flop before the next reference edge, and a late one pumps up only after it
+    first = {offset: first_pump_periods(offset, pumped=1) for offset in offsets}
+    second = {offset: first_pump_periods(offset) for offset in offsets}
+    assert first[100e-12] == pytest.approx(0.0, abs=1e-9)
+    assert first[-300e-12] < -0.03
+    assert second[100e-12] > 0.01
+    assert second[-300e-12] < first[-300e-12]

@@ -19,6 +19,7 @@ OUTPUTS = ("rdata", "bank", "vco_en", "div_en", "cp_en", "vwin_en", "prech", "vs
 ENABLES = ("vco_en", "div_en", "cp_en", "vwin_en")
 # four logic cycles of near low, two of synchroniser and one of register, and the flag's own period
 PHASE_LOSS_PERIODS = 4 * 7 + 1
+SUPPLIES = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
 
 
 SCHEDULE = Schedule.from_rtl(ROOT / "rtl")
@@ -29,11 +30,10 @@ def curves(corner):
 
 
 def plant(corner, reference_hz):
-    # an early first fb edge is the harder case, since the up flop held through the precharge can read
-    # it a period late, so the plant takes the earliest that the first-edge deck measured
+    # the detector starts clean at the fall of prech, so the first edge farther from its reference edge is taken
     near = read_near(CASES / f"near_{corner}.csv")
-    earliest, _ = read_first_edge(CASES / f"first_edge_{corner}.csv")
-    return Plant(curves(corner), reference_hz, near, earliest)
+    first_edge = max(read_first_edge(CASES / f"first_edge_{corner}.csv"), key=abs)
+    return Plant(curves(corner), reference_hz, near, first_edge, vdd=SUPPLIES[corner])
 
 
 def figure(name, value):
