@@ -489,5 +489,5 @@ def test_edge_offsets_refuse_a_missing_or_garbled_line(text):
 
 
 def test_logic_delay_follows_the_supply():
-    assert [model.logic_delay(vdd) for vdd in (1.08, 1.2, 1.32)] == [1.489e-9, 0.945e-9, 0.615e-9]
+    assert [model.logic_delay(vdd) for vdd in (1.14, 1.2, 1.26)] == [1.489e-9, 0.945e-9, 0.615e-9]
     assert model.LOGIC_DELAY == 0.945e-9

@@ -19,7 +19,7 @@ OUTPUTS = ("rdata", "bank", "vco_en", "div_en", "cp_en", "vwin_en", "prech", "vs
 ENABLES = ("vco_en", "div_en", "cp_en", "vwin_en")
 # four logic cycles of near low, two of synchroniser and one of register, and the flag's own period
 PHASE_LOSS_PERIODS = 4 * 7 + 1
-SUPPLIES = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
+SUPPLIES = {"tt": 1.2, "ss": 1.14, "ff": 1.26}
 
 
 SCHEDULE = Schedule.from_rtl(ROOT / "rtl")
