@@ -9,17 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from opal.measure import MeasureError, frequency, load_wrdata  # noqa: E402
 
 BANDS = range(8)
+WINDOW_V = 0.02
 VCTRL_LOW = 0.30
 VCTRL_HIGH = 0.84
-END_LEVELS = ("0.30", "0.84")
-# each band end is read over the last 2 ns of a 10 ns hold, once the start-up drift has died away
-END_READ_S = (8e-9, 10e-9)
-# band 0's staircase: settled at its first level for 10 ns, then 20 mV steps held 4 ns, each read over its last 2 ns
-STAIR_LEVELS = np.round(0.22 + 0.02 * np.arange(32), 3)
-STAIR_SETTLE_S = 10e-9
-STAIR_STEP_S = 4e-9
-STAIR_READ_S = 2e-9
-STAIR_TOLERANCE_V = 0.005
+HOLD_S = 1.5e-9
 # the .ic kick is no state the circuit meets, so stress is read once it has died away
 STRESS_SETTLE_S = 2e-9
 # the kick's decay still lifts vce for several ns, and the band runs' hbts are read from 3 ns on
@@ -59,63 +52,57 @@ HBTS = {
     "xq5": ("vcc", "outp"), "xq6": ("vcc", "outn"), "xq7": ("c7", "e7"), "xq8": ("c8", "e8"),
     "xq9": ("pm", "e9"), "xq10": ("dm", "e10"), "xq11": ("e", "e11"), "xq12": ("e", "e12"),
 }
-HBT_CASES = ([(f"hbt_end{band}_{level}.txt", BAND_SETTLE_S) for band in BANDS for level in END_LEVELS]
-             + [("hbt_stair.txt", BAND_SETTLE_S)]
-             + [(f"hbt_v{v}_c{c}.txt", STRESS_SETTLE_S) for v in (0, 1) for c in (0, 7)])
+HBT_CASES = [(f"hbt_band{band}.txt", BAND_SETTLE_S) for band in BANDS] + [
+    (f"hbt_v{v}_c{c}.txt", STRESS_SETTLE_S) for v in (0, 1) for c in (0, 7)
+]
 
 
-def band_end(path):
+def window_edges(time, vctrl):
+    # the 1 kohm drive leaves rf ripple on vctrl, so smooth it over 200 ps first
+    step = np.median(np.diff(time))
+    points = max(1, int(round(200e-12 / step)))
+    smooth = np.convolve(vctrl, np.ones(points) / points, mode="same")
+    levels = np.arange(VCTRL_LOW, VCTRL_HIGH + WINDOW_V / 2, WINDOW_V)
+    late = time > HOLD_S
+    edges = []
+    for level in levels:
+        reached = np.nonzero(late & (smooth >= level))[0]
+        if reached.size == 0:
+            raise MeasureError(f"vctrl never reaches {level:.2f} V")
+        edges.append(time[reached[0]])
+    return levels, np.array(edges)
+
+
+def tuning_curve(path):
     data = load_wrdata(path)
-    if data.shape[1] < 4:
-        raise MeasureError(f"{path}: expected vdiff, la and vout")
-    time = data[:, 0]
-    if time[-1] < END_READ_S[1] * (1 - 1e-6):
-        raise MeasureError(f"{path}: ends at {time[-1] * 1e9:.2f} ns, before its reading")
-    freq = frequency(time, data[:, 1], 0.0, *END_READ_S)
-    late = time > BAND_SETTLE_S
-    tank = (data[late, 2].max() - data[late, 2].min()) / 2
-    output = (data[late, 3].max() - data[late, 3].min()) / 4
-    return freq, tank, output
-
-
-def staircase(path):
-    data = load_wrdata(path)
-    if data.shape[1] < 3:
-        raise MeasureError(f"{path}: expected vdiff and vctrl")
+    if data.shape[1] < 5:
+        raise MeasureError(f"{path}: expected vdiff, vt, la and vout")
     time, vdiff, vctrl = data[:, 0], data[:, 1], data[:, 2]
-    ends = STAIR_SETTLE_S + STAIR_STEP_S * np.arange(STAIR_LEVELS.size)
-    freqs = []
-    for level, end in zip(STAIR_LEVELS, ends):
-        window = (time >= end - STAIR_READ_S) & (time <= end)
-        if not window.any() or time[-1] < end * (1 - 1e-6):
-            raise MeasureError(f"{path}: no reading at {level:.2f} V")
-        held = float(np.mean(vctrl[window]))
-        if abs(held - level) > STAIR_TOLERANCE_V:
-            raise MeasureError(f"{path}: vctrl at {held:.3f} V where the staircase holds {level:.2f} V")
-        freqs.append(frequency(time, vdiff, 0.0, end - STAIR_READ_S, end))
-    return STAIR_LEVELS, np.array(freqs)
+    levels, edges = window_edges(time, vctrl)
+    centres = levels[:-1] + WINDOW_V / 2
+    freqs = np.array([frequency(time, vdiff, 0.0, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    late = time > edges[0]
+    tank = (data[late, 3].max() - data[late, 3].min()) / 2
+    output = (data[late, 4].max() - data[late, 4].min()) / 4
+    return centres, freqs, tank, output
 
 
-def stair_gains(levels, freqs):
-    # steps inside the window only; the staircase's steady lag drops out of each difference
-    inside = (levels[:-1] >= VCTRL_LOW - 1e-9) & (levels[1:] <= VCTRL_HIGH + 1e-9)
-    if not inside.any():
-        raise MeasureError("no staircase step inside the window")
-    centres = ((levels[:-1] + levels[1:]) / 2)[inside]
-    gains = (np.diff(freqs) / np.diff(levels))[inside] / 1e6
-    return centres, gains
-
-
-def overlap_pct(ends):
+def overlap_pct(curves):
     worst = np.inf
-    for a, b in zip(ends[:-1], ends[1:]):
-        low = max(min(a), min(b))
-        high = min(max(a), max(b))
-        step = abs(sum(a) / 2 - sum(b) / 2)
+    for a, b in zip(curves[:-1], curves[1:]):
+        low = max(a.min(), b.min())
+        high = min(a.max(), b.max())
+        step = abs((a.min() + a.max()) / 2 - (b.min() + b.max()) / 2)
         if step <= 0:
             raise MeasureError("two bands share a centre frequency")
         worst = min(worst, 100 * (high - low) / step)
     return worst
+
+
+def gains_mhz_per_v(centres, freqs):
+    local = np.diff(freqs) / np.diff(centres) / 1e6
+    mean = (freqs[-1] - freqs[0]) / (centres[-1] - centres[0]) / 1e6
+    return local, mean
 
 
 def lv_stress(path):
@@ -151,41 +138,35 @@ def hbt_vce(path, settle):
 def main():
     # the run folder: an argument, else the sign-off tool's folder, else here
     os.chdir(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    ends, tanks, outputs = [], [], []
+    rows, curves, gains, means, tanks, outputs = [], [], [], [], [], []
     for band in BANDS:
-        readings = [band_end(f"end{band}_{level}.txt") for level in END_LEVELS]
-        ends.append(tuple(freq for freq, _, _ in readings))
-        tanks += [tank for _, tank, _ in readings]
-        outputs += [output for _, _, output in readings]
-    levels, freqs = staircase("stair.txt")
-    centres, gains = stair_gains(levels, freqs)
+        centres, freqs, tank, output = tuning_curve(f"band{band}.txt")
+        rows += [(band, f"{v:.3f}", f"{f:.6e}") for v, f in zip(centres, freqs)]
+        curves.append(freqs)
+        local, mean = gains_mhz_per_v(centres, freqs)
+        gains.append(local.max())
+        means.append(mean)
+        tanks.append(tank)
+        outputs.append(output)
 
     stress = max(lv_stress(name) for name in STRESS_CASES)
     vce = max(hbt_vce(name, settle)[0] for name, settle in HBT_CASES)
-    f_min = min(min(pair) for pair in ends)
-    f_max = max(max(pair) for pair in ends)
-    means = [(high - low) / (VCTRL_HIGH - VCTRL_LOW) / 1e6 for low, high in ends]
+    f_min = min(c.min() for c in curves)
+    f_max = max(c.max() for c in curves)
 
-    with open("osc_ends.csv", "w", newline="") as handle:
+    with open("osc_tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "freq_hz"])
-        for band, pair in zip(BANDS, ends):
-            writer.writerows((band, level, f"{freq:.6e}") for level, freq in zip(END_LEVELS, pair))
-    with open("osc_steps.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["vctrl_v", "freq_hz"])
-        writer.writerows((f"{level:.3f}", f"{freq:.6e}") for level, freq in zip(levels, freqs))
+        writer.writerows(rows)
 
-    steepest = int(np.argmax(gains))
     print(f"f_min_ghz = {f_min / 1e9:.4f}")
     print(f"f_max_ghz = {f_max / 1e9:.4f}")
-    print(f"overlap_pct = {overlap_pct(ends):.1f}")
+    print(f"overlap_pct = {overlap_pct(curves):.1f}")
     print(f"lv_stress_v = {stress:.4f}")
     print(f"hbt_vce_v = {vce:.3f}")
     print(f"margin_low_pct = {100 * (RANGE_LOW_HZ - f_min) / RANGE_LOW_HZ:.2f}")
     print(f"margin_high_pct = {100 * (f_max - RANGE_HIGH_HZ) / RANGE_HIGH_HZ:.2f}")
-    print(f"kvco_max_mhz_per_v = {gains[steepest]:.0f}")
-    print(f"kvco_max_vctrl_v = {centres[steepest]:.3f}")
+    print(f"kvco_max_mhz_per_v = {max(gains):.0f}")
     print(f"kvco_mean_mhz_per_v = {np.mean(means):.0f}")
     print(f"tank_swing_min_v = {min(tanks):.3f}")
     print(f"tank_swing_max_v = {max(tanks):.3f}")

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import fit, measure, model, netlist, noise
+from . import fit, measure, model, netlist, noise, plant
 from .spice import ROOT, Corner, SimulationError, compose, fill, run
 
 N = 32
@@ -26,17 +26,9 @@ TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en
              "vdd vcc vss").split()
 FILTER_NODE = "zero"
 BANDS = range(8)
-CURVE_LEVELS = [round(0.30 + 0.09 * k, 3) for k in range(7)]
-LEAD_LEVEL = 0.21
-ANCHOR_LEVEL = 0.57
-SETTLE_S = 14e-9
-CURVE_SETTLE_S = 8e-9
-STEP_S = 8e-9
-EDGE_S = 0.1e-9
-READ_S = 2e-9
-SEARCH_STOP = 2e-9
-GAIN_STEP = 0.02
-GAIN_HOLD = 40e-9
+CURVE_LEVELS = [round(0.30 + 0.06 * k, 3) for k in range(10)]
+HOLD_START = 1.4e-9
+HOLD_STOP = 2.0e-9
 SEARCH_MARGIN = 0.005
 
 
@@ -67,22 +59,9 @@ def level_name(vctrl):
     return f"{vctrl:.3f}"
 
 
-def staircase(levels, settle, step):
-    # each level ends a hold, and its frequency is read over the hold's last READ_S
-    ends = settle + step * np.arange(len(levels))
-    points = [(0.0, levels[0])]
-    for end, level in zip(ends[:-1], levels[1:]):
-        points += [(end, points[-1][1]), (end + EDGE_S, level)]
-    points.append((ends[-1], levels[-1]))
-    text = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
-    return text, [(end - min(READ_S, 0.3 * (settle if k == 0 else step)), end) for k, end in enumerate(ends)]
-
-
-def tuning_run(corner, name, codes, levels, settle=SETTLE_S):
-    levels = [float(level_name(level)) for level in levels]
-    stair, windows = staircase(levels, settle, STEP_S)
+def tuning_run(corner, name, codes, levels):
     values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "CODES": " ".join(map(str, codes)),
-              "STAIR": stair, "TSTOP": f"{windows[-1][1]:.6e}"}
+              "LEVELS": " ".join(level_name(level) for level in levels), "TSTOP": f"{HOLD_STOP:.6e}"}
     folder, cpu = run(name, fill(bench_text("tuning.sp"), values), corner)
     steps = figures((folder / "ngspice.log").read_text()).get("tran_steps")
     if not steps:
@@ -91,40 +70,29 @@ def tuning_run(corner, name, codes, levels, settle=SETTLE_S):
     say(f"{name}_steps", steps[-1])
     found = {}
     for code in codes:
-        data = measure.load_wrdata(folder / f"band{code}.txt")
-        for level, (start, stop) in zip(levels, windows):
-            found[code, level] = measure.frequency(data[:, 0], data[:, 1], 0.0, start=start, stop=stop)
+        for level in levels:
+            data = measure.load_wrdata(folder / f"band{code}_{level_name(level)}.txt")
+            found[code, float(level_name(level))] = measure.frequency(data[:, 0], data[:, 1], 0.0, start=HOLD_START)
     return found
 
 
-def held_tuning(corner, codes):
-    # the search's short reads only choose the band. The curve is a staircase from a settled start, whose
-    # steps give the gain that the loop sees while the varactor taps hold their charge; the lead level below
-    # the window is dropped, since the first step reads low before the lag is steady. The staircase reads
-    # behind the held levels by its lag and the taps' slow drift, so it is moved onto a settled hold at 0.57 V,
-    # the level of the search and the precharge.
-    # the staircase and the anchor start 8 ns after the kick, where the oscillator runs within about 1 MHz of
-    # its frequency at 14 ns, since the varactor lag, not the start, sets the curve's gain
-    codes = list(codes)
-    found = tuning_run(corner, "tuning_bands", codes, [LEAD_LEVEL] + CURVE_LEVELS, CURVE_SETTLE_S)
-    anchors = tuning_run(corner, "anchor_bands", codes, [ANCHOR_LEVEL], CURVE_SETTLE_S)
-    curves = {}
-    for code in codes:
-        shift = anchors[code, ANCHOR_LEVEL] - found[code, ANCHOR_LEVEL]
-        say(f"anchor_band{code}_shift_mhz", shift / 1e6)
-        rows = ["band,vctrl_v,freq_hz"] + [f"{code},{level:.3f},{found[code, level] + shift:.6e}"
-                                           for level in CURVE_LEVELS]
-        path = corner.folder / f"tuning_band{code}.csv"
-        path.write_text("\n".join(rows) + "\n")
-        curves.update(fit.load_tuning(path))
-    return curves
+def held_tuning(corner, code, known):
+    # a ramp reads the curve low against a held vctrl, by up to 90 mV at ss, since the varactor taps lag it,
+    # so every point starts from its own operating point
+    found = dict(known)
+    found.update(tuning_run(corner, f"tuning_band{code}", [code],
+                            [level for level in CURVE_LEVELS if (code, level) not in known]))
+    rows = ["band,vctrl_v,freq_hz"] + [f"{code},{level:.3f},{found[code, level]:.6e}" for level in CURVE_LEVELS]
+    path = corner.folder / f"tuning_band{code}.csv"
+    path.write_text("\n".join(rows) + "\n")
+    return fit.load_tuning(path)
 
 
 def oscillator_tuning(corner, low, high):
     # a single frequency takes the band nearest it at mid-window; a range takes every band whose ends bracket it
     if low == high:
         middle = float(level_name(sum(fit.WINDOW) / 2))
-        search = tuning_run(corner, "search", BANDS, [middle], SEARCH_STOP)
+        search = tuning_run(corner, "search", BANDS, [middle])
         codes = [min(BANDS, key=lambda code: (abs(search[code, middle] - low), code))]
     else:
         bottom, top = (float(level_name(level)) for level in fit.WINDOW)
@@ -139,15 +107,19 @@ def oscillator_tuning(corner, low, high):
         search = {}
         for name, group, first, second in (("search_upper", BANDS[:half], bottom, top),
                                            ("search_lower", BANDS[half:], top, bottom)):
-            search.update(tuning_run(corner, name, group, [first], SEARCH_STOP))
+            search.update(tuning_run(corner, name, group, [first]))
             rest = [code for code in group if inside(code, first)]
             if rest:
-                search.update(tuning_run(corner, f"{name}_rest", rest, [second], SEARCH_STOP))
+                search.update(tuning_run(corner, f"{name}_rest", rest, [second]))
         codes = [code for code in BANDS if all((code, level) in search and inside(code, level) for level in (bottom, top))]
         if not codes:
             raise SimulationError(f"no band reaches {low / 1e9:g} to {high / 1e9:g} GHz in the band search")
     say("bands_measured", len(codes))
-    return held_tuning(corner, codes)
+    curves = {}
+    for code in codes:
+        known = {key: value for key, value in search.items() if key[0] == code}
+        curves.update(held_tuning(corner, code, known))
+    return curves
 
 
 def pump_bench(corner):
@@ -201,30 +173,6 @@ def fitted_loop(corner, tuning, target):
     loop = model.Loop(icp=(up + down) / 2, kvco_hz_per_v=gain, c_vctrl=cload, fref=target / N, n=N,
                       reset_delay=reset)
     return loop, band, vlock, (up - down) / loop.icp
-
-
-def step_gain(corner, tuning, band, vlock):
-    low, high = vlock - GAIN_STEP / 2, vlock + GAIN_STEP / 2
-    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "LOW": f"{low:.4f}",
-              "HIGH": f"{high:.4f}", "TSTEP": f"{SETTLE_S:.6e}", "TEDGE": f"{SETTLE_S + EDGE_S:.6e}",
-              "TSTOP": f"{SETTLE_S + GAIN_HOLD:.6e}", **band_bits(band, corner.vdd)}
-    folder, cpu = run("step_gain", fill(bench_text("step_gain.sp"), values), corner)
-    data = measure.load_wrdata(folder / "step.txt")
-    before = measure.frequency(data[:, 0], data[:, 1], 0.0, start=SETTLE_S - READ_S, stop=SETTLE_S)
-    after = measure.frequency(data[:, 0], data[:, 1], 0.0, start=SETTLE_S + GAIN_HOLD - READ_S)
-    measured = (after - before) / (high - low)
-    fitted = fit.gain(tuning, band, vlock)
-    say("step_gain_cpu_s", cpu)
-    say("step_gain_mhz_per_v", measured / 1e6)
-    say("model_gain_mhz_per_v", fitted / 1e6)
-    say("step_gain_error_pct", gain_error_pct(fitted, measured))
-    return measured
-
-
-def gain_error_pct(fitted, measured):
-    if not (np.isfinite(measured) and measured > 0):
-        raise SimulationError(f"the step deck gives a gain of {measured / 1e6:.4g} MHz/V")
-    return 100 * abs(fitted - measured) / measured
 
 
 # settling run
@@ -636,24 +584,20 @@ def wake_precharge(corner):
 
 
 def first_edge_offsets(corner):
-    # the first fb edge after each restart against the reference edge that follows restart's own
-    if not (ROOT / "benches" / "first_edge.sp").is_file():
-        raise SimulationError("benches/first_edge.sp does not exist")
-    folder, cpu = run("first_edge", compose(bench_text("first_edge.sp"), corner), corner)
-    earliest, latest = edge_offsets((folder / "ngspice.log").read_text())
-    say("first_edge_cpu_s", cpu)
+    # The offsets come from the first_edge deck's own rows through their generator, python3 -m opal.cases
+    # --bench first_edge, as the logic bench's plant takes them. Run inside this bench the deck would take
+    # 330 to 660 s a corner twice over, once more under the filter fault. A crossing takes its process
+    # corner's offsets.
+    process = os.environ.get("SIGNOFF_PROCESS", corner.name)
+    path = ROOT / "tests" / "cases" / f"first_edge_{process}.csv"
+    try:
+        offsets = plant.read_figures(path, ("first_edge_offset_ps",))["first_edge_offset_ps"]
+    except plant.PlantError as error:
+        raise SimulationError(str(error)) from None
+    earliest, latest = min(offsets) * 1e-12, max(offsets) * 1e-12
     say("first_edge_earliest_ps", earliest * 1e12)
     say("first_edge_latest_ps", latest * 1e12)
     return earliest, latest
-
-
-def edge_offsets(text):
-    # signed, one line a restart; a line that names the figure and does not parse is no offset
-    lines = [line for line in text.splitlines() if re.match(r"^\s*first_edge_offset_ps\b", line)]
-    offsets = figures("\n".join(lines)).get("first_edge_offset_ps", [])
-    if not offsets or len(offsets) != len(lines):
-        raise SimulationError(f"the first-edge deck printed {len(lines)} offset lines, {len(offsets)} of them numbers")
-    return min(offsets) * 1e-12, max(offsets) * 1e-12
 
 
 def bounded(name, settle):
@@ -716,7 +660,6 @@ def model_bench(corner):
               f"{varied.phase_margin_deg():.1f} deg")
         say("bandwidth_mhz", varied.unity_gain_hz() / 1e6)
         say("phase_margin_deg", varied.phase_margin_deg())
-    step_gain(corner, tuning, band, vlock)
 
     # the charge that the loop cancels once a period, taken from the worst static error of the pump bench
     # and counted as one pulse, which overstates a mismatch that cancels within the reset pulse

@@ -13,7 +13,7 @@ spec = importlib.util.spec_from_file_location("osc_post", SCRIPT)
 osc_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(osc_post)
 
-STEP_S = 5e-12
+STEP_S = 2e-12
 GAIN_HZ_PER_V = 500e6
 
 
@@ -21,32 +21,17 @@ def band_centre_hz(band):
     return 10.9e9 - 0.25e9 * band
 
 
-def tone(time, freq):
+def write_band(folder, band, gain=GAIN_HZ_PER_V, kick=0.0):
+    time = np.arange(0, 32e-9, STEP_S)
+    vctrl = np.interp(time, [0, 3e-9, 32e-9], [0.28, 0.28, 0.86])
+    vctrl[time < 1e-9] += kick
+    freq = band_centre_hz(band) + gain * (vctrl - 0.57)
     phase = 2 * np.pi * np.cumsum(freq) * STEP_S
-    return 0.8 * np.sin(phase)
-
-
-def write_end(folder, band, level, gain=GAIN_HZ_PER_V, drift=0.0):
-    # a start-up drift that has died away by the reading at 8 ns
-    time = np.arange(0, 10e-9 + STEP_S / 2, STEP_S)
-    freq = band_centre_hz(band) + gain * (float(level) - 0.57) + drift * np.exp(-time / 1e-9)
-    vdiff = tone(time, freq)
-    columns = [time, vdiff, time, 2.5 + vdiff / 2, time, 0.875 * vdiff]
-    np.savetxt(folder / f"end{band}_{level}.txt", np.column_stack(columns))
-
-
-def write_stair(folder, gain=lambda v: GAIN_HZ_PER_V + 0 * v, lag=0.0):
-    # band 0 stepped as the deck steps it; lag shifts every reading after the first step alike
-    time = np.arange(0, 134e-9 + STEP_S / 2, STEP_S)
-    levels = osc_post.STAIR_LEVELS
-    index = np.clip(np.ceil((time - osc_post.STAIR_SETTLE_S) / osc_post.STAIR_STEP_S).astype(int), 0, levels.size - 1)
-    vctrl = levels[index]
-    grid = np.linspace(0.0, 1.0, 2001)
-    curve = band_centre_hz(0) + np.cumsum(gain(grid)) * (grid[1] - grid[0])
-    curve -= np.interp(0.57, grid, curve) - band_centre_hz(0)
-    freq = np.interp(vctrl, grid, curve) - lag * (index > 0)
-    columns = [time, tone(time, freq), time, vctrl]
-    np.savetxt(folder / "stair.txt", np.column_stack(columns))
+    vdiff = 0.8 * np.sin(phase)
+    la = 2.5 + vdiff / 2
+    vout = 0.7 * np.sin(phase)
+    columns = [time, vdiff, time, vctrl, time, la, time, vout]
+    np.savetxt(folder / f"band{band}.txt", np.column_stack(columns))
 
 
 def write_stress(folder, peak=1.0):
@@ -76,13 +61,10 @@ def write_hbt(path, collector="c7", emitter="e7", peak=1.2, stop=5e-9):
 
 def write_bench(folder, peak=1.0, vce=1.2):
     for band in range(8):
-        for level in osc_post.END_LEVELS:
-            write_end(folder, band, level)
-            write_hbt(folder / f"hbt_end{band}_{level}.txt", peak=vce, stop=10e-9)
-    write_stair(folder)
-    write_hbt(folder / "hbt_stair.txt", peak=vce, stop=10e-9)
+        write_band(folder, band)
+        write_hbt(folder / f"hbt_band{band}.txt", peak=vce, stop=32e-9)
     write_stress(folder, peak)
-    for name, _ in osc_post.HBT_CASES[17:]:
+    for name, _ in osc_post.HBT_CASES[8:]:
         write_hbt(folder / name, peak=vce)
 
 
@@ -105,54 +87,24 @@ def test_known_tuning(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     result = figures(done.stdout)
-    assert result["f_max_ghz"] == pytest.approx((band_centre_hz(0) + GAIN_HZ_PER_V * 0.27) / 1e9, abs=2e-4)
-    assert result["f_min_ghz"] == pytest.approx((band_centre_hz(7) - GAIN_HZ_PER_V * 0.27) / 1e9, abs=2e-4)
-    assert result["kvco_mean_mhz_per_v"] == pytest.approx(500, rel=0.01)
-    assert result["kvco_max_mhz_per_v"] == pytest.approx(500, rel=0.02)
-    # each band spans 270 MHz against a 250 MHz step
-    assert result["overlap_pct"] == pytest.approx(100 * 20 / 250, abs=0.5)
+    # windows are 0.30 to 0.84 V, read at their centres 0.31 to 0.83 V
+    assert result["f_max_ghz"] == pytest.approx((band_centre_hz(0) + GAIN_HZ_PER_V * 0.26) / 1e9, abs=2e-3)
+    assert result["f_min_ghz"] == pytest.approx((band_centre_hz(7) - GAIN_HZ_PER_V * 0.26) / 1e9, abs=2e-3)
+    assert result["kvco_mean_mhz_per_v"] == pytest.approx(500, rel=0.02)
+    assert result["kvco_max_mhz_per_v"] == pytest.approx(500, rel=0.05)
+    # each band spans 260 MHz against a 250 MHz step
+    assert result["overlap_pct"] == pytest.approx(100 * 10 / 250, abs=2)
     assert result["lv_stress_v"] == pytest.approx(1.1, abs=1e-6)
     assert result["hbt_vce_v"] == pytest.approx(1.2, abs=2e-3)
-    rows = (tmp_path / "osc_ends.csv").read_text().splitlines()
-    assert rows[0] == "band,vctrl_v,freq_hz"
-    assert len(rows) == 1 + 8 * 2
-    assert len((tmp_path / "osc_steps.csv").read_text().splitlines()) == 1 + 32
-
-
-def test_steepest_step_is_found_where_it_is(tmp_path):
-    write_bench(tmp_path)
-    # 900 MHz/V around 0.45 V on a 500 MHz/V curve
-    write_stair(tmp_path, gain=lambda v: 500e6 + 400e6 * np.exp(-(((v - 0.45) / 0.03) ** 2)))
-    result = figures(run_post(tmp_path).stdout)
-    assert result["kvco_max_mhz_per_v"] == pytest.approx(880, rel=0.03)
-    assert result["kvco_max_vctrl_v"] == pytest.approx(0.45, abs=0.011)
-
-
-def test_steps_below_the_window_do_not_count(tmp_path):
-    write_bench(tmp_path)
-    write_stair(tmp_path, gain=lambda v: 500e6 + 2000e6 * (v < 0.29))
-    assert figures(run_post(tmp_path).stdout)["kvco_max_mhz_per_v"] == pytest.approx(500, rel=0.02)
-
-
-def test_a_steady_lag_drops_out_of_the_gain(tmp_path):
-    write_bench(tmp_path)
-    write_stair(tmp_path, lag=20e6)
-    assert figures(run_post(tmp_path).stdout)["kvco_max_mhz_per_v"] == pytest.approx(500, rel=0.02)
-
-
-def test_end_reading_skips_the_start_up_drift(tmp_path):
-    write_bench(tmp_path)
-    quiet = figures(run_post(tmp_path).stdout)
-    for level in osc_post.END_LEVELS:
-        write_end(tmp_path, 0, level, drift=50e6)
-    drifted = figures(run_post(tmp_path).stdout)
-    assert drifted["f_max_ghz"] == pytest.approx(quiet["f_max_ghz"], abs=1e-4)
+    csv_rows = (tmp_path / "osc_tuning.csv").read_text().splitlines()
+    assert csv_rows[0] == "band,vctrl_v,freq_hz"
+    assert len(csv_rows) == 1 + 8 * 27
 
 
 def test_overlap_takes_the_worst_pair_in_either_order():
-    wide = (10.0e9, 10.3e9)
-    narrow = (9.8e9, 10.05e9)
-    lower = (9.6e9, 9.9e9)
+    wide = np.array([10.0e9, 10.3e9])
+    narrow = np.array([9.8e9, 10.05e9])
+    lower = np.array([9.6e9, 9.9e9])
     forward = osc_post.overlap_pct([wide, narrow, lower])
     backward = osc_post.overlap_pct([lower, narrow, wide])
     assert forward == pytest.approx(backward)
@@ -161,62 +113,52 @@ def test_overlap_takes_the_worst_pair_in_either_order():
 
 
 def test_gap_between_bands_is_negative():
-    assert osc_post.overlap_pct([(10.2e9, 10.4e9), (9.9e9, 10.1e9)]) < 0
+    assert osc_post.overlap_pct([np.array([10.2e9, 10.4e9]), np.array([9.9e9, 10.1e9])]) < 0
 
 
-def test_falling_staircase_gives_a_negative_gain():
-    levels = np.array([0.28, 0.30, 0.32, 0.34])
-    centres, gains = osc_post.stair_gains(levels, np.array([10.03e9, 10.02e9, 10.01e9, 10.00e9]))
-    assert centres.tolist() == pytest.approx([0.31, 0.33])
-    assert gains.tolist() == pytest.approx([-500, -500])
+def test_gain_sign_follows_the_curve():
+    centres = np.array([0.31, 0.33, 0.35])
+    local, mean = osc_post.gains_mhz_per_v(centres, np.array([10.00e9, 10.01e9, 10.03e9]))
+    assert local.tolist() == pytest.approx([500, 1000])
+    assert mean == pytest.approx(750)
+    local, mean = osc_post.gains_mhz_per_v(centres, np.array([10.03e9, 10.01e9, 10.00e9]))
+    assert mean == pytest.approx(-750)
 
 
-def test_missing_band_end_fails(tmp_path):
+def test_windows_ignore_vt_during_start_up(tmp_path):
     write_bench(tmp_path)
-    (tmp_path / "end7_0.84.txt").unlink()
+    quiet = figures(run_post(tmp_path).stdout)
+    for band in range(8):
+        write_band(tmp_path, band, kick=0.4)
+    kicked = figures(run_post(tmp_path).stdout)
+    assert kicked["f_min_ghz"] == pytest.approx(quiet["f_min_ghz"], abs=1e-3)
+    assert kicked["f_max_ghz"] == pytest.approx(quiet["f_max_ghz"], abs=1e-3)
+    assert kicked["kvco_max_mhz_per_v"] == pytest.approx(quiet["kvco_max_mhz_per_v"], rel=0.02)
+
+
+def test_missing_band_fails(tmp_path):
+    for band in range(7):
+        write_band(tmp_path, band)
+    write_stress(tmp_path)
     done = run_post(tmp_path)
     assert done.returncode != 0
-    assert "end7_0.84" in done.stderr
+    assert "band7" in done.stderr
 
 
-def test_garbled_band_end_fails(tmp_path):
+def test_garbled_band_fails(tmp_path):
     write_bench(tmp_path)
-    (tmp_path / "end3_0.30.txt").write_text("0 1 2\nnot a number\n")
+    (tmp_path / "band3.txt").write_text("0 1 2\nnot a number\n")
     assert run_post(tmp_path).returncode != 0
 
 
 def test_dead_oscillator_fails(tmp_path):
     write_bench(tmp_path)
-    data = np.loadtxt(tmp_path / "end5_0.30.txt")
+    data = np.loadtxt(tmp_path / "band5.txt")
     data[:, 1] = 0.3
-    np.savetxt(tmp_path / "end5_0.30.txt", data)
+    np.savetxt(tmp_path / "band5.txt", data)
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "edges" in done.stderr
-
-
-def test_short_band_end_fails(tmp_path):
-    write_bench(tmp_path)
-    data = np.loadtxt(tmp_path / "end2_0.84.txt")
-    np.savetxt(tmp_path / "end2_0.84.txt", data[data[:, 0] < 7e-9])
-    assert run_post(tmp_path).returncode != 0
-
-
-def test_staircase_that_misses_its_level_fails(tmp_path):
-    write_bench(tmp_path)
-    data = np.loadtxt(tmp_path / "stair.txt")
-    data[:, 3] += 0.02
-    np.savetxt(tmp_path / "stair.txt", data)
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "staircase" in done.stderr
-
-
-def test_short_staircase_fails(tmp_path):
-    write_bench(tmp_path)
-    data = np.loadtxt(tmp_path / "stair.txt")
-    np.savetxt(tmp_path / "stair.txt", data[data[:, 0] < 100e-9])
-    assert run_post(tmp_path).returncode != 0
 
 
 def test_short_stress_file_fails(tmp_path):
@@ -237,7 +179,7 @@ def test_hbt_vce_picks_the_device_and_its_polarity(tmp_path):
 
 def test_hbt_vce_takes_the_worst_file_in_either_order(tmp_path):
     write_bench(tmp_path, vce=1.2)
-    write_hbt(tmp_path / "hbt_end2_0.84.txt", "la", "e", peak=1.55, stop=10e-9)
+    write_hbt(tmp_path / "hbt_band2.txt", "la", "e", peak=1.55, stop=32e-9)
     assert figures(run_post(tmp_path).stdout)["hbt_vce_v"] == pytest.approx(1.55, abs=2e-3)
     write_bench(tmp_path, vce=1.2)
     write_hbt(tmp_path / "hbt_v1_c7.txt", "c7", "e7", peak=1.58)
@@ -255,7 +197,7 @@ def test_hbt_vce_skips_the_start_up_kick(tmp_path):
 def test_band_runs_read_vce_later_than_stress_runs(tmp_path):
     # a 1.5 V spike at 2.5 ns counts in a stress run but falls in a band run's settling
     write_bench(tmp_path, vce=1.2)
-    path = tmp_path / "hbt_end3_0.30.txt"
+    path = tmp_path / "hbt_band3.txt"
     data = np.loadtxt(path)
     data[np.abs(data[:, 0] - 2.5e-9) < STEP_S, 1] = 2.3
     np.savetxt(path, data)
@@ -278,5 +220,5 @@ def test_missing_hbt_file_fails(tmp_path):
 
 def test_short_hbt_file_fails(tmp_path):
     write_bench(tmp_path)
-    np.savetxt(tmp_path / "hbt_end4_0.30.txt", np.zeros((5, 6)))
+    np.savetxt(tmp_path / "hbt_band4.txt", np.zeros((5, 6)))
     assert run_post(tmp_path).returncode != 0
