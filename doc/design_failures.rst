@@ -174,6 +174,12 @@ Near read low when fast, hot and low
    or nck is high, and the rc delay was retrimmed. Sampling nck on the nor's edge gave a 218 ps window,
    and a copy built from the flops' outputs gave up to 169 ps at ss and -40 C, so neither was kept.
 
+Static error redrawn with the bias cell
+   On the bias cell the pump deck's worst sample at ss once read 23.1 ps. Mismatch is drawn in netlist
+   order, so the devices placed ahead of the detector redrew every sample, and the spread (about 5.9 ps
+   of standard deviation at ss) is mostly the detector's up and dn on-times. An ideal reference in the
+   same draw gave 13.75 ps against the bias cell's 14.20 ps. No pump change followed.
+
 Oscillator
 ----------
 
@@ -549,6 +555,19 @@ Divider noise runs that found no operating point
    (gmin and source stepping, rshunt, a nodeset), so the model bench prints the budget's 0.06 ps and
    the row of the dividers' share stays listed. At tt the gate-by-gate estimate was 0.150 ps.
 
+Settled staircases past the run-time budget
+   Settled staircases of every used band cost 160,400 steps and 752 CPU s at tt, the step deck 116 s
+   more, and the osc deck with held band ends 652 s at tt and about 35 minutes at ff on a loaded
+   machine. The ff model bench ran past signoff's 30 minutes. Holds of 4 ns in place of 8 ns widened
+   the tt bandwidth range from 3.72 to 5.82 MHz to 2.63 to 5.25 MHz, because the oscillator follows
+   vctrl with a time constant of about 8 ns. The benches keep their fresh-point reads and the ramp,
+   and the settled curves are listed.
+
+First-edge deck inside the model bench
+   Run inside the model bench, the first_edge deck added 330 to 660 CPU s a corner, once more under the
+   filter fault. The model now takes the offsets from the deck's generated case files, as the logic
+   bench's plant does.
+
 Logic
 -----
 
@@ -621,7 +640,10 @@ Early first fb edge read as a lag of a period
    Through the precharge the reference runs with fb stopped, so the detector's up flop is set when fb
    starts. A first fb edge earlier than its reference edge clears that flop, the next reference edge
    pairs with the following fb edge, and the detector reads a lag of almost a period, which put relock
-   at 2.0 us at tt and 1.6 us at ff (model bench, first edges of the old divider).
+   at 2.0 us at tt and 1.6 us at ff (model bench, first edges of the old divider). The detector is now
+   held in reset while prech is high. prech falls a logic clock-to-output (0.63 to 1.49 ns) after its
+   reference edge, at least 0.54 ns clear of the nearest fb edge at every corner, so the next pair is
+   read whatever the sign of the offset.
 
 Wake deck with the oscillator enabled
    Enabled with the other blocks, the oscillator started from rounding noise after 2.5 minutes of

@@ -248,3 +248,74 @@ together, R13 by a 200 ns transient of the same pair, and R16 by the ten-cycle w
      - ``loop`` bench, ``correction_ps_per_cycle`` and ``model_correction_ps_per_cycle``. The
        transistors correct 2.4 and 2.9 ps a cycle at tt and ss against the model's 0.7 and 0.4, and
        1.2 against 1.8 at ff, which is listed.
+
+Reading of the logic, model and corners
+---------------------------------------
+
+The landing of the logic, the model and the corners was read against the logic, the standby deck, the
+model and a clean-clone run. R17 and R18 were measured with the model on the logic's timeline, R19 by
+transistor runs of the oscillator held and stepped at tt and ff, R22 by the ten-cycle waveforms, and
+R25 by the crossings' record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R17
+     - The first fb edge after restart came 1.9 to 2.4 ns after the launching reference edge, and the
+       standby deck drove the logic's outputs after falling reference edges.
+     - div8 resets with t1 and q2 high, one clk25 period later. The detector is held in reset while
+       prech is high, so the pair after the release is read whatever the offset's sign. The standby
+       deck drives every output a Liberty clock-to-output after a rising reference edge.
+     - ``first_edge`` deck, own rows at every corner and at ss for both reference ends: met at tt,
+       missed at ss and ff (listed, two attempts). The model and the logic bench's plant take the
+       offsets from ``tests/cases/first_edge_*.csv``, written by their generator.
+   * - R18
+     - The model's wake released the pump 0.17 to 0.25 us after the standby pin, the logic's about
+       0.41 us, and the precharge register did not cover the slow and cold precharge.
+     - The model reads the register values and the wake's leads from the RTL. div_en and restart come
+       inside the precharge, the register is 20 cycles (256 ns), and the slowest precharge is 189 ns.
+     - ``model`` bench rows ``relock`` and ``cold_lock``; the ``logic`` bench checks every wake edge and
+       each cold lock against the same schedule; ``wake`` deck at ss and -40 C.
+   * - R19
+     - Tuning curves read 1.4 to 2.0 ns after a fresh operating point run 6 to 7 % steep against the
+       settled oscillator, and the osc deck's ramp reads kvco_max 15 to 22 % low.
+     - Settled staircases, a step deck and a row on the step gain were built and run at tt and ff. The
+       model bench then took 1,000 to 1,400 CPU s a corner and the osc deck 35 minutes at ff, past the
+       check's budget, so they were not kept. The filter is re-centred on the settled gains (R1
+       9.0 kohm, C2 0.05 pF, R3 0.3 kohm).
+     - Not covered: listed in signoff/pending (settled_gain, kvco_held).
+   * - R20
+     - The pump, pump_current and osc decks took ideal 25 uA references.
+     - The model's pump current comes from the bias cell at the locked vctrl (loop_pump deck), and the
+       sampled pump deck runs on the bias cell. pump_current keeps an ideal reference for the mirror
+       test and says so. The osc and tuning decks still take ideal references.
+     - ``pump`` deck row ``static_phase_error`` with 20 samples; the osc decks are listed.
+   * - R21
+     - The oscillator's base divider drew 57 uA from vcc in standby.
+     - Gated by the enable with the follower-drain divider; vb settles within the precharge.
+     - ``standby`` deck row ``standby_power``; ``wake`` deck prints vb's settling time.
+   * - R22
+     - The ten cycles started from a fresh operating point, with the oscillator still settling.
+     - One run holds the loop with the reference copying fb until fb's period settles, then places the
+       reference 20 ps ahead and releases it. The model starts from the error seen at the pump's
+       switches, which explains the gap.
+     - ``loop`` bench, ``correction_ps_per_cycle`` beside ``model_correction_ps_per_cycle``.
+   * - R23
+     - The plant held near's window at 50 ps, the spur took the last static error, and the dividers'
+       jitter was a budget figure.
+     - The plant takes near's window from ``tests/cases/near_*.csv``, and the spur the worst static
+       error of the run. A gate-by-gate .noise estimate of the dividers ran at tt but found no
+       operating point at ss, so the budget figure stays.
+     - ``logic`` bench; ``model`` bench row ``spur``; jitter_divider listed.
+   * - R25
+     - near read low at zero offset at ff, 125 C and 1.14 V, and at ss and -40 C a mismatch sample's
+       top band gave 1 fb edge of 4.
+     - The near flop samples a held copy of the flops' nor. The converter restores both sides with a
+       cross-coupled pair.
+     - ``near`` own rows at ff, 125 C and 1.14 V; ``divider`` own row at ss and -40 C with two
+       samples, missed in sample 2 (listed).
