@@ -82,9 +82,12 @@ lock first. Entry drops ready for one cycle, which returns the sequencer to its 
 then takes vco_en, div_en, cp_en, vwin_en, prech and restart low and stops the core clock. The bank code
 stays where it was.
 
-A wake follows the plan's order. prech, cp_en, vwin_en and vco_en rise together with vsel at 0.57 V. After
-the precharge time div_en rises, one cycle later restart, and prech falls once the sequencer has taken
-over. The sequencer then tracks directly if the last search finished, and searches again otherwise. Every
+A wake follows the plan's order. prech, cp_en, vwin_en and vco_en rise together with vsel at 0.57 V. Two
+cycles before the precharge time ends div_en and ready rise, one cycle later restart, and prech falls as
+the time ends. Counted from the standby pin, with the first logic edge after it as edge 1, prech rises on
+edge 3, div_en on edge P + 2, restart on P + 3 and the fall of prech on P + 4, where P is the precharge
+register. The model reads the same values and leads from the RTL. The detector is held in reset while
+prech is high, so the first reference and fb edges after the fall of prech are paired whatever their order. The sequencer then tracks directly if the last search finished, and searches again otherwise. Every
 search clears the calibrated flag when it starts, so a search that a reset or a disable interrupts forces a
 full search at the next start.
 
@@ -101,9 +104,9 @@ clock runs only for a write.
 | 2 | status | 0 lock, 1 cal_fail, 2 calibrated, 3 standby, 6:4 sequencer state | | read only |
 | 3 | count low | 7:0 | 0 | last window count |
 | 4 | count high | 1:0 | 0 | last window count |
-| 5 | precharge | 7:0 | 24 | precharge time in logic cycles, 307 ns |
+| 5 | precharge | 7:0 | 20 | precharge time in logic cycles, 256 ns |
 | 6 | settle | 7:0 | 8 | settle before a window, 115 ns with the sample cycle |
-| 7 | acquire | 7:0 | 80 | wait before the first tracking window, 1.02 us |
+| 7 | acquire | 7:0 | 72 | wait before the first tracking window, 0.92 us |
 
 With override set, a wake or a recalibration loads the override code and tracks without a search, and a
 count loss starts no search.
@@ -145,16 +148,16 @@ rule takes to see it, 29 reference periods.
 
 | Curves | 304.7 MHz | 312.5 MHz | 320.3 MHz |
 |---|---|---|---|
-| tt | 8.81 us | 8.59 us | 8.38 us |
-| ss | 8.81 us | 8.59 us | 10.11 us |
-| ff | 8.81 us | 8.59 us | 8.38 us |
+| tt | 8.60 us | 8.38 us | 8.18 us |
+| ss | 8.60 us | 8.38 us | 9.92 us |
+| ff | 8.60 us | 8.38 us | 8.18 us |
 
 Cold lock is timed from reset release to lock. It is set by the windows, not by the loop: three search
 windows, the acquisition wait and one tracking window. At ss with 320.3 MHz the search takes one window
-more, 1.73 us, before it settles on band 1, past the 10 us stretch figure. The figures are those of the
-logic bench in the clean-clone check of commit efa3fa3. The plant pulls in to within 50 ps in at most
-0.42 us after prech falls (ss, 320.3 MHz), inside the 1.02 us acquisition wait. After a wake lock comes
-in 1.17 to 1.18 us.
+more before it settles on band 1, and locks in 9.92 us, within 0.1 us of the model's schedule for the
+windows it took. The figures are those of the logic bench on commit 80cd558. The plant takes near's
+window and the first fb edge after restart from the near and first_edge decks' generated case files in
+tests/cases/.
 
 The plant's pump is matched outside the static-error cases and its precharge is ideal, so these are
 figures of the logic's timing around the fitted curves, not of the transistor loop.
