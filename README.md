@@ -126,15 +126,15 @@ by `python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
 
 | Block | File | Supply | Design |
 |---|---|---|---|
-| pfd | spice/pfd.sp | vdd | two resettable flip-flops reset by one gate from their own nodes, buffered switch drives, equal paths from ref and fb, and a near flop that samples the second flop against the first through a gate and rc delay |
+| pfd | spice/pfd.sp | vdd | two resettable flip-flops reset by one gate from their own nodes, held in reset while prech is high, buffered switch drives, equal paths from ref and fb, and a near flop that samples a held copy of the flops' nor against the first flop through a gate and rc delay |
 | chargepump | spice/chargepump.sp | vdd | current-steering, 200 uA each way in fingers of the replica's width, dump node held at cp by a replica amplifier that also drives the precharge; the amplifier follows the selected tap whenever the pump is not running, and drv is tied to cp while it is disabled |
-| loopfilter | spice/loopfilter.sp | vdd | R1 8.1 kohm, C1 28 pF, C2 0.1 pF, R3 0.5 kohm, C3 0.05 pF of rppd and cap_cmim, with precharge gates |
+| loopfilter | spice/loopfilter.sp | vdd | R1 9.0 kohm, C1 28 pF, C2 0.05 pF, R3 0.3 kohm, C3 0.05 pF of rppd and cap_cmim, with precharge gates whose pmos wells sit on drv |
 | vwin | spice/vwin.sp | vdd | two comparators against the 0.30 and 0.84 V taps; disabled, it reads vhi high |
-| vco | spice/vco.sp | vcc | npn13G2 cross-coupled pair, sg13_lv_nmos varactors in staggered groups behind a 6 kohm and 0.25 pF ripple filter with a clamp under vdd, binary cap_cmim bank with buffered off bias, emitter followers |
+| vco | spice/vco.sp | vcc | npn13G2 cross-coupled pair, sg13_lv_nmos varactors in staggered groups behind a 6 kohm and 0.25 pF ripple filter with a clamp under vdd, binary cap_cmim bank with buffered off bias, emitter followers; the base and follower-drain dividers are switched by the enable, so nothing of it draws current in standby |
 | coil | spice/coil.sp | | differential pi model of 0.6 nH with a Q of 11 at 10 GHz, outside every block |
 | div2_cml | spice/div2_cml.sp | vcc | HBT master-slave divide-by-2, placed twice, mirror diode clamped while disabled |
-| cml2cmos | spice/cml2cmos.sp | vcc, vdd | AC-coupled converter of two self-biased stages to a rail-to-rail clock; disabled inputs rest one threshold below vdd |
-| div8 | spice/div8.sp | vdd | TSPC divide-by-2 with keepers, then two static divide-by-2 stages; reset holds t1 low so every fb edge follows a whole clock pulse |
+| cml2cmos | spice/cml2cmos.sp | vcc, vdd | AC-coupled converter of two self-biased stages to a rail-to-rail clock, both sides restored and tied by a half-size cross-coupled pair for a clock near half duty; disabled inputs rest one threshold below vdd |
+| div8 | spice/div8.sp | vdd | TSPC divide-by-2 with keepers, then two static divide-by-2 stages; reset holds t1 and q2 high and q1 low, so the first fb edge comes from the third clock edge after restart and every fb edge follows a whole clock pulse |
 | retime | spice/retime.sp | vdd | flip-flop on the 2.5 GHz clock that releases div8 |
 | bias | spice/bias.sp | vcc, vdd | Brokaw delta-Vbe cell, ladders that drive gates only, output legs from a reference diode of their own, a follower rail for the bank gates, vvar and vbank, and a switched vbank follower while the oscillator runs |
 | buffer | spice/buffer.sp | vcc | two CML stages sized for slope at the crossing into 80 fF per side, mirror diode clamped while disabled |
@@ -155,7 +155,8 @@ The top level, spice/opal_top.sp, connects the blocks and the coil. Its ports ar
 | vdd, vcc, vss | | supplies |
 
 The pump's amplifiers are biased through cp_en, so cp_en is high whenever prech is, and prech alone holds
-the current switches off.
+the current switches off. prech also holds the detector in reset, so the first reference and fb edges after
+its fall are paired whatever their order.
 
 ## Tools
 
@@ -177,7 +178,9 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending with i
 | `make test` | pytest alone |
 
 `.ci/run` installs what the check uses and runs `make check`. `python3 -m opal.cases` reruns the osc bench
-at tt, ss and ff and writes the logic bench's tuning curves into tests/cases/.
+at tt, ss and ff and writes the logic bench's tuning curves into tests/cases/. `python3 -m opal.cases
+--bench near` and `--bench first_edge` write the near window and the first fb edge's offsets there, which
+the logic bench's plant and the model bench take.
 
 ## Loop bench
 
@@ -199,16 +202,18 @@ share of the largest error.
 
 The transistor run (benches/loop_transistor.sp) holds every analog block as transistors, with the logic's
 outputs as sources, and starts from the settling run's locked filter state with vctrl moved until the
-held oscillator runs at 10 GHz. A free run with fb tied to the reference input gives the steady fb timing
-and the free-running drift. The ten-cycle run places the reference 20 ps ahead of the steady fb timing
-from the second fb edge on, since the first fb edge after restart comes late. `locked` is 1 when the
-settling run's phase error over its last ten cycles stays within 20 ps and moves less than 1 ps, the
-transistor run counts exactly 288 oscillator periods from the second to the eleventh fb edge, and the
-error corrects against the free run's drift in the direction that shrinks it. The correction in ps a
-cycle is printed beside the model's from the same state. `active_power_mw` is the mean power from vdd
-and vcc over those ten cycles, with the buffer driving 80 fF per side. `lv_stress_v` is the largest
-voltage held for 20 ps or more across any two terminals of any sg13_lv device in that run, counted from
-the first reference edge, since the preset state before it is no operating point.
+held oscillator runs at 10 GHz. In one run the reference input first copies fb through a source, so the
+detector sees no error while the oscillator settles. Two whole fb periods after the restart, in fb's low
+phase, the copy is replaced by a 312.5 MHz reference with 30 ps edges placed 20 ps ahead of the next fb
+edge, and the pump follows the detector from there. The drift comes from the last held fb period. The
+model starts from the error at the pump's switches, because a 30 ps reference edge against fb's 89 ps
+edge is seen there about 32 ps earlier than the mid-rail crossings show, and its correction is printed
+beside the transistors'. `locked` is 1 when the settling run's phase error over its last ten cycles
+stays within 20 ps and moves less than 1 ps, the transistor run counts exactly 288 oscillator periods
+from the second to the eleventh fb edge, and the error corrects against the free run's drift in the
+direction that shrinks it. `active_power_mw` is the mean power from vdd and vcc over those ten cycles,
+with the buffer driving 80 fF per side. `lv_stress_v` is the largest voltage held for 20 ps or more
+across any two terminals of any sg13_lv device in that run, counted from the first reference edge.
 
 ## Model bench
 
@@ -221,9 +226,14 @@ band used against an unkicked run (the impulse sensitivity) and .noise at ten po
 pump and detector noise from .noise at lock weighted by the reset pulse's share of the period, the filter
 resistors, the buffer's threshold noise over its slope, the dividers' budget figure, and the reference at
 -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor at 1 MHz. Each source is shaped by the loop's
-transfer functions and printed on its own. The spur takes the pump deck's worst static error as the
+transfer functions and printed on its own. The pump current is the bias cell's at the locked vctrl (benches/loop_pump.sp). The spur takes the worst static error that the pump deck prints in the bench's own run as the
 charge cancelled once a period, which overstates a mismatch that cancels within the reset pulse. Relock
-takes its precharge time and level from benches/wake.sp, and cold lock adds the logic's search windows.
+and cold lock follow the logic's own schedule, read from the RTL's register values and state leads: the
+wake deck's precharge time and level, the precharge register, div_en and restart inside the precharge,
+fb running free at its band's frequency error from restart to the fall of prech, and the first fb edge
+at the earliest and latest offsets of the first_edge deck, taken from its generated case files. The
+detector starts clean at the fall of prech, a logic clock-to-output after its reference edge. Cold lock
+adds the search windows, the acquisition wait and one tracking window, as the logic bench does.
 A loop that has not settled by the end of the model's run is printed at the run's length, which fails its
 row.
 
