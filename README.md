@@ -273,6 +273,10 @@ had changed, gave the same figures in 30.8 minutes and 2.21 CPU hours.
 `make crossings`, outside CI, took 42.4 minutes and 4.4 CPU hours on 8 cores for doc/crossings.rst
 (commit cc6142c).
 
+The last clean-clone check, of commit 80cd558 on this 8-core machine, took 39.5 minutes of wall time and
+3.28 CPU hours (11,794 s user time), over the 35 minutes and 3 CPU hours that the check must keep, and is
+listed as run_time. The table above holds the earlier efa3fa3 figures, not yet redone per deck.
+
 ## Open items
 
 Every row not yet met, and every part of the specification not yet built, stands in signoff/pending with
