@@ -433,7 +433,6 @@ KICK_START = 1.5e-9
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 2e-12
 NOISE_POINTS = 10
-DIVIDER_BUDGET = 0.06e-12
 
 
 def filter_values(corner):
@@ -525,6 +524,124 @@ def buffer_jitter(corner):
     return found["jitter_ps"][-1] * 1e-12
 
 
+# gate outputs along fb's rising edge, first gate first, pairs differential
+DIVIDER_PATH = (
+    ("div1", ("xdiv1.sp", "xdiv1.sn")), ("div1", ("d1p", "d1n")),
+    ("div2", ("xdiv2.sp", "xdiv2.sn")), ("div2", ("d2p", "d2n")),
+    ("conv", ("xconv.b1",)), ("conv", ("xconv.b2",)), ("conv", ("xconv.b3",)), ("conv", ("clk25",)),
+    ("div8", ("xdiv8.gb",)), ("div8", ("xdiv8.ck",)), ("div8", ("xdiv8.t1",)), ("div8", ("xdiv8.q1",)),
+    ("div8", ("xdiv8.xs2.cb",)), ("div8", ("xdiv8.xs2.s",)), ("div8", ("xdiv8.q2",)),
+    ("div8", ("xdiv8.xs3.cb",)), ("div8", ("xdiv8.xs3.s",)), ("div8", ("xdiv8.q3",)),
+    ("div8", ("xdiv8.ob",)), ("div8", ("fb",)),
+)
+DIVIDER_STOP = 3.6e-9
+DIVIDER_BEFORE = 2e-9
+DIVIDER_SWING = 0.4e-9
+DIVIDER_AFTER = 0.2e-9
+DIVIDER_GATE_DELAY = 150e-12
+DIVIDER_KINDS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13G2"}
+SUPPLIES = {"0", "vdd", "vcc"}
+
+
+def divider_noise(corner, band, vlock):
+    # nets of each block on the path: held where they drive a gate or a base or carry the path's edge
+    deck = bench_text("divider_noise.sp")
+    stages = list(dict.fromkeys(stage for stage, _ in DIVIDER_PATH))
+    instances = {stage: line for line in deck.splitlines() for stage in stages if line.startswith(f"x{stage} ")}
+    if len(instances) != len(stages):
+        raise SimulationError("the divider deck places no instance of " + ", ".join(set(stages) - set(instances)))
+    cells = netlist.parse_subcircuits(corner.netlist.read_text() + "\n.subckt chain\n"
+                                      + "\n".join(instances.values()) + "\n.ends\n")
+    leaves = {model for cell in cells.values() for _, model, _ in cell["instances"] if model not in cells}
+    held, free = {}, {}
+    for stage in stages:
+        found = [item for item in netlist.devices(cells, "chain", leaves) if item[0].startswith(f"x{stage}.")]
+        gates = [nodes[1] for _, model, nodes in found if model in DIVIDER_KINDS]
+        outputs = [node for name, nodes in DIVIDER_PATH if name == stage for node in nodes]
+        held[stage] = [node for node in dict.fromkeys(gates + outputs) if node not in SUPPLIES]
+        free[stage] = [node for node in dict.fromkeys(node for *_, nodes in found for node in nodes)
+                       if node not in SUPPLIES and node not in held[stage]]
+    recorded = list(dict.fromkeys(node for stage in stages for node in held[stage] + free[stage]))
+
+    # state of the chain behind the running oscillator
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "VLOCK": vlock,
+              "TSTOP": f"{DIVIDER_STOP:.4e}", "NODES": " ".join(recorded),
+              "WAVES": " ".join(f"v({node})" for node in recorded), **band_bits(band, corner.vdd)}
+    folder, cpu_transient = run("divider_noise", fill(deck, values), corner)
+    data = measure.load_wrdata(folder / "divider_chain.txt")
+    if data.shape[1] != len(recorded) + 1:
+        raise SimulationError("divider_chain.txt holds fewer waveforms than the deck writes")
+    time, columns = data[:, 0], {node: data[:, k + 1] for k, node in enumerate(recorded)}
+
+    # The first fb edge after restart already comes from the third ck edge through every gate of the
+    # counter, as a locked edge does, so the run ends a little after it.
+    rises = measure.crossings(time, columns["fb"], corner.vdd / 2, "rise")
+    if rises.size == 0 or rises[0] > time[-1] - DIVIDER_AFTER:
+        raise SimulationError("fb did not rise in time in the divider deck")
+    edge = rises[0]
+    late = (time >= edge - DIVIDER_BEFORE) & (time <= edge + DIVIDER_AFTER)
+    waves = [columns[nodes[0]] - columns[nodes[1]] if len(nodes) == 2 else columns[nodes[0]]
+             for _, nodes in DIVIDER_PATH]
+    levels = [0.0 if len(nodes) == 2 else (np.max(wave[late]) + np.min(wave[late])) / 2
+              for (_, nodes), wave in zip(DIVIDER_PATH, waves)]
+    instants, slopes = noise.edge_path(time[late], [wave[late] for wave in waves], levels, DIVIDER_GATE_DELAY)
+    # a linear edge at the crossing's slope takes this long from its rail to the crossing
+    near = [np.abs(time - instant) <= DIVIDER_SWING for instant in instants]
+    windows = [np.ptp(wave[span]) / 2 / abs(slope) for wave, span, slope in zip(waves, near, slopes)]
+
+    # Each block's gates run in a deck of their own. The block's free nets start from their state at its
+    # first crossing, since the emitters of a CML divider follow its clock's phase and points started
+    # from zero or from another block's instant needed gmin stepping.
+    currents, spectra, cpu_held = {}, {}, 0.0
+    for stage in stages:
+        gates = [index for index, (name, _) in enumerate(DIVIDER_PATH) if name == stage]
+        fixed = held[stage]
+        names = {node: f"vh{index}" for index, node in enumerate(fixed)}
+        holds = [f"{names[node]} {node} 0 0" for node in fixed]
+        holds += [f".nodeset v({node})={float(np.interp(instants[gates[0]], time, columns[node])):.6f}"
+                  for node in free[stage]]
+        lines = ["set currents = ( )"]
+        for index in gates:
+            nodes = DIVIDER_PATH[index][1]
+            holds += [f"h{index}{side} i{index}{side} 0 {names[node]} 1" for side, node in zip("pn", nodes)]
+            probe = f"v(i{index}p,i{index}n)" if len(nodes) == 2 else f"v(i{index}p)"
+            lines += [f"alter {names[node]} dc = {float(np.interp(instants[index], time, columns[node])):.6f}"
+                      for node in fixed]
+            lines += ["op", f"let current = {probe}", 'set currents = ( $currents "$&current" )', "destroy all",
+                      f"noise {probe} vdd dec 10 1k 10t", "setplot previous",
+                      f"wrdata divider_gate{index}.txt onoise_spectrum", "destroy all"]
+        lines += [f'echo "gate_current_{index} = $currents[{k + 1}]"' for k, index in enumerate(gates)]
+        values.update({"BLOCK": instances[stage], "HOLDS": "\n".join(holds), "POINTS": "\n".join(lines)})
+        folder, cpu = run(f"divider_noise_{stage}", fill(bench_text("divider_noise_held.sp"), values), corner)
+        cpu_held += cpu
+        found = figures((folder / "ngspice.log").read_text())
+        for index in gates:
+            if f"gate_current_{index}" not in found:
+                raise SimulationError(f"the {stage} noise deck printed no current for gate {index}")
+            currents[index] = found[f"gate_current_{index}"][-1]
+            spectra[index] = measure.load_wrdata(folder / f"divider_gate{index}.txt")
+
+    density = np.zeros(OFFSETS.size)
+    shares = {}
+    for index, ((stage, nodes), slope, window) in enumerate(zip(DIVIDER_PATH, slopes, windows)):
+        current = currents[index]
+        # The held source reads the static current, which slews the node the way the edge goes. One that
+        # opposes the edge would mean that the chain was held at a state it never passes through.
+        if current * slope <= 0:
+            raise SimulationError(f"{' '.join(nodes)} is held with {current:.3g} A against its edge")
+        frequency, current_density = spectra[index][:, 0], spectra[index][:, 1] ** 2
+        share = noise.edge_jitter(frequency, current_density, window, current)
+        density += noise.edge_time_density(frequency, current_density, window, current, FREF, OFFSETS)
+        shares[stage] = shares.get(stage, 0.0) + share**2
+        print(f"{stage} {' '.join(nodes)}: {slope * 1e-12 * 1e3:.2f} mV/ps over {window * 1e12:.1f} ps, "
+              f"{current * 1e6:.1f} uA, {share * 1e15:.2f} fs")
+    say("divider_noise_cpu_s", cpu_transient + cpu_held)
+    for stage, value in shares.items():
+        say(f"divider_{stage}_fs", math.sqrt(value) * 1e15)
+    say("divider_fb_fs", math.sqrt(sum(shares.values())) * 1e15)
+    return density
+
+
 STATIC_POINT = re.compile(r"^spe_[0-9]+_ps$")
 
 
@@ -549,15 +666,17 @@ def worst_static_error(found):
 def jitter(corner, loop, tuning, band, vlock, reset):
     oscillator = oscillator_noise(corner, tuning, band, vlock)
     pump = pump_noise(corner, vlock, reset * loop.fref, loop.fref)
-    spectra = noise.loop_spectra(loop, OFFSETS, oscillator, pump, float(os.environ["SIGNOFF_TEMP"]))
+    divider = divider_noise(corner, band, vlock)
+    spectra = noise.loop_spectra(loop, OFFSETS, oscillator, pump, float(os.environ["SIGNOFF_TEMP"]),
+                                 divider_density=divider)
     carrier = loop.n * loop.fref
     parts = {name: noise.integrated_jitter(OFFSETS, density, carrier) for name, density in spectra.items()}
-    parts["divider"] = DIVIDER_BUDGET
     parts["buffer"] = buffer_jitter(corner)
     say("osc_pn_1mhz_dbc", 10 * np.log10(np.interp(1e6, OFFSETS, oscillator) / 2))
     for name in ("osc", "pump", "filter", "divider", "buffer", "ref"):
         say(f"jitter_{name}_ps", parts[name] * 1e12)
-    print("jitter_divider_ps is the budget's figure for the dividers, not a simulation")
+    print("jitter_divider_ps is an estimate: each divider gate's noise charge over its transition and the current "
+          "that slews it, at fb and shaped by the loop as the reference is")
     print("the buffer's figure is its whole added jitter, counted in full")
     total = np.sqrt(sum(value**2 for value in parts.values()))
     print("jitter_ps is an estimate from the impulse sensitivity, .noise and the model's transfer functions")

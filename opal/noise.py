@@ -152,6 +152,106 @@ def gated_density(frequency, density, duty, rate_hz, offsets):
     return duty**2 * at(offsets) + (duty - duty**2) * at(rate_hz)
 
 
+# divider edges
+
+def edge_path(time, outputs, levels, within, edge="rise"):
+    # crossing time and slope of each gate output along one edge, first gate first: the last output's
+    # last crossing in the given direction, then each earlier output's last crossing of its level
+    # before the crossing of the gate that it drives, no more than within seconds before it
+    time = _finite("time", time)
+    if len(outputs) == 0 or len(outputs) != len(levels):
+        raise NoiseError("one level is needed for each gate output")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise NoiseError("time must rise")
+    if edge not in ("rise", "fall"):
+        raise NoiseError(f"unknown edge {edge!r}")
+    times, slopes = np.empty(len(outputs)), np.empty(len(outputs))
+    limit = math.inf
+    for index in range(len(outputs) - 1, -1, -1):
+        wave = _finite(f"output {index}", outputs[index])
+        level = float(levels[index])
+        if wave.shape != time.shape or not math.isfinite(level):
+            raise NoiseError(f"output {index}: length or level does not fit the record")
+        above = wave >= level
+        if index == len(outputs) - 1:
+            wanted = ~above[:-1] & above[1:] if edge == "rise" else above[:-1] & ~above[1:]
+        else:
+            wanted = above[:-1] != above[1:]
+        segments = np.nonzero(wanted)[0]
+        t0, t1, v0, v1 = time[segments], time[segments + 1], wave[segments], wave[segments + 1]
+        crossings = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        earlier = np.nonzero(crossings < limit)[0]
+        if earlier.size == 0 or (math.isfinite(limit) and crossings[earlier[-1]] < limit - within):
+            raise NoiseError(f"output {index} does not cross {level:g} within {within:g} s before the gate "
+                             "that it drives")
+        k = earlier[-1]
+        times[index], slopes[index] = crossings[k], (v1[k] - v0[k]) / (t1[k] - t0[k])
+        limit = times[index]
+    return times, slopes
+
+
+def _window_weight(frequency, window):
+    # |H|^2 of a charge gathered over a window: sin^2(pi f T) / (pi f)^2
+    return np.where(frequency > 0, np.sin(np.pi * frequency * window) ** 2
+                    / np.maximum(np.pi * frequency, 1e-300) ** 2, window**2)
+
+
+def _gathered(frequency, density, window, low):
+    # integral of S |H|^2 from low upwards; past four times the window's rate sin^2 is taken at its mean of
+    # one half, so that a log grid needs not follow its ripple, and past the spectrum's top S is taken as flat
+    top, split = frequency[-1], 4 / window
+
+    def at(points):
+        return np.exp(np.interp(np.log(points), np.log(frequency), np.log(density)))
+
+    def area(grid, values):
+        return float(np.sum(np.diff(grid) * (values[:-1] + values[1:]) / 2))
+
+    total = 0.0
+    if low < split:
+        grid = np.geomspace(low, split, 4000)
+        total += area(grid, at(grid) * _window_weight(grid, window))
+    grid = np.geomspace(max(low, split), top, 400)
+    total += area(grid, at(grid) / (2 * np.pi**2 * grid**2))
+    return total + density[-1] / (2 * np.pi**2 * top)
+
+
+def _edge_inputs(frequency, density, window, current):
+    frequency = _finite("frequency", frequency)
+    density = _finite("current density", density)
+    if frequency.shape != density.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("frequency must rise and match the densities")
+    if np.any(density <= 0):
+        raise NoiseError("current densities must be positive")
+    if not (math.isfinite(window) and window > 0 and math.isfinite(current) and current != 0):
+        raise NoiseError(f"window {window!r} s and current {current!r} A must be positive and nonzero")
+    if frequency[-1] < 10 / window:
+        raise NoiseError(f"the spectrum ends at {frequency[-1]:g} Hz, short of ten times the window's rate")
+    return frequency, density
+
+
+def edge_jitter(frequency, density, window, current):
+    # rms time error of one edge, s: the noise charge that a node gathers over its transition (one-sided
+    # current density in A^2/Hz, window in s) over the current that slews it
+    frequency, density = _edge_inputs(frequency, density, window, current)
+    return math.sqrt(_gathered(frequency, density, window, frequency[0])) / abs(current)
+
+
+def edge_time_density(frequency, density, window, current, rate_hz, offsets):
+    # one-sided density of an edge's time error in s^2/Hz at offsets below half the rate, for an edge once a
+    # period of rate_hz: the noise below half the rate stays at its own offset and the rest folds down evenly
+    frequency, density = _edge_inputs(frequency, density, window, current)
+    offsets = _finite("offsets", offsets)
+    half = rate_hz / 2
+    if not rate_hz > 0 or frequency[0] > offsets.min() or offsets.max() >= half:
+        raise NoiseError(f"offsets {offsets.min():g} to {offsets.max():g} Hz outside the spectrum or past half "
+                         f"the rate {rate_hz!r}")
+    direct = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(density))) * _window_weight(offsets,
+                                                                                                       window)
+    folded = 2 * _gathered(frequency, density, window, half) / rate_hz
+    return (direct + folded) / current**2
+
+
 # loop shaping
 
 def filter_noise_at_vctrl(loop, frequency, temperature_c):
@@ -180,9 +280,14 @@ def filter_noise_at_vctrl(loop, frequency, temperature_c):
     return results
 
 
-def loop_spectra(loop, offsets, oscillator, pump_density, temperature_c, divider_jitter_s=0.0):
-    # one-sided S_phi at the output for each source inside the loop
+def loop_spectra(loop, offsets, oscillator, pump_density, temperature_c, divider_density=None):
+    # one-sided S_phi at the output for each source inside the loop, the dividers' given as the density of
+    # fb's time error in s^2/Hz
     offsets = _finite("offsets", offsets)
+    if divider_density is not None:
+        divider_density = _finite("divider density", divider_density)
+        if divider_density.shape != offsets.shape or np.any(divider_density <= 0):
+            raise NoiseError("the divider density must be positive at every offset")
     s = 2j * np.pi * offsets
     through = np.abs(loop.closed_loop(s)) ** 2
     error = np.abs(loop.error_transfer(s)) ** 2
@@ -194,8 +299,9 @@ def loop_spectra(loop, offsets, oscillator, pump_density, temperature_c, divider
         "filter": sum(filtered.values()) * vco_gain * error,
         "ref": reference_density(offsets) * through,
     }
-    if divider_jitter_s > 0:
-        spectra["divider"] = white_jitter_density(divider_jitter_s, loop.fref, loop.fref) * through
+    if divider_density is not None:
+        # fb's time error enters where the reference's does
+        spectra["divider"] = (2 * np.pi * loop.fref) ** 2 * divider_density * through
     return spectra
 
 

@@ -144,6 +144,120 @@ def test_reference_is_multiplied_by_n_inside_the_band():
     assert spectra["pump"][0] == pytest.approx(1e-24 * (2 * np.pi * PLAN.n / PLAN.icp) ** 2, rel=0.01)
 
 
+def test_divider_time_error_enters_as_the_reference_does():
+    offsets = np.geomspace(10e3, 100e6, 41)
+    common = (PLAN, offsets, np.full(offsets.size, 1e-14), np.full(offsets.size, 1e-24), 27.0)
+    # white 50 fs at every fb edge
+    white = np.full(offsets.size, 2 * 50e-15**2 / PLAN.fref)
+    spectra = noise.loop_spectra(*common, divider_density=white)
+    expected = noise.white_jitter_density(50e-15, PLAN.fref, PLAN.fref)
+    assert spectra["divider"][0] == pytest.approx(PLAN.n**2 * expected, rel=0.01)
+    assert spectra["divider"] / spectra["ref"] == pytest.approx(expected / noise.reference_density(offsets), rel=1e-9)
+    assert noise.loop_spectra(*common, divider_density=4 * white)["divider"] == pytest.approx(4 * spectra["divider"])
+    assert "divider" not in noise.loop_spectra(*common)
+    for bad in (np.zeros(offsets.size), -white, white[:-1], np.where(offsets > 1e6, np.nan, white)):
+        with pytest.raises(NoiseError):
+            noise.loop_spectra(*common, divider_density=bad)
+
+
+# divider edges
+
+def ramp(time, start, slope, low=0.0, high=1.2):
+    # a clipped linear edge from low, or from high when the slope is negative
+    if slope > 0:
+        return np.clip(low + slope * (time - start), low, high)
+    return np.clip(high + slope * (time - start), low, high)
+
+
+def test_edge_path_follows_the_last_rising_edge_back():
+    time = np.arange(0, 2e-9, 1e-12)
+    # the first output toggles three times, and only its last crossing before the second's counts
+    first = ramp(time, 0.2e-9, 40e9) - ramp(time, 0.6e-9, 40e9) + ramp(time, 1.0e-9, 40e9)
+    second = ramp(time, 1.05e-9, -20e9)
+    third = ramp(time, 1.2e-9, 60e9)
+    times, slopes = noise.edge_path(time, [first, second, third], [0.6, 0.5, 0.6], 200e-12)
+    assert times == pytest.approx([1.015e-9, 1.085e-9, 1.21e-9], abs=1e-15)
+    assert slopes == pytest.approx([40e9, -20e9, 60e9], rel=1e-9)
+    times, slopes = noise.edge_path(time, [first, second], [0.6, 0.5], 200e-12, edge="fall")
+    assert times[-1] == pytest.approx(1.085e-9, abs=1e-15)
+    assert slopes[-1] < 0
+
+
+def test_edge_path_refuses_a_missing_late_or_garbled_edge():
+    time = np.arange(0, 2e-9, 1e-12)
+    late = ramp(time, 1.5e-9, 40e9)
+    early = ramp(time, 0.5e-9, 40e9)
+    with pytest.raises(NoiseError):
+        noise.edge_path(time, [late, early], [0.6, 0.6], 2e-9)
+    with pytest.raises(NoiseError):
+        noise.edge_path(time, [early, late], [0.6, 0.6], 200e-12)
+    assert noise.edge_path(time, [early, late], [0.6, 0.6], 1.1e-9)[0][0] == pytest.approx(0.515e-9, abs=1e-15)
+    with pytest.raises(NoiseError):
+        noise.edge_path(time, [early, late], [0.6], 2e-9)
+    with pytest.raises(NoiseError):
+        noise.edge_path(time, [early, late], [0.6, 1.5], 2e-9)
+    garbled = late.copy()
+    garbled[100] = np.nan
+    with pytest.raises(NoiseError):
+        noise.edge_path(time, [early, garbled], [0.6, 0.6], 2e-9)
+    with pytest.raises(NoiseError):
+        noise.edge_path(time, [early, late], [0.6, 0.6], 2e-9, edge="both")
+
+
+WHITE_FREQUENCY = np.geomspace(1e3, 10e12, 101)
+
+
+def test_white_current_over_a_window_is_the_gathered_charge():
+    # q = integral of i over T has a variance S T / 2 for a one-sided density S
+    white = np.full(WHITE_FREQUENCY.size, 1e-24)
+    found = noise.edge_jitter(WHITE_FREQUENCY, white, 20e-12, 50e-6)
+    assert found == pytest.approx(math.sqrt(1e-24 * 20e-12 / 2) / 50e-6, rel=1e-3)
+    assert noise.edge_jitter(WHITE_FREQUENCY, white, 40e-12, 50e-6) == pytest.approx(math.sqrt(2) * found, rel=1e-3)
+    assert noise.edge_jitter(WHITE_FREQUENCY, white, 20e-12, -100e-6) == pytest.approx(found / 2, rel=1e-9)
+
+
+def test_white_edge_noise_folds_into_a_flat_density():
+    rate, window, current = 312.5e6, 20e-12, 50e-6
+    offsets = np.geomspace(10e3, 100e6, 9)
+    white = np.full(WHITE_FREQUENCY.size, 1e-24)
+    found = noise.edge_time_density(WHITE_FREQUENCY, white, window, current, rate, offsets)
+    # white samples of variance s^2 at the rate have a one-sided density 2 s^2 / rate
+    jitter = noise.edge_jitter(WHITE_FREQUENCY, white, window, current)
+    assert found == pytest.approx(np.full(offsets.size, 2 * jitter**2 / rate), rel=2e-3)
+    doubled = noise.edge_time_density(WHITE_FREQUENCY, white, 2 * window, current, rate, offsets)
+    assert doubled == pytest.approx(2 * found, rel=2e-3)
+
+
+def test_slow_edge_noise_stays_at_its_own_offset():
+    rate, window, current = 312.5e6, 20e-12, 50e-6
+    offsets = np.array([10e3, 1e6, 100e6])
+    flicker = 1e-24 * (1 + 1e9 / WHITE_FREQUENCY)
+    found = noise.edge_time_density(WHITE_FREQUENCY, flicker, window, current, rate, offsets)
+    white = noise.edge_time_density(WHITE_FREQUENCY, np.full(WHITE_FREQUENCY.size, 1e-24), window, current, rate,
+                                    offsets)
+    # a slow current moves the edge by i T / I
+    assert found - white == pytest.approx(1e-24 * 1e9 / offsets * window**2 / current**2, rel=2e-3)
+
+
+def test_edge_noise_refuses_a_short_or_garbled_spectrum():
+    rate, window, current = 312.5e6, 20e-12, 50e-6
+    white = np.full(WHITE_FREQUENCY.size, 1e-24)
+    offsets = np.geomspace(10e3, 100e6, 9)
+    short = WHITE_FREQUENCY < 100e9
+    with pytest.raises(NoiseError):
+        noise.edge_time_density(WHITE_FREQUENCY[short], white[short], window, current, rate, offsets)
+    with pytest.raises(NoiseError):
+        noise.edge_jitter(WHITE_FREQUENCY, np.where(WHITE_FREQUENCY > 1e9, np.nan, white), window, current)
+    with pytest.raises(NoiseError):
+        noise.edge_jitter(WHITE_FREQUENCY, white[:-1], window, current)
+    with pytest.raises(NoiseError):
+        noise.edge_jitter(WHITE_FREQUENCY, white, window, 0.0)
+    with pytest.raises(NoiseError):
+        noise.edge_jitter(WHITE_FREQUENCY, white, -window, current)
+    with pytest.raises(NoiseError):
+        noise.edge_time_density(WHITE_FREQUENCY, white, window, current, rate, np.array([10e3, 200e6]))
+
+
 # reference spur
 
 def test_sideband_against_a_modulated_carrier():
