@@ -18,7 +18,7 @@ vbit1 b1_s 0 @B1@
 rbit1 b1_s b1 1k
 vbit2 b2_s 0 @B2@
 rbit2 b2_s b2 1k
-vrestart restart_s 0 pwl(0 0 0.6n 0 0.65n {vdd})
+vrestart restart_s 0 pwl(0 0 0.4n 0 0.45n {vdd})
 rrestart restart_s restart 1k
 
 * The control voltage is held at the lock point that the model found, since the loop adds nothing
@@ -55,7 +55,14 @@ ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 
 .control
 save @NODES@
+
+* the run ends a little after fb's first rising edge
+stop when v(fb) > @LEVEL@
 tran 5p @TSTOP@ 0 5p
+let ending = time[length(time) - 1] + @AFTER@
+delete all
+stop when time > $&ending
+resume
 wrdata divider_chain.txt @WAVES@
 .endc
 .end

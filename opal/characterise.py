@@ -534,7 +534,7 @@ DIVIDER_PATH = (
     ("div8", ("xdiv8.xs3.cb",)), ("div8", ("xdiv8.xs3.s",)), ("div8", ("xdiv8.q3",)),
     ("div8", ("xdiv8.ob",)), ("div8", ("fb",)),
 )
-DIVIDER_STOP = 3.6e-9
+DIVIDER_STOP = 4e-9
 DIVIDER_BEFORE = 2e-9
 DIVIDER_SWING = 0.4e-9
 DIVIDER_AFTER = 0.2e-9
@@ -565,7 +565,8 @@ def divider_noise(corner, band, vlock):
 
     # state of the chain behind the running oscillator
     values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "VLOCK": vlock,
-              "TSTOP": f"{DIVIDER_STOP:.4e}", "NODES": " ".join(recorded),
+              "TSTOP": f"{DIVIDER_STOP:.4e}", "LEVEL": corner.vdd / 2, "AFTER": f"{DIVIDER_AFTER:.4e}",
+              "NODES": " ".join(recorded),
               "WAVES": " ".join(f"v({node})" for node in recorded), **band_bits(band, corner.vdd)}
     folder, cpu_transient = run("divider_noise", fill(deck, values), corner)
     data = measure.load_wrdata(folder / "divider_chain.txt")
@@ -574,9 +575,9 @@ def divider_noise(corner, band, vlock):
     time, columns = data[:, 0], {node: data[:, k + 1] for k, node in enumerate(recorded)}
 
     # The first fb edge after restart already comes from the third ck edge through every gate of the
-    # counter, as a locked edge does, so the run ends a little after it.
+    # counter, as a locked edge does, so the deck stops a little after it.
     rises = measure.crossings(time, columns["fb"], corner.vdd / 2, "rise")
-    if rises.size == 0 or rises[0] > time[-1] - DIVIDER_AFTER:
+    if rises.size == 0 or rises[0] > time[-1] - DIVIDER_AFTER * 0.99:
         raise SimulationError("fb did not rise in time in the divider deck")
     edge = rises[0]
     late = (time >= edge - DIVIDER_BEFORE) & (time <= edge + DIVIDER_AFTER)
@@ -635,6 +636,7 @@ def divider_noise(corner, band, vlock):
         shares[stage] = shares.get(stage, 0.0) + share**2
         print(f"{stage} {' '.join(nodes)}: {slope * 1e-12 * 1e3:.2f} mV/ps over {window * 1e12:.1f} ps, "
               f"{current * 1e6:.1f} uA, {share * 1e15:.2f} fs")
+    say("divider_noise_steps", time.size)
     say("divider_noise_cpu_s", cpu_transient + cpu_held)
     for stage, value in shares.items():
         say(f"divider_{stage}_fs", math.sqrt(value) * 1e15)
