@@ -18,6 +18,7 @@ vbit1 b1_s 0 @B1@
 rbit1 b1_s b1 1k
 vbit2 b2_s 0 @B2@
 rbit2 b2_s b2 1k
+* restart comes before clk25 runs, and retime passes it on at clk25's first rising edge
 vrestart restart_s 0 pwl(0 0 0.4n 0 0.45n {vdd})
 rrestart restart_s restart 1k
 
