@@ -649,3 +649,35 @@ Wake deck with the oscillator enabled
    Enabled with the other blocks, the oscillator started from rounding noise after 2.5 minutes of
    simulation with vb drifting, so the tank sides are now tied by a small rppd in the deck, and the
    deck runs with gmin at 1e-11, since a tighter reltol broke the slow and cold operating point.
+
+Held divider points that needed gmin stepping
+   The dividers' share now comes from each gate held at its crossing along fb's rising edge. With the
+   whole chain in one held deck and its stack and emitter nets solved from zero, 34 of the 40
+   operating points went through gmin stepping and the deck took 24 CPU s at tt. Nodesets from one
+   instant did not help, because the emitters of the CML dividers follow their clock's phase and the
+   path spans 0.7 ns. Holding every net outside the block under test as well stopped the ss deck with
+   a singular matrix in div1's follower sinks. Each block now has a held deck of its own, with its free
+   nets started from their state at its first crossing, 0.2 to 1.1 CPU s a block.
+
+HBT emitters held at the transient's values
+   With its emitters also held at their transient values, div1's slave latch drew a static 624 uA at
+   its crossing against a 0.3 mA tail, because static currents at the transient's terminal voltages
+   leave out the HBTs' charge currents. The emitter nets are left free, which gives 382 uA at tt.
+
+Divider noise deck past the run-time budget
+   Waiting for fb's second rising edge took a 6.6 ns transient, 49 CPU s at tt with 2 ps steps and
+   26 s with 5 ps. The first edge after restart already comes from the third ck edge through every
+   gate of the counter, and its jitter at fb was within 1 % of the second edge's (660.5 against
+   664.8 fs at tt), so the deck stops 0.2 ns after it. A fixed stop at 3.0 ns missed the ss edge at
+   2.90 ns, since clk25 starts only at 0.73 ns there, so the stop follows fb itself. Without the
+   detector as fb's load the transient took a third less time, and the detector was kept.
+
+Dividers' share over the plan's budget
+   The gate-by-gate estimate of the dividers' share is 0.221 ps at tt, 0.363 ps at ss and 0.148 ps at
+   ff against the plan's budget of 0.06 ps, for a total of 0.306, 0.460 and 0.230 ps against the
+   1.5 ps row (model bench on the schematic, commit a4a03ed, estimates). At fb each rising edge
+   carries 0.66, 1.10 and 0.44 ps. div8's static toggle stages give most of it: q1, the two slave
+   nodes and q2 slew at 6 to 14 mV/ps with 39 to 216 uA, 140 to 420 fs an edge each. The flicker
+   noise of the gates lifts the density of fb's time error 110 times over its white floor at 10 kHz
+   and twice at 1 MHz (tt), so about half of the share's power at the output is flicker noise. The
+   blocks are unchanged.
