@@ -538,7 +538,8 @@ DIVIDER_STOP = 4e-9
 DIVIDER_BEFORE = 2e-9
 DIVIDER_SWING = 0.4e-9
 DIVIDER_AFTER = 0.2e-9
-DIVIDER_GATE_DELAY = 150e-12
+# longest gate delay along the path, so that a gate that missed its edge shows up
+DIVIDER_GATE_DELAY = 180e-12
 DIVIDER_KINDS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13G2"}
 SUPPLIES = {"0", "vdd", "vcc"}
 
