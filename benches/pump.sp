@@ -29,6 +29,12 @@ xrp ref refa vdd vdd sg13_lv_pmos w=2u l=0.13u
 xfn fb fba 0 0 sg13_lv_nmos w=1u l=0.13u
 xfp fb fba vdd vdd sg13_lv_pmos w=2u l=0.13u
 
+* A source that drives nothing puts breakpoints on the moved fb edge's first corner when it leads and
+* its last when it lags. vfb's next corner is armed before the alter, so without them the edge moved
+* 16.1 to 16.4 ps instead of 15 at tt and ss.
+vmark mark 0 pwl(0 0 {2.5*period-15p} 0 {2.5*period+45p} 0)
+rmark mark 0 1k
+
 * device under test, cp held at the window point
 xpfd ref fb enp prech up upb dn dnb near vdd 0 pfd
 xcp up upb dn dnb en prech vsel0 vsel1 icp vpl vpm vph cp drv vdd 0 chargepump
@@ -36,15 +42,19 @@ xlf cp vctrl drv prech vdd 0 loopfilter
 vcp cp 0 0.57
 xwn near 0 cparasitic c=20f
 
-* At the default reltol of 1e-3 a cycle's charge reads 1.5 fC low, some 5 ps of phase. At 1e-4 and a
-* 200 ps maximum step it reads within about 0.05 fC of a run at trtol=1 at ss, where 60 ps left 0.4 fC.
-.options method=trap reltol=1e-4
-.tran 2p 12.8n 0 200p
+* At the default reltol of 1e-3 a point moved by up to 10 ps. At 1e-4 and a 200 ps maximum step each
+* point is within 0.25 ps of a run at reltol 1e-5, trtol 1 and a 50 ps step.
+* The operating point goes straight to gmin stepping, since the direct iteration never converges here.
+.options method=trap reltol=1e-4 noopiter
+.tran 2p 9.6n 0 200p
 
 .control
-* One run a point. Two cycles settle the detector's pulse widths, the third is measured at lead 0,
-* and the run stops there so that fb's next edge moves 15 ps toward the zero before the fourth; the
-* charge is linear in lead on each side of 0.
+* One run a point. The first cycle settles the detector's pulse widths, the second is measured at
+* lead 0, and the run stops there so that fb's next edge moves 15 ps toward the zero before the
+* third; the charge is linear in lead on each side of 0.
+* A cycle's charge is the trapezoidal integral of i(vcp). meas integ takes Simpson's rules wherever
+* steps are equal, and on the current that the trapezoidal method leaves alternating at the held cp
+* that read up to 1.3 fC off.
 * sources are altered, not reparsed, so no run reloads the models; shell variables carry the results,
 * since each run starts a new plot
 let vhigh = @vsup[dc]
@@ -56,16 +66,23 @@ set resetps = 0
 foreach vc 0.30 0.57 0.84
   alter vcp dc = $vc
   alter @vfb[pulse] = [ $&vhigh 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
-  stop when time > 9.7n
+  stop when time > 6.5n
   run
-  let q0 = 1e30
-  meas tran q0 integ i(vcp) from=6.4n to=9.6n
-  if q0 > 1e29
+  let charge = integ(i(vcp))
+  let before = 1e30
+  let after = 1e30
+  meas tran before find charge at=3.2n
+  meas tran after find charge at=6.4n
+  if before > 1e29
     set missing = 1
   end
+  if after > 1e29
+    set missing = 1
+  end
+  let q0 = after - before
   if $vc = 0.57
     let width = 1e30
-    meas tran width trig v(up) val=0.6 rise=3 targ v(up) val=0.6 fall=3
+    meas tran width trig v(up) val=0.6 rise=2 targ v(up) val=0.6 fall=2
     if width > 1e29
       set missing = 1
     end
@@ -83,19 +100,25 @@ foreach vc 0.30 0.57 0.84
   delete all
   resume
 
-  * a run that did not stop, or an edge that did not move, fails the deck
+  * a run that did not stop or end, or an edge that did not move by the step, fails the deck
   let lead0 = 1e30
   let lead1 = 1e30
-  meas tran lead0 trig v(ref) val=0.6 rise=3 targ v(fb) val=0.6 rise=3
-  meas tran lead1 trig v(ref) val=0.6 rise=4 targ v(fb) val=0.6 rise=4
-  if abs((lead1 - lead0)*1e12 - step) > 5
+  meas tran lead0 trig v(ref) val=0.6 rise=2 targ v(fb) val=0.6 rise=2
+  meas tran lead1 trig v(ref) val=0.6 rise=3 targ v(fb) val=0.6 rise=3
+  if abs((lead1 - lead0)*1e12 - step) > 1
     set missing = 1
   end
-  let q1 = 1e30
-  meas tran q1 integ i(vcp) from=9.6n to=12.8n
-  if q1 > 1e29
+  let ended = time[length(time)-1]
+  if ended < 9.599e-9
     set missing = 1
   end
+  let charge = integ(i(vcp))
+  let before = 1e30
+  meas tran before find charge at=6.4n
+  if before > 1e29
+    set missing = 1
+  end
+  let q1 = charge[length(charge)-1] - before
   let zero = -1*($charge0)*($stepps)/(q1 - ($charge0))
   set zeros = ( $zeros "$&zero" )
 end

@@ -649,3 +649,17 @@ Wake deck with the oscillator enabled
    Enabled with the other blocks, the oscillator started from rounding noise after 2.5 minutes of
    simulation with vb drifting, so the tank sides are now tied by a small rppd in the deck, and the
    deck runs with gmin at 1e-11, since a tighter reltol broke the slow and cold operating point.
+
+Pump deck's charge integral and moved fb edge
+   The pump deck read each cycle's charge with meas integ, which takes Simpson's rules wherever
+   successive steps are equal. With cp held by a source, the trapezoidal method leaves the current
+   into cp alternating by up to 42 uA from step to step through the 200 ps steps between edges. The
+   trapezoidal rule cancels that current and Simpson's rules do not, so a cycle read up to 1.3 fC off.
+   The fb edge that the control section moves had also lost a breakpoint, because ngspice arms a
+   source's next corner before the alter, and the lead moved by 16.1 to 16.4 ps at tt and ss where the
+   deck assumed 15 ps. Together they put a point off by up to 15.7 ps: ff sample 2 read 16.03 ps at
+   0.84 V, and 0.36 ps at reltol 1e-5, trtol 1 and a 50 ps step. The deck now takes the trapezoidal
+   integral of i(vcp), and a source that drives nothing puts breakpoints on the moved edge's corners.
+   At tt, ss and ff (samples 1 and 2) its points are within 0.5 ps of the tight run, the largest at ss.
+   The measured cycle's charge still creeps by 0.03 fC after the third cycle, which is under 0.1 ps,
+   and measuring the second cycle instead moved no point by more than 0.2 ps.
