@@ -43,7 +43,7 @@ vcp cp 0 0.57
 xwn near 0 cparasitic c=20f
 
 * At the default reltol of 1e-3 a point moved by up to 10 ps. At 1e-4 and a 200 ps maximum step each
-* point is within 0.25 ps of a run at reltol 1e-5, trtol 1 and a 50 ps step.
+* point is within 0.4 ps of a run at reltol 1e-5, trtol 1 and a 50 ps step.
 * The operating point goes straight to gmin stepping, since the direct iteration never converges here.
 .options method=trap reltol=1e-4 noopiter
 .tran 2p 9.6n 0 200p

@@ -660,6 +660,6 @@ Pump deck's charge integral and moved fb edge
    deck assumed 15 ps. Together they put a point off by up to 15.7 ps: ff sample 2 read 16.03 ps at
    0.84 V, and 0.36 ps at reltol 1e-5, trtol 1 and a 50 ps step. The deck now takes the trapezoidal
    integral of i(vcp), and a source that drives nothing puts breakpoints on the moved edge's corners.
-   At tt, ss and ff (samples 1 and 2) its points are within 0.5 ps of the tight run, the largest at ss.
+   At tt, ss and ff (samples 1 and 2) its points are within 0.4 ps of the tight run, the largest at ss.
    The measured cycle's charge still creeps by 0.03 fC after the third cycle, which is under 0.1 ps,
    and measuring the second cycle instead moved no point by more than 0.2 ps.
