@@ -82,6 +82,15 @@ xn_legs legs copy vss vss sg13_hv_nmos w=1u l=2u  $ matched to xn_copy
 xp_legs legs legs vcc vcc sg13_hv_pmos w=1.75u l=1u  $ a sixteenth of a leg, same length
 xw_legs legs vss cparasitic c=20f  $ gate bus to seven legs
 
+* gate bus charge return
+* A leg that is switched on drops its drain from vcc to the pin and pulls the shared gate bus down,
+* which raised every leg 11 % for each leg switched, decaying over about 60 ns (36 % at div_en).
+* Each enable's rising edge returns that charge through a small capacitor.
+xk_div legs div_en cap_cmim w=4.3u l=4.3u  $ three legs: idiv1, idiv2, iconv
+xk_vco legs vco_en cap_cmim w=3.5u l=3.5u  $ two legs: ivco, ibuf
+xk_cp legs cp_en cap_cmim w=2.5u l=2.5u  $ one leg
+xk_vwin legs vwin_en cap_cmim w=2.5u l=2.5u  $ one leg
+
 * start-up
 * a quarter copy of the core current holds kick low; with no core current
 * the weak pull-up raises kick, which pulls the mirror gate down
