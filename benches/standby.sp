@@ -44,6 +44,14 @@ vsel1 vsel1 0 0
 .param entry_at={logic_zero + entry_cycle*logic_cycle}
 .param stop_at={entry_at + 2n}
 
+* phase lengths
+* Each phase after the wake edge is as long as the logic makes it, and the entry is the earliest one,
+* so the oscillator runs only from one cycle before div_en to the entry (about 64 ns). Standby needs
+* no more than the time to the wake edge, because the operating point is the settled standby state
+* and the power is averaged over four whole reference periods (3.2 to 16.0 ns). The run ends 2 ns
+* after the entry, once every enable is low and the nodes that the entry leaves off a rail have
+* reached their standby level.
+
 * logic outputs through 1 kohm
 vcp_en cp_en_src 0 pwl(0 0 {wake_at} 0 {wake_at + logic_ramp} {vdd} {entry_at} {vdd} {entry_at + logic_ramp} 0)
 rcp_en cp_en_src cp_en 1k
@@ -80,9 +88,10 @@ xload_n outn vss cap_cmim w=7.3u l=7.3u
 * come up.
 ikick xtop.la xtop.lb pulse(0 1m {oscillator_at + logic_ramp/2 + 9.6n} 10p 10p 10p 1)
 
-* trtol=3 keeps the steps near 2 ps while the oscillator runs, where the varactors' internal equations
-* diverge at the default, and leaves the quiet precharge its long steps.
-.options method=trap trtol=3
+* The default trtol keeps 30 to 40 steps a cycle while the oscillator runs, and every edge that
+* moves a thin-oxide node still gets steps of a few ps. At trtol=3 the ff run took 1.4 times as long.
+* KLU gives the same steps a third faster than the default solver.
+.options method=trap klu
 .save i(vdd) i(vcc) v(vcc) v(xtop.la) v(xtop.lb) v(outp) v(outn) v(xtop.vop) v(xtop.von) v(xtop.d1p) v(xtop.d1n)
 + v(xtop.d2p) v(xtop.d2n)
 .tran 10p {stop_at} 0 1n

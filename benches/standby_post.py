@@ -73,11 +73,22 @@ def terminal_nodes(devices):
     return sorted({node for _, _, terminals in devices for node in terminals if node != "0"})
 
 
+def held_start(time, difference, hold=HOLD_S):
+    # same grid as held_peak, so the window found is the one that sets the figure
+    step = hold / 20.0
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    if grid.size < 21:
+        raise MeasureError("record shorter than the hold time")
+    magnitude = np.abs(np.interp(grid, time, difference))
+    lows = np.lib.stride_tricks.sliding_window_view(magnitude, 21).min(axis=1)
+    return float(grid[int(np.argmax(lows))])
+
+
 def worst_stress(devices, columns, time, hold=HOLD_S):
     missing = [node for node in terminal_nodes(devices) if node not in columns]
     if missing:
         raise MeasureError(f"no waveform for {', '.join(missing[:5])}: renew {SAVES.name} with --saves")
-    worst, where = 0.0, ""
+    worst, where, difference_at_worst = 0.0, "", None
     for name, _, terminals in devices:
         waves = [np.zeros_like(time) if node == "0" else columns[node] for node in terminals]
         for i in range(len(waves)):
@@ -88,8 +99,9 @@ def worst_stress(devices, columns, time, hold=HOLD_S):
                     continue
                 peak = held_peak(time, difference, hold)
                 if peak > worst:
-                    worst, where = peak, f"{name} {terminals[i]}-{terminals[j]}"
-    return worst, where
+                    worst, where, difference_at_worst = peak, f"{name} {terminals[i]}-{terminals[j]}", difference
+    start = time[0] if difference_at_worst is None else held_start(time, difference_at_worst, hold)
+    return worst, where, start
 
 
 def phase_starts(columns, vdd):
@@ -132,12 +144,14 @@ def main():
     for (phase, start), stop in zip(starts, bounds):
         inside = (time >= start) & (time <= stop)
         window = {node: wave[inside] for node, wave in columns.items()}
-        worst, where = worst_stress(devices, window, time[inside])
-        results.append((worst, phase, where))
+        worst, where, held_from = worst_stress(devices, window, time[inside])
+        results.append((worst, phase, where, held_from))
         print(f"lv_stress_{phase}_v = {worst:.4f}")
-    worst, phase, where = max(results)
+        print(f"steps_{phase} = {int(np.count_nonzero(inside))}")
+        print(f"lv stress in the {phase} phase {worst:.4f} V at {where}, held from {held_from * 1e9:.3f} ns")
+    worst, phase, where, held_from = max(results)
     print(f"lv_stress_v = {worst:.4f}")
-    print(f"lv stress {worst:.4f} V at {where} in the {phase} phase")
+    print(f"lv stress {worst:.4f} V at {where} in the {phase} phase, held from {held_from * 1e9:.3f} ns")
 
     restart = dict(starts)["restart"]
     fb_edges = crossings(time, columns["fb"], vdd / 2, "rise")

@@ -78,17 +78,33 @@ def stress_case():
 def test_held_difference_wins_over_a_brief_spike():
     time, columns, held, brief = stress_case()
     for devices in ([held, brief], [brief, held]):
-        worst, where = standby_post.worst_stress(devices, columns, time)
+        worst, where, start = standby_post.worst_stress(devices, columns, time)
         assert worst == pytest.approx(1.3, abs=1e-6)
         assert where == "xm1 d-g"
+        assert start == pytest.approx(0.5e-9, abs=2e-12)
 
 
 def test_spike_held_long_enough_counts():
     time, columns, held, brief = stress_case()
     columns["s"] = square(time, 1.0e-9, 1.03e-9, -1.5)
-    worst, where = standby_post.worst_stress([held, brief], columns, time)
+    worst, where, start = standby_post.worst_stress([held, brief], columns, time)
     assert worst == pytest.approx(1.9, abs=1e-6)
     assert where == "xm2 x-s"
+    assert start == pytest.approx(1.0e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", [(0.3e-9, 1.2e-9), (1.2e-9, 0.3e-9)])
+def test_held_start_picks_the_higher_plateau(order):
+    time = np.arange(0, 2e-9, STEP_S)
+    lower, higher = order
+    difference = square(time, lower, lower + 0.1e-9, 1.1) + square(time, higher, higher + 0.1e-9, -1.4)
+    assert standby_post.held_start(time, difference) == pytest.approx(higher, abs=2e-12)
+
+
+def test_held_start_needs_a_record_longer_than_the_hold():
+    time = np.arange(0, 10e-12, STEP_S)
+    with pytest.raises(MeasureError):
+        standby_post.held_start(time, np.ones_like(time))
 
 
 def test_missing_node_fails():
