@@ -649,3 +649,23 @@ Wake deck with the oscillator enabled
    Enabled with the other blocks, the oscillator started from rounding noise after 2.5 minutes of
    simulation with vb drifting, so the tank sides are now tied by a small rppd in the deck, and the
    deck runs with gmin at 1e-11, since a tighter reltol broke the slow and cold operating point.
+
+Bias legs lifted by their own enables
+   A leg that is switched on drops its drain from vcc to its pin and drags the shared pmos gate bus
+   down, so every output of the bias cell rose about 11 % for each leg switched and decayed over some
+   60 ns. At div_en, which switches three legs, the currents rose 36 to 40 % at tt and ss and 56 % at
+   ff (scratch deck of the bias cell with diode loads, schematic). At ff and -40 C the CML tails then
+   carried about 0.6 mA instead of 0.38 mA, the latch nodes swung 1.2 V with their peaks 0.2 V above
+   vcc, and the latch pairs sat in deep saturation, where the standby deck stopped with a time step too
+   small in the second divider's xqml1 at 270.6 ns, at the end of a reference edge (standby deck,
+   commit 80cd558). Each enable now returns the charge through a small MIM capacitor from its pin to
+   the bus, sized by the number of legs it switches. A div_en step leaves every leg within 1 % at tt,
+   3.3 % at ff and 3.5 % at ss, the first divider's output swing at ff falls from 1.16 to 0.77 V, and
+   the ff standby deck runs to the end (commit 1ab7c7c).
+
+Detector keep gate stack node
+   In the near window's keep gate, nk2 sits between the series pmos xnk5 and xnk6 and floats while
+   busy and nck are both high. Their rising gates couple it to about 1.43 V while keep is low, 1.422 V
+   held from keep to nk2 at tt on the cycles where the window closes, before the entry (standby deck,
+   commit 135f734, schematic). It sets the standby deck's stress at tt and ss. No tie has been tried
+   yet. Like the other stack nodes, it needs a device that holds it at a rail while both gates are high.
