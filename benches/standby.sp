@@ -88,9 +88,9 @@ xload_n outn vss cap_cmim w=7.3u l=7.3u
 * come up.
 ikick xtop.la xtop.lb pulse(0 1m {oscillator_at + logic_ramp/2 + 9.6n} 10p 10p 10p 1)
 
-* The default trtol keeps 30 to 40 steps a cycle while the oscillator runs, and every edge that
-* moves a thin-oxide node still gets steps of a few ps. At trtol=3 the ff run took 1.4 times as long.
-* KLU gives the same steps a third faster than the default solver.
+* The default trtol keeps 30 to 40 steps a cycle while the oscillator runs. Each phase's worst held
+* pair reads within about 20 mV of a run at trtol=3, which takes twice the steps at tt and 1.4 times
+* the time at ff. KLU gives the same steps a third faster than the default solver.
 .options method=trap klu
 .save i(vdd) i(vcc) v(vcc) v(xtop.la) v(xtop.lb) v(outp) v(outn) v(xtop.vop) v(xtop.von) v(xtop.d1p) v(xtop.d1n)
 + v(xtop.d2p) v(xtop.d2n)
