@@ -88,10 +88,11 @@ xload_n outn vss cap_cmim w=7.3u l=7.3u
 * come up.
 ikick xtop.la xtop.lb pulse(0 1m {oscillator_at + logic_ramp/2 + 9.6n} 10p 10p 10p 1)
 
-* The default trtol keeps 30 to 40 steps a cycle while the oscillator runs. Each phase's worst held
-* pair reads within about 20 mV of a run at trtol=3, which takes twice the steps at tt and 1.4 times
-* the time at ff. KLU gives the same steps a third faster than the default solver.
-.options method=trap klu
+* trtol=3 keeps the steps near 2 ps while the oscillator runs and leaves the quiet precharge its long
+* steps. At the default trtol the kick's ring at ss was too small for the step control to follow, the
+* oscillator started only at div_en and settled at 0.55 V against 0.76 V of tank swing. KLU gives the
+* same steps a third faster than the default solver.
+.options method=trap trtol=3 klu
 .save i(vdd) i(vcc) v(vcc) v(xtop.la) v(xtop.lb) v(outp) v(outn) v(xtop.vop) v(xtop.von) v(xtop.d1p) v(xtop.d1n)
 + v(xtop.d2p) v(xtop.d2n)
 .tran 10p {stop_at} 0 1n
