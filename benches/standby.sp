@@ -33,8 +33,9 @@ vsel1 vsel1 0 0
 * as given, which is the earliest entry the controller allows.
 .param wake_cycle=0 divide_cycle=19 restart_cycle=20 release_cycle=21 entry_cycle=23
 * The logic raises vco_en with prech. It is held back to one cycle before div_en, so that the
-* precharge keeps its long steps with the oscillator's tail off. The oscillator then reaches its
-* full swing before div_en, so the stress of the divider chain is taken from a settled oscillator.
+* precharge keeps its long steps with the oscillator's tail off. At div_en the tank swing is 84 % of
+* its final level at ff and 60 % at tt. At ss the kick's ring dies and the oscillator grows by itself
+* about 5 ns after div_en, so there the dividers start before the oscillator.
 .param oscillator_cycle=18
 .param wake_at={logic_zero + wake_cycle*logic_cycle}
 .param oscillator_at={logic_zero + oscillator_cycle*logic_cycle}
@@ -89,9 +90,9 @@ xload_n outn vss cap_cmim w=7.3u l=7.3u
 ikick xtop.la xtop.lb pulse(0 1m {oscillator_at + logic_ramp/2 + 9.6n} 10p 10p 10p 1)
 
 * trtol=3 keeps the steps near 2 ps while the oscillator runs and leaves the quiet precharge its long
-* steps. At the default trtol the kick's ring at ss was too small for the step control to follow, the
-* oscillator started only at div_en and settled at 0.55 V against 0.76 V of tank swing. KLU gives the
-* same steps a third faster than the default solver.
+* steps. At the default trtol the ss oscillator grew by itself through 50 ps steps, and the run stopped
+* with a time step too small in its tail. KLU gives the same steps a third faster than the default
+* solver.
 .options method=trap trtol=3 klu
 .save i(vdd) i(vcc) v(vcc) v(xtop.la) v(xtop.lb) v(outp) v(outn) v(xtop.vop) v(xtop.von) v(xtop.d1p) v(xtop.d1n)
 + v(xtop.d2p) v(xtop.d2n)
