@@ -669,3 +669,12 @@ Detector keep gate stack node
    held from keep to nk2 at tt on the cycles where the window closes, before the entry (standby deck,
    commit 135f734, schematic). It sets the standby deck's stress at tt and ss. No tie has been tried
    yet. Like the other stack nodes, it needs a device that holds it at a rail while both gates are high.
+
+Standby deck at the default trtol
+   With KLU and the default trtol, the standby deck took 252 s at tt against 660 s at trtol=3 with
+   the default solver, but at ss the kick's ring fell below what the step control follows, the
+   oscillator grew by itself through 50 ps steps about 5 ns after div_en, and the run stopped with a
+   time step too small in the oscillator's tail (xq3) at 266.6 ns. A 100 fC kick ran through, but the
+   start still rested on steps of that size, so trtol=3 was kept with KLU. The same runs showed that
+   the ss oscillator does not start from the kick at all, before the bias fix as well: it started at
+   div_en from the legs' overshoot, and now grows by itself after div_en.
