@@ -661,14 +661,17 @@ Bias legs lifted by their own enables
    commit 80cd558). Each enable now returns the charge through a small MIM capacitor from its pin to
    the bus, sized by the number of legs it switches. A div_en step leaves every leg within 1 % at tt,
    3.3 % at ff and 3.5 % at ss, the first divider's output swing at ff falls from 1.16 to 0.77 V, and
-   the ff standby deck runs to the end (commit 1ab7c7c).
+   the ff standby deck runs to the end (commit 1ab7c7c). The overshoot had also sped up the precharge,
+   which now takes 171 ns at tt, 221 ns at ss, 207 ns at ss and -40 C and 129 ns at ff against 151 ns
+   at tt before (wake deck, commit 9eba101).
 
 Detector keep gate stack node
    In the near window's keep gate, nk2 sits between the series pmos xnk5 and xnk6 and floats while
-   busy and nck are both high. Their rising gates couple it to about 1.43 V while keep is low, 1.422 V
-   held from keep to nk2 at tt on the cycles where the window closes, before the entry (standby deck,
-   commit 135f734, schematic). It sets the standby deck's stress at tt and ss. No tie has been tried
-   yet. Like the other stack nodes, it needs a device that holds it at a rail while both gates are high.
+   busy and nck are both high. Their rising gates couple it to about 1.43 V while keep is low, on the
+   cycles where the window closes. It sets the standby deck's stress at tt (1.415 V from keep to nk2)
+   and ss (1.314 V), and reads 1.447 V at ff (standby deck, commit 9eba101, schematic). No tie has
+   been tried yet. Like the other stack nodes, it needs a device that holds it at a rail while both
+   gates are high.
 
 Standby deck at the default trtol
    With KLU and the default trtol, the standby deck took 252 s at tt against 660 s at trtol=3 with
