@@ -33,8 +33,9 @@ vsel1 vsel1 0 0
 * as given, which is the earliest entry the controller allows.
 .param wake_cycle=0 divide_cycle=19 restart_cycle=20 release_cycle=21 entry_cycle=23
 * The logic raises vco_en with prech. It is held back to one cycle before div_en, so that the
-* precharge keeps its long steps with the oscillator's tail off. The oscillator then reaches its
-* full swing before div_en, so the stress of the divider chain is taken from a settled oscillator.
+* precharge keeps its long steps with the oscillator's tail off. At div_en the tank swing is 84 % of
+* its final level at ff and 60 % at tt. At ss the kick's ring dies and the oscillator grows by itself
+* about 5 ns after div_en, so there the dividers start before the oscillator.
 .param oscillator_cycle=18
 .param wake_at={logic_zero + wake_cycle*logic_cycle}
 .param oscillator_at={logic_zero + oscillator_cycle*logic_cycle}
@@ -43,6 +44,14 @@ vsel1 vsel1 0 0
 .param release_at={logic_zero + release_cycle*logic_cycle}
 .param entry_at={logic_zero + entry_cycle*logic_cycle}
 .param stop_at={entry_at + 2n}
+
+* phase lengths
+* Each phase after the wake edge is as long as the logic makes it, and the entry is the earliest one,
+* so the oscillator runs only from one cycle before div_en to the entry (about 64 ns). Standby needs
+* no more than the time to the wake edge, because the operating point is the settled standby state
+* and the power is averaged over four whole reference periods (3.2 to 16.0 ns). The run ends 2 ns
+* after the entry, once every enable is low and the nodes that the entry leaves off a rail have
+* reached their standby level.
 
 * logic outputs through 1 kohm
 vcp_en cp_en_src 0 pwl(0 0 {wake_at} 0 {wake_at + logic_ramp} {vdd} {entry_at} {vdd} {entry_at + logic_ramp} 0)
@@ -80,9 +89,11 @@ xload_n outn vss cap_cmim w=7.3u l=7.3u
 * come up.
 ikick xtop.la xtop.lb pulse(0 1m {oscillator_at + logic_ramp/2 + 9.6n} 10p 10p 10p 1)
 
-* trtol=3 keeps the steps near 2 ps while the oscillator runs, where the varactors' internal equations
-* diverge at the default, and leaves the quiet precharge its long steps.
-.options method=trap trtol=3
+* trtol=3 keeps the steps near 2 ps while the oscillator runs and leaves the quiet precharge its long
+* steps. At the default trtol the ss oscillator grew by itself through 50 ps steps, and the run stopped
+* with a time step too small in its tail. KLU gives the same steps a third faster than the default
+* solver.
+.options method=trap trtol=3 klu
 .save i(vdd) i(vcc) v(vcc) v(xtop.la) v(xtop.lb) v(outp) v(outn) v(xtop.vop) v(xtop.von) v(xtop.d1p) v(xtop.d1n)
 + v(xtop.d2p) v(xtop.d2n)
 .tran 10p {stop_at} 0 1n

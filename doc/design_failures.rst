@@ -695,3 +695,35 @@ Pump deck's charge integral and moved fb edge
    At tt, ss and ff (samples 1 and 2) its points are within 0.4 ps of the tight run, the largest at ss.
    The measured cycle's charge still creeps by 0.03 fC after the third cycle, which is under 0.1 ps,
    and measuring the second cycle instead moved no point by more than 0.2 ps.
+
+Bias legs lifted by their own enables
+   A leg that is switched on drops its drain from vcc to its pin and drags the shared pmos gate bus
+   down, so every output of the bias cell rose about 11 % for each leg switched and decayed over some
+   60 ns. At div_en, which switches three legs, the currents rose 36 to 40 % at tt and ss and 56 % at
+   ff (scratch deck of the bias cell with diode loads, schematic). At ff and -40 C the CML tails then
+   carried about 0.6 mA instead of 0.38 mA, the latch nodes swung 1.2 V with their peaks 0.2 V above
+   vcc, and the latch pairs sat in deep saturation, where the standby deck stopped with a time step too
+   small in the second divider's xqml1 at 270.6 ns, at the end of a reference edge (standby deck,
+   commit 80cd558). Each enable now returns the charge through a small MIM capacitor from its pin to
+   the bus, sized by the number of legs it switches. A div_en step leaves every leg within 1 % at tt,
+   3.3 % at ff and 3.5 % at ss, the first divider's output swing at ff falls from 1.16 to 0.77 V, and
+   the ff standby deck runs to the end (commit 1ab7c7c). The overshoot had also sped up the precharge,
+   which now takes 171 ns at tt, 221 ns at ss, 207 ns at ss and -40 C and 129 ns at ff against 151 ns
+   at tt before (wake deck, commit 9eba101).
+
+Detector keep gate stack node
+   In the near window's keep gate, nk2 sits between the series pmos xnk5 and xnk6 and floats while
+   busy and nck are both high. Their rising gates couple it to about 1.43 V while keep is low, on the
+   cycles where the window closes. It sets the standby deck's stress at tt (1.415 V from keep to nk2)
+   and ss (1.314 V), and reads 1.447 V at ff (standby deck, commit 9eba101, schematic). No tie has
+   been tried yet. Like the other stack nodes, it needs a device that holds it at a rail while both
+   gates are high.
+
+Standby deck at the default trtol
+   With KLU and the default trtol, the standby deck took 252 s at tt against 660 s at trtol=3 with
+   the default solver, but at ss the kick's ring fell below what the step control follows, the
+   oscillator grew by itself through 50 ps steps about 5 ns after div_en, and the run stopped with a
+   time step too small in the oscillator's tail (xq3) at 266.6 ns. A 100 fC kick ran through, but the
+   start still rested on steps of that size, so trtol=3 was kept with KLU. The same runs showed that
+   the ss oscillator does not start from the kick at all, before the bias fix as well: it started at
+   div_en from the legs' overshoot, and now grows by itself after div_en.
