@@ -6,14 +6,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from opal.fit import FitError, fit_band, gain_stats  # noqa: E402
 from opal.measure import MeasureError, frequency, load_wrdata  # noqa: E402
 
 BANDS = range(8)
-WINDOW_V = 0.02
 VCTRL_LOW = 0.30
 VCTRL_HIGH = 0.84
-HOLD_S = 1.5e-9
-# the .ic kick is no state the circuit meets, so stress is read once it has died away
+LEVELS = [round(VCTRL_LOW + 0.09 * k, 2) for k in range(7)]
+# read after the start-up's first overshoot, 2 to 3 MHz above the settled frequency at tt
+READ_START_S = 0.8e-9
+READ_STOP_S = 1.4e-9
+# only the band ends run on, and their swings are read once the start-up has died away
+SWING_START_S = 3e-9
+# the start-up kick is no state the circuit meets, so stress is read once it has died away
 STRESS_SETTLE_S = 2e-9
 # the kick's decay still lifts vce for several ns, and the band runs' hbts are read from 3 ns on
 BAND_SETTLE_S = 3e-9
@@ -52,39 +57,36 @@ HBTS = {
     "xq5": ("vcc", "outp"), "xq6": ("vcc", "outn"), "xq7": ("c7", "e7"), "xq8": ("c8", "e8"),
     "xq9": ("pm", "e9"), "xq10": ("dm", "e10"), "xq11": ("e", "e11"), "xq12": ("e", "e12"),
 }
-HBT_CASES = [(f"hbt_band{band}.txt", BAND_SETTLE_S) for band in BANDS] + [
+HBT_CASES = [(f"hbt_band{band}_{round(level * 1000)}.txt", BAND_SETTLE_S) for band in BANDS
+             for level in (VCTRL_LOW, VCTRL_HIGH)] + [
     (f"hbt_v{v}_c{c}.txt", STRESS_SETTLE_S) for v in (0, 1) for c in (0, 7)
 ]
 
 
-def window_edges(time, vctrl):
-    # the 1 kohm drive leaves rf ripple on vctrl, so smooth it over 200 ps first
-    step = np.median(np.diff(time))
-    points = max(1, int(round(200e-12 / step)))
-    smooth = np.convolve(vctrl, np.ones(points) / points, mode="same")
-    levels = np.arange(VCTRL_LOW, VCTRL_HIGH + WINDOW_V / 2, WINDOW_V)
-    late = time > HOLD_S
-    edges = []
-    for level in levels:
-        reached = np.nonzero(late & (smooth >= level))[0]
-        if reached.size == 0:
-            raise MeasureError(f"vctrl never reaches {level:.2f} V")
-        edges.append(time[reached[0]])
-    return levels, np.array(edges)
-
-
-def tuning_curve(path):
+def held_frequency(path):
     data = load_wrdata(path)
-    if data.shape[1] < 5:
-        raise MeasureError(f"{path}: expected vdiff, vt, la and vout")
-    time, vdiff, vctrl = data[:, 0], data[:, 1], data[:, 2]
-    levels, edges = window_edges(time, vctrl)
-    centres = levels[:-1] + WINDOW_V / 2
-    freqs = np.array([frequency(time, vdiff, 0.0, a, b) for a, b in zip(edges[:-1], edges[1:])])
-    late = time > edges[0]
-    tank = (data[late, 3].max() - data[late, 3].min()) / 2
-    output = (data[late, 4].max() - data[late, 4].min()) / 4
-    return centres, freqs, tank, output
+    if data.shape[1] < 4:
+        raise MeasureError(f"{path}: expected vdiff, la and vout")
+    return frequency(data[:, 0], data[:, 1], 0.0, READ_START_S, READ_STOP_S)
+
+
+def swings(path):
+    data = load_wrdata(path)
+    if data.shape[1] < 4:
+        raise MeasureError(f"{path}: expected vdiff, la and vout")
+    late = data[:, 0] >= SWING_START_S
+    if np.count_nonzero(late) < 2:
+        raise MeasureError(f"{path}: ends before {SWING_START_S * 1e9:.0f} ns")
+    tank = np.ptp(data[late, 2]) / 2
+    output = np.ptp(data[late, 3]) / 4
+    return tank, output
+
+
+def tuning_curve(band):
+    levels = np.array(LEVELS)
+    freqs = np.array([held_frequency(f"band{band}_{round(level * 1000)}.txt") for level in levels])
+    ends = [swings(f"band{band}_{round(level * 1000)}.txt") for level in (VCTRL_LOW, VCTRL_HIGH)]
+    return levels, freqs, [tank for tank, _ in ends], [output for _, output in ends]
 
 
 def overlap_pct(curves):
@@ -97,12 +99,6 @@ def overlap_pct(curves):
             raise MeasureError("two bands share a centre frequency")
         worst = min(worst, 100 * (high - low) / step)
     return worst
-
-
-def gains_mhz_per_v(centres, freqs):
-    local = np.diff(freqs) / np.diff(centres) / 1e6
-    mean = (freqs[-1] - freqs[0]) / (centres[-1] - centres[0]) / 1e6
-    return local, mean
 
 
 def lv_stress(path):
@@ -140,14 +136,15 @@ def main():
     os.chdir(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     rows, curves, gains, means, tanks, outputs = [], [], [], [], [], []
     for band in BANDS:
-        centres, freqs, tank, output = tuning_curve(f"band{band}.txt")
+        centres, freqs, tank, output = tuning_curve(band)
         rows += [(band, f"{v:.3f}", f"{f:.6e}") for v, f in zip(centres, freqs)]
         curves.append(freqs)
-        local, mean = gains_mhz_per_v(centres, freqs)
-        gains.append(local.max())
-        means.append(mean)
-        tanks.append(tank)
-        outputs.append(output)
+        # the quintic through the held levels gives the local gain, as the model bench's fit does
+        mean, peak = gain_stats(fit_band(band, centres, freqs))
+        gains.append(peak / 1e6)
+        means.append(mean / 1e6)
+        tanks += tank
+        outputs += output
 
     stress = max(lv_stress(name) for name in STRESS_CASES)
     vce = max(hbt_vce(name, settle)[0] for name, settle in HBT_CASES)
@@ -176,6 +173,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError, ValueError) as error:
+    except (MeasureError, FitError, OSError, ValueError) as error:
         print(f"osc_post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -21,17 +21,22 @@ def band_centre_hz(band):
     return 10.9e9 - 0.25e9 * band
 
 
-def write_band(folder, band, gain=GAIN_HZ_PER_V, kick=0.0):
-    time = np.arange(0, 32e-9, STEP_S)
-    vctrl = np.interp(time, [0, 3e-9, 32e-9], [0.28, 0.28, 0.86])
-    vctrl[time < 1e-9] += kick
-    freq = band_centre_hz(band) + gain * (vctrl - 0.57)
-    phase = 2 * np.pi * np.cumsum(freq) * STEP_S
-    vdiff = 0.8 * np.sin(phase)
+def write_level(path, freq, stop, early_hz=0.0, swing=0.8):
+    # early_hz moves the frequency before 0.8 ns only, like the start-up's first overshoot
+    time = np.arange(0, stop, STEP_S)
+    now = freq + np.where(time < 0.8e-9, early_hz, 0.0)
+    phase = 2 * np.pi * np.cumsum(now) * STEP_S
+    vdiff = swing * np.sin(phase)
     la = 2.5 + vdiff / 2
     vout = 0.7 * np.sin(phase)
-    columns = [time, vdiff, time, vctrl, time, la, time, vout]
-    np.savetxt(folder / f"band{band}.txt", np.column_stack(columns))
+    np.savetxt(path, np.column_stack([time, vdiff, time, la, time, vout]))
+
+
+def write_band(folder, band, gain=GAIN_HZ_PER_V, early_hz=0.0, curvature=0.0):
+    for level in osc_post.LEVELS:
+        freq = band_centre_hz(band) + gain * (level - 0.57) + curvature * (level - 0.57) ** 2
+        stop = 4e-9 if level in (0.30, 0.84) else 1.4e-9
+        write_level(folder / f"band{band}_{round(level * 1000)}.txt", freq, stop, early_hz)
 
 
 def write_stress(folder, peak=1.0):
@@ -62,9 +67,8 @@ def write_hbt(path, collector="c7", emitter="e7", peak=1.2, stop=5e-9):
 def write_bench(folder, peak=1.0, vce=1.2):
     for band in range(8):
         write_band(folder, band)
-        write_hbt(folder / f"hbt_band{band}.txt", peak=vce, stop=32e-9)
     write_stress(folder, peak)
-    for name, _ in osc_post.HBT_CASES[8:]:
+    for name, _ in osc_post.HBT_CASES:
         write_hbt(folder / name, peak=vce)
 
 
@@ -87,18 +91,40 @@ def test_known_tuning(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     result = figures(done.stdout)
-    # windows are 0.30 to 0.84 V, read at their centres 0.31 to 0.83 V
-    assert result["f_max_ghz"] == pytest.approx((band_centre_hz(0) + GAIN_HZ_PER_V * 0.26) / 1e9, abs=2e-3)
-    assert result["f_min_ghz"] == pytest.approx((band_centre_hz(7) - GAIN_HZ_PER_V * 0.26) / 1e9, abs=2e-3)
-    assert result["kvco_mean_mhz_per_v"] == pytest.approx(500, rel=0.02)
-    assert result["kvco_max_mhz_per_v"] == pytest.approx(500, rel=0.05)
-    # each band spans 260 MHz against a 250 MHz step
-    assert result["overlap_pct"] == pytest.approx(100 * 10 / 250, abs=2)
+    assert result["f_max_ghz"] == pytest.approx((band_centre_hz(0) + GAIN_HZ_PER_V * 0.27) / 1e9, abs=2e-4)
+    assert result["f_min_ghz"] == pytest.approx((band_centre_hz(7) - GAIN_HZ_PER_V * 0.27) / 1e9, abs=2e-4)
+    assert result["kvco_mean_mhz_per_v"] == pytest.approx(500, rel=0.01)
+    assert result["kvco_max_mhz_per_v"] == pytest.approx(500, rel=0.01)
+    # each band spans 270 MHz against a 250 MHz step
+    assert result["overlap_pct"] == pytest.approx(100 * 20 / 250, abs=0.5)
     assert result["lv_stress_v"] == pytest.approx(1.1, abs=1e-6)
     assert result["hbt_vce_v"] == pytest.approx(1.2, abs=2e-3)
+    assert result["tank_swing_min_v"] == pytest.approx(0.4, abs=5e-3)
+    assert result["output_swing_min_v"] == pytest.approx(0.35, abs=5e-3)
     csv_rows = (tmp_path / "osc_tuning.csv").read_text().splitlines()
     assert csv_rows[0] == "band,vctrl_v,freq_hz"
-    assert len(csv_rows) == 1 + 8 * 27
+    assert len(csv_rows) == 1 + 8 * 7
+    band, level, freq = csv_rows[1].split(",")
+    assert (band, level) == ("0", "0.300")
+    assert float(freq) == pytest.approx(band_centre_hz(0) - GAIN_HZ_PER_V * 0.27, abs=50e3)
+
+
+def test_kvco_max_takes_the_steepest_band_and_end(tmp_path):
+    write_bench(tmp_path)
+    # 500 MHz/V at 0.57 V bending by 400 MHz/V over 0.27 V: 900 MHz/V at one end of the window
+    write_band(tmp_path, 3, curvature=400e6 / 0.54)
+    assert figures(run_post(tmp_path).stdout)["kvco_max_mhz_per_v"] == pytest.approx(900, rel=0.01)
+    write_bench(tmp_path)
+    write_band(tmp_path, 6, curvature=-400e6 / 0.54)
+    assert figures(run_post(tmp_path).stdout)["kvco_max_mhz_per_v"] == pytest.approx(900, rel=0.01)
+
+
+def test_swing_takes_the_smallest_band_end(tmp_path):
+    write_bench(tmp_path)
+    write_level(tmp_path / "band5_840.txt", band_centre_hz(5) + GAIN_HZ_PER_V * 0.27, 4e-9, swing=0.5)
+    result = figures(run_post(tmp_path).stdout)
+    assert result["tank_swing_min_v"] == pytest.approx(0.25, abs=5e-3)
+    assert result["tank_swing_max_v"] == pytest.approx(0.4, abs=5e-3)
 
 
 def test_overlap_takes_the_worst_pair_in_either_order():
@@ -116,46 +142,36 @@ def test_gap_between_bands_is_negative():
     assert osc_post.overlap_pct([np.array([10.2e9, 10.4e9]), np.array([9.9e9, 10.1e9])]) < 0
 
 
-def test_gain_sign_follows_the_curve():
-    centres = np.array([0.31, 0.33, 0.35])
-    local, mean = osc_post.gains_mhz_per_v(centres, np.array([10.00e9, 10.01e9, 10.03e9]))
-    assert local.tolist() == pytest.approx([500, 1000])
-    assert mean == pytest.approx(750)
-    local, mean = osc_post.gains_mhz_per_v(centres, np.array([10.03e9, 10.01e9, 10.00e9]))
-    assert mean == pytest.approx(-750)
-
-
-def test_windows_ignore_vt_during_start_up(tmp_path):
+def test_reads_skip_the_start_up(tmp_path):
     write_bench(tmp_path)
     quiet = figures(run_post(tmp_path).stdout)
     for band in range(8):
-        write_band(tmp_path, band, kick=0.4)
+        write_band(tmp_path, band, early_hz=50e6)
     kicked = figures(run_post(tmp_path).stdout)
-    assert kicked["f_min_ghz"] == pytest.approx(quiet["f_min_ghz"], abs=1e-3)
-    assert kicked["f_max_ghz"] == pytest.approx(quiet["f_max_ghz"], abs=1e-3)
-    assert kicked["kvco_max_mhz_per_v"] == pytest.approx(quiet["kvco_max_mhz_per_v"], rel=0.02)
+    assert kicked["f_min_ghz"] == pytest.approx(quiet["f_min_ghz"], abs=1e-4)
+    assert kicked["f_max_ghz"] == pytest.approx(quiet["f_max_ghz"], abs=1e-4)
+    assert kicked["kvco_max_mhz_per_v"] == pytest.approx(quiet["kvco_max_mhz_per_v"], rel=0.005)
 
 
-def test_missing_band_fails(tmp_path):
-    for band in range(7):
-        write_band(tmp_path, band)
-    write_stress(tmp_path)
+def test_missing_level_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "band7_660.txt").unlink()
     done = run_post(tmp_path)
     assert done.returncode != 0
-    assert "band7" in done.stderr
+    assert "band7_660" in done.stderr
 
 
 def test_garbled_band_fails(tmp_path):
     write_bench(tmp_path)
-    (tmp_path / "band3.txt").write_text("0 1 2\nnot a number\n")
+    (tmp_path / "band3_480.txt").write_text("0 1 2\nnot a number\n")
     assert run_post(tmp_path).returncode != 0
 
 
 def test_dead_oscillator_fails(tmp_path):
     write_bench(tmp_path)
-    data = np.loadtxt(tmp_path / "band5.txt")
+    data = np.loadtxt(tmp_path / "band5_570.txt")
     data[:, 1] = 0.3
-    np.savetxt(tmp_path / "band5.txt", data)
+    np.savetxt(tmp_path / "band5_570.txt", data)
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "edges" in done.stderr
@@ -179,7 +195,7 @@ def test_hbt_vce_picks_the_device_and_its_polarity(tmp_path):
 
 def test_hbt_vce_takes_the_worst_file_in_either_order(tmp_path):
     write_bench(tmp_path, vce=1.2)
-    write_hbt(tmp_path / "hbt_band2.txt", "la", "e", peak=1.55, stop=32e-9)
+    write_hbt(tmp_path / "hbt_band2_840.txt", "la", "e", peak=1.55)
     assert figures(run_post(tmp_path).stdout)["hbt_vce_v"] == pytest.approx(1.55, abs=2e-3)
     write_bench(tmp_path, vce=1.2)
     write_hbt(tmp_path / "hbt_v1_c7.txt", "c7", "e7", peak=1.58)
@@ -197,7 +213,7 @@ def test_hbt_vce_skips_the_start_up_kick(tmp_path):
 def test_band_runs_read_vce_later_than_stress_runs(tmp_path):
     # a 1.5 V spike at 2.5 ns counts in a stress run but falls in a band run's settling
     write_bench(tmp_path, vce=1.2)
-    path = tmp_path / "hbt_band3.txt"
+    path = tmp_path / "hbt_band3_300.txt"
     data = np.loadtxt(path)
     data[np.abs(data[:, 0] - 2.5e-9) < STEP_S, 1] = 2.3
     np.savetxt(path, data)
@@ -220,5 +236,5 @@ def test_missing_hbt_file_fails(tmp_path):
 
 def test_short_hbt_file_fails(tmp_path):
     write_bench(tmp_path)
-    np.savetxt(tmp_path / "hbt_band4.txt", np.zeros((5, 6)))
+    np.savetxt(tmp_path / "hbt_band4_300.txt", np.zeros((5, 6)))
     assert run_post(tmp_path).returncode != 0
