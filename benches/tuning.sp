@@ -3,16 +3,9 @@ oscillator tuning for the loop and model benches, each band held at fixed vctrl 
 .include @NETLIST@
 .include @ROOT@/spice/coil.sp
 
-* supplies and bias stimulus, as in the osc bench
+* supplies and logic levels, as in the osc bench
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-iivco 0 ivco 25u
-vvvar vvar_s 0 1.0
-rvvar vvar_s vvar 15k
-vvbank vbank_s 0 0.6
-rvbank vbank_s vbank 10k
-vvbg vbg_s 0 1.1
-rvbg vbg_s vbg 10k
 ven en_s 0 {vdd}
 ren en_s en 1k
 vbit0 b0_s 0 0
@@ -22,6 +15,9 @@ rbit1 b1_s b1 1k
 vbit2 b2_s 0 0
 rbit2 b2_s b2 1k
 
+* bias cell with the oscillator, first divider and buffer legs on, pump and window legs off
+xbias en en 0 0 0 ivco idiv 0 0 ibuf 0 vpl vpm vph vvar vbank vbg vcc vdd 0 bias
+
 vctl vctrl_s 0 0.57
 rctl vctrl_s vctrl 1k
 
@@ -30,8 +26,6 @@ xvco la lb outp outn vctrl b0 b1 b2 en ivco vvar vbank vbg vcc vdd 0 vco
 xcoil la lb vcc coil
 xwire_p outp 0 cparasitic c=12f
 xwire_n outn 0 cparasitic c=12f
-iidiv 0 idiv 25u
-iibuf 0 ibuf 25u
 xdiv outp outn d1p d1n en idiv vcc 0 div2_cml
 xbuffer outp outn bufp bufn en ibuf vcc 0 buffer
 xdiv_load_p d1p 0 cparasitic c=20f
@@ -39,10 +33,14 @@ xdiv_load_n d1n 0 cparasitic c=20f
 xbuf_load_p bufp 0 cap_cmim w=7.3u l=7.3u
 xbuf_load_n bufn 0 cap_cmim w=7.3u l=7.3u
 
-.ic v(la)={vcc+0.1} v(lb)={vcc-0.1}
+* a current pulse across the tank starts the oscillator, since with the bias cell an .ic kick left
+* the transient's operating point without a solution
+ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 .options method=trap
 * direct iteration seldom finds this operating point, so it goes straight to gmin stepping
 .options noopiter
+* klu gives the same waveforms as the default solver here at about 0.7 of its cpu time
+.options klu
 
 .control
 save la lb vctrl vdd

@@ -26,10 +26,14 @@ TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en
              "vdd vcc vss").split()
 FILTER_NODE = "zero"
 BANDS = range(8)
-CURVE_LEVELS = [round(0.30 + 0.06 * k, 3) for k in range(10)]
-HOLD_START = 1.4e-9
-HOLD_STOP = 2.0e-9
+CURVE_LEVELS = [round(0.30 + 0.09 * k, 3) for k in range(7)]
+HOLD_START = 0.8e-9
+HOLD_STOP = 1.4e-9
 SEARCH_MARGIN = 0.005
+GAIN_STEP = 0.02
+STEP_SETTLE = 10e-9
+STEP_HOLD = 24e-9
+STEP_READ = 2e-9
 
 
 def figures(text):
@@ -173,6 +177,29 @@ def fitted_loop(corner, tuning, target):
     loop = model.Loop(icp=(up + down) / 2, kvco_hz_per_v=gain, c_vctrl=cload, fref=target / N, n=N,
                       reset_delay=reset)
     return loop, band, vlock, (up - down) / loop.icp
+
+
+def step_gain(corner, tuning, band, vlock):
+    low, high = vlock - GAIN_STEP / 2, vlock + GAIN_STEP / 2
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "LOW": f"{low:.4f}",
+              "HIGH": f"{high:.4f}", "TSTEP": f"{STEP_SETTLE:.6e}", "TEDGE": f"{STEP_SETTLE + 0.1e-9:.6e}",
+              "TSTOP": f"{STEP_SETTLE + STEP_HOLD:.6e}", **band_bits(band, corner.vdd)}
+    folder, cpu = run("step_gain", fill(bench_text("step_gain.sp"), values), corner)
+    data = measure.load_wrdata(folder / "step.txt")
+    if data.shape[1] < 4:
+        raise SimulationError("step.txt holds fewer waveforms than the step deck writes")
+    step = fit.step_gain(data[:, 0], data[:, 1], data[:, 2], STEP_SETTLE, STEP_READ)
+    fitted = fit.gain(tuning, band, step.level)
+    say("step_gain_cpu_s", cpu)
+    say("step_gain_steps", data.shape[0])
+    say("step_level_v", step.level)
+    say("step_lag_ns", step.lag * 1e9)
+    say("step_gain_mhz_per_v", step.gain / 1e6)
+    say("curve_gain_mhz_per_v", fitted / 1e6)
+    say("curve_step_gap_pct", fit.gain_error_pct(fitted, step.gain))
+    # the held levels are read in the start-up, so the settled level before the step gives their offset
+    say("startup_offset_mhz", (float(fit.curve(tuning, band)(step.low)) - step.settled_hz) / 1e6)
+    return step, step.gain / fitted
 
 
 # settling run
@@ -651,12 +678,21 @@ def model_bench(corner):
     loop = dataclasses.replace(loop, **elements)
     r_ripple, c_vctrl = vctrl_impedance(corner, band, vlock)
     loop = dataclasses.replace(loop, r_ripple=r_ripple, c_vctrl=c_vctrl)
+
+    # The varactor gate taps take up about a tenth of any move of the channels and give it back over 40 to
+    # 360 ns, so at the crossover the oscillator's gain is below the slope of the held levels. The loop's
+    # gains are those slopes times the ratio that a step from the settled oscillator gives at the locked
+    # level. Relock and cold lock move vctrl over microseconds and keep the held levels' curves.
+    _, ratio = step_gain(corner, tuning, band, vlock)
+    say("tap_ratio", ratio)
+    say("ripple_lag_ns", r_ripple * c_vctrl * 1e9)
+    loop = dataclasses.replace(loop, kvco_hz_per_v=loop.kvco_hz_per_v * ratio)
     for name in ("r1", "c1", "c2", "r3", "c3", "c_vctrl", "r_ripple", "icp", "kvco_hz_per_v"):
         say(name, getattr(loop, name))
     say("bandwidth_nominal_mhz", loop.unity_gain_hz() / 1e6)
     for used, gain in fit.used_gains(tuning, 9.75e9, 10.25e9):
-        varied = dataclasses.replace(loop, kvco_hz_per_v=gain)
-        print(f"band {used} at {gain / 1e6:.0f} MHz/V: {varied.unity_gain_hz() / 1e6:.3f} MHz, "
+        varied = dataclasses.replace(loop, kvco_hz_per_v=gain * ratio)
+        print(f"band {used} at {gain * ratio / 1e6:.0f} MHz/V: {varied.unity_gain_hz() / 1e6:.3f} MHz, "
               f"{varied.phase_margin_deg():.1f} deg")
         say("bandwidth_mhz", varied.unity_gain_hz() / 1e6)
         say("phase_margin_deg", varied.phase_margin_deg())
@@ -679,7 +715,8 @@ def model_bench(corner):
     for edge in (9.75e9, 10.0e9, 10.25e9):
         edge_band, edge_vlock = fit.choose_band(tuning, edge)
         curve = fit.curve(tuning, edge_band)
-        edge_loop = dataclasses.replace(loop, kvco_hz_per_v=fit.gain(tuning, edge_band, edge_vlock), fref=edge / N)
+        edge_loop = dataclasses.replace(loop, kvco_hz_per_v=fit.gain(tuning, edge_band, edge_vlock) * ratio,
+                                        fref=edge / N)
         say("relock_us", bounded("relock", lambda: relock(edge_loop, curve, schedule, offsets, level,
                                                           precharge, delay)) * 1e6)
         say("cold_lock_us", bounded("cold lock", lambda: cold_lock(edge_loop, tuning, edge, schedule, offsets,

@@ -7,6 +7,8 @@ import numpy as np
 from numpy.polynomial import Polynomial
 from scipy.optimize import brentq
 
+from .measure import frequency
+
 WINDOW = (0.30, 0.84)
 OUTPUT_RANGE = (9.75e9, 10.25e9)
 HEADER = ["band", "vctrl_v", "freq_hz"]
@@ -211,3 +213,43 @@ def used_gains(curves, low_hz=OUTPUT_RANGE[0], high_hz=OUTPUT_RANGE[1], window=W
         pairs.append((use.band, use.gain_min))
         pairs.append((use.band, use.gain_max))
     return pairs
+
+
+@dataclass(frozen=True)
+class StepGain:
+    gain: float
+    level: float
+    lag: float
+    low: float
+    settled_hz: float
+
+
+def step_gain(time, vdiff, vctrl, step_time, read):
+    # the frequency and vctrl read over the last `read` before the step and before the run's end
+    time = np.asarray(time, dtype=float)
+    stop = float(time[-1])
+    if stop - step_time < 4 * read:
+        raise FitError(f"the step run ends {(stop - step_time) * 1e9:.3g} ns after the step")
+    before = frequency(time, vdiff, 0.0, step_time - read, step_time)
+    after = frequency(time, vdiff, 0.0, stop - read, stop)
+    low = float(np.mean(vctrl[(time >= step_time - read) & (time < step_time)]))
+    high = float(np.mean(vctrl[time >= stop - read]))
+    if not abs(high - low) > 1e-4:
+        raise FitError(f"vctrl moved {(high - low) * 1e3:.3g} mV in the step run")
+    gain = (after - before) / (high - low)
+
+    # time to 63 % of the step, from frequencies over windows of a quarter of the read
+    width = read / 4
+    starts = np.arange(step_time, stop - width, width)
+    moved = np.array([frequency(time, vdiff, 0.0, start, start + width) for start in starts]) - before
+    reached = np.nonzero(moved / (after - before) >= 1 - np.exp(-1))[0]
+    if reached.size == 0:
+        raise FitError("the step run never reaches 63 % of its step")
+    lag = starts[reached[0]] + width / 2 - step_time
+    return StepGain(float(gain), (low + high) / 2, float(lag), low, float(before))
+
+
+def gain_error_pct(fitted, measured):
+    if not (np.isfinite(measured) and measured > 0 and np.isfinite(fitted)):
+        raise FitError(f"gains of {fitted / 1e6:.4g} and {measured / 1e6:.4g} MHz/V")
+    return 100 * abs(fitted - measured) / measured

@@ -175,3 +175,50 @@ def test_too_few_or_short_data_raise():
         fit.fit_tuning({})
     with pytest.raises(FitError):
         fit.curve(curves_for({0: quadratic(10e9, 500e6)}), 3)
+
+
+# step from a settled state
+
+def step_run(gain=560e6, lag=6e-9, low=0.68, high=0.70, stop=34e-9, step_time=10e-9):
+    time = np.arange(0, stop, 2e-12)
+    after = np.clip(time - step_time, 0, None)
+    freq = 10.0e9 + gain * (high - low) * (1 - np.exp(-after / lag)) * (time > step_time)
+    vdiff = np.sin(2 * np.pi * np.cumsum(freq) * 2e-12)
+    vctrl = np.where(time > step_time, high, low)
+    return time, vdiff, vctrl
+
+
+def test_step_reads_the_settled_gain_and_its_lag():
+    step = fit.step_gain(*step_run(), 10e-9, 2e-9)
+    # 24 ns is four lags, so the last read still sits 2 % short of the step
+    assert step.gain == pytest.approx(560e6 * (1 - np.exp(-23 / 6)), rel=0.01)
+    assert step.level == pytest.approx(0.69, abs=1e-6)
+    assert (step.low, step.settled_hz) == (pytest.approx(0.68, abs=1e-6), pytest.approx(10.0e9, abs=20e3))
+    assert step.lag == pytest.approx(6e-9, abs=0.3e-9)
+    fast = fit.step_gain(*step_run(lag=2e-9), 10e-9, 2e-9)
+    assert fast.gain == pytest.approx(560e6, rel=0.005)
+    assert fast.lag == pytest.approx(2e-9, abs=0.3e-9)
+
+
+def test_step_down_reads_the_same_gain():
+    up = fit.step_gain(*step_run(low=0.68, high=0.70, lag=2e-9), 10e-9, 2e-9)
+    down = fit.step_gain(*step_run(low=0.70, high=0.68, lag=2e-9), 10e-9, 2e-9)
+    assert down.gain == pytest.approx(up.gain, rel=0.005)
+    assert fit.step_gain(*step_run(gain=280e6, lag=2e-9), 10e-9, 2e-9).gain == pytest.approx(280e6, rel=0.005)
+
+
+def test_step_without_a_move_or_a_tail_fails():
+    time, vdiff, vctrl = step_run()
+    with pytest.raises(FitError):
+        fit.step_gain(time, vdiff, np.full_like(vctrl, 0.69), 10e-9, 2e-9)
+    with pytest.raises(FitError):
+        fit.step_gain(time[time < 14e-9], vdiff[time < 14e-9], vctrl[time < 14e-9], 10e-9, 2e-9)
+
+
+def test_gain_error_in_either_order():
+    assert fit.gain_error_pct(600e6, 560e6) == pytest.approx(100 * 40 / 560)
+    assert fit.gain_error_pct(520e6, 560e6) == pytest.approx(100 * 40 / 560)
+    with pytest.raises(FitError):
+        fit.gain_error_pct(600e6, -560e6)
+    with pytest.raises(FitError):
+        fit.gain_error_pct(600e6, float("nan"))
