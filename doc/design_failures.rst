@@ -649,3 +649,30 @@ Wake deck with the oscillator enabled
    Enabled with the other blocks, the oscillator started from rounding noise after 2.5 minutes of
    simulation with vb drifting, so the tank sides are now tied by a small rppd in the deck, and the
    deck runs with gmin at 1e-11, since a tighter reltol broke the slow and cold operating point.
+
+Tuning curves against the settled oscillator's gain
+   The model, loop and logic benches read their curves from levels held each from its own operating
+   point, which run at the slope of the settled oscillator held at a level. A 20 mV step from the settled
+   oscillator reads less: 553.6 against 625 MHz/V at tt (band 4, 0.653 V) and 475.8 against
+   562.1 MHz/V at ff (band 6, 0.572 V), 12.9 and 18.15 % (model bench, branch commit ea55485, schematic).
+   Three things settle after a start or a step. The start-up moves the frequency 2.0 MHz at tt and
+   8.7 MHz at ff over about 10 ns, the same at every level to about 1 % of the slope, so it only offsets
+   the curves. The oscillator follows a step with a time constant of 6.75 ns at tt and 5.25 ns at ff,
+   of which the model carries the ripple filter's 3.5 and 3.1 ns. The varactor gate taps take up about a
+   tenth of any move of the channels (0.8 to 2.1 mV for a 20 mV step at tt) and hold it for 40 to 360 ns,
+   so at the loop's crossover the gain is the step's. A 20 mV/ns ramp from a settled start, read on vt,
+   gave 539 against the step's 560 MHz/V at 0.691 V at tt, but the taps rose 21 to 50 mV over the ramp, so
+   ramps and staircases read the curve stretched about their start, and a settled staircase of every used
+   band costs several times the model bench's budget on the bias cell. The model bench now takes the step's
+   ratio for every loop gain, and the row on the curve's slope against the step stays listed. Larger tap
+   capacitors would bring the curves and the step together.
+
+Bias cell in the tuning decks
+   With the bias cell's 69 MOSFETs beside the oscillator, a 20 ns run at tt took 53.5 CPU s against
+   31.3 s on ideal references, so the osc deck's ramps would have cost about 520 s at tt against 372 s.
+   The KLU solver gives the same frequencies to 50 Hz at about 0.7 of the time. The osc deck now holds
+   seven levels a band, each from its own operating point, read 0.8 to 1.4 ns after the start (2.6 MHz
+   above the settled frequency at tt), with the band ends run on to 4 ns for the HBT stress and the
+   swings. Held levels read gains that the ramp read 15 to 22 % low, and kvco_max reads 891 MHz/V at
+   tt against its 800 MHz/V row, which stays listed. In the first version the band code was altered
+   before ngspice's reset, which undoes every alter, and every band ran as band 0.
