@@ -123,6 +123,11 @@ xnk3 nk1 nck vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnk4 keep held vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnk5 nk2 busy vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnk6 keep nck nk2 vdd sg13_lv_pmos w=0.5u l=0.13u
+* With busy and nck both high, nk2 sits between two off pmos and their rising gates lifted it to
+* 1.43 V. It is tied to keep in both of keep's states, by an nmos while keep is pulled low and by a
+* pmos while held is low and keep is high.
+xnk7 nk2 busy keep vss sg13_lv_nmos w=0.15u l=0.13u  $ tie while keep is low
+xnk8 nk2 held keep vdd sg13_lv_pmos w=0.15u l=0.13u  $ tie while keep is high
 
 * delay to the sampling edge
 xne1 nr1 busy vss vss sg13_lv_nmos w=2u l=0.13u  $ drives the rc stage hard, for the same reason
