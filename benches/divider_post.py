@@ -11,6 +11,8 @@ RATIO = 32
 MIN_FB_CYCLES = 3
 # a level must be passed by this share of the swing either side before an edge counts
 HYSTERESIS = 0.1
+# an fb period farther than this from a whole number of oscillator periods cannot be counted
+MAX_RESIDUAL = 0.25
 # stages of the swept chain, with the column of their output and the stage that clocks them
 SWEEP_STAGES = (
     ("first divide-by-2", 3, "input", 2),
@@ -55,9 +57,19 @@ def swing_edges(time, value):
 
 
 def periods_per_cycle(input_edges, output_edges):
-    # input edges in each output period, from one output edge up to the next
-    return np.array([np.count_nonzero((input_edges >= a) & (input_edges < b))
-                     for a, b in zip(output_edges[:-1], output_edges[1:])])
+    # Input periods in each output period, read as a fractional index of the output edges among the
+    # input edges. Counting the input edges between two output edges instead misreads a period by one
+    # whenever the chain's latency lands within a few ps of an input edge and moves by that much
+    # after the restart.
+    if input_edges.size < 2 or output_edges[0] < input_edges[0] or output_edges[-1] > input_edges[-1]:
+        raise MeasureError("the oscillator edges do not span the fb edges")
+    index = np.interp(output_edges, input_edges, np.arange(input_edges.size))
+    spans = np.diff(index)
+    counts = np.round(spans).astype(int)
+    residual = np.max(np.abs(spans - counts)) if spans.size else 0.0
+    if residual > MAX_RESIDUAL:
+        raise MeasureError(f"an fb period is {residual:.2f} oscillator periods off a whole number")
+    return counts
 
 
 def worst_count(counts, ratio):

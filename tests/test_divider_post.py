@@ -36,12 +36,14 @@ def write_columns(path, time, columns):
     np.savetxt(path, np.column_stack(pairs))
 
 
-def write_band(path, frequency, ratios, stop=22e-9):
+def write_band(path, frequency, ratios, stop=22e-9, latency=LATENCY_S, shifts=None):
     time = np.arange(0, stop, STEP_S)
     vdiff = 0.3 * np.sin(2 * np.pi * frequency * time)
     osc_edges = np.arange(1, int(stop * frequency)) / frequency
     marks = 40 + np.concatenate([[0], np.cumsum(ratios)])
-    fb_edges = osc_edges[marks] + LATENCY_S
+    fb_edges = osc_edges[marks] + latency
+    if shifts is not None:
+        fb_edges = fb_edges + np.asarray(shifts)
     fb = square(time, np.append(fb_edges, fb_edges[-1] + ratios[-1] / frequency))
     write_columns(path, time, [1.6 + vdiff, 1.6 - vdiff, fb, np.full(time.size, VDD)])
 
@@ -129,6 +131,56 @@ def test_extra_period_in_top_band(tmp_path):
     assert result["periods_high"] == 33
     assert result["periods_low"] == 32
     assert result["periods_deviation"] == 1
+
+
+def latency_on_an_edge(tmp_path, ratios, shifts, frequency=9e9):
+    # the latency is a whole number of oscillator periods, so the fb edges sit on oscillator edges
+    write_band(tmp_path / "divider_low.txt", frequency, ratios, latency=3 / frequency, shifts=shifts)
+    write_band(tmp_path / "divider_high.txt", 11e9, [32] * 4)
+    write_sweep(tmp_path / "divider_sweep.txt")
+    return run_post(tmp_path)
+
+
+def test_latency_settling_across_an_edge(tmp_path):
+    # the first fb edge comes 3 ps early and the rest 0.6 ps late, so an edge count reads 33
+    done = latency_on_an_edge(tmp_path, [32] * 4, [-3e-12, 0.6e-12, 0.6e-12, 0.6e-12, 0.6e-12])
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["periods_low"] == 32
+    assert result["periods_deviation"] == 0
+
+
+def test_latency_settling_the_other_way(tmp_path):
+    done = latency_on_an_edge(tmp_path, [32] * 4, [0.6e-12, -3e-12, 0.6e-12, -3e-12, 0.6e-12])
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["periods_low"] == 32
+
+
+def test_extra_period_on_an_edge(tmp_path):
+    done = latency_on_an_edge(tmp_path, [32, 32, 33, 32], [-3e-12, 0.6e-12, 0.6e-12, -3e-12, 0.6e-12])
+    result = figures(done.stdout)
+    assert result["periods_low"] == 33
+    assert result["periods_deviation"] == 1
+
+
+def test_missing_period_on_an_edge(tmp_path):
+    done = latency_on_an_edge(tmp_path, [32, 31, 32, 32], [0.6e-12, -3e-12, 0.6e-12, 0.6e-12, 0.6e-12])
+    assert figures(done.stdout)["periods_low"] == 31
+
+
+def test_half_period_step_fails(tmp_path):
+    # an fb period of 32.5 oscillator periods is no count at all
+    done = latency_on_an_edge(tmp_path, [32] * 4, [0, 0, 0.5 / 9e9, 0.5 / 9e9, 0.5 / 9e9])
+    assert done.returncode != 0
+    assert "whole number" in done.stderr
+
+
+def test_periods_per_cycle_reads_fractions():
+    osc = np.arange(200) * 100e-12
+    fb = np.array([10, 42, 74, 107]) * 100e-12 + np.array([-2e-12, 1e-12, 1e-12, 3e-12])
+    assert list(divider_post.periods_per_cycle(osc, fb)) == [32, 32, 33]
+    with pytest.raises(divider_post.MeasureError):
+        divider_post.periods_per_cycle(osc[20:], fb)
 
 
 def test_half_ratio_caught(tmp_path):
