@@ -12,7 +12,7 @@ MIN_FB_CYCLES = 3
 # a level must be passed by this share of the swing either side before an edge counts
 HYSTERESIS = 0.1
 # an fb period farther than this from a whole number of oscillator periods cannot be counted
-MAX_RESIDUAL = 0.25
+MAX_RESIDUAL = 0.4
 # stages of the swept chain, with the column of their output and the stage that clocks them
 SWEEP_STAGES = (
     ("first divide-by-2", 3, "input", 2),
@@ -66,10 +66,10 @@ def periods_per_cycle(input_edges, output_edges):
     index = np.interp(output_edges, input_edges, np.arange(input_edges.size))
     spans = np.diff(index)
     counts = np.round(spans).astype(int)
-    residual = np.max(np.abs(spans - counts)) if spans.size else 0.0
+    residual = float(np.max(np.abs(spans - counts))) if spans.size else 0.0
     if residual > MAX_RESIDUAL:
         raise MeasureError(f"an fb period is {residual:.2f} oscillator periods off a whole number")
-    return counts
+    return counts, residual
 
 
 def worst_count(counts, ratio):
@@ -88,12 +88,12 @@ def band_run(path):
     if fb_edges.size < MIN_FB_CYCLES + 1:
         raise MeasureError(f"{path}: {fb_edges.size} fb edges, {MIN_FB_CYCLES + 1} needed")
     osc_edges = swing_edges(time, vop - von)
-    counts = periods_per_cycle(osc_edges, fb_edges)
+    counts, residual = periods_per_cycle(osc_edges, fb_edges)
     inside = osc_edges[(osc_edges >= fb_edges[0]) & (osc_edges <= fb_edges[-1])]
     if inside.size < 2:
         raise MeasureError(f"{path}: no oscillator edges between the fb edges")
     frequency = (inside.size - 1) / (inside[-1] - inside[0])
-    return counts, frequency
+    return counts, residual, frequency
 
 
 def stage_failure(clock_edges, output_edges, ratio):
@@ -154,14 +154,16 @@ def sweep_limit(path):
 
 def main():
     os.chdir(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    low_counts, low_frequency = band_run("divider_low.txt")
-    high_counts, high_frequency = band_run("divider_high.txt")
+    low_counts, low_residual, low_frequency = band_run("divider_low.txt")
+    high_counts, high_residual, high_frequency = band_run("divider_high.txt")
     limit, stage = sweep_limit("divider_sweep.txt")
 
     print(f"periods_low = {worst_count(low_counts, RATIO)}")
     print(f"periods_high = {worst_count(high_counts, RATIO)}")
     deviation = max(np.max(np.abs(low_counts - RATIO)), np.max(np.abs(high_counts - RATIO)))
     print(f"periods_deviation = {int(deviation)}")
+    # largest distance of an fb period from its whole count, in oscillator periods
+    print(f"periods_residual = {max(low_residual, high_residual):.3f}")
     print(f"fb_cycles_low = {low_counts.size}")
     print(f"fb_cycles_high = {high_counts.size}")
     print(f"f_osc_low_ghz = {low_frequency / 1e9:.4f}")

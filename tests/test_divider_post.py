@@ -148,6 +148,8 @@ def test_latency_settling_across_an_edge(tmp_path):
     result = figures(done.stdout)
     assert result["periods_low"] == 32
     assert result["periods_deviation"] == 0
+    # edges fall on the 2 ps grid of the synthetic waveform
+    assert result["periods_residual"] == pytest.approx(3.6e-12 * 9e9, abs=0.02)
 
 
 def test_latency_settling_the_other_way(tmp_path):
@@ -178,7 +180,9 @@ def test_half_period_step_fails(tmp_path):
 def test_periods_per_cycle_reads_fractions():
     osc = np.arange(200) * 100e-12
     fb = np.array([10, 42, 74, 107]) * 100e-12 + np.array([-2e-12, 1e-12, 1e-12, 3e-12])
-    assert list(divider_post.periods_per_cycle(osc, fb)) == [32, 32, 33]
+    counts, residual = divider_post.periods_per_cycle(osc, fb)
+    assert list(counts) == [32, 32, 33]
+    assert residual == pytest.approx(0.03, abs=1e-6)
     with pytest.raises(divider_post.MeasureError):
         divider_post.periods_per_cycle(osc[20:], fb)
 
