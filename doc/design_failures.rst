@@ -649,3 +649,34 @@ Wake deck with the oscillator enabled
    Enabled with the other blocks, the oscillator started from rounding noise after 2.5 minutes of
    simulation with vb drifting, so the tank sides are now tied by a small rppd in the deck, and the
    deck runs with gmin at 1e-11, since a tighter reltol broke the slow and cold operating point.
+
+Divider count and first fb edge
+-------------------------------
+
+Period count read across an oscillator edge
+   The clean-clone check of 80cd558 read 33 oscillator periods in one fb period at ss in the lowest
+   band and at tt in the highest. The circuit divides by 32 in every period. The divider post counted
+   the oscillator edges between two fb edges, and in both runs the fb edges land within 0.7 ps after
+   an oscillator edge (0.05 ps at tt). The first fb edge after restart comes 1.6 ps (tt) and about
+   3 ps (ss) earlier against the oscillator than the later ones, while the chain settles from the
+   oscillator's start, so its period held one more edge although it lasted 32.02 and 32.03 oscillator
+   periods. The post now reads each fb period as the difference of the fb edges' fractional positions
+   among the oscillator edges, rounds it, and fails a period more than 0.4 from a whole number. The
+   same runs (divider deck on the design of 3c5595e, branch commits a5d9760 at ss and 8ff60a0 at tt)
+   read 32 in every period, at most 0.018 from a whole count at tt and 0.059 at ss, and 0.175 in the
+   first period of ss, -40 C, mismatch sample 1.
+
+First fb edge off the reference edge, third attempt
+   A flop on the reference edge ahead of the retime removes the logic's clock-to-output from the first
+   edge. It was tried as a second retime flop, clocked by ref, that captures restart and feeds the
+   retime to clk25. In a scratch deck of that flop, the retime and div8 on a buffered ideal 2.5 GHz
+   clock (schematic, div8 and retime of commit 3c5595e, four clock phases a corner), the flop's
+   clock-to-output is 86, 117 and 167 ps at ff, tt and ss, and div8's latency from the capturing clk25
+   edge to fb is 1670, 1856 and 2115 ps at every phase. These two terms spread 525 ps over the corners,
+   the clk25 phase adds one clk25 period (390 to 410 ps over the reference range) and the retime's
+   setup some 30 ps, so the first edge spans about 950 ps against the 800 ps window, or about 475 ps
+   either side at best. The flop also moves the first fb edge one reference period later, since it
+   captures on the reference edge after the launching one. It was not kept. Holding 400 ps needs
+   div8's own spread below about 250 ps, which the ripple through the two static stages (470 ps at ff
+   against 915 ps at ss after the third ck edge) does not allow. A last stage clocked by ck itself,
+   a synchronous count, would be needed.
