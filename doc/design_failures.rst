@@ -680,3 +680,16 @@ First fb edge off the reference edge, third attempt
    div8's own spread below about 250 ps, which the ripple through the two static stages (470 ps at ff
    against 915 ps at ss after the third ck edge) does not allow. A last stage clocked by ck itself,
    a synchronous count, would be needed.
+
+Converter stops in cold mismatch sample 2
+   On the design of 3c5595e, ss at -40 C, mismatch sample 2 gives no fb edge in the top band (divider
+   deck). clk25 toggles four times from 3.9 ns and then stops, because the cross-coupled pair holds a3
+   high and b3 low. b3 then swings only from 0 to 0.8 V and clk25 from 0.9 to 1.18 V, so div8's ck
+   gets one edge. The second stage's outputs sit 77 mV apart in that sample (means of 0.46 and
+   0.54 V), and sample 1 runs with 39 % clk25 duty. Scratch runs of the top band alone at ss and -40 C
+   (both samples, not kept) tried three changes. A pair of 0.6 and 0.3 um gave sample 2 fb edges from
+   11.0 ns, but sample 1 fell to 32 % duty and stopped after two fb edges. No pair gave 21 and 16 %
+   duty. Third-stage NMOS of 2.5 um (pair NMOS of 1.25 um), which move the trip point down to the
+   second stage's output, gave sample 1 48 % duty and four fb edges, but sample 2's clk25 fell only to
+   0.5 V after 5 ns. None was kept. A third stage that trips at the level the second stage is biased
+   to, without a latch strong enough to hold an offset, is still needed.
