@@ -693,3 +693,34 @@ Converter stops in cold mismatch sample 2
    second stage's output, gave sample 1 48 % duty and four fb edges, but sample 2's clk25 fell only to
    0.5 V after 5 ns. None was kept. A third stage that trips at the level the second stage is biased
    to, without a latch strong enough to hold an offset, is still needed.
+
+First fb edge off the reference edge, fourth attempt
+   fb was to follow ck alone, with restart captured on the reference edge as in the third attempt and
+   the target moved to the second reference edge after the launching one. Scratch decks (schematic,
+   div8 and retime of 2cba4b0 with the changes below, buffered ideal 2.5 GHz clock, ideal 312.5 MHz
+   reference, restart at the first_edge deck's logic delay, eight clk25 phases 50 ps apart) gave the
+   figures here. None of the changes was kept, and the model, plant and first_edge deck still place
+   the first edge on the reference edge after the launching one.
+
+   In the unchanged div8, q3 settles 330, 460 and 637 ps after the third ck rise at ff, tt and ss
+   (fb 418, 590 and 829 ps), q2 225, 313 and 432 ps, and ck rises 55, 77 and 119 ps after its clk25
+   edge. A flop on ck that samples q3 directly cannot work, because q3's 310 ps spread plus the flop's
+   setup and hold does not fit between two ck edges at any phase. q3 was therefore taken first on a
+   q1 rise (flop clocked by t1 and q1, which has over 240 ps of hold and 300 ps of setup there) and
+   that copy on the next ck rise by a second flop clocked by ck and gb, which drove the output taper.
+   The copy settled 163 ps (ff) and 335 ps (ss) after its ck edge, and fb came 147 and 325 ps after
+   the second flop's ck edge. At ss the second flop took the copy one ck period late, since its setup
+   there exceeds 65 ps. With its own small local clock the first flop settled 214, 325 and 451 ps
+   after the ck edge. With the reference capture ahead of the retime, the first fb edge came -440 to
+   -90 ps from its target at ff, -337 to +13 ps at tt and +280 to +630 ps at ss (-120 to +230 ps had
+   the ss flop sampled on time).
+
+   The fixed part of the path spreads about 330 ps over the corners: the capture flop 81 ps, ck's
+   gate 64 ps, the second flop about 80 ps and the output buffer 104 ps. With the clk25 phase's 400 ps
+   the first edge spans about 720 ps of the 800 ps window, and the span needs a shift of about
+   +100 ps to be centred. A ck rise moves it by 400 ps, a ck fall by 200 ps (and by the converter's
+   duty error), and q1 and q2 are not stable at the ck falls, so neither gives the shift. A delay
+   element adds about half its delay to the spread, which leaves under 20 ps either side. The path
+   from the capturing clk25 edge to fb needs about 150 ps less spread over the corners than ck's gate,
+   a flop and the output buffer give, for example a last stage clocked by clk25 itself that drives the
+   output inverter without the taper.
