@@ -724,3 +724,15 @@ First fb edge off the reference edge, fourth attempt
    from the capturing clk25 edge to fb needs about 150 ps less spread over the corners than ck's gate,
    a flop and the output buffer give, for example a last stage clocked by clk25 itself that drives the
    output inverter without the taper.
+
+   That last stage was tried next, in the same scratch decks. A flop on ck took q3 only at the odd ck
+   edges of the right count (select from t1, and from q2 retimed on q1), and a flop on clk25 itself
+   took its copy a clock later and drove the output inverter through a reset nand. The count was
+   reset with q2 low, so q3 toggled on the first ck edge. fb came 134 ps after its clk25 edge at ff
+   and 194 ps at tt, in 3200 ps periods of 1590 ps high at ff, against 418 and 590 ps after the
+   third ck edge in the unchanged div8. At ss the first flop never took q3. t1 rises 165 ps after
+   the even ck edge there, and the select reached the first flop's master 324 ps after that edge
+   (248 ps from the and-or-invert select alone), too late for the next edge 400 ps on. Widening the
+   and-or-invert gate loaded t1 and made it later still. The select of the right ck edge has to come
+   from a signal that settles well inside the first half of a ck period at ss, which no node of the
+   TSPC stage does. None of these changes was kept.
