@@ -730,8 +730,8 @@ First fb edge off the reference edge, fourth attempt
    took its copy a clock later and drove the output inverter through a reset nand. The count was
    reset with q2 low, so q3 toggled on the first ck edge. fb came 134 ps after its clk25 edge at ff
    and 194 ps at tt, in 3200 ps periods of 1590 ps high at ff, against 418 and 590 ps after the
-   third ck edge in the unchanged div8. At ss the first flop never took q3. t1 rises 165 ps after
-   the even ck edge there, and the select reached the first flop's master 324 ps after that edge
+   third ck edge in the unchanged div8. At ss the first flop never took q3. q1 rises 206 ps after
+   its ck edge there, and the select reached the first flop's master 324 ps after the even ck edge
    (248 ps from the and-or-invert select alone), too late for the next edge 400 ps on. Widening the
    and-or-invert gate loaded t1 and made it later still. The select of the right ck edge has to come
    from a signal that settles well inside the first half of a ck period at ss, which no node of the
