@@ -754,3 +754,90 @@ Bias cell in the tuning decks
    swings. Held levels read gains that the ramp read 15 to 22 % low, and kvco_max reads 891 MHz/V at
    tt against its 800 MHz/V row, which stays listed. In the first version the band code was altered
    before ngspice's reset, which undoes every alter, and every band ran as band 0.
+
+Divider count and first fb edge
+-------------------------------
+
+Period count read across an oscillator edge
+   The clean-clone check of 80cd558 read 33 oscillator periods in one fb period at ss in the lowest
+   band and at tt in the highest. The circuit divides by 32 in every period. The divider post counted
+   the oscillator edges between two fb edges, and in both runs the fb edges land within 0.7 ps after
+   an oscillator edge (0.05 ps at tt). The first fb edge after restart comes 1.6 ps (tt) and about
+   3 ps (ss) earlier against the oscillator than the later ones, while the chain settles from the
+   oscillator's start, so its period held one more edge although it lasted 32.02 and 32.03 oscillator
+   periods. The post now reads each fb period as the difference of the fb edges' fractional positions
+   among the oscillator edges, rounds it, and fails a period more than 0.4 from a whole number. The
+   same runs (divider deck on the design of 3c5595e, branch commits a5d9760 at ss and 8ff60a0 at tt)
+   read 32 in every period, at most 0.018 from a whole count at tt and 0.059 at ss, and 0.175 in the
+   first period of ss, -40 C, mismatch sample 1.
+
+First fb edge off the reference edge, third attempt
+   A flop on the reference edge ahead of the retime removes the logic's clock-to-output from the first
+   edge. It was tried as a second retime flop, clocked by ref, that captures restart and feeds the
+   retime to clk25. In a scratch deck of that flop, the retime and div8 on a buffered ideal 2.5 GHz
+   clock (schematic, div8 and retime of commit 3c5595e, four clock phases a corner), the flop's
+   clock-to-output is 86, 117 and 167 ps at ff, tt and ss, and div8's latency from the capturing clk25
+   edge to fb is 1670, 1856 and 2115 ps at every phase. These two terms spread 525 ps over the corners,
+   the clk25 phase adds one clk25 period (390 to 410 ps over the reference range) and the retime's
+   setup some 30 ps, so the first edge spans about 950 ps against the 800 ps window, or about 475 ps
+   either side at best. The flop also moves the first fb edge one reference period later, since it
+   captures on the reference edge after the launching one. It was not kept. Holding 400 ps needs
+   div8's own spread below about 250 ps, which the ripple through the two static stages (470 ps at ff
+   against 915 ps at ss after the third ck edge) does not allow. A last stage clocked by ck itself,
+   a synchronous count, would be needed.
+
+Converter stops in cold mismatch sample 2
+   On the design of 3c5595e, ss at -40 C, mismatch sample 2 gives no fb edge in the top band (divider
+   deck). clk25 toggles four times from 3.9 ns and then stops, because the cross-coupled pair holds a3
+   high and b3 low. b3 then swings only from 0 to 0.8 V and clk25 from 0.9 to 1.18 V, so div8's ck
+   gets one edge. The second stage's outputs sit 77 mV apart in that sample (means of 0.46 and
+   0.54 V), and sample 1 runs with 39 % clk25 duty. Scratch runs of the top band alone at ss and -40 C
+   (both samples, not kept) tried three changes. A pair of 0.6 and 0.3 um gave sample 2 fb edges from
+   11.0 ns, but sample 1 fell to 32 % duty and stopped after two fb edges. No pair gave 21 and 16 %
+   duty. Third-stage NMOS of 2.5 um (pair NMOS of 1.25 um), which move the trip point down to the
+   second stage's output, gave sample 1 48 % duty and four fb edges, but sample 2's clk25 fell only to
+   0.5 V after 5 ns. None was kept. A third stage that trips at the level the second stage is biased
+   to, without a latch strong enough to hold an offset, is still needed.
+
+First fb edge off the reference edge, fourth attempt
+   fb was to follow ck alone, with restart captured on the reference edge as in the third attempt and
+   the target moved to the second reference edge after the launching one. Scratch decks (schematic,
+   div8 and retime of 2cba4b0 with the changes below, buffered ideal 2.5 GHz clock, ideal 312.5 MHz
+   reference, restart at the first_edge deck's logic delay, eight clk25 phases 50 ps apart) gave the
+   figures here. None of the changes was kept, and the model, plant and first_edge deck still place
+   the first edge on the reference edge after the launching one.
+
+   In the unchanged div8, q3 settles 330, 460 and 637 ps after the third ck rise at ff, tt and ss
+   (fb 418, 590 and 829 ps), q2 225, 313 and 432 ps, and ck rises 55, 77 and 119 ps after its clk25
+   edge. A flop on ck that samples q3 directly cannot work, because q3's 310 ps spread plus the flop's
+   setup and hold does not fit between two ck edges at any phase. q3 was therefore taken first on a
+   q1 rise (flop clocked by t1 and q1, which has over 240 ps of hold and 300 ps of setup there) and
+   that copy on the next ck rise by a second flop clocked by ck and gb, which drove the output taper.
+   The copy settled 163 ps (ff) and 335 ps (ss) after its ck edge, and fb came 147 and 325 ps after
+   the second flop's ck edge. At ss the second flop took the copy one ck period late, since its setup
+   there exceeds 65 ps. With its own small local clock the first flop settled 214, 325 and 451 ps
+   after the ck edge. With the reference capture ahead of the retime, the first fb edge came -440 to
+   -90 ps from its target at ff, -337 to +13 ps at tt and +280 to +630 ps at ss (-120 to +230 ps had
+   the ss flop sampled on time).
+
+   The fixed part of the path spreads about 330 ps over the corners: the capture flop 81 ps, ck's
+   gate 64 ps, the second flop about 80 ps and the output buffer 104 ps. With the clk25 phase's 400 ps
+   the first edge spans about 720 ps of the 800 ps window, and the span needs a shift of about
+   +100 ps to be centred. A ck rise moves it by 400 ps, a ck fall by 200 ps (and by the converter's
+   duty error), and q1 and q2 are not stable at the ck falls, so neither gives the shift. A delay
+   element adds about half its delay to the spread, which leaves under 20 ps either side. The path
+   from the capturing clk25 edge to fb needs about 150 ps less spread over the corners than ck's gate,
+   a flop and the output buffer give, for example a last stage clocked by clk25 itself that drives the
+   output inverter without the taper.
+
+   That last stage was tried next, in the same scratch decks. A flop on ck took q3 only at the odd ck
+   edges of the right count (select from t1, and from q2 retimed on q1), and a flop on clk25 itself
+   took its copy a clock later and drove the output inverter through a reset nand. The count was
+   reset with q2 low, so q3 toggled on the first ck edge. fb came 134 ps after its clk25 edge at ff
+   and 194 ps at tt, in 3200 ps periods of 1590 ps high at ff, against 418 and 590 ps after the
+   third ck edge in the unchanged div8. At ss the first flop never took q3. q1 rises 206 ps after
+   its ck edge there, and the select reached the first flop's master 324 ps after the even ck edge
+   (248 ps from the and-or-invert select alone), too late for the next edge 400 ps on. Widening the
+   and-or-invert gate loaded t1 and made it later still. The select of the right ck edge has to come
+   from a signal that settles well inside the first half of a ck period at ss, which no node of the
+   TSPC stage does. None of these changes was kept.
