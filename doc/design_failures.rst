@@ -716,8 +716,11 @@ Detector keep gate stack node
    busy and nck are both high. Their rising gates couple it to about 1.43 V while keep is low, on the
    cycles where the window closes. It sets the standby deck's stress at tt (1.415 V from keep to nk2)
    and ss (1.314 V), and reads 1.447 V at ff (standby deck, commit 9eba101, schematic). No tie has
-   been tried yet. Like the other stack nodes, it needs a device that holds it at a rail while both
-   gates are high.
+   been tried first. An nmos from nk2 to keep, gated by busy, still left nk2 at 1.404 V at tt,
+   because while held is low keep is high and the nmos cannot pull nk2 down to it. A pmos from nk2 to
+   keep, gated by held, now ties it in that state too. The standby deck at tt then reads 1.322 V, at
+   the held node of the same gate, and the near windows stay 55.7 to 92.8 ps at tt, ss and ff and at
+   ff, 125 C and 1.14 V (standby and near decks, commit fcc8289, schematic).
 
 Standby deck at the default trtol
    With KLU and the default trtol, the standby deck took 252 s at tt against 660 s at trtol=3 with
