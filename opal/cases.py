@@ -46,7 +46,7 @@ FIGURES = {"near": ("near_edge_lead_ps", "near_edge_lag_ps"), "first_edge": ("fi
 
 
 def bench_command(bench, corner, out):
-    return ["signoff", "sim", "signoff/opal.toml", bench, "--corner", corner, "-j", "3", "--out", str(out)]
+    return ["signoff", "sim", "signoff/opal.toml", bench, "--corner", corner, "-j", "1", "--out", str(out)]
 
 
 def figure_lines(bench, text):
