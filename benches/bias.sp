@@ -211,7 +211,9 @@ alter ven_vco dc = {vdd}
 alter ven_div dc = {vdd}
 alter ven_cp dc = {vdd}
 alter ven_vwin dc = {vdd}
-tran 5n 8u 0 10n
+* The step stays well under the enables' 50 ns edges, since a 10 ns step across the cp_en fall at ss
+* stopped in the oscillator's tail HBT once the enable pins couple into the legs' gate bus.
+tran 1n 8u 0 2n
 meas tran startup_vbg_v find v(vbg) at=4.9u
 meas tran startup_icp find i(vm_icp) at=4.9u
 meas tran vbg_peak_v max v(vbg) from=0 to=4.9u

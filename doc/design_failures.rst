@@ -844,3 +844,10 @@ First fb edge off the reference edge, fourth attempt
    and-or-invert gate loaded t1 and made it later still. The select of the right ck edge has to come
    from a signal that settles well inside the first half of a ck period at ss, which no node of the
    TSPC stage does. None of these changes was kept.
+
+Bias deck step across the enable edges
+   Once the enable pins couple into the legs' gate bus, the bias deck at ss stopped with a too-small
+   time step in the oscillator's tail HBT at 5.015 us, as cp_en fell over its 50 ns edge under a 10 ns
+   maximum step (clean-clone check of 1564d5c). A 5 ns step ran but read the oscillator leg's glitch
+   at 2.7 % against 3.5 % at 2 ns, so the start-up and enable run now takes a 2 ns maximum step,
+   15 to 16 CPU s a corner.

@@ -272,7 +272,8 @@ R25 by the crossings' record.
        prech is high, so the pair after the release is read whatever the offset's sign. The standby
        deck drives every output a Liberty clock-to-output after a rising reference edge.
      - ``first_edge`` deck, own rows at every corner and at ss for both reference ends: met at tt,
-       missed at ss and ff (listed, two attempts). The model and the logic bench's plant take the
+       missed at ss and ff (listed, four attempts, the last two a reference-edge capture of restart and
+       fb resynchronised to ck, measured in scratch decks and not kept). The model and the logic bench's plant take the
        offsets from ``tests/cases/first_edge_*.csv``, written by their generator.
    * - R18
      - The model's wake released the pump 0.17 to 0.25 us after the standby pin, the logic's about
@@ -284,17 +285,21 @@ R25 by the crossings' record.
    * - R19
      - Tuning curves read 1.4 to 2.0 ns after a fresh operating point run 6 to 7 % steep against the
        settled oscillator, and the osc deck's ramp reads kvco_max 15 to 22 % low.
-     - Settled staircases, a step deck and a row on the step gain were built and run at tt and ff. The
-       model bench then took 1,000 to 1,400 CPU s a corner and the osc deck 35 minutes at ff, past the
-       check's budget, so they were not kept. The filter is re-centred on the settled gains (R1
-       9.0 kohm, C2 0.05 pF, R3 0.3 kohm).
-     - Not covered: listed in signoff/pending (settled_gain, kvco_held).
+     - Settled staircases of every band cost 1,000 to 1,400 CPU s a model bench and were dropped. The
+       varactor gate taps take up about a tenth of each move and return it over 40 to 360 ns, so no
+       held curve gives the settled gain. The model bench scales its loop gains by the ratio of a
+       20 mV step from the settled oscillator at lock to the held curve's slope (0.886 at tt, 0.846 at
+       ff), and the filter is re-centred on those gains (R1 9.9 kohm). kvco_max reads held levels.
+     - ``step_gain`` deck inside the ``model`` bench, own row ``settled_gain_gap`` (missed, listed);
+       ``osc`` deck own row ``kvco_max`` on held levels (missed, listed); settled_gain listed for the
+       loop and logic benches, which keep the held slopes.
    * - R20
      - The pump, pump_current and osc decks took ideal 25 uA references.
      - The model's pump current comes from the bias cell at the locked vctrl (loop_pump deck), and the
        sampled pump deck runs on the bias cell. pump_current keeps an ideal reference for the mirror
-       test and says so. The osc and tuning decks still take ideal references.
-     - ``pump`` deck row ``static_phase_error`` with 20 samples; the osc decks are listed.
+       test and says so. The osc, tuning and step decks run on the bias cell.
+     - ``pump`` deck row ``static_phase_error`` with 20 samples; ``osc`` deck rows and the ``model``
+       bench's tuning runs.
    * - R21
      - The oscillator's base divider drew 57 uA from vcc in standby.
      - Gated by the enable with the follower-drain divider; vb settles within the precharge.
@@ -309,9 +314,10 @@ R25 by the crossings' record.
      - The plant held near's window at 50 ps, the spur took the last static error, and the dividers'
        jitter was a budget figure.
      - The plant takes near's window from ``tests/cases/near_*.csv``, and the spur the worst static
-       error of the run. A gate-by-gate .noise estimate of the dividers ran at tt but found no
-       operating point at ss, so the budget figure stays.
-     - ``logic`` bench; ``model`` bench row ``spur``; jitter_divider listed.
+       error of the run. The dividers' share is estimated gate by gate along fb's first rising edge,
+       each gate held at its crossing in a transient of the real chain, at every corner.
+     - ``logic`` bench; ``model`` bench rows ``spur`` and ``jitter`` (``jitter_divider_ps``); the share
+       over the plan's 0.06 ps budget is listed.
    * - R25
      - near read low at zero offset at ff, 125 C and 1.14 V, and at ss and -40 C a mismatch sample's
        top band gave 1 fb edge of 4.

@@ -126,9 +126,9 @@ by `python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
 
 | Block | File | Supply | Design |
 |---|---|---|---|
-| pfd | spice/pfd.sp | vdd | two resettable flip-flops reset by one gate from their own nodes, held in reset while prech is high, buffered switch drives, equal paths from ref and fb, and a near flop that samples a held copy of the flops' nor against the first flop through a gate and rc delay |
+| pfd | spice/pfd.sp | vdd | two resettable flip-flops reset by one gate from their own nodes, held in reset while prech is high, buffered switch drives, equal paths from ref and fb, and a near flop that samples a held copy of the flops' nor against the first flop through a gate and rc delay; every stack node is tied while its gates are off |
 | chargepump | spice/chargepump.sp | vdd | current-steering, 200 uA each way in fingers of the replica's width, dump node held at cp by a replica amplifier that also drives the precharge; the amplifier follows the selected tap whenever the pump is not running, and drv is tied to cp while it is disabled |
-| loopfilter | spice/loopfilter.sp | vdd | R1 9.0 kohm, C1 28 pF, C2 0.05 pF, R3 0.3 kohm, C3 0.05 pF of rppd and cap_cmim, with precharge gates whose pmos wells sit on drv |
+| loopfilter | spice/loopfilter.sp | vdd | R1 9.9 kohm, C1 28 pF, C2 0.05 pF, R3 0.3 kohm, C3 0.05 pF of rppd and cap_cmim, with precharge gates whose pmos wells sit on drv |
 | vwin | spice/vwin.sp | vdd | two comparators against the 0.30 and 0.84 V taps; disabled, it reads vhi high |
 | vco | spice/vco.sp | vcc | npn13G2 cross-coupled pair, sg13_lv_nmos varactors in staggered groups behind a 6 kohm and 0.25 pF ripple filter with a clamp under vdd, binary cap_cmim bank with buffered off bias, emitter followers; the base and follower-drain dividers are switched by the enable, so nothing of it draws current in standby |
 | coil | spice/coil.sp | | differential pi model of 0.6 nH with a Q of 11 at 10 GHz, outside every block |
@@ -136,7 +136,7 @@ by `python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
 | cml2cmos | spice/cml2cmos.sp | vcc, vdd | AC-coupled converter of two self-biased stages to a rail-to-rail clock, both sides restored and tied by a half-size cross-coupled pair for a clock near half duty; disabled inputs rest one threshold below vdd |
 | div8 | spice/div8.sp | vdd | TSPC divide-by-2 with keepers, then two static divide-by-2 stages; reset holds t1 and q2 high and q1 low, so the first fb edge comes from the third clock edge after restart and every fb edge follows a whole clock pulse |
 | retime | spice/retime.sp | vdd | flip-flop on the 2.5 GHz clock that releases div8 |
-| bias | spice/bias.sp | vcc, vdd | Brokaw delta-Vbe cell, ladders that drive gates only, output legs from a reference diode of their own, a follower rail for the bank gates, vvar and vbank, and a switched vbank follower while the oscillator runs |
+| bias | spice/bias.sp | vcc, vdd | Brokaw delta-Vbe cell, ladders that drive gates only, output legs from a reference diode of their own, a follower rail for the bank gates, vvar and vbank, and a switched vbank follower while the oscillator runs; each enable pin returns through a small capacitor the gate-bus charge that its legs' switches take, so switching a leg leaves the other currents within 3.5 % |
 | buffer | spice/buffer.sp | vcc | two CML stages sized for slope at the crossing into 80 fF per side, mirror diode clamped while disabled |
 
 The control logic is synthesisable SystemVerilog in rtl/, one module a file, described in doc/logic.md.
@@ -185,8 +185,10 @@ the logic bench's plant and the model bench take.
 ## Loop bench
 
 The loop bench (`python3 -m opal.characterise loop`) runs at every corner. benches/tuning.sp holds the
-oscillator with the osc deck's loads at fixed vctrl, since a ramp reads the curve low while the varactor
-taps lag. It counts every band at 0.57 V, then measures the band nearest 10 GHz at ten levels. The pump
+oscillator on the bias cell with the osc deck's loads at fixed vctrl, each level from its own operating
+point and read 0.8 to 1.4 ns later, since a ramp reads the curve stretched while the varactor taps lag.
+It counts every band at 0.57 V, then measures the band nearest 10 GHz at seven levels from 0.30 to
+0.84 V. The pump
 current at the locked vctrl comes from the bias cell (benches/loop_pump.sp), the filter's elements at the
 corner from benches/filter_values.sp, and the oscillator's load on vctrl as a series R and C from
 benches/vctrl_impedance.sp.
@@ -220,11 +222,16 @@ across any two terminals of any sg13_lv device in that run, counted from the fir
 The model bench (`python3 -m opal.characterise model`) measures every band whose ends bracket 9.75 to
 10.25 GHz: the upper bands take the window's bottom level first and the lower bands its top, and a band
 takes its other end only while the first is in the range. It judges the unity-gain frequency and phase margin at the smallest and largest local gain of
-each, with the filter measured at the corner, the oscillator's vctrl load and the detector's half-period
+each, with every gain scaled by the ratio of a 20 mV step from the settled oscillator at lock
+(benches/step_gain.sp, 10 ns of settling and 24 ns after the step) to the held curve's slope there, since
+the varactor gate taps take up about a tenth of each move and return it only over 40 to 360 ns, with the filter measured at the corner, the oscillator's vctrl load and the detector's half-period
 delay. The jitter estimate adds the oscillator's phase noise from 20 charge kicks in one transient at the
 band used against an unkicked run (the impulse sensitivity) and .noise at ten points along the cycle, the
 pump and detector noise from .noise at lock weighted by the reset pulse's share of the period, the filter
-resistors, the buffer's threshold noise over its slope, the dividers' budget figure, and the reference at
+resistors, the buffer's threshold noise over its slope, the dividers' gates along fb's first rising
+edge (each held at its crossing in a transient of the real chain, its .noise current gathered over its
+transition and divided by the current that slews it, benches/divider_noise.sp and
+benches/divider_noise_held.sp), and the reference at
 -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor at 1 MHz. Each source is shaped by the loop's
 transfer functions and printed on its own. The pump current is the bias cell's at the locked vctrl (benches/loop_pump.sp). The spur takes the worst static error that the pump deck prints in the bench's own run as the
 charge cancelled once a period, which overstates a mismatch that cancels within the reset pulse. Relock
