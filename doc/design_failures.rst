@@ -851,3 +851,14 @@ Bias deck step across the enable edges
    maximum step (clean-clone check of 1564d5c). A 5 ns step ran but read the oscillator leg's glitch
    at 2.7 % against 3.5 % at 2 ns, so the start-up and enable run now takes a 2 ns maximum step,
    15 to 16 CPU s a corner.
+
+Oscillator's lag outside the loop model
+   The step deck shows the oscillator's frequency following a vctrl step with 63 % after 6.75 ns at tt,
+   7.75 ns at ss and 5.25 ns at ff, while the ripple filter that the model carried accounts for 3.5, 4.1
+   and 3.1 ns. The rest comes from vf's follower ahead of the varactors. The clean-clone check of
+   1564d5c judged phase margin without it, 49.8 deg at ss in the steepest band at 6.89 MHz. Carried
+   as one more pole, the same loop gives about 41.7 deg there (model of that run's ss figures, 3.6 ns
+   pole), under the 45 deg row. The model bench now carries the difference of the two lags as a pole
+   in the open loop. The filter alone cannot restore the margin, because the bands' gains spread 2.3
+   to 1 over the range at ss and ff, and the flattest band at ff already sits at 3.05 MHz against the
+   3 MHz row. A flatter gain over the bands, or a pump current set by the band, is needed.

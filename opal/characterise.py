@@ -805,10 +805,15 @@ def model_bench(corner):
     # 360 ns, so at the crossover the oscillator's gain is below the slope of the held levels. The loop's
     # gains are those slopes times the ratio that a step from the settled oscillator gives at the locked
     # level. Relock and cold lock move vctrl over microseconds and keep the held levels' curves.
-    _, ratio = step_gain(corner, tuning, band, vlock)
+    step, ratio = step_gain(corner, tuning, band, vlock)
     say("tap_ratio", ratio)
     say("ripple_lag_ns", r_ripple * c_vctrl * 1e9)
-    loop = dataclasses.replace(loop, kvco_hz_per_v=loop.kvco_hz_per_v * ratio)
+
+    # The step's frequency follows vctrl later than the ripple filter alone explains, through vf's follower.
+    # The rest of the step's lag is carried as one more pole at the oscillator's input.
+    lag = max(step.lag - r_ripple * c_vctrl, 0.0)
+    say("tuning_lag_ns", lag * 1e9)
+    loop = dataclasses.replace(loop, kvco_hz_per_v=loop.kvco_hz_per_v * ratio, tuning_lag=lag)
     for name in ("r1", "c1", "c2", "r3", "c3", "c_vctrl", "r_ripple", "icp", "kvco_hz_per_v"):
         say(name, getattr(loop, name))
     say("bandwidth_nominal_mhz", loop.unity_gain_hz() / 1e6)

@@ -29,6 +29,9 @@ class Loop:
     c3: float = 0.07e-12
     c_vctrl: float = 0.60e-12
     r_ripple: float = 0.0
+    # the oscillator's own lag behind its varactors' node beyond the ripple filter (vf's follower), which
+    # the open loop carries and the time-domain runs leave out
+    tuning_lag: float = 0.0
     kvco_hz_per_v: float = 698e6
     n: int = 32
     fref: float = 312.5e6
@@ -40,7 +43,7 @@ class Loop:
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 raise ModelError(f"{name} must be positive, got {value!r}")
-        for name in ("c_vctrl", "r_ripple", "reset_delay", "pfd_delay"):
+        for name in ("c_vctrl", "r_ripple", "tuning_lag", "reset_delay", "pfd_delay"):
             value = getattr(self, name)
             if value is not None and not (np.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} must not be negative, got {value!r}")
@@ -73,7 +76,7 @@ class Loop:
 
     def control_per_vctrl(self, s):
         s = np.asarray(s, dtype=complex)
-        return 1 / (1 + s * self.r_ripple * self.c_vctrl)
+        return 1 / ((1 + s * self.r_ripple * self.c_vctrl) * (1 + s * self.tuning_lag))
 
     def z_vctrl(self, s):
         return self.z_cp(s) * self.vctrl_per_cp(s)

@@ -460,6 +460,18 @@ def test_ripple_filter_adds_its_pole_to_the_margin():
     assert lag > 4
 
 
+def test_tuning_lag_adds_its_pole_to_the_margin():
+    f = RIPPLE.unity_gain_hz()
+    tau = 3.6e-9
+    lagged = replace(RIPPLE, tuning_lag=tau)
+    s = 2j * np.pi / (2 * np.pi * tau)
+    assert abs(lagged.control_per_vctrl(s) / RIPPLE.control_per_vctrl(s)) == pytest.approx(2 ** -0.5, rel=1e-6)
+    lag = math.degrees(math.atan(2 * np.pi * f * tau))
+    assert RIPPLE.phase_margin_deg() - lagged.phase_margin_deg() == pytest.approx(lag, abs=1.0)
+    with pytest.raises(model.ModelError):
+        replace(RIPPLE, tuning_lag=-1e-9)
+
+
 def test_ripple_filter_in_the_time_domain():
     tiny = replace(DRAWN, r_ripple=1.0)
     assert model.phase_step_response(tiny, n_cycles=120) == pytest.approx(
