@@ -23,7 +23,7 @@ bias (delta-Vbe and bandgap, always on) ──► currents, vpl vpm vph, vvar, v
 ## Results
 
 Every figure below comes from one clean-clone `.ci/run` (`make check`, `signoff run signoff/opal.toml`) of
-commit efa3fa3 on 2026-12-22, with every block as a schematic (no layout is extracted yet). The model rows
+commit 51ddf49 on 2026-12-23, with every block as a schematic (no layout is extracted yet). The model rows
 come from the phase-domain model fitted to schematic block benches at the same corner. Random jitter and
 phase noise are estimates from the oscillator's impulse sensitivity, .noise and the model's transfer
 functions, since ngspice devices are silent in a transient. That run ended in SIGNOFF OPEN, with every
@@ -31,91 +31,108 @@ failing item in signoff/pending and the three planted faults caught.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| lowest band frequency, vctrl 0.30 to 0.84 V | at most 9.75 GHz | 9.657 GHz | ff | schematic, osc deck | met |
-| highest band frequency | at least 10.25 GHz | 10.565 GHz | ss | schematic, osc deck | met |
-| adjacent-band overlap | at least 25 % | 30.7 % | ss | schematic, osc deck | met |
-| adjacent-band overlap at -40 C (own row) | at least 25 % | 30.8 % | ss, -40 C | schematic, osc deck | met |
-| largest local oscillator gain, osc deck's ramp (own row) | at most 800 MHz/V | 777 MHz/V | ff | schematic, osc deck | met; held vctrl reads 881 to 887 MHz/V, listed |
+| lowest band frequency, vctrl 0.30 to 0.84 V | at most 9.75 GHz | 9.681 GHz | ff | schematic, osc deck | met |
+| highest band frequency | at least 10.25 GHz | 10.66 GHz | ss | schematic, osc deck | met |
+| adjacent-band overlap | at least 25 % | 57.8 % | ss | schematic, osc deck | met |
+| adjacent-band overlap at -40 C (own row) | at least 25 % | 57.6 % | ss, -40 C | schematic, osc deck | met |
+| largest local oscillator gain on held levels (own row) | at most 800 MHz/V | 918 MHz/V | ff | schematic, osc deck | missed, listed |
+| held-curve slope against a settled step (own row) | at most 5 % | 17.8 % | ff | schematic, step deck in the model bench | missed, listed |
 | thin-oxide stress in the oscillator | at most 1.26 V | 1.26 V | ff | schematic, osc deck | met, vdd itself |
-| HBT collector-emitter voltage (own row) | at most 1.6 V | 1.54 V | ff | schematic, osc deck | met |
-| integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.217 ps | tt | model | met |
-| reference spur | at most -42 dBc | -77.1 dBc | ss | model | met |
-| relock from standby | at most 1.5 us | 1.196 us | ss | model | met |
-| cold lock (stretch) | at most 10 us | 9.74 us | ss | model | met |
-| unity-gain frequency, every band used | 3 to 8 MHz | 3.03 to 6.80 MHz | ff, ss | model | met |
-| unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 4.61 MHz | tt | model | met |
-| phase margin, every band used | at least 45 deg | 54.3 deg | ss | model | met |
-| static phase error, 20 mismatch samples | at most 20 ps | 15.2 ps | ss sample 17 | schematic, pump deck | met |
+| HBT collector-emitter voltage (own row) | at most 1.6 V | 1.52 V | ff | schematic, osc deck | met |
+| integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.314 ps | tt | model | met |
+| reference spur | at most -42 dBc | -104.2 dBc | ss | model | met |
+| relock from standby | at most 1.5 us | 1.349 us | tt | model | met |
+| cold lock (stretch) | at most 10 us | 10.69 us | ff | model | missed, listed |
+| unity-gain frequency, every band used | 3 to 8 MHz | 3.05 to 6.83 MHz | ff, ss | model | met |
+| unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 5.08 MHz | tt | model | met |
+| phase margin, every band used | at least 45 deg | 41.2 deg | ss | model, with the oscillator's lag | missed, listed |
+| static phase error, 20 mismatch samples | at most 20 ps | 13.6 ps | ss sample 4 | schematic, pump deck | met |
 | lock at tt | 1 | 1 | tt | schematic, loop bench | met |
 | lock at every corner | 1 | 1 | tt, ss, ff | schematic, loop bench | met |
-| model against transistors, phase step | at most 20 % | 10.4 % | ss | model and schematic, loop bench | met |
-| active power | at most 45 mW | 31.68 mW | tt | schematic, loop bench | met |
-| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.430 V | ff (1.388 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
-| standby power | at most 0.3 mW | 0.277 mW | tt | schematic, standby deck | met |
-| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.377 V | tt (1.365 V at ff, 1.293 V at ss) | schematic, standby deck | missed |
-| buffer-added random jitter (estimate) | at most 0.2 ps | 0.126 ps | ss | schematic, buffer deck | met |
-| buffer swing (stretch) | at least 400 mV | 412 mV | ss | schematic, buffer deck | met |
-| buffer duty-cycle error (stretch) | at most 2 % | 0.006 % | ss | schematic, buffer deck | met |
+| model against transistors, phase step | at most 20 % | 10.0 % | ss | model and schematic, loop bench | met |
+| active power | at most 45 mW | 31.95 mW | tt | schematic, loop bench | met |
+| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.429 V | ff (1.384 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
+| standby power | at most 0.3 mW | 0.171 mW | tt | schematic, standby deck | met |
+| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.474 V | ff (1.350 V at ss, 1.322 V at tt) | schematic, standby deck | missed, listed |
+| buffer-added random jitter (estimate) | at most 0.2 ps | 0.127 ps | ss | schematic, buffer deck | met |
+| buffer swing (stretch) | at least 400 mV | 409 mV | ss | schematic, buffer deck | met |
+| buffer duty-cycle error (stretch) | at most 2 % | 0.007 % | ss | schematic, buffer deck | met |
 | logic bench failures | 0 | 0 of 37 cases | RTL | logic bench around the model | met |
 | unknown outputs after reset | 0 | 0 | RTL | Icarus | met |
-| precharge time at wake (own row) | at most 300 ns | 194.5 ns | ss | schematic, wake deck | met |
+| precharge time at wake (own row) | at most 300 ns | 221 ns | ss | schematic, wake deck | met |
 | precharge level (own row) | 0.56 to 0.58 V | 0.567 to 0.571 V | ff, ss | schematic, wake deck | met |
-| near window, either sign (own rows) | 50 to 100 ps | 57.6 to 96.7 ps | ff, ss | schematic, near deck | met |
-| pump currents with the detector held (own rows) | 180 to 220 uA | 195.6 to 204.0 uA | ss, ff | schematic, pump_current deck | met |
+| near window, either sign (own rows) | 50 to 100 ps | 57.6 to 92.8 ps | ff, ss | schematic, near deck | met |
+| near window at ff, 125 C, 1.14 V (own rows) | 50 to 100 ps | 55.7 ps | ff | schematic, near deck | met |
+| pump currents with the detector held (own rows) | 180 to 220 uA | 195.6 to 204.3 uA | ss, ff | schematic, pump_current deck | met |
 | fb periods, lowest band at vctrl 0 and highest at vdd (own rows) | exactly 32 | 32 | every corner | schematic, divider deck | met |
-| divider frequency margin above the highest band (own row) | at least 10 % | 24.5 % | ff | schematic, divider deck | met |
+| fb periods, highest band at ss and -40 C, two mismatch samples (own row) | exactly 32 | 3 and 1 fb edges of 4 | ss, -40 C | schematic, divider deck | missed, listed |
+| divider frequency margin above the highest band (own row) | at least 10 % | 21.4 % | ss | schematic, divider deck | met |
+| first fb edge against its reference edge (own rows) | within 400 ps | -881 to +867 ps | ff, ss | schematic, first_edge deck | met at tt only, listed |
 | bias tap and current spread over band codes (own rows) | at most 1 % | 0.004 % and 0 % | ss, tt | schematic, bias deck | met |
-| band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.09 %, 70 mV, 1.26 V, 33.6 ns | ss, ff | schematic, band_step deck | met |
+| band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.02 %, 70 mV, 1.26 V, 33.6 ns | ff, ss | schematic, band_step deck | met |
 
 The routing and slack rows of the logic wait for its flow, and stand in signoff/pending. The standby
-figure holds the analog blocks only; the logic's share is added once the logic has been through the flow.
+figure holds the analog blocks only (0.050 mW from vdd and 0.121 mW from vcc at tt); the logic's share is
+added once the logic has been through the flow.
+
+The model judges phase margin with the oscillator's own lag behind vctrl, which the step deck measures
+(63 % of a 20 mV step after 6.75, 7.75 and 5.25 ns at tt, ss and ff) and of which the ripple filter
+explains only 3.5, 4.1 and 3.1 ns. The rest is carried as one more pole. At ss the steepest bands cross
+over near 6.8 MHz, where that pole, the ripple filter and the filter's own pole leave 41.2 deg. The bands'
+gains spread 2.3 to 1 over the range, and the flattest band at ff sits at 3.05 MHz against the 3 MHz
+row, so the filter alone cannot restore the margin.
 
 Per corner, the loop bench of the same run gives these figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, locked vctrl | 4, 0.691 V | 2, 0.635 V | 6, 0.587 V |
+| band, locked vctrl | 4, 0.653 V | 2, 0.620 V | 6, 0.572 V |
 | pump current at the locked vctrl, from the bias cell | 204 uA | 182 uA | 230 uA |
-| settled static error, movement over the last ten cycles | -12.1 ps, 0.48 ps | -11.4 ps, 0.47 ps | -8.3 ps, 0.42 ps |
-| model error on the 200 ps step | 7.2 % | 10.4 % | 5.1 % |
-| ten cycles: correction against the free run, model's | -2.40, -0.69 ps a cycle | -2.85, -0.39 ps a cycle | -1.18, -1.79 ps a cycle |
+| settled static error, movement over the last ten cycles | -10.8 ps, 0.31 ps | -10.3 ps, 0.27 ps | -8.3 ps, 0.38 ps |
+| model error on the 200 ps step | 6.4 % | 10.0 % | 6.0 % |
+| ten cycles: held fb period change before the release | -0.11 ps | -0.07 ps | 0.50 ps |
+| ten cycles: correction, model's from the same state | -3.53, -3.66 ps a cycle | -3.65, -3.89 ps a cycle | -2.45, -3.23 ps a cycle |
+| ten cycles: vctrl movement, model's | 16.9, 13.4 mV | 12.7, 10.5 mV | 19.7, 14.2 mV |
 | ten cycles: oscillator periods from the second to the eleventh fb edge | 288 | 288 | 288 |
-| active power | 31.68 mW | 22.71 mW | 40.89 mW |
-| held thin-oxide stress, worst pair | 1.388 V, detector f1n to f2 | 1.321 V, detector rn1 to vdd | 1.430 V, detector f1n to f2 |
+| active power | 31.95 mW | 22.93 mW | 41.24 mW |
+| held thin-oxide stress, worst pair | 1.384 V | 1.322 V | 1.429 V |
 
-The model bench of the same run gives these figures. The jitter shares are estimates, and the dividers'
-share is the plan's budget figure, not a simulation.
+The model bench of the same run gives these figures. The jitter shares are estimates.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| unity-gain frequency at 10 GHz, range over the bands used | 4.61, 3.52 to 5.77 MHz | 5.22, 4.12 to 6.80 MHz | 4.34, 3.03 to 5.05 MHz |
-| phase margin over the bands used | 59.9 to 64.4 deg | 54.3 to 62.8 deg | 62.1 to 63.4 deg |
-| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.067, 0.120, 0.089, 0.060, 0.099, 0.083 | 0.086, 0.175, 0.108, 0.060, 0.126, 0.087 | 0.058, 0.086, 0.078, 0.060, 0.086, 0.082 |
-| integrated jitter, estimate | 0.217 ps | 0.277 ps | 0.186 ps |
-| reference spur | -83.3 dBc | -77.1 dBc | -82.0 dBc |
-| precharge time and level from the wake deck | 150 ns, 0.569 V | 194.5 ns, 0.571 V | 119 ns, 0.567 V |
-| relock | 0.89 to 1.05 us | 1.01 to 1.20 us | 0.72 to 0.85 us |
-| cold lock | 7.99 to 8.37 us | 8.22 to 9.74 us | 7.96 to 8.34 us |
+| unity-gain frequency at 10 GHz, range over the bands used | 5.08, 3.63 to 6.14 MHz | 5.17, 4.04 to 6.83 MHz | 4.55, 3.05 to 5.52 MHz |
+| phase margin over the bands used, with the oscillator's lag | 48.8 to 59.3 deg | 41.2 to 55.8 deg | 55.4 to 61.5 deg |
+| settled step gain against the held curve's slope (ratio) | 554 against 625 MHz/V (0.886) | 580 against 651 MHz/V (0.891) | 477 against 562 MHz/V (0.849) |
+| step lag, of which beyond the ripple filter | 6.75 ns, 3.24 ns | 7.75 ns, 3.63 ns | 5.25 ns, 2.18 ns |
+| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.069, 0.129, 0.087, 0.227, 0.100, 0.090 | 0.093, 0.198, 0.111, 0.378, 0.127, 0.092 | 0.060, 0.078, 0.065, 0.141, 0.088, 0.085 |
+| integrated jitter, estimate | 0.314 ps | 0.477 ps | 0.221 ps |
+| reference spur | -110.2 dBc | -104.2 dBc | -102.8 dBc |
+| precharge time and level from the wake deck | 171 ns, 0.568 V | 221 ns, 0.571 V | 129 ns, 0.567 V |
+| first fb edge's offsets, from the case files | -237 to +23 ps | +597 to +867 ps | -881 to -626 ps |
+| relock at 9.75, 10.0 and 10.25 GHz | 0.70 to 1.35 us | 0.95 to 1.22 us | 1.04 to 1.13 us |
+| cold lock | 8.17 to 8.59 us | 8.38 to 9.91 us | 8.17 to 10.69 us |
 
-The logic bench of the same run measured cold lock from reset release at 8.38 to 8.81 us on every
-corner's curves, except 10.11 us at ss with a 320.3 MHz reference, where the search ends on band 1. The
-model's cold lock at that point is 9.74 us, within one 1.74 us window.
+The logic bench of the same run measured cold lock from reset release at 8.18 to 8.60 us on every
+corner's curves, except 9.92 us at ss with a 320.3 MHz reference and 10.70 us at ff with a 304.7 MHz
+reference, where the search ends on the range's edge bands. The model gives 10.69 us at the latter.
 
-The standby deck of the same run holds 1.377 V at tt and 1.293 V at ss between dy and the stack node
-dnb1 of the detector's dn flop at the entry, and 1.365 V at ff from uy to vdd in the detector while the
-oscillator starts. Its fb edge follows restart by 1.6 to 2.1 ns at every corner, before the entry.
+The standby deck of the same run holds 1.474 V at ff between dy and the stack node dnb1 of the detector's
+dn flop at the entry, 1.350 V at ss from uy to unb and 1.322 V at tt at the keep gate's held node, both in
+the first cycles after release. Its fb edge follows restart by about 2.1 ns.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 The tuning curves above are drawn by `python3 -m opal.plots tuning` from the osc_tuning.csv of the osc
-deck at tt in the run named above (schematic, the osc deck's 20 mV/ns ramp). The 9.75 to 10.25 GHz range
-is shaded. The logic bench's curves in tests/cases/ come from the same oscillator (commit 1f91d05).
+deck at tt in the run named above (schematic, seven held levels a band on the bias cell). The 9.75 to
+10.25 GHz range is shaded. The logic bench's curves in tests/cases/ are written from the osc deck by
+their generator.
 
 ![Settling run at tt](doc/settle_tt.png)
 
 The settling run above is drawn by `python3 -m opal.plots settle` from the loop bench's settle.txt of the
 run named above (tt, schematic detector, pump, filter and bias with the fitted phase accumulator). It
-settles toward the detector and pump's static error and moves 0.48 ps over its last ten cycles.
+settles toward the detector and pump's static error and moves 0.31 ps over its last ten cycles.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -224,7 +241,9 @@ The model bench (`python3 -m opal.characterise model`) measures every band whose
 takes its other end only while the first is in the range. It judges the unity-gain frequency and phase margin at the smallest and largest local gain of
 each, with every gain scaled by the ratio of a 20 mV step from the settled oscillator at lock
 (benches/step_gain.sp, 10 ns of settling and 24 ns after the step) to the held curve's slope there, since
-the varactor gate taps take up about a tenth of each move and return it only over 40 to 360 ns, with the filter measured at the corner, the oscillator's vctrl load and the detector's half-period
+the varactor gate taps take up about a tenth of each move and return it only over 40 to 360 ns,
+and with the rest of that step's lag beyond the ripple filter as one more pole at the oscillator's
+input (relock and cold lock, which run in the time domain, leave that pole out), with the filter measured at the corner, the oscillator's vctrl load and the detector's half-period
 delay. The jitter estimate adds the oscillator's phase noise from 20 charge kicks in one transient at the
 band used against an unkicked run (the impulse sensitivity) and .noise at ten points along the cycle, the
 pump and detector noise from .noise at lock weighted by the reset pulse's share of the period, the filter
@@ -248,41 +267,43 @@ row.
 
 Steps and seconds of each deck at tt in the clean-clone check named under Results, on this 8-core machine
 with the other benches of the check running beside it. ngspice runs one thread a deck, so each figure is
-close to its CPU time. Seconds of a deck are the time between its command and its log; those of the
-loop and model benches' own decks are the CPU times that the benches print.
+close to its CPU time. Seconds of a deck are the time between its first and last file in its run folder;
+those of the loop and model benches' own decks are the CPU times that the benches print.
 
 | Deck | Time steps | Seconds |
 |---|---|---|
-| benches/osc.sp, eight ramped bands and four stress runs | 132,388 | 372 (384 at ss, 552 at ff) |
-| benches/pump.sp, one mismatch sample, three vctrl points | not recorded | 12 to 18 |
-| benches/pump_current.sp | not recorded | 11 |
-| benches/near.sp, 15 offsets | not recorded | 26 |
-| benches/buffer.sp | not recorded | 1 |
-| benches/standby.sp, standby, wake and entry | 7,362 | 132 (84 at ss, 235 at ff) |
-| benches/wake.sp, two starting levels | not recorded | 9 |
-| benches/divider.sp, both end bands and the swept copy | 15,179 | 204 (305 at ff) |
-| benches/bias.sp and benches/band_step.sp | not recorded | 5 and 6 |
-| benches/tuning.sp, band search in the loop bench | 8,188 | 30 |
-| benches/tuning.sp, one band at ten levels | 10,250 | 30 |
-| benches/loop_settle.sp, 0.45 us | 27,130 | 188 |
-| benches/loop_transistor.sp, free run | 3,534 | 42 |
-| benches/loop_transistor.sp, ten reference cycles | 17,630 | 218 (297 at ff) |
-| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 62 (112 at ff) |
+| benches/osc.sp, eight bands at seven held levels, band ends run on for stress | 70,030 | 302 (281 at ss, 361 at ff, 301 at ss and -40 C) |
+| benches/pump.sp, one mismatch sample, three vctrl points | not recorded | 12 to 16 (60 samples, 838 in all) |
+| benches/pump_current.sp | not recorded | 6 to 8 |
+| benches/near.sp, 15 offsets | not recorded | 24 (26 at ff, 24 at ff, 125 C and 1.14 V) |
+| benches/buffer.sp | not recorded | 2 |
+| benches/standby.sp, standby, wake and entry | 20,397 | 318 (188 at ss, 557 at ff) |
+| benches/wake.sp, two starting levels | 863 | 10 to 12 |
+| benches/divider.sp, both end bands and the swept copy | 15,579 | 190 (187 at ss, 307 at ff, 259 to 266 a cold sample) |
+| benches/first_edge.sp, three restarts | 13,748 | 273 (176 at ss, 488 at ff, 161 and 163 for the two ss reference rows) |
+| benches/bias.sp and benches/band_step.sp | not recorded | 10 to 13 and 7 to 8 |
+| benches/tuning.sp, band search in the loop bench | 5,856 | 25 |
+| benches/tuning.sp, one band at seven levels | 4,405 | 19 |
+| benches/step_gain.sp, in the model bench | 17,040 | 68 (58 at ss, 98 at ff, clean-clone check of 1564d5c) |
+| benches/divider_noise.sp and divider_noise_held.sp, in the model bench | 652 | 13 to 25 |
+| benches/loop_settle.sp, 0.45 us | 29,130 | 194 (186 at ss, 195 at ff) |
+| benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 | 297 (284 at ss, 422 at ff) |
+| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 84 (79 at ss, 99 at ff, clean-clone check of 1564d5c) |
 
-A loop bench takes 515 to 667 s at one corner and a model bench 263 to 432 s, and the filter fault runs
-the model bench again at every corner. The whole check took 29.9 minutes of wall time and 2.17 CPU hours
-(7,769 s user and 53 s system time of .ci/run): pytest about 75 s, the specification's rows 1,017 s and
-the three faults 632 s. That is within the 35 minutes and 3 CPU hours that it must keep. On a 2-core
-machine the same CPU time would take about 65 to 75 minutes, within the 120 minutes for a landing.
-A second clean-clone check, of commit cc6142c, where only documents, the pending list and `make crossings`
-had changed, gave the same figures in 30.8 minutes and 2.21 CPU hours.
+A loop bench takes 548 to 702 s at one corner and a model bench 313 to 391 s. The filter fault moves
+the nominal bandwidth row, which the model judges at tt alone, so it runs one model bench. The whole check
+took 27.2 minutes of wall time and 2.57 CPU hours (9,224 s user and 46 s system time of .ci/run):
+pytest 75 s, the specification's rows 1,238 s and the three faults 305 s. That is within the 35 minutes
+and 3 CPU hours that it must keep. On a 2-core machine the same CPU time would take about 80 minutes,
+within the 120 minutes for a landing.
+
+An earlier clean-clone check of 1564d5c, whose benches differ from 51ddf49 only in the bias deck's time
+step and the model's extra pole, took 32.3 minutes and 3.06 CPU hours (10,966 s user time) on the same
+machine. Its decks ran 6 to 27 % longer each, so the CPU time of a check can move by that much with the
+machine's state, and the margin to 3 CPU hours is about 15 %.
 
 `make crossings`, outside CI, took 42.4 minutes and 4.4 CPU hours on 8 cores for doc/crossings.rst
 (commit cc6142c).
-
-The last clean-clone check, of commit 80cd558 on this 8-core machine, took 39.5 minutes of wall time and
-3.28 CPU hours (11,794 s user time), over the 35 minutes and 3 CPU hours that the check must keep, and is
-listed as run_time. The table above holds the earlier efa3fa3 figures, not yet redone per deck.
 
 ## Open items
 
