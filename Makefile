@@ -27,7 +27,10 @@ test:
 	python3 -m pytest -q tests
 
 signoff:
-	for config in $(CONFIGS); do signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; done
+	for config in $(CONFIGS); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		signoff run $$config | tee $$log || { echo "failed or errored items, as printed above:"; grep -E '^ +(fail|error) ' $$log; exit 1; }; \
+	done
 
 pending:
 	@echo "signoff/pending:"
