@@ -170,6 +170,8 @@ def loop_pump(corner, vlock):
 def fitted_loop(corner, tuning, target):
     # the pump current comes from the bias cell at the locked vctrl; the pump bench gives the reset pulse
     band, vlock = fit.choose_band(tuning, target)
+    # a tenth of a millivolt, so that the decks written from vlock do not follow the fit's last digits
+    vlock = round(float(vlock), 4)
     gain = fit.gain(tuning, band, vlock)
     reset = pump_bench(corner)[2]
     up, down, _ = loop_pump(corner, vlock)
