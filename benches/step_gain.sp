@@ -16,8 +16,10 @@ vbit2 b2 0 @B2@
 xbias en en 0 0 0 ivco idiv 0 0 ibuf 0 vpl vpm vph vvar vbank vbg vcc vdd 0 bias
 
 * one step across the locked level once the start-up has settled
+* an ideal source stands in for the filter, whose own impedance the model carries; 10 ohm keeps the pin
+* within 10 ps of the source, so the lag read here is the oscillator's alone (1 kohm added 0.6 ns)
 vctl vctrl_s 0 pwl(0 @LOW@ @TSTEP@ @LOW@ @TEDGE@ @HIGH@)
-rctl vctrl_s vctrl 1k
+rctl vctrl_s vctrl 10
 
 * oscillator, coil and its two real loads, the first divider and the output buffer
 xvco la lb outp outn vctrl b0 b1 b2 en ivco vvar vbank vbg vcc vdd 0 vco

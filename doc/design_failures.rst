@@ -862,3 +862,36 @@ Oscillator's lag outside the loop model
    in the open loop. The filter alone cannot restore the margin, because the bands' gains spread 2.3
    to 1 over the range at ss and ff, and the flattest band at ff already sits at 3.05 MHz against the
    3 MHz row. A flatter gain over the bands, or a pump current set by the band, is needed.
+
+Operating point of the still oscillator at ff
+   The CI check of caa5baa failed where the clean-clone checks had passed: the vctrl load deck at ff
+   found no operating point (gmin and source stepping both failed, with NaN in every node) at the
+   locked level 0.5717782917 V, so the model and loop benches stopped at ff. CI's venv came from the
+   machine's Python 3.11, which resolves NumPy 2.4.6 and SciPy 1.17.1; the local checks had run under
+   Python 3.13 with NumPy 2.5.5 and SciPy 1.18.1, whose fit gave a level that differed in its last
+   digits and converged. Swept at ff, the deck failed at that level and at 0.58 V and converged at
+   0.5717, 0.5718 and 0.57 V. The decks that analyse the still oscillator (vctrl load and impedance)
+   now carry a 1 Tohm shunt from every node, with which all of those levels converge and the load
+   moves by under 0.01 %; vlock is rounded to 0.1 mV before a deck takes it; requirements.txt pins the
+   versions that the machine's Python 3.11 resolves; and a failed signoff run reprints its failed
+   items at the end of the check's log, where CI's excerpt shows them.
+
+Oscillator's lag outside the loop model, mended
+   With the step deck's saves widened to vf, fd and the gate taps (ss, scratch run), vf reached 63 %
+   of its move some 3 ns after vt: the follower's 20 uA charged vf's 0.4 pF and the upper varactors'
+   channels, and its drain node dipped 10 mV through the 5 kohm drain resistor. The follower now runs
+   at 60 uA with three times the width of its device, sink and sink diode, so vf keeps its level, and
+   its drain resistor is 1.7 kohm. The ripple filter's resistor is 2 kohm instead of 6 kohm (no DC
+   flows through it, so the tuning curves stay as they were). The step deck's 1 kohm source had added
+   about 0.6 ns of its own to the measured lag; a 10 ohm source stands in for the filter now, whose own
+   impedance the model carries. The step's lag fell from 6.75, 7.75 and 5.25 ns to 2.75, 3.25 and
+   2.25 ns at tt, ss and ff, and the worst phase margin at ss rose from 41.2 to 50.9 deg at 7.08 MHz
+   (model bench at each corner, schematic, branch of this change). The spur rose from -104 to about
+   -91 dBc against -42. R1 is now 9.0 kohm for 5.21 MHz at tt.
+
+Varactor gate taps that followed the channels
+   With the follower fast, a 20 mV step still read 6.4 to 6.6 % below the held levels' slope (row at
+   most 5 %). In the scratch step run the upper taps t0 to t5 rose 1.9 mV and the lower taps k0 to k2
+   0.9 mV through the varactors' gate capacitance, and gave it back over their ladders' 40 to 360 ns.
+   Each tap now holds 2 pF instead of 1 pF, and the gap is 2.5, 3.0 and 0.7 % at tt, ss and ff (model
+   bench, schematic).

@@ -286,13 +286,16 @@ R25 by the crossings' record.
      - Tuning curves read 1.4 to 2.0 ns after a fresh operating point run 6 to 7 % steep against the
        settled oscillator, and the osc deck's ramp reads kvco_max 15 to 22 % low.
      - Settled staircases of every band cost 1,000 to 1,400 CPU s a model bench and were dropped. The
-       varactor gate taps take up about a tenth of each move and return it over 40 to 360 ns, so no
-       held curve gives the settled gain. The model bench scales its loop gains by the ratio of a
-       20 mV step from the settled oscillator at lock to the held curve's slope (0.886 at tt, 0.846 at
-       ff), and the filter is re-centred on those gains (R1 9.9 kohm). kvco_max reads held levels.
-     - ``step_gain`` deck inside the ``model`` bench, own row ``settled_gain_gap`` (missed, listed);
-       ``osc`` deck own row ``kvco_max`` on held levels (missed, listed); settled_gain listed for the
-       loop and logic benches, which keep the held slopes.
+       varactor gate taps took up about a tenth of each move and returned it over 40 to 360 ns; they
+       now hold 2 pF each, and vf's follower runs at three times its current, so a 20 mV step from
+       the settled oscillator at lock reads within 3 % of the held curve's slope. The model and loop
+       benches scale the locked band's gain by that step's ratio (0.975 at tt, 0.971 at ss, 0.994 at
+       ff in the loop bench), the model carries the step's remaining lag as a pole, and the filter is
+       re-centred on those gains (R1 9.0 kohm, ripple filter 2 kohm). kvco_max reads held levels.
+     - ``step_gain`` deck inside the ``model`` and ``loop`` benches, own row ``settled_gain_gap`` (met,
+       2.5 to 3.0 %); ``phase_margin`` met at 50.9 deg at ss; ``osc`` deck own row ``kvco_max`` on held
+       levels (missed, listed); settled_gain listed for the logic bench's curves, which keep the held
+       slopes.
    * - R20
      - The pump, pump_current and osc decks took ideal 25 uA references.
      - The model's pump current comes from the bias cell at the locked vctrl (loop_pump deck), and the

@@ -320,7 +320,8 @@ def held_preset(corner, tuning, band, state, target):
     return {name: value + shift for name, value in state.items()}
 
 
-def ten_cycles(corner, loop, tuning, band, state, mismatch):
+def ten_cycles(corner, loop, tuning, band, state, mismatch, settled):
+    # tuning holds the held levels' curves, for the preset; settled the curves at the settled gain, for the model
     state = held_preset(corner, tuning, band, state, N * FREF)
     found, nodes = lv_probe(corner)
     chunks = [nodes[start:start + 40] for start in range(0, len(nodes), 40)]
@@ -372,7 +373,7 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch):
     errors = measure.phase_error(ref_edges[:cycles], fb_edges[:cycles])
     free_errors = errors[0] + drift * np.arange(cycles)
     correction = measure.correction_per_cycle(errors, free_errors)
-    curve = fit.curve(tuning, band)
+    curve = fit.curve(settled, band)
     predicted, trace = model_correction(loop, curve, release_vctrl, detector_preset, cycles, fosc, mismatch)
     at_pins, _ = model_correction(loop, curve, release_vctrl, errors[0], cycles, fosc, mismatch)
     vctrl_start = float(np.interp(ref_edges[0], time, vctrl))
@@ -407,7 +408,7 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch):
     say("correction_ps_per_cycle", correction * 1e12)
     say("model_correction_ps_per_cycle", predicted * 1e12)
     say("model_pin_correction_ps_per_cycle", at_pins * 1e12)
-    say("model_gain_mhz_per_v", fit.gain(tuning, band, release_vctrl) / 1e6)
+    say("model_gain_mhz_per_v", fit.gain(settled, band, release_vctrl) / 1e6)
     say("osc_periods", periods)
     say("vctrl_move_mv", (vctrl_end - vctrl_start) * 1e3)
     say("model_vctrl_move_mv", (trace.vctrl[-1] - trace.vctrl[0]) * 1e3)
@@ -441,13 +442,21 @@ def loop_bench(corner):
     say("pump_cp_ff", pump_cp * 1e15)
     say("r_ripple_ohm", r_ripple)
     say("c_vctrl_ff", c_vctrl * 1e15)
-    ref_edges, errors, state = settling_run(corner, tuning, band, vlock, loop)
+
+    # the settling run's oscillator and the model take the locked band's curve at the gain of a step from
+    # the settled oscillator, as the model bench does; the held presets keep the held levels' curve
+    _, ratio = step_gain(corner, tuning, band, vlock)
+    say("tap_ratio", ratio)
+    curves = dict(tuning)
+    curves[band] = fit.scaled_about(fit.curve(tuning, band), vlock, ratio)
+    loop = dataclasses.replace(loop, kvco_hz_per_v=fit.gain(curves, band, vlock))
+    ref_edges, errors, state = settling_run(corner, curves, band, vlock, loop)
     tail = errors[-10:]
     settled = bool(np.all(np.abs(tail) <= 20e-12) and np.ptp(tail) < 1e-12)
     say("settled_error_ps", tail[-1] * 1e12)
     say("settled_move_ps", np.ptp(tail) * 1e12)
-    say("model_error_pct", model_agreement(loop, tuning, band, vlock, errors, mismatch))
-    transistors_ok, power, worst = ten_cycles(corner, loop, tuning, band, state, mismatch)
+    say("model_error_pct", model_agreement(loop, curves, band, vlock, errors, mismatch))
+    transistors_ok, power, worst = ten_cycles(corner, loop, tuning, band, state, mismatch, curves)
     say("locked", int(settled and transistors_ok))
     say("active_power_mw", power * 1e3)
     say("lv_stress_v", worst)
@@ -803,8 +812,8 @@ def model_bench(corner):
     r_ripple, c_vctrl = vctrl_impedance(corner, band, vlock)
     loop = dataclasses.replace(loop, r_ripple=r_ripple, c_vctrl=c_vctrl)
 
-    # The varactor gate taps take up about a tenth of any move of the channels and give it back over 40 to
-    # 360 ns, so at the crossover the oscillator's gain is below the slope of the held levels. The loop's
+    # The varactor gate taps take up a few per cent of any move of the channels and give it back over 80 to
+    # 720 ns, so at the crossover the oscillator's gain is below the slope of the held levels. The loop's
     # gains are those slopes times the ratio that a step from the settled oscillator gives at the locked
     # level. Relock and cold lock move vctrl over microseconds and keep the held levels' curves.
     step, ratio = step_gain(corner, tuning, band, vlock)
@@ -812,7 +821,8 @@ def model_bench(corner):
     say("ripple_lag_ns", r_ripple * c_vctrl * 1e9)
 
     # The step's frequency follows vctrl later than the ripple filter alone explains, through vf's follower.
-    # The rest of the step's lag is carried as one more pole at the oscillator's input.
+    # The rest of the step's lag is carried as one more pole at the oscillator's input. The step deck's
+    # source is stiff, so none of the lag is the source's own.
     lag = max(step.lag - r_ripple * c_vctrl, 0.0)
     say("tuning_lag_ns", lag * 1e9)
     loop = dataclasses.replace(loop, kvco_hz_per_v=loop.kvco_hz_per_v * ratio, tuning_lag=lag)

@@ -1,6 +1,6 @@
 import csv
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -131,6 +131,17 @@ def curve(curves, band):
 
 def gain(curves, band, vctrl):
     return float(curve(curves, band).gain(vctrl))
+
+
+def scaled_about(band_curve, vctrl, ratio):
+    # the curve through its own point at vctrl with every slope times ratio, f0 + ratio * (f - f0): the
+    # held levels' curve at the gain that a step from the settled oscillator gives
+    if not (np.isfinite(ratio) and ratio > 0):
+        raise FitError(f"gain ratio {ratio!r}")
+    f0 = float(band_curve(vctrl))
+    coefficients = [ratio * c for c in band_curve.coefficients]
+    coefficients[0] += (1 - ratio) * f0
+    return replace(band_curve, coefficients=tuple(coefficients))
 
 
 def polynomial(curves, band):

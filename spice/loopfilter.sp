@@ -2,7 +2,7 @@
 
 * filter
 xc2 cp vss cap_cmim w=5.71u l=5.71u  $ 0.05 pf, small because the pump's 0.12 pf and the varactors' load sit beside it at the crossover
-xr1 cp zero vss rppd w=1u l=38.25u  $ 9.9 kohm, 5.1 mhz at 10 ghz at tt on the gain of a step from the settled oscillator and the bias cell's current, 3.04 mhz at the flattest band used at ff
+xr1 cp zero vss rppd w=1u l=34.8u  $ 9.0 kohm, about 5.1 mhz at 10 ghz at tt on the gain of a step from the settled oscillator and the bias cell's current, above 3 mhz at the flattest band used at ff
 xc1a zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf, which puts the zero low enough for the ripple filter's pole
 xc1b zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf
 xc1c zero vss cap_cmim w=51.6u l=51.6u  $ seventh of 28 pf

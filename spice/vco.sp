@@ -73,21 +73,21 @@ xwon outn vss cparasitic c=5f
 
 * varactor source and drain for the upper groups, one threshold below vctrl, so their gates stay low
 * the follower and the varactors share the threshold, so the upper groups keep their place on vctrl over process and temperature
-xpm3 nd pm vcc vcc sg13_hv_pmos w=2u l=0.5u  $ 20 ua, a tenth of xpm1
-xmnd nd nd vss vss sg13_lv_nmos w=10u l=0.5u  $ sink diode, long for matching
-xmns vf nd vss vss sg13_lv_nmos w=10u l=0.5u  $ 20 ua sink; below vctrl 0.45 v it drops out and the upper groups rest fully on
-xmfo fd vt vf vss sg13_lv_nmos w=20u l=0.3u ng=2  $ same length as the varactors, so the thresholds track
+xpm3 nd pm vcc vcc sg13_hv_pmos w=6u l=0.5u  $ 60 ua, three tenths of xpm1, so the follower's gm moves vf within about 1 ns
+xmnd nd nd vss vss sg13_lv_nmos w=30u l=0.5u  $ sink diode, long for matching, at the density of the 20 ua design
+xmns vf nd vss vss sg13_lv_nmos w=30u l=0.5u  $ 60 ua sink; below vctrl 0.45 v it drops out and the upper groups rest fully on
+xmfo fd vt vf vss sg13_lv_nmos w=60u l=0.3u ng=6  $ same length as the varactors, so the thresholds track; three times the width at three times the current keeps vf's level
 xcvf vf vss cap_cmim w=16u l=16u  $ absorbs the varactors' second-harmonic charge
 xwvf vf vss cparasitic c=5f
 
 * follower drain about 60 mv below vdd, so the follower's gate at vctrl = 0 sees less than vdd
-xrfd vdd fd vss rppd w=0.5u l=9u  $ 5 kohm, drops only 0.1 v with the follower's 20 ua, so the follower stays saturated at 0.84 v
+xrfd vdd fd vss rppd w=0.5u l=2.8u  $ 1.7 kohm, drops only 0.1 v with the follower's 60 ua, so the follower stays saturated at 0.84 v
 xrfg fd fdg vss rhigh w=0.5u l=33.8u  $ 100 kohm holds fd at 0.95 of vdd while the follower is off
 xsfg fdg eg vss vss sg13_hv_nmos w=2u l=0.45u  $ cuts 11 ua in standby, where fd may rest at vdd
 xcfd fd vss cap_cmim w=18.4u l=18.4u  $ 0.5 pf holds fd against the follower's rf current
 
 * ripple filter between the vctrl pin and the varactor channels
-xrvt vctrl vt vss rppd w=0.5u l=10.8u  $ 6 kohm, about 3.6 ns with the 0.6 pf on vt
+xrvt vctrl vt vss rppd w=0.5u l=3.6u  $ 2 kohm, about 1.3 ns with the 0.6 pf on vt; 6 kohm took some 9 deg of phase margin at the steepest band, and the spur stays near -91 dbc without it
 xcvt vt vss cap_cmim w=13u l=13u  $ 0.25 pf, with the varactors' own channel capacitance it takes the tank's second harmonic off vt
 xwvt vt vss cparasitic c=5f
 
@@ -103,10 +103,10 @@ xrl1 t0 t1 vss rhigh w=0.5u l=42.2u  $ 125 kohm, down to 0.830 of vvar
 xrl3 t1 t3 vss rhigh w=0.5u l=40.5u  $ 120 kohm, down to 0.710 of vvar
 xrl5 t3 t5 vss rhigh w=0.5u l=40.5u  $ 120 kohm, down to 0.590 of vvar
 xrl7 t5 vss vss rhigh w=0.5u l=199.3u  $ 590 kohm, foot of the ladder
-xct0 t0 vss cap_cmim w=26u l=26u  $ 1 pf holds the tap while vctrl moves the channel charge
-xct1 t1 vss cap_cmim w=26u l=26u  $ same for the next tap
-xct3 t3 vss cap_cmim w=26u l=26u  $ same for the next tap
-xct5 t5 vss cap_cmim w=26u l=26u  $ same for the next tap
+xct0 t0 vss cap_cmim w=36.8u l=36.8u  $ 2 pf holds the tap while vctrl moves the channel charge, so the gain of a fast step stays within 5 % of the settled curve
+xct1 t1 vss cap_cmim w=36.8u l=36.8u  $ same for the next tap
+xct3 t3 vss cap_cmim w=36.8u l=36.8u  $ same for the next tap
+xct5 t5 vss cap_cmim w=36.8u l=36.8u  $ same for the next tap
 
 * lower group gate taps, stacked on a threshold
 * the lower groups' channels sit on vt itself, so their taps ride on a diode of the varactors' length and follow its threshold over process and temperature
@@ -115,9 +115,9 @@ xrk0 k0 k1 vss rhigh w=0.5u l=55.7u  $ 165 kohm, k0 at the diode plus 0.46 v
 xrk1 k1 k2 vss rhigh w=0.5u l=54u  $ 160 kohm, k1 at the diode plus 0.30 v
 xrk2 k2 kd vss rhigh w=0.5u l=45.6u  $ 135 kohm, k2 at the diode plus 0.14 v
 xmkd kd kd vss vss sg13_lv_nmos w=1u l=0.3u  $ 0.32 v at 1 ua and tt, the varactors' length
-xck0 k0 vss cap_cmim w=26u l=26u  $ 1 pf holds the tap while vctrl moves the channel charge
-xck1 k1 vss cap_cmim w=26u l=26u  $ same for the next tap
-xck2 k2 vss cap_cmim w=26u l=26u  $ same for the next tap
+xck0 k0 vss cap_cmim w=36.8u l=36.8u  $ 2 pf holds the tap while vctrl moves the channel charge, so the gain of a fast step stays within 5 % of the settled curve
+xck1 k1 vss cap_cmim w=36.8u l=36.8u  $ same for the next tap
+xck2 k2 vss cap_cmim w=36.8u l=36.8u  $ same for the next tap
 
 * group u0, gate at 0.95 of vvar, channel on vf
 xcu0a la u0a cap_cmim w=4.84u l=4.84u  $ 35 ff, about the cell's depleted capacitance, so the gate stays under 1.26 v with vctrl at vdd

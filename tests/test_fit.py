@@ -59,6 +59,26 @@ def test_polynomial_is_the_curve_in_volts():
     assert coefficients[1] == pytest.approx(500e6 - 2 * 300e6 * 0.57, rel=1e-6)
 
 
+@pytest.mark.parametrize("ratio", [0.9, 1.1])
+def test_scaled_curve_keeps_its_point_and_scales_every_slope(ratio):
+    curves = curves_for({4: quadratic(10.0e9, 500e6, 300e6)})
+    scaled = fit.scaled_about(curves[4], 0.62, ratio)
+    assert scaled(0.62) == pytest.approx(curves[4](0.62), rel=1e-12)
+    for v in (0.35, 0.62, 0.80):
+        assert scaled.gain(v) == pytest.approx(ratio * curves[4].gain(v), rel=1e-9)
+    # above the point a steeper curve runs faster, below it slower
+    assert (scaled(0.72) > curves[4](0.72)) == (ratio > 1)
+    assert (scaled(0.52) < curves[4](0.52)) == (ratio > 1)
+    assert curves[4].gain(0.62) == pytest.approx(500e6 + 600e6 * 0.05, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -0.9, float("nan")])
+def test_scaled_curve_refuses_a_ratio_that_is_no_gain(ratio):
+    curves = curves_for({4: quadratic(10.0e9, 500e6)})
+    with pytest.raises(FitError):
+        fit.scaled_about(curves[4], 0.62, ratio)
+
+
 def test_header_is_optional(tmp_path):
     path = write_tuning(tmp_path / "osc_tuning.csv", {1: quadratic(9.8e9, 550e6)}, header=False)
     assert fit.gain(fit.load_tuning(path), 1, 0.5) == pytest.approx(550e6, rel=1e-6)

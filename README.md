@@ -145,9 +145,9 @@ by `python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
 |---|---|---|---|
 | pfd | spice/pfd.sp | vdd | two resettable flip-flops reset by one gate from their own nodes, held in reset while prech is high, buffered switch drives, equal paths from ref and fb, and a near flop that samples a held copy of the flops' nor against the first flop through a gate and rc delay; every stack node is tied while its gates are off |
 | chargepump | spice/chargepump.sp | vdd | current-steering, 200 uA each way in fingers of the replica's width, dump node held at cp by a replica amplifier that also drives the precharge; the amplifier follows the selected tap whenever the pump is not running, and drv is tied to cp while it is disabled |
-| loopfilter | spice/loopfilter.sp | vdd | R1 9.9 kohm, C1 28 pF, C2 0.05 pF, R3 0.3 kohm, C3 0.05 pF of rppd and cap_cmim, with precharge gates whose pmos wells sit on drv |
+| loopfilter | spice/loopfilter.sp | vdd | R1 9.0 kohm, C1 28 pF, C2 0.05 pF, R3 0.3 kohm, C3 0.05 pF of rppd and cap_cmim, with precharge gates whose pmos wells sit on drv |
 | vwin | spice/vwin.sp | vdd | two comparators against the 0.30 and 0.84 V taps; disabled, it reads vhi high |
-| vco | spice/vco.sp | vcc | npn13G2 cross-coupled pair, sg13_lv_nmos varactors in staggered groups behind a 6 kohm and 0.25 pF ripple filter with a clamp under vdd, binary cap_cmim bank with buffered off bias, emitter followers; the base and follower-drain dividers are switched by the enable, so nothing of it draws current in standby |
+| vco | spice/vco.sp | vcc | npn13G2 cross-coupled pair, sg13_lv_nmos varactors in staggered groups behind a 2 kohm and 0.25 pF ripple filter with a clamp under vdd, the upper groups' channels on a 60 uA follower and every gate tap on 2 pF, binary cap_cmim bank with buffered off bias, emitter followers; the base and follower-drain dividers are switched by the enable, so nothing of it draws current in standby |
 | coil | spice/coil.sp | | differential pi model of 0.6 nH with a Q of 11 at 10 GHz, outside every block |
 | div2_cml | spice/div2_cml.sp | vcc | HBT master-slave divide-by-2, placed twice, mirror diode clamped while disabled |
 | cml2cmos | spice/cml2cmos.sp | vcc, vdd | AC-coupled converter of two self-biased stages to a rail-to-rail clock, both sides restored and tied by a half-size cross-coupled pair for a clock near half duty; disabled inputs rest one threshold below vdd |
@@ -208,7 +208,9 @@ It counts every band at 0.57 V, then measures the band nearest 10 GHz at seven l
 0.84 V. The pump
 current at the locked vctrl comes from the bias cell (benches/loop_pump.sp), the filter's elements at the
 corner from benches/filter_values.sp, and the oscillator's load on vctrl as a series R and C from
-benches/vctrl_impedance.sp.
+benches/vctrl_impedance.sp. The settling run's oscillator and the model's comparison take the locked
+band's curve with its slope scaled by a 20 mV step from the settled oscillator (benches/step_gain.sp),
+as the model bench does; the ten transistor cycles' preset keeps the held curve.
 
 The settling run (benches/loop_settle.sp) holds the detector, pump, filter and bias as transistors. The
 oscillator and dividers are replaced by one phase accumulator that emits fb directly, with the fitted
@@ -241,7 +243,7 @@ The model bench (`python3 -m opal.characterise model`) measures every band whose
 takes its other end only while the first is in the range. It judges the unity-gain frequency and phase margin at the smallest and largest local gain of
 each, with every gain scaled by the ratio of a 20 mV step from the settled oscillator at lock
 (benches/step_gain.sp, 10 ns of settling and 24 ns after the step) to the held curve's slope there, since
-the varactor gate taps take up about a tenth of each move and return it only over 40 to 360 ns,
+the varactor gate taps take up a few per cent of each move and return it only over 80 to 720 ns,
 and with the rest of that step's lag beyond the ripple filter as one more pole at the oscillator's
 input (relock and cold lock, which run in the time domain, leave that pole out), with the filter measured at the corner, the oscillator's vctrl load and the detector's half-period
 delay. The jitter estimate adds the oscillator's phase noise from 20 charge kicks in one transient at the
