@@ -23,7 +23,7 @@ bias (delta-Vbe and bandgap, always on) ──► currents, vpl vpm vph, vvar, v
 ## Results
 
 Every figure below comes from one clean-clone `.ci/run` (`make check`, `signoff run signoff/opal.toml`) of
-commit 51ddf49 on 2026-12-23, with every block as a schematic (no layout is extracted yet). The model rows
+commit 1c318c6 on 2026-12-23, with every block as a schematic (no layout is extracted yet). The model rows
 come from the phase-domain model fitted to schematic block benches at the same corner. Random jitter and
 phase noise are estimates from the oscillator's impulse sensitivity, .noise and the model's transfer
 functions, since ngspice devices are silent in a transient. That run ended in SIGNOFF OPEN, with every
@@ -35,25 +35,25 @@ failing item in signoff/pending and the three planted faults caught.
 | highest band frequency | at least 10.25 GHz | 10.66 GHz | ss | schematic, osc deck | met |
 | adjacent-band overlap | at least 25 % | 57.8 % | ss | schematic, osc deck | met |
 | adjacent-band overlap at -40 C (own row) | at least 25 % | 57.6 % | ss, -40 C | schematic, osc deck | met |
-| largest local oscillator gain on held levels (own row) | at most 800 MHz/V | 918 MHz/V | ff | schematic, osc deck | missed, listed |
-| held-curve slope against a settled step (own row) | at most 5 % | 17.8 % | ff | schematic, step deck in the model bench | missed, listed |
+| largest local oscillator gain on held levels (own row) | at most 800 MHz/V | 927 MHz/V | ff | schematic, osc deck | missed, listed |
+| held-curve slope against a settled step (own row) | at most 5 % | 3.0 % | ss | schematic, step deck in the model bench | met |
 | thin-oxide stress in the oscillator | at most 1.26 V | 1.26 V | ff | schematic, osc deck | met, vdd itself |
 | HBT collector-emitter voltage (own row) | at most 1.6 V | 1.52 V | ff | schematic, osc deck | met |
-| integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.314 ps | tt | model | met |
-| reference spur | at most -42 dBc | -104.2 dBc | ss | model | met |
-| relock from standby | at most 1.5 us | 1.349 us | tt | model | met |
+| integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.304 ps | tt | model | met |
+| reference spur | at most -42 dBc | -91.4 dBc | ss | model | met |
+| relock from standby | at most 1.5 us | 1.264 us | tt | model | met |
 | cold lock (stretch) | at most 10 us | 10.69 us | ff | model | missed, listed |
-| unity-gain frequency, every band used | 3 to 8 MHz | 3.05 to 6.83 MHz | ff, ss | model | met |
-| unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 5.08 MHz | tt | model | met |
-| phase margin, every band used | at least 45 deg | 41.2 deg | ss | model, with the oscillator's lag | missed, listed |
+| unity-gain frequency, every band used | 3 to 8 MHz | 3.29 to 7.08 MHz | ff, ss | model | met |
+| unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 5.21 MHz | tt | model | met |
+| phase margin, every band used | at least 45 deg | 50.9 deg | ss | model, with the oscillator's lag | met |
 | static phase error, 20 mismatch samples | at most 20 ps | 13.6 ps | ss sample 4 | schematic, pump deck | met |
 | lock at tt | 1 | 1 | tt | schematic, loop bench | met |
 | lock at every corner | 1 | 1 | tt, ss, ff | schematic, loop bench | met |
-| model against transistors, phase step | at most 20 % | 10.0 % | ss | model and schematic, loop bench | met |
-| active power | at most 45 mW | 31.95 mW | tt | schematic, loop bench | met |
-| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.429 V | ff (1.384 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
+| model against transistors, phase step | at most 20 % | 10.1 % | ss | model and schematic, loop bench | met |
+| active power | at most 45 mW | 32.11 mW | tt | schematic, loop bench | met |
+| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.429 V | ff (1.383 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
 | standby power | at most 0.3 mW | 0.171 mW | tt | schematic, standby deck | met |
-| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.474 V | ff (1.350 V at ss, 1.322 V at tt) | schematic, standby deck | missed, listed |
+| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.475 V | ff (1.317 V at ss, 1.322 V at tt) | schematic, standby deck | missed, listed |
 | buffer-added random jitter (estimate) | at most 0.2 ps | 0.127 ps | ss | schematic, buffer deck | met |
 | buffer swing (stretch) | at least 400 mV | 409 mV | ss | schematic, buffer deck | met |
 | buffer duty-cycle error (stretch) | at most 2 % | 0.007 % | ss | schematic, buffer deck | met |
@@ -67,7 +67,7 @@ failing item in signoff/pending and the three planted faults caught.
 | fb periods, lowest band at vctrl 0 and highest at vdd (own rows) | exactly 32 | 32 | every corner | schematic, divider deck | met |
 | fb periods, highest band at ss and -40 C, two mismatch samples (own row) | exactly 32 | 3 and 1 fb edges of 4 | ss, -40 C | schematic, divider deck | missed, listed |
 | divider frequency margin above the highest band (own row) | at least 10 % | 21.4 % | ss | schematic, divider deck | met |
-| first fb edge against its reference edge (own rows) | within 400 ps | -881 to +867 ps | ff, ss | schematic, first_edge deck | met at tt only, listed |
+| first fb edge against its reference edge (own rows) | within 400 ps | -881 to +866 ps | ff, ss | schematic, first_edge deck | met at tt only, listed |
 | bias tap and current spread over band codes (own rows) | at most 1 % | 0.004 % and 0 % | ss, tt | schematic, bias deck | met |
 | band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.02 %, 70 mV, 1.26 V, 33.6 ns | ff, ss | schematic, band_step deck | met |
 
@@ -76,11 +76,10 @@ figure holds the analog blocks only (0.050 mW from vdd and 0.121 mW from vcc at 
 added once the logic has been through the flow.
 
 The model judges phase margin with the oscillator's own lag behind vctrl, which the step deck measures
-(63 % of a 20 mV step after 6.75, 7.75 and 5.25 ns at tt, ss and ff) and of which the ripple filter
-explains only 3.5, 4.1 and 3.1 ns. The rest is carried as one more pole. At ss the steepest bands cross
-over near 6.8 MHz, where that pole, the ripple filter and the filter's own pole leave 41.2 deg. The bands'
-gains spread 2.3 to 1 over the range, and the flattest band at ff sits at 3.05 MHz against the 3 MHz
-row, so the filter alone cannot restore the margin.
+(63 % of a 20 mV step after 2.75, 3.25 and 2.25 ns at tt, ss and ff) and of which the ripple filter
+explains 1.41, 1.62 and 1.25 ns. The rest is carried as one more pole. At ss the steepest band crosses
+over at 7.08 MHz with 50.9 deg, under the 55 deg aimed for (listed as osc_gain_spread): the bands' gains
+spread 2.3 to 1 over the range, and the flattest band at ff sits at 3.29 MHz.
 
 Per corner, the loop bench of the same run gives these figures.
 
@@ -88,37 +87,38 @@ Per corner, the loop bench of the same run gives these figures.
 |---|---|---|---|
 | band, locked vctrl | 4, 0.653 V | 2, 0.620 V | 6, 0.572 V |
 | pump current at the locked vctrl, from the bias cell | 204 uA | 182 uA | 230 uA |
-| settled static error, movement over the last ten cycles | -10.8 ps, 0.31 ps | -10.3 ps, 0.27 ps | -8.3 ps, 0.38 ps |
-| model error on the 200 ps step | 6.4 % | 10.0 % | 6.0 % |
-| ten cycles: held fb period change before the release | -0.11 ps | -0.07 ps | 0.50 ps |
-| ten cycles: correction, model's from the same state | -3.53, -3.66 ps a cycle | -3.65, -3.89 ps a cycle | -2.45, -3.23 ps a cycle |
-| ten cycles: vctrl movement, model's | 16.9, 13.4 mV | 12.7, 10.5 mV | 19.7, 14.2 mV |
+| settled static error, movement over the last ten cycles | -10.6 ps, 0.37 ps | -10.2 ps, 0.38 ps | -8.1 ps, 0.42 ps |
+| gain of a step from the settled oscillator against the held slope (ratio) | 610 against 625 MHz/V (0.975) | 636 against 655 MHz/V (0.971) | 559 against 563 MHz/V (0.994) |
+| model error on the 200 ps step | 6.4 % | 10.1 % | 4.8 % |
+| ten cycles: held fb period change before the release | -0.16 ps | -0.13 ps | 0.51 ps |
+| ten cycles: correction, model's from the same state | -3.67, -3.52 ps a cycle | -3.82, -3.73 ps a cycle | -2.77, -3.20 ps a cycle |
+| ten cycles: vctrl movement, model's | 15.5, 13.5 mV | 10.3, 10.4 mV | 19.7, 15.1 mV |
 | ten cycles: oscillator periods from the second to the eleventh fb edge | 288 | 288 | 288 |
-| active power | 31.95 mW | 22.93 mW | 41.24 mW |
-| held thin-oxide stress, worst pair | 1.384 V | 1.322 V | 1.429 V |
+| active power | 32.11 mW | 23.07 mW | 41.42 mW |
+| held thin-oxide stress, worst pair | 1.383 V | 1.321 V | 1.429 V |
 
 The model bench of the same run gives these figures. The jitter shares are estimates.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| unity-gain frequency at 10 GHz, range over the bands used | 5.08, 3.63 to 6.14 MHz | 5.17, 4.04 to 6.83 MHz | 4.55, 3.05 to 5.52 MHz |
-| phase margin over the bands used, with the oscillator's lag | 48.8 to 59.3 deg | 41.2 to 55.8 deg | 55.4 to 61.5 deg |
-| settled step gain against the held curve's slope (ratio) | 554 against 625 MHz/V (0.886) | 580 against 651 MHz/V (0.891) | 477 against 562 MHz/V (0.849) |
-| step lag, of which beyond the ripple filter | 6.75 ns, 3.24 ns | 7.75 ns, 3.63 ns | 5.25 ns, 2.18 ns |
-| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.069, 0.129, 0.087, 0.227, 0.100, 0.090 | 0.093, 0.198, 0.111, 0.378, 0.127, 0.092 | 0.060, 0.078, 0.065, 0.141, 0.088, 0.085 |
-| integrated jitter, estimate | 0.314 ps | 0.477 ps | 0.221 ps |
-| reference spur | -110.2 dBc | -104.2 dBc | -102.8 dBc |
-| precharge time and level from the wake deck | 171 ns, 0.568 V | 221 ns, 0.571 V | 129 ns, 0.567 V |
-| first fb edge's offsets, from the case files | -237 to +23 ps | +597 to +867 ps | -881 to -626 ps |
-| relock at 9.75, 10.0 and 10.25 GHz | 0.70 to 1.35 us | 0.95 to 1.22 us | 1.04 to 1.13 us |
+| unity-gain frequency at 10 GHz, range over the bands used | 5.21, 3.70 to 6.39 MHz | 5.32, 4.10 to 7.08 MHz | 4.89, 3.29 to 6.01 MHz |
+| phase margin over the bands used, with the oscillator's lag | 56.7 to 64.0 deg | 50.9 to 62.0 deg | 59.9 to 64.0 deg |
+| settled step gain against the held curve's slope (ratio) | 610 against 625 MHz/V (0.975) | 636 against 655 MHz/V (0.971) | 559 against 563 MHz/V (0.994) |
+| step lag, of which beyond the ripple filter | 2.75 ns, 1.34 ns | 3.25 ns, 1.63 ns | 2.25 ns, 1.00 ns |
+| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.065, 0.126, 0.077, 0.221, 0.100, 0.087 | 0.083, 0.191, 0.097, 0.365, 0.127, 0.089 | 0.056, 0.080, 0.061, 0.142, 0.088, 0.085 |
+| integrated jitter, estimate | 0.304 ps | 0.458 ps | 0.220 ps |
+| reference spur | -97.4 dBc | -91.4 dBc | -91.3 dBc |
+| precharge time and level from the wake deck | 172 ns, 0.568 V | 221 ns, 0.571 V | 129 ns, 0.567 V |
+| first fb edge's offsets, from the case files | -238 to +23 ps | +596 to +866 ps | -881 to -624 ps |
+| relock at 9.75, 10.0 and 10.25 GHz | 0.72 to 1.26 us | 0.91 to 1.19 us | 0.99 to 1.06 us |
 | cold lock | 8.17 to 8.59 us | 8.38 to 9.91 us | 8.17 to 10.69 us |
 
 The logic bench of the same run measured cold lock from reset release at 8.18 to 8.60 us on every
 corner's curves, except 9.92 us at ss with a 320.3 MHz reference and 10.70 us at ff with a 304.7 MHz
 reference, where the search ends on the range's edge bands. The model gives 10.69 us at the latter.
 
-The standby deck of the same run holds 1.474 V at ff between dy and the stack node dnb1 of the detector's
-dn flop at the entry, 1.350 V at ss from uy to unb and 1.322 V at tt at the keep gate's held node, both in
+The standby deck of the same run holds 1.475 V at ff between dy and the stack node dnb1 of the detector's
+dn flop at the entry, 1.317 V at ss from uy to unb and 1.322 V at tt at the keep gate's held node, both in
 the first cycles after release. Its fb edge follows restart by about 2.1 ns.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
@@ -132,7 +132,7 @@ their generator.
 
 The settling run above is drawn by `python3 -m opal.plots settle` from the loop bench's settle.txt of the
 run named above (tt, schematic detector, pump, filter and bias with the fitted phase accumulator). It
-settles toward the detector and pump's static error and moves 0.31 ps over its last ten cycles.
+settles toward the detector and pump's static error and moves 0.37 ps over its last ten cycles.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -274,33 +274,33 @@ those of the loop and model benches' own decks are the CPU times that the benche
 
 | Deck | Time steps | Seconds |
 |---|---|---|
-| benches/osc.sp, eight bands at seven held levels, band ends run on for stress | 70,030 | 302 (281 at ss, 361 at ff, 301 at ss and -40 C) |
-| benches/pump.sp, one mismatch sample, three vctrl points | not recorded | 12 to 16 (60 samples, 838 in all) |
+| benches/osc.sp, eight bands at seven held levels, band ends run on for stress | 70,030 | 277 (270 at ss, 349 at ff, 275 at ss and -40 C) |
+| benches/pump.sp, one mismatch sample, three vctrl points | not recorded | 13 to 16 (60 samples, 818 in all) |
 | benches/pump_current.sp | not recorded | 6 to 8 |
-| benches/near.sp, 15 offsets | not recorded | 24 (26 at ff, 24 at ff, 125 C and 1.14 V) |
+| benches/near.sp, 15 offsets | not recorded | 23 (27 at ff, 23 at ff, 125 C and 1.14 V) |
 | benches/buffer.sp | not recorded | 2 |
-| benches/standby.sp, standby, wake and entry | 20,397 | 318 (188 at ss, 557 at ff) |
-| benches/wake.sp, two starting levels | 863 | 10 to 12 |
-| benches/divider.sp, both end bands and the swept copy | 15,579 | 190 (187 at ss, 307 at ff, 259 to 266 a cold sample) |
-| benches/first_edge.sp, three restarts | 13,748 | 273 (176 at ss, 488 at ff, 161 and 163 for the two ss reference rows) |
-| benches/bias.sp and benches/band_step.sp | not recorded | 10 to 13 and 7 to 8 |
-| benches/tuning.sp, band search in the loop bench | 5,856 | 25 |
-| benches/tuning.sp, one band at seven levels | 4,405 | 19 |
-| benches/step_gain.sp, in the model bench | 17,040 | 68 (58 at ss, 98 at ff, clean-clone check of 1564d5c) |
+| benches/standby.sp, standby, wake and entry | 20,447 | 305 (181 at ss, 503 at ff) |
+| benches/wake.sp, two starting levels | 865 | 10 to 11 |
+| benches/divider.sp, both end bands and the swept copy | 15,579 | 184 (173 at ss, 282 at ff, 223 to 229 a cold sample) |
+| benches/first_edge.sp, three restarts | 13,750 | 256 (158 at ss, 468 at ff, 142 and 148 for the two ss reference rows) |
+| benches/bias.sp and benches/band_step.sp | not recorded | 12 to 13 and 7 |
+| benches/tuning.sp, band search in the loop bench | 5,856 | 33 |
+| benches/tuning.sp, one band at seven levels | 4,405 | 22 |
+| benches/step_gain.sp, in the model and loop benches | 17,040 | 58 to 59 (52 to 55 at ss, 83 to 86 at ff) |
 | benches/divider_noise.sp and divider_noise_held.sp, in the model bench | 652 | 13 to 25 |
-| benches/loop_settle.sp, 0.45 us | 29,130 | 194 (186 at ss, 195 at ff) |
-| benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 | 297 (284 at ss, 422 at ff) |
-| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 84 (79 at ss, 99 at ff, clean-clone check of 1564d5c) |
+| benches/loop_settle.sp, 0.45 us | 29,110 | 186 (180 at ss, 187 at ff) |
+| benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 | 281 (250 at ss, 390 at ff) |
+| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 71 (68 at ss, 99 at ff) |
 
-A loop bench takes 548 to 702 s at one corner and a model bench 313 to 391 s. The filter fault moves
+A loop bench takes 559 to 748 s at one corner and a model bench 298 to 379 s. The filter fault moves
 the nominal bandwidth row, which the model judges at tt alone, so it runs one model bench. The whole check
-took 27.2 minutes of wall time and 2.57 CPU hours (9,224 s user and 46 s system time of .ci/run):
-pytest 75 s, the specification's rows 1,238 s and the three faults 305 s. That is within the 35 minutes
-and 3 CPU hours that it must keep. On a 2-core machine the same CPU time would take about 80 minutes,
+took 25.9 minutes of wall time and 2.48 CPU hours (8,872 s user and 47 s system time of .ci/run):
+pytest 73 s, the specification's rows 1,166 s and the three faults 296 s. That is within the 35 minutes
+and 3 CPU hours that it must keep. On a 2-core machine the same CPU time would take about 75 minutes,
 within the 120 minutes for a landing.
 
 An earlier clean-clone check of 1564d5c, whose benches differ from 51ddf49 only in the bias deck's time
-step and the model's extra pole, took 32.3 minutes and 3.06 CPU hours (10,966 s user time) on the same
+step and the model's extra pole (51ddf49 took 27.2 minutes and 2.57 CPU hours), took 32.3 minutes and 3.06 CPU hours (10,966 s user time) on the same
 machine. Its decks ran 6 to 27 % longer each, so the CPU time of a check can move by that much with the
 machine's state, and the margin to 3 CPU hours is about 15 %.
 
