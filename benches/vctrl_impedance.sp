@@ -16,9 +16,8 @@ xbias en 0 0 0 0 ivco 0 0 0 0 0 vpl vpm vph vvar vbank vbg vcc vdd vss bias
 xvco la lb vop von vctrl b0 b1 b2 en ivco vvar vbank vbg vcc vdd vss vco
 xcoil la lb vcc coil
 
-* 1 tohm from every node to ground lets the operating point of the still oscillator converge at every
-* level: without it the ff point at 0.5718 v failed once in gmin and source stepping, and the load moves
-* by under 0.01 % with it
+* 1 tohm from every node to ground, as in benches/vctrl_load.sp, whose operating point of the same still
+* oscillator failed at ff at 0.57178 v and 0.58 v without it
 .options rshunt=1e12
 
 .control

@@ -886,7 +886,7 @@ Oscillator's lag outside the loop model, mended
    about 0.6 ns of its own to the measured lag; a 10 ohm source stands in for the filter now, whose own
    impedance the model carries. The step's lag fell from 6.75, 7.75 and 5.25 ns to 2.75, 3.25 and
    2.25 ns at tt, ss and ff, and the worst phase margin at ss rose from 41.2 to 50.9 deg at 7.08 MHz
-   (model bench at each corner, schematic, branch of this change). The spur rose from -104 to about
+   (model bench at each corner, schematic, clean-clone check of 1c318c6). The spur rose from -104 to about
    -91 dBc against -42. R1 is now 9.0 kohm for 5.21 MHz at tt.
 
 Varactor gate taps that followed the channels
@@ -894,4 +894,4 @@ Varactor gate taps that followed the channels
    most 5 %). In the scratch step run the upper taps t0 to t5 rose 1.9 mV and the lower taps k0 to k2
    0.9 mV through the varactors' gate capacitance, and gave it back over their ladders' 40 to 360 ns.
    Each tap now holds 2 pF instead of 1 pF, and the gap is 2.5, 3.0 and 0.7 % at tt, ss and ff (model
-   bench, schematic).
+   bench, schematic, clean-clone check of 1c318c6).

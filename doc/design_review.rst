@@ -290,10 +290,10 @@ R25 by the crossings' record.
        now hold 2 pF each, and vf's follower runs at three times its current, so a 20 mV step from
        the settled oscillator at lock reads within 3 % of the held curve's slope. The model and loop
        benches scale the locked band's gain by that step's ratio (0.975 at tt, 0.971 at ss, 0.994 at
-       ff in the loop bench), the model carries the step's remaining lag as a pole, and the filter is
+       ff in the loop bench of the clean-clone check of 1c318c6), the model carries the step's remaining lag as a pole, and the filter is
        re-centred on those gains (R1 9.0 kohm, ripple filter 2 kohm). kvco_max reads held levels.
      - ``step_gain`` deck inside the ``model`` and ``loop`` benches, own row ``settled_gain_gap`` (met,
-       2.5 to 3.0 %); ``phase_margin`` met at 50.9 deg at ss; ``osc`` deck own row ``kvco_max`` on held
+       2.5 to 3.0 %); ``phase_margin`` met at 50.9 deg at ss (both model, schematic, same check); ``osc`` deck own row ``kvco_max`` on held
        levels (missed, listed); settled_gain listed for the logic bench's curves, which keep the held
        slopes.
    * - R20

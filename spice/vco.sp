@@ -73,8 +73,8 @@ xwon outn vss cparasitic c=5f
 
 * varactor source and drain for the upper groups, one threshold below vctrl, so their gates stay low
 * the follower and the varactors share the threshold, so the upper groups keep their place on vctrl over process and temperature
-xpm3 nd pm vcc vcc sg13_hv_pmos w=6u l=0.5u  $ 60 ua, three tenths of xpm1, so the follower's gm moves vf within about 1 ns
-xmnd nd nd vss vss sg13_lv_nmos w=30u l=0.5u  $ sink diode, long for matching, at the density of the 20 ua design
+xpm3 nd pm vcc vcc sg13_hv_pmos w=6u l=0.5u  $ 60 ua, three tenths of xpm1, so the follower's gm moves vf within about 1.5 ns
+xmnd nd nd vss vss sg13_lv_nmos w=30u l=0.5u  $ sink diode, long for matching, three times the width for three times the current
 xmns vf nd vss vss sg13_lv_nmos w=30u l=0.5u  $ 60 ua sink; below vctrl 0.45 v it drops out and the upper groups rest fully on
 xmfo fd vt vf vss sg13_lv_nmos w=60u l=0.3u ng=6  $ same length as the varactors, so the thresholds track; three times the width at three times the current keeps vf's level
 xcvf vf vss cap_cmim w=16u l=16u  $ absorbs the varactors' second-harmonic charge

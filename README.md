@@ -299,6 +299,10 @@ pytest 73 s, the specification's rows 1,166 s and the three faults 296 s. That i
 and 3 CPU hours that it must keep. On a 2-core machine the same CPU time would take about 75 minutes,
 within the 120 minutes for a landing.
 
+The last clean-clone check, of 8487119 (documents, plots and signoff/pending over 1c318c6, with the same
+figures in spec/values.csv), took 27.0 minutes and 2.60 CPU hours (9,317 s user and 50 s system time):
+pytest 75 s, the specification's rows 1,215 s and the three faults 312 s.
+
 An earlier clean-clone check of 1564d5c, whose benches differ from 51ddf49 only in the bias deck's time
 step and the model's extra pole (51ddf49 took 27.2 minutes and 2.57 CPU hours), took 32.3 minutes and 3.06 CPU hours (10,966 s user time) on the same
 machine. Its decks ran 6 to 27 % longer each, so the CPU time of a check can move by that much with the
