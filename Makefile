@@ -6,7 +6,22 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM := signoff sim signoff/opal.toml
 BLOCK_BENCHES := osc pump pump_current near buffer standby wake divider bias band_step
 
-.PHONY: loop benches model logic test signoff check pending crossings
+.PHONY: loop benches model logic test signoff check pending crossings buffer-draw buffer-gds buffer-plot
+
+# the buffer's layout: drawn by the kit's KLayout Python (PYTHON_EXE), extracted by signoff
+KLAYOUT_PY ?= $(PYTHON_EXE)
+.DEFAULT_GOAL := loop
+
+buffer-draw:
+	@test -n "$(KLAYOUT_PY)" || { echo "PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
+	$(KLAYOUT_PY) layout/buffer.py build/gds/buffer.gds
+
+buffer-gds: buffer-draw
+	signoff extract signoff/buffer.toml buffer
+	python3 layout/merge.py build/extracted/buffer.spice build/extracted/buffer.merged.spice
+
+buffer-plot: buffer-draw
+	$(KLAYOUT_PY) layout/plot.py build/gds/buffer.gds doc/buffer_layout.png
 
 loop:
 	$(SIM) loop --corner $(CORNER)
@@ -39,5 +54,6 @@ pending:
 check:
 	mkdir -p build
 	$(MAKE) test
+	$(MAKE) buffer-gds
 	$(MAKE) signoff
 	$(MAKE) pending

@@ -93,6 +93,15 @@ Standby holds that kicked at wake
    The hold is now a stiffer divider at 0.42 of vcc with 50 kohm to t2 and 0.3 pF on each tail
    emitter. A 1 pF capacitor cost 2.5 mV of swing at ss and was not kept.
 
+First drawing of the buffer
+   The first draw of layout/buffer.py failed the kit's DRC on 192 contacts off the 5 nm grid (spread
+   at fractional pitches along the substrate rings) and on two tie links that ended 0.05 um short of
+   their tie's Metal1 (M1.b notches); on that draw Magic's extraction for lvs ran 20 minutes without
+   ending and was stopped. Every coordinate is now snapped to 5 nm and the contacts step at 0.5 um from
+   a centred start; the links overlap their ties. The next draw passed drc and lvs (29 devices and 8
+   ports) and extracts in about a second. Segments of rhigh at 1.0 um pitch left pSD, EXTBlock and
+   SalBlock gaps under their 0.31 and 0.42 um rules in a trial cell, so the bias resistors use 1.4 um.
+
 Detector and pump
 -----------------
 

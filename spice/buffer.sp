@@ -1,16 +1,16 @@
 .subckt buffer inp inn outp outn en ibuf vcc vss
+* drawn by layout/buffer.py; its wiring capacitance comes from the extraction, so none is estimated here
+* tails of several emitters (nx=4, nx=8) are drawn as that many of the kit's one-emitter npn13G2 cells
 
 * reference diode
 xqd ibuf ibuf bd vss npn13G2 Nx=1  $ one emitter takes the 25 ua reference
 xmd bd en vss vss sg13_lv_nmos w=0.5u l=1.2u  $ unit degeneration, about 0.18 v at 25 ua
-xwb ibuf vss cparasitic c=5f
 
 * the bias cell cuts ibuf some nanoseconds after en falls; until it does, bd is clamped to ground,
 * so ibuf stays one vbe up and no tail emitter rides up behind its open switch.
 xnoff off en vss vss sg13_hv_nmos w=4u l=0.45u  $ holds off low while enabled, also at vdd 1.14 v
 xroff vcc off vss rhigh w=0.5u l=37.5u  $ 100 kohm, 25 ua only while enabled, fast enough to clamp in 1 ns
 xnclamp bd off vss vss sg13_hv_nmos w=1u l=0.45u  $ sinks the 25 ua reference at a few mv
-xwoff off vss cparasitic c=1f
 
 * input stage, 0.3 ma
 * the shared resistor drops about 0.33 v so that no pair device reaches 1.6 v vce at ff.
@@ -23,9 +23,6 @@ xre1p a1p e1 vss rppd w=1u l=1.1u  $ 360 ohm cuts the gain at the crossing to ab
 xre1n a1n e1 vss rppd w=1u l=1.1u  $ 360 ohm cuts the gain at the crossing to about 1.4
 xqt1 e1 ibuf t1 vss npn13G2 Nx=4  $ 75 ua an emitter
 xmt1 t1 en vss vss sg13_lv_nmos w=8u l=1.2u ng=16  $ 16 units, sized at tt for 0.3 ma
-xw1p o1p vss cparasitic c=5f
-xw1n o1n vss cparasitic c=5f
-xwe1 e1 vss cparasitic c=3f
 
 * output stage, 1.88 ma
 * the slope at the crossing is about this tail current over the output load, so this tail sets the jitter.
@@ -38,9 +35,6 @@ xre2n a2n e2 vss rppd w=7u l=0.5u  $ 26 ohm trims the noise gain, keeps full swi
 xqt2a e2 ibuf t2 vss npn13G2 Nx=8  $ half the tail, 117 ua an emitter
 xqt2b e2 ibuf t2 vss npn13G2 Nx=8  $ half the tail, 117 ua an emitter
 xmt2 t2 en vss vss sg13_lv_nmos w=55u l=1.2u ng=110  $ 110 units, sized at tt for 1.88 ma
-xwop outp vss cparasitic c=5f
-xwon outn vss cparasitic c=5f
-xwe2 e2 vss cparasitic c=3f
 
 * standby hold of the tail emitters
 * with the tails off, the tail collectors rest a vbe under vcc, so their emitters are lifted to about 0.42 of vcc
