@@ -17,7 +17,7 @@ buffer-draw:
 	$(KLAYOUT_PY) layout/buffer.py build/gds/buffer.gds
 
 buffer-gds: buffer-draw
-	signoff extract signoff/buffer.toml buffer
+	signoff extract layout/extract.toml buffer
 	python3 layout/merge.py build/extracted/buffer.spice build/extracted/buffer.merged.spice
 
 buffer-plot: buffer-draw

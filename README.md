@@ -156,6 +156,66 @@ by `python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
 | bias | spice/bias.sp | vcc, vdd | Brokaw delta-Vbe cell, ladders that drive gates only, output legs from a reference diode of their own, a follower rail for the bank gates, vvar and vbank, and a switched vbank follower while the oscillator runs; each enable pin returns through a small capacitor the gate-bus charge that its legs' switches take, so switching a leg leaves the other currents within 3.5 % |
 | buffer | spice/buffer.sp | vcc | two CML stages sized for slope at the crossing into 80 fF per side, mirror diode clamped while disabled |
 
+## Buffer layout
+
+The output buffer is drawn; every other block is a schematic. layout/buffer.py, run by the KLayout
+Python of `$PYTHON_EXE`, places the kit's devices (npn13G2 from the kit's sg13g2_pr.gds, rppd, rhigh,
+sg13_lv_nmos, sg13_hv_nmos and cap_cmim from its PCells) and wires them by hand-placed shapes into
+build/gds/buffer.gds. The floor plan, from the bottom:
+
+- the tail switches, rows of 0.5 um fingers at 1.2 um under the two MIM tail caps;
+- three rows of tail HBTs on shared substrate rings (the reference diode with the first stage's four
+  emitters, then the output stage's sixteen);
+- the emitter resistors, and the signal row q1p q2n q2p q1n, mirrored about the centre line with the
+  inputs outside and the outputs inside;
+- the loads over their collectors, the common resistor lying over them, and the vcc rail;
+- on the right, the standby hold and the off bias in straight rhigh segments, with the two thick-oxide
+  switches.
+
+Every HBT has a substrate ring tied to vss. The emitter, tail and drain buses run on 0.8 um of Metal2. Each
+output is a 0.6 um Metal1 strap from its collector to its load.
+
+`make buffer-gds` draws the GDS, runs `signoff extract layout/extract.toml buffer`, and merges the parallel
+fingers with layout/merge.py. layout/extract.toml is signoff/buffer.toml without the merged netlist:
+`signoff extract` reads that file before it extracts, and on a clean clone it is not there yet. The merge
+sums w, ng and the diffusion areas, and builds HBTs of at most 8 emitters, as the schematic has them. `make check` makes it before `signoff run`. signoff/buffer.toml, kind analog, signs
+off drc, lvs and the extraction, and judges the buffer row at ss on that netlist. signoff/opal.toml gives
+the buffer's cell the same layout and merged netlist, so every deck that holds the buffer simulates its
+extraction. Without the merge the extraction holds 126 separate switch fingers; the osc deck at tt then
+took about twice its CPU time. With the merge its buffer-row figures moved by under 0.1 %: ss jitter
+0.12737 against 0.12743 ps, swing 426.06 against 426.05 mV.
+
+`signoff run signoff/buffer.toml` on d219871 gave SIGNOFF PASS:
+- drc: no violation in the kit's KLayout deck; density and antenna rules were not run.
+- lvs: 29 devices and 8 ports match.
+- wiring: 308.5 fF.
+- the planted via fault was caught by lvs.
+- area: 5,212.8 um² (buffer.area_um2, the drawn outline, 82.35 by 63.3 um).
+
+The wiring on each output is 0.94 fF. Each first-stage collector carries 1.84 fF, and e2, the output
+stage's emitter node, 19.2 fF.
+
+The buffer deck on the extracted netlist and on the schematic (`signoff sim signoff/buffer.toml buffer
+--corner C`, with and without `--schematic`, on d219871). The schematic carries no wiring estimate any
+more. Jitter is an estimate: the threshold noise from .noise over the slope at the crossing.
+
+| Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|
+| slope at the crossing | 17.1 mV/ps | 15.9 mV/ps | 12.8 mV/ps | 12.4 mV/ps | 19.6 mV/ps | 18.9 mV/ps |
+| differential swing | 545 mV | 543 mV | 427 mV | 422 mV | 566 mV | 664 mV |
+| added jitter, estimate | 0.103 ps | 0.113 ps | 0.126 ps | 0.132 ps | 0.093 ps | 0.098 ps |
+| duty-cycle error | 0.006 % | 0.005 % | 0.006 % | 0.004 % | 0.006 % | 0.005 % |
+| current from vcc (power) | 2.234 mA (5.58 mW) | 2.228 mA (5.57 mW) | 1.901 mA (4.51 mW) | 1.897 mA (4.51 mW) | 2.344 mA (6.15 mW) | 2.335 mA (6.13 mW) |
+
+The extracted buffer is 3 to 7 % steeper at the crossing than the schematic. At tt and ss its swing
+agrees within 1.2 %. At ff it swings 566 mV against the schematic's 664 mV; the cause of that gap was not
+looked into.
+
+![The drawn buffer](doc/buffer_layout.png)
+
+The picture above is drawn by `make buffer-plot` (layout/plot.py, the kit's layer colours) from the GDS of
+d219871.
+
 The control logic is synthesisable SystemVerilog in rtl/, one module a file, described in doc/logic.md.
 
 The top level, spice/opal_top.sp, connects the blocks and the coil. Its ports are these.
@@ -178,7 +238,8 @@ its fall are paired whatever their order.
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 kit (ihp-sg13g2 under `$PDK_ROOT`), GNU make, patch, Icarus
-Verilog, Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb (requirements.txt), and `signoff`,
+Verilog, Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb (requirements.txt), a Python with
+the klayout module in `$PYTHON_EXE` for the buffer's layout, and `signoff`,
 the project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
@@ -193,6 +254,8 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending with i
 | `make logic` | the logic bench around the model, on the RTL |
 | `make crossings` | every block bench at four crossings of the ranges, outside CI, written to doc/crossings.rst |
 | `make test` | pytest alone |
+| `make buffer-gds` | draws the buffer's GDS, extracts it through signoff and merges its parallel fingers |
+| `make buffer-plot` | draws the GDS and renders doc/buffer_layout.png |
 
 `.ci/run` installs what the check uses and runs `make check`. `python3 -m opal.cases` reruns the osc bench
 at tt, ss and ff and writes the logic bench's tuning curves into tests/cases/. `python3 -m opal.cases
