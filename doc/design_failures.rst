@@ -102,6 +102,21 @@ First drawing of the buffer
    ports) and extracts in about a second. Segments of rhigh at 1.0 um pitch left pSD, EXTBlock and
    SalBlock gaps under their 0.31 and 0.42 um rules in a trial cell, so the bias resistors use 1.4 um.
 
+Extracted buffer slowed the oscillator's decks
+   Magic extracts every finger: 126 tail-switch fingers of 0.5 um and sixteen one-emitter output-tail
+   HBTs. With that netlist, the osc bench at tt and at tt and -40 C took 1,146 CPU seconds in a scratch
+   run, about twice the schematic's. layout/merge.py now merges parallel MOS fingers into one device
+   each, and the HBTs into devices of at most 8 emitters. The kit's model stopped with a too-small time
+   step at nx = 16 (buffer deck, ss). The buffer row at ss moved from 0.12743 to 0.12638 ps.
+
+Operating points lost with the extracted buffer
+   The clean-clone check of 4469d83 stopped on operating points: the osc deck at ss and the tuning
+   deck's band search at ss (model bench) and ff (loop bench) found none after gmin and source
+   stepping. The trouble was reported at the bias cell's xq_small and at ibuf. Leaving out the
+   resistor-body nets that Magic ties to ground through 1e15 ohm made it worse (osc deck at ss, five
+   held levels of band 1 lost). The two decks now carry the 1 Tohm shunt that the vctrl decks already
+   had.
+
 Detector and pump
 -----------------
 

@@ -181,11 +181,13 @@ fingers with layout/merge.py. layout/extract.toml is signoff/buffer.toml without
 sums w, ng and the diffusion areas, and builds HBTs of at most 8 emitters, as the schematic has them. `make check` makes it before `signoff run`. signoff/buffer.toml, kind analog, signs
 off drc, lvs and the extraction, and judges the buffer row at ss on that netlist. signoff/opal.toml gives
 the buffer's cell the same layout and merged netlist, so every deck that holds the buffer simulates its
-extraction. Without the merge the extraction holds 126 separate switch fingers; the osc deck at tt then
-took about twice its CPU time. With the merge its buffer-row figures moved by under 0.1 %: ss jitter
-0.12737 against 0.12743 ps, swing 426.06 against 426.05 mV.
+extraction. Without the merge the extraction holds 126 separate switch fingers and 16 separate output-tail
+HBTs. In scratch runs of the osc bench at tt and at tt and -40 C, the unmerged netlist took 1,146 CPU
+seconds. With the switch fingers merged it took 628 seconds, against about 550 on the schematic in the
+check named under Results. The merge moves the buffer row at ss from 0.12743 ps (unmerged) to 0.12638 ps;
+with the HBTs left unmerged it read 0.12737 ps.
 
-`signoff run signoff/buffer.toml` on d219871 gave SIGNOFF PASS:
+`signoff run signoff/buffer.toml` on 4469d83 gave SIGNOFF PASS:
 - drc: no violation in the kit's KLayout deck; density and antenna rules were not run.
 - lvs: 29 devices and 8 ports match.
 - wiring: 308.5 fF.
@@ -196,7 +198,7 @@ The wiring on each output is 0.94 fF. Each first-stage collector carries 1.84 fF
 stage's emitter node, 19.2 fF.
 
 The buffer deck on the extracted netlist and on the schematic (`signoff sim signoff/buffer.toml buffer
---corner C`, with and without `--schematic`, on d219871). The schematic carries no wiring estimate any
+--corner C`, with and without `--schematic`, on 4469d83). The schematic carries no wiring estimate any
 more. Jitter is an estimate: the threshold noise from .noise over the slope at the crossing.
 
 | Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
@@ -214,7 +216,7 @@ looked into.
 ![The drawn buffer](doc/buffer_layout.png)
 
 The picture above is drawn by `make buffer-plot` (layout/plot.py, the kit's layer colours) from the GDS of
-d219871.
+4469d83.
 
 The control logic is synthesisable SystemVerilog in rtl/, one module a file, described in doc/logic.md.
 
