@@ -36,9 +36,6 @@ ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 .options method=trap
 * direct iteration seldom finds this operating point, so it goes straight to gmin stepping
 .options noopiter
-* a 1 Tohm shunt from every node: with the extracted buffer, gmin and source stepping failed at some
-* held levels at ss and ff; it draws at most a few pA
-.options rshunt=1e12
 * klu gives the same waveforms as the default solver here at about 0.7 of its cpu time
 .options klu
 

@@ -114,8 +114,10 @@ Operating points lost with the extracted buffer
    deck's band search at ss (model bench) and ff (loop bench) found none after gmin and source
    stepping. The trouble was reported at the bias cell's xq_small and at ibuf. Leaving out the
    resistor-body nets that Magic ties to ground through 1e15 ohm made it worse (osc deck at ss, five
-   held levels of band 1 lost). The two decks now carry the 1 Tohm shunt that the vctrl decks already
-   had.
+   held levels of band 1 lost). With the 1 Tohm shunt of the vctrl decks added to the osc and tuning
+   decks, the clean-clone check of 5ae5620 lost the same operating points at tt instead. The shunt is
+   not kept. signoff/opal.toml simulates the buffer's schematic again, and the buffer's extraction
+   stands in signoff/pending (buffer_in_loop).
 
 Detector and pump
 -----------------
