@@ -183,7 +183,7 @@ off drc, lvs and the extraction, and judges the buffer row at ss on that netlist
 simulates the buffer's schematic. With the merged extraction as the buffer's cell, the osc and tuning
 decks lost operating points: at ss and ff in the clean-clone check of 4469d83, and at tt in that of
 5ae5620 with a 1 Tohm shunt added to those decks. That stands in signoff/pending as buffer_in_loop, and the
-loop's figures below are the schematic's. Without the merge the extraction holds 126 separate switch fingers and 16 separate output-tail
+loop's figures under Results are the schematic's. Without the merge the extraction holds 126 separate switch fingers and 16 separate output-tail
 HBTs. In scratch runs of the osc bench at tt and at tt and -40 C, the unmerged netlist took 1,146 CPU
 seconds. With the switch fingers merged it took 628 seconds, against about 550 on the schematic in the
 check named under Results. The merge moves the buffer row at ss from 0.12743 ps (unmerged) to 0.12638 ps;
