@@ -36,8 +36,8 @@ ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 .options method=trap
 * direct iteration seldom finds this operating point, so it goes straight to gmin stepping
 .options noopiter
-* klu gives the same waveforms as the default solver here at about 0.7 of its cpu time
-.options klu
+* no klu: with the extracted buffer beside the oscillator it lost operating points at ss and ff
+* (every one at ff), where the default solver finds them all; klu took about 0.6 of the cpu time
 
 .control
 save vcc#branch vcc vctrl xvco.vt xvco.vf xvco.nd xvco.fd xvco.cg xvco.kd xvco.u0a xvco.u0b xvco.u1a xvco.u1b xvco.u2a xvco.u2b xvco.u3a xvco.u3b xvco.d0a xvco.d0b xvco.d1a xvco.d1b xvco.d2a xvco.d2b xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 xvco.bi0 xvco.bi1 xvco.bi2 xvco.off0 xvco.off1 xvco.off2 vbank vbg xvco.eg vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la lb xvco.e ivco xvco.e4 xvco.pm xvco.e9 xvco.dm xvco.e10 xvco.te xvco.e11 xvco.e12 outp outn xvco.c7 xvco.c8 xvco.e7 xvco.e8

@@ -39,8 +39,8 @@ ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 .options method=trap
 * direct iteration seldom finds this operating point, so it goes straight to gmin stepping
 .options noopiter
-* klu gives the same waveforms as the default solver here at about 0.7 of its cpu time
-.options klu
+* no klu: with the extracted buffer beside the oscillator it lost operating points at ss and ff
+* (every one at ff), where the default solver finds them all; klu took about 0.6 of the cpu time
 
 .control
 save la lb vctrl vdd
