@@ -406,6 +406,21 @@ Converter duty in the top band when slow and cold
    Both sides are now restored to the rails and tied by a half-size cross-coupled pair, which gives
    47 % in that sample. The sample's first fb edge still comes at 6.4 ns, and the row stays listed.
 
+Clock stopped high at standby entry
+   The disabled converter rests high, so clk25 stops high at the entry, and retime's q falls while
+   clk25 is high. The enable latch was transparent only while clk was low, so gate_en and ck stayed
+   high. Where the TSPC stage was pulling t1 low, xmt8 and xmt9 then held t1 against xmtr, and xmtq
+   fought xmq1 for q1, as long as standby lasted. The standby deck at ff ended in that state 2 ns after
+   the entry (t1 at 0.074 V, q1 at 0.425 V). The latch's forward inverter is now a nand with rstn, so a
+   low rstn clears gate_en through the hold gate and ck falls without another clk edge. The clk to ck
+   path is unchanged. In a scratch run of div8 alone, with clk stopped high and rstn falling 150 ps
+   later, the old block drew 276, 186 and 420 uA at tt, ss and ff when stopped in the phase that pulls
+   t1 low, and 2.4, 11.0 and 3.3 nA in the other phase. The new one draws 2.5, 11.1 and 3.3 nA in
+   either phase and rests with t1 and q2 high and q1 low. The divider deck's margin at ss stays at
+   21.39 %, and the first_edge deck at tt still gives -238 to +23 ps. The same scratch run at ff
+   holds 1.348 V after the entry in both blocks, at q3 as the last stage's master resets, and 1.269 V
+   across the new nand.
+
 Thin-oxide stress in the logic blocks
 -------------------------------------
 

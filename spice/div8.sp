@@ -13,8 +13,14 @@ xmlc3 clk vdd clkd vss sg13_lv_nmos w=0.15u l=0.13u $ delay of the clkb inverter
 xmlc4 clk vss clkd vdd sg13_lv_pmos w=0.3u l=0.13u $ delay of the clkb inverter
 xml1 rstn clkb gate_en vss sg13_lv_nmos w=0.6u l=0.13u $ wide pass gate, rstn to gate_en is timing critical
 xml2 rstn clkd gate_en vdd sg13_lv_pmos w=0.6u l=0.13u $ wide pass gate, rstn to gate_en is timing critical
-xml3 gate_enb gate_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
-xml4 gate_enb gate_en vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
+* A low rstn forces gate_enb high, so the hold gate clears gate_en even with clk stopped high
+* and ck falls without another clk edge. Otherwise clk held high at entry keeps ck high, and the
+* t1 and q1 pull-downs fight the reset devices for as long as standby lasts.
+xml3 gate_enb gate_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum nand
+xml9 gate_enb rstn vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum nand
+xml4 gate_enb rstn nl vss sg13_lv_nmos w=0.3u l=0.13u $ stacked nmos, 2x, rstn next to the output so nl stays low at entry
+xml10 nl gate_en vss vss sg13_lv_nmos w=0.3u l=0.13u $ stacked nmos, 2x
+xml11 nl rst vss vss sg13_lv_nmos w=0.15u l=0.13u $ ties nl low in reset, where gate_en falls
 xml5 gate_enf gate_enb vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ feedback inverter
 xml6 gate_enf gate_enb vss vss sg13_lv_nmos w=0.2u l=0.13u $ feedback inverter
 xml7 gate_enf clkd gate_en vss sg13_lv_nmos w=0.3u l=0.13u $ hold gate

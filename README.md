@@ -151,7 +151,7 @@ by `python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
 | coil | spice/coil.sp | | differential pi model of 0.6 nH with a Q of 11 at 10 GHz, outside every block |
 | div2_cml | spice/div2_cml.sp | vcc | HBT master-slave divide-by-2, placed twice, mirror diode clamped while disabled |
 | cml2cmos | spice/cml2cmos.sp | vcc, vdd | AC-coupled converter of two self-biased stages to a rail-to-rail clock, both sides restored and tied by a half-size cross-coupled pair for a clock near half duty; disabled inputs rest one threshold below vdd |
-| div8 | spice/div8.sp | vdd | TSPC divide-by-2 with keepers, then two static divide-by-2 stages; reset holds t1 and q2 high and q1 low, so the first fb edge comes from the third clock edge after restart and every fb edge follows a whole clock pulse |
+| div8 | spice/div8.sp | vdd | TSPC divide-by-2 with keepers, then two static divide-by-2 stages; reset holds t1 and q2 high and q1 low, so the first fb edge comes from the third clock edge after restart and every fb edge follows a whole clock pulse; a low rstn also clears the clock gate's enable latch, so ck rests low even with the clock stopped high |
 | retime | spice/retime.sp | vdd | flip-flop on the 2.5 GHz clock that releases div8 |
 | bias | spice/bias.sp | vcc, vdd | Brokaw delta-Vbe cell, ladders that drive gates only, output legs from a reference diode of their own, a follower rail for the bank gates, vvar and vbank, and a switched vbank follower while the oscillator runs; each enable pin returns through a small capacitor the gate-bus charge that its legs' switches take, so switching a leg leaves the other currents within 3.5 % |
 | buffer | spice/buffer.sp | vcc | two CML stages sized for slope at the crossing into 80 fF per side, mirror diode clamped while disabled |
