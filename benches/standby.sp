@@ -43,15 +43,19 @@ vsel1 vsel1 0 0
 .param restart_at={logic_zero + restart_cycle*logic_cycle}
 .param release_at={logic_zero + release_cycle*logic_cycle}
 .param entry_at={logic_zero + entry_cycle*logic_cycle}
-.param stop_at={entry_at + 2n}
+.param settle_cycles=235
+.param end_edge={5 + 4*(entry_cycle + settle_cycles)}
+.param stop_at={ref_start + end_edge*ref_period + ref_period/4}
 
 * phase lengths
 * Each phase after the wake edge is as long as the logic makes it, and the entry is the earliest one,
-* so the oscillator runs only from one cycle before div_en to the entry (about 64 ns). Standby needs
-* no more than the time to the wake edge, because the operating point is the settled standby state
-* and the power is averaged over four whole reference periods (3.2 to 16.0 ns). The run ends 2 ns
-* after the entry, once every enable is low and the nodes that the entry leaves off a rail have
-* reached their standby level.
+* so the oscillator runs only from one cycle before div_en to the entry (about 64 ns). The operating
+* point is the standby state before any wake. The run goes on 235 logic cycles (3.0 us) past the entry.
+* In 5.1 us runs at tt, ss and ff the supply currents settled within 1.5 us of the entry, and vb, the
+* oscillator's tail nodes and the buffer's tail holds came within 1 mV of their final levels by 3 us.
+* The drains of the off tail switches and the open collectors above them are held by leakage alone.
+* They still creep back towards their operating point levels by a few mV per us at 5 us, which no
+* practical run can follow, so hbt_vce_before_wake_v stands for their settled level.
 
 * logic outputs through 1 kohm
 vcp_en cp_en_src 0 pwl(0 0 {wake_at} 0 {wake_at + logic_ramp} {vdd} {entry_at} {vdd} {entry_at + logic_ramp} 0)
@@ -73,10 +77,15 @@ rrestart restart_src restart 1k
 * The reference pauses through most of the precharge, where its edges would take most of the
 * steps. The pump's switches are held off there and fb is still, so those edges would only repeat
 * the detector's response to the standby and later edges. It resumes in phase, 8 reference periods
-* before vco_en.
+* before vco_en. The chip's reference keeps running in standby, but here it pauses again 8 periods
+* after the entry while the hold networks settle, since its edges would only repeat the standby
+* response of the detector's inputs. It resumes 8 periods before the run's last logic cycle, over
+* which the standby power is averaged.
 vref_early ref_early 0 pulse(0 {vdd} {ref_start} {ref_edge} {ref_edge} {ref_period/2 - ref_edge} {ref_period} 9)
-vref_late ref_src ref_early pulse(0 {vdd} {ref_start + (5 + 4*oscillator_cycle - 8)*ref_period} {ref_edge} {ref_edge}
-+ {ref_period/2 - ref_edge} {ref_period} 100)
+vref_late ref_late ref_early pulse(0 {vdd} {ref_start + (5 + 4*oscillator_cycle - 8)*ref_period} {ref_edge} {ref_edge}
++ {ref_period/2 - ref_edge} {ref_period} {4*(entry_cycle - oscillator_cycle) + 17})
+vref_end ref_src ref_late pulse(0 {vdd} {ref_start + (end_edge - 12)*ref_period} {ref_edge} {ref_edge}
++ {ref_period/2 - ref_edge} {ref_period})
 rref ref_src ref 100
 
 xtop ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vsel0 vsel1 restart vdd vcc vss
@@ -91,24 +100,13 @@ ikick xtop.la xtop.lb pulse(0 1m {oscillator_at + logic_ramp/2 + 9.6n} 10p 10p 1
 
 * trtol=3 keeps the steps near 2 ps while the oscillator runs and leaves the quiet precharge its long
 * steps. At the default trtol the ss oscillator grew by itself through 50 ps steps, and the run stopped
-* with a time step too small in its tail. KLU gives the same steps a third faster than the default
-* solver.
-.options method=trap trtol=3 klu
-.save i(vdd) i(vcc) v(vcc) v(xtop.la) v(xtop.lb) v(outp) v(outn) v(xtop.vop) v(xtop.von) v(xtop.d1p) v(xtop.d1n)
-+ v(xtop.d2p) v(xtop.d2n)
+* with a time step too small in its tail. KLU is not used, because with the buffer's extraction it lost
+* the operating point at ff (gmin and source stepping failed), which the default solver finds.
+.options method=trap trtol=3
+.save i(vdd) i(vcc) v(xtop.xvco.vb)
 .tran 10p {stop_at} 0 1n
 .control
 run
-meas tran idd_avg avg i(vdd) from=3.2n to=16.0n
-meas tran icc_avg avg i(vcc) from=3.2n to=16.0n
-meas tran vdd_avg avg v(vdd) from=3.2n to=16.0n
-meas tran vcc_avg avg v(vcc) from=3.2n to=16.0n
-let vdd_mw = -idd_avg*vdd_avg*1e3
-let vcc_mw = -icc_avg*vcc_avg*1e3
-let total_mw = vdd_mw + vcc_mw
-echo "vdd_power_mw = $&vdd_mw"
-echo "vcc_power_mw = $&vcc_mw"
-echo "power_mw = $&total_mw"
 let steps = length(time)
 echo "tran_steps = $&steps"
 write standby.raw

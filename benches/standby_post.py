@@ -7,13 +7,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from opal.measure import MeasureError, crossings, held_peak  # noqa: E402
-from opal.netlist import NetlistError, lv_devices  # noqa: E402
+from opal.netlist import NetlistError, devices, lv_devices, parse_subcircuits  # noqa: E402
 
 RAW = "standby.raw"
 HOLD_S = 20e-12
 TOP_NODES = ("ref outp outn fb near vlo vhi b0 b1 b2 vco_en div_en cp_en vwin_en prech vsel0 vsel1 restart "
              "vdd vcc vss").split()
 SAVES = ROOT / "benches" / "standby_saves.sp"
+# Magic writes the kit's HBT in lower case
+HBT_MODELS = {"npn13G2", "npn13g2"}
+# each standby figure is averaged over this many reference periods, one logic cycle
+POWER_PERIODS = 4
+SUPPLIES = ("vdd", "vcc")
 
 # each phase starts at the first edge of its logic outputs
 ENABLES = ("vco_en", "div_en", "cp_en", "vwin_en", "restart")
@@ -64,13 +69,39 @@ def read_raw(path):
     return columns
 
 
+def top_text(cells_text):
+    return cells_text + "\n" + (ROOT / "spice" / "opal_top.sp").read_text()
+
+
 def netlist_devices(cells_text):
-    text = cells_text + "\n" + (ROOT / "spice" / "opal_top.sp").read_text()
-    return lv_devices(text, "opal_top", "xtop", TOP_NODES)
+    return lv_devices(top_text(cells_text), "opal_top", "xtop", TOP_NODES)
+
+
+def hbt_devices(cells_text):
+    # each npn13G2 of the top level as its name, collector and emitter (terminals c b e bn)
+    subcircuits = parse_subcircuits(top_text(cells_text))
+    if "opal_top" not in subcircuits:
+        raise NetlistError("no subcircuit opal_top")
+    ports = subcircuits["opal_top"]["ports"]
+    if len(ports) != len(TOP_NODES):
+        raise NetlistError(f"xtop: {len(TOP_NODES)} nodes for {len(ports)} ports of opal_top")
+    found = devices(subcircuits, "opal_top", HBT_MODELS, "xtop.", dict(zip(ports, TOP_NODES)))
+    if not found:
+        raise NetlistError("no npn13G2 in opal_top")
+    hbts = []
+    for name, _, terminals in found:
+        if len(terminals) != 4:
+            raise NetlistError(f"{name}: {len(terminals)} terminals for the 4 of npn13G2")
+        hbts.append((name, terminals[0], terminals[2]))
+    return hbts
 
 
 def terminal_nodes(devices):
     return sorted({node for _, _, terminals in devices for node in terminals if node != "0"})
+
+
+def hbt_nodes(hbts):
+    return sorted({node for _, collector, emitter in hbts for node in (collector, emitter) if node != "0"})
 
 
 def held_start(time, difference, hold=HOLD_S):
@@ -121,9 +152,65 @@ def phase_starts(columns, vdd):
     return starts
 
 
-def save_lines(devices, width=110):
+def node_wave(columns, node):
+    if node == "0":
+        return np.zeros_like(columns["time"])
+    if node not in columns:
+        raise MeasureError(f"no waveform for {node}: renew {SAVES.name} with --saves")
+    return columns[node]
+
+
+def worst_vce(hbts, columns, start, stop):
+    # largest collector-emitter voltage of any HBT between start and stop, and the device
+    time = columns["time"]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    if not hbts:
+        raise MeasureError("no HBTs to read")
+    worst, where = -np.inf, ""
+    for name, collector, emitter in hbts:
+        peak = float(np.max(node_wave(columns, collector)[inside] - node_wave(columns, emitter)[inside]))
+        if peak > worst:
+            worst, where = peak, name
+    return worst, where
+
+
+def reference_periods(time, reference, vdd, count, after, before):
+    # the last count whole periods of the reference, from rising edge to rising edge, inside after..before
+    edges = crossings(time, reference, vdd / 2, "rise")
+    edges = edges[(edges >= after) & (edges <= before)]
+    if edges.size < count + 1:
+        raise MeasureError(f"{edges.size} reference edges from {after * 1e9:.1f} to {before * 1e9:.1f} ns, "
+                           f"{count} periods need {count + 1}")
+    return float(edges[-count - 1]), float(edges[-1])
+
+
+def window_average(time, wave, start, stop):
+    # exact integral between start and stop, the ends interpolated
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, wave)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def supply_power(columns, start, stop):
+    # power delivered by each supply in mW; ngspice counts a source's delivered current negative
+    powers = {}
+    for supply in SUPPLIES:
+        current = f"i({supply})"
+        if current not in columns or supply not in columns:
+            raise MeasureError(f"no current or voltage for supply {supply}")
+        delivered = -columns[current] * columns[supply]
+        powers[supply] = window_average(columns["time"], delivered, start, stop) * 1e3
+    return powers
+
+
+def save_lines(nodes, width=110):
     lines = []
-    for node in terminal_nodes(devices):
+    for node in nodes:
         word = f" v({node})"
         if not lines or len(lines[-1]) + len(word) > width:
             lines.append("+" if lines else ".save")
@@ -133,7 +220,9 @@ def save_lines(devices, width=110):
 
 def main():
     os.chdir(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    devices = netlist_devices(Path("cells.spice").read_text())
+    cells_text = Path("cells.spice").read_text()
+    devices = netlist_devices(cells_text)
+    hbts = hbt_devices(cells_text)
     columns = read_raw(RAW)
     time = columns["time"]
     vdd = float(np.median(columns["vdd"]))
@@ -162,6 +251,27 @@ def main():
     start = dict(starts)["oscillator_start"]
     print(f"vctrl_precharge_v = {np.interp(start, time, columns['xtop.vctrl']):.4f}")
 
+    # standby power before the wake and at the end of the run
+    entry = dict(starts)["entry"]
+    before_wake = reference_periods(time, columns["ref"], vdd, POWER_PERIODS, time[0], dict(starts)["precharge"])
+    settled = reference_periods(time, columns["ref"], vdd, POWER_PERIODS, entry, time[-1])
+    for suffix, (start, stop) in (("_before_wake", before_wake), ("", settled)):
+        powers = supply_power(columns, start, stop)
+        for supply in SUPPLIES:
+            print(f"{supply}_power{suffix}_mw = {powers[supply]:.5f}")
+        print(f"power{suffix}_mw = {sum(powers.values()):.5f}")
+        print(f"standby power{suffix.replace('_', ' ')} averaged from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+
+    # hbt collector-emitter voltage
+    for name, (start, stop) in (("entry", (entry, time[-1])), ("settled", settled), ("before_wake", before_wake)):
+        vce, where = worst_vce(hbts, columns, start, stop)
+        print(f"hbt_vce_{name}_v = {vce:.4f}")
+        print(f"hbt vce {name.replace('_', ' ')} {vce:.4f} V at {where}, {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+
+
+def saved_nodes(cells_text):
+    return sorted(set(terminal_nodes(netlist_devices(cells_text))) | set(hbt_nodes(hbt_devices(cells_text))))
+
 
 def schematic_cells():
     paths = sorted(path for path in (ROOT / "spice").glob("*.sp") if path.stem not in ("opal_top", "coil"))
@@ -171,7 +281,7 @@ def schematic_cells():
 if __name__ == "__main__":
     try:
         if sys.argv[1:] == ["--saves"]:
-            sys.stdout.write(save_lines(netlist_devices(schematic_cells())))
+            sys.stdout.write(save_lines(saved_nodes(schematic_cells())))
         else:
             main()
     except (MeasureError, NetlistError, OSError, KeyError, ValueError) as error:

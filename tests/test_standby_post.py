@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -161,9 +163,238 @@ def test_missing_edge_fails():
         standby_post.phase_starts(columns, 1.2)
 
 
+# standby power over whole reference periods
+
+def reference_case(periods=10):
+    time = np.arange(0, periods * 3.2e-9, 5e-12)
+    reference = np.where((time % 3.2e-9) < 1.6e-9, 1.2, 0.0)
+    return time, reference
+
+
+def test_reference_periods_are_the_last_whole_ones():
+    time, reference = reference_case()
+    start, stop = standby_post.reference_periods(time, reference, 1.2, 4, 0.0, time[-1])
+    assert start == pytest.approx(5 * 3.2e-9, abs=3e-12)
+    assert stop == pytest.approx(9 * 3.2e-9, abs=3e-12)
+
+
+def test_reference_periods_end_before_the_bound():
+    time, reference = reference_case()
+    start, stop = standby_post.reference_periods(time, reference, 1.2, 2, 0.0, 20e-9)
+    assert start == pytest.approx(4 * 3.2e-9, abs=3e-12)
+    assert stop == pytest.approx(6 * 3.2e-9, abs=3e-12)
+
+
+def test_too_few_reference_periods_fail():
+    time, reference = reference_case()
+    with pytest.raises(MeasureError, match="reference edges"):
+        standby_post.reference_periods(time, reference, 1.2, 4, 18e-9, time[-1])
+    with pytest.raises(MeasureError, match="reference edges"):
+        standby_post.reference_periods(time, np.zeros_like(time), 1.2, 1, 0.0, time[-1])
+
+
+def test_window_average_interpolates_the_ends():
+    time = np.linspace(0, 10e-9, 11)
+    assert standby_post.window_average(time, time * 1e9, 2.5e-9, 6.5e-9) == pytest.approx(4.5)
+    step = np.where(time < 4.5e-9, 0.0, 3.0)
+    assert standby_post.window_average(time, step, 5e-9, 9e-9) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 5e-9), (5e-9, 11e-9), (6e-9, 5e-9)])
+def test_window_outside_the_record_fails(window):
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError, match="outside the record"):
+        standby_post.window_average(time, time, *window)
+
+
+def supply_case():
+    time = np.linspace(0, 10e-9, 1001)
+    columns = {"time": time, "vdd": np.full_like(time, 1.2), "vcc": np.full_like(time, 2.5),
+               "i(vdd)": np.full_like(time, -50e-6), "i(vcc)": np.full_like(time, -20e-6)}
+    # 1 mA of vdd for the first 2 ns only
+    columns["i(vdd)"] = columns["i(vdd)"] - 1e-3 * (time < 2e-9)
+    return columns
+
+
+def test_supply_power_per_supply():
+    columns = supply_case()
+    powers = standby_post.supply_power(columns, 4e-9, 8e-9)
+    assert powers["vdd"] == pytest.approx(0.06, rel=1e-6)
+    assert powers["vcc"] == pytest.approx(0.05, rel=1e-6)
+    powers = standby_post.supply_power(columns, 0.0, 4e-9)
+    assert powers["vdd"] == pytest.approx(0.06 + 0.6, abs=3e-3)
+
+
+@pytest.mark.parametrize("missing", ["i(vcc)", "vdd"])
+def test_supply_power_without_a_supply_fails(missing):
+    columns = supply_case()
+    del columns[missing]
+    with pytest.raises(MeasureError, match="supply"):
+        standby_post.supply_power(columns, 4e-9, 8e-9)
+
+
+# hbt collector-emitter voltage
+
+def test_hbts_of_the_top_level():
+    hbts = standby_post.hbt_devices(standby_post.schematic_cells())
+    found = {name: (collector, emitter) for name, collector, emitter in hbts}
+    assert found["xtop.xvco.xq1"] == ("xtop.la", "xtop.xvco.e")
+    assert found["xtop.xvco.xq5"] == ("vcc", "xtop.vop")
+    assert found["xtop.xbuffer.xqt2a"] == ("xtop.xbuffer.e2", "xtop.xbuffer.t2")
+    assert found["xtop.xdiv2.xqmt"] == ("xtop.xdiv2.tm", "xtop.xdiv2.et1")
+    assert all(name.startswith("xtop.") for name in found)
+
+
+def test_extracted_hbts_in_lower_case_are_found():
+    cells = standby_post.schematic_cells()
+    assert len(standby_post.hbt_devices(cells.replace("npn13G2", "npn13g2"))) == \
+        len(standby_post.hbt_devices(cells))
+
+
+def test_no_hbt_fails():
+    with pytest.raises(standby_post.NetlistError, match="no npn13G2"):
+        standby_post.hbt_devices("")
+
+
+def test_hbt_with_too_few_terminals_fails():
+    cells = ".subckt vco la lb outp outn vctrl b0 b1 b2 en ivco vvar vbank vbg vcc vdd vss\n" \
+            "xq1 la ba e npn13G2 Nx=2\n.ends vco\n"
+    with pytest.raises(standby_post.NetlistError, match="terminals"):
+        standby_post.hbt_devices(cells)
+
+
+def vce_case():
+    time = np.arange(0, 10e-9, 10e-12)
+    columns = {"time": time, "c1": np.full_like(time, 2.0), "e1": np.full_like(time, 0.5),
+               "c2": np.full_like(time, 2.5), "e2": 0.2 + 0.3 * (time > 4e-9)}
+    # xq3 is reversed: its emitter sits 2 V above its collector
+    columns["c3"] = np.zeros_like(time)
+    columns["e3"] = np.full_like(time, 2.0)
+    return time, columns
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_vce_picks_the_larger_device(order):
+    time, columns = vce_case()
+    hbts = [("xq1", "c1", "e1"), ("xq2", "c2", "e2"), ("xq3", "c3", "e3")][::order]
+    assert standby_post.worst_vce(hbts, columns, 0.0, time[-1]) == (pytest.approx(2.3), "xq2")
+    assert standby_post.worst_vce(hbts, columns, 5e-9, time[-1]) == (pytest.approx(2.0), "xq2")
+
+
+def test_worst_vce_reads_only_its_window():
+    time, columns = vce_case()
+    columns["c1"] = columns["c1"] + 1.0 * ((time > 1e-9) & (time < 2e-9))
+    hbts = [("xq1", "c1", "e1"), ("xq2", "c2", "e2")]
+    assert standby_post.worst_vce(hbts, columns, 0.0, time[-1]) == (pytest.approx(2.5), "xq1")
+    assert standby_post.worst_vce(hbts, columns, 3e-9, time[-1]) == (pytest.approx(2.3), "xq2")
+
+
+def test_worst_vce_with_a_grounded_emitter():
+    time, columns = vce_case()
+    hbts = [("xq1", "c1", "e1"), ("xq4", "c1", "0")]
+    assert standby_post.worst_vce(hbts, columns, 0.0, time[-1]) == (pytest.approx(2.0), "xq4")
+
+
+def test_worst_vce_without_a_node_fails():
+    time, columns = vce_case()
+    del columns["e2"]
+    with pytest.raises(MeasureError, match="no waveform for e2"):
+        standby_post.worst_vce([("xq1", "c1", "e1"), ("xq2", "c2", "e2")], columns, 0.0, time[-1])
+
+
+def test_worst_vce_in_an_empty_window_fails():
+    time, columns = vce_case()
+    with pytest.raises(MeasureError, match="fewer than two points"):
+        standby_post.worst_vce([("xq1", "c1", "e1")], columns, 20e-9, 30e-9)
+    with pytest.raises(MeasureError, match="no HBTs"):
+        standby_post.worst_vce([], columns, 0.0, time[-1])
+
+
 # saved nodes
 
-def test_saved_nodes_cover_every_thin_oxide_device():
+def test_saved_nodes_cover_every_thin_oxide_device_and_hbt():
     saved = (ROOT / "benches" / "standby_saves.sp").read_text()
-    assert saved == standby_post.save_lines(standby_post.netlist_devices(standby_post.schematic_cells())), \
+    assert saved == standby_post.save_lines(standby_post.saved_nodes(standby_post.schematic_cells())), \
         "renew benches/standby_saves.sp with python3 benches/standby_post.py --saves"
+    for node in ("xtop.xvco.e", "xtop.xbuffer.e2", "xtop.xvco.c7", "xtop.xdiv1.tm"):
+        assert f"v({node})" in saved
+
+
+# whole run
+
+RUN_CELLS = """
+.subckt vco la lb outp outn vctrl b0 b1 b2 en ivco vvar vbank vbg vcc vdd vss
+xm1 vctrl en vss vss sg13_lv_nmos w=1u l=0.13u
+xq1 la en e vss npn13G2 Nx=2
+xq2 vcc la outp vss npn13G2 Nx=2
+.ends vco
+"""
+
+
+def run_case(folder, stop=100e-9):
+    time = np.arange(0, stop, 5e-12)
+    ramp = 50e-12
+
+    def level(rise, fall=1.0):
+        return 1.2 * np.clip((time - rise) / ramp, 0, 1) * np.clip((fall + ramp - time) / ramp, 0, 1)
+
+    enable = level(30e-9, 60e-9)
+    columns = {
+        "time": time, "vdd": np.full_like(time, 1.2), "vcc": np.full_like(time, 2.5), "vss": np.zeros_like(time),
+        "ref": np.where((time % 3.2e-9) < 1.6e-9, 1.2, 0.0), "prech": level(20e-9, 50e-9),
+        "restart": level(40e-9, 60e-9), "fb": level(45e-9, 47e-9), "xtop.vctrl": np.full_like(time, 0.5),
+        # 1 mA of vdd while awake, 100 uA before the wake and 200 uA once back in standby
+        "i(vdd)": -np.where(time < 20e-9, 100e-6, np.where(time < 70e-9, 1e-3, 200e-6)),
+        "i(vcc)": np.full_like(time, -40e-6),
+        # xq1 2.0 V before the wake, 1.9 V just after the entry and 1.5 V at the end; xq2 1.5 V, then 1.7 V
+        "xtop.la": np.select([time < 20e-9, time < 60e-9, time < 64e-9], [2.0, 1.2, 1.9], 1.5),
+        "xtop.xvco.e": np.zeros_like(time),
+        "xtop.vop": 1.0 - 0.2 * (time > 60e-9),
+    }
+    for name in ("vco_en", "div_en", "cp_en", "vwin_en"):
+        columns[name] = enable
+    (folder / "cells.spice").write_text(RUN_CELLS)
+    write_raw(folder / "standby.raw", columns)
+
+
+def run_post(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+
+
+def printed(stdout):
+    return {key.strip(): float(value) for key, _, value in
+            (line.partition("=") for line in stdout.splitlines() if "=" in line)}
+
+
+def test_run_prints_standby_power_before_the_wake_and_at_the_end(tmp_path):
+    run_case(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert figures["vdd_power_before_wake_mw"] == pytest.approx(0.12, rel=1e-4)
+    assert figures["vdd_power_mw"] == pytest.approx(0.24, rel=1e-4)
+    assert figures["vcc_power_before_wake_mw"] == pytest.approx(0.1, rel=1e-4)
+    assert figures["vcc_power_mw"] == pytest.approx(0.1, rel=1e-4)
+    assert figures["power_before_wake_mw"] == pytest.approx(0.22, rel=1e-4)
+    assert figures["power_mw"] == pytest.approx(0.34, rel=1e-4)
+    assert "standby power averaged from 86.40" in result.stdout
+
+
+def test_run_prints_hbt_vce_and_its_device(tmp_path):
+    run_case(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert figures["hbt_vce_entry_v"] == pytest.approx(1.9)
+    assert figures["hbt_vce_settled_v"] == pytest.approx(1.7)
+    assert figures["hbt_vce_before_wake_v"] == pytest.approx(2.0)
+    assert "hbt vce entry 1.9000 V at xtop.xvco.xq1" in result.stdout
+    assert "hbt vce settled 1.7000 V at xtop.xvco.xq2" in result.stdout
+
+
+def test_run_too_short_after_the_entry_fails(tmp_path):
+    run_case(tmp_path, stop=70e-9)
+    result = run_post(tmp_path)
+    assert result.returncode == 1
+    assert "reference edges" in result.stderr
+    assert "power_mw" not in result.stdout

@@ -346,7 +346,7 @@ those of the loop and model benches' own decks are the CPU times that the benche
 | benches/pump_current.sp | not recorded | 6 to 8 |
 | benches/near.sp, 15 offsets | not recorded | 23 (27 at ff, 23 at ff, 125 C and 1.14 V) |
 | benches/buffer.sp | not recorded | 2 |
-| benches/standby.sp, standby, wake and entry | 20,447 | 305 (181 at ss, 503 at ff) |
+| benches/standby.sp, standby, wake, entry and 3 us of standby after it (scratch runs, default solver) | 25,947 | 508 (340 at ss, 873 at ff) |
 | benches/wake.sp, two starting levels | 865 | 10 to 11 |
 | benches/divider.sp, both end bands and the swept copy | 15,579 | 184 (173 at ss, 282 at ff, 223 to 229 a cold sample) |
 | benches/first_edge.sp, three restarts | 13,750 | 256 (158 at ss, 468 at ff, 142 and 148 for the two ss reference rows) |
