@@ -116,8 +116,16 @@ Operating points lost with the extracted buffer
    resistor-body nets that Magic ties to ground through 1e15 ohm made it worse (osc deck at ss, five
    held levels of band 1 lost). With the 1 Tohm shunt of the vctrl decks added to the osc and tuning
    decks, the clean-clone check of 5ae5620 lost the same operating points at tt instead. The shunt is
-   not kept. signoff/opal.toml simulates the buffer's schematic again, and the buffer's extraction
-   stands in signoff/pending (buffer_in_loop).
+   not kept.
+
+   The cause is the KLU solver, not the extraction. With KLU the osc deck at ff and the extracted
+   buffer stops at its first operating point (scratch run on 5820a75's parent, the HBT's self-heating
+   node goes to NaN in gmin stepping), while the default solver finds every held level at tt, ss, ff
+   and ss at -40 C, with the same frequencies as the schematic buffer to 1 MHz (scratch runs on
+   5820a75). The standby deck lost its operating point at ff with KLU as well (scratch run). The osc,
+   tuning and standby decks now run without KLU, at about 1.4 to 1.6 times their CPU time. The
+   step_gain and ten-cycle decks keep KLU, which finds their operating points at every corner.
+   signoff/opal.toml simulates the extraction again.
 
 Detector and pump
 -----------------

@@ -314,7 +314,8 @@ def test_worst_vce_in_an_empty_window_fails():
 
 def test_saved_nodes_cover_every_thin_oxide_device_and_hbt():
     saved = (ROOT / "benches" / "standby_saves.sp").read_text()
-    assert saved == standby_post.save_lines(standby_post.saved_nodes(standby_post.schematic_cells())), \
+    assert saved == standby_post.SAVES_NOTE + standby_post.save_lines(
+        standby_post.saved_nodes(standby_post.schematic_cells())), \
         "renew benches/standby_saves.sp with python3 benches/standby_post.py --saves"
     for node in ("xtop.xvco.e", "xtop.xbuffer.e2", "xtop.xvco.c7", "xtop.xdiv1.tm"):
         assert f"v({node})" in saved
