@@ -43,19 +43,18 @@ vsel1 vsel1 0 0
 .param restart_at={logic_zero + restart_cycle*logic_cycle}
 .param release_at={logic_zero + release_cycle*logic_cycle}
 .param entry_at={logic_zero + entry_cycle*logic_cycle}
-.param settle_cycles=235
+.param settle_cycles=80
 .param end_edge={5 + 4*(entry_cycle + settle_cycles)}
 .param stop_at={ref_start + end_edge*ref_period + ref_period/4}
 
 * phase lengths
 * Each phase after the wake edge is as long as the logic makes it, and the entry is the earliest one,
 * so the oscillator runs only from one cycle before div_en to the entry (about 64 ns). The operating
-* point is the standby state before any wake. The run goes on 235 logic cycles (3.0 us) past the entry.
-* In 5.1 us runs at tt, ss and ff the supply currents settled within 1.5 us of the entry, and vb, the
-* oscillator's tail nodes and the buffer's tail holds came within 1 mV of their final levels by 3 us.
-* The drains of the off tail switches and the open collectors above them are held by leakage alone.
-* They still creep back towards their operating point levels by a few mV per us at 5 us, which no
-* practical run can follow, so hbt_vce_before_wake_v stands for their settled level.
+* point is the standby state before any wake. The run goes on 80 logic cycles (1.0 us) past the entry,
+* where the power at ss and ff reads within 0.3 % of the power before the wake. The drains
+* of the off tail switches and the open collectors above them are held by leakage alone and still
+* creep back towards their operating point levels by a few mV per us at 5 us, which no practical run
+* can follow, so hbt_vce_before_wake_v stands for their settled level.
 
 * logic outputs through 1 kohm
 vcp_en cp_en_src 0 pwl(0 0 {wake_at} 0 {wake_at + logic_ramp} {vdd} {entry_at} {vdd} {entry_at + logic_ramp} 0)

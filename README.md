@@ -178,16 +178,29 @@ output is a 0.6 um Metal1 strap from its collector to its load.
 `make buffer-gds` draws the GDS, runs `signoff extract layout/extract.toml buffer`, and merges the parallel
 fingers with layout/merge.py. layout/extract.toml is signoff/buffer.toml without the merged netlist:
 `signoff extract` reads that file before it extracts, and on a clean clone it is not there yet. The merge
-sums w, ng and the diffusion areas, and builds HBTs of at most 8 emitters, as the schematic has them. `make check` makes it before `signoff run`. signoff/buffer.toml, kind analog, signs
-off drc, lvs and the extraction, and judges the buffer row at ss on that netlist. signoff/opal.toml still
-simulates the buffer's schematic. With the merged extraction as the buffer's cell, the osc and tuning
-decks lost operating points: at ss and ff in the clean-clone check of 4469d83, and at tt in that of
-5ae5620 with a 1 Tohm shunt added to those decks. That stands in signoff/pending as buffer_in_loop, and the
-loop's figures under Results are the schematic's. Without the merge the extraction holds 126 separate switch fingers and 16 separate output-tail
-HBTs. In scratch runs of the osc bench at tt and at tt and -40 C, the unmerged netlist took 1,146 CPU
-seconds. With the switch fingers merged it took 628 seconds, against about 550 on the schematic in the
-check named under Results. The merge moves the buffer row at ss from 0.12743 ps (unmerged) to 0.12638 ps;
-with the HBTs left unmerged it read 0.12737 ps.
+sums w, ng and the diffusion areas, and builds HBTs of at most 8 emitters, as the schematic has them.
+`make check` makes it before `signoff run`. signoff/buffer.toml, kind analog, signs off drc, lvs and the
+extraction, and judges the buffer row at ss on that netlist. signoff/opal.toml gives the buffer its
+layout key, so every bench of it, the loop's ten transistor cycles included, simulates the merged
+extraction at every corner.
+
+Without the merge the extraction holds 126 separate switch fingers and 16 separate output-tail HBTs. In
+scratch runs of the osc bench at tt and at tt and -40 C, the unmerged netlist took 1,146 CPU seconds.
+With the switch fingers merged it took 628 seconds, against about 550 on the schematic. The merge moves
+the buffer row at ss from 0.12743 ps (unmerged) to 0.12638 ps; with the HBTs left unmerged it read
+0.12737 ps.
+
+The extraction holds 23 nets that reach no device terminal, and signoff ties each to ground through
+1e15 ohm. Each is the body of one resistor segment, as the coordinates in Magic's net name and its
+coupling to that resistor's own terminals show. They are the 14 rhigh segments of the bias column at
+x = 29 to 47.2 um (from the left, eight of xrt1, two of xrh1, two of xrh2, then xrt2 and xroff) and
+the nine rppd bodies of xrc1, xr1p, xr1n, xr2p, xr2n, xre1p, xre1n, xre2p and xre2n. No other net
+floats, so the drawing holds no stray metal.
+
+With the buffer's extraction beside the oscillator, the KLU solver loses operating points that the
+default solver finds: in the osc deck at ss (3 of 56 held levels) and at ff (every one), in the tuning
+deck at ss and ff, and in the standby deck at ff. Those three decks run without KLU. The step_gain and
+ten-cycle decks keep it.
 
 `signoff run signoff/buffer.toml` on 4469d83 gave SIGNOFF PASS:
 - drc: no violation in the kit's KLayout deck; density and antenna rules were not run.
