@@ -320,6 +320,24 @@ Staircase gain above the small step
    20 mV step's and that of settled levels. Reading the step at 40 ns rather than 24 ns brought tt to
    4.57 %, and ff is still 6.33 % off (step_gain row, listed).
 
+Base divider lifted vb at standby entry
+   The divider's foot switch opened as soon as eg fell, while the top switch's gate rose through
+   1 Mohm and left the upper leg on for about 200 ns. The upper leg pulled vb toward vcc, and the
+   common emitter lifted the tail behind its open switch. In a scratch run (bias cell and oscillator,
+   band code 3, vctrl held at 0.57 V, the four enables falling together with 100 ps edges) vb peaked
+   at 2.49, 2.36 and 2.61 V at tt, ss and ff, and xq3 and xq11 reached 1.70, 1.66 and 1.78 V
+   collector-emitter. A latch on en, ahead of its filter, now drives the top switch, and the foot's
+   gate is the latch output inverted with a slow fall. The top switch opens first, within 4 ns of
+   the edge and before the tail stops drawing base current, so vb rises at most 2 mV above its
+   running level and then falls toward its hold. The tail HBTs now peak at 1.26, 1.13 and 1.46 V
+   through the entry, and vb is back within 5 mV of its running level 24, 55 and 14 ns after the
+   wake edge. The latch draws no static current, and the 1 Mohm pull-up's 2.5 uA while enabled is
+   gone. A 4 um foot switch raised vb by 1.5 mV, and the osc deck at tt then found no operating point
+   for bands 4 and 5 at 0.84 V (scratch run). At 8 um vb keeps its former level within 0.6 mV and
+   every operating point converges. The mirror HBT xq9 still reaches 1.97, 1.77 and 2.05 V some tens
+   of ns into standby. The bias cell cuts ivco while eg still holds s9 near ground, and the 1 Mohm
+   lift from vbg then takes hundreds of ns. That does not depend on vb and is not changed here.
+
 Divider chain
 -------------
 

@@ -13,17 +13,29 @@ xrbb bb vb vss rppd w=0.5u l=19.2u  $ matched to xrba
 xsvb1 vbt vbon vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8  $ about 180 ohm at 2.5 v of gate drive
 xrvb1 vbt vb vss rppd w=0.5u l=11.6u  $ 6.7 kohm upper leg with the switch, vb at 0.84 of vcc
 xrvb2 vb vbf vss rppd w=0.5u l=72u  $ 37 kohm lower leg, 57 ua divider
-xsvb2 vbf eg vss vss sg13_hv_nmos w=20u l=0.45u ng=4  $ about 100 ohm from the 1.2 v enable
+xsvb2 vbf foot_gate vss vss sg13_hv_nmos w=8u l=0.45u ng=2  $ about 200 ohm at 2.5 v of gate drive, trimmed with the divider
 xcvb vb vss cap_cmim w=20u l=20u  $ 0.6 pf holds vb quiet
 
-* divider gate and standby hold
+* standby hold
 * with the divider cut, a weak divider holds vb at 0.74 of vcc and a pull-down draws about 1 ua through the pair,
 * so the common emitter stays 0.9 to 1.6 v up and neither the pair nor the tail sees more than 1.6 v of vce
-xnvb vbon eg vss vss sg13_hv_nmos w=1u l=0.45u  $ pulls the switch gate to ground while enabled
-xrvbon vcc vbon vss rhigh w=0.5u l=338u  $ 1 mohm, 2.5 ua only while enabled
 xrhk1 vcc vb vss rhigh w=0.5u l=176u  $ 520 kohm
 xrhk2 vb vss vss rhigh w=0.5u l=500u  $ 1.48 mohm, 1.2 ua in all
 xrek e vss vss rhigh w=0.5u l=338u  $ 1 mohm sets the pair's current in standby
+
+* divider switch drive
+* the foot's gate is vbon inverted with a slow fall, so the top switch always opens first
+* with the foot open first, the upper leg pulled vb toward vcc at entry and lifted the tail past 1.6 v of vce
+* the latch takes en ahead of its filter, so the divider opens before the tail stops drawing base current from vb
+* only thick-oxide gates sit on en
+xie_p en_off en vdd vdd sg13_hv_pmos w=1u l=0.45u  $ small inverter
+xie_n en_off en vss vss sg13_hv_nmos w=0.5u l=0.45u  $ small inverter
+xnvb vbon en vss vss sg13_hv_nmos w=10u l=0.45u  $ wins over xpvb at vdd 1.14 v and 125 c
+xnen en_hv en_off vss vss sg13_hv_nmos w=2u l=0.45u  $ wins over xpen at vdd 1.14 v
+xpvb vbon en_hv vcc vcc sg13_hv_pmos w=1u l=0.45u  $ lifts the switch gate in 2 to 4 ns at entry
+xpen en_hv vbon vcc vcc sg13_hv_pmos w=0.3u l=2u  $ weak latch
+xif_p foot_gate vbon vcc vcc sg13_hv_pmos w=2u l=0.45u  $ closes the foot within a nanosecond at wake
+xif_n foot_gate vbon vss vss sg13_hv_nmos w=0.3u l=1u  $ weak, so the foot opens about a nanosecond after the top
 
 * tail and mirror, in two stages so the tail's base current is a small share of ivco
 xq4 ivco ivco e4 vss npn13G2 Nx=1  $ reference diode at 25 ua
