@@ -328,3 +328,54 @@ R25 by the crossings' record.
        cross-coupled pair.
      - ``near`` own rows at ff, 125 C and 1.14 V; ``divider`` own row at ss and -40 C with two
        samples, missed in sample 2 (listed).
+
+Reading of the relock, the loop gain and the buffer's first drawing
+-------------------------------------------------------------------
+
+The landings of the relock and loop gain work and of the buffer's first drawing were read against the
+changed netlists, the mode-change decks, the buffer's layout and a clean-clone run. R26 was found by
+operating points with and without KLU, R31 by a run of div8 alone from the ff standby deck's last
+state, and R32 by a run of the bias cell and oscillator through an entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R26
+     - With the buffer's extraction beside the oscillator, the osc and tuning decks lost operating
+       points at ss and ff. KLU loses them; the default solver finds them all.
+     - The osc, tuning and standby decks run without KLU. signoff/opal.toml simulates the buffer's
+       extraction in every bench. The 23 nets that reach no terminal are the resistors' bodies.
+     - Every bench of ``opal.toml`` at every corner, on the extraction; README, buffer layout.
+   * - R27
+     - The ten transistor cycles start 10.7 MHz fast at ss and 5.1 MHz slow at ff.
+     - Not yet mended.
+     - None yet.
+   * - R28
+     - No logic-bench case has a divider that drops fb edges with vctrl at the rail.
+     - Not yet mended.
+     - None yet.
+   * - R29
+     - The check's CPU time nears its 3 hours before the flow and the logic's netlist are added.
+     - Not yet mended.
+     - Run-time table of the README.
+   * - R30
+     - opal/characterise.py holds both command benches and the deck runner.
+     - Not yet mended.
+     - None yet.
+   * - R31
+     - A standby entry with clk25 stopped high left div8's ck high, its t1 and q1 fought over, and
+       276 uA drawn at tt; the standby power was read before any entry.
+     - A low rstn clears div8's enable latch, so ck falls without a clock edge. The standby deck runs
+       1.0 us past a real entry and reads its power there.
+     - ``standby`` deck row ``standby_power`` after the entry, with the power before the wake beside it.
+   * - R32
+     - At entry the base divider's foot opened first, vb rose to vcc and the tail HBTs reached 1.66 to
+       1.78 V collector-emitter.
+     - A latch from the enable opens the top switch within a few ns, and the foot follows it.
+     - ``standby`` deck figures ``hbt_vce_entry_v`` and ``hbt_vce_settled_v`` (listed with
+       standby_hbt_vce, set by other HBTs).

@@ -147,7 +147,7 @@ by `python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
 | chargepump | spice/chargepump.sp | vdd | current-steering, 200 uA each way in fingers of the replica's width, dump node held at cp by a replica amplifier that also drives the precharge; the amplifier follows the selected tap whenever the pump is not running, and drv is tied to cp while it is disabled |
 | loopfilter | spice/loopfilter.sp | vdd | R1 9.0 kohm, C1 28 pF, C2 0.05 pF, R3 0.3 kohm, C3 0.05 pF of rppd and cap_cmim, with precharge gates whose pmos wells sit on drv |
 | vwin | spice/vwin.sp | vdd | two comparators against the 0.30 and 0.84 V taps; disabled, it reads vhi high |
-| vco | spice/vco.sp | vcc | npn13G2 cross-coupled pair, sg13_lv_nmos varactors in staggered groups behind a 2 kohm and 0.25 pF ripple filter with a clamp under vdd, the upper groups' channels on a 60 uA follower and every gate tap on 2 pF, binary cap_cmim bank with buffered off bias, emitter followers; the base and follower-drain dividers are switched by the enable, so nothing of it draws current in standby |
+| vco | spice/vco.sp | vcc | npn13G2 cross-coupled pair, sg13_lv_nmos varactors in staggered groups behind a 2 kohm and 0.25 pF ripple filter with a clamp under vdd, the upper groups' channels on a 60 uA follower and every gate tap on 2 pF, binary cap_cmim bank with buffered off bias, emitter followers; the base and follower-drain dividers are switched by the enable, so nothing of it draws current in standby, and a latch on the enable opens the base divider's top switch before its foot, so vb falls toward its hold at entry |
 | coil | spice/coil.sp | | differential pi model of 0.6 nH with a Q of 11 at 10 GHz, outside every block |
 | div2_cml | spice/div2_cml.sp | vcc | HBT master-slave divide-by-2, placed twice, mirror diode clamped while disabled |
 | cml2cmos | spice/cml2cmos.sp | vcc, vdd | AC-coupled converter of two self-biased stages to a rail-to-rail clock, both sides restored and tied by a half-size cross-coupled pair for a clock near half duty; disabled inputs rest one threshold below vdd |
