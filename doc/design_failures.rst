@@ -119,10 +119,10 @@ Operating points lost with the extracted buffer
    not kept.
 
    The cause is the KLU solver, not the extraction. With KLU the osc deck at ff and the extracted
-   buffer stops at its first operating point (scratch run on 5820a75's parent, the HBT's self-heating
+   buffer stops at its first operating point (scratch run on d08796d, the HBT's self-heating
    node goes to NaN in gmin stepping), while the default solver finds every held level at tt, ss, ff
-   and ss at -40 C, with the same frequencies as the schematic buffer to 1 MHz (scratch runs on
-   5820a75). The standby deck lost its operating point at ff with KLU as well (scratch run). The osc,
+   and ss at -40 C, with the same range ends as the schematic buffer within 1 MHz at ss and ff
+   (scratch runs on 5820a75). The standby deck lost its operating point at ff with KLU as well (scratch run). The osc,
    tuning and standby decks now run without KLU, at about 1.4 to 1.6 times their CPU time. The
    step_gain and ten-cycle decks keep KLU, which finds their operating points at every corner.
    signoff/opal.toml simulates the extraction again.
