@@ -93,6 +93,10 @@ xmfb_clk_p mfclk mfbb vdd vdd sg13_lv_pmos w=4u l=0.13u
 ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 .options method=trap
 
+* high_only = 1 runs the highest band alone, for the rows that read nothing else
+.param high_only=0
+.csparam high_only={high_only}
+
 .control
 save vop von fb vdd mp mn m1p m1n m2p m2n mclk25 xmdiv8.q1 xmdiv8.q2 mfb
 + vcc_div1#branch vcc_div2#branch vcc_conv#branch vdd_conv#branch vdd_retime#branch vdd_div8#branch
@@ -135,6 +139,12 @@ let n = $steps + length(time)
 set steps = $&n
 destroy all
 
+if high_only = 1
+  echo "high" > divider_runs.txt
+  echo "tran_steps = $steps"
+  quit
+end
+
 * lowest band, vctrl at 0, with the sweep on the second chain
 reset
 alter vbit0 dc = $vlogic
@@ -152,6 +162,7 @@ wrdata divider_low.txt v(vop) v(von) v(fb) v(vdd)
 wrdata divider_sweep.txt v(mp) v(mn) v(m1p) v(m1n) v(m2p) v(m2n) v(mclk25) v(xmdiv8.q1) v(xmdiv8.q2) v(mfb) v(vdd)
 let n = $steps + length(time)
 set steps = $&n
+echo "high low sweep" > divider_runs.txt
 echo "tran_steps = $steps"
 .endc
 .end

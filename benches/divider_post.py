@@ -152,10 +152,24 @@ def sweep_limit(path):
     return float(np.interp(edges[SWEEP_STAGES[-1][0]][-1], centres, rate)), None
 
 
+def runs_made(path):
+    words = Path(path).read_text().split()
+    if words not in (["high"], ["high", "low", "sweep"]):
+        raise MeasureError(f"{path}: unknown runs {' '.join(words) or '(none)'}")
+    return words
+
+
 def main():
     os.chdir(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    low_counts, low_residual, low_frequency = band_run("divider_low.txt")
+    runs = runs_made("divider_runs.txt")
     high_counts, high_residual, high_frequency = band_run("divider_high.txt")
+    if runs == ["high"]:
+        print(f"periods_high = {worst_count(high_counts, RATIO)}")
+        print(f"periods_residual = {high_residual:.3f}")
+        print(f"fb_cycles_high = {high_counts.size}")
+        print(f"f_osc_high_ghz = {high_frequency / 1e9:.4f}")
+        return
+    low_counts, low_residual, low_frequency = band_run("divider_low.txt")
     limit, stage = sweep_limit("divider_sweep.txt")
 
     print(f"periods_low = {worst_count(low_counts, RATIO)}")

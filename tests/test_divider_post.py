@@ -89,6 +89,7 @@ def write_sweep(path, stop_stage=None, stop_at=None, skip_stage=None, skip_at=No
 
 
 def write_bench(folder, low_ratios=(32,) * 4, high_ratios=(32,) * 4, high_hz=11e9, **sweep):
+    (folder / "divider_runs.txt").write_text("high low sweep\n")
     write_band(folder / "divider_low.txt", 9e9, list(low_ratios))
     write_band(folder / "divider_high.txt", high_hz, list(high_ratios))
     return write_sweep(folder / "divider_sweep.txt", **sweep)
@@ -135,6 +136,7 @@ def test_extra_period_in_top_band(tmp_path):
 
 def latency_on_an_edge(tmp_path, ratios, shifts, frequency=9e9):
     # the latency is a whole number of oscillator periods, so the fb edges sit on oscillator edges
+    (tmp_path / "divider_runs.txt").write_text("high low sweep\n")
     write_band(tmp_path / "divider_low.txt", frequency, ratios, latency=3 / frequency, shifts=shifts)
     write_band(tmp_path / "divider_high.txt", 11e9, [32] * 4)
     write_sweep(tmp_path / "divider_sweep.txt")
@@ -242,3 +244,31 @@ def test_too_few_fb_cycles_fail(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "fb edges" in done.stderr
+
+
+# highest band alone
+
+def test_high_band_alone(tmp_path):
+    (tmp_path / "divider_runs.txt").write_text("high\n")
+    write_band(tmp_path / "divider_high.txt", 11e9, [32, 31, 32, 32])
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["periods_high"] == 31
+    assert result["f_osc_high_ghz"] == pytest.approx(11.0, rel=1e-3)
+    assert "periods_low" not in result
+    assert "divider_margin_pct" not in result
+
+
+def test_missing_runs_record_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "divider_runs.txt").unlink()
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_garbled_runs_record_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "divider_runs.txt").write_text("low\n")
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "unknown runs" in done.stderr
