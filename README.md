@@ -23,8 +23,10 @@ bias (delta-Vbe and bandgap, always on) ──► currents, vpl vpm vph, vvar, v
 ## Results
 
 Every figure below comes from one clean-clone `.ci/run` (`make check`, `signoff run signoff/opal.toml`) of
-commit 1c318c6 on 2026-12-23, with every block as a schematic (no layout is extracted yet). The model rows
-come from the phase-domain model fitted to schematic block benches at the same corner. Random jitter and
+commit f4b3173 on 2026-12-24, with the buffer as its merged extraction and every other block as a
+schematic. A row whose source names the schematic comes from a deck that holds the buffer's extraction
+wherever it holds the buffer. The model rows come from the phase-domain model fitted to those block
+benches at the same corner. Random jitter and
 phase noise are estimates from the oscillator's impulse sensitivity, .noise and the model's transfer
 functions, since ngspice devices are silent in a transient. That run ended in SIGNOFF OPEN, with every
 failing item in signoff/pending and the three planted faults caught.
@@ -39,24 +41,24 @@ failing item in signoff/pending and the three planted faults caught.
 | held-curve slope against a settled step (own row) | at most 5 % | 3.0 % | ss | schematic, step deck in the model bench | met |
 | thin-oxide stress in the oscillator | at most 1.26 V | 1.26 V | ff | schematic, osc deck | met, vdd itself |
 | HBT collector-emitter voltage (own row) | at most 1.6 V | 1.52 V | ff | schematic, osc deck | met |
-| integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.304 ps | tt | model | met |
+| integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.305 ps | tt | model | met |
 | reference spur | at most -42 dBc | -91.4 dBc | ss | model | met |
 | relock from standby | at most 1.5 us | 1.264 us | tt | model | met |
 | cold lock (stretch) | at most 10 us | 10.69 us | ff | model | missed, listed |
-| unity-gain frequency, every band used | 3 to 8 MHz | 3.29 to 7.08 MHz | ff, ss | model | met |
-| unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 5.21 MHz | tt | model | met |
-| phase margin, every band used | at least 45 deg | 50.9 deg | ss | model, with the oscillator's lag | met |
+| unity-gain frequency, every band used | 3 to 8 MHz | 3.31 to 7.08 MHz | ff, ss | model | met |
+| unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 5.20 MHz | tt | model | met |
+| phase margin, every band used | at least 45 deg | 51.0 deg | ss | model, with the oscillator's lag | met |
 | static phase error, 20 mismatch samples | at most 20 ps | 13.6 ps | ss sample 4 | schematic, pump deck | met |
 | lock at tt | 1 | 1 | tt | schematic, loop bench | met |
 | lock at every corner | 1 | 1 | tt, ss, ff | schematic, loop bench | met |
 | model against transistors, phase step | at most 20 % | 10.1 % | ss | model and schematic, loop bench | met |
-| active power | at most 45 mW | 32.11 mW | tt | schematic, loop bench | met |
-| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.429 V | ff (1.383 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
-| standby power | at most 0.3 mW | 0.171 mW | tt | schematic, standby deck | met |
-| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.475 V | ff (1.317 V at ss, 1.322 V at tt) | schematic, standby deck | missed, listed |
-| buffer-added random jitter (estimate) | at most 0.2 ps | 0.127 ps | ss | schematic, buffer deck | met |
-| buffer swing (stretch) | at least 400 mV | 409 mV | ss | schematic, buffer deck | met |
-| buffer duty-cycle error (stretch) | at most 2 % | 0.007 % | ss | schematic, buffer deck | met |
+| active power | at most 45 mW | 32.10 mW | tt | schematic, extracted buffer, loop bench | met |
+| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.428 V | ff (1.383 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
+| standby power, 1.0 us after a real entry | at most 0.3 mW | 0.170 mW | tt | schematic, extracted buffer, standby deck | met |
+| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.474 V | ff (1.294 V at ss, 1.322 V at tt) | schematic, standby deck | missed, listed |
+| buffer-added random jitter (estimate) | at most 0.2 ps | 0.126 ps | ss | extracted layout, buffer deck | met |
+| buffer swing (stretch) | at least 400 mV | 427 mV | ss | extracted layout, buffer deck | met |
+| buffer duty-cycle error (stretch) | at most 2 % | 0.006 % | ss | extracted layout, buffer deck | met |
 | logic bench failures | 0 | 0 of 37 cases | RTL | logic bench around the model | met |
 | unknown outputs after reset | 0 | 0 | RTL | Icarus | met |
 | precharge time at wake (own row) | at most 300 ns | 221 ns | ss | schematic, wake deck | met |
@@ -65,21 +67,22 @@ failing item in signoff/pending and the three planted faults caught.
 | near window at ff, 125 C, 1.14 V (own rows) | 50 to 100 ps | 55.7 ps | ff | schematic, near deck | met |
 | pump currents with the detector held (own rows) | 180 to 220 uA | 195.6 to 204.3 uA | ss, ff | schematic, pump_current deck | met |
 | fb periods, lowest band at vctrl 0 and highest at vdd (own rows) | exactly 32 | 32 | every corner | schematic, divider deck | met |
-| fb periods, highest band at ss and -40 C, two mismatch samples (own row) | exactly 32 | 3 and 1 fb edges of 4 | ss, -40 C | schematic, divider deck | missed, listed |
+| fb periods, highest band at ss and -40 C, two mismatch samples (own row) | exactly 32 | 32, and 3 fb edges of 4 | ss, -40 C | schematic, divider deck | missed in sample 2, listed |
 | divider frequency margin above the highest band (own row) | at least 10 % | 21.4 % | ss | schematic, divider deck | met |
 | first fb edge against its reference edge (own rows) | within 400 ps | -881 to +866 ps | ff, ss | schematic, first_edge deck | met at tt only, listed |
 | bias tap and current spread over band codes (own rows) | at most 1 % | 0.004 % and 0 % | ss, tt | schematic, bias deck | met |
 | band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.02 %, 70 mV, 1.26 V, 33.6 ns | ff, ss | schematic, band_step deck | met |
 
 The routing and slack rows of the logic wait for its flow, and stand in signoff/pending. The standby
-figure holds the analog blocks only (0.050 mW from vdd and 0.121 mW from vcc at tt); the logic's share is
-added once the logic has been through the flow.
+figure holds the analog blocks only (0.050 mW from vdd and 0.121 mW from vcc at tt, 1.0 us after the
+entry, against 0.170 mW before the wake); the logic's share is added once the logic has been through the
+flow.
 
 The model judges phase margin with the oscillator's own lag behind vctrl, which the step deck measures
 (63 % of a 20 mV step after 2.75, 3.25 and 2.25 ns at tt, ss and ff) and of which the ripple filter
 explains 1.41, 1.62 and 1.25 ns. The rest is carried as one more pole. At ss the steepest band crosses
-over at 7.08 MHz with 50.9 deg, under the 55 deg aimed for (listed as osc_gain_spread): the bands' gains
-spread 2.3 to 1 over the range, and the flattest band at ff sits at 3.29 MHz.
+over at 7.08 MHz with 51.0 deg, under the 55 deg aimed for (listed as osc_gain_spread): the bands' gains
+spread 2.3 to 1 over the range, and the flattest band at ff sits at 3.31 MHz.
 
 Per corner, the loop bench of the same run gives these figures.
 
@@ -88,27 +91,27 @@ Per corner, the loop bench of the same run gives these figures.
 | band, locked vctrl | 4, 0.653 V | 2, 0.620 V | 6, 0.572 V |
 | pump current at the locked vctrl, from the bias cell | 204 uA | 182 uA | 230 uA |
 | settled static error, movement over the last ten cycles | -10.6 ps, 0.37 ps | -10.2 ps, 0.38 ps | -8.1 ps, 0.42 ps |
-| gain of a step from the settled oscillator against the held slope (ratio) | 610 against 625 MHz/V (0.975) | 636 against 655 MHz/V (0.971) | 559 against 563 MHz/V (0.994) |
+| gain of a step from the settled oscillator against the held slope (ratio) | 609 against 625 MHz/V (0.974) | 635 against 655 MHz/V (0.970) | 561 against 562 MHz/V (0.998) |
 | model error on the 200 ps step | 6.4 % | 10.1 % | 4.8 % |
 | ten cycles: held fb period change before the release | -0.16 ps | -0.13 ps | 0.51 ps |
-| ten cycles: correction, model's from the same state | -3.67, -3.52 ps a cycle | -3.82, -3.73 ps a cycle | -2.77, -3.20 ps a cycle |
-| ten cycles: vctrl movement, model's | 15.5, 13.5 mV | 10.3, 10.4 mV | 19.7, 15.1 mV |
+| ten cycles: correction, model's from the same state | -3.67, -3.52 ps a cycle | -3.85, -3.76 ps a cycle | -2.78, -3.23 ps a cycle |
+| ten cycles: vctrl movement, model's | 15.6, 13.6 mV | 10.7, 10.7 mV | 19.9, 15.2 mV |
 | ten cycles: oscillator periods from the second to the eleventh fb edge | 288 | 288 | 288 |
-| active power | 32.11 mW | 23.07 mW | 41.42 mW |
-| held thin-oxide stress, worst pair | 1.383 V | 1.321 V | 1.429 V |
+| active power | 32.10 mW | 23.07 mW | 41.40 mW |
+| held thin-oxide stress, worst pair | 1.383 V | 1.322 V | 1.428 V |
 
 The model bench of the same run gives these figures. The jitter shares are estimates.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| unity-gain frequency at 10 GHz, range over the bands used | 5.21, 3.70 to 6.39 MHz | 5.32, 4.10 to 7.08 MHz | 4.89, 3.29 to 6.01 MHz |
-| phase margin over the bands used, with the oscillator's lag | 56.7 to 64.0 deg | 50.9 to 62.0 deg | 59.9 to 64.0 deg |
-| settled step gain against the held curve's slope (ratio) | 610 against 625 MHz/V (0.975) | 636 against 655 MHz/V (0.971) | 559 against 563 MHz/V (0.994) |
+| unity-gain frequency at 10 GHz, range over the bands used | 5.20, 3.70 to 6.38 MHz | 5.31, 4.09 to 7.08 MHz | 4.91, 3.31 to 6.03 MHz |
+| phase margin over the bands used, with the oscillator's lag | 56.7 to 64.0 deg | 51.0 to 62.0 deg | 59.8 to 64.0 deg |
+| settled step gain against the held curve's slope (ratio) | 609 against 625 MHz/V (0.974) | 635 against 655 MHz/V (0.970) | 561 against 562 MHz/V (0.998) |
 | step lag, of which beyond the ripple filter | 2.75 ns, 1.34 ns | 3.25 ns, 1.63 ns | 2.25 ns, 1.00 ns |
-| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.065, 0.126, 0.077, 0.221, 0.100, 0.087 | 0.083, 0.191, 0.097, 0.365, 0.127, 0.089 | 0.056, 0.080, 0.061, 0.142, 0.088, 0.085 |
-| integrated jitter, estimate | 0.304 ps | 0.458 ps | 0.220 ps |
+| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.065, 0.126, 0.077, 0.221, 0.103, 0.087 | 0.082, 0.191, 0.097, 0.364, 0.126, 0.089 | 0.056, 0.080, 0.061, 0.142, 0.093, 0.085 |
+| integrated jitter, estimate | 0.305 ps | 0.457 ps | 0.222 ps |
 | reference spur | -97.4 dBc | -91.4 dBc | -91.3 dBc |
-| precharge time and level from the wake deck | 172 ns, 0.568 V | 221 ns, 0.571 V | 129 ns, 0.567 V |
+| precharge time and level from the wake deck | 171 ns, 0.568 V | 222 ns, 0.571 V | 129 ns, 0.567 V |
 | first fb edge's offsets, from the case files | -238 to +23 ps | +596 to +866 ps | -881 to -624 ps |
 | relock at 9.75, 10.0 and 10.25 GHz | 0.72 to 1.26 us | 0.91 to 1.19 us | 0.99 to 1.06 us |
 | cold lock | 8.17 to 8.59 us | 8.38 to 9.91 us | 8.17 to 10.69 us |
@@ -117,14 +120,18 @@ The logic bench of the same run measured cold lock from reset release at 8.18 to
 corner's curves, except 9.92 us at ss with a 320.3 MHz reference and 10.70 us at ff with a 304.7 MHz
 reference, where the search ends on the range's edge bands. The model gives 10.69 us at the latter.
 
-The standby deck of the same run holds 1.475 V at ff between dy and the stack node dnb1 of the detector's
-dn flop at the entry, 1.317 V at ss from uy to unb and 1.322 V at tt at the keep gate's held node, both in
-the first cycles after release. Its fb edge follows restart by about 2.1 ns.
+The standby deck of the same run holds 1.474 V at ff between dy and the stack node dnb1 of the detector's
+dn flop at the entry, 1.294 V at ss from uy to unb at the entry and 1.322 V at tt at the keep gate's held
+node after the release. Its fb edge follows restart by 1.9 to 2.6 ns. It runs 1.0 us past the entry and
+reads the standby power there: 0.170, 0.151 and 0.210 mW at tt, ss and ff, within 0.3 % of the power
+before the wake. The largest HBT collector-emitter voltage from the entry on is 2.13 to 2.16 V, at the
+first divider's off keeper HBT xqkn (listed as standby_hbt_vce).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 The tuning curves above are drawn by `python3 -m opal.plots tuning` from the osc_tuning.csv of the osc
-deck at tt in the run named above (schematic, seven held levels a band on the bias cell). The 9.75 to
+deck at tt in the run named above (schematic oscillator with the buffer's extraction as its load, seven
+held levels a band on the bias cell). The 9.75 to
 10.25 GHz range is shaded. The logic bench's curves in tests/cases/ are written from the osc deck by
 their generator.
 
@@ -350,43 +357,34 @@ row.
 Steps and seconds of each deck at tt in the clean-clone check named under Results, on this 8-core machine
 with the other benches of the check running beside it. ngspice runs one thread a deck, so each figure is
 close to its CPU time. Seconds of a deck are the time between its first and last file in its run folder;
-those of the loop and model benches' own decks are the CPU times that the benches print.
+those of the loop and model benches' own decks are the CPU times that the benches print. The osc,
+tuning and standby decks run without KLU (see Buffer layout).
 
 | Deck | Time steps | Seconds |
 |---|---|---|
-| benches/osc.sp, eight bands at seven held levels, band ends run on for stress | 70,030 | 277 (270 at ss, 349 at ff, 275 at ss and -40 C) |
-| benches/pump.sp, one mismatch sample, three vctrl points | not recorded | 13 to 16 (60 samples, 818 in all) |
-| benches/pump_current.sp | not recorded | 6 to 8 |
-| benches/near.sp, 15 offsets | not recorded | 23 (27 at ff, 23 at ff, 125 C and 1.14 V) |
+| benches/osc.sp, eight bands at seven held levels, band ends run on for stress | 70,030 | 341 (354 at ss, 476 at ff, 383 at ss and -40 C) |
+| benches/pump.sp, one mismatch sample, three vctrl points | not recorded | 13 to 17 (60 samples, about 900 in all) |
+| benches/pump_current.sp | not recorded | 6 to 7 |
+| benches/near.sp, 15 offsets | not recorded | 24 (27 at ss, 28 at ff, 23 at ff, 125 C and 1.14 V) |
 | benches/buffer.sp | not recorded | 2 |
-| benches/standby.sp, standby, wake, entry and 3 us of standby after it (scratch runs, default solver) | 25,947 | 508 (340 at ss, 873 at ff) |
-| benches/wake.sp, two starting levels | 865 | 10 to 11 |
-| benches/divider.sp, both end bands and the swept copy | 15,579 | 184 (173 at ss, 282 at ff, 223 to 229 a cold sample) |
-| benches/first_edge.sp, three restarts | 13,750 | 256 (158 at ss, 468 at ff, 142 and 148 for the two ss reference rows) |
-| benches/bias.sp and benches/band_step.sp | not recorded | 12 to 13 and 7 |
-| benches/tuning.sp, band search in the loop bench | 5,856 | 33 |
-| benches/tuning.sp, one band at seven levels | 4,405 | 22 |
-| benches/step_gain.sp, in the model and loop benches | 17,040 | 58 to 59 (52 to 55 at ss, 83 to 86 at ff) |
-| benches/divider_noise.sp and divider_noise_held.sp, in the model bench | 652 | 13 to 25 |
-| benches/loop_settle.sp, 0.45 us | 29,110 | 186 (180 at ss, 187 at ff) |
-| benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 | 281 (250 at ss, 390 at ff) |
-| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 71 (68 at ss, 99 at ff) |
+| benches/standby.sp, standby, wake, entry and 1.0 us after it | 23,897 | 500 (337 at ss, 937 at ff) |
+| benches/wake.sp, two starting levels | 865 | 10 to 13 |
+| benches/divider.sp, both end bands and the swept copy | 15,579 | 254 (245 at ss, 432 at ff) |
+| benches/divider.sp, the highest band alone, a cold mismatch sample | 7,242 | 113 to 122 at ss and -40 C (scratch run of d5e9b96) |
+| benches/first_edge.sp, three restarts | 13,759 | 344 (179 at ss, 645 at ff, 211 and 191 for the two ss reference rows) |
+| benches/bias.sp and benches/band_step.sp | not recorded | 11 to 16 and 7 |
+| benches/tuning.sp, band search in the loop bench | 5,856 | 30 (33 at ss, 40 at ff) |
+| benches/tuning.sp, one band at seven levels | 4,405 | 22 (24 at ss, 30 at ff) |
+| benches/step_gain.sp, in the model and loop benches | 17,040 | 61 (57 to 59 at ss, 93 to 95 at ff) |
+| benches/divider_noise.sp and divider_noise_held.sp, in the model bench | 652 | 14 to 17 |
+| benches/loop_settle.sp, 0.45 us | 29,120 | 212 (209 at ss, 226 at ff) |
+| benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 | 346 (312 at ss, 506 at ff) |
+| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 75 (88 at ss, 96 at ff) |
 
-A loop bench takes 559 to 748 s at one corner and a model bench 298 to 379 s. The filter fault moves
-the nominal bandwidth row, which the model judges at tt alone, so it runs one model bench. The whole check
-took 25.9 minutes of wall time and 2.48 CPU hours (8,872 s user and 47 s system time of .ci/run):
-pytest 73 s, the specification's rows 1,166 s and the three faults 296 s. That is within the 35 minutes
-and 3 CPU hours that it must keep. On a 2-core machine the same CPU time would take about 75 minutes,
-within the 120 minutes for a landing.
+A loop bench takes 673 to 929 s at one corner and a model bench 347 to 437 s. The filter fault moves the
+nominal bandwidth row, which the model judges at tt alone, so it runs one model bench.
 
-The last clean-clone check, of 8487119 (documents, plots and signoff/pending over 1c318c6, with the same
-figures in spec/values.csv), took 27.0 minutes and 2.60 CPU hours (9,317 s user and 50 s system time):
-pytest 75 s, the specification's rows 1,215 s and the three faults 312 s.
-
-An earlier clean-clone check of 1564d5c, whose benches differ from 51ddf49 only in the bias deck's time
-step and the model's extra pole (51ddf49 took 27.2 minutes and 2.57 CPU hours), took 32.3 minutes and 3.06 CPU hours (10,966 s user time) on the same
-machine. Its decks ran 6 to 27 % longer each, so the CPU time of a check can move by that much with the
-machine's state, and the margin to 3 CPU hours is about 15 %.
+@TOTALS@
 
 `make crossings`, outside CI, took 42.4 minutes and 4.4 CPU hours on 8 cores for doc/crossings.rst
 (commit cc6142c).
