@@ -370,7 +370,7 @@ tuning and standby decks run without KLU (see Buffer layout).
 | benches/standby.sp, standby, wake, entry and 1.0 us after it | 23,897 | 500 (337 at ss, 937 at ff) |
 | benches/wake.sp, two starting levels | 865 | 10 to 13 |
 | benches/divider.sp, both end bands and the swept copy | 15,579 | 254 (245 at ss, 432 at ff) |
-| benches/divider.sp, the highest band alone, a cold mismatch sample | 7,242 | 113 to 122 at ss and -40 C (scratch run of d5e9b96) |
+| benches/divider.sp, the highest band alone, a cold mismatch sample | 7,242 | 140 and 150 at ss and -40 C (clean-clone check of d5e9b96) |
 | benches/first_edge.sp, three restarts | 13,759 | 344 (179 at ss, 645 at ff, 211 and 191 for the two ss reference rows) |
 | benches/bias.sp and benches/band_step.sp | not recorded | 11 to 16 and 7 |
 | benches/tuning.sp, band search in the loop bench | 5,856 | 30 (33 at ss, 40 at ff) |
@@ -384,7 +384,15 @@ tuning and standby decks run without KLU (see Buffer layout).
 A loop bench takes 673 to 929 s at one corner and a model bench 347 to 437 s. The filter fault moves the
 nominal bandwidth row, which the model judges at tt alone, so it runs one model bench.
 
-@TOTALS@
+The clean-clone check of f4b3173 took 34.3 minutes of wall time and 3.23 CPU hours (11,591 s user and
+51 s system time of .ci/run): pytest 77 s, the specification's rows 1,571 s and the three faults 377 s.
+That of d5e9b96, whose cold divider row runs the highest band alone, took 34.6 minutes and 3.19 CPU
+hours (11,433 s user and 52 s system time): pytest 77 s, the rows 1,598 s and the faults 375 s. Its
+verdict was SIGNOFF ERROR, because the pending key of that row ran into its reason; 27ee9a9 parts them.
+Both checks are within the 35 minutes but over the 3 CPU hours that the check must keep, which stands
+in signoff/pending as run_time. The osc, tuning and standby decks took about 1,300 CPU s more without
+KLU and the standby deck's run past the entry about 200 s more. On a 2-core machine the same CPU time
+would take about 97 minutes, within the 120 minutes for a landing.
 
 `make crossings`, outside CI, took 42.4 minutes and 4.4 CPU hours on 8 cores for doc/crossings.rst
 (commit cc6142c).
