@@ -390,8 +390,9 @@ That of d5e9b96, whose cold divider row runs the highest band alone, took 34.6 m
 hours (11,433 s user and 52 s system time): pytest 77 s, the rows 1,598 s and the faults 375 s. Its
 verdict was SIGNOFF ERROR, because the pending key of that row ran into its reason; 27ee9a9 parts them.
 Both checks are within the 35 minutes but over the 3 CPU hours that the check must keep, which stands
-in signoff/pending as run_time. The osc, tuning and standby decks took about 1,300 CPU s more without
-KLU and the standby deck's run past the entry about 200 s more. On a 2-core machine the same CPU time
+in signoff/pending as run_time. Against the check of 1c318c6, the osc decks took about 380 CPU s more
+without KLU, and the standby decks about 790 s more without KLU and with the run past the entry. On a
+2-core machine the same CPU time
 would take about 97 minutes, within the 120 minutes for a landing.
 
 `make crossings`, outside CI, took 42.4 minutes and 4.4 CPU hours on 8 cores for doc/crossings.rst
