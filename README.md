@@ -38,7 +38,7 @@ failing item in signoff/pending and the three planted faults caught.
 | adjacent-band overlap | at least 25 % | 57.8 % | ss | schematic, osc deck | met |
 | adjacent-band overlap at -40 C (own row) | at least 25 % | 57.6 % | ss, -40 C | schematic, osc deck | met |
 | largest local oscillator gain on held levels (own row) | at most 800 MHz/V | 927 MHz/V | ff | schematic, osc deck | missed, listed |
-| held-curve slope against a settled step (own row) | at most 5 % | 3.0 % | ss | schematic, step deck in the model bench | met |
+| held-curve slope against a settled step (own row) | at most 5 % | 3.1 % | ss | schematic, step deck in the model bench | met |
 | thin-oxide stress in the oscillator | at most 1.26 V | 1.26 V | ff | schematic, osc deck | met, vdd itself |
 | HBT collector-emitter voltage (own row) | at most 1.6 V | 1.52 V | ff | schematic, osc deck | met |
 | integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.305 ps | tt | model | met |
@@ -61,7 +61,7 @@ failing item in signoff/pending and the three planted faults caught.
 | buffer duty-cycle error (stretch) | at most 2 % | 0.006 % | ss | extracted layout, buffer deck | met |
 | logic bench failures | 0 | 0 of 37 cases | RTL | logic bench around the model | met |
 | unknown outputs after reset | 0 | 0 | RTL | Icarus | met |
-| precharge time at wake (own row) | at most 300 ns | 221 ns | ss | schematic, wake deck | met |
+| precharge time at wake (own row) | at most 300 ns | 222 ns | ss | schematic, wake deck | met |
 | precharge level (own row) | 0.56 to 0.58 V | 0.567 to 0.571 V | ff, ss | schematic, wake deck | met |
 | near window, either sign (own rows) | 50 to 100 ps | 57.6 to 92.8 ps | ff, ss | schematic, near deck | met |
 | near window at ff, 125 C, 1.14 V (own rows) | 50 to 100 ps | 55.7 ps | ff | schematic, near deck | met |
