@@ -389,7 +389,8 @@ The clean-clone check of f4b3173 took 34.3 minutes of wall time and 3.23 CPU hou
 That of d5e9b96, whose cold divider row runs the highest band alone, took 34.6 minutes and 3.19 CPU
 hours (11,433 s user and 52 s system time): pytest 77 s, the rows 1,598 s and the faults 375 s. Its
 verdict was SIGNOFF ERROR, because the pending key of that row ran into its reason; 27ee9a9 parts them.
-Both checks are within the 35 minutes but over the 3 CPU hours that the check must keep, which stands
+That of 27ee9a9 took 32.7 minutes and 2.99 CPU hours (10,735 s user and 48 s system time), SIGNOFF OPEN.
+The first two checks are within the 35 minutes but over the 3 CPU hours that the check must keep, which stands
 in signoff/pending as run_time. Against the check of 1c318c6, the osc decks took about 380 CPU s more
 without KLU, and the standby decks about 790 s more without KLU and with the run past the entry. On a
 2-core machine the same CPU time
