@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM := signoff sim signoff/opal.toml
 BLOCK_BENCHES := osc pump pump_current near buffer standby wake divider bias band_step
 
-.PHONY: loop benches model logic test signoff check pending crossings buffer-draw buffer-gds buffer-plot
+.PHONY: loop benches model logic test signoff check pending crossings buffer-draw buffer-gds buffer-plot datasheet
 
 # the buffer's layout: drawn by the kit's KLayout Python (PYTHON_EXE), extracted by signoff
 KLAYOUT_PY ?= $(PYTHON_EXE)
@@ -51,9 +51,14 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# from the last run when there is one, else from a fresh check, which writes it as its last step
+datasheet:
+	@if [ -f build/signoff/opal/report.json ]; then python3 -m opal.datasheet build/signoff; else $(MAKE) check; fi
+
 check:
 	mkdir -p build
 	$(MAKE) test
 	$(MAKE) buffer-gds
 	$(MAKE) signoff
 	$(MAKE) pending
+	python3 -m opal.datasheet build/signoff

@@ -69,3 +69,61 @@ def lv_devices(text, top, instance, nodes):
     if len(ports) != len(nodes):
         raise NetlistError(f"{instance}: {len(nodes)} nodes for {len(ports)} ports of {top}")
     return devices(subcircuits, top, {"sg13_lv_nmos", "sg13_lv_pmos"}, instance + ".", dict(zip(ports, nodes)))
+
+
+def spice_number(text):
+    match = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def sized_subcircuits(text):
+    # every subcircuit's instances with their parameters, for device sizes
+    subcircuits = {}
+    current = None
+    for line in _logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            current = subcircuits.setdefault(tokens[1], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            _, model = _nodes_of(tokens)
+            parameters = {}
+            for token in tokens[1:]:
+                if "=" in token:
+                    key, _, value = token.partition("=")
+                    parameters[key.lower()] = value
+            current.append((tokens[0], model, parameters))
+    return subcircuits
+
+
+def flat_devices(subcircuits, top, path=""):
+    if top not in subcircuits:
+        raise NetlistError(f"no subcircuit {top}")
+    found = []
+    for name, model, parameters in subcircuits[top]:
+        if model in subcircuits:
+            found += flat_devices(subcircuits, model, path + name + ".")
+        else:
+            found.append((path + name, model, parameters))
+    return found
+
+
+def top_level_models(text):
+    # the models that a deck places outside any subcircuit
+    models = set()
+    inside = False
+    for line in _logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif not inside and keyword.startswith("x"):
+            models.add(_nodes_of(tokens)[1])
+    return models
