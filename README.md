@@ -129,22 +129,21 @@ first divider's off keeper HBT xqkn (listed as standby_hbt_vce).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves above are drawn by `python3 -m opal.plots tuning` from the osc_tuning.csv of the osc
-deck at tt in the run named above (schematic oscillator with the buffer's extraction as its load, seven
-held levels a band on the bias cell). The 9.75 to
-10.25 GHz range is shaded. The logic bench's curves in tests/cases/ are written from the osc deck by
-their generator.
+The tuning curves above are drawn by `make datasheet` (opal/plots.py) from the osc_tuning.csv of the osc
+deck at tt in the run that doc/datasheet.rst names (schematic oscillator with the buffer's extraction as
+its load, seven held levels a band on the bias cell, marked). The 9.75 to 10.25 GHz range is shaded. The
+logic bench's curves in tests/cases/ are written from the osc deck by their generator.
 
 ![Settling run at tt](doc/settle_tt.png)
 
-The settling run above is drawn by `python3 -m opal.plots settle` from the loop bench's settle.txt of the
-run named above (tt, schematic detector, pump, filter and bias with the fitted phase accumulator). It
-settles toward the detector and pump's static error and moves 0.37 ps over its last ten cycles.
+The settling run above is drawn by `make datasheet` from the loop bench's settle.txt of the run that
+doc/datasheet.rst names (tt, schematic detector, pump, filter and bias with the fitted phase accumulator).
+It settles toward the detector and pump's static error and moves 0.37 ps over its last ten cycles.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-The phase noise above (an estimate, model on schematic block benches at tt, the run named above) is drawn
-by `python3 -m opal.plots phase_noise` from the model bench's phase-noise table.
+The phase noise above (an estimate, model on schematic block benches at tt, the run that
+doc/datasheet.rst names) is drawn by `make datasheet` from the model bench's phase-noise table.
 
 ## Blocks
 
@@ -280,11 +279,29 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending with i
 | `make test` | pytest alone |
 | `make buffer-gds` | draws the buffer's GDS, extracts it through signoff and merges its parallel fingers |
 | `make buffer-plot` | draws the GDS and renders doc/buffer_layout.png |
+| `make datasheet` | writes doc/datasheet.rst and its plots from the last run, or from a fresh `make check` |
 
 `.ci/run` installs what the check uses and runs `make check`. `python3 -m opal.cases` reruns the osc bench
 at tt, ss and ff and writes the logic bench's tuning curves into tests/cases/. `python3 -m opal.cases
 --bench near` and `--bench first_edge` write the near window and the first fb edge's offsets there, which
 the logic bench's plant and the model bench take.
+
+## Datasheet
+
+`make datasheet` writes doc/datasheet.rst and its plots in doc/ from the last sign-off run in
+build/signoff, and runs `make check` first when there is none. `make check` also writes it as its last
+step, so CI exercises the writer, which fails on any input that is missing or cannot be read. The one
+exception is the logic bench's cold_lock_trace.csv, whose absence the datasheet states in place of the
+lock plot. The datasheet names the run by the commit of the checked tree and the time of its report, and
+gives every row of the specification and of the project's own with its limit, its figure at each corner,
+crossing and mismatch sample, the margin and its source (model, schematic or extracted layout). Period,
+cycle-to-cycle and long-term jitter are computed from the model bench's phase_noise.csv at each corner
+and are estimates over 10 kHz to 100 MHz. Power by block comes from the supply currents that the osc,
+divider, buffer, bias, standby and loop benches print. Area is the drawn outline for the buffer and an
+estimate from device sizes for every other block. The plots are drawn by opal/plots.py from the osc,
+loop, logic and model benches' run folders, and the buffer's picture comes from `make buffer-plot`.
+`python3 -m opal.datasheet RUN --label "clean-clone check"` writes it from another run's build/signoff
+folder, which must lie inside the project tree that the run checked.
 
 ## Loop bench
 
