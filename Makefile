@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM := signoff sim signoff/opal.toml
 BLOCK_BENCHES := osc pump pump_current near buffer standby wake divider bias band_step
 
-.PHONY: loop benches model logic test signoff check pending crossings buffer-draw buffer-gds buffer-plot
+.PHONY: loop benches model logic flow test signoff check pending crossings buffer-draw buffer-gds buffer-plot
 
 # the buffer's layout: drawn by the kit's KLayout Python (PYTHON_EXE), extracted by signoff
 KLAYOUT_PY ?= $(PYTHON_EXE)
@@ -35,6 +35,10 @@ model:
 logic:
 	$(SIM) logic
 
+# the control logic through the kit's stock OpenROAD flow, into build/flow
+flow:
+	bash flow/flow.sh
+
 crossings:
 	python3 -m opal.crossings
 
@@ -55,5 +59,6 @@ check:
 	mkdir -p build
 	$(MAKE) test
 	$(MAKE) buffer-gds
+	$(MAKE) flow
 	$(MAKE) signoff
 	$(MAKE) pending

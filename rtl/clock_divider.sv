@@ -13,5 +13,14 @@ module clock_divider (
         else
             count <= count + 2'd1;
 
+`ifdef SYNTHESIS
+    // the divided clock is defined on this buffer's output, because the clock tree builder fails on a
+    // clock defined at a flop's own output
+    sg13g2_buf_4 root (
+        .A(count[1]),
+        .X(clk_logic)
+    );
+`else
     assign clk_logic = count[1];
+`endif
 endmodule
