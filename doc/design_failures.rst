@@ -652,6 +652,32 @@ Cold lock past 10 us with four windows
    10.06 us. The pull-in needs at most 0.87 us after the release, so the wait is now 72 cycles and
    the model and the logic bench give 9.96 us there.
 
+Logic flow
+----------
+
+These were found by OpenSTA, in the stock flow's two-corner sessions and in the flow bench's own
+timing runs with one corner's Liberty.
+
+Hold buffers from generated clocks on the clock gates
+   With a -combinational generated clock on each clock gate's AND output, the flow's two-corner
+   session timed the fast corner's capture clocks with the slow corner's latency from clk_ref through
+   the divider and the gate. It saw 316 endpoints under its 0.05 ns hold margin where either corner
+   alone showed 2, and inserted 302 hold buffers, 20 % of the cell area. Those on addr left rdata[5]
+   with 0.21 ns of setup slack at the slow corner. The gates now carry no clocks of their own,
+   clk_logic reaches clk_core, clk_power and clk_registers through them, and the flow inserts 23 hold
+   buffers. Each corner alone gave the same slack before repair with either definition.
+
+Synchroniser inputs left unconstrained
+   A set_max_delay from near, vlo, vhi and standby alone gave those ports no arrival, and check_setup
+   reported the four first synchroniser stages as unconstrained endpoints. A zero input delay on
+   clk_ref now starts the bound.
+
+Reset release bound that counted the port budget
+   A bound of one reference period from rst_n to the divider and the Gray counter also counted the
+   port's 3.746 ns input delay, and missed by 2.9 ns in the flow's timing, which repair could not
+   mend. The release into those two counters is asynchronous and nothing reads them until the logic
+   has left reset, so it is now a false path with that reason in the SDC.
+
 Standby
 -------
 

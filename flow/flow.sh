@@ -26,9 +26,9 @@ mkdir -p "$work"
 inputs=(config.mk opal_logic.sdc tracks.tcl fastroute.tcl post_cts.tcl)
 stamp=$(cat "${inputs[@]/#/$root/flow/}" "$root"/rtl/*.sv | sha256sum | cut -d' ' -f1)
 if [[ ! -f $work/inputs.sha256 || $(cat "$work/inputs.sha256") != "$stamp" ]]; then
-    rm -rf "$work"/{results,logs,reports,objects} "$work/inputs.sha256"
+    rm -rf "$work"/{results,logs,reports,objects} "$work"/inputs.sha256 "$work"/opal_logic.{v,spef}
 fi
-rm -f "$work"/opal_logic.{v,spef} "$work"/timing_*.log
+rm -f "$work"/timing_*.log
 
 # stock flow, rerun only where its inputs changed
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish \
@@ -38,9 +38,13 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
 fi
 echo "$stamp" > "$work/inputs.sha256"
 
-# routed netlist and parasitics
-cp "$results/6_final.v" "$work/opal_logic.v"
-cp "$results/6_final.spef" "$work/opal_logic.spef"
+# routed netlist and parasitics, replaced in one step since other benches may be reading them
+for suffix in v spef; do
+    if ! cmp -s "$results/6_final.$suffix" "$work/opal_logic.$suffix"; then
+        cp "$results/6_final.$suffix" "$work/opal_logic.$suffix.new"
+        mv -f "$work/opal_logic.$suffix.new" "$work/opal_logic.$suffix"
+    fi
+done
 
 # routing: the DRC report lists each violation, and is empty when there is none
 [[ -f $reports/5_route_drc.rpt ]] || fail "no detailed-route DRC report"

@@ -1,5 +1,6 @@
 source /opt/signoff/sdc.tcl
 
+# the top of the reference range, and fb at the highest band's 11.5964 GHz (ff, vctrl = vdd) over 32
 set ref_period 3.122
 set fb_period 2.759
 set logic_period [expr {4 * $ref_period}]
@@ -10,9 +11,9 @@ create_clock -name fb -period $fb_period [get_ports fb]
 
 # The divided clock is defined on the buffer after the divider's flop, because the tree builder fails on a
 # clock defined at a flop's own output. It reaches clk_core, clk_power and clk_registers through the AND
-# gates of the three clock gates, which get no clocks of their own: in the flow's two-corner session a
-# generated clock there takes the slow corner's latency at the fast one, and the flow then inserts about
-# 300 hold buffers that one corner at a time shows to be needless.
+# gates of the three clock gates, which get no clocks of their own. In the flow's two-corner session a
+# generated clock on a gate takes the slow corner's latency at the fast one, and the flow then inserts
+# about 300 hold buffers that one corner at a time shows to be needless.
 create_generated_clock -name clk_logic -source [get_ports clk_ref] -divide_by 4 [get_pins divider.root/X]
 
 # derates

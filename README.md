@@ -73,7 +73,8 @@ failing item in signoff/pending and the three planted faults caught.
 | bias tap and current spread over band codes (own rows) | at most 1 % | 0.004 % and 0 % | ss, tt | schematic, bias deck | met |
 | band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.02 %, 70 mV, 1.26 V, 33.6 ns | ff, ss | schematic, band_step deck | met |
 
-The routing and slack rows of the logic wait for its flow, and stand in signoff/pending. The standby
+The routing and slack rows of the logic come from its flow (see Logic flow), which that run did not
+hold. The standby
 figure holds the analog blocks only (0.050 mW from vdd and 0.121 mW from vcc at tt, 1.0 us after the
 entry, against 0.170 mW before the wake); the logic's share is added once the logic has been through the
 flow.
@@ -259,6 +260,69 @@ The pump's amplifiers are biased through cp_en, so cp_en is high whenever prech 
 the current switches off. prech also holds the detector in reset, so the first reference and fb edges after
 its fall are paired whatever their order.
 
+## Logic flow
+
+The control logic goes through the kit's stock OpenROAD-flow-scripts flow (ORFS in `$FLOW_HOME`,
+platform ihp-sg13g2). `make flow` runs flow/flow.sh, which calls ORFS's make with flow/config.mk and
+keeps every output under build/flow. Yosys reads the RTL through read_slang and maps it on the kit's
+slow Liberty from `$PDK_ROOT`. Placement, clock tree and routing repair against the kit's slow and fast
+Liberty together. Timing repair after the clock tree runs in flow/post_cts.tcl, after the SDC has been
+read again, since the port delays count from the built tree. The tracks sit on the cells' pitch of
+0.48 um across and 0.42 um up on Metal1 to Metal5 (flow/tracks.tcl), global routing keeps 30 % of each
+layer free (flow/fastroute.tcl), and the fill has no decap cells. The clock tree takes clusters of at
+most 8 sinks, since the kit's fanout limit of 8 holds on clock nets. The hold margin is 0.1 ns and the
+setup margin 0.05 ns.
+
+The script then copies the routed netlist to build/flow/opal_logic.v and ORFS's SPEF to
+build/flow/opal_logic.spef. It reads the detailed route's DRC report and its last antenna check, and
+times the routed design in two openroad sessions, each with one corner's Liberty, the SPEF and
+flow/opal_logic.sdc. The SPEF is OpenRCX's extraction with the platform's rules, one nominal RC for
+both corners. It prints route_violations, the setup and hold slack at each corner and
+slack_slow_ns and slack_fast_ns, the worse of the two, and it fails on a flow error, an unreadable
+report or a check_setup warning. signoff runs it as the bench `flow`. ORFS's make reruns only what
+changed, so after `make flow` the bench only reports. ORFS does not follow the design config or its
+hooks, so the script clears ORFS's results in build/flow when flow/config.mk, a hook, the SDC or the
+RTL has changed since the last complete run.
+
+The divided clock needs a cell of its own. In synthesis (with `SYNTHESIS` defined), rtl/clock_divider.sv
+passes count[1] through a kit buffer, `divider.root`, because the clock tree builder fails on a clock
+defined at a flop's output. The RTL simulation assigns count[1] directly.
+
+| Clock or path | Constraint |
+|---|---|
+| clk_ref | 3.122 ns (320.3 MHz, the top of the reference range) |
+| clk_logic | clk_ref divided by 4 (12.488 ns) on divider.root's output, reaching clk_core, clk_power and clk_registers through the clock gates, which get no clocks of their own |
+| fb | 2.759 ns (11.5964 GHz divided by 32, the highest band at vctrl = vdd at ff in the divider deck of the clean-clone check of 27ee9a9), with the Gray counter on its falling edge |
+| Gray count from fb into its synchroniser | at most 2.759 ns without clock latency, no hold check |
+| near, vlo, vhi, standby into their synchronisers | at most 3.122 ns without clock latency, no hold check |
+| addr, wdata, we, rst_n | input delay 0 to 3.746 ns (30 % of the logic cycle) from clk_logic's mean arrival at its registers |
+| every output | output delay 0 to 3.746 ns from the same reference |
+| rst_n into the divider and the Gray counter | false path, since the release is asynchronous to both and nothing reads them before the logic leaves reset |
+| every path | derate 0.95 early and 1.05 late, inputs driven by sg13g2_buf_4, outputs loaded with 10 fF |
+
+Note that a -combinational generated clock on each clock gate made the flow insert about 300 needless
+hold buffers (doc/design_failures.rst).
+
+`signoff sim signoff/opal.toml flow` from an empty build/flow, on commit 7fb972c, gave these figures.
+
+| Figure | Value |
+|---|---|
+| route_violations (detailed-route DRC, antenna) | 0 (0, 0) |
+| slack_slow_ns (setup, hold) | 0.243 ns (0.432, 0.243) |
+| slack_fast_ns (setup, hold) | 0.099 ns (1.785, 0.099) |
+| cells, without fill | 1,666, of which 205 flip-flops, 3 latches and 23 hold buffers |
+| cell area, die | 25,342 um², 272.9 by 272.9 um |
+| run time | 226 s wall and 340 CPU s, NUM_CORES = 2 |
+
+The worst setup path at the slow corner is fb's 10-bit increment into counter.count[9]. The worst hold
+path at either corner is the second stage of the Gray count's synchroniser.
+
+build/flow/opal_logic.v is ORFS's 6_final.v: one flat module opal_logic with the RTL's ports, kit cells
+only and no power pins. The fill cells are left out, and there are no antenna diodes. It holds 4
+sg13g2_tiehi cells, 80 clock-tree buffers, 19 clock-tree dummy loads (clkload*, whose outputs are open)
+and 23 sg13g2_dlygate4sd3_1 hold buffers. Instance names keep the RTL's hierarchy in escaped names, such
+as `\divider.count[1]$_DFF_PN0_`.
+
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 kit (ihp-sg13g2 under `$PDK_ROOT`), GNU make, patch, Icarus
@@ -271,11 +335,12 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending with i
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make check` | the test command: pytest, the buffer's layout and the logic's flow, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make loop CORNER=tt` | the loop bench at one corner: fitting benches, settling run, ten reference cycles on transistors |
 | `make benches CORNER=ss` | the block benches at one corner |
 | `make model CORNER=tt` | the model bench: the block benches that feed the model, then its rows |
 | `make logic` | the logic bench around the model, on the RTL |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow, with its routing and slack figures |
 | `make crossings` | every block bench at four crossings of the ranges, outside CI, written to doc/crossings.rst |
 | `make test` | pytest alone |
 | `make buffer-gds` | draws the buffer's GDS, extracts it through signoff and merges its parallel fingers |
@@ -380,6 +445,7 @@ tuning and standby decks run without KLU (see Buffer layout).
 | benches/loop_settle.sp, 0.45 us | 29,120 | 212 (209 at ss, 226 at ff) |
 | benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 | 346 (312 at ss, 506 at ff) |
 | benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 75 (88 at ss, 96 at ff) |
+| flow/flow.sh, the stock OpenROAD flow from an empty build/flow on 2 cores and its two timing runs | | 226 wall and 340 CPU (`signoff sim` of 7fb972c, outside a clean-clone check) |
 
 A loop bench takes 673 to 929 s at one corner and a model bench 347 to 437 s. The filter fault moves the
 nominal bandwidth row, which the model judges at tt alone, so it runs one model bench.
@@ -395,6 +461,10 @@ in signoff/pending as run_time. Against the check of 1c318c6, the osc decks took
 without KLU, and the standby decks about 790 s more without KLU and with the run past the entry. On a
 2-core machine the same CPU time
 would take about 97 minutes, within the 120 minutes for a landing.
+
+The logic's flow, which `make check` runs before `signoff run`, adds about 340 CPU s to the check; on
+the figures of 27ee9a9 that is 3.08 CPU hours. `signoff run` then reuses the routed design and spends
+about 6 s on its two timing runs.
 
 `make crossings`, outside CI, took 42.4 minutes and 4.4 CPU hours on 8 cores for doc/crossings.rst
 (commit cc6142c).
