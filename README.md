@@ -303,7 +303,9 @@ defined at a flop's output. The RTL simulation assigns count[1] directly.
 Note that a -combinational generated clock on each clock gate made the flow insert about 300 needless
 hold buffers (doc/design_failures.rst).
 
-`signoff sim signoff/opal.toml flow` from an empty build/flow, on commit 7fb972c, gave these figures.
+`signoff sim signoff/opal.toml flow` from an empty build/flow, on commit ff01144, gave these figures.
+The same run on 7fb972c, whose flow differs only in comments and in how the netlist is copied, gave the
+same figures.
 
 | Figure | Value |
 |---|---|
@@ -312,7 +314,7 @@ hold buffers (doc/design_failures.rst).
 | slack_fast_ns (setup, hold) | 0.099 ns (1.785, 0.099) |
 | cells, without fill | 1,666, of which 205 flip-flops, 3 latches and 23 hold buffers |
 | cell area, die | 25,342 um², 272.9 by 272.9 um |
-| run time | 226 s wall and 340 CPU s, NUM_CORES = 2 |
+| run time | 279 s wall and 417 CPU s, NUM_CORES = 2, beside other work at a load average of about 5 (226 s and 340 CPU s on 7fb972c) |
 
 The worst setup path at the slow corner is fb's 10-bit increment into counter.count[9]. The worst hold
 path at either corner is the second stage of the Gray count's synchroniser.
@@ -445,7 +447,7 @@ tuning and standby decks run without KLU (see Buffer layout).
 | benches/loop_settle.sp, 0.45 us | 29,120 | 212 (209 at ss, 226 at ff) |
 | benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 | 346 (312 at ss, 506 at ff) |
 | benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 75 (88 at ss, 96 at ff) |
-| flow/flow.sh, the stock OpenROAD flow from an empty build/flow on 2 cores and its two timing runs | | 226 wall and 340 CPU (`signoff sim` of 7fb972c, outside a clean-clone check) |
+| flow/flow.sh, the stock OpenROAD flow from an empty build/flow on 2 cores and its two timing runs | | 226 to 279 wall, 340 to 417 CPU (`signoff sim` of 7fb972c and ff01144, outside a clean-clone check) |
 
 A loop bench takes 673 to 929 s at one corner and a model bench 347 to 437 s. The filter fault moves the
 nominal bandwidth row, which the model judges at tt alone, so it runs one model bench.
@@ -462,9 +464,9 @@ without KLU, and the standby decks about 790 s more without KLU and with the run
 2-core machine the same CPU time
 would take about 97 minutes, within the 120 minutes for a landing.
 
-The logic's flow, which `make check` runs before `signoff run`, adds about 340 CPU s to the check; on
-the figures of 27ee9a9 that is 3.08 CPU hours. `signoff run` then reuses the routed design and spends
-about 6 s on its two timing runs.
+The logic's flow, which `make check` runs before `signoff run`, adds 340 to 420 CPU s to the check,
+which on the figures of 27ee9a9 gives 3.08 to 3.11 CPU hours. `signoff run` then reuses the routed
+design and spends about 6 s on its two timing runs.
 
 `make crossings`, outside CI, took 42.4 minutes and 4.4 CPU hours on 8 cores for doc/crossings.rst
 (commit cc6142c).
