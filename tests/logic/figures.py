@@ -81,3 +81,68 @@ def read_figures(path):
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise FigureError(f"{path}: {name} = {value!r}")
     return figures
+
+
+TRACE_HEADER = "time_us,bank,vctrl_v,lock"
+
+
+def _trace_row(time, bank, vctrl, lock):
+    if not (math.isfinite(time) and math.isfinite(vctrl)) or bank not in range(8) or lock not in (0, 1):
+        raise ValueError(f"{time}, {bank}, {vctrl}, {lock}")
+    return time, bank, vctrl, lock
+
+
+def write_trace(path, rows, start, end):
+    # rows are (time in s, bank, vctrl in V, lock) at each reference edge; those from start to end are
+    # written with their time counted from start
+    lines = [TRACE_HEADER]
+    for time, bank, vctrl, lock in rows:
+        if start <= time <= end:
+            try:
+                _trace_row(time, bank, vctrl, lock)
+            except ValueError as error:
+                raise FigureError(f"not a trace row: {error}") from None
+            lines.append(f"{(time - start) * 1e6:.5f},{bank},{vctrl:.5f},{lock}")
+    if len(lines) == 1:
+        raise FigureError(f"no trace rows from {start!r} to {end!r} s")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_trace(path):
+    # every row must parse, time must rise, and lock must come
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise FigureError(f"{path}: {error}") from error
+    if not lines or lines[0] != TRACE_HEADER:
+        raise FigureError(f"{path}: the header is not {TRACE_HEADER}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            if len(fields) != 4:
+                raise ValueError(line)
+            row = _trace_row(float(fields[0]), int(fields[1]), float(fields[2]), int(fields[3]))
+            if rows and row[0] <= rows[-1][0]:
+                raise ValueError(line)
+        except ValueError:
+            raise FigureError(f"{path}: line {number} is not a trace row after the one before: {line!r}") from None
+        rows.append(row)
+    if not any(row[3] for row in rows):
+        raise FigureError(f"{path}: no row with lock")
+    return rows
+
+
+def totals(runs):
+    # runs maps rtl and netlist to (cases, failed, figures); failures add up and the worse reset counts
+    missing = [name for name in ("rtl", "netlist") if name not in runs]
+    if missing:
+        raise FigureError(f"no run of the {' or the '.join(missing)}")
+    (rtl_cases, rtl_failed, rtl_figures), (cases, failed, figures) = runs["rtl"], runs["netlist"]
+    if rtl_cases != cases:
+        raise FigureError(f"{rtl_cases} cases on the RTL against {cases} on the netlist")
+    try:
+        unknown = max(rtl_figures["reset_unknowns"], figures["reset_unknowns"])
+    except KeyError:
+        raise FigureError("a run without reset_unknowns") from None
+    return {"tests": rtl_cases + cases, "failures": rtl_failed + failed, "reset_unknowns": unknown}

@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import cocotb
@@ -20,6 +21,21 @@ ENABLES = ("vco_en", "div_en", "cp_en", "vwin_en")
 # four logic cycles of near low, two of synchroniser and one of register, and the flag's own period
 PHASE_LOSS_PERIODS = 4 * 7 + 1
 SUPPLIES = {"tt": 1.2, "ss": 1.14, "ff": 1.26}
+# the cold lock whose trace goes to the datasheet, and how long its trace runs past lock
+TRACE_CASE = ("tt", 312.5e6)
+TRACE_AFTER_LOCK_US = 3.0
+
+# internal nets that cases watch: the RTL's path first, then the other names that a flattened netlist
+# may keep for the same net
+NETS = {
+    "clk_logic": ("clk_logic", "divider.clk_logic", "reset.clk", "sync_standby.clk", "gate_core.clk",
+                  "gate_power.clk", "gate_registers.clk", "divider.count[1]"),
+    "ready": ("ready", "power.ready", "search.ready"),
+    "window_done": ("window_done", "window.done", "control.window_done", "detector.window_done",
+                    "search.window_done"),
+    "window.timer": ("window.timer",),
+    "window.phase": ("window.phase",),
+}
 
 
 SCHEDULE = Schedule.from_rtl(ROOT / "rtl")
@@ -48,6 +64,64 @@ def unknowns(dut):
     return unknown_bits([str(getattr(dut, name).value) for name in OUTPUTS])
 
 
+def trace_path(corner, reference_hz):
+    path = os.environ.get("LOGIC_TRACE")
+    return path if path and (corner, reference_hz) == TRACE_CASE else None
+
+
+class Net:
+    # one net, or the bits that splitnets left of one vector, most significant first
+
+    def __init__(self, name, handles):
+        self.name = name
+        self.handles = handles
+
+    @property
+    def handle(self):
+        if len(self.handles) != 1:
+            raise AssertionError(f"{self.name} is {len(self.handles)} nets, not one")
+        return self.handles[0]
+
+    @property
+    def value(self):
+        return "".join(str(handle.value) for handle in self.handles)
+
+
+_flat_names = {}
+
+
+def flat_names(dut):
+    # every object at the top, by its name without the escape of an extended identifier
+    key = id(dut)
+    if key not in _flat_names:
+        _flat_names[key] = {handle._name.strip().lstrip("\\").strip(): handle for handle in dut}
+    return _flat_names[key]
+
+
+def find_net(dut, net):
+    names = NETS[net]
+    for name in names:
+        if "[" not in name:
+            handle = dut
+            try:
+                for part in name.split("."):
+                    handle = getattr(handle, part)
+            except AttributeError:
+                pass
+            else:
+                return Net(name, [handle])
+
+        flat = flat_names(dut)
+        if name in flat:
+            return Net(name, [flat[name]])
+        bit = re.compile(re.escape(name) + r"\[(\d+)\]")
+        bits = sorted(((int(match[1]), handle) for key, handle in flat.items() if (match := bit.fullmatch(key))),
+                      reverse=True)
+        if bits:
+            return Net(name, [handle for _, handle in bits])
+    raise AssertionError(f"the design keeps no net for {net}: none of {', '.join(names)}")
+
+
 class Loop:
     # the logic closed around the plant: one task drives clk_ref, fb, near, vlo and vhi
 
@@ -59,6 +133,7 @@ class Loop:
         self.history = []
         self.outside_run = 0
         self.longest_outside_run = 0
+        self.trace = None
         self.task = None
 
     def controls(self):
@@ -77,6 +152,8 @@ class Loop:
             await Timer(1, "ps")
             picoseconds += 1
             controls = self.controls()
+            if self.trace is not None:
+                self.trace.append((self.plant.time, controls.bank, self.plant.vctrl, int(dut.lock.value)))
             events = self.plant.period(controls)
             error = self.plant.phase_error()
             self.history.append((events[0][0], controls.prech, error))
@@ -111,7 +188,7 @@ async def start_loop(dut, corner="tt", reference_hz=312.5e6):
     dut.rst_n.value = 0
     for name in ("fb", "near", "vlo", "vhi", "standby", "we"):
         getattr(dut, name).value = 0
-    dut.addr.value = 0
+    dut.addr.value = STATUS
     dut.wdata.value = 0
     loop = Loop(dut, corner, reference_hz)
     loop.start()
@@ -121,25 +198,31 @@ async def start_loop(dut, corner="tt", reference_hz=312.5e6):
 
 
 async def write(dut, address, value):
-    # the register port samples on the logic clock, 12.8 ns at 312.5 MHz
+    # The register port samples on the logic clock, 12.8 ns at 312.5 MHz. It rests on STATUS again 1 ps
+    # before the access ends, because a value written takes effect only once the simulator moves on.
     dut.addr.value = address
     dut.wdata.value = value
     dut.we.value = 1
-    await Timer(30, "ns")
+    await Timer(29999, "ps")
     dut.we.value = 0
-    dut.addr.value = 0
+    dut.addr.value = STATUS
+    await Timer(1, "ps")
 
 
 async def read(dut, address):
     dut.addr.value = address
-    await Timer(1, "ns")
+    await Timer(999, "ps")
     value = int(dut.rdata.value)
-    dut.addr.value = 0
+    dut.addr.value = STATUS
+    await Timer(1, "ps")
     return value
 
 
 def state(dut):
-    return STATE_NAMES[(int(dut.search.state.value))]
+    # between accesses the port rests on STATUS, whose bits 6:4 hold the sequencer's state
+    if int(dut.addr.value) != STATUS:
+        raise AssertionError(f"state read with the register port on address {int(dut.addr.value)}")
+    return STATE_NAMES[(int(dut.rdata.value) >> 4) & 0b111]
 
 
 async def wait_for(dut, condition, limit_us, step_ns=12.8):

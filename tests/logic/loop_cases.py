@@ -2,9 +2,10 @@ import cocotb
 import pytest
 from cocotb.triggers import RisingEdge, Timer
 
-from figures import lock_time_us, pull_in_time
+from figures import lock_time_us, pull_in_time, write_trace
 from harness import (ACQUIRE, BAND, CONTROL, COUNT_HIGH, COUNT_LOW, ENABLES, PRECHARGE, SCHEDULE, SETTLE, STATUS,
-                     TARGET_COUNT, curves, figure, now, read, start_loop, state, unknowns, wait_for, write)
+                     TARGET_COUNT, TRACE_AFTER_LOCK_US, TRACE_CASE, curves, figure, find_net, now, read, start_loop,
+                     state, trace_path, unknowns, wait_for, write)
 from opal import fit
 
 N = 32
@@ -75,12 +76,16 @@ async def reset_leaves_no_unknown_output(dut):
 @cocotb.parametrize(corner=["tt", "ss", "ff"], reference_hz=list(REFERENCES))
 async def cold_lock(dut, corner, reference_hz):
     band_curves = curves(corner)
+    window_done = find_net(dut, "window_done").handle
+    trace = trace_path(corner, reference_hz)
     loop, release = await start_loop(dut, corner, reference_hz)
+    if trace:
+        loop.trace = []
     windows = [0]
 
     async def count_windows():
         while True:
-            await RisingEdge(dut.window_done)
+            await RisingEdge(window_done)
             windows[0] += 1
 
     counter = cocotb.start_soon(count_windows())
@@ -107,12 +112,15 @@ async def cold_lock(dut, corner, reference_hz):
     bank = int(dut.bank.value)
     assert bank in acceptable_bands(band_curves, reference_hz), f"band {bank} chosen"
     assert int(dut.cal_fail.value) == 0
-    await hold_lock(dut, loop, 1.0)
+    # the traced case holds lock longer, so that its trace runs on past lock
+    await hold_lock(dut, loop, TRACE_AFTER_LOCK_US if (corner, reference_hz) == TRACE_CASE else 1.0)
     count = await read(dut, COUNT_LOW) + 256 * await read(dut, COUNT_HIGH)
     assert count == TARGET_COUNT, f"last count {count}"
     error = loop.plant.phase_error()
     assert error is not None and loop.plant.inside_near(error), f"phase error {error}"
     loop.stop()
+    if trace:
+        write_trace(trace, loop.trace, release, locked + TRACE_AFTER_LOCK_US * 1e-6)
     dut._log.info("cold lock %s %.1f MHz: band %d, %.3f us", corner, reference_hz / 1e6, bank, lock_us)
 
 
@@ -289,18 +297,22 @@ async def standby_and_wake_from_lock(dut, delay_us):
     assert (await read(dut, STATUS)) & 0b1000, "status does not show standby"
 
     # the logic clock is gated: the sequencer's state and the window stand still
-    frozen = int(dut.window.timer.value), int(dut.window.phase.value)
+    window = find_net(dut, "window.timer"), find_net(dut, "window.phase")
+    frozen = [net.value.lower() for net in window]
+    # a bit that the netlist's state encoding left undriven reads z, but an unknown bit is a failure
+    assert all("x" not in value and value.strip("z") for value in frozen), f"window {frozen}"
     await Timer(300, "ns")
-    assert (int(dut.window.timer.value), int(dut.window.phase.value)) == frozen
+    assert [net.value.lower() for net in window] == frozen
 
     # every wake edge on the logic edge that the model's schedule gives, counted from the pin's fall
+    clk_logic = find_net(dut, "clk_logic").handle
     dut.standby.value = 0
     woke = now()
     edges = {}
-    watched = {name: getattr(dut, name) for name in ("prech", "cp_en", "vwin_en", "vco_en", "div_en", "ready",
-                                                      "restart")}
+    watched = {name: getattr(dut, name) for name in ("prech", "cp_en", "vwin_en", "vco_en", "div_en", "restart")}
+    watched["ready"] = find_net(dut, "ready").handle
     for count in range(1, 64):
-        await RisingEdge(dut.clk_logic)
+        await RisingEdge(clk_logic)
         await Timer(1, "ps")
         for name, signal in watched.items():
             if name not in edges and int(signal.value):
