@@ -652,6 +652,16 @@ Cold lock past 10 us with four windows
    10.06 us. The pull-in needs at most 0.87 us after the release, so the wait is now 72 cycles and
    the model and the logic bench give 9.96 us there.
 
+Reset released early in the zero-delay netlist
+   With the kit's cell models at zero delay and three buffers after each clock gate, as clock-tree
+   synthesis places them, a stand-in netlist locked one logic cycle early in all nine cold-lock cases
+   (8.371 against 8.384 us at tt and 312.5 MHz). rst_logic_n comes from the reset synchroniser on the
+   ungated logic clock and reached the gated flops' resets before their buffered clock edge, so they left
+   reset one edge sooner than in the RTL. No case failed, since the schedule allows 0.1 us. The bench now
+   gives every flop and latch of its copy of the cell models 1 fs of clock-to-output with the gates left
+   at zero, and the netlist's figures equal the RTL's. In silicon the same path is a removal check that
+   the flow's timing must meet.
+
 Standby
 -------
 

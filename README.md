@@ -120,6 +120,15 @@ The logic bench of the same run measured cold lock from reset release at 8.18 to
 corner's curves, except 9.92 us at ss with a 320.3 MHz reference and 10.70 us at ff with a 304.7 MHz
 reference, where the search ends on the range's edge bands. The model gives 10.69 us at the latter.
 
+That run's logic bench simulated the RTL alone. From commit fba4e05 on, the bench runs the same 37 cases
+on the RTL and on the flow's netlist (build/flow/opal_logic.v) with the kit's standard-cell models, adds
+the failures of the two runs and takes the larger count of unknown outputs after reset. The flow had not
+written its netlist yet, so the runs of fba4e05 took a stand-in netlist that Yosys synthesised from the
+RTL into the kit's cells. On it both designs passed every case with no unknown output, and every figure
+of the netlist run, cold lock included, equals the RTL's. On the RTL run the cold lock at tt with the
+312.5 MHz reference writes cold_lock_trace.csv (time, band code, vctrl and lock at each reference edge
+to 3 us after lock) for the datasheet. doc/logic.md describes the bench.
+
 The standby deck of the same run holds 1.474 V at ff between dy and the stack node dnb1 of the detector's
 dn flop at the entry, 1.294 V at ss from uy to unb at the entry and 1.322 V at tt at the keep gate's held
 node after the release. Its fb edge follows restart by 1.9 to 2.6 ns. It runs 1.0 us past the entry and
@@ -275,7 +284,7 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending with i
 | `make loop CORNER=tt` | the loop bench at one corner: fitting benches, settling run, ten reference cycles on transistors |
 | `make benches CORNER=ss` | the block benches at one corner |
 | `make model CORNER=tt` | the model bench: the block benches that feed the model, then its rows |
-| `make logic` | the logic bench around the model, on the RTL |
+| `make logic` | the logic bench around the model, on the RTL and on the flow's netlist |
 | `make crossings` | every block bench at four crossings of the ranges, outside CI, written to doc/crossings.rst |
 | `make test` | pytest alone |
 | `make buffer-gds` | draws the buffer's GDS, extracts it through signoff and merges its parallel fingers |
@@ -380,9 +389,13 @@ tuning and standby decks run without KLU (see Buffer layout).
 | benches/loop_settle.sp, 0.45 us | 29,120 | 212 (209 at ss, 226 at ff) |
 | benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 | 346 (312 at ss, 506 at ff) |
 | benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 75 (88 at ss, 96 at ff) |
+| tests/logic/run.py, 37 cases on the RTL and again on a stand-in netlist | not recorded | 98 on the RTL and 117 on the netlist (`signoff sim` of fba4e05) |
 
 A loop bench takes 673 to 929 s at one corner and a model bench 347 to 437 s. The filter fault moves the
-nominal bandwidth row, which the model judges at tt alone, so it runs one model bench.
+nominal bandwidth row, which the model judges at tt alone, so it runs one model bench. The logic bench
+spends most of its time in the plant's Python, so its netlist run costs about as much as its RTL run.
+The check runs that bench twice, for its rows and for the planted search fault, so the netlist adds
+about 200 to 240 CPU s to it.
 
 The clean-clone check of f4b3173 took 34.3 minutes of wall time and 3.23 CPU hours (11,591 s user and
 51 s system time of .ci/run): pytest 77 s, the specification's rows 1,571 s and the three faults 377 s.

@@ -114,11 +114,43 @@ count loss starts no search.
 ## Verification
 
 `python3 tests/logic/run.py` builds the RTL with Icarus in the run folder and runs the cocotb cases in
-tests/logic/loop_cases.py around opal/plant.py. The plant advances the filter, oscillator, divider and
-detector of opal/model.py one reference period at a time, with each corner's tuning curves from
-tests/cases. Those files are written by `python3 -m opal.cases`, which runs the osc bench at tt, ss and ff.
-The bench prints `failures` and `reset_unknowns`, the worst cold lock at each corner's curves and the
-figures of single cases. signoff runs it as the bench `logic`.
+tests/logic/loop_cases.py around opal/plant.py. It then runs the same cases on the flow's netlist,
+build/flow/opal_logic.v (the environment variable LOGIC_NETLIST names another), with the kit's
+standard-cell models. The plant advances the filter, oscillator, divider and detector of opal/model.py one reference
+period at a time, with each corner's tuning curves from tests/cases. Those files are written by
+`python3 -m opal.cases`, which runs the osc bench at tt, ss and ff. signoff runs the bench as `logic`.
+
+The netlist runs on a copy of the cell models in which every flop and latch switches 1 fs after its clock
+or data while the gates stay at zero delay. At zero delay a gated clock that passes through buffers
+arrives after the reset release that the same edge launched, and such a netlist left reset one logic
+edge early (doc/design_failures.rst).
+
+The cases watch the logic through its ports. The register port rests on the status register between
+accesses, so rdata shows the sequencer's state. Five internal nets are still watched: the logic clock,
+ready, window_done, and the count window's timer and phase. Each is looked up by the names that a
+flattened netlist may give it, and a case fails with those names when none is there.
+
+| Figure | Meaning |
+|---|---|
+| `failures` | failed cases of the RTL run and the netlist run together |
+| `reset_unknowns` | the larger count of unknown output bits after reset of the two runs |
+| `tests_rtl`, `failures_rtl`, `reset_unknowns_rtl` | the RTL run alone, and the same with `_netlist` |
+| `cpu_s_rtl`, `cpu_s_netlist` | CPU seconds of each run, build included |
+| `cold_lock_us_tt` and the like | worst cold lock at each corner's curves, and with `_netlist` the netlist's |
+
+A missing netlist, a failed build or a missing figure ends the bench with a non-zero exit, and `failures`
+and `reset_unknowns` are then not printed.
+
+On the RTL run the cold lock at tt with the 312.5 MHz reference writes cold_lock_trace.csv into the run
+folder, one row a reference period from the release of reset to 3 us after lock. That case holds lock
+for 3 us instead of 1 on both designs.
+
+| Column | Meaning |
+|---|---|
+| time_us | time of the reference edge from the release of reset |
+| bank | band code on the bank outputs just after that edge |
+| vctrl_v | the plant's vctrl at that edge, in V |
+| lock | the lock output just after that edge |
 
 The figures below come from `signoff sim signoff/opal.toml logic` on 2026-12-22, with the plant around
 the schematic oscillator's curves. The run took 89 CPU seconds.
@@ -161,3 +193,8 @@ tests/cases/.
 
 The plant's pump is matched outside the static-error cases and its precharge is ideal, so these are
 figures of the logic's timing around the fitted curves, not of the transistor loop.
+
+On commit fba4e05 the flow had not yet written its netlist, so the bench ran on a stand-in that Yosys
+synthesised from the RTL into the kit's cells (read_slang, synth -flatten, dfflibmap and abc on the
+typical Liberty). Both designs passed every case, and every figure of the netlist run equalled the RTL's
+(`signoff sim signoff/opal.toml logic`, 98 CPU s on the RTL and 117 on the netlist).
