@@ -59,11 +59,13 @@ pending:
 datasheet:
 	@if [ -f build/signoff/opal/report.json ]; then python3 -m opal.datasheet build/signoff; else $(MAKE) check; fi
 
+# the flow runs beside pytest and the buffer's extraction, since it takes the longest
 check:
 	mkdir -p build
-	$(MAKE) test
-	$(MAKE) buffer-gds
-	$(MAKE) flow
+	$(MAKE) flow > build/flow-make.log 2>&1 & flow=$$!; \
+	$(MAKE) test && $(MAKE) buffer-gds; status=$$?; \
+	wait $$flow || { cat build/flow-make.log; exit 1; }; \
+	cat build/flow-make.log; exit $$status
 	$(MAKE) signoff
 	$(MAKE) pending
 	python3 -m opal.datasheet build/signoff
