@@ -123,30 +123,6 @@ foreach vc 0.30 0.57 0.84
   set zeros = ( $zeros "$&zero" )
 end
 
-* pump currents at 0.57 V: a stopped clock leaves one flop up
-* Each current is the mean over a nanosecond of a held switch, which reltol 1e-3 reads to 0.1 uA.
-option reltol=1e-3
-alter vcp dc = 0.57
-alter @vfb[pulse] = [ 0 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
-tran 10p 5n 0 100p
-let iup = 1e30
-meas tran iup avg i(vcp) from=4n to=5n
-if iup > 1e29
-  set missing = 1
-end
-let upua = iup*1e6
-set pumpup = "$&upua"
-alter @vfb[pulse] = [ $&vhigh 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
-alter @vref[pulse] = [ 0 0 $&fbstart 30p 30p $&fbhigh 3.2n ]
-tran 10p 5n 0 100p
-let idn = 1e30
-meas tran idn avg i(vcp) from=4n to=5n
-if idn > 1e29
-  set missing = 1
-end
-let dnua = -idn*1e6
-set pumpdn = "$&dnua"
-
 if $missing = 1
   echo "error: a measure found no event"
   quit 1
@@ -160,8 +136,6 @@ echo "static_phase_error_ps = $&worst"
 echo "spe_030_ps = $&spe030"
 echo "spe_057_ps = $&spe057"
 echo "spe_084_ps = $&spe084"
-echo "pump_up_ua = $pumpup"
-echo "pump_dn_ua = $pumpdn"
 echo "reset_pulse_ps = $resetps"
 .endc
 .end

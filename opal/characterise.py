@@ -126,15 +126,13 @@ def oscillator_tuning(corner, low, high):
     return curves
 
 
-def pump_bench(corner):
+def reset_pulse(corner):
     folder, cpu = run("pump", compose(bench_text("pump.sp"), corner), corner)
     found = figures((folder / "ngspice.log").read_text())
-    try:
-        up, down, reset = found["pump_up_ua"][-1], found["pump_dn_ua"][-1], found["reset_pulse_ps"][-1]
-    except KeyError as missing:
-        raise SimulationError(f"the pump bench printed no {missing}") from None
+    if "reset_pulse_ps" not in found:
+        raise SimulationError("the pump bench printed no reset_pulse_ps")
     say("pump_cpu_s", cpu)
-    return up * 1e-6, down * 1e-6, reset * 1e-12
+    return found["reset_pulse_ps"][-1] * 1e-12
 
 
 def vctrl_load(corner, band, vlock):
@@ -173,7 +171,7 @@ def fitted_loop(corner, tuning, target):
     # a tenth of a millivolt, so that the decks written from vlock do not follow the fit's last digits
     vlock = round(float(vlock), 4)
     gain = fit.gain(tuning, band, vlock)
-    reset = pump_bench(corner)[2]
+    reset = reset_pulse(corner)
     up, down, _ = loop_pump(corner, vlock)
     cload = vctrl_load(corner, band, vlock)
     loop = model.Loop(icp=(up + down) / 2, kvco_hz_per_v=gain, c_vctrl=cload, fref=target / N, n=N,

@@ -349,3 +349,28 @@ def test_spur_takes_the_worst_static_error_in_either_order():
         worst_static_error({"spe_030_ps": [-4.0]})
     with pytest.raises(SimulationError):
         worst_static_error({"static_phase_error_ps": [4.0], "spe_030_ps": [math.nan]})
+
+
+def reset_pulse_from(tmp_path, monkeypatch, text):
+    from opal import characterise
+
+    def logged(name, deck, corner):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "ngspice.log").write_text(text)
+        return folder, 12.0
+
+    monkeypatch.setattr(characterise, "run", logged)
+    corner = type("Corner", (), {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"})()
+    return characterise.reset_pulse(corner)
+
+
+def test_reset_pulse_is_read_from_the_pump_deck(tmp_path, monkeypatch):
+    text = "static_phase_error_ps = 1.07\nspe_057_ps = -1.02\nreset_pulse_ps = 154.3\n"
+    assert reset_pulse_from(tmp_path, monkeypatch, text) == pytest.approx(154.3e-12)
+
+
+def test_reset_pulse_missing_fails(tmp_path, monkeypatch):
+    from opal.spice import SimulationError
+    with pytest.raises(SimulationError):
+        reset_pulse_from(tmp_path, monkeypatch, "static_phase_error_ps = 1.07\n")
