@@ -135,19 +135,6 @@ def reset_pulse(corner):
     return found["reset_pulse_ps"][-1] * 1e-12
 
 
-def vctrl_load(corner, band, vlock):
-    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT, "VLOCK": vlock,
-              **band_bits(band, corner.vdd)}
-    folder, _ = run("vctrl_load", fill(bench_text("vctrl_load.sp"), values), corner)
-    match = re.search(r"cload\s*=\s*([-+0-9.eE]+)", (folder / "ngspice.log").read_text())
-    if not match:
-        raise SimulationError("the vctrl load bench printed no capacitance")
-    capacitance = float(match.group(1))
-    if not 0 <= capacitance < 10e-12:
-        raise SimulationError(f"implausible vctrl load {capacitance}")
-    return capacitance
-
-
 def loop_pump(corner, vlock):
     values = {"HEADER": corner.header, "NETLIST": corner.netlist, "VLOCK": vlock}
     folder, cpu = run("loop_pump", fill(bench_text("loop_pump.sp"), values), corner)
@@ -166,17 +153,21 @@ def loop_pump(corner, vlock):
 
 
 def fitted_loop(corner, tuning, target):
-    # the pump current comes from the bias cell at the locked vctrl; the pump bench gives the reset pulse
+    # The pump current comes from the bias cell at the locked vctrl and the reset pulse from the pump bench.
+    # The filter is measured at the corner's resistor and capacitor models, gates and wiring included, with
+    # the pump's own capacitance at cp beside c2, and the oscillator loads vctrl as a resistance in series
+    # with a capacitance, for its ripple filter.
     band, vlock = fit.choose_band(tuning, target)
     # a tenth of a millivolt, so that the decks written from vlock do not follow the fit's last digits
     vlock = round(float(vlock), 4)
-    gain = fit.gain(tuning, band, vlock)
     reset = reset_pulse(corner)
-    up, down, _ = loop_pump(corner, vlock)
-    cload = vctrl_load(corner, band, vlock)
-    loop = model.Loop(icp=(up + down) / 2, kvco_hz_per_v=gain, c_vctrl=cload, fref=target / N, n=N,
-                      reset_delay=reset)
-    return loop, band, vlock, (up - down) / loop.icp
+    up, down, pump_cp = loop_pump(corner, vlock)
+    elements = filter_values(corner)
+    elements["c2"] += pump_cp
+    r_ripple, c_vctrl = vctrl_impedance(corner, band, vlock)
+    loop = model.Loop(icp=(up + down) / 2, kvco_hz_per_v=fit.gain(tuning, band, vlock), c_vctrl=c_vctrl,
+                      r_ripple=r_ripple, fref=target / N, n=N, reset_delay=reset, **elements)
+    return loop, band, vlock, pump_cp, (up - down) / loop.icp
 
 
 def step_gain(corner, tuning, band, vlock):
@@ -423,23 +414,14 @@ def ten_cycles(corner, loop, tuning, band, state, mismatch, settled):
 def loop_bench(corner):
     target = N * FREF
     tuning = oscillator_tuning(corner, target, target)
-    loop, band, vlock, _ = fitted_loop(corner, tuning, target)
+    loop, band, vlock, pump_cp, mismatch = fitted_loop(corner, tuning, target)
     say("band", band)
     say("vlock_v", vlock)
-
-    # the settling run's own bias cell, pump current at the locked vctrl and filter at the corner;
-    # the pump's switches and replica input add their capacitance at cp to the filter's c2
-    up, down, pump_cp = loop_pump(corner, vlock)
-    elements = filter_values(corner)
-    elements["c2"] += pump_cp
-    r_ripple, c_vctrl = vctrl_impedance(corner, band, vlock)
-    loop = dataclasses.replace(loop, icp=(up + down) / 2, r_ripple=r_ripple, c_vctrl=c_vctrl, **elements)
-    mismatch = (up - down) / loop.icp
     say("loop_icp_ua", loop.icp * 1e6)
     say("loop_mismatch_pct", mismatch * 100)
     say("pump_cp_ff", pump_cp * 1e15)
-    say("r_ripple_ohm", r_ripple)
-    say("c_vctrl_ff", c_vctrl * 1e15)
+    say("r_ripple_ohm", loop.r_ripple)
+    say("c_vctrl_ff", loop.c_vctrl * 1e15)
 
     # the settling run's oscillator and the model take the locked band's curve at the gain of a step from
     # the settled oscillator, as the model bench does; the held presets keep the held levels' curve
@@ -799,16 +781,7 @@ def cold_lock(loop, tuning, target, schedule, offsets, level, delay):
 def model_bench(corner):
     tuning = oscillator_tuning(corner, *fit.OUTPUT_RANGE)
     target = N * FREF
-    loop, band, vlock, _ = fitted_loop(corner, tuning, target)
-
-    # the filter at the corner's resistor and capacitor models, gates and wiring included, with the pump's
-    # own capacitance at cp beside c2, and the oscillator's load on vctrl as a resistance in series with a
-    # capacitance, for its ripple filter
-    elements = filter_values(corner)
-    elements["c2"] += loop_pump(corner, vlock)[2]
-    loop = dataclasses.replace(loop, **elements)
-    r_ripple, c_vctrl = vctrl_impedance(corner, band, vlock)
-    loop = dataclasses.replace(loop, r_ripple=r_ripple, c_vctrl=c_vctrl)
+    loop, band, vlock, _, _ = fitted_loop(corner, tuning, target)
 
     # The varactor gate taps take up a few per cent of any move of the channels and give it back over 80 to
     # 720 ns, so at the crossover the oscillator's gain is below the slope of the held levels. The loop's
@@ -816,12 +789,12 @@ def model_bench(corner):
     # level. Relock and cold lock move vctrl over microseconds and keep the held levels' curves.
     step, ratio = step_gain(corner, tuning, band, vlock)
     say("tap_ratio", ratio)
-    say("ripple_lag_ns", r_ripple * c_vctrl * 1e9)
+    say("ripple_lag_ns", loop.r_ripple * loop.c_vctrl * 1e9)
 
     # The step's frequency follows vctrl later than the ripple filter alone explains, through vf's follower.
     # The rest of the step's lag is carried as one more pole at the oscillator's input. The step deck's
     # source is stiff, so none of the lag is the source's own.
-    lag = max(step.lag - r_ripple * c_vctrl, 0.0)
+    lag = max(step.lag - loop.r_ripple * loop.c_vctrl, 0.0)
     say("tuning_lag_ns", lag * 1e9)
     loop = dataclasses.replace(loop, kvco_hz_per_v=loop.kvco_hz_per_v * ratio, tuning_lag=lag)
     for name in ("r1", "c1", "c2", "r3", "c3", "c_vctrl", "r_ripple", "icp", "kvco_hz_per_v"):
