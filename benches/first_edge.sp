@@ -47,12 +47,12 @@ rvco_en en_src vco_en 1k
 * reference segments
 * Each restart sees its own clk25 phase, since the oscillator runs free. The reference is moved by
 * shift1 and shift2 while restart is low, so the three restarts step across one clk25 period. The
-* control section sets the shifts from the oscillator's frequency in a first run, to cancel the
-* drift between the oscillator and the reference.
-.param edge=30p first=0.5n shift1=0 shift2=0
+* control section sets the shifts from the oscillator's frequency early in the run, to cancel the
+* drift between the oscillator and the reference, and moves the later edges before they come.
+.param edge=30p first=0.5n
 .param launch0={first + 4*period}
-.param launch1={first + 6*period + shift1}
-.param launch2={first + 8*period + shift2}
+.param launch1={first + 6*period}
+.param launch2={first + 8*period}
 vref0 ref_a 0 pulse(0 {vdd} {first} {edge} {edge} {period/2 - edge} {period} 6)
 vref1 ref_b ref_a pulse(0 {vdd} {launch1} {edge} {edge} {period/2 - edge} {period} 2)
 vref2 ref_c ref_b pulse(0 {vdd} {launch2} {edge} {edge} {period/2 - edge} {period} 2)
@@ -89,11 +89,26 @@ ikick xtop.lb xtop.la pulse(0 0.5m 10p 10p 10p 100p 1)
 .options method=trap trtol=3
 .save v(ref) v(fb) v(restart) v(div_en) v(vdd) v(xtop.clk25) v(xtop.run) v(xtop.vop) v(xtop.von)
 
-.control
-set steps = 0
+* values for the moved edges
+.csparam vlogic={vdd}
+.csparam period={period}
+.csparam edge={edge}
+.csparam ramp={logic_ramp}
+.csparam high={high}
+.csparam launch1={launch1}
+.csparam launch2={launch2}
+.csparam rise0={rise0}
+.csparam rise1={rise1}
+.csparam rise2={rise2}
 
+.control
 * oscillator and reference periods, dividers running
-tran 10p 6n 0 1n
+* The run pauses at 6 ns, well before the second launch, and goes on once the shifted edges are set. The
+* stop after the third restart ends it, ahead of the bound given to tran.
+let bound = launch2 + 2*period + 2n
+set run_bound = "$&bound"
+stop when time > 6n
+tran 10p $run_bound 0 1n
 let vl = v(vdd)[0]
 let half = vl/2
 meas tran osc_a when v(xtop.vop)=v(xtop.von) rise=20
@@ -102,8 +117,6 @@ meas tran ref_a when v(ref)=half rise=1
 meas tran ref_b when v(ref)=half rise=2
 let clk_period = 4*(osc_b - osc_a)/30
 let ref_period = ref_b - ref_a
-let n = $steps + length(time)
-set steps = $&n
 
 * shifts for steps of a third of clk25, net of the drift between restarts
 let drift = 2*ref_period/clk_period
@@ -112,19 +125,30 @@ let frac2 = 2/3 - 2*drift
 let shift1 = clk_period*(frac1 - floor(frac1))
 let shift2 = clk_period*(frac2 - floor(frac2))
 let stop_time = ref_a + 9*ref_period + shift2 + 1.5n
-set value1 = $&shift1
-set value2 = $&shift2
 set half_level = $&half
 set stop = $&stop_time
-destroy all
-alterparam shift1 = $value1
-alterparam shift2 = $value2
-reset
+
+* second and third launches and their restart rises, moved
+let start1 = launch1 + shift1
+let start2 = launch2 + shift2
+let width = period/2 - edge
+let up0 = rise0 + ramp
+let down0 = rise0 + high
+let low0 = down0 + ramp
+let rise1_at = rise1 + shift1
+let up1 = rise1_at + ramp
+let down1 = rise1_at + high
+let low1 = down1 + ramp
+let rise2_at = rise2 + shift2
+let up2 = rise2_at + ramp
+alter @vref1[pulse] = [ 0 $&vlogic $&start1 $&edge $&edge $&width $&period 2 ]
+alter @vref2[pulse] = [ 0 $&vlogic $&start2 $&edge $&edge $&width $&period 2 ]
+alter @vrestart[pwl] = [ 0 0 $&rise0 0 $&up0 $&vlogic $&down0 $&vlogic $&low0 0 $&rise1_at 0 $&up1 $&vlogic $&down1 $&vlogic $&low1 0 $&rise2_at 0 $&up2 $&vlogic ]
+delete all
+stop when time > $stop
+resume
 
 * three restarts
-tran 10p $stop 0 1n
-let n = $steps + length(time)
-set steps = $&n
 let count = 1
 while count <= 3
   meas tran restart_at when v(restart)=$half_level rise=$&count
@@ -137,6 +161,7 @@ while count <= 3
   echo "restart_to_clk25_ps = $&wait"
   let count = count + 1
 end
-echo "tran_steps = $steps"
+let steps = length(time)
+echo "tran_steps = $&steps"
 .endc
 .end
