@@ -57,8 +57,11 @@ xfb_clk_p fclk fbb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * A copy of the chain takes a sine swept from 10 to 14.6 GHz beside the lowest-band run, at the
 * oscillator's level and swing from the top-band run, so the margin is read past the top band.
-* Its 25 uA bias currents come from sources that stay at 0 until the sweep.
-.param fsweep=10e9 rate=2.78e17
+* Its 25 uA bias currents come from sources that stay at 0 until the sweep. The copy is placed only
+* for the lowest-band run (sweep = 1), since its idle devices were still evaluated at every step of the
+* top-band run.
+.param fsweep=10e9 rate=2.78e17 sweep=0
+.if (sweep == 1)
 vsweep_cm sweep_cm 0 0
 vsweep_amp sweep_amp 0 0
 bsweep_p sweep_ps 0 v = v(sweep_cm) + v(sweep_amp)*sin(6.283185307*({fsweep} + 0.5*{rate}*time)*time)
@@ -87,6 +90,7 @@ xmfb_load_n mfbb mfb 0 0 sg13_lv_nmos w=1u l=0.13u
 xmfb_load_p mfbb mfb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmfb_clk_n mfclk mfbb 0 0 sg13_lv_nmos w=2u l=0.13u
 xmfb_clk_p mfclk mfbb vdd vdd sg13_lv_pmos w=4u l=0.13u
+.endif
 
 * A current pulse across the tank starts the oscillator, since at ff an .ic kick left the
 * transient's operating point without a solution.
@@ -98,8 +102,8 @@ ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 .csparam high_only={high_only}
 
 .control
-save vop von fb vdd mp mn m1p m1n m2p m2n mclk25 xmdiv8.q1 xmdiv8.q2 mfb
-+ vcc_div1#branch vcc_div2#branch vcc_conv#branch vdd_conv#branch vdd_retime#branch vdd_div8#branch
+save vop von fb vdd vcc_div1#branch vcc_div2#branch vcc_conv#branch vdd_conv#branch vdd_retime#branch
++ vdd_div8#branch
 set steps = 0
 
 * highest band, vctrl at vdd
@@ -146,7 +150,9 @@ if high_only = 1
 end
 
 * lowest band, vctrl at 0, with the sweep on the second chain
+alterparam sweep = 1
 reset
+save vop von fb vdd mp mn m1p m1n m2p m2n mclk25 xmdiv8.q1 xmdiv8.q2 mfb
 alter vbit0 dc = $vlogic
 alter vbit1 dc = $vlogic
 alter vbit2 dc = $vlogic
