@@ -1,4 +1,5 @@
 import importlib.util
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -64,12 +65,25 @@ def write_hbt(path, collector="c7", emitter="e7", peak=1.2, stop=5e-9):
     np.savetxt(path, np.column_stack(columns))
 
 
+# a whole bench's files take seconds to write, so each set is written once and copied
+TEMPLATES = {}
+
+
+@pytest.fixture(autouse=True, scope="module")
+def template_folder(tmp_path_factory):
+    TEMPLATES["folder"] = tmp_path_factory.mktemp("osc_benches")
+
+
 def write_bench(folder, peak=1.0, vce=1.2):
-    for band in range(8):
-        write_band(folder, band)
-    write_stress(folder, peak)
-    for name, _ in osc_post.HBT_CASES:
-        write_hbt(folder / name, peak=vce)
+    template = TEMPLATES["folder"] / f"peak{peak}_vce{vce}"
+    if not template.is_dir():
+        template.mkdir()
+        for band in range(8):
+            write_band(template, band)
+        write_stress(template, peak)
+        for name, _ in osc_post.HBT_CASES:
+            write_hbt(template / name, peak=vce)
+    shutil.copytree(template, folder, dirs_exist_ok=True)
 
 
 def run_post(folder):
