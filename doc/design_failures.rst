@@ -962,3 +962,12 @@ Varactor gate taps that followed the channels
    0.9 mV through the varactors' gate capacitance, and gave it back over their ladders' 40 to 360 ns.
    Each tap now holds 2 pF instead of 1 pF, and the gap is 2.5, 3.0 and 0.7 % at tt, ss and ff (model
    bench, schematic, clean-clone check of 1c318c6).
+
+Run time
+--------
+
+KLU in the first_edge deck
+   With KLU the first_edge deck's oscillator crossed its 20th and 50th rising edges about 99 ps later
+   than with the default solver at tt (scratch run of the deck's first 6 ns on 27ee9a9), which would
+   move every restart's offset, for 18 % less CPU time, and at ff it found no operating point (gmin and
+   source stepping failed). The deck keeps the default solver.

@@ -358,20 +358,23 @@ Steps and seconds of each deck at tt in the clean-clone check named under Result
 with the other benches of the check running beside it. ngspice runs one thread a deck, so each figure is
 close to its CPU time. Seconds of a deck are the time between its first and last file in its run folder;
 those of the loop and model benches' own decks are the CPU times that the benches print. The osc,
-tuning and standby decks run without KLU (see Buffer layout).
+tuning and standby decks run without KLU (see Buffer layout). The pump, divider and first_edge decks
+were changed after that check, and their rows give scratch runs (`signoff sim` of the one bench at one
+corner, on two cores, with other simulations on the machine) of the changed deck against the deck
+before the change, run side by side.
 
 | Deck | Time steps | Seconds |
 |---|---|---|
 | benches/osc.sp, eight bands at seven held levels, band ends run on for stress | 70,030 | 341 (354 at ss, 476 at ff, 383 at ss and -40 C) |
-| benches/pump.sp, one mismatch sample, three vctrl points | not recorded | 13 to 17 (60 samples, about 900 in all) |
+| benches/pump.sp, one mismatch sample, three vctrl points | not recorded | 13 at tt against 17 before 6336db1 (two samples each) |
 | benches/pump_current.sp | not recorded | 6 to 7 |
 | benches/near.sp, 15 offsets | not recorded | 24 (27 at ss, 28 at ff, 23 at ff, 125 C and 1.14 V) |
 | benches/buffer.sp | not recorded | 2 |
 | benches/standby.sp, standby, wake, entry and 1.0 us after it | 23,897 | 500 (337 at ss, 937 at ff) |
 | benches/wake.sp, two starting levels | 865 | 10 to 13 |
-| benches/divider.sp, both end bands and the swept copy | 15,579 | 254 (245 at ss, 432 at ff) |
-| benches/divider.sp, the highest band alone, a cold mismatch sample | 7,242 | 140 and 150 at ss and -40 C (clean-clone check of d5e9b96) |
-| benches/first_edge.sp, three restarts | 13,759 | 344 (179 at ss, 645 at ff, 211 and 191 for the two ss reference rows) |
+| benches/divider.sp, both end bands, the swept copy in the lowest-band run only | 15,580 at ff | 375 at ff against 411 before cb2f992 |
+| benches/divider.sp, the highest band alone, a cold mismatch sample | 7,235 | 130 and 125 at ff and -40 C against 176 and 151 before cb2f992 |
+| benches/first_edge.sp, three restarts in one run | 17,233 at ff | 573 at ff against 619 and 20,385 steps before b35a8fc |
 | benches/bias.sp and benches/band_step.sp | not recorded | 11 to 16 and 7 |
 | benches/tuning.sp, band search in the loop bench | 5,856 | 30 (33 at ss, 40 at ff) |
 | benches/tuning.sp, one band at seven levels | 4,405 | 22 (24 at ss, 30 at ff) |
@@ -383,6 +386,23 @@ tuning and standby decks run without KLU (see Buffer layout).
 
 A loop bench takes 673 to 929 s at one corner and a model bench 347 to 437 s. The filter fault moves the
 nominal bandwidth row, which the model judges at tt alone, so it runs one model bench.
+
+The standby deck takes about 1.9 times its tt time at ff. From the oscillator's start to the fall of
+prech its steps average 1.8 ps at ff against 2.7 ps at tt, because the varactor taps (vt, cg and fd)
+carry about twice the oscillator's ripple while the pump's amplifier holds vctrl, and each step takes
+about 1.45 times as long at -40 C. After the release both corners step alike.
+
+The changes made after the check of 27ee9a9 keep every figure that a row, the model or a table here
+reads, to within numerical noise. The pump deck no longer runs the held-switch currents, which nothing
+read (the pump current rows come from the pump_current deck). The first_edge deck moves its later
+launches within its one run instead of repeating the first 6 ns. The divider deck places the swept copy
+of the chain for the lowest-band run only. The loop and model benches run each block deck once, and no
+longer run the vctrl load deck, whose capacitance the impedance deck replaced. In scratch pairs the model
+bench took 553 s at ff against 569 s before, and the loop bench 767 s at ss against 774 s.
+Over a whole check the changes save an estimated 500 to 650 CPU s: about 220 s in the pump deck's 60
+samples and the seven pump runs of the loop and model benches, 120 to 240 s in the five first_edge
+runs, whose steps fell by 15 %, about 150 s in the five divider runs, and some 25 s of block decks and
+tests.
 
 The clean-clone check of f4b3173 took 34.3 minutes of wall time and 3.23 CPU hours (11,591 s user and
 51 s system time of .ci/run): pytest 77 s, the specification's rows 1,571 s and the three faults 377 s.
