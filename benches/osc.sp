@@ -39,6 +39,10 @@ ikick lb la pulse(0 0.5m 10p 10p 10p 100p 1)
 * no klu: with the extracted buffer beside the oscillator it lost operating points at ss and ff
 * (every one at ff), where the default solver finds them all; klu took about 0.6 of the cpu time
 
+* ends_only = 1 runs each band's two ends to 1.4 ns alone, for the rows that read only the band edges
+.param ends_only=0
+.csparam ends_only={ends_only}
+
 .control
 save vcc#branch vcc vctrl xvco.vt xvco.vf xvco.nd xvco.fd xvco.cg xvco.kd xvco.u0a xvco.u0b xvco.u1a xvco.u1b xvco.u2a xvco.u2b xvco.u3a xvco.u3b xvco.d0a xvco.d0b xvco.d1a xvco.d1b xvco.d2a xvco.d2b xvco.x0a xvco.x0b xvco.g0 xvco.x1a xvco.x1b xvco.g1 xvco.x2a xvco.x2b xvco.g2 xvco.n0 xvco.n1 xvco.n2 xvco.bi0 xvco.bi1 xvco.bi2 xvco.off0 xvco.off1 xvco.off2 vbank vbg xvco.eg vdd xvco.ts xvco.s4 xvco.s9 xvco.s10 xvco.s11 xvco.m11 xvco.s12 xvco.m12 xvco.s7 xvco.s8 la lb xvco.e ivco xvco.e4 xvco.pm xvco.e9 xvco.dm xvco.e10 xvco.te xvco.e11 xvco.e12 outp outn xvco.c7 xvco.c8 xvco.e7 xvco.e8
 op
@@ -52,8 +56,12 @@ set steps = 0
 * start-up lifts vce for about 3 ns
 * reset before each run, since carried-over state once stopped an ff band on a too-small time step, and
 * alter after it, since reset undoes every alter
+set levels = ( 300 390 480 570 660 750 840 )
+if ends_only = 1
+  set levels = ( 300 840 )
+end
 foreach code 0 1 2 3 4 5 6 7
-  foreach level 300 390 480 570 660 750 840
+  foreach level $levels
     reset
     let b2 = floor($code/4)
     let b1 = floor(($code - 4*b2)/2)
@@ -67,11 +75,13 @@ foreach code 0 1 2 3 4 5 6 7
     let vlevel = $level/1000
     alter vctl dc = $&vlevel
     set stop = 1.4n
-    if $level = 300
-      set stop = 4n
-    end
-    if $level = 840
-      set stop = 4n
+    if ends_only = 0
+      if $level = 300
+        set stop = 4n
+      end
+      if $level = 840
+        set stop = 4n
+      end
     end
     tran 2p $stop 0 2p
     let vdiff = v(la) - v(lb)
@@ -88,6 +98,13 @@ foreach code 0 1 2 3 4 5 6 7
     destroy all
   end
 end
+
+if ends_only = 1
+  echo "ends" > osc_runs.txt
+  echo "tran_steps = $steps"
+  quit
+end
+echo "all" > osc_runs.txt
 
 * lv stress at the vctrl extremes with every bank switch on and off
 foreach vc 0 1

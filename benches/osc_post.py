@@ -82,6 +82,27 @@ def swings(path):
     return tank, output
 
 
+def runs_made(path):
+    words = Path(path).read_text().split()
+    if words not in (["all"], ["ends"]):
+        raise MeasureError(f"{path}: unknown runs {' '.join(words) or '(none)'}")
+    return words[0]
+
+
+def band_edges(band):
+    return np.array([held_frequency(f"band{band}_{round(level * 1000)}.txt") for level in (VCTRL_LOW, VCTRL_HIGH)])
+
+
+def print_range(curves):
+    f_min = min(c.min() for c in curves)
+    f_max = max(c.max() for c in curves)
+    print(f"f_min_ghz = {f_min / 1e9:.4f}")
+    print(f"f_max_ghz = {f_max / 1e9:.4f}")
+    print(f"overlap_pct = {overlap_pct(curves):.1f}")
+    print(f"margin_low_pct = {100 * (RANGE_LOW_HZ - f_min) / RANGE_LOW_HZ:.2f}")
+    print(f"margin_high_pct = {100 * (f_max - RANGE_HIGH_HZ) / RANGE_HIGH_HZ:.2f}")
+
+
 def tuning_curve(band):
     levels = np.array(LEVELS)
     freqs = np.array([held_frequency(f"band{band}_{round(level * 1000)}.txt") for level in levels])
@@ -134,6 +155,10 @@ def hbt_vce(path, settle):
 def main():
     # the run folder: an argument, else the sign-off tool's folder, else here
     os.chdir(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    if runs_made("osc_runs.txt") == "ends":
+        print_range([band_edges(band) for band in BANDS])
+        return
+
     rows, curves, gains, means, tanks, outputs = [], [], [], [], [], []
     for band in BANDS:
         centres, freqs, tank, output = tuning_curve(band)
@@ -148,21 +173,15 @@ def main():
 
     stress = max(lv_stress(name) for name in STRESS_CASES)
     vce = max(hbt_vce(name, settle)[0] for name, settle in HBT_CASES)
-    f_min = min(c.min() for c in curves)
-    f_max = max(c.max() for c in curves)
 
     with open("osc_tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "freq_hz"])
         writer.writerows(rows)
 
-    print(f"f_min_ghz = {f_min / 1e9:.4f}")
-    print(f"f_max_ghz = {f_max / 1e9:.4f}")
-    print(f"overlap_pct = {overlap_pct(curves):.1f}")
+    print_range(curves)
     print(f"lv_stress_v = {stress:.4f}")
     print(f"hbt_vce_v = {vce:.3f}")
-    print(f"margin_low_pct = {100 * (RANGE_LOW_HZ - f_min) / RANGE_LOW_HZ:.2f}")
-    print(f"margin_high_pct = {100 * (f_max - RANGE_HIGH_HZ) / RANGE_HIGH_HZ:.2f}")
     print(f"kvco_max_mhz_per_v = {max(gains):.0f}")
     print(f"kvco_mean_mhz_per_v = {np.mean(means):.0f}")
     print(f"tank_swing_min_v = {min(tanks):.3f}")

@@ -84,6 +84,15 @@ def write_bench(folder, peak=1.0, vce=1.2):
         for name, _ in osc_post.HBT_CASES:
             write_hbt(template / name, peak=vce)
     shutil.copytree(template, folder, dirs_exist_ok=True)
+    (folder / "osc_runs.txt").write_text("all\n")
+
+
+def write_ends(folder):
+    for band in range(8):
+        for level in (0.30, 0.84):
+            freq = band_centre_hz(band) + GAIN_HZ_PER_V * (level - 0.57)
+            write_level(folder / f"band{band}_{round(level * 1000)}.txt", freq, 1.4e-9)
+    (folder / "osc_runs.txt").write_text("ends\n")
 
 
 def run_post(folder):
@@ -251,4 +260,32 @@ def test_missing_hbt_file_fails(tmp_path):
 def test_short_hbt_file_fails(tmp_path):
     write_bench(tmp_path)
     np.savetxt(tmp_path / "hbt_band4_300.txt", np.zeros((5, 6)))
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_ends_only_gives_the_range_and_overlap(tmp_path):
+    write_ends(tmp_path)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["f_max_ghz"] == pytest.approx((band_centre_hz(0) + GAIN_HZ_PER_V * 0.27) / 1e9, abs=2e-4)
+    assert result["f_min_ghz"] == pytest.approx((band_centre_hz(7) - GAIN_HZ_PER_V * 0.27) / 1e9, abs=2e-4)
+    assert result["overlap_pct"] == pytest.approx(100 * 20 / 250, abs=0.5)
+    assert "kvco_max_mhz_per_v" not in result
+    assert "hbt_vce_v" not in result
+
+
+def test_ends_only_missing_end_fails(tmp_path):
+    write_ends(tmp_path)
+    (tmp_path / "band4_840.txt").unlink()
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "band4_840" in done.stderr
+
+
+def test_unknown_or_missing_run_record_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "osc_runs.txt").write_text("some\n")
+    assert run_post(tmp_path).returncode != 0
+    (tmp_path / "osc_runs.txt").unlink()
     assert run_post(tmp_path).returncode != 0
