@@ -1,11 +1,15 @@
 import os
+import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from opal import logic_netlist, logic_state, spice  # noqa: E402
+from opal.logic_netlist import LogicNetlistError  # noqa: E402
 from opal.measure import MeasureError, crossings, held_peak  # noqa: E402
 from opal.netlist import NetlistError, devices, lv_devices, parse_subcircuits  # noqa: E402
 
@@ -21,6 +25,17 @@ HBT_MODELS = {"npn13G2", "npn13g2"}
 POWER_PERIODS = 4
 SUPPLIES = ("vdd", "vcc")
 
+# the logic's share, from its routed netlist
+LOGIC_NETLIST = ROOT / "build" / "flow" / "opal_logic.v"
+LOGIC_DECK = ROOT / "benches" / "standby_logic.sp"
+LOGIC_RAW = "standby_logic.raw"
+LEAKAGE_RAW = "standby_leakage.raw"
+# four logic cycles of the reference divided by 4
+LOGIC_PERIODS = 16
+ANALOG_INPUTS = ("fb", "near", "vlo", "vhi")
+# an input or a held net may sit this share of vdd from its rail
+RAIL_MARGIN = 0.1
+
 # each phase starts at the first edge of its logic outputs
 ENABLES = ("vco_en", "div_en", "cp_en", "vwin_en", "restart")
 PHASES = (
@@ -32,7 +47,7 @@ PHASES = (
 )
 
 
-def read_raw(path):
+def raw_table(path):
     try:
         blob = Path(path).read_bytes()
     except OSError as error:
@@ -55,19 +70,33 @@ def read_raw(path):
     except (KeyError, ValueError, IndexError) as error:
         raise MeasureError(f"{path}: garbled header ({error})") from error
     body = blob[marker + len(b"Binary:\n"):]
-    if len(body) < 8 * count * points or points < 2:
+    if len(body) < 8 * count * points or points < 1:
         raise MeasureError(f"{path}: {len(body)} bytes for {points} points of {count} variables")
     data = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
-    if names[0] != "time" or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: no rising time scale")
     columns = {}
     for name, column in zip(names, data.T):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         columns[name] = column
+    return names, columns
+
+
+def read_raw(path):
+    names, columns = raw_table(path)
+    time = columns[names[0]]
+    if names[0] != "time" or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: no rising time scale")
     return columns
+
+
+def read_point(path):
+    # an operating point's values
+    _, columns = raw_table(path)
+    if any(column.size != 1 for column in columns.values()):
+        raise MeasureError(f"{path}: not a single operating point")
+    return {name: float(column[0]) for name, column in columns.items()}
 
 
 def top_text(cells_text):
@@ -209,6 +238,132 @@ def supply_power(columns, start, stop):
     return powers
 
 
+def corner_header(run_text, vdd):
+    # the corner's models and parameters, as signoff wrote them ahead of the cells in run.sp
+    lines = run_text.splitlines()
+    cut = next((k for k, line in enumerate(lines) if line.split()[:2] == [".include", "cells.spice"]), None)
+    if cut is None:
+        raise MeasureError("run.sp: no .include cells.spice after the corner's lines")
+    header = lines[:cut]
+    if not any(line.lower().startswith(".lib ") for line in header):
+        raise MeasureError("run.sp: no model library ahead of the cells")
+    found = [re.fullmatch(r"\.param\s+vdd\s*=\s*(\S+)", line.strip(), re.I) for line in header]
+    values = [float(match.group(1)) for match in found if match]
+    if len(values) != 1 or abs(values[0] - vdd) > 1e-6:
+        raise MeasureError(f"run.sp: vdd {values} against the corner's {vdd} V")
+    return "\n".join(header) + "\n"
+
+
+def input_levels(columns, start, stop, vdd):
+    # the analog blocks' outputs to the logic, each still and at a rail over the window
+    levels = {}
+    time = columns["time"]
+    inside = (time >= start) & (time <= stop)
+    for name in ANALOG_INPUTS:
+        wave = node_wave(columns, name)
+        if np.ptp(wave[inside]) > RAIL_MARGIN * vdd:
+            raise MeasureError(f"{name} moves {np.ptp(wave[inside]):.3f} V in standby")
+        level = window_average(time, wave, start, stop)
+        if RAIL_MARGIN * vdd < level < (1 - RAIL_MARGIN) * vdd:
+            raise MeasureError(f"{name} sits at {level:.3f} V in standby, away from both rails")
+        levels[name] = level
+    return levels
+
+
+def logic_power(columns, point, counts, vdd, periods=LOGIC_PERIODS):
+    # mean power of the placed cells over the last whole logic cycles and the held cells' leakage, in W
+    time = columns["time"]
+    if "clk_ref" not in columns or "i(vlogic)" not in columns:
+        raise MeasureError("no clk_ref or i(vlogic) in the logic run")
+    start, stop = reference_periods(time, columns["clk_ref"], vdd, periods, time[0], time[-1])
+    placed = window_average(time, -columns["i(vlogic)"], start, stop) * vdd
+    held = 0.0
+    for k, count in enumerate(counts):
+        current = f"i(vleak{k})"
+        if current not in point:
+            raise MeasureError(f"no {current} in the held cells' operating point")
+        held -= count * point[current] * vdd
+    return placed, held, (start, stop)
+
+
+def check_held(columns, expected, start, stop, vdd, periods=LOGIC_PERIODS):
+    # every net keeps the gate-level run's level, and a flop or latch output rises as often as it did there;
+    # a gate's moving output may glitch where two inputs move together, so its edges are not counted
+    time = columns["time"]
+    inside = (time >= start) & (time <= stop)
+    for node, (level, rises_per_cycle, stored) in sorted(expected.items()):
+        wave = node_wave(columns, f"xlogic.{node}")
+        if rises_per_cycle == 0:
+            distance = np.max(np.abs(wave[inside] - level * vdd))
+            if distance > RAIL_MARGIN * vdd:
+                raise MeasureError(f"{node} leaves its level {level} by {distance:.3f} V: the logic left ASLEEP")
+        elif stored:
+            rises = crossings(time, wave, vdd / 2, "rise")
+            count = int(np.count_nonzero((rises > start) & (rises <= stop)))
+            wanted = rises_per_cycle * periods / 4
+            if count != wanted:
+                raise MeasureError(f"{node} rises {count} times in {periods // 4} logic cycles, "
+                                   f"{wanted:g} in the gate-level run")
+
+
+def logic_share(folder, levels, vdd, netlist=None):
+    # the control logic's standby power from its routed netlist, in W, with its parts
+    netlist = Path(netlist or LOGIC_NETLIST)
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist} is missing: the logic's share needs its routed netlist")
+    header = corner_header((folder / "run.sp").read_text(), vdd)
+    design = logic_netlist.load(netlist.read_text())
+    work = folder / "logic"
+    bits = {name: int(level > vdd / 2) for name, level in levels.items()}
+    state = logic_state.run(design, netlist, work, bits)
+    held_levels = logic_state.node_levels(design, state)
+    active = logic_state.active_cells(design, state)
+    subckt = design.subckt(active, held_levels, "opal_logic_active")
+    stored = {instance: value for instance, (value, _) in state["cells"].items()}
+    groups = design.leakage_cells(active, held_levels, stored)
+
+    presets = []
+    for cell, instance, _ in design.cells:
+        if instance in active and cell in logic_netlist.STORAGE:
+            presets += logic_netlist.storage_presets(f"xlogic.{design.instances[instance]}", cell, stored[instance], vdd)
+    stored_nodes = {dict(design.placed[instance])["Q"] for instance, cell, _ in logic_state.sequential(design)
+                    if instance in active}
+    expected = {}
+    for label, node in design.net_nodes().items():
+        if node in subckt["nodes"] and node not in expected:
+            level, changes = state["nets"][label]
+            expected[node] = (level, changes / 2 / logic_state.COUNT_CYCLES, node in stored_nodes)
+    saves = [f"v(xlogic.{node})" for node in sorted(expected)] + [f"i(vleak{k})" for k in range(len(groups))]
+
+    values = {"CELLS": logic_netlist.kit_spice(), "PORTS": " ".join(subckt["ports"]), "SAVES": " ".join(saves)}
+    for key, name, text in (("HEADER", "header.spice", header), ("NETLIST", "opal_logic_active.spice", subckt["text"]),
+                            ("PRESET", "asleep.ic", "\n".join(presets) + "\n")):
+        (work / name).write_text(text)
+        values[key] = (work / name).resolve()
+    leakage = ["held cells of the control logic, one of each group on its own supply",
+               f".include {values['HEADER']}", f".include {values['CELLS']}", "vss vss 0 0",
+               design.leakage_text(groups, vdd) + ".end"]
+    (work / "leakage.sp").write_text("\n".join(leakage) + "\n")
+    values["LEAKAGE"] = (work / "leakage.sp").resolve()
+    for name in ANALOG_INPUTS:
+        values[name.upper()] = f"{levels[name]:.4f}"
+    deck = spice.fill(LOGIC_DECK.read_text(), values)
+    run_folder, cpu = spice.run("logic", deck, SimpleNamespace(folder=folder))
+
+    columns = read_raw(run_folder / LOGIC_RAW)
+    point = read_point(run_folder / LEAKAGE_RAW)
+    placed, held, (start, stop) = logic_power(columns, point, [count for _, count in groups], vdd)
+    check_held(columns, expected, start, stop, vdd)
+    outputs = {instance: logic_netlist.bit_name(pins["Q"]) for _, instance, pins in design.cells
+               if pins.get("Q") is not None and pins["Q"][0] == "net"}
+    clocked = sorted(outputs.get(instance, instance) for instance, (_, edges) in state["cells"].items() if edges)
+    print(f"logic: {len(active)} cells placed of {len(design.cells)}, {len(groups)} groups of held cells; "
+          f"flops and latches clocked in ASLEEP, by output: {', '.join(clocked)}")
+    print(f"logic deck: {len(columns['time'])} steps in {cpu:.1f} CPU s, averaged from {start * 1e9:.3f} "
+          f"to {stop * 1e9:.3f} ns")
+    return placed + held, placed, held
+
+
 def save_lines(nodes, width=110):
     lines = []
     for node in nodes:
@@ -256,12 +411,25 @@ def main():
     entry = dict(starts)["entry"]
     before_wake = reference_periods(time, columns["ref"], vdd, POWER_PERIODS, time[0], dict(starts)["precharge"])
     settled = reference_periods(time, columns["ref"], vdd, POWER_PERIODS, entry, time[-1])
+    levels = input_levels(columns, *settled, vdd)
+    early = input_levels(columns, *before_wake, vdd)
+    changed = [name for name in ANALOG_INPUTS if (early[name] > vdd / 2) != (levels[name] > vdd / 2)]
+    if changed:
+        raise MeasureError(f"{', '.join(changed)} differ before the wake and after the entry")
+    print("logic inputs in standby: " + ", ".join(f"{name} {levels[name]:.4f} V" for name in ANALOG_INPUTS))
+    logic, placed, held = logic_share(Path.cwd(), levels, vdd)
+    print(f"logic_power_mw = {logic * 1e3:.5f}")
+    print(f"logic_placed_uw = {placed * 1e6:.3f}")
+    print(f"logic_leakage_uw = {held * 1e6:.4f}")
     for suffix, (start, stop) in (("_before_wake", before_wake), ("", settled)):
         powers = supply_power(columns, start, stop)
         for supply in SUPPLIES:
             print(f"{supply}_power{suffix}_mw = {powers[supply]:.5f}")
-        print(f"power{suffix}_mw = {sum(powers.values()):.5f}")
-        print(f"standby power{suffix.replace('_', ' ')} averaged from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+        analog = sum(powers.values())
+        print(f"power_analog{suffix}_mw = {analog:.5f}")
+        print(f"power{suffix}_mw = {analog + logic * 1e3:.5f}")
+        print(f"standby power{suffix.replace('_', ' ')} averaged from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
+              f"the logic's share from its own deck")
 
     # hbt collector-emitter voltage
     for name, (start, stop) in (("entry", (entry, time[-1])), ("settled", settled), ("before_wake", before_wake)):
@@ -285,6 +453,7 @@ if __name__ == "__main__":
             sys.stdout.write(SAVES_NOTE + save_lines(saved_nodes(schematic_cells())))
         else:
             main()
-    except (MeasureError, NetlistError, OSError, KeyError, ValueError) as error:
+    except (MeasureError, NetlistError, LogicNetlistError, spice.SimulationError, OSError, KeyError,
+            ValueError) as error:
         print(f"standby_post: {error}", file=sys.stderr)
         sys.exit(1)
