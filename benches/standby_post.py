@@ -85,8 +85,7 @@ def raw_table(path):
 
 def read_raw(path):
     names, columns = raw_table(path)
-    time = columns[names[0]]
-    if names[0] != "time" or time.size < 2 or np.any(np.diff(time) <= 0):
+    if names[0] != "time" or columns["time"].size < 2 or np.any(np.diff(columns["time"]) <= 0):
         raise MeasureError(f"{path}: no rising time scale")
     return columns
 
@@ -374,8 +373,8 @@ def save_lines(nodes, width=110):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    os.chdir(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+def main(arguments):
+    os.chdir(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     cells_text = Path("cells.spice").read_text()
     devices = netlist_devices(cells_text)
     hbts = hbt_devices(cells_text)
@@ -447,13 +446,18 @@ def schematic_cells():
     return "\n".join(path.read_text() for path in paths)
 
 
-if __name__ == "__main__":
+def entry(arguments):
     try:
-        if sys.argv[1:] == ["--saves"]:
+        if arguments == ["--saves"]:
             sys.stdout.write(SAVES_NOTE + save_lines(saved_nodes(schematic_cells())))
         else:
-            main()
+            main(arguments)
     except (MeasureError, NetlistError, LogicNetlistError, spice.SimulationError, OSError, KeyError,
             ValueError) as error:
         print(f"standby_post: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(entry(sys.argv[1:]))

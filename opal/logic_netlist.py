@@ -155,7 +155,7 @@ def read_netlist(text):
         reader.take("(")
         while reader.peek() != ")":
             order.append(reader.take(kind="name"))
-            if reader.peek() == ",":
+            if reader.peek() != ")":
                 reader.take(",")
         reader.take(")")
     reader.take(";")
@@ -207,7 +207,7 @@ def read_netlist(text):
                 if len(bits) > 1:
                     raise LogicNetlistError(f"{name}: {len(bits)} bits on pin {pin}")
                 pins[pin] = bits[0] if bits else None
-                if reader.peek() == ",":
+                if reader.peek() != ")":
                     reader.take(",")
             reader.take(")")
             reader.take(";")
@@ -334,6 +334,8 @@ class Design:
         self.names = {}
         self.ports = []
         self.aliases = []
+        for rail in ("vdd", "vss"):
+            self.names[self.find(("rail", rail))] = rail
         for bit, direction in port_bits(module):
             name = spice_name(bit_name(bit).replace("[", "_").replace("]", ""), self.taken)
             self.ports.append((name, direction))
@@ -342,12 +344,6 @@ class Design:
                 self.aliases.append((name, self.names[root]))
             else:
                 self.names[root] = name
-        for rail in ("vdd", "vss"):
-            root = self.find(("rail", rail))
-            if root in self.names:
-                self.aliases.append((self.names[root], rail))
-            else:
-                self.names[root] = rail
         instance_names = set()
         self.instances = {instance: "x" + spice_name(instance, instance_names) for _, instance, _ in self.cells}
         self.placed = {instance: self.pin_nodes(cell, instance, pins) for cell, instance, pins in self.cells}

@@ -1,11 +1,11 @@
 import importlib.util
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from opal import spice
+from opal.logic_netlist import LogicNetlistError
 from opal.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -348,6 +348,7 @@ def run_case(folder, stop=100e-9):
         "i(vdd)": -np.where(time < 20e-9, 100e-6, np.where(time < 70e-9, 1e-3, 200e-6)),
         "i(vcc)": np.full_like(time, -40e-6),
         # xq1 2.0 V before the wake, 1.9 V just after the entry and 1.5 V at the end; xq2 1.5 V, then 1.7 V
+        "near": np.zeros_like(time), "vlo": np.zeros_like(time), "vhi": np.full_like(time, 1.2),
         "xtop.la": np.select([time < 20e-9, time < 60e-9, time < 64e-9], [2.0, 1.2, 1.9], 1.5),
         "xtop.xvco.e": np.zeros_like(time),
         "xtop.vop": 1.0 - 0.2 * (time > 60e-9),
@@ -358,8 +359,19 @@ def run_case(folder, stop=100e-9):
     write_raw(folder / "standby.raw", columns)
 
 
-def run_post(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+def run_post(folder, monkeypatch, capsys, logic=(50e-6, 49.5e-6, 0.5e-6)):
+    # the logic's own deck is replaced by its figures in W: total, placed cells and held cells
+    def logic_share(run_folder, levels, vdd):
+        assert levels == pytest.approx({"fb": 0.0, "near": 0.0, "vlo": 0.0, "vhi": 1.2})
+        if isinstance(logic, Exception):
+            raise logic
+        return logic
+
+    monkeypatch.setattr(standby_post, "logic_share", logic_share)
+    monkeypatch.chdir(folder)
+    code = standby_post.entry([str(folder)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
 
 
 def printed(stdout):
@@ -367,35 +379,183 @@ def printed(stdout):
             (line.partition("=") for line in stdout.splitlines() if "=" in line)}
 
 
-def test_run_prints_standby_power_before_the_wake_and_at_the_end(tmp_path):
+def test_run_prints_standby_power_before_the_wake_and_at_the_end(tmp_path, monkeypatch, capsys):
     run_case(tmp_path)
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = printed(result.stdout)
+    code, out, err = run_post(tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    figures = printed(out)
     assert figures["vdd_power_before_wake_mw"] == pytest.approx(0.12, rel=1e-4)
     assert figures["vdd_power_mw"] == pytest.approx(0.24, rel=1e-4)
     assert figures["vcc_power_before_wake_mw"] == pytest.approx(0.1, rel=1e-4)
     assert figures["vcc_power_mw"] == pytest.approx(0.1, rel=1e-4)
-    assert figures["power_before_wake_mw"] == pytest.approx(0.22, rel=1e-4)
-    assert figures["power_mw"] == pytest.approx(0.34, rel=1e-4)
-    assert "standby power averaged from 86.40" in result.stdout
+    assert figures["power_analog_before_wake_mw"] == pytest.approx(0.22, rel=1e-4)
+    assert figures["power_analog_mw"] == pytest.approx(0.34, rel=1e-4)
+    assert "standby power averaged from 86.40" in out
 
 
-def test_run_prints_hbt_vce_and_its_device(tmp_path):
+def test_run_adds_the_logic_share(tmp_path, monkeypatch, capsys):
     run_case(tmp_path)
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = printed(result.stdout)
+    code, out, err = run_post(tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    figures = printed(out)
+    assert figures["logic_power_mw"] == pytest.approx(0.05)
+    assert figures["logic_placed_uw"] == pytest.approx(49.5)
+    assert figures["logic_leakage_uw"] == pytest.approx(0.5)
+    assert figures["power_before_wake_mw"] == pytest.approx(0.27, rel=1e-4)
+    assert figures["power_mw"] == pytest.approx(0.39, rel=1e-4)
+
+
+def test_run_prints_hbt_vce_and_its_device(tmp_path, monkeypatch, capsys):
+    run_case(tmp_path)
+    code, out, err = run_post(tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    figures = printed(out)
     assert figures["hbt_vce_entry_v"] == pytest.approx(1.9)
     assert figures["hbt_vce_settled_v"] == pytest.approx(1.7)
     assert figures["hbt_vce_before_wake_v"] == pytest.approx(2.0)
-    assert "hbt vce entry 1.9000 V at xtop.xvco.xq1" in result.stdout
-    assert "hbt vce settled 1.7000 V at xtop.xvco.xq2" in result.stdout
+    assert "hbt vce entry 1.9000 V at xtop.xvco.xq1" in out
+    assert "hbt vce settled 1.7000 V at xtop.xvco.xq2" in out
 
 
-def test_run_too_short_after_the_entry_fails(tmp_path):
+def test_run_too_short_after_the_entry_fails(tmp_path, monkeypatch, capsys):
     run_case(tmp_path, stop=70e-9)
-    result = run_post(tmp_path)
-    assert result.returncode == 1
-    assert "reference edges" in result.stderr
-    assert "power_mw" not in result.stdout
+    code, out, err = run_post(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "reference edges" in err
+    assert "power_mw" not in out
+
+
+@pytest.mark.parametrize("failure, message", [
+    (spice.SimulationError("logic: exit code 1"), "logic: exit code 1"),
+    (MeasureError("no i(vleak3) in the held cells' operating point"), "vleak3"),
+    (LogicNetlistError("iverilog failed"), "iverilog"),
+])
+def test_a_failed_logic_run_fails_the_post(tmp_path, monkeypatch, capsys, failure, message):
+    run_case(tmp_path)
+    code, out, err = run_post(tmp_path, monkeypatch, capsys, logic=failure)
+    assert code == 1
+    assert message in err
+    assert "power_mw" not in out
+
+
+def test_a_missing_logic_netlist_fails_the_post(tmp_path, monkeypatch, capsys):
+    run_case(tmp_path)
+    (tmp_path / "run.sp").write_text(RUN_HEADER)
+    monkeypatch.setattr(standby_post, "LOGIC_NETLIST", tmp_path / "flow" / "opal_logic.v")
+    monkeypatch.chdir(tmp_path)
+    code = standby_post.entry([str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert "opal_logic.v is missing" in captured.err
+    assert "power_mw" not in captured.out
+
+
+@pytest.mark.parametrize("name, wave, message", [
+    ("near", None, "no waveform for near"),
+    ("vlo", 0.6, "away from both rails"),
+    ("fb", "moving", "fb moves"),
+])
+def test_logic_inputs_must_hold_a_rail(tmp_path, monkeypatch, capsys, name, wave, message):
+    run_case(tmp_path)
+    columns = standby_post.read_raw(tmp_path / "standby.raw")
+    time = columns["time"]
+    if wave is None:
+        del columns[name]
+    elif wave == "moving":
+        columns[name] = np.where((time % 3.2e-9) < 1.6e-9, 1.2, 0.0)
+    else:
+        columns[name] = np.full_like(time, wave)
+    write_raw(tmp_path / "standby.raw", columns)
+    code, out, err = run_post(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert message in err
+
+
+def test_logic_inputs_must_match_before_the_wake(tmp_path, monkeypatch, capsys):
+    run_case(tmp_path)
+    columns = standby_post.read_raw(tmp_path / "standby.raw")
+    columns["near"] = np.where(columns["time"] < 20e-9, 1.2, 0.0)
+    write_raw(tmp_path / "standby.raw", columns)
+    code, out, err = run_post(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "near differ" in err
+
+
+# the logic's share
+
+RUN_HEADER = """* run at tt, 1.2 V, 27 C
+.lib /pdk/models/cornerMOSlv.lib mos_tt
+.option seed=1
+.temp 27
+.param vdd=1.2
+.param vcc=2.5
+.include cells.spice
+vdd vdd 0 {vdd}
+"""
+
+
+def test_corner_header_is_the_part_ahead_of_the_cells():
+    header = standby_post.corner_header(RUN_HEADER, 1.2)
+    assert header.splitlines()[-1] == ".param vcc=2.5"
+    assert ".include cells.spice" not in header
+
+
+@pytest.mark.parametrize("text, vdd, message", [
+    (RUN_HEADER.replace(".include cells.spice", ".include other.spice"), 1.2, "cells.spice"),
+    (RUN_HEADER.replace(".lib", "*.lib"), 1.2, "model library"),
+    (RUN_HEADER, 1.14, "vdd"),
+    (RUN_HEADER.replace(".param vdd=1.2\n", ""), 1.2, "vdd"),
+])
+def test_a_wrong_corner_header_fails(text, vdd, message):
+    with pytest.raises(MeasureError, match=message):
+        standby_post.corner_header(text, vdd)
+
+
+def logic_run(periods=20):
+    time = np.arange(0, periods * 3.2e-9, 5e-12)
+    clock = np.where((time % 3.2e-9) < 1.6e-9, 1.2, 0.0)
+    # 50 uA steady and a 1 mA pulse of 100 ps after each rising reference edge: 81.25 uA on average
+    current = 50e-6 + 1e-3 * ((time % 3.2e-9) < 100e-12)
+    columns = {"time": time, "clk_ref": clock, "vdd": np.full_like(time, 1.2), "i(vlogic)": -current,
+               "xlogic.count": np.where((time % 6.4e-9) < 3.2e-9, 0.0, 1.2), "xlogic.held": np.zeros_like(time)}
+    return columns
+
+
+def test_logic_power_of_a_known_run():
+    columns = logic_run()
+    point = {"i(vleak0)": -1e-9, "i(vleak1)": -2e-9}
+    placed, held, (start, stop) = standby_post.logic_power(columns, point, [3, 5], 1.2)
+    assert stop - start == pytest.approx(16 * 3.2e-9, abs=1e-11)
+    assert placed == pytest.approx(81.25e-6 * 1.2, rel=2e-3)
+    assert held == pytest.approx(13e-9 * 1.2)
+
+
+def test_logic_power_needs_every_group():
+    with pytest.raises(MeasureError, match="vleak1"):
+        standby_post.logic_power(logic_run(), {"i(vleak0)": -1e-9}, [3, 5], 1.2)
+    with pytest.raises(MeasureError, match="reference edges"):
+        standby_post.logic_power(logic_run(periods=10), {}, [], 1.2)
+
+
+def test_held_nets_and_flop_edges_follow_the_gate_level_run():
+    columns = logic_run()
+    placed, held, (start, stop) = standby_post.logic_power(columns, {}, [], 1.2)
+    expected = {"count": (0, 2, True), "held": (0, 0, False)}
+    standby_post.check_held(columns, expected, start, stop, 1.2)
+    with pytest.raises(MeasureError, match="count rises 8 times"):
+        standby_post.check_held(columns, {"count": (0, 1, True)}, start, stop, 1.2)
+    with pytest.raises(MeasureError, match="left ASLEEP"):
+        standby_post.check_held(columns, {"held": (1, 0, False)}, start, stop, 1.2)
+    with pytest.raises(MeasureError, match="no waveform"):
+        standby_post.check_held(columns, {"other": (1, 0, False)}, start, stop, 1.2)
+
+
+def test_operating_point_raw(tmp_path):
+    write_raw(tmp_path / "op.raw", {"v(a)": np.array([0.5]), "i(vleak0)": np.array([-2e-9])})
+    assert standby_post.read_point(tmp_path / "op.raw") == {"a": 0.5, "i(vleak0)": -2e-9}
+    time = np.arange(0, 1e-10, STEP_S)
+    write_raw(tmp_path / "tran.raw", {"time": time, "v(a)": time})
+    with pytest.raises(MeasureError, match="single operating point"):
+        standby_post.read_point(tmp_path / "tran.raw")
+    with pytest.raises(MeasureError, match="time scale"):
+        standby_post.read_raw(tmp_path / "op.raw")
