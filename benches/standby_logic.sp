@@ -14,8 +14,8 @@ control logic in standby: the routed netlist as the kit's standard cells, held i
 * latches preset to their ASLEEP values and each net that none of its cells drives tied to its level.
 * Every other cell holds still, so it draws only its leakage. Those cells are counted by group, one
 * cell of each cell type, input levels and stored value on its own supply (leakage file), and the post
-* weights each group's current by its count. A run of the whole netlist at tt took about 20 times as
-* long for the same power within 1 %.
+* weights each group's current by its count. The whole netlist in one transient at tt gave the same
+* power within 0.01 % in 2,250 CPU s, against 37 s for this deck.
 
 vlogic vdd 0 {vdd}
 vss vss 0 0

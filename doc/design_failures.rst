@@ -825,6 +825,15 @@ Bias cell in the tuning decks
    tt against its 800 MHz/V row, which stays listed. In the first version the band code was altered
    before ngspice's reset, which undoes every alter, and every band ran as band 0.
 
+Whole logic netlist in one transient
+   The logic's 1,120 cells as 12,204 transistors needed 6.6 minutes of gmin stepping for the operating
+   point, after a singular matrix at a flop's stack node, and 31 minutes for six logic cycles, since
+   every time step evaluates every transistor (2,250 CPU s at tt, stand-in netlist). Started from the
+   gate-level values without an operating point (uic), the logic left ASLEEP at once, raised vco_en
+   and drew 639 uW. The logic deck now holds only the 17 cells whose inputs move in ASLEEP and takes
+   every other cell's leakage from one operating point of each group. It reads 44.71 uW in 37 CPU s,
+   as the whole netlist did.
+
 Divider count and first fb edge
 -------------------------------
 

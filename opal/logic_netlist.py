@@ -25,7 +25,7 @@ def kit_verilog(pdk_root=None):
 
 RAILS = {"VDD": "vdd", "VSS": "vss"}
 
-# storage nodes of the kit's flops and latches, each with the sign of Q
+# storage nodes of the kit's flops and latches: 1 where a node holds Q, 0 where it holds its complement
 STORAGE = {
     "sg13g2_dfrbpq_1": {"net5": 1, "net2": 0, "net4": 1, "net6": 0},
     "sg13g2_dfrbpq_2": {"net5": 1, "net2": 0, "net4": 1, "net6": 0},

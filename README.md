@@ -74,9 +74,9 @@ failing item in signoff/pending and the three planted faults caught.
 | band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.02 %, 70 mV, 1.26 V, 33.6 ns | ff, ss | schematic, band_step deck | met |
 
 The routing and slack rows of the logic wait for its flow, and stand in signoff/pending. The standby
-figure holds the analog blocks only (0.050 mW from vdd and 0.121 mW from vcc at tt, 1.0 us after the
-entry, against 0.170 mW before the wake); the logic's share is added once the logic has been through the
-flow.
+figure above holds the analog blocks only (0.050 mW from vdd and 0.121 mW from vcc at tt, 1.0 us after
+the entry, against 0.170 mW before the wake). The standby bench adds the control logic's share from its
+routed netlist, as described below.
 
 The model judges phase margin with the oscillator's own lag behind vctrl, which the step deck measures
 (63 % of a 20 mV step after 2.75, 3.25 and 2.25 ns at tt, ss and ff) and of which the ripple filter
@@ -126,6 +126,33 @@ node after the release. Its fb edge follows restart by 1.9 to 2.6 ns. It runs 1.
 reads the standby power there: 0.170, 0.151 and 0.210 mW at tt, ss and ff, within 0.3 % of the power
 before the wake. The largest HBT collector-emitter voltage from the entry on is 2.13 to 2.16 V, at the
 first divider's off keeper HBT xqkn (listed as standby_hbt_vce).
+
+The standby bench adds the control logic's share, which its post script takes from a second deck,
+benches/standby_logic.sp, at the bench's own corner and with the corner lines of the bench's own run.
+opal/logic_netlist.py turns the routed netlist, build/flow/opal_logic.v, into a subcircuit of the kit's
+standard cells, and cells without devices (fill) are left out and counted. A gate-level run of the same
+netlist in Icarus with the kit's Verilog models (opal/logic_state.py) takes the logic through reset, a
+lock and an entry by the standby pin into ASLEEP, with fb, near, vlo and vhi held at the levels that the
+standby deck reads in its last logic cycle. In ASLEEP only the two divide-by-4 flops, the reset and
+standby synchronisers and the three clock-gate latches see clock edges. The deck holds every cell with an
+input that moves in ASLEEP as transistors, wired as in the netlist and preset to the gate-level state,
+with an ideal 312.5 MHz reference on clk_ref, and averages vdd's power over four logic cycles after two
+for settling. Every other cell holds still and draws only leakage, which one operating point gives for
+one cell of each cell type, input levels and stored value, weighted by the group's count. With the
+stand-in netlist below, the whole netlist in one transient at tt read the same power within 0.01 % in
+2,250 CPU seconds, against 37 for the deck.
+
+The bench prints the analog figure (power_analog_mw), the logic's share (logic_power_mw, with its leakage
+as logic_leakage_uw) and their sum as power_mw, and the same before the wake. A missing netlist, a failed
+gate-level or SPICE run, an input away from its rail, or a net that leaves its gate-level state fails the
+bench.
+
+The flow's netlist was not yet written for the run below, so a stand-in took its place: the RTL
+synthesised by Yosys (synth -flatten, dfflibmap and abc on the kit's typical Liberty), 1,120 cells with
+205 flops and three latches and no clock tree. A scratch run of the standby bench at tt on commit 7b78e60
+with that stand-in gave a standby power of 0.2149 mW: 0.1702 mW of analog blocks and 0.0447 mW of logic,
+of which 0.2 uW is the leakage of the 1,103 held cells and 44.5 uW is drawn by the 17 moving cells.
+Before the wake the sum is 0.2148 mW. The logic deck took 37 CPU seconds and the standby deck about 620.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -368,6 +395,7 @@ tuning and standby decks run without KLU (see Buffer layout).
 | benches/near.sp, 15 offsets | not recorded | 24 (27 at ss, 28 at ff, 23 at ff, 125 C and 1.14 V) |
 | benches/buffer.sp | not recorded | 2 |
 | benches/standby.sp, standby, wake, entry and 1.0 us after it | 23,897 | 500 (337 at ss, 937 at ff) |
+| benches/standby_logic.sp, the logic's moving cells over six logic cycles and the held cells' operating point | 8,085 | 37 (scratch run, stand-in netlist; 32 at ss and 34 at ff for the deck alone) |
 | benches/wake.sp, two starting levels | 865 | 10 to 13 |
 | benches/divider.sp, both end bands and the swept copy | 15,579 | 254 (245 at ss, 432 at ff) |
 | benches/divider.sp, the highest band alone, a cold mismatch sample | 7,242 | 140 and 150 at ss and -40 C (clean-clone check of d5e9b96) |
