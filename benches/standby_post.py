@@ -310,6 +310,10 @@ def logic_share(folder, levels, vdd, netlist=None):
     netlist = Path(netlist or LOGIC_NETLIST)
     if not netlist.is_file():
         raise MeasureError(f"{netlist} is missing: the logic's share needs its routed netlist")
+    parasitics = netlist.with_suffix(".spef")
+    if not parasitics.is_file():
+        raise MeasureError(f"{parasitics} is missing: the logic's share needs its routed wires")
+    wire_caps = logic_netlist.read_spef_caps(parasitics.read_text())
     header = corner_header((folder / "run.sp").read_text(), vdd)
     design = logic_netlist.load(netlist.read_text())
     work = folder / "logic"
@@ -317,7 +321,7 @@ def logic_share(folder, levels, vdd, netlist=None):
     state = logic_state.run(design, netlist, work, bits)
     held_levels = logic_state.node_levels(design, state)
     active = logic_state.active_cells(design, state)
-    subckt = design.subckt(active, held_levels, "opal_logic_active")
+    subckt = design.subckt(active, held_levels, "opal_logic_active", wire_caps)
     stored = {instance: value for instance, (value, _) in state["cells"].items()}
     groups = design.leakage_cells(active, held_levels, stored)
 

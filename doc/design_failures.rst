@@ -678,6 +678,16 @@ Reset release bound that counted the port budget
    mend. The release into those two counters is asynchronous and nothing reads them until the logic
    has left reset, so it is now a false path with that reason in the SDC.
 
+Clock tree running in standby
+   With the stock clock tree, the routed netlist's logic drew 217 uW in standby at tt (standby bench,
+   scratch run on ca64a44, wires left out), so standby_power read 0.387 mW against 0.3. Of the cells
+   that move in standby, ten sg13g2_buf_8 delay buffers from the tree builder's latency balancing sat on
+   clk_logic's ungated leaves at 78 MHz, and three sg13g2_buf_8 and two dummy loads served clk_ref's
+   two divider flops at 312.5 MHz. Buffers of drive 1 to 4 and no dummy loads (CTS_ARGS) brought the
+   share to 140 uW with the routed wires counted (0.310 mW in all). -delay_buffer_derate 0 left the
+   latency balancer's eight delay buffers in place. flow/post_cts.tcl now removes them and clk_ref's
+   tree before timing repair, which pads the data paths instead.
+
 Logic bench on the netlist
 --------------------------
 

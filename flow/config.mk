@@ -27,6 +27,12 @@ export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 # the kit's fanout limit of 8 holds on clock nets too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The clocks that run in standby (clk_ref into the divider, clk_logic up to the clock gates and the
+# synchronisers) set the logic's standby power, so the tree takes small buffers and no dummy loads.
+# post_cts.tcl removes the buffers that stay on those clocks in standby.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+	-sink_clustering_size 8 -dont_use_dummy_load \
+	-buf_list {sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4} -root_buf sg13g2_buf_4
 
 # timing repair after the tree runs in post_cts.tcl, with the port delays taken from the built tree
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -295,6 +295,35 @@ def spice_name(text, taken):
     return name
 
 
+# SPEF
+
+CAP_UNITS = {"F": 1.0, "NF": 1e-9, "PF": 1e-12, "FF": 1e-15}
+
+
+def read_spef_caps(text):
+    # total wire capacitance of every net in farads, by its netlist name; the flow writes no pin caps
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\w+)\s*$", text, re.M)
+    if unit is None or unit.group(2).upper() not in CAP_UNITS:
+        raise LogicNetlistError("SPEF: no readable *C_UNIT line")
+    scale = float(unit.group(1)) * CAP_UNITS[unit.group(2).upper()]
+    names = {}
+    section = re.search(r"^\*NAME_MAP\s*$(.*?)^\*(?:PORTS|D_NET)\b", text, re.M | re.S)
+    if section:
+        names = dict(re.findall(r"^\*(\d+)\s+(\S+)\s*$", section.group(1), re.M))
+    caps = {}
+    for reference, total in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M):
+        name = names.get(reference[1:]) if reference.startswith("*") else reference
+        if name is None:
+            raise LogicNetlistError(f"SPEF: net {reference} is not in the name map")
+        try:
+            caps[name.replace("\\", "")] = float(total) * scale
+        except ValueError:
+            raise LogicNetlistError(f"SPEF: net {name} has no readable total capacitance") from None
+    if not caps:
+        raise LogicNetlistError("SPEF: no *D_NET section")
+    return caps
+
+
 # SPICE
 
 class Design:
@@ -393,8 +422,9 @@ class Design:
         return sum(self.kit_cells[cell]["devices"] for cell, instance, _ in self.cells
                    if keep is None or instance in keep)
 
-    def subckt(self, keep=None, levels=None, name=None):
-        # every cell, or those in keep with each net that no kept cell drives tied to its level
+    def subckt(self, keep=None, levels=None, name=None, wire_caps=None):
+        # every cell, or those in keep with each net that no kept cell drives tied to its level;
+        # wire_caps adds each driven net's routed capacitance to vss
         name = name or self.module["name"]
         placed = [(cell, instance, self.placed[instance]) for cell, instance, _ in self.cells
                   if keep is None or instance in keep]
@@ -424,11 +454,29 @@ class Design:
             wired = [ties.get(node, node) for _, node in nodes]
             inside.update(wired)
             lines.append(f"{self.instances[instance]} {' '.join(wired)} {cell}")
+        if wire_caps is not None:
+            lines += self.wire_lines(placed, wire_caps)
         # a port that the netlist ties to another port or to a rail
         lines += [f"v{k}_alias {a} {b} 0" for k, (a, b) in enumerate(aliases)]
         lines.append(".ends")
         return {"text": "\n".join(lines) + "\n", "ports": ports,
                 "nodes": sorted(inside - set(ports) - {"vdd", "vss"})}
+
+    def wire_lines(self, placed, wire_caps):
+        labels = {}
+        for label, node in self.net_nodes().items():
+            labels.setdefault(node, []).append(label)
+        inputs = {port for port, direction in self.ports if direction == "input"}
+        wired = sorted({node for cell, _, nodes in placed for pin, node in nodes
+                        if node not in ("vdd", "vss")
+                        and (self.kit_pins[cell]["pins"].get(pin) == "output" or node in inputs)})
+        lines = []
+        for node in wired:
+            found = [wire_caps[label] for label in labels.get(node, []) if label in wire_caps]
+            if not found:
+                raise LogicNetlistError(f"net {node} has no capacitance in the SPEF")
+            lines.append(f"cwire_{node} {node} vss {max(found):.4e}")
+        return lines
 
     def input_levels(self, cell, pins, levels):
         found = []

@@ -153,3 +153,54 @@ def test_the_kit_holds_every_storage_node():
 def test_a_missing_kit_fails():
     with pytest.raises(OSError):
         logic_netlist.load(NETLIST, pdk_root="/nokit")
+
+
+SPEF = """*SPEF "ieee 1481-1999"
+*C_UNIT 1 PF
+*NAME_MAP
+*1 \\mid\\.net
+*2 y
+*3 a
+*4 b
+*PORTS
+*3 I
+*4 I
+*D_NET *1 0.0021
+*CONN
+*END
+*D_NET *2 0.004
+*END
+*D_NET *3 0.0005
+*END
+*D_NET *4 0.001
+*END
+"""
+
+
+def test_spef_totals_by_name_in_farads():
+    caps = logic_netlist.read_spef_caps(SPEF)
+    assert caps == pytest.approx({"mid.net": 2.1e-15, "y": 4e-15, "a": 0.5e-15, "b": 1e-15})
+    femto = logic_netlist.read_spef_caps(SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    assert femto["y"] == pytest.approx(4e-18)
+
+
+def test_placed_cells_carry_their_driven_wires():
+    caps = logic_netlist.read_spef_caps(SPEF)
+    lines = design().subckt(keep={"_1_", "u2"}, name="top_active", wire_caps=caps)["text"].splitlines()
+    assert "cwire_mid_net mid_net vss 2.1000e-15" in lines
+    assert "cwire_y y vss 4.0000e-15" in lines
+    assert "cwire_a a vss 5.0000e-16" in lines
+
+
+@pytest.mark.parametrize("old, new", [("*C_UNIT 1 PF", ""), ("*D_NET *2 0.004", "*D_NET *9 0.004"),
+                                      ("*D_NET *2 0.004", "*D_NET *2 lots")])
+def test_a_garbled_spef_fails(old, new):
+    with pytest.raises(logic_netlist.LogicNetlistError):
+        logic_netlist.read_spef_caps(SPEF.replace(old, new))
+
+
+def test_a_wire_missing_from_the_spef_fails():
+    caps = logic_netlist.read_spef_caps(SPEF)
+    del caps["mid.net"]
+    with pytest.raises(logic_netlist.LogicNetlistError, match="mid_net"):
+        design().subckt(keep={"_1_", "u2"}, name="top_active", wire_caps=caps)

@@ -450,6 +450,20 @@ def test_a_missing_logic_netlist_fails_the_post(tmp_path, monkeypatch, capsys):
     assert "power_mw" not in captured.out
 
 
+def test_a_missing_logic_spef_fails_the_post(tmp_path, monkeypatch, capsys):
+    run_case(tmp_path)
+    (tmp_path / "run.sp").write_text(RUN_HEADER)
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / "opal_logic.v").write_text("module opal_logic ();\nendmodule\n")
+    monkeypatch.setattr(standby_post, "LOGIC_NETLIST", tmp_path / "flow" / "opal_logic.v")
+    monkeypatch.chdir(tmp_path)
+    code = standby_post.entry([str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert "opal_logic.spef is missing" in captured.err
+    assert "power_mw" not in captured.out
+
+
 @pytest.mark.parametrize("name, wave, message", [
     ("near", None, "no waveform for near"),
     ("vlo", 0.6, "away from both rails"),

@@ -145,7 +145,8 @@ lock and an entry by the standby pin into ASLEEP, with fb, near, vlo and vhi hel
 standby deck reads in its last logic cycle. In ASLEEP only the two divide-by-4 flops, the reset and
 standby synchronisers and the three clock-gate latches see clock edges. The deck holds every cell with an
 input that moves in ASLEEP as transistors, wired as in the netlist and preset to the gate-level state,
-with an ideal 312.5 MHz reference on clk_ref, and averages vdd's power over four logic cycles after two
+with each net they drive loaded by its routed wire capacitance from build/flow/opal_logic.spef and an
+ideal 312.5 MHz reference on clk_ref, and averages vdd's power over four logic cycles after two
 for settling. Every other cell holds still and draws only leakage, which one operating point gives for
 one cell of each cell type, input levels and stored value, weighted by the group's count. With the
 stand-in netlist below, the whole netlist in one transient at tt read the same power within 0.01 % in
@@ -156,12 +157,11 @@ as logic_leakage_uw) and their sum as power_mw, and the same before the wake. A 
 gate-level or SPICE run, an input away from its rail, or a net that leaves its gate-level state fails the
 bench.
 
-The flow's netlist was not yet written for the run below, so a stand-in took its place: the RTL
-synthesised by Yosys (synth -flatten, dfflibmap and abc on the kit's typical Liberty), 1,120 cells with
-205 flops and three latches and no clock tree. A scratch run of the standby bench at tt on commit 7b78e60
-with that stand-in gave a standby power of 0.2149 mW: 0.1702 mW of analog blocks and 0.0447 mW of logic,
-of which 0.2 uW is the leakage of the 1,103 held cells and 44.5 uW is drawn by the 17 moving cells.
-Before the wake the sum is 0.2148 mW. The logic deck took 37 CPU seconds and the standby deck about 620.
+A scratch run of the standby bench at tt on the routed netlist of the clock tree described under Logic
+flow gave a standby power of 0.2452 mW: 0.1702 mW of analog blocks and 0.0749 mW of logic, of which
+0.3 uW is the leakage of the held cells and 74.6 uW is drawn by the 22 moving cells and their wires.
+Before the wake the sum is 0.2450 mW. The logic deck took 47 CPU seconds and the standby deck about 600.
+With the stock clock tree the logic's share was 217 uW (doc/design_failures.rst).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -307,6 +307,12 @@ layer free (flow/fastroute.tcl), and the fill has no decap cells. The clock tree
 most 8 sinks, since the kit's fanout limit of 8 holds on clock nets. The hold margin is 0.1 ns and the
 setup margin 0.05 ns.
 
+The clocks that keep running in standby set the logic's share of standby power, so the clock tree is
+built for it. It takes buffers of drive 1 to 4 and no dummy loads, and flow/post_cts.tcl removes the
+tree on clk_ref (three buffers for the divider's two flops) and the delay buffers that the tree builder's
+latency balancing puts on clk_logic's ungated leaves, before timing repair. Hold repair then pads the
+few data paths that leave those leaves, and those paths hold still in standby.
+
 The script then copies the routed netlist to build/flow/opal_logic.v and ORFS's SPEF to
 build/flow/opal_logic.spef. It reads the detailed route's DRC report and its last antenna check, and
 times the routed design in two openroad sessions, each with one corner's Liberty, the SPEF and
@@ -337,27 +343,27 @@ defined at a flop's output. The RTL simulation assigns count[1] directly.
 Note that a -combinational generated clock on each clock gate made the flow insert about 300 needless
 hold buffers (doc/design_failures.rst).
 
-`signoff sim signoff/opal.toml flow` from an empty build/flow, on commit ff01144, gave these figures.
-The same run on 7fb972c, whose flow differs only in comments and in how the netlist is copied, gave the
-same figures.
+A scratch run of `signoff sim signoff/opal.toml flow` from an empty build/flow, on the tree of this
+section (the clock tree settings above), gave these figures.
 
 | Figure | Value |
 |---|---|
 | route_violations (detailed-route DRC, antenna) | 0 (0, 0) |
-| slack_slow_ns (setup, hold) | 0.243 ns (0.432, 0.243) |
-| slack_fast_ns (setup, hold) | 0.099 ns (1.785, 0.099) |
-| cells, without fill | 1,666, of which 205 flip-flops, 3 latches and 23 hold buffers |
-| cell area, die | 25,342 um², 272.9 by 272.9 um |
-| run time | 279 s wall and 417 CPU s, NUM_CORES = 2, beside other work at a load average of about 5 (226 s and 340 CPU s on 7fb972c) |
+| slack_slow_ns (setup, hold) | 0.196 ns (0.455, 0.196) |
+| slack_fast_ns (setup, hold) | 0.082 ns (1.792, 0.082) |
+| cells, without fill | 1,627, of which 205 flip-flops, 3 latches, 67 clock buffers and 16 hold buffers |
+| cell area, die | 24,026 um², 272.9 by 272.9 um |
+| run time | 232 s wall and 342 CPU s, NUM_CORES = 2 |
 
 The worst setup path at the slow corner is fb's 10-bit increment into counter.count[9]. The worst hold
 path at either corner is the second stage of the Gray count's synchroniser.
 
 build/flow/opal_logic.v is ORFS's 6_final.v: one flat module opal_logic with the RTL's ports, kit cells
 only and no power pins. The fill cells are left out, and there are no antenna diodes. It holds 4
-sg13g2_tiehi cells, 80 clock-tree buffers, 19 clock-tree dummy loads (clkload*, whose outputs are open)
-and 23 sg13g2_dlygate4sd3_1 hold buffers. Instance names keep the RTL's hierarchy in escaped names, such
-as `\divider.count[1]$_DFF_PN0_`.
+sg13g2_tiehi cells, the clock tree's buffers and inverters and the hold buffers (sg13g2_dlygate4sd3_1).
+Instance names keep the RTL's hierarchy in escaped names, such as `\divider.count[1]$_DFF_PN0_`.
+The SPEF holds each net's wire capacitance without the pins, which the standby bench adds to the logic's
+moving nets.
 
 ## Tools
 
@@ -490,7 +496,7 @@ before the change, run side by side.
 | benches/near.sp, 15 offsets | not recorded | 24 (27 at ss, 28 at ff, 23 at ff, 125 C and 1.14 V) |
 | benches/buffer.sp | not recorded | 2 |
 | benches/standby.sp, standby, wake, entry and 1.0 us after it | 23,897 | 500 (337 at ss, 937 at ff) |
-| benches/standby_logic.sp, the logic's moving cells over six logic cycles and the held cells' operating point | 8,085 | 37 (scratch run, stand-in netlist; 32 at ss and 34 at ff for the deck alone) |
+| benches/standby_logic.sp, the logic's moving cells over six logic cycles and the held cells' operating point | 8,085 | 47 (scratch run at tt on the routed netlist) |
 | benches/wake.sp, two starting levels | 865 | 10 to 13 |
 | benches/divider.sp, both end bands, the swept copy in the lowest-band run only | 15,580 at ff | 375 at ff against 411 before cb2f992 |
 | benches/divider.sp, the highest band alone, a cold mismatch sample | 7,235 | 130 and 125 at ff and -40 C against 176 and 151 before cb2f992 |
