@@ -5,7 +5,7 @@ import pytest
 
 sys.path[:0] = [str(Path(__file__).resolve().parent / "logic"), str(Path(__file__).resolve().parents[1])]
 from cells import delayed_cells, write_cells  # noqa: E402
-from figures import (FigureError, count_failures, lock_time_us, pull_in_time, read_figures, read_trace,  # noqa: E402
+from figures import (FigureError, count_failures, lock_time_us, pull_in_time, read_figures, read_trace, trace_length,  # noqa: E402
                      record, totals, unknown_bits, write_trace)
 from harness import find_net  # noqa: E402
 
@@ -227,3 +227,10 @@ def test_find_net_takes_the_rtl_path_then_flattened_names():
 def test_find_net_fails_when_the_netlist_keeps_no_name():
     with pytest.raises(AssertionError, match="window_done"):
         find_net(Scope("opal_logic", Scope("clk_logic")), "window_done")
+
+
+def test_a_missing_trace_fails_only_a_run_without_failures(tmp_path):
+    absent = tmp_path / "absent.csv"
+    assert trace_length(absent, failed=2) is None
+    with pytest.raises(FigureError):
+        trace_length(absent, failed=0)

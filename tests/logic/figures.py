@@ -133,6 +133,17 @@ def read_trace(path):
     return rows
 
 
+def trace_length(path, failed):
+    # the traced cold lock is one of the cases, so a run with failures may have no trace, and those
+    # failures already fail the bench
+    try:
+        return len(read_trace(path))
+    except FigureError:
+        if failed:
+            return None
+        raise
+
+
 def totals(runs):
     # runs maps rtl and netlist to (cases, failed, figures); failures add up and the worse reset counts
     missing = [name for name in ("rtl", "netlist") if name not in runs]

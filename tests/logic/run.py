@@ -12,7 +12,7 @@ ROOT = HERE.parents[1]
 sys.path[:0] = [str(HERE), str(ROOT)]
 sys.dont_write_bytecode = True
 from cells import write_cells  # noqa: E402
-from figures import FigureError, count_failures, read_figures, read_trace, totals  # noqa: E402
+from figures import FigureError, count_failures, read_figures, trace_length, totals  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 NETLIST = ROOT / "build" / "flow" / "opal_logic.v"
@@ -73,7 +73,9 @@ def main(folder, netlist, test_filter=None):
     try:
         runs["rtl"] = simulate(folder / "logic_build" / "rtl", sorted((ROOT / "rtl").glob("*.sv")), test_filter,
                                {"LOGIC_TRACE": str(trace)})
-        print(f"cold_lock_trace_rows = {len(read_trace(trace))}")
+        rows = trace_length(trace, runs["rtl"][1])
+        if rows is not None:
+            print(f"cold_lock_trace_rows = {rows}")
     except FigureError as error:
         errors.append(f"rtl: {error}")
     try:
