@@ -281,7 +281,9 @@ def source_text(root, config, spec, figure):
     if bench == "model":
         return "model"
     if bench == "logic":
-        return "RTL around the model, logic bench"
+        return "RTL and the flow's routed netlist around the model, logic bench"
+    if bench == "flow":
+        return "routed logic, stock OpenROAD flow, flow bench"
     held = held_cells(root, config, bench)
     if figure.netlist == "layout":
         kind = "extracted layout"
