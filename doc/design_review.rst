@@ -361,7 +361,9 @@ state, and R32 by a run of the bias cell and oscillator through an entry.
      - None yet.
    * - R29
      - The check's CPU time nears its 3 hours before the flow and the logic's netlist are added.
-     - Not yet mended.
+     - Partly mended. Runs that no row reads are cut (about 900 CPU s), but with the flow, the netlist
+       run and the logic's standby deck the check of 3f6b082 took 3.14 CPU hours and 34.0 minutes,
+       listed as run_time.
      - Run-time table of the README.
    * - R30
      - opal/characterise.py holds both command benches and the deck runner.

@@ -23,13 +23,16 @@ bias (delta-Vbe and bandgap, always on) ──► currents, vpl vpm vph, vvar, v
 ## Results
 
 Every figure below comes from one clean-clone `.ci/run` (`make check`, `signoff run signoff/opal.toml`) of
-commit f4b3173 on 2026-12-24, with the buffer as its merged extraction and every other block as a
-schematic. A row whose source names the schematic comes from a deck that holds the buffer's extraction
-wherever it holds the buffer. The model rows come from the phase-domain model fitted to those block
-benches at the same corner. Random jitter and
+commit 3f6b082 on 2026-12-24, with the buffer as its merged extraction and every other block as a
+schematic. Every row's figure in that run equals the one of the earlier check of f4b3173 except the
+standby power, which now holds the logic's share, and the new flow rows. A row whose source names the
+schematic comes from a deck that holds the buffer's extraction wherever it holds the buffer. The model
+rows come from the phase-domain model fitted to those block benches at the same corner. Random jitter and
 phase noise are estimates from the oscillator's impulse sensitivity, .noise and the model's transfer
 functions, since ngspice devices are silent in a transient. That run ended in SIGNOFF OPEN, with every
-failing item in signoff/pending and the three planted faults caught.
+failing item in signoff/pending and the three planted faults caught, and then stopped in its last step,
+the datasheet writer, which did not know the flow bench's rows. c94efcf mends the writer, and
+doc/datasheet.rst was written by it from that run.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -54,13 +57,15 @@ failing item in signoff/pending and the three planted faults caught.
 | model against transistors, phase step | at most 20 % | 10.1 % | ss | model and schematic, loop bench | met |
 | active power | at most 45 mW | 32.10 mW | tt | schematic, extracted buffer, loop bench | met |
 | thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.428 V | ff (1.383 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
-| standby power, 1.0 us after a real entry | at most 0.3 mW | 0.170 mW | tt | schematic, extracted buffer, standby deck | met |
+| standby power, 1.0 us after a real entry, logic included | at most 0.3 mW | 0.245 mW (0.170 analog, 0.075 logic) | tt | schematic, extracted buffer, routed logic, standby deck | met |
 | thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.474 V | ff (1.294 V at ss, 1.322 V at tt) | schematic, standby deck | missed, listed |
 | buffer-added random jitter (estimate) | at most 0.2 ps | 0.126 ps | ss | extracted layout, buffer deck | met |
 | buffer swing (stretch) | at least 400 mV | 427 mV | ss | extracted layout, buffer deck | met |
 | buffer duty-cycle error (stretch) | at most 2 % | 0.006 % | ss | extracted layout, buffer deck | met |
-| logic bench failures | 0 | 0 of 37 cases | RTL | logic bench around the model | met |
-| unknown outputs after reset | 0 | 0 | RTL | Icarus | met |
+| logic bench failures | 0 | 0 of 37 cases on each | RTL and routed netlist | logic bench around the model | met |
+| unknown outputs after reset | 0 | 0 | RTL and routed netlist | Icarus | met |
+| routing and antenna violations | 0 | 0 | slow and fast Liberty | stock OpenROAD flow | met |
+| worst setup or hold slack, 5 % derate | at least 0 ns | 0.196 ns slow, 0.082 ns fast | slow and fast Liberty | stock OpenROAD flow, flow bench | met |
 | precharge time at wake (own row) | at most 300 ns | 222 ns | ss | schematic, wake deck | met |
 | precharge level (own row) | 0.56 to 0.58 V | 0.567 to 0.571 V | ff, ss | schematic, wake deck | met |
 | near window, either sign (own rows) | 50 to 100 ps | 57.6 to 92.8 ps | ff, ss | schematic, near deck | met |
@@ -73,10 +78,9 @@ failing item in signoff/pending and the three planted faults caught.
 | bias tap and current spread over band codes (own rows) | at most 1 % | 0.004 % and 0 % | ss, tt | schematic, bias deck | met |
 | band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.02 %, 70 mV, 1.26 V, 33.6 ns | ff, ss | schematic, band_step deck | met |
 
-The routing and slack rows of the logic come from its flow (see Logic flow), which that run did not
-hold. The standby figure above holds the analog blocks only (0.050 mW from vdd and 0.121 mW from vcc at
-tt, 1.0 us after the entry, against 0.170 mW before the wake). The standby bench now adds the control
-logic's share from its routed netlist, as described below.
+The standby figure holds the analog blocks (0.050 mW from vdd and 0.121 mW from vcc at tt, 1.0 us after
+the entry) and the control logic's share from its routed netlist, 0.075 mW (0.067 mW at ss and 0.085 mW
+at ff, where the sums are 0.218 and 0.295 mW), made as described below.
 
 The model judges phase margin with the oscillator's own lag behind vctrl, which the step deck measures
 (63 % of a 20 mV step after 2.75, 3.25 and 2.25 ns at tt, ss and ff) and of which the ripple filter
@@ -120,12 +124,13 @@ The logic bench of the same run measured cold lock from reset release at 8.18 to
 corner's curves, except 9.92 us at ss with a 320.3 MHz reference and 10.70 us at ff with a 304.7 MHz
 reference, where the search ends on the range's edge bands. The model gives 10.69 us at the latter.
 
-That run's logic bench simulated the RTL alone. From commit fba4e05 on, the bench runs the same 37 cases
+The logic bench runs the same 37 cases
 on the RTL and on the flow's netlist (build/flow/opal_logic.v) with the kit's standard-cell models, adds
-the failures of the two runs and takes the larger count of unknown outputs after reset. The flow had not
-written its netlist yet, so the runs of fba4e05 took a stand-in netlist that Yosys synthesised from the
-RTL into the kit's cells. On it both designs passed every case with no unknown output, and every figure
-of the netlist run, cold lock included, equals the RTL's. On the RTL run the cold lock at tt with the
+the failures of the two runs and takes the larger count of unknown outputs after reset. In the run above
+both designs passed every case with no unknown output, and every figure of the netlist run, cold lock
+included, equals the RTL's. A run with failed cases reports them even where the traced case failed too.
+The planted search fault patches the RTL alone, so in its copy the netlist run passes and the RTL run
+fails 35 of 37 cases. On the RTL run the cold lock at tt with the
 312.5 MHz reference writes cold_lock_trace.csv (time, band code, vctrl and lock at each reference edge
 to 3 us after lock) for the datasheet. doc/logic.md describes the bench.
 
@@ -534,6 +539,11 @@ Over a whole check the changes save an estimated 500 to 650 CPU s: about 220 s i
 samples and the seven pump runs of the loop and model benches, 120 to 240 s in the five first_edge
 runs, whose steps fell by 15 %, about 150 s in the five divider runs, and some 25 s of block decks and
 tests.
+
+The clean-clone check of 3f6b082, the first with the logic's flow (beside pytest and the buffer's
+extraction), its netlist in the logic bench and its gates in the standby bench, took 34.0 minutes and
+3.14 CPU hours (11,230 s user and 64 s system time of .ci/run), with the faults in 340 s. That is over the
+3 CPU hours, listed as run_time. The earlier checks follow.
 
 The clean-clone check of f4b3173 took 34.3 minutes of wall time and 3.23 CPU hours (11,591 s user and
 51 s system time of .ci/run): pytest 77 s, the specification's rows 1,571 s and the three faults 377 s.
