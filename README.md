@@ -542,8 +542,9 @@ tests.
 
 The clean-clone check of 3f6b082, the first with the logic's flow (beside pytest and the buffer's
 extraction), its netlist in the logic bench and its gates in the standby bench, took 34.0 minutes and
-3.14 CPU hours (11,230 s user and 64 s system time of .ci/run), with the faults in 340 s. That is over the
-3 CPU hours, listed as run_time. The earlier checks follow.
+3.14 CPU hours (11,230 s user and 64 s system time of .ci/run), with the faults in 340 s. That of
+c94efcf, the last before these documents, was green in 34.0 minutes and 3.08 CPU hours (11,024 s user
+and 63 s system time). Both are over the 3 CPU hours, listed as run_time. The earlier checks follow.
 
 The clean-clone check of f4b3173 took 34.3 minutes of wall time and 3.23 CPU hours (11,591 s user and
 51 s system time of .ci/run): pytest 77 s, the specification's rows 1,571 s and the three faults 377 s.
