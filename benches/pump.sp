@@ -46,12 +46,14 @@ xwn near 0 cparasitic c=20f
 * point is within 0.4 ps of a run at reltol 1e-5, trtol 1 and a 50 ps step.
 * The operating point goes straight to gmin stepping, since the direct iteration never converges here.
 .options method=trap reltol=1e-4 noopiter
-.tran 2p 9.6n 0 200p
+.tran 2p 16n 0 200p
 
 .control
 * One run a point. The first cycle settles the detector's pulse widths, the second is measured at
 * lead 0, and the run stops there so that fb's next edge moves 15 ps toward the zero before the
-* third; the charge is linear in lead on each side of 0.
+* third; the charge is linear in lead on each side of 0. The fourth and fifth cycles sit 5 ps either
+* side of that zero, and their charges over the leads measured at the pins give the detector and
+* pump's gain near lock.
 * A cycle's charge is the trapezoidal integral of i(vcp). meas integ takes Simpson's rules wherever
 * steps are equal, and on the current that the trapezoidal method leaves alternating at the held cp
 * that read up to 1.3 fC off.
@@ -61,6 +63,7 @@ let vhigh = @vsup[dc]
 let fbstart = 1.6e-9
 let fbhigh = 1.57e-9
 set zeros = ( )
+set gains = ( )
 set missing = 0
 set resetps = 0
 foreach vc 0.30 0.57 0.84
@@ -98,6 +101,7 @@ foreach vc 0.30 0.57 0.84
   let fbmoved = fbstart + step*1e-12
   alter @vfb[pulse] = [ $&vhigh 0 $&fbmoved 30p 30p $&fbhigh 3.2n ]
   delete all
+  stop when time > 9.7n
   resume
 
   * a run that did not stop or end, or an edge that did not move by the step, fails the deck
@@ -108,19 +112,62 @@ foreach vc 0.30 0.57 0.84
   if abs((lead1 - lead0)*1e12 - step) > 1
     set missing = 1
   end
-  let ended = time[length(time)-1]
-  if ended < 9.599e-9
-    set missing = 1
-  end
   let charge = integ(i(vcp))
   let before = 1e30
+  let after = 1e30
   meas tran before find charge at=6.4n
+  meas tran after find charge at=9.6n
   if before > 1e29
     set missing = 1
   end
-  let q1 = charge[length(charge)-1] - before
+  if after > 1e29
+    set missing = 1
+  end
+  let q1 = after - before
   let zero = -1*($charge0)*($stepps)/(q1 - ($charge0))
   set zeros = ( $zeros "$&zero" )
+
+  * gain near the zero
+  let fbmoved = fbstart + (zero - 5)*1e-12
+  alter @vfb[pulse] = [ $&vhigh 0 $&fbmoved 30p 30p $&fbhigh 3.2n ]
+  delete all
+  stop when time > 12.9n
+  resume
+  let fbmoved = fbstart + (zero + 5)*1e-12
+  alter @vfb[pulse] = [ $&vhigh 0 $&fbmoved 30p 30p $&fbhigh 3.2n ]
+  delete all
+  resume
+
+  let ended = time[length(time)-1]
+  if ended < 15.999e-9
+    set missing = 1
+  end
+  let lead2 = 1e30
+  let lead3 = 1e30
+  meas tran lead2 trig v(ref) val=0.6 rise=4 targ v(fb) val=0.6 rise=4
+  meas tran lead3 trig v(ref) val=0.6 rise=5 targ v(fb) val=0.6 rise=5
+  let charge = integ(i(vcp))
+  let at2 = 1e30
+  let at3 = 1e30
+  meas tran at2 find charge at=12.8n
+  meas tran at3 find charge at=16n
+  if lead2 > 1e29
+    set missing = 1
+  end
+  if lead3 > 1e29
+    set missing = 1
+  end
+  if at2 > 1e29
+    set missing = 1
+  end
+  if at3 > 1e29
+    set missing = 1
+  end
+  if abs((lead3 - lead2)*1e12 - 10) > 1
+    set missing = 1
+  end
+  let gain = ((at3 - at2) - (at2 - after))/(lead3 - lead2)*1e6
+  set gains = ( $gains "$&gain" )
 end
 
 if $missing = 1
@@ -137,5 +184,8 @@ echo "spe_030_ps = $&spe030"
 echo "spe_057_ps = $&spe057"
 echo "spe_084_ps = $&spe084"
 echo "reset_pulse_ps = $resetps"
+echo "detector_gain_030_ua = $gains[1]"
+echo "detector_gain_057_ua = $gains[2]"
+echo "detector_gain_084_ua = $gains[3]"
 .endc
 .end

@@ -126,13 +126,30 @@ def oscillator_tuning(corner, low, high):
     return curves
 
 
-def reset_pulse(corner):
+# the pump deck's held cp levels, in the order of its detector gain figures
+GAIN_LEVELS = (0.30, 0.57, 0.84)
+
+
+def detector_gain(found, vctrl):
+    # the pump deck's gain near lock at each held cp level, taken linearly between levels at vctrl
+    try:
+        gains = [found[f"detector_gain_{round(level * 100):03d}_ua"][-1] * 1e-6 for level in GAIN_LEVELS]
+    except KeyError as missing:
+        raise SimulationError(f"the pump bench printed no {missing}") from None
+    if not all(math.isfinite(gain) and 0 < gain < 1e-3 for gain in gains):
+        raise SimulationError(f"implausible detector gains {[gain * 1e6 for gain in gains]} uA")
+    if not GAIN_LEVELS[0] <= vctrl <= GAIN_LEVELS[-1]:
+        raise SimulationError(f"vctrl {vctrl} V lies outside the pump deck's levels")
+    return float(np.interp(vctrl, GAIN_LEVELS, gains))
+
+
+def pump_bench(corner):
     folder, cpu = run("pump", compose(bench_text("pump.sp"), corner), corner)
     found = figures((folder / "ngspice.log").read_text())
     if "reset_pulse_ps" not in found:
         raise SimulationError("the pump bench printed no reset_pulse_ps")
     say("pump_cpu_s", cpu)
-    return found["reset_pulse_ps"][-1] * 1e-12
+    return found["reset_pulse_ps"][-1] * 1e-12, found
 
 
 def loop_pump(corner, vlock):
@@ -153,20 +170,24 @@ def loop_pump(corner, vlock):
 
 
 def fitted_loop(corner, tuning, target):
-    # The pump current comes from the bias cell at the locked vctrl and the reset pulse from the pump bench.
+    # The pump current comes from the bias cell at the locked vctrl, and the reset pulse and the detector's
+    # gain near lock from the pump bench.
     # The filter is measured at the corner's resistor and capacitor models, gates and wiring included, with
     # the pump's own capacitance at cp beside c2, and the oscillator loads vctrl as a resistance in series
     # with a capacitance, for its ripple filter.
     band, vlock = fit.choose_band(tuning, target)
     # a tenth of a millivolt, so that the decks written from vlock do not follow the fit's last digits
     vlock = round(float(vlock), 4)
-    reset = reset_pulse(corner)
+    reset, found = pump_bench(corner)
+    gain = detector_gain(found, vlock)
     up, down, pump_cp = loop_pump(corner, vlock)
     elements = filter_values(corner)
     elements["c2"] += pump_cp
     r_ripple, c_vctrl = vctrl_impedance(corner, band, vlock)
     loop = model.Loop(icp=(up + down) / 2, kvco_hz_per_v=fit.gain(tuning, band, vlock), c_vctrl=c_vctrl,
-                      r_ripple=r_ripple, fref=target / N, n=N, reset_delay=reset, **elements)
+                      r_ripple=r_ripple, fref=target / N, n=N, reset_delay=reset, detector_gain=gain, **elements)
+    say("detector_gain_ua", gain * 1e6)
+    say("detector_gain_ratio", gain / loop.icp)
     return loop, band, vlock, pump_cp, (up - down) / loop.icp
 
 
@@ -797,7 +818,7 @@ def model_bench(corner):
     lag = max(step.lag - loop.r_ripple * loop.c_vctrl, 0.0)
     say("tuning_lag_ns", lag * 1e9)
     loop = dataclasses.replace(loop, kvco_hz_per_v=loop.kvco_hz_per_v * ratio, tuning_lag=lag)
-    for name in ("r1", "c1", "c2", "r3", "c3", "c_vctrl", "r_ripple", "icp", "kvco_hz_per_v"):
+    for name in ("r1", "c1", "c2", "r3", "c3", "c_vctrl", "r_ripple", "icp", "detector_gain", "kvco_hz_per_v"):
         say(name, getattr(loop, name))
     say("bandwidth_nominal_mhz", loop.unity_gain_hz() / 1e6)
     for used, gain in fit.used_gains(tuning, 9.75e9, 10.25e9):

@@ -37,6 +37,8 @@ class Loop:
     fref: float = 312.5e6
     pfd_delay: float | None = None
     reset_delay: float = 100e-12
+    # charge per reference cycle per second of lag near lock (pump deck); None takes icp, an ideal detector
+    detector_gain: float | None = None
 
     def __post_init__(self):
         for name in ("icp", "r1", "c1", "c2", "r3", "c3", "kvco_hz_per_v", "n", "fref"):
@@ -47,11 +49,17 @@ class Loop:
             value = getattr(self, name)
             if value is not None and not (np.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} must not be negative, got {value!r}")
+        if self.detector_gain is not None and not (np.isfinite(self.detector_gain) and self.detector_gain > 0):
+            raise ModelError(f"detector_gain must be positive, got {self.detector_gain!r}")
 
     @property
     def delay(self):
         # the sampling detector acts like a hold of one period: half a period of pure delay
         return 0.5 / self.fref if self.pfd_delay is None else self.pfd_delay
+
+    @property
+    def gain_current(self):
+        return self.icp if self.detector_gain is None else self.detector_gain
 
     @property
     def c_out(self):
@@ -88,7 +96,7 @@ class Loop:
 
     def open_loop(self, s):
         s = np.asarray(s, dtype=complex)
-        detector = self.icp / (2 * np.pi)
+        detector = self.gain_current / (2 * np.pi)
         oscillator = 2 * np.pi * self.kvco_hz_per_v / s
         return detector * self.z_control(s) * oscillator / self.n * np.exp(-s * self.delay)
 
@@ -301,9 +309,11 @@ def _detector_events(loop, network, oscillator, state, t, references, cycles_lef
     # flops; prech holds the flops in reset and the pump's switches off until pump_on
     up_current = loop.icp * (1 + mismatch / 2)
     down_current = loop.icp * (1 - mismatch / 2)
+    # the first flop's pulse outlasts the second's by the lag times the detector's gain over icp
+    stretch = loop.gain_current / loop.icp - 1
     up = down = False
     up_time = down_time = t
-    reset_at = math.inf
+    up_reset = down_reset = math.inf
     next_ref = 0
     ref_vctrl = []
     feedback = []
@@ -314,7 +324,7 @@ def _detector_events(loop, network, oscillator, state, t, references, cycles_lef
             break
         ref_time = references[next_ref] if next_ref < references.size else math.inf
         pumping = t >= pump_on - 1e-15
-        until = min(ref_time, reset_at, limit, math.inf if pumping else pump_on)
+        until = min(ref_time, up_reset, down_reset, limit, math.inf if pumping else pump_on)
         current = (up_current * up - down_current * down) if pumping else 0.0
         if until > t:
             crossing, cycles = oscillator.run(state, current, until - t, cycles_left)
@@ -329,7 +339,8 @@ def _detector_events(loop, network, oscillator, state, t, references, cycles_lef
             if not down and t >= pump_on - 1e-15:
                 down, down_time = True, t
                 if up:
-                    reset_at = t + loop.reset_delay
+                    down_reset = t + loop.reset_delay
+                    up_reset = max(t, down_reset + stretch * (t - up_time))
                     pairs.append((up_time, t))
             continue
 
@@ -342,11 +353,14 @@ def _detector_events(loop, network, oscillator, state, t, references, cycles_lef
             if not up and t >= pump_on - 1e-15:
                 up, up_time = True, t
                 if down:
-                    reset_at = t + loop.reset_delay
+                    up_reset = t + loop.reset_delay
+                    down_reset = max(t, up_reset + stretch * (t - down_time))
                     pairs.append((t, down_time))
-        elif until == reset_at:
-            up = down = False
-            reset_at = math.inf
+        elif until in (up_reset, down_reset):
+            if until == up_reset:
+                up, up_reset = False, math.inf
+            if until == down_reset:
+                down, down_reset = False, math.inf
         elif until == limit:
             break
     else:

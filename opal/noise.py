@@ -295,7 +295,7 @@ def loop_spectra(loop, offsets, oscillator, pump_density, temperature_c, divider
     vco_gain = (loop.kvco_hz_per_v / offsets) ** 2
     spectra = {
         "osc": oscillator * error,
-        "pump": pump_density * (2 * np.pi / loop.icp) ** 2 * through,
+        "pump": pump_density * (2 * np.pi / loop.gain_current) ** 2 * through,
         "filter": sum(filtered.values()) * vco_gain * error,
         "ref": reference_density(offsets) * through,
     }

@@ -134,6 +134,30 @@ def test_pump_charge_per_cycle():
     assert (leading.vctrl[-1] - leading.vctrl[-11]) / 10 == pytest.approx(-per_cycle, rel=1e-6)
 
 
+@pytest.mark.parametrize("gain", [1.7, 0.8])
+@pytest.mark.parametrize("error", [40e-12, -40e-12])
+def test_detector_gain_scales_the_charge_per_cycle(gain, error):
+    # the first flop's pulse outlasts the second's by the lag times the gain over icp
+    steep = replace(PLAN, detector_gain=gain * PLAN.icp)
+    trace = model.simulate(steep, constant(PLAN.n * PLAN.fref), n_cycles=80, vctrl=0.5, phase_error=error)
+    per_cycle = (trace.vctrl[-1] - trace.vctrl[-11]) / 10
+    assert per_cycle == pytest.approx(gain * PLAN.icp * error / TOTAL_C, rel=1e-5)
+
+
+def test_detector_gain_in_the_open_loop():
+    s = 2j * np.pi * np.array([1e5, 5e6])
+    steep = replace(PLAN, detector_gain=1.7 * PLAN.icp)
+    assert steep.open_loop(s) == pytest.approx(1.7 * PLAN.open_loop(s), rel=1e-12)
+    assert replace(PLAN, detector_gain=PLAN.icp).open_loop(s) == pytest.approx(PLAN.open_loop(s), rel=1e-12)
+    assert steep.unity_gain_hz() > 1.3 * PLAN.unity_gain_hz()
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-4, math.nan])
+def test_bad_detector_gain_raises(value):
+    with pytest.raises(ModelError):
+        replace(PLAN, detector_gain=value)
+
+
 @pytest.mark.parametrize("mismatch", [0.06, -0.06])
 def test_pump_mismatch_during_reset(mismatch):
     trace = model.simulate(PLAN, constant(PLAN.n * PLAN.fref), n_cycles=80, vctrl=0.5, mismatch=mismatch)

@@ -1,4 +1,6 @@
 import math
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -351,7 +353,7 @@ def test_spur_takes_the_worst_static_error_in_either_order():
         worst_static_error({"static_phase_error_ps": [4.0], "spe_030_ps": [math.nan]})
 
 
-def reset_pulse_from(tmp_path, monkeypatch, text):
+def pump_bench_from(tmp_path, monkeypatch, text):
     from opal import characterise
 
     def logged(name, deck, corner):
@@ -362,15 +364,57 @@ def reset_pulse_from(tmp_path, monkeypatch, text):
 
     monkeypatch.setattr(characterise, "run", logged)
     corner = type("Corner", (), {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"})()
-    return characterise.reset_pulse(corner)
+    return characterise.pump_bench(corner)
+
+
+GAINS = "detector_gain_030_ua = 180\ndetector_gain_057_ua = 210\ndetector_gain_084_ua = 330\n"
 
 
 def test_reset_pulse_is_read_from_the_pump_deck(tmp_path, monkeypatch):
-    text = "static_phase_error_ps = 1.07\nspe_057_ps = -1.02\nreset_pulse_ps = 154.3\n"
-    assert reset_pulse_from(tmp_path, monkeypatch, text) == pytest.approx(154.3e-12)
+    text = "static_phase_error_ps = 1.07\nspe_057_ps = -1.02\nreset_pulse_ps = 154.3\n" + GAINS
+    reset, found = pump_bench_from(tmp_path, monkeypatch, text)
+    assert reset == pytest.approx(154.3e-12)
+    assert found["detector_gain_084_ua"] == [330.0]
 
 
 def test_reset_pulse_missing_fails(tmp_path, monkeypatch):
     from opal.spice import SimulationError
     with pytest.raises(SimulationError):
-        reset_pulse_from(tmp_path, monkeypatch, "static_phase_error_ps = 1.07\n")
+        pump_bench_from(tmp_path, monkeypatch, "static_phase_error_ps = 1.07\n")
+
+
+def test_detector_gain_between_the_held_levels():
+    from opal.characterise import detector_gain, figures
+    found = figures(GAINS)
+    assert detector_gain(found, 0.57) == pytest.approx(210e-6)
+    assert detector_gain(found, 0.30) == pytest.approx(180e-6)
+    # a third of the way from 0.57 to 0.84 V
+    assert detector_gain(found, 0.66) == pytest.approx(250e-6)
+    assert detector_gain(found, 0.435) == pytest.approx(195e-6)
+    # the levels in the other order read the other way
+    swapped = figures("detector_gain_030_ua = 330\ndetector_gain_057_ua = 210\ndetector_gain_084_ua = 180\n")
+    assert detector_gain(swapped, 0.66) == pytest.approx(200e-6)
+
+
+@pytest.mark.parametrize("text, vctrl", [
+    ("detector_gain_030_ua = 180\ndetector_gain_057_ua = 210\n", 0.57),
+    ("detector_gain_030_ua = 180\ndetector_gain_057_ua = -210\ndetector_gain_084_ua = 330\n", 0.57),
+    ("detector_gain_030_ua = 180\ndetector_gain_057_ua = nan\ndetector_gain_084_ua = 330\n", 0.57),
+    (GAINS, 0.9),
+])
+def test_detector_gain_missing_or_garbled_fails(text, vctrl):
+    from opal.characterise import detector_gain, figures
+    from opal.spice import SimulationError
+    with pytest.raises(SimulationError):
+        detector_gain(figures(text), vctrl)
+
+
+def test_pump_noise_is_referred_through_the_detector_gain():
+    offsets = np.array([1e4, 1e6])
+    flat = np.full(2, 1e-24)
+    ideal = noise.loop_spectra(PLAN, offsets, flat, flat, 27.0)
+    steep = noise.loop_spectra(replace(PLAN, detector_gain=2 * PLAN.icp), offsets, flat, flat, 27.0)
+    ratio = steep["pump"] / ideal["pump"]
+    closed = np.abs(replace(PLAN, detector_gain=2 * PLAN.icp).closed_loop(2j * np.pi * offsets)) ** 2
+    closed /= np.abs(PLAN.closed_loop(2j * np.pi * offsets)) ** 2
+    assert ratio == pytest.approx(closed / 4, rel=1e-9)
