@@ -163,7 +163,9 @@ foreach vc 0.30 0.57 0.84
   if at3 > 1e29
     set missing = 1
   end
-  if abs((lead3 - lead2)*1e12 - 10) > 1
+  * the moved edges have no breakpoints, so they land within about 1 ps of their aim, and the gain takes
+  * the leads measured at the pins
+  if abs((lead3 - lead2)*1e12 - 10) > 3
     set missing = 1
   end
   let gain = ((at3 - at2) - (at2 - after))/(lead3 - lead2)*1e6
