@@ -3,12 +3,12 @@
 * input buffers
 xri1 refb ref vss vss sg13_lv_nmos w=1u l=0.13u  $ same buffer on both inputs; twice the minimum area halves the delay mismatch
 xri2 refb ref vdd vdd sg13_lv_pmos w=2u l=0.13u
-xri3 rclk refb vss vss sg13_lv_nmos w=2u l=0.13u  $ sharp clock edge into the flop
-xri4 rclk refb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xri3 rclk refb vss vss sg13_lv_nmos w=3u l=0.13u  $ sharp clock edge into the wider flop stack
+xri4 rclk refb vdd vdd sg13_lv_pmos w=6u l=0.13u
 xfi1 fbb fb vss vss sg13_lv_nmos w=1u l=0.13u
 xfi2 fbb fb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xfi3 fclk fbb vss vss sg13_lv_nmos w=2u l=0.13u
-xfi4 fclk fbb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xfi3 fclk fbb vss vss sg13_lv_nmos w=3u l=0.13u
+xfi4 fclk fbb vdd vdd sg13_lv_pmos w=6u l=0.13u
 
 * detector enable, en and not prech
 xpe1 enx en vss vss sg13_lv_nmos w=0.5u l=0.13u  $ static while the loop runs, so minimum drive
@@ -25,14 +25,14 @@ xua2 ux rclk una vdd sg13_lv_pmos w=1u l=0.13u
 xua7 una rst vss vss sg13_lv_nmos w=0.3u l=0.13u  $ ties una low in reset, else rst couples it past vdd
 xua9 ux rclk uk vss sg13_lv_nmos w=0.15u l=0.13u  $ holds ux low after reset; clocked, so precharge is free
 xua10 uk uy vss vss sg13_lv_nmos w=0.15u l=0.13u  $ small, a set ux loses little charge
-xua3 ux rst vss vss sg13_lv_nmos w=2u l=0.13u  $ fast reset of the sense node
-xua4 uy ux vdd vdd sg13_lv_pmos w=3u l=0.13u  $ pulls the output node high on reset
-xua5 uy rclk unb vss sg13_lv_nmos w=4u l=0.13u  $ series pair sets the clock-to-up delay; wide for a sharp uy into the reset gate
-xua6 unb ux vss vss sg13_lv_nmos w=4u l=0.13u
+xua3 ux rst vss vss sg13_lv_nmos w=4.5u l=0.13u  $ fast reset of the sense node under the wide pull-up's gate
+xua4 uy ux vdd vdd sg13_lv_pmos w=12u l=0.13u  $ pulls the output node high on reset, settled well inside the pulse
+xua5 uy rclk unb vss sg13_lv_nmos w=9u l=0.13u  $ series pair sets the clock-to-up delay; wide, so uy reaches vss before the reset
+xua6 unb ux vss vss sg13_lv_nmos w=9u l=0.13u
 xuk1 uy uq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ keeper, holds a dead clock's state and clips the bump the ux precharge couples into uy
 xuk2 uy uq vss vss sg13_lv_nmos w=0.22u l=0.5u  $ weak keeper
-xuq1 uq uy vss vss sg13_lv_nmos w=1.5u l=0.13u  $ drives the keeper and one buffer, wide for matching
-xuq2 uq uy vdd vdd sg13_lv_pmos w=3u l=0.13u
+xuq1 uq uy vss vss sg13_lv_nmos w=4.5u l=0.13u  $ drives the keeper, the drives' buffer and near's buffer, settled within the pulse
+xuq2 uq uy vdd vdd sg13_lv_pmos w=9u l=0.13u
 
 * dn flop, a copy of the up flop
 xda1 dna rst vdd vdd sg13_lv_pmos w=1u l=0.13u  $ as the up flop
@@ -40,83 +40,97 @@ xda2 dx fclk dna vdd sg13_lv_pmos w=1u l=0.13u
 xda7 dna rst vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as the up flop
 xda9 dx fclk dk vss sg13_lv_nmos w=0.15u l=0.13u  $ holds dx low after reset; clocked, so precharge is free
 xda10 dk dy vss vss sg13_lv_nmos w=0.15u l=0.13u  $ small, a set dx loses little charge
-xda3 dx rst vss vss sg13_lv_nmos w=2u l=0.13u
-xda4 dy dx vdd vdd sg13_lv_pmos w=3u l=0.13u
-xda5 dy fclk dnb1 vss sg13_lv_nmos w=4u l=0.13u
-xda6 dnb1 dx vss vss sg13_lv_nmos w=4u l=0.13u
+xda3 dx rst vss vss sg13_lv_nmos w=4.5u l=0.13u
+xda4 dy dx vdd vdd sg13_lv_pmos w=12u l=0.13u
+xda5 dy fclk dnb1 vss sg13_lv_nmos w=9u l=0.13u
+xda6 dnb1 dx vss vss sg13_lv_nmos w=9u l=0.13u
 xdk1 dy dq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ as the up flop
 xdk2 dy dq vss vss sg13_lv_nmos w=0.22u l=0.5u  $ weak keeper
-xdq1 dq dy vss vss sg13_lv_nmos w=1.5u l=0.13u  $ as the up flop
-xdq2 dq dy vdd vdd sg13_lv_pmos w=3u l=0.13u
+xdq1 dq dy vss vss sg13_lv_nmos w=4.5u l=0.13u  $ as the up flop
+xdq2 dq dy vdd vdd sg13_lv_pmos w=9u l=0.13u
 
-* reset: both flops up, or act low; one gate from the flops' own nodes, so the pulse is three stages long
-xra1 rst act rn2 vss sg13_lv_nmos w=2u l=0.13u  $ oai21, clears the reset once either flop falls
-xra2 rn2 uy vss vss sg13_lv_nmos w=2u l=0.13u
-xra3 rn2 dy vss vss sg13_lv_nmos w=2u l=0.13u
-xra4 rn1 dy vdd vdd sg13_lv_pmos w=4u l=0.13u  $ two series pairs in opposite order, so either flop's edge sees the same gate
-xra5 rst uy rn1 vdd sg13_lv_pmos w=4u l=0.13u
-xra6 rn3 uy vdd vdd sg13_lv_pmos w=4u l=0.13u
-xra7 rst dy rn3 vdd sg13_lv_pmos w=4u l=0.13u
-xra8 rst act vdd vdd sg13_lv_pmos w=1u l=0.13u  $ holds both flops in reset while act is low
-xra9 rn1 dy vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while dy is high
-xra10 rn3 uy vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while uy is high
+* reset: nand of the flops' own reset taps, then nand with act
+* The taps keep the gate's kickback off uy and uq, where it would slow the second flop's edge by an
+* amount that grows with the first flop's lead and so raise the detector's gain near lock.
+xrq1 uqr uy vss vss sg13_lv_nmos w=3u l=0.13u  $ reset tap, a fanout of about one into the nand
+xrq2 uqr uy vdd vdd sg13_lv_pmos w=6u l=0.13u
+xrq3 dqr dy vss vss sg13_lv_nmos w=3u l=0.13u
+xrq4 dqr dy vdd vdd sg13_lv_pmos w=6u l=0.13u
+xra1 rstb uqr rn1 vss sg13_lv_nmos w=4.5u l=0.13u  $ two series pairs in opposite order, so either flop sees the same gate
+xra2 rn1 dqr vss vss sg13_lv_nmos w=4.5u l=0.13u
+xra3 rstb dqr rn2 vss sg13_lv_nmos w=4.5u l=0.13u
+xra4 rn2 uqr vss vss sg13_lv_nmos w=4.5u l=0.13u
+xra5 rstb uqr vdd vdd sg13_lv_pmos w=3u l=0.13u
+xra6 rstb dqr vdd vdd sg13_lv_pmos w=3u l=0.13u
+xra7 rn1 dqr vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while dqr is low
+xra8 rn2 uqr vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while uqr is low
+xrb1 rst rstb vdd vdd sg13_lv_pmos w=9u l=0.13u  $ the reset's rising edge sets the pulse, so the pull-up is wide
+xrb2 rst act vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ holds both flops in reset while act is low
+xrb3 rst rstb rn3 vss sg13_lv_nmos w=4.5u l=0.13u  $ releases the flops
+xrb4 rn3 act vss vss sg13_lv_nmos w=4.5u l=0.13u
+xrb5 rn3 act vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while act is low
 
 * complementary switch drives, from a buffer that keeps them off the reset path
 * the pass gate stands in for one inverter delay, so up and upb cross together
-xuc1 uqb uq vss vss sg13_lv_nmos w=2u l=0.13u  $ keeps the drives off uq; twice the minimum area for matching
-xuc2 uqb uq vdd vdd sg13_lv_pmos w=4u l=0.13u
-xuo1 uqb vdd ub1 vss sg13_lv_nmos w=2u l=0.13u  $ pass gate sized to one inverter's delay
-xuo2 uqb vss ub1 vdd sg13_lv_pmos w=4u l=0.13u
-xuo3 ub2 ub1 vss vss sg13_lv_nmos w=2u l=0.13u
-xuo4 ub2 ub1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xuo5 upb ub2 vss vss sg13_lv_nmos w=4.5u l=0.13u  $ fast fall, slow rise: widens the up switch's pulse by the 4 ps the pmos switch loses
-xuo6 upb ub2 vdd vdd sg13_lv_pmos w=4.5u l=0.13u
-xuo7 ua1 uqb vss vss sg13_lv_nmos w=2u l=0.13u
-xuo8 ua1 uqb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xuo9 ua2 ua1 vss vss sg13_lv_nmos w=2u l=0.13u
-xuo10 ua2 ua1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xuc1 uqb uq vss vss sg13_lv_nmos w=3u l=0.13u  $ keeps the drives off uq; every node of the drives settles within the pulse
+xuc2 uqb uq vdd vdd sg13_lv_pmos w=6u l=0.13u
+xuo1 uqb vdd ub1 vss sg13_lv_nmos w=3u l=0.13u  $ pass gate sized to one inverter's delay
+xuo2 uqb vss ub1 vdd sg13_lv_pmos w=6u l=0.13u
+xuo3 ub2 ub1 vss vss sg13_lv_nmos w=3u l=0.13u
+xuo4 ub2 ub1 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xuo5 upb ub2 vss vss sg13_lv_nmos w=5.6u l=0.13u  $ fast fall, slow rise: widens the up switch's pulse by what the pmos switch loses
+xuo6 upb ub2 vdd vdd sg13_lv_pmos w=3.8u l=0.13u
+xuo7 ua1 uqb vss vss sg13_lv_nmos w=3u l=0.13u
+xuo8 ua1 uqb vdd vdd sg13_lv_pmos w=6u l=0.13u
+xuo9 ua2 ua1 vss vss sg13_lv_nmos w=3u l=0.13u
+xuo10 ua2 ua1 vdd vdd sg13_lv_pmos w=6u l=0.13u
 xuo11 up ua2 vss vss sg13_lv_nmos w=3u l=0.13u  $ 20 ps edges into the dump-side twin
 xuo12 up ua2 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xdc1 dqb dq vss vss sg13_lv_nmos w=2u l=0.13u  $ as the up side
-xdc2 dqb dq vdd vdd sg13_lv_pmos w=4u l=0.13u
-xdo1 dqb vdd db1 vss sg13_lv_nmos w=2u l=0.13u  $ as the up side
-xdo2 dqb vss db1 vdd sg13_lv_pmos w=4u l=0.13u
-xdo3 db2 db1 vss vss sg13_lv_nmos w=2u l=0.13u
-xdo4 db2 db1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdc1 dqb dq vss vss sg13_lv_nmos w=3u l=0.13u  $ as the up side
+xdc2 dqb dq vdd vdd sg13_lv_pmos w=6u l=0.13u
+xdo1 dqb vdd db1 vss sg13_lv_nmos w=3u l=0.13u  $ as the up side
+xdo2 dqb vss db1 vdd sg13_lv_pmos w=6u l=0.13u
+xdo3 db2 db1 vss vss sg13_lv_nmos w=3u l=0.13u
+xdo4 db2 db1 vdd vdd sg13_lv_pmos w=6u l=0.13u
 xdo5 dnb db2 vss vss sg13_lv_nmos w=3u l=0.13u  $ 20 ps edges into the 8 um pump switch
 xdo6 dnb db2 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xdo7 da1 dqb vss vss sg13_lv_nmos w=2u l=0.13u
-xdo8 da1 dqb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xdo9 da2 da1 vss vss sg13_lv_nmos w=2u l=0.13u
-xdo10 da2 da1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdo7 da1 dqb vss vss sg13_lv_nmos w=3u l=0.13u
+xdo8 da1 dqb vdd vdd sg13_lv_pmos w=6u l=0.13u
+xdo9 da2 da1 vss vss sg13_lv_nmos w=3u l=0.13u
+xdo10 da2 da1 vdd vdd sg13_lv_pmos w=6u l=0.13u
 xdo11 dn da2 vss vss sg13_lv_nmos w=3u l=0.13u  $ as dnb
 xdo12 dn da2 vdd vdd sg13_lv_pmos w=6u l=0.13u
 
+* near's own copies of the flops' outputs, so its gates load neither the drives nor the reset
+xnu1 uqn uq vss vss sg13_lv_nmos w=3u l=0.13u  $ the size of the drives' first buffer, so near's window keeps its timing
+xnu2 uqn uq vdd vdd sg13_lv_pmos w=6u l=0.13u
+xnd1 dqn dq vss vss sg13_lv_nmos w=3u l=0.13u
+xnd2 dqn dq vdd vdd sg13_lv_pmos w=6u l=0.13u
 * near flag: the second flop up within a set delay of the first, read from the buffered copies
 * part of the delay is a resistor and a capacitor, which move less over the corners than gates do;
 * with gates alone the window doubled from ff to ss
-xna1 busy uqb vdd vdd sg13_lv_pmos w=4u l=0.13u  $ nand of the buffered copies, rises with the first flop; wide, since gate delay here widens the window at ss
-xna2 busy dqb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xna3 busy uqb nn1 vss sg13_lv_nmos w=1u l=0.13u  $ two pairs in opposite order, so either flop sees the same gate
-xna4 nn1 dqb vss vss sg13_lv_nmos w=1u l=0.13u
-xna5 busy dqb nn2 vss sg13_lv_nmos w=1u l=0.13u
-xna6 nn2 uqb vss vss sg13_lv_nmos w=1u l=0.13u
-xna7 nn1 dqb vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while dqb is low
-xna8 nn2 uqb vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while uqb is low
+xna1 busy uqn vdd vdd sg13_lv_pmos w=4u l=0.13u  $ nand of the buffered copies, rises with the first flop; wide, since gate delay here widens the window at ss
+xna2 busy dqn vdd vdd sg13_lv_pmos w=4u l=0.13u
+xna3 busy uqn nn1 vss sg13_lv_nmos w=1u l=0.13u  $ two pairs in opposite order, so either flop sees the same gate
+xna4 nn1 dqn vss vss sg13_lv_nmos w=1u l=0.13u
+xna5 busy dqn nn2 vss sg13_lv_nmos w=1u l=0.13u
+xna6 nn2 uqn vss vss sg13_lv_nmos w=1u l=0.13u
+xna7 nn1 dqn vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while dqn is low
+xna8 nn2 uqn vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while uqn is low
 
 * The flop's data rises with the second flop and is then held while busy or nck is high. The
 * raw pulse ends with the reset, and at ff, 125 C and 1.14 V it fell before the flop had taken
 * it, so near read low at zero offset.
-xnb1 np1 uqb vdd vdd sg13_lv_pmos w=3u l=0.13u  $ nor of the buffered copies, rises with the second flop; two pairs in opposite order
-xnb2 held dqb np1 vdd sg13_lv_pmos w=3u l=0.13u
-xnb3 np2 dqb vdd vdd sg13_lv_pmos w=3u l=0.13u
-xnb4 held uqb np2 vdd sg13_lv_pmos w=3u l=0.13u
-xnb5 held uqb nb1 vss sg13_lv_nmos w=1u l=0.13u
-xnb6 held dqb nb1 vss sg13_lv_nmos w=1u l=0.13u
+xnb1 np1 uqn vdd vdd sg13_lv_pmos w=3u l=0.13u  $ nor of the buffered copies, rises with the second flop; two pairs in opposite order
+xnb2 held dqn np1 vdd sg13_lv_pmos w=3u l=0.13u
+xnb3 np2 dqn vdd vdd sg13_lv_pmos w=3u l=0.13u
+xnb4 held uqn np2 vdd sg13_lv_pmos w=3u l=0.13u
+xnb5 held uqn nb1 vss sg13_lv_nmos w=1u l=0.13u
+xnb6 held dqn nb1 vss sg13_lv_nmos w=1u l=0.13u
 xnb9 nb1 keep vss vss sg13_lv_nmos w=2u l=0.13u  $ opens the pull-down while keep is low
 xnb10 held keep vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ weak, holds held high after the flops reset without hastening its rise
-xnb7 np1 uqb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while uqb is high
-xnb8 np2 dqb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while dqb is high
+xnb7 np1 uqn vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while uqn is high
+xnb8 np2 dqn vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node while dqn is high
 xnk1 keep held nk1 vss sg13_lv_nmos w=0.5u l=0.13u  $ keep falls once held is up and busy or nck is high
 xnk2 nk1 busy vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnk3 nk1 nck vss vss sg13_lv_nmos w=0.5u l=0.13u
