@@ -214,6 +214,37 @@ Static error redrawn with the bias cell
    of standard deviation at ss) is mostly the detector's up and dn on-times. An ideal reference in the
    same draw gave 13.75 ps against the bias cell's 14.20 ps. No pump change followed.
 
+Detector gain 1.7 times the pump current near lock
+   The charge per cycle against the lag at the detector's pins rose 344, 293 and 415 uA per second of
+   lag within 5 ps of the zero at tt, ss and ff (pump deck at the locked vctrl), against 204, 182 and
+   230 uA from the bias cell. The model had taken the pump current as the detector's gain. With the
+   measured gain its bandwidth at 10 GHz was 8.24 MHz at tt, the bands used reached 9.93, 10.34 and
+   10.12 MHz at tt, ss and ff, and the phase margin fell to 44.9 and 38.6 deg at tt and ss (model
+   bench on commit 4136859). Two effects added up. The oai reset gate sat on the flops' output nodes,
+   and its kickback slowed the second flop's edge by more the longer the first flop had led, so the
+   pulses' starts moved about 1.3 ps per ps of lag. The switch drives, with near's gates on uqb and
+   dqb, settled over 100 ps and more, so a flop set longer released its switch later, about 0.4 ps per
+   ps of lag. The reset now comes from a tap inverter on each flop into a nand, then a nand with act,
+   and near reads copies of uq and dq of its own. The flop stacks, pull-ups, uq and the drives are
+   wider, so every node settles inside the pulse, and the up drive's last inverter was resized to keep
+   the charge at zero lag balanced. The gain is now 205, 172 and 243 uA at tt, ss and ff, 1.01, 0.95
+   and 1.06 of the bias cell's current (model bench, scratch run of the commit that made the change).
+   At ff the pump alone, driven by ideal 30 ps edges, gives 240 uA against its 204 uA held current, so
+   most of what is left there is the pump's own. The nand's stack nodes first had pmos ties to vdd,
+   which let the upper gate lift them to 1.46 V, then none, which let the falling gates pull them
+   under vss while rstb was high (1.48 V across xra1 in the ten transistor cycles at tt). They are now
+   tied through an nmos to rstb. near's copies at the size of the drives' buffer gave held bumps of
+   1.45 V, and at a third of it a window of 47.9 ps at ff, 125 C and 1.14 V, so they sit between.
+   Variants tried in scratch runs and not kept: a reset gate on uq itself, whose kickback still raised
+   the gain by 12 % at tt; the reset loop skewed for speed, which cut the pulse to 133 ps at tt but let
+   the drives' tails back in (1.14 at tt, 1.31 at ff); and the whole detector 1.5 times wider, which
+   moved the mismatch samples' spread by under 5 %, since the kit's length mismatch (2 nm at any
+   width) dominates the short devices. With the lower gain the same charge offsets turn into more
+   phase, so the pump row's worst sample at ss reads more than its 13.6 ps before.
+   At the lower gain the loop settles more slowly, and after the settling run's 0.45 us the phase
+   error still moved 0.91 ps at tt and 1.00 ps at ff over the last ten cycles, against the 1 ps that
+   locked allows. The settling run now lasts 0.6 us, and the move is 0.39 to 0.45 ps.
+
 Oscillator
 ----------
 

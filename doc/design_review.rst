@@ -381,3 +381,8 @@ state, and R32 by a run of the bias cell and oscillator through an entry.
      - A latch from the enable opens the top switch within a few ns, and the foot follows it.
      - ``standby`` deck figures ``hbt_vce_entry_v`` and ``hbt_vce_settled_v`` (listed with
        standby_hbt_vce, set by other HBTs).
+   * - R33
+     - Near lock the detector and pump's gain was 1.7 times the pump current, so the loop crossed
+       over near 8 MHz at tt.
+     - Reset from tap inverters, and drives that settle within the pulse.
+     - ``pump`` deck's ``detector_gain`` figures, which the model takes.

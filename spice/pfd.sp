@@ -31,8 +31,8 @@ xua5 uy rclk unb vss sg13_lv_nmos w=9u l=0.13u  $ series pair sets the clock-to-
 xua6 unb ux vss vss sg13_lv_nmos w=9u l=0.13u
 xuk1 uy uq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ keeper, holds a dead clock's state and clips the bump the ux precharge couples into uy
 xuk2 uy uq vss vss sg13_lv_nmos w=0.22u l=0.5u  $ weak keeper
-xuq1 uq uy vss vss sg13_lv_nmos w=4.5u l=0.13u  $ drives the keeper, the drives' buffer and near's buffer, settled within the pulse
-xuq2 uq uy vdd vdd sg13_lv_pmos w=9u l=0.13u
+xuq1 uq uy vss vss sg13_lv_nmos w=6u l=0.13u  $ drives the keeper, the drives' buffer and near's buffer, settled within the pulse
+xuq2 uq uy vdd vdd sg13_lv_pmos w=12u l=0.13u
 
 * dn flop, a copy of the up flop
 xda1 dna rst vdd vdd sg13_lv_pmos w=1u l=0.13u  $ as the up flop
@@ -46,8 +46,8 @@ xda5 dy fclk dnb1 vss sg13_lv_nmos w=9u l=0.13u
 xda6 dnb1 dx vss vss sg13_lv_nmos w=9u l=0.13u
 xdk1 dy dq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ as the up flop
 xdk2 dy dq vss vss sg13_lv_nmos w=0.22u l=0.5u  $ weak keeper
-xdq1 dq dy vss vss sg13_lv_nmos w=4.5u l=0.13u  $ as the up flop
-xdq2 dq dy vdd vdd sg13_lv_pmos w=9u l=0.13u
+xdq1 dq dy vss vss sg13_lv_nmos w=6u l=0.13u  $ as the up flop
+xdq2 dq dy vdd vdd sg13_lv_pmos w=12u l=0.13u
 
 * reset: nand of the flops' own reset taps, then nand with act
 * The taps keep the gate's kickback off uy and uq, where it would slow the second flop's edge by an
@@ -56,38 +56,40 @@ xrq1 uqr uy vss vss sg13_lv_nmos w=3u l=0.13u  $ reset tap, a fanout of about on
 xrq2 uqr uy vdd vdd sg13_lv_pmos w=6u l=0.13u
 xrq3 dqr dy vss vss sg13_lv_nmos w=3u l=0.13u
 xrq4 dqr dy vdd vdd sg13_lv_pmos w=6u l=0.13u
+* Each nand stack node is tied through an nmos to rstb, so it rests a threshold under vdd. Tied to vdd,
+* the upper gate's rising edge lifted it to 1.46 V, and left floating, the falling gates pulled it under
+* vss while rstb was high.
 xra1 rstb uqr rn1 vss sg13_lv_nmos w=4.5u l=0.13u  $ two series pairs in opposite order, so either flop sees the same gate
 xra2 rn1 dqr vss vss sg13_lv_nmos w=4.5u l=0.13u
 xra3 rstb dqr rn2 vss sg13_lv_nmos w=4.5u l=0.13u
 xra4 rn2 uqr vss vss sg13_lv_nmos w=4.5u l=0.13u
 xra5 rstb uqr vdd vdd sg13_lv_pmos w=3u l=0.13u
 xra6 rstb dqr vdd vdd sg13_lv_pmos w=3u l=0.13u
-xra7 rn1 dqr vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while dqr is low
-xra8 rn2 uqr vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while uqr is low
+xra7 rn1 dy rstb vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node a threshold under rstb while dqr is low
+xra8 rn2 uy rstb vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the stack node a threshold under rstb while uqr is low
 xrb1 rst rstb vdd vdd sg13_lv_pmos w=9u l=0.13u  $ the reset's rising edge sets the pulse, so the pull-up is wide
 xrb2 rst act vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ holds both flops in reset while act is low
 xrb3 rst rstb rn3 vss sg13_lv_nmos w=4.5u l=0.13u  $ releases the flops
 xrb4 rn3 act vss vss sg13_lv_nmos w=4.5u l=0.13u
-xrb5 rn3 act vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds the stack node while act is low
 
 * complementary switch drives, from a buffer that keeps them off the reset path
 * the pass gate stands in for one inverter delay, so up and upb cross together
-xuc1 uqb uq vss vss sg13_lv_nmos w=3u l=0.13u  $ keeps the drives off uq; every node of the drives settles within the pulse
-xuc2 uqb uq vdd vdd sg13_lv_pmos w=6u l=0.13u
+xuc1 uqb uq vss vss sg13_lv_nmos w=4.5u l=0.13u  $ keeps the drives off uq; a fanout of about three, so every node settles within the pulse
+xuc2 uqb uq vdd vdd sg13_lv_pmos w=9u l=0.13u
 xuo1 uqb vdd ub1 vss sg13_lv_nmos w=3u l=0.13u  $ pass gate sized to one inverter's delay
 xuo2 uqb vss ub1 vdd sg13_lv_pmos w=6u l=0.13u
 xuo3 ub2 ub1 vss vss sg13_lv_nmos w=3u l=0.13u
 xuo4 ub2 ub1 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xuo5 upb ub2 vss vss sg13_lv_nmos w=5.6u l=0.13u  $ fast fall, slow rise: widens the up switch's pulse by what the pmos switch loses
-xuo6 upb ub2 vdd vdd sg13_lv_pmos w=3.8u l=0.13u
+xuo5 upb ub2 vss vss sg13_lv_nmos w=5.9u l=0.13u  $ fast fall, slow rise: widens the up switch's pulse by what the pmos switch loses
+xuo6 upb ub2 vdd vdd sg13_lv_pmos w=3.6u l=0.13u
 xuo7 ua1 uqb vss vss sg13_lv_nmos w=3u l=0.13u
 xuo8 ua1 uqb vdd vdd sg13_lv_pmos w=6u l=0.13u
 xuo9 ua2 ua1 vss vss sg13_lv_nmos w=3u l=0.13u
 xuo10 ua2 ua1 vdd vdd sg13_lv_pmos w=6u l=0.13u
 xuo11 up ua2 vss vss sg13_lv_nmos w=3u l=0.13u  $ 20 ps edges into the dump-side twin
 xuo12 up ua2 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xdc1 dqb dq vss vss sg13_lv_nmos w=3u l=0.13u  $ as the up side
-xdc2 dqb dq vdd vdd sg13_lv_pmos w=6u l=0.13u
+xdc1 dqb dq vss vss sg13_lv_nmos w=4.5u l=0.13u  $ as the up side
+xdc2 dqb dq vdd vdd sg13_lv_pmos w=9u l=0.13u
 xdo1 dqb vdd db1 vss sg13_lv_nmos w=3u l=0.13u  $ as the up side
 xdo2 dqb vss db1 vdd sg13_lv_pmos w=6u l=0.13u
 xdo3 db2 db1 vss vss sg13_lv_nmos w=3u l=0.13u
@@ -102,10 +104,10 @@ xdo11 dn da2 vss vss sg13_lv_nmos w=3u l=0.13u  $ as dnb
 xdo12 dn da2 vdd vdd sg13_lv_pmos w=6u l=0.13u
 
 * near's own copies of the flops' outputs, so its gates load neither the drives nor the reset
-xnu1 uqn uq vss vss sg13_lv_nmos w=3u l=0.13u  $ the size of the drives' first buffer, so near's window keeps its timing
-xnu2 uqn uq vdd vdd sg13_lv_pmos w=6u l=0.13u
-xnd1 dqn dq vss vss sg13_lv_nmos w=3u l=0.13u
-xnd2 dqn dq vdd vdd sg13_lv_pmos w=6u l=0.13u
+xnu1 uqn uq vss vss sg13_lv_nmos w=1.5u l=0.13u  $ edges as slow as near's gates had before, so the window and held's bumps stay as they were
+xnu2 uqn uq vdd vdd sg13_lv_pmos w=3u l=0.13u
+xnd1 dqn dq vss vss sg13_lv_nmos w=1.5u l=0.13u
+xnd2 dqn dq vdd vdd sg13_lv_pmos w=3u l=0.13u
 * near flag: the second flop up within a set delay of the first, read from the buffered copies
 * part of the delay is a resistor and a capacitor, which move less over the corners than gates do;
 * with gates alone the window doubled from ff to ss

@@ -190,7 +190,7 @@ doc/datasheet.rst names) is drawn by `make datasheet` from the model bench's pha
 
 | Block | File | Supply | Design |
 |---|---|---|---|
-| pfd | spice/pfd.sp | vdd | two resettable flip-flops reset by one gate from their own nodes, held in reset while prech is high, buffered switch drives, equal paths from ref and fb, and a near flop that samples a held copy of the flops' nor against the first flop through a gate and rc delay; every stack node is tied while its gates are off |
+| pfd | spice/pfd.sp | vdd | two resettable flip-flops, each with a tap inverter into the reset nand and a nand with act, so the reset gate loads neither flop's output, held in reset while prech is high; buffered switch drives whose every node settles within the reset pulse, equal paths from ref and fb, and a near flop on copies of its own that samples a held copy of the flops' nor against the first flop through a gate and rc delay; every stack node is tied while its gates are off |
 | chargepump | spice/chargepump.sp | vdd | current-steering, 200 uA each way in fingers of the replica's width, dump node held at cp by a replica amplifier that also drives the precharge; the amplifier follows the selected tap whenever the pump is not running, and drv is tied to cp while it is disabled |
 | loopfilter | spice/loopfilter.sp | vdd | R1 9.0 kohm, C1 28 pF, C2 0.05 pF, R3 0.3 kohm, C3 0.05 pF of rppd and cap_cmim, with precharge gates whose pmos wells sit on drv |
 | vwin | spice/vwin.sp | vdd | two comparators against the 0.30 and 0.84 V taps; disabled, it reads vhi high |
@@ -423,7 +423,8 @@ oscillator on the bias cell with the osc deck's loads at fixed vctrl, each level
 point and read 0.8 to 1.4 ns later, since a ramp reads the curve stretched while the varactor taps lag.
 It counts every band at 0.57 V, then measures the band nearest 10 GHz at seven levels from 0.30 to
 0.84 V. The pump
-current at the locked vctrl comes from the bias cell (benches/loop_pump.sp), the filter's elements at the
+current at the locked vctrl comes from the bias cell (benches/loop_pump.sp), the detector's gain from the
+pump deck as in the model bench, the filter's elements at the
 corner from benches/filter_values.sp, and the oscillator's load on vctrl as a series R and C from
 benches/vctrl_impedance.sp. The settling run's oscillator and the model's comparison take the locked
 band's curve with its slope scaled by a 20 mV step from the settled oscillator (benches/step_gain.sp),
@@ -432,7 +433,7 @@ as the model bench does; the ten transistor cycles' preset keeps the held curve.
 The settling run (benches/loop_settle.sp) holds the detector, pump, filter and bias as transistors. The
 oscillator and dividers are replaced by one phase accumulator that emits fb directly, with the fitted
 tuning curve of the chosen band and the measured vctrl load. It starts in lock with a 200 ps phase step
-and runs 0.45 us, with breakpoints from a source that drives nothing 120 and 60 ps before each reference
+and runs 0.6 us, with breakpoints from a source that drives nothing 120 and 60 ps before each reference
 edge, so that no step crosses a leading fb edge. Both loop decks preset the detector's flops to their reset state, because the operating
 point can otherwise leave a flop set. The model runs the same step from the same state, and
 `model_error_pct` is the largest difference between the two phase errors at the reference edges, as a
@@ -471,7 +472,13 @@ edge (each held at its crossing in a transient of the real chain, its .noise cur
 transition and divided by the current that slews it, benches/divider_noise.sp and
 benches/divider_noise_held.sp), and the reference at
 -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor at 1 MHz. Each source is shaped by the loop's
-transfer functions and printed on its own. The pump current is the bias cell's at the locked vctrl (benches/loop_pump.sp). The spur takes the worst static error that the pump deck prints in the bench's own run as the
+transfer functions and printed on its own. The pump current is the bias cell's at the locked vctrl (benches/loop_pump.sp).
+The detector's gain is the pump deck's, taken linearly between its three cp levels at the locked vctrl: the
+charge per cycle over the lag at the detector's pins, from two cycles 5 ps either side of the zero of
+charge (detector_gain_030_ua, detector_gain_057_ua and detector_gain_084_ua). The open loop takes it in
+place of the pump current, the pump's noise is referred to phase through it, and the time domain
+lengthens the first flop's pulse by the lag times the gain over the pump current, less one. The model
+bench prints it as detector_gain_ua and its ratio to the pump current as detector_gain_ratio. The spur takes the worst static error that the pump deck prints in the bench's own run as the
 charge cancelled once a period, which overstates a mismatch that cancels within the reset pulse. Relock
 and cold lock follow the logic's own schedule, read from the RTL's register values and state leads: the
 wake deck's precharge time and level, the precharge register, div_en and restart inside the precharge,
