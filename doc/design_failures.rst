@@ -228,7 +228,7 @@ Detector gain 1.7 times the pump current near lock
    and near reads copies of uq and dq of its own. The flop stacks, pull-ups, uq and the drives are
    wider, so every node settles inside the pulse, and the up drive's last inverter was resized to keep
    the charge at zero lag balanced. The gain is now 205, 172 and 243 uA at tt, ss and ff, 1.01, 0.95
-   and 1.06 of the bias cell's current (model bench, scratch run of the commit that made the change).
+   and 1.06 of the bias cell's current (model bench, clean-clone check of 86267e7).
    At ff the pump alone, driven by ideal 30 ps edges, gives 240 uA against its 204 uA held current, so
    most of what is left there is the pump's own. The nand's stack nodes first had pmos ties to vdd,
    which let the upper gate lift them to 1.46 V, then none, which let the falling gates pull them
@@ -240,10 +240,18 @@ Detector gain 1.7 times the pump current near lock
    the drives' tails back in (1.14 at tt, 1.31 at ff); and the whole detector 1.5 times wider, which
    moved the mismatch samples' spread by under 5 %, since the kit's length mismatch (2 nm at any
    width) dominates the short devices. With the lower gain the same charge offsets turn into more
-   phase, so the pump row's worst sample at ss reads more than its 13.6 ps before.
+   phase, so the pump row's worst sample at ss reads 15.6 ps, against 13.6 ps before.
    At the lower gain the loop settles more slowly, and after the settling run's 0.45 us the phase
    error still moved 0.91 ps at tt and 1.00 ps at ff over the last ten cycles, against the 1 ps that
-   locked allows. The settling run now lasts 0.6 us, and the move is 0.39 to 0.45 ps.
+   locked allows. The settling run now lasts 0.6 us, and the move is 0.39 to 0.43 ps.
+   The wider detector costs elsewhere, as the clean-clone check of 86267e7 shows against that of
+   3f6b082. The reference keeps running into the detector in standby, and its clock inverters and
+   flop stacks load it more: the detector alone in its standby state (scratch runs, en, prech and fb
+   low, ref through a kit inverter) draws 33.1 uW at tt and 43.5 uW at ff, against 26.5 and 36.0 uW
+   before, so the standby power rose from 0.245 to 0.252 mW at tt and from 0.295 to 0.302 mW at ff.
+   The held stress through standby at ff, from dy to the dn flop's stack node dnb1, rose from 1.474
+   to 1.548 V, now after the release, a listed miss 5 % worse. Active power rose by 0.23 mW at tt. The
+   pump deck's gain cycles and the longer settling run add about 1,300 CPU s to the check.
 
 Oscillator
 ----------

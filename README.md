@@ -23,42 +23,39 @@ bias (delta-Vbe and bandgap, always on) ──► currents, vpl vpm vph, vvar, v
 ## Results
 
 Every figure below comes from one clean-clone `.ci/run` (`make check`, `signoff run signoff/opal.toml`) of
-commit 3f6b082 on 2026-12-24, with the buffer as its merged extraction and every other block as a
-schematic. Every row's figure in that run equals the one of the earlier check of f4b3173 except the
-standby power, which now holds the logic's share, and the new flow rows. A row whose source names the
-schematic comes from a deck that holds the buffer's extraction wherever it holds the buffer. The model
-rows come from the phase-domain model fitted to those block benches at the same corner. Random jitter and
-phase noise are estimates from the oscillator's impulse sensitivity, .noise and the model's transfer
-functions, since ngspice devices are silent in a transient. That run ended in SIGNOFF OPEN, with every
-failing item in signoff/pending and the three planted faults caught, and then stopped in its last step,
-the datasheet writer, which did not know the flow bench's rows. c94efcf mends the writer, and
-doc/datasheet.rst was written by it from that run.
+commit 86267e7 on 2026-12-25, with the buffer as its merged extraction and every other block as a
+schematic. A row whose source names the schematic comes from a deck that holds the buffer's extraction
+wherever it holds the buffer. The model rows come from the phase-domain model fitted to those block
+benches at the same corner. Random jitter and phase noise are estimates from the oscillator's impulse
+sensitivity, .noise and the model's transfer functions, since ngspice devices are silent in a transient.
+That run ended in SIGNOFF OPEN, with every failing item in signoff/pending and the three planted faults
+caught, and doc/datasheet.rst and its plots were written from it.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | lowest band frequency, vctrl 0.30 to 0.84 V | at most 9.75 GHz | 9.681 GHz | ff | schematic, osc deck | met |
 | highest band frequency | at least 10.25 GHz | 10.66 GHz | ss | schematic, osc deck | met |
-| adjacent-band overlap | at least 25 % | 57.8 % | ss | schematic, osc deck | met |
-| adjacent-band overlap at -40 C (own row) | at least 25 % | 57.6 % | ss, -40 C | schematic, osc deck | met |
-| largest local oscillator gain on held levels (own row) | at most 800 MHz/V | 927 MHz/V | ff | schematic, osc deck | missed, listed |
+| adjacent-band overlap | at least 25 % | 58.6 % | ss | schematic, osc deck | met |
+| adjacent-band overlap at -40 C (own row) | at least 25 % | 58 % | ss, -40 C | schematic, osc deck | met |
+| largest local oscillator gain on held levels (own row) | at most 800 MHz/V | 926 MHz/V | ff | schematic, osc deck | missed, listed |
 | held-curve slope against a settled step (own row) | at most 5 % | 3.1 % | ss | schematic, step deck in the model bench | met |
 | thin-oxide stress in the oscillator | at most 1.26 V | 1.26 V | ff | schematic, osc deck | met, vdd itself |
 | HBT collector-emitter voltage (own row) | at most 1.6 V | 1.52 V | ff | schematic, osc deck | met |
-| integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.305 ps | tt | model | met |
-| reference spur | at most -42 dBc | -91.4 dBc | ss | model | met |
+| integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.304 ps | tt | model | met |
+| reference spur | at most -42 dBc | -86.3 dBc | ss | model | met |
 | relock from standby | at most 1.5 us | 1.264 us | tt | model | met |
 | cold lock (stretch) | at most 10 us | 10.69 us | ff | model | missed, listed |
-| unity-gain frequency, every band used | 3 to 8 MHz | 3.31 to 7.08 MHz | ff, ss | model | met |
-| unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 5.20 MHz | tt | model | met |
-| phase margin, every band used | at least 45 deg | 51.0 deg | ss | model, with the oscillator's lag | met |
-| static phase error, 20 mismatch samples | at most 20 ps | 13.6 ps | ss sample 4 | schematic, pump deck | met |
+| unity-gain frequency, every band used | 3 to 8 MHz | 3.49 to 6.75 MHz | ff, ss | model, with the detector and pump's measured gain | met |
+| unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 5.23 MHz | tt | model, with the detector and pump's measured gain | met |
+| phase margin, every band used | at least 45 deg | 52.2 deg | ss | model, with the measured gain and the oscillator's lag | met |
+| static phase error, 20 mismatch samples | at most 20 ps | 15.6 ps | ss sample 19 | schematic, pump deck | met |
 | lock at tt | 1 | 1 | tt | schematic, loop bench | met |
 | lock at every corner | 1 | 1 | tt, ss, ff | schematic, loop bench | met |
-| model against transistors, phase step | at most 20 % | 10.1 % | ss | model and schematic, loop bench | met |
-| active power | at most 45 mW | 32.10 mW | tt | schematic, extracted buffer, loop bench | met |
-| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.428 V | ff (1.383 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
-| standby power, 1.0 us after a real entry, logic included | at most 0.3 mW | 0.245 mW (0.170 analog, 0.075 logic) | tt | schematic, extracted buffer, routed logic, standby deck | met |
-| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.474 V | ff (1.294 V at ss, 1.322 V at tt) | schematic, standby deck | missed, listed |
+| model against transistors, phase step | at most 20 % | 12.1 % | ff | model and schematic, loop bench | met |
+| active power | at most 45 mW | 32.33 mW | tt | schematic, extracted buffer, loop bench | met |
+| thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.433 V | ff (1.383 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
+| standby power, 1.0 us after a real entry, logic included | at most 0.3 mW | 0.252 mW (0.177 analog, 0.075 logic) | tt | schematic, extracted buffer, routed logic, standby deck | met |
+| thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.548 V | ff (1.373 V at ss, 1.400 V at tt) | schematic, standby deck | missed, listed |
 | buffer-added random jitter (estimate) | at most 0.2 ps | 0.126 ps | ss | extracted layout, buffer deck | met |
 | buffer swing (stretch) | at least 400 mV | 427 mV | ss | extracted layout, buffer deck | met |
 | buffer duty-cycle error (stretch) | at most 2 % | 0.006 % | ss | extracted layout, buffer deck | met |
@@ -68,9 +65,9 @@ doc/datasheet.rst was written by it from that run.
 | worst setup or hold slack, 5 % derate | at least 0 ns | 0.196 ns slow, 0.082 ns fast | slow and fast Liberty | stock OpenROAD flow, flow bench | met |
 | precharge time at wake (own row) | at most 300 ns | 222 ns | ss | schematic, wake deck | met |
 | precharge level (own row) | 0.56 to 0.58 V | 0.567 to 0.571 V | ff, ss | schematic, wake deck | met |
-| near window, either sign (own rows) | 50 to 100 ps | 57.6 to 92.8 ps | ff, ss | schematic, near deck | met |
+| near window, either sign (own rows) | 50 to 100 ps | 57.6 to 86.9 ps | ff, ss | schematic, near deck | met |
 | near window at ff, 125 C, 1.14 V (own rows) | 50 to 100 ps | 55.7 ps | ff | schematic, near deck | met |
-| pump currents with the detector held (own rows) | 180 to 220 uA | 195.6 to 204.3 uA | ss, ff | schematic, pump_current deck | met |
+| pump currents with the detector held (own rows) | 180 to 220 uA | 195.7 to 204.3 uA | ss, ff | schematic, pump_current deck | met |
 | fb periods, lowest band at vctrl 0 and highest at vdd (own rows) | exactly 32 | 32 | every corner | schematic, divider deck | met |
 | fb periods, highest band at ss and -40 C, two mismatch samples (own row) | exactly 32 | 32, and 3 fb edges of 4 | ss, -40 C | schematic, divider deck | missed in sample 2, listed |
 | divider frequency margin above the highest band (own row) | at least 10 % | 21.4 % | ss | schematic, divider deck | met |
@@ -78,46 +75,51 @@ doc/datasheet.rst was written by it from that run.
 | bias tap and current spread over band codes (own rows) | at most 1 % | 0.004 % and 0 % | ss, tt | schematic, bias deck | met |
 | band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.02 %, 70 mV, 1.26 V, 33.6 ns | ff, ss | schematic, band_step deck | met |
 
-The standby figure holds the analog blocks (0.050 mW from vdd and 0.121 mW from vcc at tt, 1.0 us after
+The standby figure holds the analog blocks (0.056 mW from vdd and 0.121 mW from vcc at tt, 1.0 us after
 the entry) and the control logic's share from its routed netlist, 0.075 mW (0.067 mW at ss and 0.085 mW
-at ff, where the sums are 0.218 and 0.295 mW), made as described below.
+at ff, where the sums are 0.224 and 0.302 mW), made as described below. The row is stated at tt; the sum
+at ff is 2 uW over 0.3 mW. The reference keeps running into the detector in standby, and the detector's
+clock inverters and flop stacks draw 33.1 uW of vdd's share at tt and 43.5 uW at ff (scratch runs of the
+detector alone in its standby state: en, prech and fb low, ref through a kit inverter at 312.5 MHz).
 
-The model judges phase margin with the oscillator's own lag behind vctrl, which the step deck measures
+The model takes the detector and pump's gain near lock from the pump deck at the locked vctrl (table
+below). It judges phase margin with the oscillator's own lag behind vctrl, which the step deck measures
 (63 % of a 20 mV step after 2.75, 3.25 and 2.25 ns at tt, ss and ff) and of which the ripple filter
 explains 1.41, 1.62 and 1.25 ns. The rest is carried as one more pole. At ss the steepest band crosses
-over at 7.08 MHz with 51.0 deg, under the 55 deg aimed for (listed as osc_gain_spread): the bands' gains
-spread 2.3 to 1 over the range, and the flattest band at ff sits at 3.31 MHz.
+over at 6.75 MHz with 52.2 deg, under the 55 deg aimed for (listed as osc_gain_spread): the bands' gains
+spread 2.3 to 1 over the range, and the flattest band at ff sits at 3.49 MHz.
 
 Per corner, the loop bench of the same run gives these figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, locked vctrl | 4, 0.653 V | 2, 0.620 V | 6, 0.572 V |
+| band, locked vctrl | 4, 0.652 V | 2, 0.619 V | 6, 0.572 V |
 | pump current at the locked vctrl, from the bias cell | 204 uA | 182 uA | 230 uA |
-| settled static error, movement over the last ten cycles | -10.6 ps, 0.37 ps | -10.2 ps, 0.38 ps | -8.1 ps, 0.42 ps |
+| settled static error, movement over the last ten cycles | -13.8 ps, 0.42 ps | -12.5 ps, 0.43 ps | -11.6 ps, 0.39 ps |
 | gain of a step from the settled oscillator against the held slope (ratio) | 609 against 625 MHz/V (0.974) | 635 against 655 MHz/V (0.970) | 561 against 562 MHz/V (0.998) |
-| model error on the 200 ps step | 6.4 % | 10.1 % | 4.8 % |
-| ten cycles: held fb period change before the release | -0.16 ps | -0.13 ps | 0.51 ps |
-| ten cycles: correction, model's from the same state | -3.67, -3.52 ps a cycle | -3.85, -3.76 ps a cycle | -2.78, -3.23 ps a cycle |
-| ten cycles: vctrl movement, model's | 15.6, 13.6 mV | 10.7, 10.7 mV | 19.9, 15.2 mV |
+| model error on the 200 ps step | 9.6 % | 7.2 % | 12.1 % |
+| ten cycles: held fb period change before the release | -0.15 ps | -0.10 ps | 0.52 ps |
+| ten cycles: correction, model's from the same state | -2.59, -3.06 ps a cycle | -2.66, -2.97 ps a cycle | -1.62, -2.94 ps a cycle |
+| ten cycles: vctrl movement, model's | 12.8, 11.8 mV | 10.4, 8.0 mV | 14.2, 14.0 mV |
 | ten cycles: oscillator periods from the second to the eleventh fb edge | 288 | 288 | 288 |
-| active power | 32.10 mW | 23.07 mW | 41.40 mW |
-| held thin-oxide stress, worst pair | 1.383 V | 1.322 V | 1.428 V |
+| active power | 32.33 mW | 23.27 mW | 41.66 mW |
+| held thin-oxide stress, worst pair | 1.383 V | 1.337 V | 1.433 V |
 
 The model bench of the same run gives these figures. The jitter shares are estimates.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| unity-gain frequency at 10 GHz, range over the bands used | 5.20, 3.70 to 6.38 MHz | 5.31, 4.09 to 7.08 MHz | 4.91, 3.31 to 6.03 MHz |
-| phase margin over the bands used, with the oscillator's lag | 56.7 to 64.0 deg | 51.0 to 62.0 deg | 59.8 to 64.0 deg |
+| detector and pump's gain near lock (ratio to the pump current) | 205 uA (1.005) | 172 uA (0.945) | 243 uA (1.059) |
+| unity-gain frequency at 10 GHz, range over the bands used | 5.23, 3.72 to 6.41 MHz | 5.05, 3.88 to 6.75 MHz | 5.18, 3.49 to 6.35 MHz |
+| phase margin over the bands used, with the oscillator's lag | 56.6 to 63.9 deg | 52.2 to 62.7 deg | 59.0 to 64.0 deg |
 | settled step gain against the held curve's slope (ratio) | 609 against 625 MHz/V (0.974) | 635 against 655 MHz/V (0.970) | 561 against 562 MHz/V (0.998) |
 | step lag, of which beyond the ripple filter | 2.75 ns, 1.34 ns | 3.25 ns, 1.63 ns | 2.25 ns, 1.00 ns |
-| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.065, 0.126, 0.077, 0.221, 0.103, 0.087 | 0.082, 0.191, 0.097, 0.364, 0.126, 0.089 | 0.056, 0.080, 0.061, 0.142, 0.093, 0.085 |
-| integrated jitter, estimate | 0.305 ps | 0.457 ps | 0.222 ps |
-| reference spur | -97.4 dBc | -91.4 dBc | -91.3 dBc |
+| jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.065, 0.123, 0.077, 0.221, 0.103, 0.088 | 0.084, 0.194, 0.099, 0.357, 0.126, 0.087 | 0.055, 0.079, 0.059, 0.144, 0.093, 0.087 |
+| integrated jitter, estimate | 0.304 ps | 0.453 ps | 0.223 ps |
+| reference spur | -85.4 dBc | -86.3 dBc | -80.7 dBc |
 | precharge time and level from the wake deck | 171 ns, 0.568 V | 222 ns, 0.571 V | 129 ns, 0.567 V |
 | first fb edge's offsets, from the case files | -238 to +23 ps | +596 to +866 ps | -881 to -624 ps |
-| relock at 9.75, 10.0 and 10.25 GHz | 0.72 to 1.26 us | 0.91 to 1.19 us | 0.99 to 1.06 us |
+| relock at 9.75, 10.0 and 10.25 GHz | 0.72 to 1.26 us | 0.88 to 1.20 us | 0.99 to 1.06 us |
 | cold lock | 8.17 to 8.59 us | 8.38 to 9.91 us | 8.17 to 10.69 us |
 
 The logic bench of the same run measured cold lock from reset release at 8.18 to 8.60 us on every
@@ -134,12 +136,13 @@ fails 35 of 37 cases. On the RTL run the cold lock at tt with the
 312.5 MHz reference writes cold_lock_trace.csv (time, band code, vctrl and lock at each reference edge
 to 3 us after lock) for the datasheet. doc/logic.md describes the bench.
 
-The standby deck of the same run holds 1.474 V at ff between dy and the stack node dnb1 of the detector's
-dn flop at the entry, 1.294 V at ss from uy to unb at the entry and 1.322 V at tt at the keep gate's held
-node after the release. Its fb edge follows restart by 1.9 to 2.6 ns. It runs 1.0 us past the entry and
-reads the standby power there: 0.170, 0.151 and 0.210 mW at tt, ss and ff, within 0.3 % of the power
-before the wake. The largest HBT collector-emitter voltage from the entry on is 2.13 to 2.16 V, at the
-first divider's off keeper HBT xqkn (listed as standby_hbt_vce).
+The standby deck of the same run holds 1.548 V at ff between dy and the stack node dnb1 of the detector's
+dn flop after the release (1.460 V there at the entry), 1.373 V at ss from uy to unb after the release
+and 1.400 V at tt from f4n to held in the near flop after the release. Its fb edge follows restart by 1.9
+to 2.6 ns. It runs 1.0 us past the entry and reads the analog blocks' standby power there: 0.177, 0.156
+and 0.217 mW at tt, ss and ff, within 0.2 % of the power before the wake. The largest HBT
+collector-emitter voltage from the entry on is 2.13 to 2.16 V, at the first divider's off keeper HBT xqkn
+(listed as standby_hbt_vce).
 
 The standby bench adds the control logic's share, which its post script takes from a second deck,
 benches/standby_logic.sp, at the bench's own corner and with the corner lines of the bench's own run.
@@ -162,11 +165,10 @@ as logic_leakage_uw) and their sum as power_mw, and the same before the wake. A 
 gate-level or SPICE run, an input away from its rail, or a net that leaves its gate-level state fails the
 bench.
 
-A scratch run of the standby bench at tt on the routed netlist of the clock tree described under Logic
-flow gave a standby power of 0.2452 mW: 0.1702 mW of analog blocks and 0.0749 mW of logic, of which
-0.3 uW is the leakage of the held cells and 74.6 uW is drawn by the 22 moving cells and their wires.
-Before the wake the sum is 0.2450 mW. The logic deck took 47 CPU seconds and the standby deck about 600.
-With the stock clock tree the logic's share was 217 uW (doc/design_failures.rst).
+In the run above the standby bench at tt gave 0.2517 mW: 0.1768 mW of analog blocks and 0.0749 mW of
+logic, of which 0.3 uW is the leakage of the held cells and 74.6 uW is drawn by the 22 moving cells and
+their wires. Before the wake the sum is 0.2517 mW too. The logic deck took 42 CPU seconds. With the stock
+clock tree the logic's share was 217 uW (doc/design_failures.rst).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -179,7 +181,7 @@ logic bench's curves in tests/cases/ are written from the osc deck by their gene
 
 The settling run above is drawn by `make datasheet` from the loop bench's settle.txt of the run that
 doc/datasheet.rst names (tt, schematic detector, pump, filter and bias with the fitted phase accumulator).
-It settles toward the detector and pump's static error and moves 0.37 ps over its last ten cycles.
+It settles toward the detector and pump's static error and moves 0.42 ps over its last ten cycles.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -491,83 +493,59 @@ row.
 
 ## Run time
 
-Steps and seconds of each deck at tt in the clean-clone check named under Results, on this 8-core machine
-with the other benches of the check running beside it. ngspice runs one thread a deck, so each figure is
-close to its CPU time. Seconds of a deck are the time between its first and last file in its run folder;
-those of the loop and model benches' own decks are the CPU times that the benches print. The osc,
-tuning and standby decks run without KLU (see Buffer layout). The pump, divider and first_edge decks
-were changed after that check, and their rows give scratch runs (`signoff sim` of the one bench at one
-corner, on two cores, with other simulations on the machine) of the changed deck against the deck
-before the change, run side by side.
+Steps and seconds of each deck in the clean-clone check named under Results (86267e7), on an 8-core
+machine with the other benches of the check running beside it. ngspice runs one thread a deck, so each
+figure is close to its CPU time. Seconds of a deck are the time between its first and last file in its
+run folder; those of the loop and model benches' own decks are the CPU times that the benches print, and
+steps are given where a bench prints them. The osc, tuning and standby decks run without KLU (see Buffer
+layout).
 
 | Deck | Time steps | Seconds |
 |---|---|---|
-| benches/osc.sp, eight bands at seven held levels, band ends run on for stress | 70,030 | 341 (354 at ss, 476 at ff, 383 at ss and -40 C) |
-| benches/pump.sp, one mismatch sample, three vctrl points | not recorded | 13 at tt against 17 before 6336db1 (two samples each) |
-| benches/pump_current.sp | not recorded | 6 to 7 |
-| benches/near.sp, 15 offsets | not recorded | 24 (27 at ss, 28 at ff, 23 at ff, 125 C and 1.14 V) |
-| benches/buffer.sp | not recorded | 2 |
-| benches/standby.sp, standby, wake, entry and 1.0 us after it | 23,897 | 500 (337 at ss, 937 at ff) |
-| benches/standby_logic.sp, the logic's moving cells over six logic cycles and the held cells' operating point | 8,085 | 47 (scratch run at tt on the routed netlist) |
-| benches/wake.sp, two starting levels | 865 | 10 to 13 |
-| benches/divider.sp, both end bands, the swept copy in the lowest-band run only | 15,580 at ff | 375 at ff against 411 before cb2f992 |
-| benches/divider.sp, the highest band alone, a cold mismatch sample | 7,235 | 130 and 125 at ff and -40 C against 176 and 151 before cb2f992 |
-| benches/first_edge.sp, three restarts in one run | 17,233 at ff | 573 at ff against 619 and 20,385 steps before b35a8fc |
-| benches/bias.sp and benches/band_step.sp | not recorded | 11 to 16 and 7 |
-| benches/tuning.sp, band search in the loop bench | 5,856 | 30 (33 at ss, 40 at ff) |
-| benches/tuning.sp, one band at seven levels | 4,405 | 22 (24 at ss, 30 at ff) |
-| benches/step_gain.sp, in the model and loop benches | 17,040 | 61 (57 to 59 at ss, 93 to 95 at ff) |
-| benches/divider_noise.sp and divider_noise_held.sp, in the model bench | 652 | 14 to 17 |
-| benches/loop_settle.sp, 0.45 us | 29,120 | 212 (209 at ss, 226 at ff) |
-| benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 | 346 (312 at ss, 506 at ff) |
-| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not recorded | 75 (88 at ss, 96 at ff) |
+| benches/osc.sp, eight bands at seven held levels, band ends run on for stress | not printed | 424 at tt, 449 at ss, 595 at ff, 73 at ss and -40 C (band ends alone) |
+| benches/pump.sp, one mismatch sample, three cp levels, each held at its zero and a 15 ps lead and then 5 ps either side of the zero | not printed | 30 at tt, 24 at ss, 23 at ff |
+| benches/pump_current.sp | not printed | 7 to 9 |
+| benches/near.sp, 15 offsets | not printed | 30 at tt, 27 at ss, 32 at ff, 27 at ff, 125 C and 1.14 V |
+| benches/buffer.sp | not printed | 2 to 3 |
+| benches/standby.sp, standby, wake, entry and 1.0 us after it | 24,104 at tt | 576 at tt, 398 at ss, 1,103 at ff |
+| benches/standby_logic.sp, the logic's moving cells over six logic cycles and the held cells' operating point | 8,085 | 42 at tt, 32 at ss and ff |
+| benches/wake.sp, two starting levels | not printed | 12 to 16 |
+| benches/divider.sp, both end bands, the swept copy in the lowest-band run only | not printed | 209 at tt, 200 at ss, 360 at ff |
+| benches/divider.sp, the highest band alone, a cold mismatch sample | not printed | 111 and 94 at ss and -40 C |
+| benches/first_edge.sp, three restarts in one run | not printed | 291 at tt, 165 at ss, 568 at ff, 168 at each of ss's reference ends |
+| benches/bias.sp and benches/band_step.sp | not printed | 15 to 21 and 11 |
+| benches/tuning.sp, band search in the loop bench | 5,856 at tt | 33 at tt, 38 at ss, 46 at ff |
+| benches/tuning.sp, one band at seven levels | 4,405 at tt | 27 at tt, 34 at ss, 39 at ff in the loop bench; 21 to 36 in the model bench |
+| benches/step_gain.sp, in the loop and model benches | 17,040 | 69 and 77 at tt, 62 and 75 at ss, 102 and 119 at ff |
+| benches/divider_noise.sp and divider_noise_held.sp, in the model bench | not printed | 17 at tt, 16 at ss, 27 at ff |
+| benches/loop_settle.sp, 0.6 us | 40,960 at tt | 333 at tt, 306 at ss, 328 at ff |
+| benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 at tt | 372 at tt, 350 at ss, 534 at ff |
+| benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not printed | 91 at tt, 104 at ss, 114 at ff |
 | flow/flow.sh, the stock OpenROAD flow from an empty build/flow on 2 cores and its two timing runs | | 226 to 279 wall, 340 to 417 CPU (`signoff sim` of 7fb972c and ff01144, outside a clean-clone check) |
-| tests/logic/run.py, 37 cases on the RTL and again on a stand-in netlist | not recorded | 98 on the RTL and 117 on the netlist (`signoff sim` of fba4e05) |
+| tests/logic/run.py, 37 cases on the RTL and again on the routed netlist | not printed | 93 CPU on the RTL and 96 on the netlist |
 
-A loop bench takes 673 to 929 s at one corner and a model bench 347 to 437 s. The filter fault moves the
-nominal bandwidth row, which the model judges at tt alone, so it runs one model bench. The logic bench
-spends most of its time in the plant's Python, so its netlist run costs about as much as its RTL run.
-The check runs that bench twice, for its rows and for the planted search fault, so the netlist adds
-about 200 to 240 CPU s to it.
+A loop bench took 881, 830 and 1,089 s at tt, ss and ff, and a model bench 441, 455 and 561 s. The
+filter fault moves the nominal bandwidth row, which the model judges at tt alone, so it runs one model
+bench. The logic bench spends most of its time in the plant's Python, so its netlist run costs about as
+much as its RTL run. The check runs that bench twice, for its rows and for the planted search fault.
 
-The standby deck takes about 1.9 times its tt time at ff. From the oscillator's start to the fall of
-prech its steps average 1.8 ps at ff against 2.7 ps at tt, because the varactor taps (vt, cg and fd)
-carry about twice the oscillator's ripple while the pump's amplifier holds vctrl, and each step takes
-about 1.45 times as long at -40 C. After the release both corners step alike.
+The pump deck's cycles 5 ps either side of the zero, which give the detector and pump's gain near lock,
+about double its time: in a scratch pair at tt (`signoff sim` of one bench, two mismatch samples each,
+run side by side on this machine) it took 61 s against 31 s for the detector and deck of 289d9e0, which
+lacks them. Over the check's 60 samples and the seven nominal runs of the loop and model benches that is
+about 1,000 CPU s. The settling run's 0.6 us, against 0.45 us before, takes a third more, some 80 to
+110 s at each corner.
 
-The changes made after the check of 27ee9a9 keep every figure that a row, the model or a table here
-reads, to within numerical noise. The pump deck no longer runs the held-switch currents, which nothing
-read (the pump current rows come from the pump_current deck). The first_edge deck moves its later
-launches within its one run instead of repeating the first 6 ns. The divider deck places the swept copy
-of the chain for the lowest-band run only. The loop and model benches run each block deck once, and no
-longer run the vctrl load deck, whose capacitance the impedance deck replaced. In scratch pairs the model
-bench took 553 s at ff against 569 s before, and the loop bench 767 s at ss against 774 s.
-Over a whole check the changes save an estimated 500 to 650 CPU s: about 220 s in the pump deck's 60
-samples and the seven pump runs of the loop and model benches, 120 to 240 s in the five first_edge
-runs, whose steps fell by 15 %, about 150 s in the five divider runs, and some 25 s of block decks and
-tests.
+The check took 40.3 minutes of wall time and 3.71 CPU hours (13,294 s user and 80 s system time of
+.ci/run): pytest 76 s, the specification's rows 1,710 s and the three faults 441 s. That is over the 35
+minutes and the 3 CPU hours that the check must keep, listed as run_time. Decks that did not change took
+about 1.2 times as long as in the check of c94efcf, run on another machine (osc_isf 91 against 75 s,
+step_gain 69 against 61 s and osc 424 against 341 s at tt), which took 34.0 minutes and 3.08 CPU hours.
+On a 2-core machine 3.71 CPU hours would take about 111 minutes, within the 120 minutes for a landing but
+with little margin.
 
-The clean-clone check of 3f6b082, the first with the logic's flow (beside pytest and the buffer's
-extraction), its netlist in the logic bench and its gates in the standby bench, took 34.0 minutes and
-3.14 CPU hours (11,230 s user and 64 s system time of .ci/run), with the faults in 340 s. That of
-c94efcf, the last before these documents, was green in 34.0 minutes and 3.08 CPU hours (11,024 s user
-and 63 s system time). Both are over the 3 CPU hours, listed as run_time. The earlier checks follow.
-
-The clean-clone check of f4b3173 took 34.3 minutes of wall time and 3.23 CPU hours (11,591 s user and
-51 s system time of .ci/run): pytest 77 s, the specification's rows 1,571 s and the three faults 377 s.
-That of d5e9b96, whose cold divider row runs the highest band alone, took 34.6 minutes and 3.19 CPU
-hours (11,433 s user and 52 s system time): pytest 77 s, the rows 1,598 s and the faults 375 s. Its
-verdict was SIGNOFF ERROR, because the pending key of that row ran into its reason; 27ee9a9 parts them.
-That of 27ee9a9 took 32.7 minutes and 2.99 CPU hours (10,735 s user and 48 s system time), SIGNOFF OPEN.
-The first two checks are within the 35 minutes but over the 3 CPU hours that the check must keep, which stands
-in signoff/pending as run_time. Against the check of 1c318c6, the osc decks took about 380 CPU s more
-without KLU, and the standby decks about 790 s more without KLU and with the run past the entry. On a
-2-core machine the same CPU time
-would take about 97 minutes, within the 120 minutes for a landing.
-
-The logic's flow, which `make check` runs before `signoff run`, adds 340 to 420 CPU s to the check,
-which on the figures of 27ee9a9 gives 3.08 to 3.11 CPU hours. `signoff run` then reuses the routed
-design and spends about 6 s on its two timing runs.
+The logic's flow, which `make check` runs before `signoff run`, adds 340 to 420 CPU s to the check.
+`signoff run` then reuses the routed design and spends about 6 s on its two timing runs.
 
 `make crossings`, outside CI, took 42.4 minutes and 4.4 CPU hours on 8 cores for doc/crossings.rst
 (commit cc6142c).
