@@ -21,7 +21,9 @@ rs0 s0a vsel0 1k
 vs1 s1a 0 0
 rs1 s1a vsel1 1k
 
-* clocks, inverted by their kit drivers; the control section moves fb's edge
+* clocks, inverted by their kit drivers; the control section moves fb's edge. These drivers stand in
+* for div8's output stage and the 10 fF fb wire, which give a slower edge; signoff/pending lists the
+* gain that such a drive reads (pump_deck_drive).
 vref refa 0 pulse({vdd} 0 {period/2} 30p 30p {period/2-30p} {period})
 vfb fba 0 pulse({vdd} 0 {period/2} 30p 30p {period/2-30p} {period})
 xrn ref refa 0 0 sg13_lv_nmos w=1u l=0.13u

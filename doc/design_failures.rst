@@ -246,8 +246,8 @@ Detector gain 1.7 times the pump current near lock
    locked allows. The settling run now lasts 0.6 us, and the move is 0.39 to 0.43 ps.
    The wider detector costs elsewhere, as the clean-clone check of 86267e7 shows against that of
    3f6b082. The reference keeps running into the detector in standby, and its clock inverters and
-   flop stacks load it more: the detector alone in its standby state (scratch runs, en, prech and fb
-   low, ref through a kit inverter) draws 33.1 uW at tt and 43.5 uW at ff, against 26.5 and 36.0 uW
+   flop stacks load it more: the detector alone in its standby state (scratch runs of the schematics
+   of 86267e7 and 289d9e0, en, prech and fb low, ref through a kit inverter) draws 33.1 uW at tt and 43.5 uW at ff, against 26.5 and 36.0 uW
    before, so the standby power rose from 0.245 to 0.252 mW at tt and from 0.295 to 0.302 mW at ff.
    The held stress through standby at ff, from dy to the dn flop's stack node dnb1, rose from 1.474
    to 1.548 V, now after the release, a listed miss 5 % worse. Active power rose by 0.23 mW at tt. The

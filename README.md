@@ -80,7 +80,8 @@ the entry) and the control logic's share from its routed netlist, 0.075 mW (0.06
 at ff, where the sums are 0.224 and 0.302 mW), made as described below. The row is stated at tt; the sum
 at ff is 2 uW over 0.3 mW. The reference keeps running into the detector in standby, and the detector's
 clock inverters and flop stacks draw 33.1 uW of vdd's share at tt and 43.5 uW at ff (scratch runs of the
-detector alone in its standby state: en, prech and fb low, ref through a kit inverter at 312.5 MHz).
+schematic detector of 86267e7 alone in its standby state: en, prech and fb low, ref through a kit
+inverter at 312.5 MHz).
 
 The model takes the detector and pump's gain near lock from the pump deck at the locked vctrl (table
 below). It judges phase margin with the oscillator's own lag behind vctrl, which the step deck measures
@@ -528,6 +529,7 @@ A loop bench took 881, 830 and 1,089 s at tt, ss and ff, and a model bench 441, 
 filter fault moves the nominal bandwidth row, which the model judges at tt alone, so it runs one model
 bench. The logic bench spends most of its time in the plant's Python, so its netlist run costs about as
 much as its RTL run. The check runs that bench twice, for its rows and for the planted search fault.
+The standby deck takes about 1.9 times its tt time at ff (1,103 against 576 s).
 
 The pump deck's cycles 5 ps either side of the zero, which give the detector and pump's gain near lock,
 about double its time: in a scratch pair at tt (`signoff sim` of one bench, two mismatch samples each,
