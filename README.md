@@ -543,10 +543,12 @@ The check took 40.3 minutes of wall time and 3.71 CPU hours (13,294 s user and 8
 minutes and the 3 CPU hours that the check must keep, listed as run_time. Decks that did not change took
 about 1.2 times as long as in the check of c94efcf, run on another machine (osc_isf 91 against 75 s,
 step_gain 69 against 61 s and osc 424 against 341 s at tt), which took 34.0 minutes and 3.08 CPU hours.
-A second clean-clone check, of c951c2c, whose changes after 86267e7 are documents alone, gave every row
-the same figure in 42.3 minutes and 4.05 CPU hours (14,488 s user and 81 s system time). On a 2-core
-machine 3.71 to 4.05 CPU hours would take about 111 to 121 minutes, against the 120 minutes for a
-landing.
+Two later clean-clone checks, whose changes after 86267e7 are documents and comments alone, gave every
+row the same figure: that of c951c2c in 42.3 minutes and 4.05 CPU hours (14,488 s user and 81 s system
+time), and that of 28e9da9 in 36.6 minutes and 3.46 CPU hours (12,388 s user and 69 s system time; pytest
+64 s, the rows 1,602 s, the faults 363 s). The same work thus took 3.46 to 4.05 CPU hours on this machine
+from run to run. On a 2-core machine that would take about 104 to 121 minutes, against the 120 minutes
+for a landing.
 
 The logic's flow, which `make check` runs before `signoff run`, adds 340 to 420 CPU s to the check.
 `signoff run` then reuses the routed design and spends about 6 s on its two timing runs.
