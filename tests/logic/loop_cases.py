@@ -351,6 +351,32 @@ async def standby_by_register(dut):
 
 
 @cocotb.test()
+async def override_by_the_map_loads_its_code_on_wake(dut):
+    # register 1 holds the override code in bits 6:4 and the code in use in bits 2:0; 0x20 is code 2
+    loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
+    searched = int(dut.bank.value)
+    await write(dut, BAND, 0x20)
+    value = await read(dut, BAND)
+    assert (value >> 4) & 0b111 == 2, f"register 1 reads {value:#04x} after 0x20"
+    assert value & 0b111 == searched, f"register 1 reads {value:#04x} with band {searched} in use"
+    await write(dut, CONTROL, 0b1001)
+
+    dut.standby.value = 1
+    asleep = await wait_for(dut, lambda: all(int(getattr(dut, name).value) == 0 for name in ENABLES), 0.2)
+    assert asleep is not None, f"enables in standby {outputs(dut)}"
+    await Timer(500, "ns")
+    dut.standby.value = 0
+
+    # the wake loads the override code and tracks without a search
+    seen = set()
+    tracking = await wait_for(dut, lambda: seen.add(state(dut)) or state(dut) == "track", 1.0)
+    assert tracking is not None, f"no tracking after the wake, states {sorted(seen)}"
+    assert seen <= {"wait", "track"}, f"states {sorted(seen)} after a wake with override"
+    assert int(dut.bank.value) == 2, f"band {int(dut.bank.value)} in use after a wake with override code 2"
+    loop.stop()
+
+
+@cocotb.test()
 async def window_flag_high_for_two_windows_searches_again(dut):
     loop, _, _ = await locked_loop(dut, "tt", 312.5e6)
     loop.forced["vhi"] = 1
