@@ -691,6 +691,14 @@ Cold lock past 10 us with four windows
    10.06 us. The pull-in needs at most 0.87 us after the release, so the wait is now 72 cycles and
    the model and the logic bench give 9.96 us there.
 
+Override code written from the wrong bits
+   Register 1 took the override code from a write's bits 2:0 but read it back, as the register map
+   gives it, in bits 6:4. An override written by the map (0x20 for code 2) read back as 0x04 and loaded
+   band 0 on the next wake, which lies above 10 GHz at tt, and override keeps the search from
+   recovering. The bench's override case wrote 3 into bits 2:0 and never read register 1 back. A write
+   now takes the override code from bits 6:4; the logic bench writes by the map, reads register 1
+   back and checks the band that a wake with override loads.
+
 Logic flow
 ----------
 

@@ -386,3 +386,7 @@ state, and R32 by a run of the bias cell and oscillator through an entry.
        over near 8 MHz at tt.
      - Reset from tap inverters, and drives that settle within the pulse.
      - ``pump`` deck's ``detector_gain`` figures, which the model takes.
+   * - R34
+     - Register 1 took the override code from a write's bits 2:0 but mapped it in bits 6:4.
+     - A write takes it from bits 6:4.
+     - ``logic`` bench case ``override_by_the_map_loads_its_code_on_wake``.

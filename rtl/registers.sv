@@ -73,7 +73,7 @@ module registers #(
                         standby <= wdata[1];
                         override <= wdata[3];
                     end
-                    BAND: override_code <= wdata[2:0];
+                    BAND: override_code <= wdata[6:4];
                     PRECHARGE: precharge_cycles <= wdata;
                     SETTLE: settle_cycles <= wdata;
                     ACQUIRE: acquire_cycles <= wdata;

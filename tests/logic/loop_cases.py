@@ -222,7 +222,7 @@ async def band_short_of_the_target_never_locks(dut):
     reference = (float(band_curves[3](fit.WINDOW[1])) + 20e6) / N
     loop, _, _ = await locked_loop(dut, "tt", reference)
     searched = int(dut.bank.value)
-    await write(dut, BAND, 3)
+    await write(dut, BAND, 3 << 4)
     await write(dut, CONTROL, 0b1101)
     for _ in range(int(3 * WINDOW_US * 10)):
         await Timer(100, "ns")
@@ -500,7 +500,7 @@ async def registers_read_back(dut):
     assert await read(dut, CONTROL) == 0b0001
     await write(dut, PRECHARGE, 31)
     await write(dut, SETTLE, 9)
-    await write(dut, BAND, 5)
+    await write(dut, BAND, 5 << 4)
     assert await read(dut, PRECHARGE) == 31
     assert await read(dut, SETTLE) == 9
     assert await read(dut, BAND) >> 4 == 5

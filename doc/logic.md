@@ -100,7 +100,7 @@ clock runs only for a write.
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
 | 0 | control | 0 enable, 1 standby, 2 recalibrate, 3 override | 0x01 | recalibrate stays set until the sequencer takes it |
-| 1 | band | 2:0 code in use, 6:4 override code | | a write sets the override code |
+| 1 | band | 2:0 code in use, 6:4 override code | | a write sets the override code from its bits 6:4 |
 | 2 | status | 0 lock, 1 cal_fail, 2 calibrated, 3 standby, 6:4 sequencer state | | read only |
 | 3 | count low | 7:0 | 0 | last window count |
 | 4 | count high | 1:0 | 0 | last window count |
@@ -164,6 +164,7 @@ the schematic oscillator's curves. The run took 89 CPU seconds.
 | end band with a miss of more than 4 counts | edge window toward the target, then lock | 2 of 2 |
 | target 5.9 counts off a band's middle | lock without an edge window | pass |
 | band held 20 MHz short by the override | no lock while vctrl rails, then a search that locks | pass |
+| override code 2 written by the map (0x20), then standby and a wake | read-back of both fields, wake on band 2 without a search | pass |
 | reference step past the band's reach | lock falls, new search, lock on another band | pass |
 | reference step of 0.5 % | phase loss without a search, lock again | pass |
 | standby from lock, at three points of a window | every enable, prech and restart low, code held, wake order, relock without a search | 3 of 3 |
