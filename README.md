@@ -23,7 +23,7 @@ bias (delta-Vbe and bandgap, always on) ──► currents, vpl vpm vph, vvar, v
 ## Results
 
 Every figure below comes from one clean-clone `.ci/run` (`make check`, `signoff run signoff/opal.toml`) of
-commit 86267e7 on 2026-12-25, with the buffer as its merged extraction and every other block as a
+commit c85f9c7 on 2026-12-25, with the buffer as its merged extraction and every other block as a
 schematic. A row whose source names the schematic comes from a deck that holds the buffer's extraction
 wherever it holds the buffer. The model rows come from the phase-domain model fitted to those block
 benches at the same corner. Random jitter and phase noise are estimates from the oscillator's impulse
@@ -54,15 +54,15 @@ caught, and doc/datasheet.rst and its plots were written from it.
 | model against transistors, phase step | at most 20 % | 12.1 % | ff | model and schematic, loop bench | met |
 | active power | at most 45 mW | 32.33 mW | tt | schematic, extracted buffer, loop bench | met |
 | thin-oxide stress in the loop, held 20 ps | at most 1.26 V | 1.433 V | ff (1.383 V at tt) | schematic, loop bench | missed, out of reach after three attempts |
-| standby power, 1.0 us after a real entry, logic included | at most 0.3 mW | 0.252 mW (0.177 analog, 0.075 logic) | tt | schematic, extracted buffer, routed logic, standby deck | met |
+| standby power, 1.0 us after a real entry, logic included | at most 0.3 mW | 0.251 mW (0.177 analog, 0.074 logic) | tt | schematic, extracted buffer, routed logic, standby deck | met |
 | thin-oxide stress through standby, held 20 ps (own row) | at most 1.26 V | 1.548 V | ff (1.373 V at ss, 1.400 V at tt) | schematic, standby deck | missed, listed |
 | buffer-added random jitter (estimate) | at most 0.2 ps | 0.126 ps | ss | extracted layout, buffer deck | met |
 | buffer swing (stretch) | at least 400 mV | 427 mV | ss | extracted layout, buffer deck | met |
 | buffer duty-cycle error (stretch) | at most 2 % | 0.006 % | ss | extracted layout, buffer deck | met |
-| logic bench failures | 0 | 0 of 37 cases on each | RTL and routed netlist | logic bench around the model | met |
+| logic bench failures | 0 | 0 of 38 cases on each | RTL and routed netlist | logic bench around the model | met |
 | unknown outputs after reset | 0 | 0 | RTL and routed netlist | Icarus | met |
 | routing and antenna violations | 0 | 0 | slow and fast Liberty | stock OpenROAD flow | met |
-| worst setup or hold slack, 5 % derate | at least 0 ns | 0.196 ns slow, 0.082 ns fast | slow and fast Liberty | stock OpenROAD flow, flow bench | met |
+| worst setup or hold slack, 5 % derate | at least 0 ns | 0.224 ns slow, 0.091 ns fast | slow and fast Liberty | stock OpenROAD flow, flow bench | met |
 | precharge time at wake (own row) | at most 300 ns | 222 ns | ss | schematic, wake deck | met |
 | precharge level (own row) | 0.56 to 0.58 V | 0.567 to 0.571 V | ff, ss | schematic, wake deck | met |
 | near window, either sign (own rows) | 50 to 100 ps | 57.6 to 86.9 ps | ff, ss | schematic, near deck | met |
@@ -76,9 +76,9 @@ caught, and doc/datasheet.rst and its plots were written from it.
 | band step: current excursion, vbg droop, stress, bank settling (own rows) | 1 %, 100 mV, 1.26 V, 50 ns | 0.02 %, 70 mV, 1.26 V, 33.6 ns | ff, ss | schematic, band_step deck | met |
 
 The standby figure holds the analog blocks (0.056 mW from vdd and 0.121 mW from vcc at tt, 1.0 us after
-the entry) and the control logic's share from its routed netlist, 0.075 mW (0.067 mW at ss and 0.085 mW
-at ff, where the sums are 0.224 and 0.302 mW), made as described below. The row is stated at tt; the sum
-at ff is 2 uW over 0.3 mW. The reference keeps running into the detector in standby, and the detector's
+the entry) and the control logic's share from its routed netlist, 0.074 mW (0.067 mW at ss and 0.084 mW
+at ff, where the sums are 0.223 and 0.301 mW), made as described below. The row is stated at tt; the sum
+at ff is 1.5 uW over 0.3 mW. The reference keeps running into the detector in standby, and the detector's
 clock inverters and flop stacks draw 33.1 uW of vdd's share at tt and 43.5 uW at ff (scratch runs of the
 schematic detector of 86267e7 alone in its standby state: en, prech and fb low, ref through a kit
 inverter at 312.5 MHz).
@@ -127,13 +127,13 @@ The logic bench of the same run measured cold lock from reset release at 8.18 to
 corner's curves, except 9.92 us at ss with a 320.3 MHz reference and 10.70 us at ff with a 304.7 MHz
 reference, where the search ends on the range's edge bands. The model gives 10.69 us at the latter.
 
-The logic bench runs the same 37 cases
+The logic bench runs the same 38 cases
 on the RTL and on the flow's netlist (build/flow/opal_logic.v) with the kit's standard-cell models, adds
 the failures of the two runs and takes the larger count of unknown outputs after reset. In the run above
 both designs passed every case with no unknown output, and every figure of the netlist run, cold lock
 included, equals the RTL's. A run with failed cases reports them even where the traced case failed too.
 The planted search fault patches the RTL alone, so in its copy the netlist run passes and the RTL run
-fails 35 of 37 cases. On the RTL run the cold lock at tt with the
+fails 36 of 38 cases. On the RTL run the cold lock at tt with the
 312.5 MHz reference writes cold_lock_trace.csv (time, band code, vctrl and lock at each reference edge
 to 3 us after lock) for the datasheet. doc/logic.md describes the bench.
 
@@ -166,9 +166,9 @@ as logic_leakage_uw) and their sum as power_mw, and the same before the wake. A 
 gate-level or SPICE run, an input away from its rail, or a net that leaves its gate-level state fails the
 bench.
 
-In the run above the standby bench at tt gave 0.2517 mW: 0.1768 mW of analog blocks and 0.0749 mW of
-logic, of which 0.3 uW is the leakage of the held cells and 74.6 uW is drawn by the 22 moving cells and
-their wires. Before the wake the sum is 0.2517 mW too. The logic deck took 42 CPU seconds. With the stock
+In the run above the standby bench at tt gave 0.2509 mW: 0.1768 mW of analog blocks and 0.0741 mW of
+logic, of which 0.3 uW is the leakage of the held cells and 73.8 uW is drawn by the 22 moving cells and
+their wires. Before the wake the sum is 0.2508 mW. The logic deck ran for 34 s. With the stock
 clock tree the logic's share was 217 uW (doc/design_failures.rst).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
@@ -351,17 +351,17 @@ defined at a flop's output. The RTL simulation assigns count[1] directly.
 Note that a -combinational generated clock on each clock gate made the flow insert about 300 needless
 hold buffers (doc/design_failures.rst).
 
-A scratch run of `signoff sim signoff/opal.toml flow` from an empty build/flow, on the tree of this
-section (the clock tree settings above), gave these figures.
+The flow of the clean-clone check named under Results (`make flow` from an empty build/flow, with the
+clock tree settings above) gave these figures.
 
 | Figure | Value |
 |---|---|
 | route_violations (detailed-route DRC, antenna) | 0 (0, 0) |
-| slack_slow_ns (setup, hold) | 0.196 ns (0.455, 0.196) |
-| slack_fast_ns (setup, hold) | 0.082 ns (1.792, 0.082) |
-| cells, without fill | 1,627, of which 205 flip-flops, 3 latches, 67 clock buffers and 16 hold buffers |
-| cell area, die | 24,026 um², 272.9 by 272.9 um |
-| run time | 232 s wall and 342 CPU s, NUM_CORES = 2 |
+| slack_slow_ns (setup, hold) | 0.224 ns (0.458, 0.224) |
+| slack_fast_ns (setup, hold) | 0.091 ns (1.794, 0.091) |
+| cells, without fill | 1,629, of which 208 flip-flops and latches, 67 clock buffers and 19 hold buffers |
+| cell area, die | 24,068 um², 272.9 by 272.9 um |
+| run time | about 225 s wall beside pytest and the buffer's extraction, and 335 CPU s in ORFS's steps by their logs, NUM_CORES = 2 |
 
 The worst setup path at the slow corner is fb's 10-bit increment into counter.count[9]. The worst hold
 path at either corner is the second stage of the Gray count's synchroniser.
@@ -494,7 +494,7 @@ row.
 
 ## Run time
 
-Steps and seconds of each deck in the clean-clone check named under Results (86267e7), on an 8-core
+Steps and seconds of each deck in the clean-clone check of 86267e7, on an 8-core
 machine with the other benches of the check running beside it. ngspice runs one thread a deck, so each
 figure is close to its CPU time. Seconds of a deck are the time between its first and last file in its
 run folder; those of the loop and model benches' own decks are the CPU times that the benches print, and
@@ -523,7 +523,7 @@ layout).
 | benches/loop_transistor.sp, settled hold and ten reference cycles | 24,000 at tt | 372 at tt, 350 at ss, 534 at ff |
 | benches/osc_isf.sp, 20 kicks 6.05 periods apart and the unkicked run | not printed | 91 at tt, 104 at ss, 114 at ff |
 | flow/flow.sh, the stock OpenROAD flow from an empty build/flow on 2 cores and its two timing runs | | 226 to 279 wall, 340 to 417 CPU (`signoff sim` of 7fb972c and ff01144, outside a clean-clone check) |
-| tests/logic/run.py, 37 cases on the RTL and again on the routed netlist | not printed | 93 CPU on the RTL and 96 on the netlist |
+| tests/logic/run.py, 38 cases on the RTL and again on the routed netlist | not printed | 84 CPU on the RTL and 98 on the netlist (check of c85f9c7) |
 
 A loop bench took 881, 830 and 1,089 s at tt, ss and ff, and a model bench 441, 455 and 561 s. The
 filter fault moves the nominal bandwidth row, which the model judges at tt alone, so it runs one model
@@ -546,9 +546,11 @@ step_gain 69 against 61 s and osc 424 against 341 s at tt), which took 34.0 minu
 Two later clean-clone checks, whose changes after 86267e7 are documents and comments alone, gave every
 row the same figure: that of c951c2c in 42.3 minutes and 4.05 CPU hours (14,488 s user and 81 s system
 time), and that of 28e9da9 in 36.6 minutes and 3.46 CPU hours (12,388 s user and 69 s system time; pytest
-64 s, the rows 1,602 s, the faults 363 s). The same work thus took 3.46 to 4.05 CPU hours on this machine
-from run to run. On a 2-core machine that would take about 104 to 121 minutes, against the 120 minutes
-for a landing.
+64 s, the rows 1,602 s, the faults 363 s). The check named under Results, of c85f9c7, which mends the
+register block and adds one logic-bench case, was green in 38.8 minutes and 3.46 CPU hours (12,368 s
+user and 71 s system time; pytest 58 s, the rows 1,625 s, the faults 447 s). The same work thus took
+3.46 to 4.05 CPU hours on this machine from run to run. On a 2-core machine that would take about 104
+to 121 minutes, against the 120 minutes for a landing.
 
 The logic's flow, which `make check` runs before `signoff run`, adds 340 to 420 CPU s to the check.
 `signoff run` then reuses the routed design and spends about 6 s on its two timing runs.

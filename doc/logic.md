@@ -152,8 +152,9 @@ for 3 us instead of 1 on both designs.
 | vctrl_v | the plant's vctrl at that edge, in V |
 | lock | the lock output just after that edge |
 
-The figures below come from `signoff sim signoff/opal.toml logic` on 2026-12-22, with the plant around
-the schematic oscillator's curves. The run took 89 CPU seconds.
+The figures below come from the logic bench of the clean-clone check of c85f9c7 on 2026-12-25, with the
+plant around the schematic oscillator's curves. The run took 84 CPU seconds on the RTL and 98 on the
+netlist.
 
 | Case | Checks | Result |
 |---|---|---|
@@ -183,12 +184,13 @@ rule takes to see it, 29 reference periods.
 |---|---|---|---|
 | tt | 8.60 us | 8.38 us | 8.18 us |
 | ss | 8.60 us | 8.38 us | 9.92 us |
-| ff | 8.60 us | 8.38 us | 8.18 us |
+| ff | 10.70 us | 8.38 us | 8.18 us |
 
 Cold lock is timed from reset release to lock. It is set by the windows, not by the loop: three search
 windows, the acquisition wait and one tracking window. At ss with 320.3 MHz the search takes one window
 more before it settles on band 1, and locks in 9.92 us, within 0.1 us of the model's schedule for the
-windows it took. The figures are those of the logic bench on commit 80cd558. The plant takes near's
+windows it took. At ff with 304.7 MHz the search ends in band 7's edge window and locks in 10.70 us,
+against 10.69 us in the model's schedule. The plant takes near's
 window and the first fb edge after restart from the near and first_edge decks' generated case files in
 tests/cases/.
 
