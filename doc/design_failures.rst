@@ -693,11 +693,13 @@ Cold lock past 10 us with four windows
 
 Override code written from the wrong bits
    Register 1 took the override code from a write's bits 2:0 but read it back, as the register map
-   gives it, in bits 6:4. An override written by the map (0x20 for code 2) read back as 0x04 and loaded
-   band 0 on the next wake, which lies above 10 GHz at tt, and override keeps the search from
-   recovering. The bench's override case wrote 3 into bits 2:0 and never read register 1 back. A write
-   now takes the override code from bits 6:4; the logic bench writes by the map, reads register 1
-   back and checks the band that a wake with override loads.
+   gives it, in bits 6:4. An override written by the map (0x20 for code 2) read back as 0x04, and with
+   that read-back check left out it loaded band 0 on the next wake (logic bench, RTL and routed
+   netlist, on c04175e). Band 0 runs from 10.61 to 11.05 GHz at tt (schematic osc deck,
+   tests/cases/tuning_tt.csv), and override keeps the search from recovering. The bench's override
+   case wrote 3 into bits 2:0 and never read register 1 back. A write now takes the override code from
+   bits 6:4; the logic bench writes by the map, reads register 1 back and checks the band that a wake
+   with override loads (38 of 38 cases on both designs, clean-clone check of c85f9c7).
 
 Logic flow
 ----------

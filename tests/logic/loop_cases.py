@@ -365,6 +365,7 @@ async def override_by_the_map_loads_its_code_on_wake(dut):
     asleep = await wait_for(dut, lambda: all(int(getattr(dut, name).value) == 0 for name in ENABLES), 0.2)
     assert asleep is not None, f"enables in standby {outputs(dut)}"
     await Timer(500, "ns")
+    assert state(dut) == "wait", f"state {state(dut)} in standby"
     dut.standby.value = 0
 
     # the wake loads the override code and tracks without a search

@@ -548,8 +548,10 @@ row the same figure: that of c951c2c in 42.3 minutes and 4.05 CPU hours (14,488 
 time), and that of 28e9da9 in 36.6 minutes and 3.46 CPU hours (12,388 s user and 69 s system time; pytest
 64 s, the rows 1,602 s, the faults 363 s). The check named under Results, of c85f9c7, which mends the
 register block and adds one logic-bench case, was green in 38.8 minutes and 3.46 CPU hours (12,368 s
-user and 71 s system time; pytest 58 s, the rows 1,625 s, the faults 447 s). The same work thus took
-3.46 to 4.05 CPU hours on this machine from run to run. On a 2-core machine that would take about 104
+user and 71 s system time; pytest 58 s, the rows 1,625 s, the faults 447 s), and that of 5dd6f2b, which
+changes documents alone after it, gave every row the same figure in 42.8 minutes and 3.97 CPU hours
+(14,209 s user and 76 s system time; pytest 58 s, the rows 1,877 s, the faults 448 s). The same work thus
+took 3.46 to 4.05 CPU hours on this machine from run to run. On a 2-core machine that would take about 104
 to 121 minutes, against the 120 minutes for a landing.
 
 The logic's flow, which `make check` runs before `signoff run`, adds 340 to 420 CPU s to the check.
