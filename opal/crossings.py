@@ -141,6 +141,11 @@ def report(results):
         "specification's rows and the project's own rows, judged by ``signoff sim``. These runs are outside CI.",
         f"This run was made on commit {commit()}; a failure below is listed in signoff/pending under crossings.",
         "",
+        "The ranges also allow fast devices at 125 C with vdd 1.26 V and vcc 2.625 V, which these runs leave out.",
+        "hbt_vce_oscillator is met at tt, ss and ff, and at that crossing it is missed in bands 6 and 7, where the",
+        "oscillator's follower sinks xq7 and xq8 pass 1.6 V. No bench of the project has been run there, so no",
+        "figure is given, and signoff/pending lists the miss as hbt_vce_oscillator_hot.",
+        "",
     ]
     for corner, description in CROSSINGS.items():
         title = f"{corner}: {description}"

@@ -22,6 +22,15 @@ LONG_TERM = (1000, 10000)
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 CHAPTER = "Chapter 2: Jitter and phase noise"
+# what a row's figure holds and leaves out, beside the row's own description
+ROW_NOTES = {
+    "static_phase_error": "The figure holds for ref driven as fb is, by an inverter the size of div8's output stage "
+                          "with 10 fF of wire. A sharper reference edge moves the error.",
+    "reference_spur": "The model holds only the static error's charge and leaves out the pump's switching ripple, so "
+                      "it understates the spur.",
+    "hbt_vce_oscillator": "Missed at fast devices, 125 C and high supplies in bands 6 and 7, a crossing that no bench "
+                          "runs (signoff/pending, hbt_vce_oscillator_hot).",
+}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
 WIRING = {"cparasitic"}
@@ -555,6 +564,10 @@ class Datasheet:
             tags.append(f"{config.name} configuration")
         return spec.name + (f" ({', '.join(tags)})" if tags else "")
 
+    def description(self, spec):
+        note = ROW_NOTES.get(spec.name)
+        return f"{spec.about}. {note}" if note else spec.about
+
     def summary_section(self):
         lines = heading("Specification", "-")
         lines += paragraph(
@@ -572,13 +585,13 @@ class Datasheet:
             if found:
                 least = worst(found, spec.low, spec.high)
                 unit = f" {spec.unit}" if spec.unit else ""
-                rows.append([self.row_name(config, spec), spec.about, limit_text(spec),
+                rows.append([self.row_name(config, spec), self.description(spec), limit_text(spec),
                              number(least.value) + unit, least.place,
                              number(margin(least.value, spec.low, spec.high)) + unit,
                              source_text(self.root, config, spec, least), status])
             else:
-                rows.append([self.row_name(config, spec), spec.about, limit_text(spec), "no figure", "none", "none",
-                             "none", status])
+                rows.append([self.row_name(config, spec), self.description(spec), limit_text(spec), "no figure",
+                             "none", "none", "none", status])
         lines += list_table("Rows of the specification, worst case", ["Row", "Description", "Limit", "Figure",
                                                                        "Where", "Margin", "Source", "Status"], rows)
         return lines

@@ -322,4 +322,5 @@ def sideband_dbc(kvco_hz_per_v, ripple_v, modulation_hz):
 
 
 def reference_spur_dbc(loop, charge):
+    # the pump's switching ripple is left out, so this understates the spur
     return sideband_dbc(loop.kvco_hz_per_v, ripple_at_reference(loop, charge), loop.fref)

@@ -40,15 +40,15 @@ caught, and doc/datasheet.rst and its plots were written from it.
 | largest local oscillator gain on held levels (own row) | at most 800 MHz/V | 926 MHz/V | ff | schematic, osc deck | missed, listed |
 | held-curve slope against a settled step (own row) | at most 5 % | 3.1 % | ss | schematic, step deck in the model bench | met |
 | thin-oxide stress in the oscillator | at most 1.26 V | 1.26 V | ff | schematic, osc deck | met, vdd itself |
-| HBT collector-emitter voltage (own row) | at most 1.6 V | 1.52 V | ff | schematic, osc deck | met |
+| HBT collector-emitter voltage (own row) | at most 1.6 V | 1.52 V | ff | schematic, osc deck | met at tt, ss and ff; missed at fast devices, 125 C and high supplies in bands 6 and 7, a crossing that no bench runs (doc/crossings.rst), listed |
 | integrated random jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.304 ps | tt | model | met |
-| reference spur | at most -42 dBc | -86.3 dBc | ss | model | met |
+| reference spur | at most -42 dBc | -86.3 dBc | ss | model, static error's charge alone | met, understated, since the model leaves out the pump's switching ripple (Model bench) |
 | relock from standby | at most 1.5 us | 1.264 us | tt | model | met |
 | cold lock (stretch) | at most 10 us | 10.69 us | ff | model | missed, listed |
 | unity-gain frequency, every band used | 3 to 8 MHz | 3.49 to 6.75 MHz | ff, ss | model, with the detector and pump's measured gain | met |
 | unity-gain frequency at 10 GHz | 4.5 to 5.5 MHz | 5.23 MHz | tt | model, with the detector and pump's measured gain | met |
 | phase margin, every band used | at least 45 deg | 52.2 deg | ss | model, with the measured gain and the oscillator's lag | met |
-| static phase error, 20 mismatch samples | at most 20 ps | 15.6 ps | ss sample 19 | schematic, pump deck | met |
+| static phase error, 20 mismatch samples, ref driven as fb is | at most 20 ps | 15.6 ps | ss sample 19 | schematic, pump deck | met for that drive |
 | lock at tt | 1 | 1 | tt | schematic, loop bench | met |
 | lock at every corner | 1 | 1 | tt, ss, ff | schematic, loop bench | met |
 | model against transistors, phase step | at most 20 % | 12.1 % | ff | model and schematic, loop bench | met |
@@ -82,6 +82,14 @@ at ff is 1.5 uW over 0.3 mW. The reference keeps running into the detector in st
 clock inverters and flop stacks draw 33.1 uW of vdd's share at tt and 43.5 uW at ff (scratch runs of the
 schematic detector of 86267e7 alone in its standby state: en, prech and fb low, ref through a kit
 inverter at 312.5 MHz).
+
+The static phase error holds for a reference driven as the top level's port table asks, so that ref and fb
+reach the detector with the same edge. The pump deck drives both pins from the same 1/2 um kit inverters.
+With div8's output stage and 10 fF of wire on each pin instead, its error without mismatch read 3.25,
+4.26 and 3.94 ps at tt, ss and ff, against 3.21, 4.20 and 3.70 ps with its own drivers (scratch runs of
+the schematic of 86267e7, whose analog blocks are those of the run above). A reference edge sharper than
+fb's reaches the detector's switching point at another time after its mid-rail crossing than fb's edge
+does, so it moves the error. The pump deck has not been run with such an edge, so no figure is given.
 
 The model takes the detector and pump's gain near lock from the pump deck at the locked vctrl (table
 below). It judges phase margin with the oscillator's own lag behind vctrl, which the step deck measures
@@ -117,7 +125,7 @@ The model bench of the same run gives these figures. The jitter shares are estim
 | step lag, of which beyond the ripple filter | 2.75 ns, 1.34 ns | 3.25 ns, 1.63 ns | 2.25 ns, 1.00 ns |
 | jitter: oscillator, pump, filter, dividers, buffer, reference (ps) | 0.065, 0.123, 0.077, 0.221, 0.103, 0.088 | 0.084, 0.194, 0.099, 0.357, 0.126, 0.087 | 0.055, 0.079, 0.059, 0.144, 0.093, 0.087 |
 | integrated jitter, estimate | 0.304 ps | 0.453 ps | 0.223 ps |
-| reference spur | -85.4 dBc | -86.3 dBc | -80.7 dBc |
+| reference spur, static error's charge alone | -85.4 dBc | -86.3 dBc | -80.7 dBc |
 | precharge time and level from the wake deck | 171 ns, 0.568 V | 222 ns, 0.571 V | 129 ns, 0.567 V |
 | first fb edge's offsets, from the case files | -238 to +23 ps | +596 to +866 ps | -881 to -624 ps |
 | relock at 9.75, 10.0 and 10.25 GHz | 0.72 to 1.26 us | 0.88 to 1.20 us | 0.99 to 1.06 us |
@@ -289,7 +297,7 @@ The top level, spice/opal_top.sp, connects the blocks and the coil. Its ports ar
 
 | Port | Direction | Meaning |
 |---|---|---|
-| ref | in | 312.5 MHz reference |
+| ref | in | 312.5 MHz reference, driven as fb is: an inverter the size of div8's output stage with 10 fF of wire, so that both detector inputs see the same edge |
 | outp, outn | out | 10 GHz clock to the serializer |
 | fb, near, vlo, vhi | out | divider output, phase flag and vctrl window flags for the logic |
 | b0, b1, b2 | in | band code; a high bit adds bank capacitance, so code 0 is the top band |
@@ -481,11 +489,13 @@ charge per cycle over the lag at the detector's pins, from two cycles 5 ps eithe
 charge (detector_gain_030_ua, detector_gain_057_ua and detector_gain_084_ua). The open loop takes it in
 place of the pump current, the pump's noise is referred to phase through it, and the time domain
 lengthens the first flop's pulse by the lag times the gain over the pump current, less one. The model
-bench prints it as detector_gain_ua and its ratio to the pump current as detector_gain_ratio. The spur takes the worst static error that the pump deck prints in the bench's own run as the
-charge cancelled once a period, which overstates a mismatch that cancels within the reset pulse. Relock
-and cold lock follow the logic's own schedule, read from the RTL's register values and state leads: the
-wake deck's precharge time and level, the precharge register, div_en and restart inside the precharge,
-fb running free at its band's frequency error from restart to the fall of prech, and the first fb edge
+bench prints it as detector_gain_ua and its ratio to the pump current as detector_gain_ratio. The spur
+takes the worst static error that the pump deck prints in the bench's own run as the charge cancelled once
+a period, which overstates a mismatch that cancels within the reset pulse. It leaves out the ripple that
+the pump's switching puts on vctrl every reference cycle, so it understates the spur. Relock and cold lock
+follow the logic's own schedule, read from the RTL's register values and state leads: the wake deck's
+precharge time and level, the precharge register, div_en and restart inside the precharge, fb running
+free at its band's frequency error from restart to the fall of prech, and the first fb edge
 at the earliest and latest offsets of the first_edge deck, taken from its generated case files. The
 detector starts clean at the fall of prech, a logic clock-to-output after its reference edge. Cold lock
 adds the search windows, the acquisition wait and one tracking window, as the logic bench does.
