@@ -829,8 +829,7 @@ def model_bench(corner):
         say("phase_margin_deg", varied.phase_margin_deg())
 
     # the charge that the loop cancels once a period, taken from the worst static error of the pump bench
-    # and counted as one pulse, which overstates a mismatch that cancels within the reset pulse; the pump's
-    # switching ripple is left out, so the spur is understated
+    # and counted as one pulse, which overstates a mismatch that cancels within the reset pulse
     error, name = worst_static_error(pump_figures(corner))
     print(f"the spur takes the worst static error that the pump deck printed in this run, {error:.4g} ps ({name})")
     charge = loop.icp * error * 1e-12

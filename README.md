@@ -560,9 +560,13 @@ time), and that of 28e9da9 in 36.6 minutes and 3.46 CPU hours (12,388 s user and
 register block and adds one logic-bench case, was green in 38.8 minutes and 3.46 CPU hours (12,368 s
 user and 71 s system time; pytest 58 s, the rows 1,625 s, the faults 447 s), and that of 5dd6f2b, which
 changes documents alone after it, gave every row the same figure in 42.8 minutes and 3.97 CPU hours
-(14,209 s user and 76 s system time; pytest 58 s, the rows 1,877 s, the faults 448 s). The same work thus
-took 3.46 to 4.05 CPU hours on this machine from run to run. On a 2-core machine that would take about 104
-to 121 minutes, against the 120 minutes for a landing.
+(14,209 s user and 76 s system time; pytest 58 s, the rows 1,877 s, the faults 448 s). The checks of
+07eeeef (a logic-bench assertion and documents) and 09e5031 (documents and comments) gave every row the
+same figure in 46.9 minutes and 4.33 CPU hours (15,485 s user and 90 s system time; pytest 86 s, the rows
+2,037 s, the faults 424 s) and in 43.6 minutes and 4.06 CPU hours (14,547 s user and 86 s system time;
+pytest 84 s, the rows 1,888 s, the faults 411 s). The same work thus took 3.46 to 4.33 CPU hours on this
+machine from run to run. On a 2-core machine that would take about 104 to 130 minutes, past the 120
+minutes for a landing in the slower runs.
 
 The logic's flow, which `make check` runs before `signoff run`, adds 340 to 420 CPU s to the check.
 `signoff run` then reuses the routed design and spends about 6 s on its two timing runs.
